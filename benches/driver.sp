@@ -1,0 +1,103 @@
+driver levels through pads, channel and termination
+* supplies: driver die, receiver die, bench logic
+Vtx vddtx 0 {vdd}
+Vrx vddrx 0 {vdd}
+Vlog vlog 0 {vdd}
+Itx vddtx iref_tx 20u
+Irx vddrx iref_rx 20u
+
+* serialiser output stage stand-ins
+* symbols of 2 ns from 3 ns: +3 +1 -1 -3 -1 +1 +3, then en low from 17 ns
+Vap apat 0 PWL(0 0 7n 0 7.02n {vdd} 13n {vdd} 13.02n 0)
+Van anat 0 PWL(0 {vdd} 7n {vdd} 7.02n 0 13n 0 13.02n {vdd})
+Vbp bpat 0 PWL(0 0 5n 0 5.02n {vdd} 9n {vdd} 9.02n 0 11n 0 11.02n {vdd} 15n {vdd} 15.02n 0)
+Vbn bnat 0 PWL(0 {vdd} 5n {vdd} 5.02n 0 9n 0 9.02n {vdd} 11n {vdd} 11.02n 0 15n 0 15.02n {vdd})
+Ven enpat 0 PWL(0 {vdd} 17n {vdd} 17.02n 0)
+Xap1 0 vlog apat ap1 INVx2_ASAP7_75t_R
+Xap2 0 vlog ap1 a INVx3_ASAP7_75t_R
+Xan1 0 vlog anat an1 INVx2_ASAP7_75t_R
+Xan2 0 vlog an1 ab INVx3_ASAP7_75t_R
+Xbp1 0 vlog bpat bp1 INVx2_ASAP7_75t_R
+Xbp2 0 vlog bp1 b INVx3_ASAP7_75t_R
+Xbn1 0 vlog bnat bn1 INVx2_ASAP7_75t_R
+Xbn2 0 vlog bn1 bb INVx3_ASAP7_75t_R
+Xen 0 vlog enpat en BUFx2_ASAP7_75t_R
+
+* transmit die
+Xbtx vddtx 0 iref_tx ibdrv vddtx vddtx vddtx vddtx vddtx vddtx vddtx bias
+Xdut vddtx 0 a ab b bb en txp txn ibdrv driver
+Xptp txp 0 pad
+Xptn txn 0 pad
+
+* package, aggressor pair held quiet at the line common mode
+.include $ROOT/channel/channel.sp
+Xch txp txn agp_in agn_in rxp rxn agp_out agn_out 0 channel
+Vquiet vq 0 0.28
+Ragp1 agp_in vq 50
+Ragn1 agn_in vq 50
+Ragp2 agp_out vq 50
+Ragn2 agn_out vq 50
+
+* receive die: pads, termination, six comparator preamps
+Xprp rxp 0 pad
+Xprn rxn 0 pad
+Xterm rxp rxn vcm 0 termination
+Xbrx vddrx 0 iref_rx ib1 ib2 ib3 ib4 ib5 ib6 vddrx vddrx bias
+Xs0 vddrx 0 rxp rxn vcm vcm 0 vcm os0p os0n ib1 0 0 0 0 0 0 0 preamp
+Xs1 vddrx 0 rxp rxn vcm vcm 0 vcm os1p os1n ib2 0 0 0 0 0 0 0 preamp
+Xu0 vddrx 0 rxp rxn vcm vcm 0 vcm ou0p ou0n ib3 0 0 0 0 0 0 0 preamp
+Xu1 vddrx 0 rxp rxn vcm vcm 0 vcm ou1p ou1n ib4 0 0 0 0 0 0 0 preamp
+Xl0 vddrx 0 rxp rxn vcm vcm 0 vcm ol0p ol0n ib5 0 0 0 0 0 0 0 preamp
+Xl1 vddrx 0 rxp rxn vcm vcm 0 vcm ol1p ol1n ib6 0 0 0 0 0 0 0 preamp
+
+.tran 1p 19n
+
+.control
+set noaskquit
+run
+let rx = v(rxp) - v(rxn)
+let tx = v(txp) - v(txn)
+let cmrx = (v(rxp) + v(rxn)) / 2
+let cmtx = (v(txp) + v(txn)) / 2
+let itx = -i(vtx)
+linearize rx tx cmrx cmtx itx
+
+* last nanosecond of each symbol, 1 ps grid
+let p3 = (mean(rx[4000,5000]) + mean(rx[16000,17000])) / 2
+let p1 = (mean(rx[6000,7000]) + mean(rx[14000,15000])) / 2
+let m1 = (mean(rx[8000,9000]) + mean(rx[12000,13000])) / 2
+let m3 = mean(rx[10000,11000])
+let tp3 = (mean(tx[4000,5000]) + mean(tx[16000,17000])) / 2
+let tp1 = (mean(tx[6000,7000]) + mean(tx[14000,15000])) / 2
+let tm1 = (mean(tx[8000,9000]) + mean(tx[12000,13000])) / 2
+let tm3 = mean(tx[10000,11000])
+
+let lvl_p3_mv = 1000 * p3
+let lvl_p1_mv = 1000 * p1
+let lvl_m1_mv = 1000 * m1
+let lvl_m3_mv = 1000 * m3
+let level_ratio = (abs(p1) + abs(m1)) / (abs(p3) + abs(m3))
+let cm_v = mean(cmrx[4000,17000])
+let tx_lvl_p3_mv = 1000 * tp3
+let tx_lvl_p1_mv = 1000 * tp1
+let tx_lvl_m1_mv = 1000 * tm1
+let tx_lvl_m3_mv = 1000 * tm3
+let tx_cm_v = mean(cmtx[4000,17000])
+let en_low_mv = 1000 * mean(rx[18000,19000])
+let idd_ma = 1000 * mean(itx[4000,17000])
+
+echo "lvl_p3_mv = $&lvl_p3_mv"
+echo "lvl_p1_mv = $&lvl_p1_mv"
+echo "lvl_m1_mv = $&lvl_m1_mv"
+echo "lvl_m3_mv = $&lvl_m3_mv"
+echo "level_ratio = $&level_ratio"
+echo "cm_v = $&cm_v"
+echo "tx_lvl_p3_mv = $&tx_lvl_p3_mv"
+echo "tx_lvl_p1_mv = $&tx_lvl_p1_mv"
+echo "tx_lvl_m1_mv = $&tx_lvl_m1_mv"
+echo "tx_lvl_m3_mv = $&tx_lvl_m3_mv"
+echo "tx_cm_v = $&tx_cm_v"
+echo "en_low_mv = $&en_low_mv"
+echo "idd_ma = $&idd_ma"
+.endc
+.end
