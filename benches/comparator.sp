@@ -7,8 +7,8 @@ Vck vddck 0 {vdd}
 Iref ib 0 20u
 Irefmag ibmag 0 20u
 
-* line common mode, references through a ladder-like 1k
-Vcm vcm 0 0.28
+* line common mode 0.40 vdd, references through a ladder-like 1k
+Vcm vcm 0 {0.4*vdd}
 Vrefp refpsrc vcm 60m
 Vrefn vcm refnsrc 60m
 Rrefp refpsrc refp 1k
@@ -31,13 +31,27 @@ Vclk clksrc 0 pwl(0p 0 390p 0 410p {vdd} 515p {vdd} 535p 0 640p 0 660p {vdd} 765
 Xclk1 0 vddck clksrc clkb INVx2_ASAP7_75t_R
 Xclk2 0 vddck clkb ck INVx2_ASAP7_75t_R
 
-* sign and magnitude comparators, flip-flops standing for the deserialiser
+* sign and magnitude comparators
 Xsign vdd 0 inps inns vcm vcm zero vcm ck ib zero zero zero zero zero zero zero qs qbs comparator
 Xmag vddmag 0 inpm innm refp refn zero vcm ck ibmag zero zero zero zero zero zero zero qm qbm comparator
-Xls 0 vddck ck qs lqs DFFHQNx1_ASAP7_75t_R
-Xlsb 0 vddck ck qbs lqbs DFFHQNx1_ASAP7_75t_R
-Xlm 0 vddck ck qm lqm DFFHQNx1_ASAP7_75t_R
-Xlmb 0 vddck ck qbm lqbm DFFHQNx1_ASAP7_75t_R
+
+* routes to the deserialiser and from the clock buffer
+Cwck ck 0 {cwire*cscale}
+Cwqs qs 0 {cwire*cscale}
+Cwqbs qbs 0 {cwire*cscale}
+Cwqm qm 0 {cwire*cscale}
+Cwqbm qbm 0 {cwire*cscale}
+
+* deserialiser inputs, a transmission gate and a decode inverter on each
+* output, stood in for by two kit inverters
+Xldqs1 0 vddck qs ldqs1 INVx1_ASAP7_75t_R
+Xldqs2 0 vddck qs ldqs2 INVx1_ASAP7_75t_R
+Xldqbs1 0 vddck qbs ldqbs1 INVx1_ASAP7_75t_R
+Xldqbs2 0 vddck qbs ldqbs2 INVx1_ASAP7_75t_R
+Xldqm1 0 vddck qm ldqm1 INVx1_ASAP7_75t_R
+Xldqm2 0 vddck qm ldqm2 INVx1_ASAP7_75t_R
+Xldqbm1 0 vddck qbm ldqbm1 INVx1_ASAP7_75t_R
+Xldqbm2 0 vddck qbm ldqbm2 INVx1_ASAP7_75t_R
 
 .include $ROOT/circuits/comparator.sp
 .tran 0.25p 4800p

@@ -8,10 +8,10 @@ Irx vddrx iref_rx 20u
 
 * serialiser output stage stand-ins
 * symbols of 2 ns from 3 ns: +3 +1 -1 -3 -1 +1 +3, then en low from 17 ns
-Vap apat 0 PWL(0 0 7n 0 7.02n {vdd} 13n {vdd} 13.02n 0)
-Van anat 0 PWL(0 {vdd} 7n {vdd} 7.02n 0 13n 0 13.02n {vdd})
-Vbp bpat 0 PWL(0 0 5n 0 5.02n {vdd} 9n {vdd} 9.02n 0 11n 0 11.02n {vdd} 15n {vdd} 15.02n 0)
-Vbn bnat 0 PWL(0 {vdd} 5n {vdd} 5.02n 0 9n 0 9.02n {vdd} 11n {vdd} 11.02n 0 15n 0 15.02n {vdd})
+Vap apat 0 PWL(0 {vdd} 7n {vdd} 7.02n 0 13n 0 13.02n {vdd})
+Van anat 0 PWL(0 0 7n 0 7.02n {vdd} 13n {vdd} 13.02n 0)
+Vbp bpat 0 PWL(0 {vdd} 5n {vdd} 5.02n 0 9n 0 9.02n {vdd} 11n {vdd} 11.02n 0 15n 0 15.02n {vdd})
+Vbn bnat 0 PWL(0 0 5n 0 5.02n {vdd} 9n {vdd} 9.02n 0 11n 0 11.02n {vdd} 15n {vdd} 15.02n 0)
 Ven enpat 0 PWL(0 {vdd} 17n {vdd} 17.02n 0)
 Xap1 0 vlog apat ap1 INVx2_ASAP7_75t_R
 Xap2 0 vlog ap1 a INVx3_ASAP7_75t_R

@@ -17,6 +17,10 @@ Vsense srcp senp 0
 Rsp senp inp 50
 Rsn srcn inn 50
 
+* routes from the termination
+Cwp inp 0 {cwire*cscale}
+Cwn inn 0 {cwire*cscale}
+
 * references around the common mode
 Vr r 0 dc 0
 Erp refp vcm r 0 0.5
@@ -39,7 +43,6 @@ Xckb 0 vddck vddck ck INVx2_ASAP7_75t_R
 Xload vddlatch 0 outp outn ck q qb latch
 
 .control
-let vsupply = 0.7
 op
 let vsupply = v(vdd)
 set vs = "$&vsupply"
@@ -73,10 +76,12 @@ set bwv = "$&bwg"
 let cinf = abs(cin)*1e15
 set cinv = "$&cinf"
 
-* incremental gain of each pair at +-180 mV while the other sits at +-120 mV,
-* against the gain at zero, at the line common mode and at 0.294 V
+* incremental gain of each pair at +-180 mV against its gain at zero, at the
+* line common mode and at 0.294 V
+* The other pair carries the same input, so the outputs stay balanced as they
+* are at a magnitude threshold and the load's own compression is left out.
 set gmr = 10
-let vl = 0.4*vsupply
+let vl = 0.4*$vs
 set line = "$&vl"
 foreach vline $line 0.294
   alter Vcm dc = $vline
@@ -84,13 +89,13 @@ foreach vline $line 0.294
   dc Vd -0.005 0.005 0.005
   let g0 = (v(outp)[2] - v(outn)[2] - v(outp)[0] + v(outn)[0])/0.01
   set gsig0 = "$&g0"
-  alter Vr dc = 0.12
+  alter Vr dc = 0.18
   dc Vd 0.175 0.185 0.005
   let ratio = (v(outp)[2] - v(outn)[2] - v(outp)[0] + v(outn)[0])/0.01/$gsig0
   if ratio lt $gmr
     set gmr = "$&ratio"
   end
-  alter Vr dc = -0.12
+  alter Vr dc = -0.18
   dc Vd -0.185 -0.175 0.005
   let ratio = (v(outp)[2] - v(outn)[2] - v(outp)[0] + v(outn)[0])/0.01/$gsig0
   if ratio lt $gmr
@@ -100,13 +105,13 @@ foreach vline $line 0.294
   dc Vr -0.005 0.005 0.005
   let g0 = (v(outp)[2] - v(outn)[2] - v(outp)[0] + v(outn)[0])/0.01
   set gref0 = "$&g0"
-  alter Vd dc = 0.12
+  alter Vd dc = 0.18
   dc Vr 0.175 0.185 0.005
   let ratio = (v(outp)[2] - v(outn)[2] - v(outp)[0] + v(outn)[0])/0.01/$gref0
   if ratio lt $gmr
     set gmr = "$&ratio"
   end
-  alter Vd dc = -0.12
+  alter Vd dc = -0.18
   dc Vr -0.185 -0.175 0.005
   let ratio = (v(outp)[2] - v(outn)[2] - v(outp)[0] + v(outn)[0])/0.01/$gref0
   if ratio lt $gmr
@@ -115,6 +120,23 @@ foreach vline $line 0.294
   alter Vd dc = 0
   alter Vr dc = 0
 end
+
+* linear output swing, where the incremental gain has fallen to 0.8
+alter Vcm dc = $line
+dc Vd -0.2 0.2 0.002
+let vout = v(outp) - v(outn)
+let slope = deriv(vout)
+let k = 100
+while (slope[k] gt 0.8*slope[100]) and (k lt 199)
+  let k = k + 1
+end
+let swing = vout[k]
+let k = 100
+while (slope[k] gt 0.8*slope[100]) and (k gt 1)
+  let k = k - 1
+end
+let swing = min(swing, -vout[k])*1e3
+set swingv = "$&swing"
 
 * tail voltage at the highest line common mode
 alter Vcm dc = 0.294
@@ -231,11 +253,12 @@ let idd_ua = $idd
 let out_cm_v = $outcm
 let gm_ratio = $gmr
 let tail_v = $tailv
+let swing_mv = $swingv
 let cin_ff = $cinv
 let cal_residual_mv = $calres
 let trim_step_mv = $step*1e3
 let trim_range_mv = min($trippos - $tripzero, $tripzero - $tripneg)*1e3
-print gain bw_ghz idd_ua out_cm_v gm_ratio tail_v trim_step_mv trim_range_mv cin_ff delay_ps cal_residual_mv
+print gain bw_ghz idd_ua out_cm_v swing_mv gm_ratio tail_v trim_step_mv trim_range_mv cin_ff delay_ps cal_residual_mv
 .endc
 
 .end

@@ -1,4 +1,4 @@
-refladder: reference codes 0, 1, 15, 16, 17, 31 into four preamp reference loads
+refladder: reference codes 0, 1, 15, 16, 17, 31 into the reference inputs of four preamps
 Vdd vdd 0 {vdd}
 Vlogic vlogic 0 {vdd}
 
@@ -23,9 +23,16 @@ Xb4 0 vlogic c4 r4 INVx2_ASAP7_75t_R
 
 Xdut vdd 0 vcm ib r0 r1 r2 r3 r4 vrefp vrefn refladder
 
-* four preamp reference inputs, 0.5 fF of pmos gate each
-Cload1 vrefp 0 2f
-Cload2 vrefn 0 2f
+* reference inputs of the four magnitude preamps, line at vcm, cal low, trim at zero
+Vpre vpre 0 {vdd}
+Iib1 ib1 0 20u
+Iib2 ib2 0 20u
+Iib3 ib3 0 20u
+Iib4 ib4 0 20u
+Xu0 vpre 0 vcm vcm vrefp vrefn 0 vcm u0p u0n ib1 0 0 0 0 0 0 0 preamp
+Xu1 vpre 0 vcm vcm vrefp vrefn 0 vcm u1p u1n ib2 0 0 0 0 0 0 0 preamp
+Xl0 vpre 0 vcm vcm vrefn vrefp 0 vcm l0p l0n ib3 0 0 0 0 0 0 0 preamp
+Xl1 vpre 0 vcm vcm vrefn vrefp 0 vcm l1p l1n ib4 0 0 0 0 0 0 0 preamp
 
 .tran 10p 180n
 .control

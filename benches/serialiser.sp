@@ -42,14 +42,15 @@ Xterm padp padn vcm 0 termination
 
 .control
 run
-let half = vsupply/2
-let ui = 125e-12
 let iavg = 0
 meas tran iavg avg i(Vdut) from=2.148n to=9.148n > /dev/null
-
-compose bits values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1
+let idd_ua = -1e6*iavg
+set idd_ua = "$&idd_ua"
 
 linearize v(out) v(outb) v(ck4) v(ck4b) v(ck2)
+let half = vsupply/2
+let ui = 125e-12
+compose bits values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1
 let tt = time
 let dt = tt[1] - tt[0]
 let n = length(tt)
@@ -68,24 +69,24 @@ let nc = 0
 let nr = 0
 let nf = 0
 let k = floor(1.6e-9/dt)
-while k < n - 1
+while k lt n - 1
   let a = dd[k]
   let b = dd[k+1]
-  if a*b < 0
+  if a*b lt 0
     let xs[nx] = tt[k] + dt*a/(a - b)
     let nx = nx + 1
   end
   let a = cc[k]
   let b = cc[k+1]
-  if a*b < 0
+  if a*b lt 0
     let ce[nc] = tt[k] + dt*a/(a - b)
-    let cfall[nc] = a > 0
+    let cfall[nc] = a gt 0
     let nc = nc + 1
   end
   let a = c2[k]
   let b = c2[k+1]
-  if a*b < 0
-    if a < 0
+  if a*b lt 0
+    if a lt 0
       let rises[nr] = tt[k] + dt*a/(a - b)
       let nr = nr + 1
     else
@@ -101,11 +102,11 @@ let tsum = 0
 let tcount = 0
 let j = 0
 let i = 0
-while i < nx
-  while (j < nc - 1) and (ce[j+1] < xs[i])
+while i lt nx
+  while (j lt nc - 1) and (ce[j+1] lt xs[i])
     let j = j + 1
   end
-  if ce[j] < xs[i]
+  if ce[j] lt xs[i]
     let tsum = tsum + xs[i] - ce[j]
     let tcount = tcount + 1
   end
@@ -116,8 +117,8 @@ let tck = tsum/max(tcount, 1)
 * narrowest symbol between crossings after 2 ns
 let narrow = 10*ui
 let i = 1
-while i < nx
-  if xs[i-1] > 2e-9
+while i lt nx
+  if xs[i-1] gt 2e-9
     let span = xs[i] - xs[i-1]
     let runs = max(1, floor(span/ui + 0.5))
     let narrow = min(narrow, span - (runs - 1)*ui)
@@ -131,30 +132,30 @@ let errors = 0
 let symbols = 0
 let slips = 0
 let f = 0
-while f < nf
+while f lt nf
   let tf = falls[f]
-  if (tf > 2e-9) and (tf < 8.6e-9)
+  if (tf gt 2e-9) and (tf lt 8.6e-9)
     let r = 0
     let tr = 0
-    while r < nr
-      if rises[r] < tf
+    while r lt nr
+      if rises[r] lt tf
         let tr = rises[r]
       end
       let r = r + 1
     end
     let word = floor((tr - 0.273e-9)/500e-12) + 1
     let e = 0
-    while (e < nc - 1) and (ce[e] < tf)
+    while (e lt nc - 1) and (ce[e] lt tf)
       let e = e + 1
     end
     if cfall[e] eq 0
       let slips = slips + 1
     end
     let m = 0
-    while m < 4
+    while m lt 4
       let ts = ce[e+m] + tck + ui/2
       let idx = floor((ts - tt[0])/dt + 0.5)
-      let got = dd[idx] > 0
+      let got = dd[idx] gt 0
       let want = bits[4*word + m]
       if got ne want
         let errors = errors + 1
@@ -166,14 +167,13 @@ while f < nf
   let f = f + 1
 end
 
-let ser_ok = (errors eq 0) and (slips eq 0) and (symbols >= 32)
+let ser_ok = (errors eq 0) and (slips eq 0) and (symbols ge 32)
 let tck_out_ps = 1e12*tck
 let eye_width_ui = narrow/ui
-let idd_ua = -1e6*iavg
 echo "ser_ok = $&ser_ok"
 echo "tck_out_ps = $&tck_out_ps"
 echo "eye_width_ui = $&eye_width_ui"
-echo "idd_ua = $&idd_ua"
+echo "idd_ua = $idd_ua"
 .endc
 
 .end

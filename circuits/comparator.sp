@@ -2,6 +2,4 @@
 .subckt comparator vdd vss inp inn refp refn cal vcm ck ib t0 t1 t2 t3 t4 t5 t6 q qb
 Xpre vdd vss inp inn refp refn cal vcm prep pren ib t0 t1 t2 t3 t4 t5 t6 preamp
 Xlatch vdd vss prep pren ck q qb latch
-Cw1 prep vss {cwire*cscale}
-Cw2 pren vss {cwire*cscale}
 .ends comparator

@@ -28,9 +28,10 @@ Cw3 y vss {cwire*cscale}
 Cw4 mid vss {cwire*cscale}
 .ends preamp_nor2
 
-* Output common mode is about 0.23 V at typical (0.21 to 0.24 V over
-* corners), set by the load nmos and lowered by the shift current through the
-* load resistors. The differential output is linear to about +-150 mV.
+* Output common mode is 0.25 V at typical (0.21 V fast, 0.28 V slow), set by
+* the load nmos and lowered by the shift current through the load resistors.
+* The differential output is linear to about +-150 mV (incremental gain down
+* to 0.8 at +-148 mV at slow, +-175 mV at typical).
 .subckt preamp vdd vss inp inn refp refn cal vcm outp outn ib t0 t1 t2 t3 t4 t5 t6
 
 * bias
@@ -44,39 +45,45 @@ Ntiep gatep cal vcm vss nmos_lvt nfin=2 l=20n $ only holds a gate
 Ntien gaten cal vcm vss nmos_lvt nfin=2 l=20n $ only holds a gate
 
 * signal pair
-Ntsa srcsa ib vdd vdd pmos_lvt nfin=16 l=20n $ 17 uA split tail
-Ntsb srcsb ib vdd vdd pmos_lvt nfin=16 l=20n $ 17 uA split tail
+Ntsa srcsa ib vdd vdd pmos_lvt nfin=14 l=20n $ 16 uA split tail
+Ntsb srcsb ib vdd vdd pmos_lvt nfin=14 l=20n $ 16 uA split tail
 Rsig srcsa srcsb {22k*rscale}
-Nsa outn gatep srcsa vdd pmos_lvt nfin=16 l=20n $ vsg under 0.25 V slow
-Nsb outp gaten srcsb vdd pmos_lvt nfin=16 l=20n $ vsg under 0.25 V slow
+Nsa outn gatep srcsa vdd pmos_lvt nfin=14 l=20n $ vsg under 0.25 V slow
+Nsb outp gaten srcsb vdd pmos_lvt nfin=14 l=20n $ vsg under 0.25 V slow
 
 * reference pair
-Ntra srcra ib vdd vdd pmos_lvt nfin=16 l=20n $ 17 uA split tail
-Ntrb srcrb ib vdd vdd pmos_lvt nfin=16 l=20n $ 17 uA split tail
+Ntra srcra ib vdd vdd pmos_lvt nfin=14 l=20n $ 16 uA split tail
+Ntrb srcrb ib vdd vdd pmos_lvt nfin=14 l=20n $ 16 uA split tail
 Rref srcra srcrb {22k*rscale}
-Nra outp refp srcra vdd pmos_lvt nfin=16 l=20n $ matches signal pair
-Nrb outn refn srcrb vdd pmos_lvt nfin=16 l=20n $ matches signal pair
+Nra outp refp srcra vdd pmos_lvt nfin=14 l=20n $ matches signal pair
+Nrb outn refn srcrb vdd pmos_lvt nfin=14 l=20n $ matches signal pair
 
 * load, common mode sensed between the outputs
-Rloadp outp cmsense {70k*rscale}
-Rloadn outn cmsense {70k*rscale}
-Nloadp outp cmsense vss vss nmos_lvt nfin=10 l=20n $ sets output common mode
-Nloadn outn cmsense vss vss nmos_lvt nfin=10 l=20n $ sets output common mode
+Rloadp outp cmsense {75k*rscale}
+Rloadn outn cmsense {75k*rscale}
+Nloadp outp cmsense vss vss nmos_lvt nfin=6 l=20n $ sets output common mode
+Nloadn outn cmsense vss vss nmos_lvt nfin=6 l=20n $ sets output common mode
 Nshift cmsense ib vdd vdd pmos_lvt nfin=2 l=20n $ lifts gates over outputs
 
 * trim current, a tail slice pulled from a reference pair source
-* The step is Itrim*Rref/2 input-referred, so it follows the resistor and
-* hardly moves with temperature.
+* The step is Itrim*Rref/2 input-referred, so it follows the resistor rather
+* than the pair's gm.
 Ntrim dacref ib vdd vdd pmos_lvt nfin=1 l=20n $ one fin of tail
-Ndiode dacref dacref vss vss nmos_lvt nfin=14 l=20n $ sets 1.2 mV step
+Ndiode dacref dacref vss vss nmos_lvt nfin=13 l=20n $ sets 1.2 mV step
+
+* An idle unit has its source parked at vdd to keep it from leaking into sum,
+* because hot switch leakage is comparable to the lsb.
 
 * binary units
 Nu0 sum dacref sw0 vss nmos_lvt nfin=1 l=20n $ lsb unit
 Nk0 sw0 t0 vss vss nmos_lvt nfin=1 l=20n $ unit switch
+Nk0p sw0 t0 vdd vdd pmos_lvt nfin=1 l=20n $ parks the source high
 Nu1 sum dacref sw1 vss nmos_lvt nfin=2 l=20n $ two units
 Nk1 sw1 t1 vss vss nmos_lvt nfin=2 l=20n $ unit switch
+Nk1p sw1 t1 vdd vdd pmos_lvt nfin=1 l=20n $ parks the source high
 Nu2 sum dacref sw2 vss nmos_lvt nfin=4 l=20n $ four units
 Nk2 sw2 t2 vss vss nmos_lvt nfin=4 l=20n $ unit switch
+Nk2p sw2 t2 vdd vdd pmos_lvt nfin=1 l=20n $ parks the source high
 
 * thermometer decode of t5 t4 t3
 Xnor43 vdd vss t4 t3 nor43 preamp_nor2
@@ -99,18 +106,25 @@ Xi7 vdd vss nu7 u7 preamp_inv
 * unary units of eight
 Nv1 sum dacref sv1 vss nmos_lvt nfin=8 l=20n $ eight units
 Nw1 sv1 u1 vss vss nmos_lvt nfin=8 l=20n $ unit switch
+Nw1p sv1 u1 vdd vdd pmos_lvt nfin=1 l=20n $ parks the source high
 Nv2 sum dacref sv2 vss nmos_lvt nfin=8 l=20n $ eight units
 Nw2 sv2 u2 vss vss nmos_lvt nfin=8 l=20n $ unit switch
+Nw2p sv2 u2 vdd vdd pmos_lvt nfin=1 l=20n $ parks the source high
 Nv3 sum dacref sv3 vss nmos_lvt nfin=8 l=20n $ eight units
 Nw3 sv3 u3 vss vss nmos_lvt nfin=8 l=20n $ unit switch
+Nw3p sv3 u3 vdd vdd pmos_lvt nfin=1 l=20n $ parks the source high
 Nv4 sum dacref sv4 vss nmos_lvt nfin=8 l=20n $ eight units
 Nw4 sv4 t5 vss vss nmos_lvt nfin=8 l=20n $ unit switch
+Nw4p sv4 t5 vdd vdd pmos_lvt nfin=1 l=20n $ parks the source high
 Nv5 sum dacref sv5 vss nmos_lvt nfin=8 l=20n $ eight units
 Nw5 sv5 u5 vss vss nmos_lvt nfin=8 l=20n $ unit switch
+Nw5p sv5 u5 vdd vdd pmos_lvt nfin=1 l=20n $ parks the source high
 Nv6 sum dacref sv6 vss nmos_lvt nfin=8 l=20n $ eight units
 Nw6 sv6 u6 vss vss nmos_lvt nfin=8 l=20n $ unit switch
+Nw6p sv6 u6 vdd vdd pmos_lvt nfin=1 l=20n $ parks the source high
 Nv7 sum dacref sv7 vss nmos_lvt nfin=8 l=20n $ eight units
 Nw7 sv7 u7 vss vss nmos_lvt nfin=8 l=20n $ unit switch
+Nw7p sv7 u7 vdd vdd pmos_lvt nfin=1 l=20n $ parks the source high
 
 * sign, t6 high pulls from the refp source and raises the trip point
 Xsign vdd vss t6 t6b preamp_inv

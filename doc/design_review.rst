@@ -67,3 +67,35 @@ The plan was reviewed before design work by reviewers who had the requirements a
      - Registers and time-outs on an always-running clk_cfg with clock-present bits; the transmitter sends PRBS from reset; lock budget 128 word clocks.
      - cocotb case with the forwarded clock stopped; cal_time row
      - logic not built yet (signoff/pending)
+
+A second reading of the plan against the specification gave four more cases. Each was checked by the shortest run that shows it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 25 15
+
+   * - ID
+     - Failing case
+     - Run and result
+     - Fix
+     - Status
+   * - S1
+     - clkrep and clkbuf sit on different dies, which can be at different corners, so their delays no longer cancel and nothing in the lane can move the sampling phase.
+     - clocks bench at slow and fast: clkrep(slow) − clkbuf(fast) = +20.2 ps (+0.162 UI), clkrep(fast) − clkbuf(slow) = −19.9 ps (−0.159 UI), beyond the ±0.15 UI sampling budget before any other term.
+     - An adjustable delay in the receiver's clock path, set by a phase search during training, and lane runs with the dies at opposite corners.
+     - open, listed in signoff/pending (sampling-phase-crossed-dies)
+   * - S2
+     - The receiver's word boundary follows its own divider, so a received word can hold the end of one sent word and the start of the next, and neither the PRBS checkers nor training notice.
+     - Not run: the logic is not built. The lane bench aligns the received bits by search and does not depend on the boundary.
+     - A marker word before mission data, a word slip in rx4to16 with a fail flag, tested at all eight divider offsets.
+     - not built yet, listed (logic-word-alignment)
+   * - S3
+     - A trim code found cold supplies a different voltage hot, so the residual offset grows when the die warms after training.
+     - preamp bench at the slow corner: trim step 0.89 mV at −20 °C and 1.04 mV at 105 °C, a ratio of 1.17. The step follows the degeneration resistor, not the pair's gm, so a 33 mV trim found cold leaves about 5.6 mV hot, not the 16 mV of the case. That still takes half of the 10 mV budget.
+     - The mismatch bench trims at one temperature extreme and measures at the other, in both directions.
+     - handled in part by the design; the check waits for the mismatch bench (trim-temperature-drift)
+   * - S4
+     - During the reference search the errors of one comparator outside its window make the shared PRBS checker lose lock and reseed, so every comparator's window shrinks to the overlap of all four.
+     - Not run: the logic is not built.
+     - The checker holds lock and sequence from PRBS lock to the end of the search, and the cocotb bench checks each final threshold with unequal gain mismatches.
+     - not built yet, listed (logic-search-lock)

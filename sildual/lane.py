@@ -14,12 +14,15 @@ ROOT = Path(__file__).resolve().parent.parent
 UI = 125e-12
 CK4 = 2 * UI
 WORD = 4 * UI
-RELEASE = 0.6e-9
-DATA_START = 2.0e-9
+RELEASE = 0.5e-9
+DATA_START = 1.5e-9
 AGGRESSOR_SEED = 0x35
 LEAVES = ["clkdiv2", "clkrep", "serialiser", "driver", "pad", "termination",
           "preamp", "latch", "refladder", "clkbuf", "deserialiser", "bias"]
 SETTLE_SYMBOLS = 16
+# the cross-coupled keepers give the operating point no unique solution, so it is found by a short transient at once
+OPTRAN = "optran 0 0 0 2p 2n 0"
+TMAX = os.environ.get("SILDUAL_TMAX", "1p")
 
 
 def corner_from_env():
@@ -71,7 +74,7 @@ def sources(vdd_name):
     return lines
 
 
-def deck_text(env, files, symbols, sent_a, sent_b, ck2_rise, agg, t_stop, save, pre_run=False, uic=False):
+def deck_text(env, files, symbols, sent_a, sent_b, ck2_rise, agg, t_stop, save, pre_run=False):
     vdd = float(env["SIGNOFF_VDD"])
     lines = [f"* sildual lane at {env['corner']}", f".include {env['SIGNOFF_HEADER']}"]
     lines += [f".include {path}" for path in files]
@@ -97,7 +100,8 @@ def deck_text(env, files, symbols, sent_a, sent_b, ck2_rise, agg, t_stop, save, 
     lines.append("Xtx vdd_tx 0 ckI ckIb ckQ ckQb iref_tx rstb vdd_tx dA0 dA1 dA2 dA3 dB0 dB1 dB2 dB3 "
                  "txdp txdn txcp txcn ck2tx ck2txb tx")
     if pre_run:
-        return "\n".join(lines + [".tran 1p 3n", ".control", "set wr_singlescale", "set wr_vecnames",
+        lines += ["Rloadd txdp txdn 150", "Rloadc txcp txcn 150"]
+        return "\n".join(lines + [".tran 1p 3n 0 1p", ".control", OPTRAN, "set wr_singlescale", "set wr_vecnames",
                                   "run", f"wrdata {save} v(ck2tx)", "quit", ".endc", ".end"]) + "\n"
 
     # two copies of the channel, each beside an aggressor pair
@@ -122,13 +126,14 @@ def deck_text(env, files, symbols, sent_a, sent_b, ck2_rise, agg, t_stop, save, 
         for k in range(4):
             lines.append(f"Xcap{bit}{k} 0 vdd_io ck2rxb q{bit}{k} r{bit}{k} DFFHQNx1_ASAP7_75t_R")
 
-    lines += [f".tran 1p {t_stop:.6e} 0 1p" + " uic" * uic, ".options method=gear maxord=2",
-              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
+    lines += [f".tran 1p {t_stop:.6e} 0 {TMAX}", ".options method=gear maxord=2",
+              ".control", OPTRAN, "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
               "let ptx = -v(vdd_tx)*i(vtx)", "let prx = -v(vdd_rx)*i(vrx)",
-              f"wrdata {save} " + " ".join(WAVES), "quit", ".endc", ".end"]
+              f"wrdata {save} " + " ".join(WAVES), f"wrdata pre_{save} " + " ".join(PREAMP), "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+PREAMP = ["v(xrx.xs0.prep)", "v(xrx.xs0.pren)"]
 WAVES = ["v(rxdp)", "v(rxdn)", "v(xrx.ck)", "v(xrx.ckb)", "v(ck2rx)", "v(ck2rxb)",
          *(f"v(r{bit}{k})" for bit in "ab" for k in range(4)), "ptx", "prx"]
 
@@ -192,9 +197,11 @@ def run(args):
     sent_b = prbs[:total]
     t_stop = first + WORD / 2 + total * UI + 3e-9
     deck = deck_text(env, files, total, sent_a, sent_b, first, aggressor(total + 40, AGGRESSOR_SEED, vdd),
-                     t_stop, "lane.txt", uic=bool(behavioural))
+                     t_stop, "lane.txt")
     cpu += ngspice(deck, folder, "lane")
     t, w = measure.read_wave(folder / "lane.txt", WAVES, t_stop)
+    _, pre = measure.read_wave(folder / "pre_lane.txt", PREAMP, t_stop)
+    w |= pre
 
     # bits as the logic's first stage holds them, read on ck2 rising
     reads = measure.crossings(t, w["v(ck2rx)"], vdd / 2, "rise")
@@ -209,6 +216,8 @@ def run(args):
     v = w["v(rxdp)"] - w["v(rxdn)"]
     levels = measure.symbols(sent_a, sent_b)
     eye = eye_at_clock(t, v, w, vdd, levels, first, args)
+    if args.plot:
+        plot_eye(t, v, eye, args.plot, env["corner"])
 
     t0 = first + WORD / 2 + 8 * WORD
     n_bits = 2 * int((t_stop - 3e-9 - t0) / UI)
@@ -227,7 +236,11 @@ def eye_at_clock(t, v, w, vdd, levels, first, args):
     """Eye of the line at the instants that the latch clocks sample it."""
     edges = np.sort(np.concatenate([measure.crossings(t, w["v(xrx.ck)"], vdd / 2, "rise"),
                                     measure.crossings(t, w["v(xrx.ckb)"], vdd / 2, "rise")]))
-    edges = edges[(edges > first + 8 * WORD) & (edges < t[-1] - 2e-9)] - args.preamp_delay
+    # the latch decides on what the preamp showed it at the edge, which left the line one preamp delay before
+    window = (t > first + 8 * WORD) & (t < t[-1] - 2e-9)
+    delay = measure.delay_by_xcorr(t[window], v[window], (w["v(xrx.xs0.prep)"] - w["v(xrx.xs0.pren)"])[window],
+                                   max_delay=UI / 2, step=0.25e-12)
+    edges = edges[(edges > first + 8 * WORD) & (edges < t[-1] - 2e-9)] - delay
     instant = edges[0]
     n = len(edges)
     span = np.arange(n) * UI
@@ -238,14 +251,35 @@ def eye_at_clock(t, v, w, vdd, levels, first, args):
         score = np.dot(samples, levels[lag:lag + n])
         if best is None or score > best[0]:
             best = (score, lag)
-    return measure.lane_eye(t, v, instant, UI, levels[best[1]:best[1] + n], n)
+    eye = measure.lane_eye(t, v, instant, UI, levels[best[1]:best[1] + n], n)
+    return eye | {"instant": instant, "symbols": n}
+
+
+def plot_eye(t, v, eye, path, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
+    for k in range(eye["symbols"] - 1):
+        start = eye["instant"] + (k - 1) * UI
+        window = (t >= start) & (t <= start + 2 * UI)
+        axes.plot((t[window] - start) / UI - 1, 1e3 * v[window], color="tab:blue", linewidth=0.4, alpha=0.5)
+    axes.axvline(0, color="tab:red", linewidth=0.8)
+    axes.set_xlabel("time from the sampling instant (UI)")
+    axes.set_ylabel("line at the comparator inputs (mV)")
+    axes.set_title(f"transistor lane, {corner} corner, {eye['symbols']} symbols (schematic)")
+    axes.set_xlim(-1, 1)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sildual.lane")
     parser.add_argument("--symbols", type=int, default=int(os.environ.get("SILDUAL_SYMBOLS", 136)))
     parser.add_argument("--behavioural", default=os.environ.get("SILDUAL_BEHAVIOURAL", ""))
-    parser.add_argument("--preamp-delay", type=float, default=0.0)
+    parser.add_argument("--plot", default=os.environ.get("SILDUAL_PLOT", ""), help="write the eye to this PNG")
     args = parser.parse_args(argv)
     try:
         results = run(args)

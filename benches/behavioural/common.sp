@@ -1,16 +1,10 @@
 * behavioural primitives for closing the lane before the transistor leaves exist
-.model bsw_hi sw vt=0.35 vh=0 ron=500 roff=1e10
+* smooth logic levels and switch conductances keep the time step from collapsing at each edge
+.func hi(x) {0.5*(1+tanh((x-0.35)/0.01))}
 .subckt bdff vdd vss d ck q
-Bckn ckn vss V=v(vdd)-v(ck)
-S1 d m ckn vss bsw_hi
+Bm vss m I=(v(d)-v(m))*2m*(1-hi(v(ck)))
 Cm m vss 5f
-Bm mb vss V=v(m)
-S2 mb s ck vss bsw_hi
+Bs vss s I=(v(m)-v(s))*2m*hi(v(ck))
 Cs s vss 5f
 Bq q vss V=v(s)
 .ends bdff
-.subckt blat vdd vss d en q
-S1 d m en vss bsw_hi
-Cm m vss 5f
-Bq q vss V=v(m)
-.ends blat

@@ -1,7 +1,7 @@
 * deserialiser, behavioural
 .subckt deserialiser vdd vss s0 s1 u0 u1 l0 l1 ck ckb ck2 ck2b o0 o1 qa0 qa1 qa2 qa3 qb0 qb1 qb2 qb3
-Bb0 b0 vss V=v(vdd)*((1-(v(o0)>0.35))*(1-(v(o1)>0.35))*((v(u0)>0.35)*(v(l0)>0.35)+(1-(v(u0)>0.35))*(1-(v(l0)>0.35)))+(v(o0)>0.35)*(1-(v(o1)>0.35))*(v(u0)>0.35)+(1-(v(o0)>0.35))*(v(o1)>0.35)*(v(l0)>0.35))
-Bb1 b1 vss V=v(vdd)*((1-(v(o0)>0.35))*(1-(v(o1)>0.35))*((v(u1)>0.35)*(v(l1)>0.35)+(1-(v(u1)>0.35))*(1-(v(l1)>0.35)))+(v(o0)>0.35)*(1-(v(o1)>0.35))*(v(u1)>0.35)+(1-(v(o0)>0.35))*(v(o1)>0.35)*(v(l1)>0.35))
+Bb0 b0 vss V=v(vdd)*((1-hi(v(o0)))*(1-hi(v(o1)))*(hi(v(u0))*hi(v(l0))+(1-hi(v(u0)))*(1-hi(v(l0))))+hi(v(o0))*(1-hi(v(o1)))*hi(v(u0))+(1-hi(v(o0)))*hi(v(o1))*hi(v(l0)))
+Bb1 b1 vss V=v(vdd)*((1-hi(v(o0)))*(1-hi(v(o1)))*(hi(v(u1))*hi(v(l1))+(1-hi(v(u1)))*(1-hi(v(l1))))+hi(v(o0))*(1-hi(v(o1)))*hi(v(u1))+(1-hi(v(o0)))*hi(v(o1))*hi(v(l1)))
 Xra vdd vss s0 ckb ra bdff
 Xrb vdd vss b0 ckb rb bdff
 * a group: the pair held since ck2 fell, then the pair present at ck2 rising

@@ -4,7 +4,7 @@ X0 vdd vss d0 ck2b c0 bdff
 X1 vdd vss d1 ck2b c1 bdff
 X2 vdd vss d2 ck2b c2 bdff
 X3 vdd vss d3 ck2b c3 bdff
-Bs s vss V=(v(ck2)<0.35) ? ((v(ck4)>0.35) ? v(c0) : v(c1)) : ((v(ck4)>0.35) ? v(c2) : v(c3))
+Bs s vss V=(1-hi(v(ck2)))*(hi(v(ck4))*v(c0)+(1-hi(v(ck4)))*v(c1))+hi(v(ck2))*(hi(v(ck4))*v(c2)+(1-hi(v(ck4)))*v(c3))
 Ro s out 1k
 Co out vss 8f
 Bb outb vss V=v(vdd)-v(out)
