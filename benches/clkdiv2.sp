@@ -1,8 +1,10 @@
 clkdiv2 testbench: 4 GHz in, asynchronous reset release and assertion, TX clock loads
 
-Vdut vddut 0 {vdd}
-Vdrv vdrv 0 {vdd}
-Vload vload 0 {vdd}
+* Supplies ramp up from zero because the operating point of this many latches
+* does not converge reliably at full supply.
+Vdut vddut 0 PWL(0 0 50p {vdd})
+Vdrv vdrv 0 PWL(0 0 50p {vdd})
+Vload vload 0 PWL(0 0 50p {vdd})
 .csparam vsupply={vdd}
 
 * 4 GHz ck and ckb through kit inverters

@@ -1,7 +1,7 @@
-deserialiser testbench: kit flip-flops as comparator latches, ck2 from clkdiv2, kit flip-flop capture
+deserialiser testbench: kit inverters as comparator latch outputs, ck2 from clkdiv2, kit flip-flop capture
 
-* Supplies ramp from zero because the operating point of this many flip-flops
-* does not converge at full supply.
+* Supplies ramp up from zero because the operating point of this many latches
+* does not converge reliably at full supply.
 Vdut vddut 0 PWL(0 0 50p {vdd})
 Vdiv vddiv 0 PWL(0 0 50p {vdd})
 Vdrv vdrv 0 PWL(0 0 50p {vdd})
@@ -25,56 +25,56 @@ Vm1 m1 0 PWL(0 0 8.99n 0 9.01n {vdd})
 Xm0 0 vdrv m0 o0 BUFx2_ASAP7_75t_R
 Xm1 0 vdrv m1 o1 BUFx2_ASAP7_75t_R
 
-* Symbol k is decided at 0.1229n + k*0.125n, even k on ck and odd k on ckb.
-* Sign s, D1 u and D2 l are independent PRBS7 phases so that every u, l pair occurs.
-* The D patterns are inverted because the kit flip-flop gives QN.
-Vps0 ps0 0 PWL(0 0 0.9879n 0 1.0079n {vdd} 2.4879n {vdd} 2.5079n 0 2.7379n 0 2.7579n {vdd} 3.9879n
-+ {vdd} 4.0079n 0 4.4879n 0 4.5079n {vdd} 5.4879n {vdd} 5.5079n 0 5.7379n 0 5.7579n {vdd} 5.9879n
-+ {vdd} 6.0079n 0 6.2379n 0 6.2579n {vdd} 6.9879n {vdd} 7.0079n 0 7.9879n 0 8.0079n {vdd} 8.4879n
-+ {vdd} 8.5079n 0 8.7379n 0 8.7579n {vdd} 9.4879n {vdd} 9.5079n 0 9.7379n 0 9.7579n {vdd} 9.9879n
-+ {vdd} 10.0079n 0 10.4879n 0 10.5079n {vdd} 10.9879n {vdd} 11.0079n 0 11.7379n 0 11.7579n {vdd})
-Vps1 ps1 0 PWL(0 0 0.8629n 0 0.8829n {vdd} 1.6129n {vdd} 1.6329n 0 1.8629n 0 1.8829n {vdd} 2.3629n
-+ {vdd} 2.3829n 0 2.6129n 0 2.6329n {vdd} 3.1129n {vdd} 3.1329n 0 3.6129n 0 3.6329n {vdd} 3.8629n
-+ {vdd} 3.8829n 0 4.3629n 0 4.3829n {vdd} 4.6129n {vdd} 4.6329n 0 4.8629n 0 4.8829n {vdd} 5.1129n
-+ {vdd} 5.1329n 0 5.6129n 0 5.6329n {vdd} 5.8629n {vdd} 5.8829n 0 6.8629n 0 6.8829n {vdd} 7.1129n
-+ {vdd} 7.1329n 0 7.6129n 0 7.6329n {vdd} 8.3629n {vdd} 8.3829n 0 8.8629n 0 8.8829n {vdd} 9.1129n
-+ {vdd} 9.1329n 0 9.3629n 0 9.3829n {vdd} 9.8629n {vdd} 9.8829n 0 10.1129n 0 10.1329n {vdd} 10.3629n
-+ {vdd} 10.3829n 0 11.1129n 0 11.1329n {vdd} 11.3629n {vdd} 11.3829n 0)
-Vpu0 pu0 0 PWL(0 0 0.2379n 0 0.2579n {vdd} 0.4879n {vdd} 0.5079n 0 0.9879n 0 1.0079n {vdd} 1.2379n
-+ {vdd} 1.2579n 0 2.2379n 0 2.2579n {vdd} 2.4879n {vdd} 2.5079n 0 2.9879n 0 3.0079n {vdd} 3.7379n
-+ {vdd} 3.7579n 0 4.2379n 0 4.2579n {vdd} 4.4879n {vdd} 4.5079n 0 4.7379n 0 4.7579n {vdd} 5.2379n
-+ {vdd} 5.2579n 0 5.4879n 0 5.5079n {vdd} 5.7379n {vdd} 5.7579n 0 6.4879n 0 6.5079n {vdd} 6.7379n
-+ {vdd} 6.7579n 0 7.4879n 0 7.5079n {vdd} 7.9879n {vdd} 8.0079n 0 8.4879n 0 8.5079n {vdd} 8.9879n
-+ {vdd} 9.0079n 0 9.2379n 0 9.2579n {vdd} 9.4879n {vdd} 9.5079n 0 9.7379n 0 9.7579n {vdd} 9.9879n
-+ {vdd} 10.0079n 0 10.2379n 0 10.2579n {vdd} 10.4879n {vdd} 10.5079n 0)
-Vpu1 pu1 0 PWL(0 {vdd} 0.8629n {vdd} 0.8829n 0 1.1129n 0 1.1329n {vdd} 1.3629n {vdd} 1.3829n 0
-+ 1.6129n 0 1.6329n {vdd} 2.3629n {vdd} 2.3829n 0 3.3629n 0 3.3829n {vdd} 3.8629n {vdd} 3.8829n 0
-+ 4.1129n 0 4.1329n {vdd} 4.8629n {vdd} 4.8829n 0 5.1129n 0 5.1329n {vdd} 5.3629n {vdd} 5.3829n 0
-+ 5.8629n 0 5.8829n {vdd} 6.3629n {vdd} 6.3829n 0 7.1129n 0 7.1329n {vdd} 7.3629n {vdd} 7.3829n 0
-+ 7.6129n 0 7.6329n {vdd} 7.8629n {vdd} 7.8829n 0 8.1129n 0 8.1329n {vdd} 8.6129n {vdd} 8.6329n 0
-+ 9.8629n 0 9.8829n {vdd} 10.1129n {vdd} 10.1329n 0 10.3629n 0 10.3829n {vdd} 11.3629n {vdd} 11.3829n
-+ 0)
-Vpl0 pl0 0 PWL(0 {vdd} 0.2379n {vdd} 0.2579n 0 0.9879n 0 1.0079n {vdd} 1.2379n {vdd} 1.2579n 0
-+ 1.9879n 0 2.0079n {vdd} 2.4879n {vdd} 2.5079n 0 2.9879n 0 3.0079n {vdd} 3.4879n {vdd} 3.5079n 0
-+ 3.7379n 0 3.7579n {vdd} 3.9879n {vdd} 4.0079n 0 4.2379n 0 4.2579n {vdd} 4.4879n {vdd} 4.5079n 0
-+ 4.7379n 0 4.7579n {vdd} 4.9879n {vdd} 5.0079n 0 6.7379n 0 6.7579n {vdd} 8.2379n {vdd} 8.2579n 0
-+ 8.4879n 0 8.5079n {vdd} 9.7379n {vdd} 9.7579n 0 10.2379n 0 10.2579n {vdd} 11.2379n {vdd} 11.2579n 0
-+ 11.4879n 0 11.5079n {vdd} 11.7379n {vdd} 11.7579n 0)
-Vpl1 pl1 0 PWL(0 0 0.3629n 0 0.3829n {vdd} 0.8629n {vdd} 0.8829n 0 1.6129n 0 1.6329n {vdd} 1.8629n
-+ {vdd} 1.8829n 0 2.1129n 0 2.1329n {vdd} 2.3629n {vdd} 2.3829n 0 2.6129n 0 2.6329n {vdd} 3.1129n
-+ {vdd} 3.1329n 0 4.3629n 0 4.3829n {vdd} 4.6129n {vdd} 4.6329n 0 4.8629n 0 4.8829n {vdd} 5.8629n
-+ {vdd} 5.8829n 0 6.6129n 0 6.6329n {vdd} 7.3629n {vdd} 7.3829n 0 7.6129n 0 7.6329n {vdd} 8.1129n
-+ {vdd} 8.1329n 0 8.3629n 0 8.3829n {vdd} 8.8629n {vdd} 8.8829n 0 9.3629n 0 9.3829n {vdd} 9.6129n
-+ {vdd} 9.6329n 0 10.1129n 0 10.1329n {vdd} 10.3629n {vdd} 10.3829n 0 10.6129n 0 10.6329n {vdd}
-+ 10.8629n {vdd} 10.8829n 0 11.3629n 0 11.3829n {vdd} 11.6129n {vdd} 11.6329n 0)
+* Symbol k is decided at 0.1229n + k*0.125n, even k on ck and odd k on ckb, and the
+* latch outputs move 40 ps later. Sign s, D1 u and D2 l are independent PRBS7 phases
+* so that every u, l pair occurs. The patterns are inverted for the kit inverters.
+Vps0 ps0 0 PWL(0 0 1.1449n 0 1.1649n {vdd} 2.6449n {vdd} 2.6649n 0 2.8949n 0 2.9149n {vdd} 4.1449n
++ {vdd} 4.1649n 0 4.6449n 0 4.6649n {vdd} 5.6449n {vdd} 5.6649n 0 5.8949n 0 5.9149n {vdd} 6.1449n
++ {vdd} 6.1649n 0 6.3949n 0 6.4149n {vdd} 7.1449n {vdd} 7.1649n 0 8.1449n 0 8.1649n {vdd} 8.6449n
++ {vdd} 8.6649n 0 8.8949n 0 8.9149n {vdd} 9.6449n {vdd} 9.6649n 0 9.8949n 0 9.9149n {vdd} 10.1449n
++ {vdd} 10.1649n 0 10.6449n 0 10.6649n {vdd} 11.1449n {vdd} 11.1649n 0 11.8949n 0 11.9149n {vdd})
+Vps1 ps1 0 PWL(0 0 1.0199n 0 1.0399n {vdd} 1.7699n {vdd} 1.7899n 0 2.0199n 0 2.0399n {vdd} 2.5199n
++ {vdd} 2.5399n 0 2.7699n 0 2.7899n {vdd} 3.2699n {vdd} 3.2899n 0 3.7699n 0 3.7899n {vdd} 4.0199n
++ {vdd} 4.0399n 0 4.5199n 0 4.5399n {vdd} 4.7699n {vdd} 4.7899n 0 5.0199n 0 5.0399n {vdd} 5.2699n
++ {vdd} 5.2899n 0 5.7699n 0 5.7899n {vdd} 6.0199n {vdd} 6.0399n 0 7.0199n 0 7.0399n {vdd} 7.2699n
++ {vdd} 7.2899n 0 7.7699n 0 7.7899n {vdd} 8.5199n {vdd} 8.5399n 0 9.0199n 0 9.0399n {vdd} 9.2699n
++ {vdd} 9.2899n 0 9.5199n 0 9.5399n {vdd} 10.0199n {vdd} 10.0399n 0 10.2699n 0 10.2899n {vdd}
++ 10.5199n {vdd} 10.5399n 0 11.2699n 0 11.2899n {vdd} 11.5199n {vdd} 11.5399n 0)
+Vpu0 pu0 0 PWL(0 0 0.3949n 0 0.4149n {vdd} 0.6449n {vdd} 0.6649n 0 1.1449n 0 1.1649n {vdd} 1.3949n
++ {vdd} 1.4149n 0 2.3949n 0 2.4149n {vdd} 2.6449n {vdd} 2.6649n 0 3.1449n 0 3.1649n {vdd} 3.8949n
++ {vdd} 3.9149n 0 4.3949n 0 4.4149n {vdd} 4.6449n {vdd} 4.6649n 0 4.8949n 0 4.9149n {vdd} 5.3949n
++ {vdd} 5.4149n 0 5.6449n 0 5.6649n {vdd} 5.8949n {vdd} 5.9149n 0 6.6449n 0 6.6649n {vdd} 6.8949n
++ {vdd} 6.9149n 0 7.6449n 0 7.6649n {vdd} 8.1449n {vdd} 8.1649n 0 8.6449n 0 8.6649n {vdd} 9.1449n
++ {vdd} 9.1649n 0 9.3949n 0 9.4149n {vdd} 9.6449n {vdd} 9.6649n 0 9.8949n 0 9.9149n {vdd} 10.1449n
++ {vdd} 10.1649n 0 10.3949n 0 10.4149n {vdd} 10.6449n {vdd} 10.6649n 0)
+Vpu1 pu1 0 PWL(0 {vdd} 1.0199n {vdd} 1.0399n 0 1.2699n 0 1.2899n {vdd} 1.5199n {vdd} 1.5399n 0
++ 1.7699n 0 1.7899n {vdd} 2.5199n {vdd} 2.5399n 0 3.5199n 0 3.5399n {vdd} 4.0199n {vdd} 4.0399n 0
++ 4.2699n 0 4.2899n {vdd} 5.0199n {vdd} 5.0399n 0 5.2699n 0 5.2899n {vdd} 5.5199n {vdd} 5.5399n 0
++ 6.0199n 0 6.0399n {vdd} 6.5199n {vdd} 6.5399n 0 7.2699n 0 7.2899n {vdd} 7.5199n {vdd} 7.5399n 0
++ 7.7699n 0 7.7899n {vdd} 8.0199n {vdd} 8.0399n 0 8.2699n 0 8.2899n {vdd} 8.7699n {vdd} 8.7899n 0
++ 10.0199n 0 10.0399n {vdd} 10.2699n {vdd} 10.2899n 0 10.5199n 0 10.5399n {vdd} 11.5199n {vdd}
++ 11.5399n 0)
+Vpl0 pl0 0 PWL(0 {vdd} 0.3949n {vdd} 0.4149n 0 1.1449n 0 1.1649n {vdd} 1.3949n {vdd} 1.4149n 0
++ 2.1449n 0 2.1649n {vdd} 2.6449n {vdd} 2.6649n 0 3.1449n 0 3.1649n {vdd} 3.6449n {vdd} 3.6649n 0
++ 3.8949n 0 3.9149n {vdd} 4.1449n {vdd} 4.1649n 0 4.3949n 0 4.4149n {vdd} 4.6449n {vdd} 4.6649n 0
++ 4.8949n 0 4.9149n {vdd} 5.1449n {vdd} 5.1649n 0 6.8949n 0 6.9149n {vdd} 8.3949n {vdd} 8.4149n 0
++ 8.6449n 0 8.6649n {vdd} 9.8949n {vdd} 9.9149n 0 10.3949n 0 10.4149n {vdd} 11.3949n {vdd} 11.4149n 0
++ 11.6449n 0 11.6649n {vdd} 11.8949n {vdd} 11.9149n 0)
+Vpl1 pl1 0 PWL(0 0 0.5199n 0 0.5399n {vdd} 1.0199n {vdd} 1.0399n 0 1.7699n 0 1.7899n {vdd} 2.0199n
++ {vdd} 2.0399n 0 2.2699n 0 2.2899n {vdd} 2.5199n {vdd} 2.5399n 0 2.7699n 0 2.7899n {vdd} 3.2699n
++ {vdd} 3.2899n 0 4.5199n 0 4.5399n {vdd} 4.7699n {vdd} 4.7899n 0 5.0199n 0 5.0399n {vdd} 6.0199n
++ {vdd} 6.0399n 0 6.7699n 0 6.7899n {vdd} 7.5199n {vdd} 7.5399n 0 7.7699n 0 7.7899n {vdd} 8.2699n
++ {vdd} 8.2899n 0 8.5199n 0 8.5399n {vdd} 9.0199n {vdd} 9.0399n 0 9.5199n 0 9.5399n {vdd} 9.7699n
++ {vdd} 9.7899n 0 10.2699n 0 10.2899n {vdd} 10.5199n {vdd} 10.5399n 0 10.7699n 0 10.7899n {vdd}
++ 11.0199n {vdd} 11.0399n 0 11.5199n 0 11.5399n {vdd} 11.7699n {vdd} 11.7899n 0)
 
-* comparator latches, phase 0 on ck rising and phase 1 on ckb rising
-Xls0 0 vdrv ck ps0 s0 DFFHQNx1_ASAP7_75t_R
-Xlu0 0 vdrv ck pu0 u0 DFFHQNx1_ASAP7_75t_R
-Xll0 0 vdrv ck pl0 l0 DFFHQNx1_ASAP7_75t_R
-Xls1 0 vdrv ckb ps1 s1 DFFHQNx1_ASAP7_75t_R
-Xlu1 0 vdrv ckb pu1 u1 DFFHQNx1_ASAP7_75t_R
-Xll1 0 vdrv ckb pl1 l1 DFFHQNx1_ASAP7_75t_R
+* comparator latch outputs
+Xls0 0 vdrv ps0 s0 INVx1_ASAP7_75t_R
+Xlu0 0 vdrv pu0 u0 INVx1_ASAP7_75t_R
+Xll0 0 vdrv pl0 l0 INVx1_ASAP7_75t_R
+Xls1 0 vdrv ps1 s1 INVx1_ASAP7_75t_R
+Xlu1 0 vdrv pu1 u1 INVx1_ASAP7_75t_R
+Xll1 0 vdrv pl1 l1 INVx1_ASAP7_75t_R
 
 Xdut vddut 0 s0 s1 u0 u1 l0 l1 ck ckb ck2 ck2b o0 o1 qa0 qa1 qa2 qa3 qb0 qb1 qb2 qb3 deserialiser
 

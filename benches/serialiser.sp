@@ -1,9 +1,11 @@
 serialiser testbench: PRBS7 words from kit flip-flops, ck2 from clkdiv2, driver load
 
-Vdut vddut 0 {vdd}
-Vdiv vddiv 0 {vdd}
-Vdrv vdrv 0 {vdd}
-Vtx vtx 0 {vdd}
+* Supplies ramp up from zero because the operating point of this many latches
+* does not converge reliably at full supply.
+Vdut vddut 0 PWL(0 0 50p {vdd})
+Vdiv vddiv 0 PWL(0 0 50p {vdd})
+Vdrv vdrv 0 PWL(0 0 50p {vdd})
+Vtx vtx 0 PWL(0 0 50p {vdd})
 .csparam vsupply={vdd}
 
 * 4 GHz ck4 and ck4b through kit inverters

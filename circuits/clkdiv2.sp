@@ -59,7 +59,8 @@ Xdtg vdd vss next dm ckb ck clkdiv2_tg
 Xdmi vdd vss dm dmb clkdiv2_inv nf=2 $ drives the slave gate
 Xdfa vdd vss dmb dm ck ckb clkdiv2_tinv
 Xdts vdd vss dmb divb ck ckb clkdiv2_tg
-Xdsi vdd vss divb div clkdiv2_inv nf=2 $ nor, buffer, keeper
+* cleared with the synchroniser, so q is defined while rstb is low even with ck stopped
+Xdsi vdd vss divb runb div clkdiv2_nor
 Xdfb vdd vss div divb ckb ck clkdiv2_tinv
 
 * output buffers

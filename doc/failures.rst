@@ -63,6 +63,27 @@ DAC leakage at 105 °C
 Kit flip-flop without an operating point
    A lone DFFHQNx1 gives no DC operating point (NaN) at the fast corner and at typical. The comparator bench loads the outputs with kit inverters, and the lane finds its operating point by a transient.
 
+Serialiser, divider and deserialiser
+------------------------------------
+
+Kit cells with parasitics are slow
+   The first divider bench took 11 minutes at a 0.5 ps step. A 2 ps maximum step took 100 s and moved the figures by less than 0.1 ps.
+
+Comparisons inside .control
+   ``<`` and ``>`` in a ``let`` are file redirections in ngspice: they wrote a file named ``0`` and gave nonsense. The benches use ``lt``, ``gt``, ``eq`` and ``ne``.
+
+Vectors lost after linearize
+   ``linearize`` opens a new plot, so vectors defined before it are gone. They are now defined after it.
+
+No operating point with kit flip-flops and latches
+   Many kit DFFs and latches together leave the DC operating point unsolved, and gmin or iteration options did not help. The block benches ramp their supplies from zero over 50 ps.
+
+Divider output undefined with ck stopped
+   The divider's slave is now cleared by the synchronised reset, so q is defined whenever rstb is low. This added about 8 ps to clock-to-q at typical.
+
+Deserialiser bench runs at 0.25 ps steps
+   With its own supply source the deserialiser bench ran at about 250 s per ns and was stopped. The cause is not found. The deserialiser is exercised by the lane, whose error count covers its decode and ordering.
+
 Lane
 ----
 

@@ -20,8 +20,10 @@ AGGRESSOR_SEED = 0x35
 LEAVES = ["clkdiv2", "clkrep", "serialiser", "driver", "pad", "termination",
           "preamp", "latch", "refladder", "clkbuf", "deserialiser", "bias"]
 SETTLE_SYMBOLS = 16
-# the cross-coupled keepers give the operating point no unique solution, so it is found by a short transient at once
-OPTRAN = "optran 0 0 0 2p 2n 0"
+# the keepers and kit flip-flops leave the dc operating point unsolved, so it comes from a 12 ns transient with
+# the clocks at rest, long enough for the driver bias filters to charge from the 20 uA reference
+# the fast corner needs the finer step, which costs three more minutes, so it is the second try
+OPTRAN = ["optran 0 0 0 5p 12n 0", "optran 0 0 0 2p 12n 0"]
 TMAX = os.environ.get("SILDUAL_TMAX", "1p")
 
 
@@ -74,7 +76,7 @@ def sources(vdd_name):
     return lines
 
 
-def deck_text(env, files, symbols, sent_a, sent_b, ck2_rise, agg, t_stop, save, pre_run=False):
+def deck_text(env, files, symbols, sent_a, sent_b, ck2_rise, agg, t_stop, save, pre_run=False, optran=OPTRAN[0]):
     vdd = float(env["SIGNOFF_VDD"])
     lines = [f"* sildual lane at {env['corner']}", f".include {env['SIGNOFF_HEADER']}"]
     lines += [f".include {path}" for path in files]
@@ -101,7 +103,7 @@ def deck_text(env, files, symbols, sent_a, sent_b, ck2_rise, agg, t_stop, save, 
                  "txdp txdn txcp txcn ck2tx ck2txb tx")
     if pre_run:
         lines += ["Rloadd txdp txdn 150", "Rloadc txcp txcn 150"]
-        return "\n".join(lines + [".tran 1p 3n 0 1p", ".control", OPTRAN, "set wr_singlescale", "set wr_vecnames",
+        return "\n".join(lines + [".tran 1p 3n 0 1p", ".control", optran, "set wr_singlescale", "set wr_vecnames",
                                   "run", f"wrdata {save} v(ck2tx)", "quit", ".endc", ".end"]) + "\n"
 
     # two copies of the channel, each beside an aggressor pair
@@ -127,7 +129,7 @@ def deck_text(env, files, symbols, sent_a, sent_b, ck2_rise, agg, t_stop, save, 
             lines.append(f"Xcap{bit}{k} 0 vdd_io ck2rxb q{bit}{k} r{bit}{k} DFFHQNx1_ASAP7_75t_R")
 
     lines += [f".tran 1p {t_stop:.6e} 0 {TMAX}", ".options method=gear maxord=2",
-              ".control", OPTRAN, "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
+              ".control", optran, "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
               "let ptx = -v(vdd_tx)*i(vtx)", "let prx = -v(vdd_rx)*i(vrx)",
               f"wrdata {save} " + " ".join(WAVES), f"wrdata pre_{save} " + " ".join(PREAMP), "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -138,7 +140,20 @@ WAVES = ["v(rxdp)", "v(rxdn)", "v(xrx.ck)", "v(xrx.ckb)", "v(ck2rx)", "v(ck2rxb)
          *(f"v(r{bit}{k})" for bit in "ab" for k in range(4)), "ptx", "prx"]
 
 
-def ngspice(deck, folder, name):
+def ngspice(make_deck, folder, name):
+    """Run a deck, trying the next way to its operating point where the transient one fails."""
+    cpu = 0.0
+    for k, optran in enumerate(OPTRAN):
+        try:
+            return cpu + simulate(make_deck(optran), folder, name)
+        except measure.MeasureError as error:
+            cpu += error.args[1] if len(error.args) > 1 else 0.0
+            if "Transient op failed" not in str(error.args[0]) or k == len(OPTRAN) - 1:
+                raise measure.MeasureError(error.args[0]) from None
+            print(f"lane: {name}: the operating point failed with '{optran}', trying '{OPTRAN[k + 1]}'", file=sys.stderr)
+
+
+def simulate(deck, folder, name):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -146,10 +161,15 @@ def ngspice(deck, folder, name):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
+    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    failed = "Transient op failed" if "Transient op failed" in log else ""
     if done.returncode != 0:
-        raise measure.MeasureError(f"ngspice exited {done.returncode} on {name}; see {folder / (name + '.log')}")
-    measure.check_log(log)
-    return after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+        raise measure.MeasureError(f"ngspice exited {done.returncode} on {name} {failed}; see {folder / (name + '.log')}", cpu)
+    try:
+        measure.check_log(log)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{error} {failed}", cpu) from None
+    return cpu
 
 
 def aggressor(n, seed, vdd):
@@ -182,7 +202,7 @@ def run(args):
     vdd = float(env["SIGNOFF_VDD"])
 
     # divider phase of the transmitter, so the bench's data meet its flip-flops' setup
-    cpu = ngspice(deck_text(env, files, 0, None, None, 0, None, 0, "ck2.txt", pre_run=True), folder, "ck2")
+    cpu = ngspice(lambda optran: deck_text(env, files, 0, None, None, 0, None, 0, "ck2.txt", True, optran), folder, "ck2")
     t, waves = measure.read_wave(folder / "ck2.txt", ["v(ck2tx)"], 3e-9)
     rises = measure.crossings(t, waves["v(ck2tx)"], vdd / 2, "rise")
     rises = rises[rises > RELEASE + 0.5e-9]
@@ -196,9 +216,9 @@ def run(args):
     sent_a = prbs[64:64 + total]
     sent_b = prbs[:total]
     t_stop = first + WORD / 2 + total * UI + 3e-9
-    deck = deck_text(env, files, total, sent_a, sent_b, first, aggressor(total + 40, AGGRESSOR_SEED, vdd),
-                     t_stop, "lane.txt")
-    cpu += ngspice(deck, folder, "lane")
+    agg = aggressor(total + 40, AGGRESSOR_SEED, vdd)
+    cpu += ngspice(lambda optran: deck_text(env, files, total, sent_a, sent_b, first, agg, t_stop, "lane.txt", optran=optran),
+                   folder, "lane")
     t, w = measure.read_wave(folder / "lane.txt", WAVES, t_stop)
     _, pre = measure.read_wave(folder / "pre_lane.txt", PREAMP, t_stop)
     w |= pre
@@ -241,17 +261,15 @@ def eye_at_clock(t, v, w, vdd, levels, first, args):
     delay = measure.delay_by_xcorr(t[window], v[window], (w["v(xrx.xs0.prep)"] - w["v(xrx.xs0.pren)"])[window],
                                    max_delay=UI / 2, step=0.25e-12)
     edges = edges[(edges > first + 8 * WORD) & (edges < t[-1] - 2e-9)] - delay
-    instant = edges[0]
     n = len(edges)
-    span = np.arange(n) * UI
-    # which symbol each instant meets: the lag that best matches the sampled line to the sent levels
-    samples = measure.sample(t, v, instant + span)
-    best = None
-    for lag in range(len(levels) - n):
-        score = np.dot(samples, levels[lag:lag + n])
-        if best is None or score > best[0]:
-            best = (score, lag)
-    eye = measure.lane_eye(t, v, instant, UI, levels[best[1]:best[1] + n], n)
+    # one instant and the ui fit every edge to within the clock's duty error
+    instant = float(np.mean(edges - np.arange(n) * UI))
+    # which symbol each instant meets: the lag that best matches the first 64 samples to the sent levels
+    probe = measure.sample(t, v, instant + np.arange(64) * UI)
+    scores = [np.dot(probe, levels[lag:lag + 64]) for lag in range(len(levels) - 64)]
+    lag = int(np.argmax(scores))
+    n = min(n, len(levels) - lag)
+    eye = measure.lane_eye(t, v, instant, UI, levels[lag:lag + n], n)
     return eye | {"instant": instant, "symbols": n}
 
 
