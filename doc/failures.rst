@@ -93,6 +93,18 @@ No operating point for the whole lane
 Behavioural stand-ins too slow
    The first behavioural blocks used ideal switches and ternary B-sources, and the time step collapsed at each edge. Smooth tanh thresholds and conductances replaced them, but the behavioural lane still ran for more than 15 CPU minutes on 40 symbols without finishing, so the lane was closed on the transistor leaves directly and the stand-ins were kept only for debugging single blocks.
 
+Eye measured against the wrong symbols
+   The first lane runs closed with no bit errors but printed eyes of −390 mV. The search that matches the sampled line to the sent levels covered only 22 lags, fewer than the symbols between the start of the data and the first sampling instant. It now matches the first 64 samples over every lag.
+
+Operating point at the fast corner
+   The 5 ps transient operating point fails at the fast corner with the time step too small at the receiver's reference input. The lane then tries a 2 ps step, which converges, at three more CPU minutes.
+
+Equal time stamps in the waveform file
+   At eight printed digits two ngspice time points less than 1 fs apart printed as equal, and the waveform reader refused the file of the fast run. The lane now prints 13 digits.
+
+B errors at the fast corner (open)
+   The fast lane makes 2 B errors in 168 symbols with no A error, while the magnitude eye at the comparator inputs is open by 52 mV and the sampling instant is 0.047 UI from its centre. The fault therefore lies after the preamps, in the magnitude latches or the deserialiser's B path. The deserialiser's own bench has not finished a run, so a hold race there at the fastest corner is the first suspect. Not fixed yet.
+
 Measurement code
 ----------------
 

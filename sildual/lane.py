@@ -20,11 +20,12 @@ AGGRESSOR_SEED = 0x35
 LEAVES = ["clkdiv2", "clkrep", "serialiser", "driver", "pad", "termination",
           "preamp", "latch", "refladder", "clkbuf", "deserialiser", "bias"]
 SETTLE_SYMBOLS = 16
-# the keepers and kit flip-flops leave the dc operating point unsolved, so it comes from a 12 ns transient with
-# the clocks at rest, long enough for the driver bias filters to charge from the 20 uA reference
-# the fast corner needs the finer step, which costs three more minutes, so it is the second try
+# The keepers and kit flip-flops leave the dc operating point unsolved, so it comes from a 12 ns transient with
+# the clocks at rest, long enough for the driver's bias filters to charge. The fast corner needs the finer step.
 OPTRAN = ["optran 0 0 0 5p 12n 0", "optran 0 0 0 2p 12n 0"]
-TMAX = os.environ.get("SILDUAL_TMAX", "1p")
+# a 2 ps step cap moved the typical lane's eyes by at most 1.1 mV and 0.005 UI and its energy by 0.1 % against 1 ps,
+# at half the cpu time
+TMAX = os.environ.get("SILDUAL_TMAX", "2p")
 
 
 def corner_from_env():
@@ -76,7 +77,7 @@ def sources(vdd_name):
     return lines
 
 
-def deck_text(env, files, symbols, sent_a, sent_b, ck2_rise, agg, t_stop, save, pre_run=False, optran=OPTRAN[0]):
+def deck_text(env, files, sent_a, sent_b, ck2_rise, agg, t_stop, save, pre_run=False, optran=OPTRAN[0]):
     vdd = float(env["SIGNOFF_VDD"])
     lines = [f"* sildual lane at {env['corner']}", f".include {env['SIGNOFF_HEADER']}"]
     lines += [f".include {path}" for path in files]
@@ -129,7 +130,7 @@ def deck_text(env, files, symbols, sent_a, sent_b, ck2_rise, agg, t_stop, save, 
             lines.append(f"Xcap{bit}{k} 0 vdd_io ck2rxb q{bit}{k} r{bit}{k} DFFHQNx1_ASAP7_75t_R")
 
     lines += [f".tran 1p {t_stop:.6e} 0 {TMAX}", ".options method=gear maxord=2",
-              ".control", optran, "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
+              ".control", optran, "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
               "let ptx = -v(vdd_tx)*i(vtx)", "let prx = -v(vdd_rx)*i(vrx)",
               f"wrdata {save} " + " ".join(WAVES), f"wrdata pre_{save} " + " ".join(PREAMP), "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -202,7 +203,7 @@ def run(args):
     vdd = float(env["SIGNOFF_VDD"])
 
     # divider phase of the transmitter, so the bench's data meet its flip-flops' setup
-    cpu = ngspice(lambda optran: deck_text(env, files, 0, None, None, 0, None, 0, "ck2.txt", True, optran), folder, "ck2")
+    cpu = ngspice(lambda optran: deck_text(env, files, None, None, 0, None, 0, "ck2.txt", True, optran), folder, "ck2")
     t, waves = measure.read_wave(folder / "ck2.txt", ["v(ck2tx)"], 3e-9)
     rises = measure.crossings(t, waves["v(ck2tx)"], vdd / 2, "rise")
     rises = rises[rises > RELEASE + 0.5e-9]
@@ -217,7 +218,7 @@ def run(args):
     sent_b = prbs[:total]
     t_stop = first + WORD / 2 + total * UI + 3e-9
     agg = aggressor(total + 40, AGGRESSOR_SEED, vdd)
-    cpu += ngspice(lambda optran: deck_text(env, files, total, sent_a, sent_b, first, agg, t_stop, "lane.txt", optran=optran),
+    cpu += ngspice(lambda optran: deck_text(env, files, sent_a, sent_b, first, agg, t_stop, "lane.txt", optran=optran),
                    folder, "lane")
     t, w = measure.read_wave(folder / "lane.txt", WAVES, t_stop)
     _, pre = measure.read_wave(folder / "pre_lane.txt", PREAMP, t_stop)
@@ -278,7 +279,7 @@ def plot_eye(t, v, eye, path, corner):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
+    figure, axes = plt.subplots(figsize=(5, 3.5), dpi=64)
     for k in range(eye["symbols"] - 1):
         start = eye["instant"] + (k - 1) * UI
         window = (t >= start) & (t <= start + 2 * UI)
@@ -286,7 +287,7 @@ def plot_eye(t, v, eye, path, corner):
     axes.axvline(0, color="tab:red", linewidth=0.8)
     axes.set_xlabel("time from the sampling instant (UI)")
     axes.set_ylabel("line at the comparator inputs (mV)")
-    axes.set_title(f"transistor lane, {corner} corner, {eye['symbols']} symbols (schematic)")
+    axes.set_title(f"lane bench, {corner}, {eye['symbols']} symbols, schematic", fontsize=9)
     axes.set_xlim(-1, 1)
     axes.grid(alpha=0.3)
     figure.tight_layout()

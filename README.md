@@ -22,7 +22,58 @@ The receiver takes A from the sign of the line with a StrongARM comparator. It t
 
 ## Results
 
-RESULTS
+Every figure below is from the schematic (hand-written SPICE with estimated wire loads), simulated in ngspice by `signoff sim` on the benches of `signoff/sildual.toml`. No layout exists. The lane ran with no mismatch, every trim at zero and reference code 16.
+
+### Lane
+
+Runs of the lane bench (`signoff sim signoff/sildual.toml lane --corner C`), 168 symbols (336 bits) of PRBS7 compared after settling, A and B together. The eye figures are taken at the latch clock edges referred back through the preamp's delay, over 144 symbols, and are the worst phase. A short run proves no low error rate.
+
+| Figure | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| bit errors (A + B) | 0 | 0 | 0 | 2 (B) |
+| symbols compared | ≥ 127 | 168 | 168 | 168 |
+| sign eye height (mV) | ≥ 35 at slow | 74.9 | 93.9 | 62.2 |
+| magnitude eye height (mV) | ≥ 35 at slow | 69.0 | 73.6 | 51.8 |
+| magnitude eye width (UI) | ≥ 0.40 at slow | 0.805 | 0.802 | 0.782 |
+| sampling instant from eye centre (UI) | ±0.15 | −0.009 | +0.054 | −0.047 |
+| energy (pJ/bit) | ≤ 1.1 at typical | 0.199 | 0.180 | 0.214 |
+| CPU time (s) | | 2457 | 1428 | about 1500, from the process list |
+
+The typical run used a 1 ps time-step cap, and its eye figures were measured again from the same waveforms after a fix to the eye alignment. The slow and fast runs, and the lane bench as committed, use a 2 ps cap. The fast run's waveform file held time stamps printed equal at 8 digits, so its figures were taken from the same waveforms with those rows merged, and the bench now prints 13 digits. The 2 ps cap on the typical lane moved the eyes by at most 1.1 mV and 0.005 UI and the energy by 0.1 %, at half the CPU time.
+
+![eye at the comparator inputs, typical corner](doc/lane_eye_typical.png)
+
+### Blocks
+
+From the block benches (`signoff sim ... --corner typical,slow,fast`), one row each where the specification or the design review sets a limit.
+
+| Bench | Figure | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|---|
+| driver | inner-to-outer level ratio at the far end | 0.30 to 0.36 | 0.340 | 0.354 | 0.340 |
+| driver | levels +3 / +1 / −1 / −3 (mV) | | 177 / 60 / −60 / −178 | 144 / 51 / −51 / −145 | 204 / 69 / −69 / −204 |
+| driver | common mode at the termination (V) | 0.40 vdd | 0.277 | 0.265 | 0.289 |
+| driver | line with en low (mV) | ≤ 1 | 0.008 | 0.007 | 0.008 |
+| driver | supply current (mA) | | 1.30 | 1.28 | 1.30 |
+| preamp | gain | 2 to 3 | 2.24 | 2.10 | 2.04 |
+| preamp | bandwidth (GHz) | | 6.9 | 7.2 | 7.3 |
+| preamp | gm at ±180 mV over gm at zero | ≥ 0.8 | 0.98 | 0.89 | 1.01 |
+| preamp | tail voltage (V) | ≥ 0.1 | 0.137 | 0.129 | 0.161 |
+| preamp | trim step, no mismatch (mV) | ≤ 3 | 1.28 | 1.04 | 1.61 |
+| preamp | trim range, no mismatch (mV) | ≥ 45 | 73.6 | 59.4 | 92.6 |
+| comparator | decisions at 4 GHz all right | 1 | 1 | 1 | 1 |
+| comparator | clock to q, 2 mV in (ps) | | 45 | 67 | 32 |
+| clocks | clkrep less clkbuf delay (ps) | ±5 | +1.4 | −1.9 | +2.2 |
+| clocks | ck duty (%) | | 50.3 | 49.8 | 50.1 |
+| refladder | reference at code 0 / 16 / 31 (mV) | code 0 ≤ 1 | 0.04 / 119 / 227 | 0.55 / 101 / 193 | 0.01 / 139 / 263 |
+| clkdiv2 | divides and resets cleanly | 1 | 1 | 1 | 1 |
+| serialiser | order of the serial stream | 1 | 1 | 1 | 1 |
+| serialiser | narrowest symbol at its output (UI) | ≥ 0.9 | 0.972 | 0.961 | 0.978 |
+
+The channel model gives 1.98 dB of differential loss at 4 GHz and 39 ps of delay; its netlist agrees with the analytic model within 0.015 dB to 16 GHz (`tests/test_channel.py`).
+
+![channel loss and crosstalk](doc/channel_loss.png)
+
+Mismatch, the model, the logic and the flow are not built yet; `signoff/pending` lists them with every other open item.
 
 ## Set-up and use
 
