@@ -103,7 +103,7 @@ Equal time stamps in the waveform file
    At eight printed digits two ngspice time points less than 1 fs apart printed as equal, and the waveform reader refused the file of the fast run. The lane now prints 13 digits.
 
 B errors at the fast corner (open)
-   The fast lane makes 2 B errors in 168 symbols with no A error, while the magnitude eye at the comparator inputs is open by 52 mV and the sampling instant is 0.047 UI from its centre. The fault therefore lies after the preamps, in the magnitude latches or the deserialiser's B path. The deserialiser's own bench has not finished a run, so a hold race there at the fastest corner is the first suspect. Not fixed yet.
+   The fast lane makes 2 B errors in 168 symbols with no A error, while the magnitude eye at the comparator inputs is open by 52 mV and the fitted sampling instant is 0.047 UI early. Both errors fall in the same slot of the word, on an outer level that follows the opposite outer level (+3 after −3, and −3 after +3), which is the largest overdrive a magnitude comparator recovers from. The first suspects are the magnitude preamp's recovery from a saturating input and an early sampling phase on that slot; a hold race in the deserialiser's B path is not ruled out, since its own bench has not finished a run. Not fixed yet.
 
 Measurement code
 ----------------

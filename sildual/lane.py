@@ -19,7 +19,6 @@ DATA_START = 1.5e-9
 AGGRESSOR_SEED = 0x35
 LEAVES = ["clkdiv2", "clkrep", "serialiser", "driver", "pad", "termination",
           "preamp", "latch", "refladder", "clkbuf", "deserialiser", "bias"]
-SETTLE_SYMBOLS = 16
 # The keepers and kit flip-flops leave the dc operating point unsolved, so it comes from a 12 ns transient with
 # the clocks at rest, long enough for the driver's bias filters to charge. The fast corner needs the finer step.
 OPTRAN = ["optran 0 0 0 5p 12n 0", "optran 0 0 0 2p 12n 0"]
@@ -229,14 +228,14 @@ def run(args):
     reads = reads[(reads > first) & (reads < t[-1] - 50e-12)] + 30e-12
     recv = {bit: np.stack([measure.sample(t, w[f"v(r{bit}{k})"], reads) < vdd / 2 for k in range(4)], axis=1)
             .reshape(-1).astype(np.uint8) for bit in "ab"}
-    skip = SETTLE_SYMBOLS
-    lag, err_a, err_b, compared = measure.align_pair(sent_a, sent_b, recv["a"][skip:], recv["b"][skip:],
+    # the lag takes up the pipeline, so what the flip-flops held before the data arrived is never compared
+    lag, err_a, err_b, compared = measure.align_pair(sent_a, sent_b, recv["a"], recv["b"],
                                                      max_lag=total, min_compare=args.symbols)
 
     # eye at the comparator inputs, at the latch clock edges referred back through the preamp
     v = w["v(rxdp)"] - w["v(rxdn)"]
     levels = measure.symbols(sent_a, sent_b)
-    eye = eye_at_clock(t, v, w, vdd, levels, first, args)
+    eye = eye_at_clock(t, v, w, vdd, levels, first)
     if args.plot:
         plot_eye(t, v, eye, args.plot, env["corner"])
 
@@ -253,7 +252,7 @@ def run(args):
     return results
 
 
-def eye_at_clock(t, v, w, vdd, levels, first, args):
+def eye_at_clock(t, v, w, vdd, levels, first):
     """Eye of the line at the instants that the latch clocks sample it."""
     edges = np.sort(np.concatenate([measure.crossings(t, w["v(xrx.ck)"], vdd / 2, "rise"),
                                     measure.crossings(t, w["v(xrx.ckb)"], vdd / 2, "rise")]))
