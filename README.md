@@ -32,14 +32,16 @@ Runs of the lane bench (`signoff sim signoff/sildual.toml lane --corner C`), 168
 |---|---|---|---|---|
 | bit errors (A + B) | 0 | 0 | 0 | 2 (B) |
 | symbols compared | ≥ 127 | 168 | 168 | 168 |
-| sign eye height (mV) | ≥ 35 at slow | 74.9 | 93.9 | 62.2 |
-| magnitude eye height (mV) | ≥ 35 at slow | 69.0 | 73.6 | 51.8 |
-| magnitude eye width (UI) | ≥ 0.40 at slow | 0.805 | 0.802 | 0.782 |
-| sampling instant from eye centre (UI) | ±0.15 | −0.009 | +0.054 | −0.047 |
+| sign eye height (mV) | ≥ 35 at slow | 75.0 | 93.9 | 62.2 |
+| magnitude eye height (mV) | ≥ 35 at slow | 67.9 | 73.6 | 51.8 |
+| magnitude eye width (UI) | ≥ 0.40 at slow | 0.810 | 0.802 | 0.782 |
+| sampling instant from eye centre (UI) | ±0.15 | −0.008 | +0.054 | −0.047 |
 | energy (pJ/bit) | ≤ 1.1 at typical | 0.199 | 0.180 | 0.214 |
-| CPU time (s) | | 2457 | 1428 | about 1500, from the process list |
+| CPU time (s) | | 1774 | 1428 | 2252 |
 
-The typical run used a 1 ps time-step cap, and its eye figures were measured again from the same waveforms after a fix to the eye alignment. The slow and fast runs, and the lane bench as committed, use a 2 ps cap. The fast run's waveform file held time stamps printed equal at 8 digits, so its figures were taken from the same waveforms with those rows merged, and the bench now prints 13 digits. The 2 ps cap on the typical lane moved the eyes by at most 1.1 mV and 0.005 UI and the energy by 0.1 %, at half the CPU time.
+The typical and fast figures come from the lane bench in a clean-clone run of `.ci/run` on this design, the slow figures from a `signoff sim` run of the same bench. The fast lane needed the second, finer transient operating point, which its CPU time includes. All three use the committed 2 ps time-step cap. An earlier typical run with a 1 ps cap gave 74.9 mV, 69.0 mV, 0.805 UI, −0.009 UI and 0.199 pJ/bit (2457 CPU s), so the cap moves the eyes by at most 1.1 mV and 0.005 UI at about 70 % of the CPU time.
+
+The eye plot below is from the 1 ps typical run.
 
 ![eye at the comparator inputs, typical corner](doc/lane_eye_typical.png)
 
