@@ -1,0 +1,91 @@
+module regs #(
+  parameter int PAIRS = 8
+) (
+  input  logic                  clk_cfg,
+  input  logic                  rst,
+  input  logic [9:0]            address,
+  input  logic [31:0]           write_data,
+  input  logic                  write,
+  output logic [31:0]           read_data,
+  input  logic                  clock_present,
+  input  logic [32*PAIRS-1:0]   pair_status,
+  input  logic [42*PAIRS-1:0]   trims,
+  input  logic [256*PAIRS-1:0]  counts,
+  output logic                  train_toggle,
+  output logic                  arm_toggle,
+  output logic                  clear_toggle,
+  output logic [4:0]            reference,
+  output logic [71:0]           timeouts
+);
+
+  localparam logic [9:0] CONTROL = 10'h000;
+  localparam logic [9:0] STATUS = 10'h001;
+  localparam logic [9:0] REFERENCE = 10'h002;
+  localparam logic [9:0] TIMEOUT = 10'h003;
+  localparam logic [9:0] PAIR = 10'h010;
+  localparam logic [9:0] TRIM_SU = 10'h020;
+  localparam logic [9:0] TRIM_L = 10'h030;
+  localparam logic [9:0] COUNT = 10'h100;
+
+  // time-outs in clk_cfg cycles, for a 125 MHz clk_cfg: idle 32, calibration 256, lock 128,
+  // search 1536, check 64 and alignment 512 word clocks
+  localparam logic [71:0] TIMEOUT_RESET = {12'd128, 12'd16, 12'd384, 12'd32, 12'd64, 12'd8};
+
+  logic [PAIRS-1:0] failed;
+  logic [PAIRS-1:0] mission;
+  logic [PAIRS-1:0] aligned;
+
+  always_comb
+    for (int p = 0; p < PAIRS; p++) begin
+      failed[p] = pair_status[32 * p + 7];
+      mission[p] = pair_status[32 * p +: 3] == 3'd5;
+      aligned[p] = pair_status[32 * p + 15];
+    end
+
+  always_ff @(posedge clk_cfg or posedge rst)
+    if (rst) begin
+      train_toggle <= 1'b0;
+      arm_toggle <= 1'b0;
+      clear_toggle <= 1'b0;
+      reference <= 5'd16;
+      timeouts <= TIMEOUT_RESET;
+    end else if (write) begin
+      if (address == CONTROL) begin
+        train_toggle <= train_toggle ^ write_data[0];
+        arm_toggle <= arm_toggle ^ write_data[1];
+        clear_toggle <= clear_toggle ^ write_data[2];
+      end
+      if (address == REFERENCE)
+        reference <= write_data[4:0];
+      for (int t = 0; t < 6; t++)
+        if (address == TIMEOUT + 10'(t))
+          timeouts[12 * t +: 12] <= write_data[11:0];
+    end
+
+  // Trims and counts come from the word clock domain without a handshake. They are
+  // static once a pair is in mission; a count read while it moves may be off by a carry.
+  always_ff @(posedge clk_cfg or posedge rst)
+    if (rst) begin
+      read_data <= 32'h0;
+    end else begin
+      read_data <= 32'h0;
+      if (address == STATUS)
+        read_data <= {aligned, mission, failed, 7'h0, clock_present};
+      if (address == REFERENCE)
+        read_data <= {27'h0, reference};
+      for (int t = 0; t < 6; t++)
+        if (address == TIMEOUT + 10'(t))
+          read_data <= {20'h0, timeouts[12 * t +: 12]};
+      for (int p = 0; p < PAIRS; p++) begin
+        if (address == PAIR + 10'(p))
+          read_data <= pair_status[32 * p +: 32];
+        if (address == TRIM_SU + 10'(p))
+          read_data <= {4'h0, trims[42 * p +: 28]};
+        if (address == TRIM_L + 10'(p))
+          read_data <= {18'h0, trims[42 * p + 28 +: 14]};
+      end
+      if (address[9:8] == COUNT[9:8] && 32'(address[7:5]) < PAIRS)
+        read_data <= {24'h0, counts[256 * address[7:5] + 8 * address[4:0] +: 8]};
+    end
+
+endmodule

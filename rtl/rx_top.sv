@@ -1,0 +1,277 @@
+module rx_top #(
+  parameter int PAIRS = 8
+) (
+  input  logic                  ck2,
+  input  logic                  rst_n,
+  input  logic                  clk_cfg,
+  input  logic [9:0]            cfg_address,
+  input  logic [31:0]           cfg_write_data,
+  input  logic                  cfg_write,
+  output logic [31:0]           cfg_read_data,
+  input  logic [4*PAIRS-1:0]    q_a,
+  input  logic [4*PAIRS-1:0]    q_b,
+  output logic [PAIRS-1:0]      cal,
+  output logic [2*PAIRS-1:0]    mode,
+  output logic [5*PAIRS-1:0]    reference,
+  output logic [42*PAIRS-1:0]   trim,
+  output logic                  word_clk,
+  output logic [16*PAIRS-1:0]   data_a,
+  output logic [16*PAIRS-1:0]   data_b,
+  output logic [PAIRS-1:0]      data_valid
+);
+  import sildual_pkg::*;
+
+  logic [1:0] ck2_reset;
+  logic [1:0] word_reset;
+  logic [1:0] cfg_reset;
+  logic ck2_rst;
+  logic word_rst;
+  logic cfg_rst;
+  logic [6:0] divider;
+  logic clock_present;
+  logic train_toggle;
+  logic arm_toggle;
+  logic clear_toggle;
+  logic [2:0] clear_sync;
+  logic clear;
+  logic [4:0] cfg_reference;
+  logic [71:0] timeouts;
+  logic [32*PAIRS-1:0] pair_status;
+  logic [256*PAIRS-1:0] counts;
+
+  // resets, asserted at once and released on each clock
+  always_ff @(posedge ck2 or negedge rst_n)
+    if (!rst_n)
+      ck2_reset <= 2'b11;
+    else
+      ck2_reset <= {ck2_reset[0], 1'b0};
+
+  always_ff @(posedge word_clk or negedge rst_n)
+    if (!rst_n)
+      word_reset <= 2'b11;
+    else
+      word_reset <= {word_reset[0], ck2_rst};
+
+  always_ff @(posedge clk_cfg or negedge rst_n)
+    if (!rst_n)
+      cfg_reset <= 2'b11;
+    else
+      cfg_reset <= {cfg_reset[0], 1'b0};
+
+  assign ck2_rst = ck2_reset[1];
+  assign word_rst = word_reset[1];
+  assign cfg_rst = cfg_reset[1];
+
+  // word clock, ck2 divided by four
+  always_ff @(posedge ck2 or posedge ck2_rst)
+    if (ck2_rst)
+      divider <= 7'd0;
+    else
+      divider <= divider + 7'd1;
+
+  assign word_clk = divider[1];
+
+  clock_monitor monitor (
+    .clk_cfg(clk_cfg),
+    .rst(cfg_rst),
+    .toggle(divider[6]),
+    .present(clock_present)
+  );
+
+  always_ff @(posedge word_clk or posedge word_rst)
+    if (word_rst)
+      clear_sync <= 3'b0;
+    else
+      clear_sync <= {clear_sync[1:0], clear_toggle};
+
+  assign clear = clear_sync[2] ^ clear_sync[1];
+
+  regs #(.PAIRS(PAIRS)) registers (
+    .clk_cfg(clk_cfg),
+    .rst(cfg_rst),
+    .address(cfg_address),
+    .write_data(cfg_write_data),
+    .write(cfg_write),
+    .read_data(cfg_read_data),
+    .clock_present(clock_present),
+    .pair_status(pair_status),
+    .trims(trim),
+    .counts(counts),
+    .train_toggle(train_toggle),
+    .arm_toggle(arm_toggle),
+    .clear_toggle(clear_toggle),
+    .reference(cfg_reference),
+    .timeouts(timeouts)
+  );
+
+  for (genvar p = 0; p < PAIRS; p++) begin : pair
+    logic [15:0] word_a;
+    logic [15:0] word_b;
+    logic found;
+    logic aligned;
+    logic [3:0] shift;
+    logic arm;
+    logic hold;
+    logic reseed;
+    logic [6:0] state_a;
+    logic locked_a;
+    logic locked_b;
+    logic [15:0] errors_a;
+    logic [15:0] errors_b;
+    logic valid_a;
+    logic valid_b;
+    logic [15:0] checked_a;
+    logic [15:0] checked_b;
+    logic [127:0] counts_a;
+    logic [127:0] counts_b;
+    logic cal_start;
+    logic cal_done;
+    logic pair_cal;
+    logic [1:0] pair_mode;
+    logic [41:0] cal_codes;
+    logic [5:0] flagged;
+    logic search_start;
+    logic search_done;
+    logic search_valid;
+    logic [27:0] search_codes;
+    logic [4:0] pair_reference;
+    logic [2:0] state;
+    logic retried;
+    logic fail;
+    logic timed_out;
+    logic [41:0] codes;
+
+    rx4to16 deserialiser (
+      .ck2(ck2),
+      .word_clk(word_clk),
+      .rst(word_rst),
+      .q_a(q_a[4 * p +: 4]),
+      .q_b(q_b[4 * p +: 4]),
+      .arm(arm),
+      .word_a(word_a),
+      .word_b(word_b),
+      .data_a(data_a[16 * p +: 16]),
+      .data_b(data_b[16 * p +: 16]),
+      .found(found),
+      .aligned(aligned),
+      .valid(data_valid[p]),
+      .shift(shift)
+    );
+
+    prbs_checker checker_a (
+      .clk(word_clk),
+      .rst(word_rst),
+      .word(word_a),
+      .leader_state(7'h0),
+      .leader_locked(1'b0),
+      .hold(hold),
+      .reseed(reseed),
+      .clear(clear),
+      .state(state_a),
+      .locked(locked_a),
+      .checking(),
+      .errors(errors_a),
+      .errors_valid(valid_a),
+      .checked_word(checked_a),
+      .counts(counts_a)
+    );
+
+    prbs_checker #(.FOLLOW(1'b1)) checker_b (
+      .clk(word_clk),
+      .rst(word_rst),
+      .word(word_b),
+      .leader_state(state_a),
+      .leader_locked(locked_a),
+      .hold(hold),
+      .reseed(reseed),
+      .clear(clear),
+      .state(),
+      .locked(locked_b),
+      .checking(),
+      .errors(errors_b),
+      .errors_valid(valid_b),
+      .checked_word(checked_b),
+      .counts(counts_b)
+    );
+
+    offset_cal calibration (
+      .clk(word_clk),
+      .rst(word_rst),
+      .start(cal_start),
+      .word_a(word_a),
+      .word_b(word_b),
+      .cal(pair_cal),
+      .mode(pair_mode),
+      .done(cal_done),
+      .codes(cal_codes),
+      .flagged(flagged)
+    );
+
+    ref_search search (
+      .clk(word_clk),
+      .rst(word_rst),
+      .start(search_start),
+      .calibrated(cal_codes[41:14]),
+      .sign_word(checked_a),
+      .a_errors(errors_a),
+      .b_errors(errors_b),
+      .errors_valid(valid_a && valid_b),
+      .codes(search_codes),
+      .done(search_done),
+      .valid(search_valid)
+    );
+
+    sequencer control (
+      .word_clk(word_clk),
+      .word_rst(word_rst),
+      .clk_cfg(clk_cfg),
+      .cfg_rst(cfg_rst),
+      .train_toggle(train_toggle),
+      .arm_toggle(arm_toggle),
+      .cfg_reference(cfg_reference),
+      .timeouts(timeouts),
+      .cal_done(cal_done),
+      .cal_flagged(|flagged),
+      .locked(locked_a && locked_b),
+      .errors_valid(valid_a && valid_b),
+      .errors(|{errors_a, errors_b}),
+      .search_done(search_done),
+      .search_valid(search_valid),
+      .aligned(aligned),
+      .cal_start(cal_start),
+      .search_start(search_start),
+      .reseed(reseed),
+      .hold(hold),
+      .arm(arm),
+      .reference(pair_reference),
+      .state(state),
+      .retried(retried),
+      .fail(fail),
+      .timed_out(timed_out)
+    );
+
+    // the magnitude comparators take the search codes from the search on
+    assign codes[13:0] = cal_codes[13:0];
+    assign codes[41:14] = state >= 3'd3 ? search_codes : cal_codes[41:14];
+
+    // outputs to the comparators and the deserialiser
+    always_ff @(posedge word_clk or posedge word_rst)
+      if (word_rst) begin
+        cal[p] <= 1'b0;
+        mode[2 * p +: 2] <= 2'b00;
+        reference[5 * p +: 5] <= 5'd0;
+        trim[42 * p +: 42] <= 42'h0;
+      end else begin
+        cal[p] <= pair_cal;
+        mode[2 * p +: 2] <= pair_mode;
+        reference[5 * p +: 5] <= pair_reference;
+        for (int c = 0; c < 6; c++)
+          trim[42 * p + 7 * c +: 7] <= sign_magnitude(codes[7 * c +: 7]);
+      end
+
+    assign pair_status[32 * p +: 32] = {7'h0, pair_reference, shift, aligned, found, flagged,
+                                         fail, search_valid, retried, timed_out, locked_a && locked_b, state};
+    assign counts[256 * p +: 256] = {counts_b, counts_a};
+  end
+
+endmodule

@@ -1,0 +1,378 @@
+import copy
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import Timer
+
+from bench import CONTROL, MARKER_A, PAIRS, Bench, load_case
+
+CASE = Path(os.environ.get("SILDUAL_CASE", Path(__file__).resolve().parents[1] / "cases" / "training_synthetic.json"))
+BUDGET_WORDS = 4096
+VOTES = 15
+NAMES = ("s0", "s1", "u0", "u1", "l0", "l1")
+MAGNITUDE = ("u0", "u1", "l0", "l1")
+nominal = {}
+bench_case = cocotb.test(timeout_time=20, timeout_unit="us")
+alignment_shifts = {}
+
+
+def synthetic():
+    return load_case(CASE)
+
+
+def sar(decide):
+    """Python mirror of the successive approximation, with decide(code) -> 0/1 free of noise."""
+    first = decide(0)
+    sign = 1 if first else -1
+    magnitude = 0
+    for bit in range(5, -1, -1):
+        trial = magnitude | (1 << bit)
+        if decide(sign * trial) == first:
+            magnitude = trial
+    return sign * magnitude, magnitude == 63
+
+
+def shift_table(case, pair, name, table, millivolts):
+    entry = case["pairs"][pair]["comparators"][name]
+    entry[table] = [v + millivolts for v in entry[table]]
+
+
+async def start(dut, case=None, shift=0, rx_delay_ck2=0, tx_lead_words=0, release_tx=True):
+    bench = Bench(dut, case or synthetic(), shift=shift)
+    await bench.start()
+    cocotb.start_soon(bench.monitor())
+    if release_tx:
+        await bench.release_tx()
+        if tx_lead_words:
+            await bench.wait_words(tx_lead_words)
+    await bench.release_rx(rx_delay_ck2)
+    return bench
+
+
+def threshold_errors(bench, pair, codes):
+    """Distance (mV) of each magnitude threshold from the centre of its eye over the last 1,000 symbols sent."""
+    lane = bench.lane
+    last = len(lane.pairs[pair].a) - 20
+    errors = {}
+    for name in MAGNITUDE:
+        low, high = lane.eye(pair, name, last - 1000, last)
+        trip = lane.pairs[pair].trip(name, codes[name], 16)
+        errors[name] = trip - (low + high) / 2
+    return errors
+
+
+def tolerance_mv(case, pair, name):
+    table = case["pairs"][pair]["comparators"][name]["trip_ref16_mv"]
+    step = max(table[k + 1] - table[k] for k in range(126))
+    return 2 * step + 1.0
+
+
+async def check_trained(bench, case, pairs=range(PAIRS)):
+    for p in pairs:
+        fields = await bench.pair_status(p)
+        assert fields["state"] == "mission" and not fields["fail"], f"pair {p}: {fields}, states {bench.states[p]}"
+        assert fields["reference"] == 16, f"pair {p}: reference code {fields['reference']}"
+        codes = await bench.trims(p)
+        for name, error in threshold_errors(bench, p, codes).items():
+            limit = tolerance_mv(case, p, name)
+            assert abs(error) <= limit, f"pair {p} {name}: threshold {error:+.1f} mV from its eye centre (limit {limit:.1f})"
+    assert not bench.violations, "\n".join(bench.violations[:10])
+
+
+async def trained(dut, **options):
+    bench = await start(dut, **options)
+    words = await bench.train(limit_words=BUDGET_WORDS)
+    assert words is not None, "training did not end inside the budget"
+    return bench, words
+
+
+@bench_case
+async def nominal_training(dut):
+    """Calibration on a live line, reference code 16 in the lock wait, checkers held through the search, final check."""
+    case = synthetic()
+    bench, words = await trained(dut, case=case, tx_lead_words=50)
+    await check_trained(bench, case)
+    for p in range(PAIRS):
+        codes = await bench.trims(p)
+        nominal[p] = codes
+        for c, name in enumerate(NAMES):
+            table = case["pairs"][p]["comparators"][name]["trip_ref0_mv"]
+            expected, _ = sar(lambda code: 1 if table[code + 63] < 0 else 0)
+            found = bench.cal_codes[p][c]
+            assert abs(found - expected) <= 1, f"pair {p} {name}: calibrated {found}, mirror {expected}"
+        assert [state for _, state in bench.states[p]] == ["calibrate", "lock", "search", "check", "mission"], \
+            f"pair {p}: {bench.states[p]}"
+    dut._log.info("trained in %.0f word clocks", words)
+
+
+@bench_case
+async def retrain_on_register_write(dut):
+    """A write of the train bit after mission takes every pair through training again."""
+    case = synthetic()
+    bench, _ = await trained(dut, case=case)
+    await bench.write("rx", CONTROL, 1)
+    await bench.wait_words(64)
+    await bench.train(limit_words=2 * BUDGET_WORDS)
+    await check_trained(bench, case)
+    for p in range(PAIRS):
+        assert [state for _, state in bench.states[p]][-5:] == ["calibrate", "lock", "search", "check", "mission"], \
+            f"pair {p}: {bench.states[p]}"
+
+
+@bench_case
+async def unequal_gain_mismatch(dut):
+    """Every magnitude threshold goes to its own eye centre with unequal reference gain mismatches."""
+    case = synthetic()
+    gains = (0.08, -0.06, 0.03, -0.09)
+    for p in range(PAIRS):
+        for k, name in enumerate(MAGNITUDE):
+            sign = 1 if name[0] == "u" else -1
+            shift_table(case, p, name, "trip_ref16_mv", sign * 120.0 * gains[(k + p) % 4])
+    bench, _ = await trained(dut, case=case)
+    await check_trained(bench, case)
+
+
+@bench_case
+async def one_offset_moves_one_window(dut):
+    """A threshold 10 mV higher on u1 of pair 2 moves only that comparator's code."""
+    case = synthetic()
+    shift_table(case, 2, "u1", "trip_ref16_mv", 10.0)
+    bench, _ = await trained(dut, case=case)
+    await check_trained(bench, case)
+    if not nominal:
+        raise AssertionError("needs nominal_training first")
+    for p in range(PAIRS):
+        codes = await bench.trims(p)
+        for name in NAMES:
+            moved = codes[name] - nominal[p][name]
+            if (p, name) == (2, "u1"):
+                assert -11 <= moved <= -5, f"pair 2 u1 moved by {moved} codes"
+            else:
+                assert abs(moved) <= 2, f"pair {p} {name} moved by {moved} codes"
+
+
+@bench_case
+async def each_error_counted_once(dut):
+    """Sixteen wrong bits, two words and one symbol apart, count once each in sixteen slots."""
+    bench, _ = await trained(dut)
+    await bench.write("rx", CONTROL, 4)
+    await bench.wait_words(8)
+    first = bench.lane.first_symbol() + 64
+    for i in range(16):
+        bench.lane.flips[(1, first + 33 * i)] = "a"
+        bench.lane.flips[(6, first + 33 * i + 3)] = "b"
+    await bench.wait_words(48)
+    assert not bench.lane.flips, "not every error was sent"
+    a1, b1, a6, b6 = [await bench.counts(p, bit) for p, bit in ((1, 0), (1, 1), (6, 0), (6, 1))]
+    assert a1 == [1] * 16 and b6 == [1] * 16, f"pair 1 A {a1}, pair 6 B {b6}"
+    assert sum(b1) == 0 and sum(a6) == 0, f"pair 1 B {b1}, pair 6 A {a6}"
+    assert sum(await bench.counts(0, 0)) + sum(await bench.counts(0, 1)) == 0
+
+
+@bench_case
+async def stuck_input_counts_errors(dut):
+    """B of pair 3 stuck low and A of pair 4 stuck high count as errors and lose lock after eight words."""
+    bench, _ = await trained(dut)
+    await bench.write("rx", CONTROL, 4)
+    bench.lane.stuck = {3: ("b", 0), 4: ("a", 1)}
+    await bench.wait_words(24)
+    b3 = sum(await bench.counts(3, 1))
+    a4 = sum(await bench.counts(4, 0))
+    assert b3 >= 40 and a4 >= 40, f"pair 3 B errors {b3}, pair 4 A errors {a4}"
+    for p in (3, 4):
+        assert not (await bench.pair_status(p))["locked"], f"pair {p} still locked on a stuck input"
+    assert (await bench.pair_status(5))["locked"]
+
+
+@bench_case
+async def no_lock_on_quiet_line(dut):
+    """With the TX held in reset the line is quiet: no checker locks and every pair times out and is flagged."""
+    bench = await start(dut, release_tx=False)
+    await bench.wait_words(900)
+    status = await bench.status()
+    assert status["fail"] == 0xFF and status["mission"] == 0, status
+    for p in range(PAIRS):
+        fields = await bench.pair_status(p)
+        assert fields["timed_out"] and fields["retried"] and fields["cal_flags"] == 0, f"pair {p}: {fields}"
+    assert not any(bench.locked_seen), f"locked: {bench.locked_seen}"
+
+
+@bench_case
+async def rx_released_first(dut):
+    """The RX trains first and the TX starts 150 word clocks later, during the lock wait."""
+    case = synthetic()
+    bench = await start(dut, case=case, release_tx=False)
+    await bench.wait_words(150)
+    await bench.release_tx()
+    words = await bench.train(limit_words=BUDGET_WORDS)
+    assert words is not None
+    await check_trained(bench, case)
+
+
+@bench_case
+async def tx_released_first(dut):
+    """The TX runs 300 word clocks before the RX leaves reset."""
+    case = synthetic()
+    bench, _ = await trained(dut, case=case, tx_lead_words=300)
+    await check_trained(bench, case)
+
+
+@bench_case
+async def forwarded_clock_stopped(dut):
+    """The forwarded clock stops during calibration: every pair times out and is flagged, and registers answer."""
+    bench = await start(dut)
+    await bench.wait_words(40)
+    await bench.stop_rx_clock()
+    await Timer(2500, unit="ns")
+    status = await bench.status()
+    assert status["clock_present"] == 0, status
+    assert status["fail"] == 0xFF, status
+    for p in range(PAIRS):
+        fields = await bench.pair_status(p)
+        assert fields["timed_out"] and fields["state"] == "calibrate", f"pair {p}: {fields}"
+    assert (await bench.read("tx", 1)) & 1, "the TX clock is present"
+
+
+async def align(bench, arm_first=True, gap_words=0):
+    cocotb.start_soon(bench.mission_source())
+    cocotb.start_soon(bench.mission_sink())
+    first, second = (("rx", CONTROL, 2), ("tx", CONTROL, 1)) if arm_first else (("tx", CONTROL, 1), ("rx", CONTROL, 2))
+    await bench.write(*first)
+    await bench.wait_words(gap_words)
+    await bench.write(*second)
+
+
+async def check_aligned(bench):
+    await bench.wait_words(120)
+    status = await bench.status()
+    assert status["aligned"] == 0xFF and status["fail"] == 0, status
+    for p in range(PAIRS):
+        errors = bench.mission_errors(p)
+        assert errors == 0, f"pair {p}: {errors} words out of sequence in {len(bench.received[p])}"
+    return (await bench.pair_status(0))["shift"]
+
+
+@bench_case
+@cocotb.parametrize(offset=list(range(8)))
+async def word_alignment(dut, offset):
+    """Word alignment at each of the eight divider offsets (half ck2 phase and four divider starts)."""
+    bench, _ = await trained(dut, shift=2 * (offset & 1), rx_delay_ck2=offset >> 1)
+    await align(bench)
+    alignment_shifts[offset] = await check_aligned(bench)
+    dut._log.info("offset %d: shift %d", offset, alignment_shifts[offset])
+
+
+@bench_case
+async def word_alignment_offsets_distinct(dut):
+    """The eight divider offsets gave eight different shifts."""
+    assert len(alignment_shifts) == 8 and len(set(alignment_shifts.values())) == 8, alignment_shifts
+
+
+@bench_case
+async def word_alignment_marker_error(dut):
+    """A bit error in the third marker word of pairs 0 and 5 is survived."""
+    bench, _ = await trained(dut)
+    cocotb.start_soon(flip_in_marker(bench, (0, 5)))
+    await align(bench)
+    await check_aligned(bench)
+    assert not bench.lane.flips, "the marker errors were not sent"
+
+
+async def flip_in_marker(bench, pairs):
+    lane = bench.lane
+    while True:
+        await bench.wait_words(1)
+        sent = lane.pairs[0].a
+        bits = [1 if level > 0 else 0 for level in sent[-48:]]
+        for k in range(len(bits) - 16):
+            if sum(bit << i for i, bit in enumerate(bits[k:k + 16])) == MARKER_A:
+                first = len(sent) - 48 + k
+                for p in pairs:
+                    lane.flips[(p, first + 2 * 16 + 5)] = "a"
+                return
+
+
+@bench_case
+async def tx_mission_early(dut):
+    """The TX is switched to mission one register write before the RX is armed, inside the marker run."""
+    bench, _ = await trained(dut)
+    await align(bench, arm_first=False, gap_words=0)
+    await check_aligned(bench)
+
+
+@bench_case
+async def tx_mission_before_arming(dut):
+    """The TX is switched to mission long before the RX is armed: alignment times out and flags every pair."""
+    bench, _ = await trained(dut)
+    await align(bench, arm_first=False, gap_words=100)
+    await bench.wait_words(700)
+    status = await bench.status()
+    assert status["fail"] == 0xFF and status["aligned"] == 0, status
+    assert all(not words for words in bench.received)
+
+
+@bench_case
+async def tx_mission_late(dut):
+    """The RX is armed and the TX switched to mission 300 word clocks later."""
+    bench, _ = await trained(dut)
+    await align(bench, arm_first=True, gap_words=300)
+    await check_aligned(bench)
+
+
+async def disturb_search(bench, action):
+    while (await bench.pair_status(0))["state"] != "search":
+        await bench.wait_words(16)
+    await bench.wait_words(300)
+    await action()
+
+
+@bench_case
+async def tx_reset_during_search(dut):
+    """A TX reset in the middle of the search fails the final check once; the retry trains every pair."""
+    case = synthetic()
+    bench = await start(dut, case=case)
+    await disturb_search(bench, lambda: bench.reset_tx(20))
+    words = await bench.train(limit_words=BUDGET_WORDS)
+    assert words is not None and words <= BUDGET_WORDS
+    await check_trained(bench, case)
+    for p in range(PAIRS):
+        assert (await bench.pair_status(p))["retried"], f"pair {p} did not return to the lock wait"
+
+
+@bench_case
+async def clock_stop_during_search(dut):
+    """A 20-word stop of the forwarded clock in the middle of the search is caught by the final check."""
+    case = synthetic()
+    bench = await start(dut, case=case)
+    await disturb_search(bench, lambda: bench.stop_rx_clock(20))
+    words = await bench.train(limit_words=BUDGET_WORDS)
+    assert words is not None and words <= BUDGET_WORDS
+    await check_trained(bench, case)
+    for p in range(PAIRS):
+        assert (await bench.pair_status(p))["retried"], f"pair {p} did not return to the lock wait"
+
+
+@bench_case
+async def tx_reset_in_both_searches(dut):
+    """A TX reset during the search and again during its retry flags every pair."""
+    bench = await start(dut)
+    await disturb_search(bench, lambda: bench.reset_tx(20))
+    while (await bench.pair_status(0))["state"] != "lock":
+        await bench.wait_words(16)
+    await disturb_search(bench, lambda: bench.reset_tx(20))
+    words = await bench.train(limit_words=BUDGET_WORDS + 512)
+    status = await bench.status()
+    assert words is not None and status["fail"] == 0xFF, status
+
+
+@bench_case
+async def offset_beyond_trim_range(dut):
+    """u1 of pair 5 has 90 mV of offset, beyond the trim: pair 5 is flagged and the other seven train."""
+    case = synthetic()
+    shift_table(case, 5, "u1", "trip_ref0_mv", 90.0)
+    shift_table(case, 5, "u1", "trip_ref16_mv", 90.0)
+    bench, _ = await trained(dut, case=case)
+    fields = await bench.pair_status(5)
+    assert fields["fail"] and fields["cal_flags"] == 1 << NAMES.index("u1"), fields
+    await check_trained(bench, case, pairs=[p for p in range(PAIRS) if p != 5])

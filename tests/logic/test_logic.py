@@ -1,0 +1,124 @@
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from sildual import logic, train
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+sys.path.insert(0, str(ROOT / "tests" / "logic"))
+
+import lane_model  # noqa: E402
+import make_training_synthetic  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "training_synthetic.json"
+PASSED = '<testsuites><testsuite name="all"><testcase name="a" /><testcase name="b" /></testsuite></testsuites>'
+FAILED = ('<testsuites><testsuite name="all"><testcase name="a"><failure message="x" /></testcase>'
+          '<testcase name="b" /><testcase name="c"><error message="y" /></testcase></testsuite></testsuites>')
+
+
+def test_committed_case_is_what_its_generator_writes():
+    committed = json.loads(CASE.read_text())
+    assert committed == json.loads(json.dumps(make_training_synthetic.case()))
+    assert len(committed["pairs"]) == 8
+    for pair in committed["pairs"]:
+        for tables in pair["comparators"].values():
+            assert len(tables["trip_ref0_mv"]) == 127 and len(tables["trip_ref16_mv"]) == 127
+
+
+def test_failed_tests_reads_failures_and_errors(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(PASSED)
+    assert train.failed_tests(path) == []
+    path.write_text(FAILED)
+    assert train.failed_tests(path) == ["a", "c"]
+
+
+@pytest.mark.parametrize("text", [None, "", "<testsuites><testsuite", "<testsuites></testsuites>"])
+def test_failed_tests_refuses_missing_or_garbled_results(tmp_path, text):
+    path = tmp_path / "results.xml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(train.TrainingError):
+        train.failed_tests(path)
+
+
+def test_parse_reset_output():
+    assert logic.parse_reset_output("unknown_outputs = 3\nreset_test.sv:97: $finish called at 1 (1ps)\n") == 3
+    assert logic.parse_reset_output("unknown_outputs = 0\n$finish called\n") == 0
+
+
+@pytest.mark.parametrize("text", ["", "$finish called\n", "unknown_outputs = x\n$finish called\n",
+                                  "unknown_outputs = 1\n", "unknown_outputs = 1\nunknown_outputs = 2\n$finish called\n"])
+def test_parse_reset_output_refuses_garbled_output(text):
+    with pytest.raises(logic.LogicBenchError):
+        logic.parse_reset_output(text)
+
+
+@pytest.mark.parametrize("text", [None, "{", '{"word_clocks": 1, "pairs": []}', '{"pairs": [], "trace": []}'])
+def test_read_result_refuses_missing_or_garbled_result(tmp_path, text):
+    path = tmp_path / "training_result.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(train.TrainingError):
+        train.read_result(path)
+
+
+def test_logic_bench_exits_nonzero_without_the_simulator(tmp_path):
+    environment = dict(os.environ, PATH=str(tmp_path), SIGNOFF_DIR=str(tmp_path / "run"))
+    run = subprocess.run([sys.executable, "-m", "sildual.logic"], cwd=ROOT, env=environment,
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "failures =" not in run.stdout
+
+
+def test_logic_bench_exits_nonzero_without_its_case(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"))
+    run = subprocess.run([sys.executable, "-m", "sildual.logic", "--case", str(tmp_path / "none.json")],
+                         cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "failures =" not in run.stdout
+
+
+def test_line_voltage_follows_the_cursors():
+    entry = {"phases": [{"first": 1, "a": [5.0, 50.0, 10.0], "b": [10.0, 100.0, 20.0], "x": [0.0, 2.0]}] * 2,
+             "comparators": {name: {"trip_ref0_mv": [0.0] * 127} for name in lane_model.COMPARATORS}}
+    pair = lane_model.Pair(entry, 0)
+    for a_bit, b_bit in ((1, 1), (0, 0), (1, 0)):
+        pair.send(a_bit, b_bit, True)
+    # symbol 1 (A = -1, B = 0) with symbol 2 (+1, 0) ahead and symbol 0 (+1, +1) behind
+    expected = 5.0 * 1 + 50.0 * -1 + 10.0 * 1 + 20.0 * 1 + 2.0 * pair.g[1]
+    assert pair.voltage(1) == pytest.approx(expected)
+    assert lane_model.trim_code(0x45) == 5 and lane_model.trim_code(0x05) == -5
+
+
+def test_train_on_the_synthetic_case(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    result = train.train(json.loads(CASE.read_text()), Path("training"))
+    assert result["word_clocks"] is not None and 256 < result["word_clocks"] <= 4096
+    assert len(result["pairs"]) == 8
+    for pair in result["pairs"]:
+        assert not pair["flags"]["fail"] and pair["ref_code"] == 16
+        assert set(pair["trims"]) == set(train.COMPARATORS)
+        assert all(-63 <= code <= 63 for code in pair["trims"].values())
+    assert result["trace"][-1]["pairs"][0]["reference"] == 16
+    assert (tmp_path / "training" / "training_result.json").is_file()
+
+
+# rx_top is synthesised with two pairs to keep the test short (eight take about a minute of cpu);
+# every module that it instantiates is synthesised on its own
+@pytest.mark.parametrize("top, parameters", [
+    ("prbs_generator", ""), ("prbs_checker", ""), ("tx16to4", ""), ("rx4to16", ""), ("offset_cal", ""),
+    ("ref_search", ""), ("sequencer", ""), ("regs", ""), ("clock_monitor", ""), ("tx_top", ""),
+    ("rx_top", "-G PAIRS=2"),
+])
+def test_rtl_synthesises(tmp_path, top, parameters):
+    sources = " ".join(str(path) for path in train.sources()[:-1])
+    script = f"read_slang {sources} --top {top} {parameters}; synth -top {top}; stat"
+    run = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True, cwd=tmp_path,
+                         env=dict(os.environ, TMPDIR="/tmp"))
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
