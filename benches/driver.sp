@@ -50,7 +50,10 @@ Xu1 vddrx 0 rxp rxn vcm vcm 0 vcm ou1p ou1n ib4 0 0 0 0 0 0 0 preamp
 Xl0 vddrx 0 rxp rxn vcm vcm 0 vcm ol0p ol0n ib5 0 0 0 0 0 0 0 preamp
 Xl1 vddrx 0 rxp rxn vcm vcm 0 vcm ol1p ol1n ib6 0 0 0 0 0 0 0 preamp
 
-.tran 1p 19n
+* under a 1 ps step cap the slow cold run stalled in repeated newton
+* failures, with gear as with trapezoidal steps; a 2 ps cap runs clean
+.options klu
+.tran 1p 19n 0 2p
 
 .control
 set noaskquit

@@ -57,8 +57,8 @@ Ns1 s1 gp vdd vdd pmos_lvt nfin=480 l=20n $ 60 units, 1.2 mA
 Nc1 top vc1 s1 vdd pmos_lvt nfin=480 l=20n $ cascode, level ratio
 
 * bridge
-Ntp padp gtp top vdd pmos_lvt nfin=640 l=20n $ low vsg at top node
-Ntn padn gtn top vdd pmos_lvt nfin=640 l=20n $ as ntp
+Ntp padp gtp top vdd pmos_lvt nfin=1280 l=20n $ top node headroom, outer level
+Ntn padn gtn top vdd pmos_lvt nfin=1280 l=20n $ as ntp
 Nbp padp gbp bot vss nmos_lvt nfin=320 l=20n $ bottom pad near 0.15 V
 Nbn padn gbn bot vss nmos_lvt nfin=320 l=20n $ as nbp
 
@@ -69,9 +69,9 @@ Nk1 bot gn vss vss nmos_lvt nfin=360 l=20n $ 120 diode units
 * switch predrivers
 Xenb vdd vss en enb driver_inv fp=2 fn=2 $ static
 Xntp vdd vss ab en xtp driver_nand2 fp=6 fn=6 $ light load on a and ab
-Xitp vdd vss xtp gtp driver_inv fp=24 fn=24 $ 30 fF switch gate
+Xitp vdd vss xtp gtp driver_inv fp=48 fn=48 $ 60 fF switch gate
 Xntn vdd vss a en xtn driver_nand2 fp=6 fn=6 $ light load on a and ab
-Xitn vdd vss xtn gtn driver_inv fp=24 fn=24 $ 30 fF switch gate
+Xitn vdd vss xtn gtn driver_inv fp=48 fn=48 $ 60 fF switch gate
 Xnbp vdd vss ab enb xbp driver_nor2 fp=8 fn=4 $ slow rise, make before break
 Xibp vdd vss xbp gbp driver_inv fp=16 fn=16 $ 15 fF switch gate
 Xnbn vdd vss a enb xbn driver_nor2 fp=8 fn=4 $ slow rise, make before break

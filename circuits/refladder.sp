@@ -56,6 +56,19 @@ Nnw4 vrefn r4 sn4 vss nmos_lvt nfin=16 l=20n $ one fin a unit
 Nns4 sn4 nb nt4 vss nmos_lvt nfin=16 l=20n $ stacked on the unit
 Nnt4 nt4 nb vss vss nmos_lvt nfin=16 l=20n $ 16 units
 
+* Idle units dump their current into vcm. Their off switches then hold almost
+* no voltage and leak nothing into the ladder at code 0 when hot.
+Npx0 sp0 rb0 vcm vss nmos_lvt nfin=1 l=20n $ dump, one fin a unit
+Npx1 sp1 rb1 vcm vss nmos_lvt nfin=2 l=20n $ dump, one fin a unit
+Npx2 sp2 rb2 vcm vss nmos_lvt nfin=4 l=20n $ dump, one fin a unit
+Npx3 sp3 rb3 vcm vss nmos_lvt nfin=8 l=20n $ dump, one fin a unit
+Npx4 sp4 rb4 vcm vss nmos_lvt nfin=16 l=20n $ dump, one fin a unit
+Nnx0 vcm rb0 sn0 vss nmos_lvt nfin=1 l=20n $ dump, one fin a unit
+Nnx1 vcm rb1 sn1 vss nmos_lvt nfin=2 l=20n $ dump, one fin a unit
+Nnx2 vcm rb2 sn2 vss nmos_lvt nfin=4 l=20n $ dump, one fin a unit
+Nnx3 vcm rb3 sn3 vss nmos_lvt nfin=8 l=20n $ dump, one fin a unit
+Nnx4 vcm rb4 sn4 vss nmos_lvt nfin=16 l=20n $ dump, one fin a unit
+
 * ladder and decoupling
 Rp vrefp vcm {5.8k*rscale} $ 7.5 mv a unit, mirror gain 1.03
 Rn vcm vrefn {5.8k*rscale} $ as the top half

@@ -1,0 +1,244 @@
+Crossed corners
+===============
+
+The three locked corners pair slow transistors with a hot die, a low supply and low resistance, and fast transistors with a cold die, a high supply and high resistance. The specification's ranges also allow the pairings below, at which each block's shortest bench was run once, outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply (V)
+     - Temperature (°C)
+     - rscale
+     - cscale
+   * - slow_cold
+     - ss
+     - 0.665
+     - −20
+     - 0.85
+     - 1.15
+   * - fast_hot_low
+     - ff
+     - 0.665
+     - 105
+     - 1.15
+     - 0.85
+   * - slow_fast_passives
+     - ss
+     - 0.665
+     - 105
+     - 1.15
+     - 0.85
+   * - fast_slow_passives
+     - ff
+     - 0.735
+     - −20
+     - 0.85
+     - 1.15
+
+Every local net keeps its 0.15 fF estimate. ``make crossings`` runs the sweep through ``sildual/crossings.py`` and writes every figure that a bench printed, signoff's verdict on each row and the CPU time of each run to ``doc/crossings.csv``, failures included. ``BENCHES`` and ``CROSSINGS`` select a part, for example ``make crossings BENCHES=driver CROSSINGS=slow_cold``, and the rows of the other runs are kept.
+
+signoff takes rscale and cscale in ``--at`` only for a deck that names them itself, and in these benches only the cells do. The script therefore gives each crossing as one more corner of a configuration that includes ``signoff/sildual.toml``, and each run is ``signoff sim <that configuration> BENCH --corner CROSSING``. A crossing that moves only supply and temperature gives the same deck as ``signoff sim signoff/sildual.toml BENCH --corner slow --at temp=-20`` and can stand as a row with ``at``. The passive crossings cannot.
+
+Results
+-------
+
+Each bench's figures at a crossing come from one run, ``signoff sim <crossing configuration> BENCH --corner CROSSING``, of the current design (schematic). The driver and refladder figures come from the reruns after the mends below, the others from the first sweep. Every row that these benches hold is met. The driver's figures at slow_cold come from its bench after the step-cap mend below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - slow_cold
+     - fast_hot_low
+     - slow_fast_passives
+     - fast_slow_passives
+   * - driver
+     - level ratio
+     - 0.339
+     - 0.347
+     - 0.357
+     - 0.331
+   * - driver
+     - outer level (mV)
+     - 148
+     - 204
+     - 193
+     - 155
+   * - driver
+     - inner level (mV)
+     - 50.2
+     - 70.6
+     - 69.1
+     - 51.6
+   * - driver
+     - line common mode (V)
+     - 0.268
+     - 0.251
+     - 0.265
+     - 0.289
+   * - driver
+     - line with en low (mV)
+     - 0.007
+     - 0.008
+     - 0.009
+     - 0.005
+   * - clocks
+     - clkrep less clkbuf delay (ps)
+     - +0.5
+     - +1.0
+     - +0.6
+     - +1.4
+   * - clocks
+     - clkbuf delay (ps)
+     - 39.7
+     - 28.1
+     - 38.1
+     - 23.1
+   * - clocks
+     - ck duty (%)
+     - 50.8
+     - 49.8
+     - 49.9
+     - 50.2
+   * - clkdiv2
+     - divides and resets cleanly
+     - 1
+     - 1
+     - 1
+     - 1
+   * - clkdiv2
+     - clock to q (ps)
+     - 49.3
+     - 38.5
+     - 52.1
+     - 33.2
+   * - serialiser
+     - order of the serial stream
+     - 1
+     - 1
+     - 1
+     - 1
+   * - serialiser
+     - narrowest symbol (UI)
+     - 0.967
+     - 0.972
+     - 0.963
+     - 0.977
+   * - serialiser
+     - ck4 to out (ps)
+     - 21.6
+     - 16.7
+     - 22.1
+     - 14.5
+   * - refladder
+     - reference at code 0 (mV)
+     - 2.2e−05
+     - 8.2e−05
+     - 6.0e−05
+     - 3.4e−05
+   * - refladder
+     - reference at code 16 (mV)
+     - 98.5
+     - 140.5
+     - 136.1
+     - 103.8
+
+Failures and mends
+------------------
+
+Two rows were missed in the first sweep. Both blocks were mended at the cause, and their benches were run again at the three locked corners, where every row still holds, and at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Crossing
+     - Row
+     - First sweep
+     - After the mend
+   * - driver
+     - slow_fast_passives
+     - level ratio, 0.30 to 0.36
+     - 0.365
+     - 0.357
+   * - refladder
+     - fast_hot_low
+     - reference at code 0, at most 1 mV
+     - 1.363 mV
+     - 8.2e−5 mV
+
+Driver level ratio
+   Slow transistors with high resistance give the widest swing with the least headroom. The outer level put the top pad at 0.40 V, and the top switch took 49 mV of the 0.27 V left above it, so the I1 cascode left saturation and the sources lost about 8 % of their current at the outer level only. The top switches went from 640 to 1,280 fins and their predriver inverters from 24 to 48 fins, which keeps the gate edges. The ratio at the locked corners moved from 0.340, 0.354 and 0.340 to 0.338, 0.347 and 0.340 (typical, slow, fast).
+
+Reference at code 0
+   With every unit off, each idle source node rose to vdd and each idle sink node fell to ground, so the off switches held about 0.38 V and leaked some 0.2 µA into the ladder at 105 °C. Idle units now dump their current into vcm through an NMOS switch on the inverted code bit. The off switch then holds a few millivolts. Source and sink dumps cancel at vcm, and the ladder draws up to 19 µA more from vdd (9.7 µA at code 16).
+
+Before the mend, signoff also reported the code-0 row as not measured at slow_cold and fast_slow_passives (0.0018 and 0.0041 mV), because it read those figures as lacking their unit prefix. After the mend the reference at code 0 is below 0.0001 mV at every corner and crossing, and signoff judges it.
+
+Driver at slow_cold after the mend
+   The driver bench at slow_cold ran in 713 CPU s before the mend (ratio 0.341). After it, the bench stalled under its 1 ps step cap, with Newton failing and the step cut to a few femtoseconds, and signoff stopped it at 30 minutes (1,650 CPU s). The bench now caps the step at 2 ps and uses KLU, and it finishes in 149 CPU s with a ratio of 0.339 (Design failures, "Driver bench stalled at the cold slow crossing").
+
+Not covered here
+----------------
+
+The preamp and comparator benches belong in the same sweep (``make crossings BENCHES=preamp,comparator``) and were not run with the figures above, apart from the preamp at slow_cold with the line common mode of a 0.735 V transmitter: tail 0.076 V and gm ratio 0.773 (``signoff sim signoff/sildual.toml preamp --corner slow --at temp=-20``), which misses design review R4 and stays listed as preamp-cold-slow. The deserialiser bench now finishes, but was not run at the crossings.
+
+No bench here can put the two dies on different supplies. The driver and clocks benches give each die its own source, but both take ``{vdd}``, and a deck's own default for a second supply parameter would override the value that signoff sets. The case of the transmitter at 0.735 V with the receiver at 0.665 V therefore stays with the preamp bench, which biases its inputs at the line common mode of a 0.735 V transmitter.
+
+The driver's line common mode sits at 0.377 vdd at fast_hot_low (0.251 V), against 0.393 to 0.398 vdd at the locked corners. At the outer level there, the feedback amplifier's output stands 77 mV from its balance point and the sense node 11 mV below the reference (operating point of the first sweep). No row holds the common mode, and the lower value leaves the receiver's input tails more headroom.
+
+CPU time
+--------
+
+CPU seconds of each run in ``doc/crossings.csv``, one ngspice thread a run, on a machine shared with other runs, so the figures carry some contention.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - slow_cold
+     - fast_hot_low
+     - slow_fast_passives
+     - fast_slow_passives
+     - Total
+   * - driver
+     - 149
+     - 337
+     - 468
+     - 443
+     - 1,397
+   * - clocks
+     - 137
+     - 161
+     - 165
+     - 179
+     - 642
+   * - clkdiv2
+     - 126
+     - 368
+     - 346
+     - 243
+     - 1,083
+   * - serialiser
+     - 65
+     - 68
+     - 562
+     - 73
+     - 768
+   * - refladder
+     - 125
+     - 187
+     - 170
+     - 94
+     - 576
+   * - all five
+     - 2,103
+     - 1,121
+     - 1,711
+     - 1,032
+     - 5,967
+
+The first sweep of all five benches took 4,960 CPU s. The reruns after the mends took 3,474 CPU s at the crossings (a driver run at slow_cold that timed out at 1,650 CPU s is among them, since rerun in 149 CPU s with the bench's 2 ps step cap) and 1,777 CPU s at the locked corners.
