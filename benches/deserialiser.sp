@@ -88,6 +88,11 @@ Xcb1 0 vdrv ck2b qb1 cb1 DFFHQNx1_ASAP7_75t_R
 Xcb2 0 vdrv ck2b qb2 cb2 DFFHQNx1_ASAP7_75t_R
 Xcb3 0 vdrv ck2b qb3 cb3 DFFHQNx1_ASAP7_75t_R
 
+* The capture flip-flops' d nets are held by static outputs and carry only
+* leakage, and at the default 1 pA current tolerance the Newton iterations on
+* them never settled, so the step fell to 0.25 ps. 100 pA is far below every
+* switching current here.
+.options abstol=1e-10
 .tran 2p 11.4n
 
 .control
@@ -97,7 +102,7 @@ meas tran iavg avg i(Vdut) from=2n to=6n > /dev/null
 let idd_ua = -1e6*iavg
 set idd_ua = "$&idd_ua"
 
-linearize v(ck) v(ckb) v(ck2) v(ck2b) v(ca0) v(ca1) v(ca2) v(ca3) v(cb0) v(cb1) v(cb2) v(cb3)
+linearize v(ck) v(ckb) v(ck2) v(ck2b) v(ca0) v(ca1) v(ca2) v(ca3) v(cb0) v(cb1) v(cb2) v(cb3) v(qa0) v(qa1) v(qa2) v(qa3) v(qb0) v(qb1) v(qb2) v(qb3)
 let half = vsupply/2
 let ui = 125e-12
 let first = 0.1229e-9
@@ -143,8 +148,14 @@ end
 * was decided on the ck rise that raised ck2 one period earlier.
 compose segstart values 0 6.6e-9 9.0e-9
 compose segend values 6.6e-9 9.0e-9 11.4e-9
-let errors = vector(3)
-let symbols = vector(3)
+* Scalar counters a segment, because an indexed assignment with a computed
+* index lost counts here.
+let err0 = 0
+let err1 = 0
+let err2 = 0
+let sym0 = 0
+let sym1 = 0
+let sym2 = 0
 let slips = 0
 let c = 0
 while c lt nc
@@ -184,18 +195,26 @@ while c lt nc
       let got[7] = v(cb3)[idx] lt half
       let m = 0
       while m lt 4
-        let wanta = sbits[k0 + m]
-        let wantb = xbits[k0 + m]
+        let want = xbits[k0 + m]
         if seg eq 1
-          let wantb = ubits[k0 + m]
+          let want = ubits[k0 + m]
         end
         if seg eq 2
-          let wantb = lbits[k0 + m]
+          let want = lbits[k0 + m]
         end
-        if (got[m] ne wanta) or (got[m + 4] ne wantb)
-          let errors[seg] = errors[seg] + 1
+        let wrong = (got[m] ne sbits[k0 + m]) or (got[m + 4] ne want)
+        if seg eq 0
+          let err0 = err0 + wrong
+          let sym0 = sym0 + 1
         end
-        let symbols[seg] = symbols[seg] + 1
+        if seg eq 1
+          let err1 = err1 + wrong
+          let sym1 = sym1 + 1
+        end
+        if seg eq 2
+          let err2 = err2 + wrong
+          let sym2 = sym2 + 1
+        end
         let m = m + 1
       end
     end
@@ -204,10 +223,73 @@ while c lt nc
   let c = c + 1
 end
 
-let des_ok = (errors[0] eq 0) and (symbols[0] ge 32) and (slips eq 0)
-let mode_ok = (errors[1] eq 0) and (errors[2] eq 0) and (symbols[1] ge 8) and (symbols[2] ge 8) and (slips eq 0)
+* output timing against ck2: launch on its rise, the logic captures on its fall
+let ck2q_max = 0
+let ck2q_min = 1
+let setup = 1
+let hold = 1
+let moves = 0
+foreach out qa0 qa1 qa2 qa3 qb0 qb1 qb2 qb3
+  let qq = v($out) - half
+  let k = 1
+  while k lt n
+    if qq[k-1]*qq[k] lt 0
+      let tm = tt[k-1] + dt*qq[k-1]/(qq[k-1] - qq[k])
+      let tl = 0
+      let j = 0
+      while j lt nl
+        if launch[j] lt tm
+          let tl = launch[j]
+        end
+        let j = j + 1
+      end
+      let before = 0
+      let after = 1
+      let j = 0
+      while j lt nc
+        if capture[j] lt tm
+          let before = capture[j]
+        end
+        if (capture[j] gt tm) and (after eq 1)
+          let after = capture[j]
+        end
+        let j = j + 1
+      end
+      if (tm gt 1.5e-9) and (before gt 0) and (after lt 1)
+        if tm - tl gt ck2q_max
+          let ck2q_max = tm - tl
+        end
+        if tm - tl lt ck2q_min
+          let ck2q_min = tm - tl
+        end
+        if after - tm lt setup
+          let setup = after - tm
+        end
+        if tm - before lt hold
+          let hold = tm - before
+        end
+        let moves = moves + 1
+      end
+    end
+    let k = k + 1
+  end
+end
+
+let des_ok = (err0 eq 0) and (sym0 ge 32) and (slips eq 0)
+let mode_ok = (err1 eq 0) and (err2 eq 0) and (sym1 ge 8) and (sym2 ge 8) and (slips eq 0)
+let ck2q_max_ps = 1e12*ck2q_max
+let ck2q_min_ps = 1e12*ck2q_min
+let setup_ps = 1e12*setup
+let hold_ps = 1e12*hold
 echo "des_ok = $&des_ok"
 echo "mode_ok = $&mode_ok"
+* no timing figure at all where too few output edges were seen
+if moves ge 32
+  echo "ck2q_max_ps = $&ck2q_max_ps"
+  echo "ck2q_min_ps = $&ck2q_min_ps"
+  echo "setup_ps = $&setup_ps"
+  echo "hold_ps = $&hold_ps"
+end
 echo "idd_ua = $idd_ua"
 .endc
 

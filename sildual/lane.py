@@ -1,6 +1,5 @@
 import argparse
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -8,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sildual import measure
+from sildual import measure, model, modelbench, offsets, train
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 125e-12
@@ -17,14 +16,20 @@ WORD = 4 * UI
 RELEASE = 0.5e-9
 DATA_START = 1.5e-9
 AGGRESSOR_SEED = 0x35
-LEAVES = ["clkdiv2", "clkrep", "serialiser", "driver", "pad", "termination",
-          "preamp", "latch", "refladder", "clkbuf", "deserialiser", "bias"]
+# the lane is pair 0 of the product, which carries mismatch seed 1
+PAIR = 0
+SEED = PAIR + 1
+CLOCK_RISE = 104.6e-12
+# The transmitter's ck2 rises about 0.2 ns (clkrep and divider) after a ckI edge, on one ckI edge of two depending
+# on where reset meets the divider's synchroniser. The bench's data change a quarter of a ck2 period away from
+# both candidates, so its flip-flops capture the same words whichever it is.
+TX_CLOCK_DELAY = 0.2e-9
 # The keepers and kit flip-flops leave the dc operating point unsolved, so it comes from a 12 ns transient with
-# the clocks at rest, long enough for the driver's bias filters to charge. The fast corner needs the finer step.
-OPTRAN = ["optran 0 0 0 5p 12n 0", "optran 0 0 0 2p 12n 0"]
-# a 2 ps step cap moved the typical lane's eyes by at most 1.1 mV and 0.005 UI and its energy by 0.1 % against 1 ps,
-# at half the cpu time
-TMAX = os.environ.get("SILDUAL_TMAX", "2p")
+# the clocks at rest, long enough for the driver's common mode to build up. Its first step from rest diverged at
+# the fast corner (iref_tx) at any step size until every node got 1 aF, under 1 % of a wire load.
+OPTRAN = "optran 0 0 0 4p 12n 0"
+CSHUNT = "1e-18"
+TMAX = "2p"
 
 
 def corner_from_env():
@@ -33,14 +38,6 @@ def corner_from_env():
     if missing:
         raise measure.MeasureError(f"lane: {', '.join(missing)} not set; run it through signoff")
     return {name: os.environ[name] for name in need} | {"corner": os.environ.get("SIGNOFF_CORNER", "?")}
-
-
-def netlist_without(path, behavioural):
-    """The cells' netlist with the leaves named in behavioural taken out, so that their stand-ins serve."""
-    text = Path(path).read_text()
-    for cell in behavioural:
-        text = re.sub(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends\b[^\n]*\n", "", text)
-    return text
 
 
 def pwl(times, values):
@@ -62,12 +59,51 @@ def bits_pwl(bits, start, period, edge, high, low=0.0):
     return pwl(times, values)
 
 
+def trim_bits(code):
+    """Trim port levels t0..t6 of a sign-magnitude code: t6 high for a positive code, t5..t0 its size."""
+    if not isinstance(code, (int, np.integer)) or not -63 <= code <= 63:
+        raise measure.MeasureError(f"trim code {code!r} is not a whole number from -63 to 63")
+    return [(abs(int(code)) >> bit) & 1 for bit in range(6)] + [int(code > 0)]
+
+
+def reference_bits(code):
+    """Levels of r0..r4, r0 the least significant."""
+    if not isinstance(code, (int, np.integer)) or not 0 <= code <= 31:
+        raise measure.MeasureError(f"reference code {code!r} is not a whole number from 0 to 31")
+    return [(int(code) >> bit) & 1 for bit in range(5)]
+
+
+def rx_ports(trims, reference_code):
+    """The receiver's cal, o0, o1, r0..r4 and 42 trim ports in mission: cal and o1 o0 low."""
+    missing = [name for name in offsets.COMPARATORS if name not in trims]
+    if missing:
+        raise measure.MeasureError(f"no trim code for {', '.join(missing)}")
+    level = {0: "0", 1: "vdd_rx"}
+    ports = ["0", "0", "0"] + [level[bit] for bit in reference_bits(reference_code)]
+    for name in ("s0", "u0", "l0", "s1", "u1", "l1"):
+        ports += [level[bit] for bit in trim_bits(trims[name])]
+    return ports
+
+
+def mismatch_lines(seed):
+    """Threshold shifts of every comparator and of the clock receiver's preamp, as alter lines."""
+    lines = []
+    for name in offsets.COMPARATORS:
+        lines += offsets.alter_lines(seed, name, f"xrx.x{name}")
+    return lines + offsets.alter_lines(seed, offsets.CLOCK, "xrx.xpreck")
+
+
 def sources(vdd_name):
     """Bench clocks: 4 GHz quadrature through kit inverters on the bench supply."""
     lines = []
-    for name, delay in (("ckI", 0.0), ("ckQ", UI / 2)):
+    # a tanh of a sine in place of a pulse, because every pulse corner is a breakpoint that cuts the time step.
+    # Its edge is 13 ps, and its centre is 1.4 ps early because its slower start delayed the receiver's clock and
+    # the line by that much against a 12 ps ramp. The second factor holds it low before its first edge.
+    for name, rise in (("ckI", CLOCK_RISE), ("ckQ", CLOCK_RISE + UI / 2)):
+        wave = (f"{{vdd}}*0.5*(1+tanh(6.6*sin({2 * np.pi / CK4:.9e}*(time-{rise:.6e}))))"
+                f"*0.5*(1+tanh((time-{rise - UI / 2:.6e})/5e-12))")
         lines += [
-            f"V{name}src {name}_s 0 PULSE(0 {{vdd}} {delay + 0.1e-9:.6e} 12p 12p {CK4 / 2 - 12e-12:.6e} {CK4:.6e})",
+            f"B{name}src {name}_s 0 V={wave}",
             f"X{name}1 0 {vdd_name} {name}_s {name}_n1 INVx2_ASAP7_75t_R",
             f"X{name}2 0 {vdd_name} {name}_n1 {name}b INVx4_ASAP7_75t_R",
             f"X{name}3 0 {vdd_name} {name}_n1 {name}_n2 INVx2_ASAP7_75t_R",
@@ -76,7 +112,7 @@ def sources(vdd_name):
     return lines
 
 
-def deck_text(env, files, sent_a, sent_b, ck2_rise, agg, t_stop, save, pre_run=False, optran=OPTRAN[0]):
+def deck_text(env, files, sent_a, sent_b, ck2_rise, agg, t_stop, save, ports, alters):
     vdd = float(env["SIGNOFF_VDD"])
     lines = [f"* sildual lane at {env['corner']}", f".include {env['SIGNOFF_HEADER']}"]
     lines += [f".include {path}" for path in files]
@@ -87,24 +123,16 @@ def deck_text(env, files, sent_a, sent_b, ck2_rise, agg, t_stop, save, pre_run=F
     lines += sources("vdd_io")
 
     # logic's last stage: kit flip-flops on the transmitter's ck2, whose QN inverts
-    if pre_run:
-        data = {f"d{bit}{k}": "0" for bit in "AB" for k in range(4)}
-        lines += [f"V{name} {name}_i 0 {{vdd}}" for name in data]
-    else:
-        start = ck2_rise + WORD / 2
-        for bit, stream in (("A", sent_a), ("B", sent_b)):
-            for k in range(4):
-                word_bits = 1 - stream[k::4]
-                lines.append(f"V{bit}{k} d{bit}{k}_i 0 {bits_pwl(word_bits, start, WORD, 15e-12, vdd)}")
+    start = ck2_rise + WORD / 4
+    for bit, stream in (("A", sent_a), ("B", sent_b)):
+        for k in range(4):
+            word_bits = 1 - stream[k::4]
+            lines.append(f"V{bit}{k} d{bit}{k}_i 0 {bits_pwl(word_bits, start, WORD, 15e-12, vdd)}")
     for bit in "AB":
         for k in range(4):
             lines.append(f"Xff{bit}{k} 0 vdd_io ck2tx d{bit}{k}_i d{bit}{k} DFFHQNx1_ASAP7_75t_R")
     lines.append("Xtx vdd_tx 0 ckI ckIb ckQ ckQb iref_tx rstb vdd_tx dA0 dA1 dA2 dA3 dB0 dB1 dB2 dB3 "
                  "txdp txdn txcp txcn ck2tx ck2txb tx")
-    if pre_run:
-        lines += ["Rloadd txdp txdn 150", "Rloadc txcp txcn 150"]
-        return "\n".join(lines + [".tran 1p 3n 0 1p", ".control", optran, "set wr_singlescale", "set wr_vecnames",
-                                  "run", f"wrdata {save} v(ck2tx)", "quit", ".endc", ".end"]) + "\n"
 
     # two copies of the channel, each beside an aggressor pair
     agg_wave = lambda sign: pwl(*agg(sign))
@@ -119,8 +147,7 @@ def deck_text(env, files, sent_a, sent_b, ck2_rise, agg, t_stop, save, pre_run=F
             f"Xagpad{pair}3 ag{pair}fp 0 pad", f"Xagpad{pair}4 ag{pair}fn 0 pad",
             f"Xagterm{pair} ag{pair}fp ag{pair}fn ag{pair}cm 0 termination",
         ]
-    trims = " ".join(["0"] * 42)
-    lines.append(f"Xrx vdd_rx 0 rxdp rxdn rxcp rxcn iref_rx rstb 0 0 0 0 0 0 0 vdd_rx {trims} "
+    lines.append(f"Xrx vdd_rx 0 rxdp rxdn rxcp rxcn iref_rx rstb {' '.join(ports)} "
                  "qa0 qa1 qa2 qa3 qb0 qb1 qb2 qb3 ck2rx ck2rxb rx")
 
     # logic's first stage: kit flip-flops capturing on ck2 falling
@@ -128,8 +155,9 @@ def deck_text(env, files, sent_a, sent_b, ck2_rise, agg, t_stop, save, pre_run=F
         for k in range(4):
             lines.append(f"Xcap{bit}{k} 0 vdd_io ck2rxb q{bit}{k} r{bit}{k} DFFHQNx1_ASAP7_75t_R")
 
-    lines += [f".tran 1p {t_stop:.6e} 0 {TMAX}", ".options method=gear maxord=2",
-              ".control", optran, "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
+    # klu is kept out of any deck that runs .noise, where it breaks; this one runs none
+    lines += [f".tran 1p {t_stop:.6e} 0 {TMAX}", f".options method=gear maxord=2 klu cshunt={CSHUNT}",
+              ".control", *alters, OPTRAN, "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run", "rusage all",
               "let ptx = -v(vdd_tx)*i(vtx)", "let prx = -v(vdd_rx)*i(vrx)",
               f"wrdata {save} " + " ".join(WAVES), f"wrdata pre_{save} " + " ".join(PREAMP), "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -138,19 +166,6 @@ def deck_text(env, files, sent_a, sent_b, ck2_rise, agg, t_stop, save, pre_run=F
 PREAMP = ["v(xrx.xs0.prep)", "v(xrx.xs0.pren)"]
 WAVES = ["v(rxdp)", "v(rxdn)", "v(xrx.ck)", "v(xrx.ckb)", "v(ck2rx)", "v(ck2rxb)",
          *(f"v(r{bit}{k})" for bit in "ab" for k in range(4)), "ptx", "prx"]
-
-
-def ngspice(make_deck, folder, name):
-    """Run a deck, trying the next way to its operating point where the transient one fails."""
-    cpu = 0.0
-    for k, optran in enumerate(OPTRAN):
-        try:
-            return cpu + simulate(make_deck(optran), folder, name)
-        except measure.MeasureError as error:
-            cpu += error.args[1] if len(error.args) > 1 else 0.0
-            if "Transient op failed" not in str(error.args[0]) or k == len(OPTRAN) - 1:
-                raise measure.MeasureError(error.args[0]) from None
-            print(f"lane: {name}: the operating point failed with '{optran}', trying '{OPTRAN[k + 1]}'", file=sys.stderr)
 
 
 def simulate(deck, folder, name):
@@ -162,13 +177,9 @@ def simulate(deck, folder, name):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-    failed = "Transient op failed" if "Transient op failed" in log else ""
     if done.returncode != 0:
-        raise measure.MeasureError(f"ngspice exited {done.returncode} on {name} {failed}; see {folder / (name + '.log')}", cpu)
-    try:
-        measure.check_log(log)
-    except measure.MeasureError as error:
-        raise measure.MeasureError(f"{error} {failed}", cpu) from None
+        raise measure.MeasureError(f"ngspice exited {done.returncode} on {name}; see {folder / (name + '.log')}")
+    measure.check_log(log)
     return cpu
 
 
@@ -178,11 +189,13 @@ def aggressor(n, seed, vdd):
 
     def wave(sign):
         times, values = [0.0], [cm]
+        # a corner only where the level changes, because every pwl corner is a breakpoint that cuts the step
         for k, bit in enumerate(bits):
             level = cm + sign * (0.18 if bit else -0.18)
-            t = DATA_START + 0.37 * UI + k * UI
-            times += [t, t + 30e-12]
-            values += [values[-1], level]
+            if level != values[-1]:
+                t = DATA_START + 0.37 * UI + k * UI
+                times += [t, t + 30e-12]
+                values += [values[-1], level]
         return times, values
     return wave
 
@@ -190,25 +203,23 @@ def aggressor(n, seed, vdd):
 def run(args):
     env = corner_from_env()
     folder = Path(env["SIGNOFF_DIR"])
-    behavioural = [cell for cell in args.behavioural.split(",") if cell] if args.behavioural else []
-    if behavioural == ["all"]:
-        behavioural = [cell for cell in LEAVES if cell not in ("pad", "termination")]
-    cells = folder / "lane_cells.spice"
-    cells.write_text(netlist_without(env["SIGNOFF_NETLIST"], behavioural))
-    files = [ROOT / "benches/behavioural/common.sp"] * bool(behavioural)
-    files += [ROOT / f"benches/behavioural/{cell}.sp" for cell in behavioural]
-    files += [cells, ROOT / "circuits/comparator.sp", ROOT / "circuits/tx.sp", ROOT / "circuits/rx.sp",
-              ROOT / "channel/channel.sp"]
+    files = [env["SIGNOFF_NETLIST"], ROOT / "circuits/comparator.sp", ROOT / "circuits/tx.sp", ROOT / "circuits/rx.sp",
+             ROOT / "channel/channel.sp"]
     vdd = float(env["SIGNOFF_VDD"])
 
-    # divider phase of the transmitter, so the bench's data meet its flip-flops' setup
-    cpu = ngspice(lambda optran: deck_text(env, files, None, None, 0, None, 0, "ck2.txt", True, optran), folder, "ck2")
-    t, waves = measure.read_wave(folder / "ck2.txt", ["v(ck2tx)"], 3e-9)
-    rises = measure.crossings(t, waves["v(ck2tx)"], vdd / 2, "rise")
-    rises = rises[rises > RELEASE + 0.5e-9]
-    if len(rises) < 2:
-        raise measure.MeasureError("lane: the transmitter's ck2 never toggled after reset")
-    first = rises[0] + WORD * np.ceil((DATA_START - rises[0]) / WORD)
+    # codes that the logic found on the model at this corner
+    prepared = modelbench.prepare(env, folder / "model")
+    pairs = prepared["training"].get("pairs", [])
+    if len(pairs) <= PAIR:
+        raise measure.MeasureError(f"lane: the training returned no codes for pair {PAIR}")
+    codes = pairs[PAIR]
+    print(f"lane: pair {PAIR} (seed {SEED}) trims {codes['trims']}, reference code {codes['ref_code']}, "
+          f"flags {codes.get('flags', {})}, trained in {prepared['training'].get('word_clocks')} word clocks "
+          f"on the model")
+    ports = rx_ports(codes["trims"], codes["ref_code"])
+
+    # first candidate ck2 rise of the transmitter at or after the data start
+    first = CLOCK_RISE + TX_CLOCK_DELAY + CK4 * np.ceil((DATA_START - CLOCK_RISE - TX_CLOCK_DELAY) / CK4)
 
     words = args.symbols // 4 + 8
     total = 4 * words
@@ -217,8 +228,16 @@ def run(args):
     sent_b = prbs[:total]
     t_stop = first + WORD / 2 + total * UI + 3e-9
     agg = aggressor(total + 40, AGGRESSOR_SEED, vdd)
-    cpu += ngspice(lambda optran: deck_text(env, files, sent_a, sent_b, first, agg, t_stop, "lane.txt", optran=optran),
+    cpu = simulate(deck_text(env, files, sent_a, sent_b, first, agg, t_stop, "lane.txt", ports, mismatch_lines(SEED)),
                    folder, "lane")
+    # the eye goes beside the run's logs unless another path is given
+    plot = args.plot or folder / "eye.png"
+    results = analyse(folder, vdd, sent_a, sent_b, first, t_stop, args.symbols, plot, env["corner"])
+    return results | {"cpu_s": cpu} | compare_with_model(prepared["pulses"], results)
+
+
+def analyse(folder, vdd, sent_a, sent_b, first, t_stop, symbols, plot, corner):
+    """Bits, eyes and energy of a finished lane run."""
     t, w = measure.read_wave(folder / "lane.txt", WAVES, t_stop)
     _, pre = measure.read_wave(folder / "pre_lane.txt", PREAMP, t_stop)
     w |= pre
@@ -230,26 +249,53 @@ def run(args):
             .reshape(-1).astype(np.uint8) for bit in "ab"}
     # the lag takes up the pipeline, so what the flip-flops held before the data arrived is never compared
     lag, err_a, err_b, compared = measure.align_pair(sent_a, sent_b, recv["a"], recv["b"],
-                                                     max_lag=total, min_compare=args.symbols)
+                                                     max_lag=len(sent_a), min_compare=symbols)
 
     # eye at the comparator inputs, at the latch clock edges referred back through the preamp
     v = w["v(rxdp)"] - w["v(rxdn)"]
     levels = measure.symbols(sent_a, sent_b)
     eye = eye_at_clock(t, v, w, vdd, levels, first)
-    if args.plot:
-        plot_eye(t, v, eye, args.plot, env["corner"])
+    if plot:
+        plot_eye(t, v, eye, plot, corner)
 
     t0 = first + WORD / 2 + 8 * WORD
     n_bits = 2 * int((t_stop - 3e-9 - t0) / UI)
     t1 = t0 + n_bits / 2 * UI
     energy = measure.energy_per_bit(t, {"tx": w["ptx"], "rx": w["prx"]}, t0, t1, n_bits)
-    results = {
+    return {
         "errors": err_a + err_b, "errors_a": err_a, "errors_b": err_b, "symbols": compared,
         "sign_eye_mv": 1e3 * eye["sign_eye"], "mag_eye_mv": 1e3 * eye["mag_eye"],
         "mag_eye_width_ui": eye["mag_eye_width_ui"], "sampling_offset_ui": eye["sampling_offset_ui"],
-        "energy_pj_per_bit": 1e12 * energy, "cpu_s": cpu,
+        "energy_pj_per_bit": 1e12 * energy, "eye": eye, "line": (t, v), "levels": levels,
+        "sent": (sent_a, sent_b),
     }
-    return results
+
+
+def compare_with_model(pulses, results):
+    """The model's magnitude eye and the transistors' on the symbols that both judge, at one instant from the
+    centre of each one's magnitude eye. Empty, with the reason on stderr, where they can't be compared."""
+    eye, (t, v), levels = results["eye"], results["line"], results["levels"]
+    if not np.isfinite(eye["sampling_offset_ui"]):
+        print("lane: a magnitude window is shut, so the model has no instant to be compared at", file=sys.stderr)
+        return {}
+    instant = eye["sampling_offset_ui"] * UI
+    # the model judges only symbols with every cursor of their pulse inside the pattern
+    pre, post = model.span(pulses, model.magnitude_centre(pulses) + instant)
+    start = max(eye["lag"], post)
+    stop = min(eye["lag"] + eye["symbols"], len(levels) - pre)
+    if stop - start < 64:
+        print(f"lane: only {max(stop - start, 0)} symbols for the model to judge", file=sys.stderr)
+        return {}
+    transistors = measure.lane_eye(t, v, eye["instant"] + (start - eye["lag"]) * UI, UI, levels[start:stop],
+                                   stop - start)["mag_eye"]
+    try:
+        estimate = model.mag_eye_on_pattern(pulses, *results["sent"], instant, start=start, count=stop - start)
+    except model.ModelError as error:
+        print(f"lane: no model eye: {error}", file=sys.stderr)
+        return {}
+    return {"model_symbols": stop - start, "model_mag_eye_mv": 1e3 * estimate,
+            "lane_mag_eye_on_model_symbols_mv": 1e3 * transistors,
+            "model_agreement_pct": 100 * abs(estimate - transistors) / transistors}
 
 
 def eye_at_clock(t, v, w, vdd, levels, first):
@@ -264,13 +310,14 @@ def eye_at_clock(t, v, w, vdd, levels, first):
     n = len(edges)
     # one instant and the ui fit every edge to within the clock's duty error
     instant = float(np.mean(edges - np.arange(n) * UI))
-    # which symbol each instant meets: the lag that best matches the first 64 samples to the sent levels
-    probe = measure.sample(t, v, instant + np.arange(64) * UI)
-    scores = [np.dot(probe, levels[lag:lag + 64]) for lag in range(len(levels) - 64)]
+    # which symbol each instant meets: the lag that best matches the first samples to the sent levels
+    count = min(64, n)
+    probe = measure.sample(t, v, instant + np.arange(count) * UI)
+    scores = [np.dot(probe, levels[lag:lag + count]) for lag in range(len(levels) - count)]
     lag = int(np.argmax(scores))
     n = min(n, len(levels) - lag)
     eye = measure.lane_eye(t, v, instant, UI, levels[lag:lag + n], n)
-    return eye | {"instant": instant, "symbols": n}
+    return eye | {"instant": instant, "symbols": n, "lag": lag}
 
 
 def plot_eye(t, v, eye, path, corner):
@@ -286,7 +333,7 @@ def plot_eye(t, v, eye, path, corner):
     axes.axvline(0, color="tab:red", linewidth=0.8)
     axes.set_xlabel("time from the sampling instant (UI)")
     axes.set_ylabel("line at the comparator inputs (mV)")
-    axes.set_title(f"lane bench, {corner}, {eye['symbols']} symbols, schematic", fontsize=9)
+    axes.set_title(f"lane bench, {corner}, {eye['symbols']} symbols, schematic, mismatch seed {SEED}, trained codes", fontsize=8)
     axes.set_xlim(-1, 1)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -296,16 +343,16 @@ def plot_eye(t, v, eye, path, corner):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sildual.lane")
     parser.add_argument("--symbols", type=int, default=int(os.environ.get("SILDUAL_SYMBOLS", 136)))
-    parser.add_argument("--behavioural", default=os.environ.get("SILDUAL_BEHAVIOURAL", ""))
-    parser.add_argument("--plot", default=os.environ.get("SILDUAL_PLOT", ""), help="write the eye to this PNG")
+    parser.add_argument("--plot", default="", help="write the eye to this PNG in place of eye.png in the run folder")
     args = parser.parse_args(argv)
     try:
         results = run(args)
-    except measure.MeasureError as error:
+    except (measure.MeasureError, model.ModelError, train.TrainingError, offsets.CircuitError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+        if isinstance(value, (int, float, np.integer, np.floating)):
+            print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -24,18 +24,103 @@ def test_bits_pwl_edges_start_on_the_boundary():
     assert np.interp(2.52e-9, times, values) == pytest.approx(0.0, abs=0)
 
 
-def test_netlist_without_removes_only_the_named_cells(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(".subckt latch a b\nR1 a b 1k\n.ends latch\n.subckt latch_sr a b\nR1 a b 2k\n.ends latch_sr\n"
-                    ".subckt driver a b\nR1 a b 3k\n.ends driver\n")
-    text = lane.netlist_without(path, ["latch"])
-    assert ".subckt latch " not in text
-    assert ".subckt latch_sr a b" in text and ".subckt driver a b" in text
-
-
 def test_lane_refuses_to_run_outside_signoff(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(measure.MeasureError, match="SIGNOFF_HEADER"):
         lane.corner_from_env()
     assert lane.main([]) == 1
+
+
+def test_aggressor_corners_only_where_the_level_changes():
+    times, values = lane.aggressor(40, lane.AGGRESSOR_SEED, 0.7)(+1)
+    bits = measure.prbs7(47, lane.AGGRESSOR_SEED)[7:]
+    levels = 0.28 + np.where(bits == 1, 0.18, -0.18)
+    changes = 1 + np.count_nonzero(np.diff(levels))
+    assert len(times) == 1 + 2 * changes
+    # every symbol holds its level from 30 ps after its edge to the next edge
+    centres = lane.DATA_START + 0.37 * lane.UI + (np.arange(40) + 0.6) * lane.UI
+    assert np.interp(centres, times, values) == pytest.approx(levels, abs=1e-12)
+    assert np.all(np.diff(times) > 0)
+
+
+def test_aggressor_pair_is_antipodal():
+    wave = lane.aggressor(20, lane.AGGRESSOR_SEED, 0.7)
+    (tp, vp), (tn, vn) = wave(+1), wave(-1)
+    assert tp == tn
+    assert np.array(vp) + np.array(vn) == pytest.approx(2 * 0.28, abs=1e-12)
+
+
+def clock_waves(t, vdd):
+    waves = {}
+    for line in lane.sources("vdd_io"):
+        if line.startswith("B"):
+            name, expression = line.split()[0], line.split("V=", 1)[1]
+            expression = expression.replace("{vdd}", repr(vdd)).replace("time", "t")
+            waves[name] = eval(expression, {"tanh": np.tanh, "sin": np.sin, "t": t})
+    return waves
+
+
+def test_clock_sources_cross_half_supply_at_their_edges():
+    t = np.arange(0, 2e-9, 0.05e-12)
+    waves = clock_waves(t, 0.7)
+    for name, rise in (("BckIsrc", lane.CLOCK_RISE), ("BckQsrc", lane.CLOCK_RISE + lane.UI / 2)):
+        rises = measure.crossings(t, waves[name], 0.35, "rise")
+        falls = measure.crossings(t, waves[name], 0.35, "fall")
+        assert rises == pytest.approx(rise + lane.CK4 * np.arange(len(rises)), abs=0.05e-12)
+        assert falls == pytest.approx(rise + lane.UI + lane.CK4 * np.arange(len(falls)), abs=0.05e-12)
+        assert np.all(waves[name][t < rise - 20e-12] < 0.01)
+        assert waves[name].max() == pytest.approx(0.7, abs=1e-3)
+
+
+def test_data_edges_clear_both_divider_phases():
+    first = lane.CLOCK_RISE + lane.TX_CLOCK_DELAY + lane.CK4 * 5
+    bits = np.array([0, 1, 1, 0, 1, 0, 0, 1])
+    times, _ = parse_pwl(lane.bits_pwl(bits, first + lane.WORD / 4, lane.WORD, 15e-12, 0.7))
+    candidates = first + lane.CK4 * np.arange(-2, 20)
+    distance = np.abs(times[1:, None] - candidates[None, :]).min(axis=1)
+    assert distance.min() == pytest.approx(lane.CK4 / 2 - 15e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("code, bits", [(0, [0] * 7), (5, [1, 0, 1, 0, 0, 0, 1]), (-5, [1, 0, 1, 0, 0, 0, 0]),
+                                        (63, [1] * 7), (-63, [1] * 6 + [0]), (-32, [0] * 5 + [1, 0])])
+def test_trim_bits_are_sign_and_magnitude(code, bits):
+    assert lane.trim_bits(code) == bits
+
+
+@pytest.mark.parametrize("code", [64, -64, 1.5, "3"])
+def test_trim_bits_refuse_codes_out_of_range(code):
+    with pytest.raises(measure.MeasureError):
+        lane.trim_bits(code)
+
+
+def test_reference_bits_put_the_least_significant_first():
+    assert lane.reference_bits(16) == [0, 0, 0, 0, 1]
+    assert lane.reference_bits(1) == [1, 0, 0, 0, 0]
+    assert lane.reference_bits(19) == [1, 1, 0, 0, 1]
+    with pytest.raises(measure.MeasureError):
+        lane.reference_bits(32)
+
+
+def test_rx_ports_follow_the_receiver_order():
+    trims = {"s0": 1, "u0": 2, "l0": 4, "s1": 8, "u1": -16, "l1": 32}
+    ports = lane.rx_ports(trims, 17)
+    assert len(ports) == 3 + 5 + 42
+    assert ports[:3] == ["0", "0", "0"]
+    assert ports[3:8] == ["vdd_rx", "0", "0", "0", "vdd_rx"]
+    for block, name in enumerate(("s0", "u0", "l0", "s1", "u1", "l1")):
+        bits = ports[8 + 7 * block:15 + 7 * block]
+        assert [int(port == "vdd_rx") for port in bits] == lane.trim_bits(trims[name]), name
+
+
+def test_rx_ports_need_every_comparator():
+    with pytest.raises(measure.MeasureError, match="l1"):
+        lane.rx_ports({"s0": 0, "u0": 0, "l0": 0, "s1": 0, "u1": 0}, 16)
+
+
+def test_mismatch_lines_reach_every_comparator_and_the_clock_preamp():
+    lines = lane.mismatch_lines(lane.SEED)
+    prefixes = {".".join(line.split("@n.")[1].split(".")[:2]) for line in lines}
+    assert prefixes == {f"xrx.x{name}" for name in ("s0", "s1", "u0", "u1", "l0", "l1", "preck")}
+    assert all(line.startswith("alter @n.xrx.") and "[delvtrand]=" in line for line in lines)
+    assert lines != lane.mismatch_lines(lane.SEED + 1)

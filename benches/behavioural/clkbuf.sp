@@ -1,7 +1,0 @@
-* clkbuf, behavioural
-.subckt clkbuf vdd vss inp inn ck ckb
-Bx x vss V=v(vdd)*(0.5+0.5*tanh((v(inp)-v(inn))/20m))
-R1 x ck 1k
-C1 ck vss 10f
-Bb ckb vss V=v(vdd)-v(ck)
-.ends clkbuf
