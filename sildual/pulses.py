@@ -1,0 +1,333 @@
+import math
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from sildual import measure, model
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = 125e-12
+EDGE = 20e-12
+AGGRESSOR_EDGE = 30e-12
+AGGRESSOR_SWING = 0.18
+STEP = 0.5e-12
+# pulse windows; what is left of a response where its window ends is printed as pulse_tail_mv
+BEFORE = UI
+AFTER = 8 * UI
+SETTLE = 0.6e-9
+FIRST = 0.3e-9
+OVERRUN = 50.3e-12
+# a 2 ps step cap served the lane within 1.1 mV of a 1 ps cap
+TMAX = "2p"
+# comparator noise is the preamp output integrated over this band, over the gain at low frequency
+NOISE_BAND = (1e6, 100e9)
+NOISE_POINTS = 5
+CLOCK_PERIODS = 4
+CLOCK_SETTLE = 0.5e-9
+# the source's breakpoints bound the time step, so the clock is given on a coarser grid than the pulses
+CLOCK_STEP = 2e-12
+
+
+class PulseError(measure.MeasureError):
+    pass
+
+
+def corner_from_env(environ=None):
+    environ = os.environ if environ is None else environ
+    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
+    missing = [name for name in need if not environ.get(name)]
+    if missing:
+        raise PulseError(f"{', '.join(missing)} not set; run through signoff")
+    return {name: environ[name] for name in need} | {"corner": environ.get("SIGNOFF_CORNER", "?")}
+
+
+def schedule():
+    """Launch times at the bench's pattern sources, in the order the transient plays them. From -1 held:
+    an A pulse, a B pulse, the aggressor's pulse; A steps to +1 for a B pulse; B steps to 1 for an A pulse
+    down to -3 and back."""
+    a_pulse = FIRST
+    b_low = a_pulse + AFTER + BEFORE
+    aggressor = b_low + AFTER + BEFORE
+    a_step = aggressor + AFTER + BEFORE
+    b_high = a_step + SETTLE
+    b_step = b_high + AFTER + BEFORE
+    a_outer = b_step + SETTLE
+    stop = a_outer + AFTER
+    return {"a": a_pulse, "b_low": b_low, "x": aggressor, "a_step": a_step, "b_high": b_high,
+            "b_step": b_step, "a_outer": a_outer, "stop": stop}
+
+
+def pwl(times, values):
+    return "PWL(" + " ".join(f"{t:.6e} {v}" for t, v in zip(times, values)) + ")"
+
+
+def switching(start_high, toggles, edge, high, low=0.0):
+    times, values = [0.0], [high if start_high else low]
+    level = values[0]
+    for t in sorted(toggles):
+        target = low if level == high else high
+        times += [t, t + edge]
+        values += [level, target]
+        level = target
+    return pwl(times, values)
+
+
+def transient_deck(env, files, plan, save):
+    vdd = float(env["SIGNOFF_VDD"])
+    cm = 0.4 * vdd
+    a_toggles = [plan["a"], plan["a"] + UI, plan["a_step"], plan["a_outer"], plan["a_outer"] + UI]
+    b_toggles = [plan["b_low"], plan["b_low"] + UI, plan["b_high"], plan["b_high"] + UI, plan["b_step"]]
+    lines = [f"* sildual pulse responses at {env['corner']}", f".include {env['SIGNOFF_HEADER']}"]
+    lines += [f".include {path}" for path in files]
+
+    # supplies and reference currents of both dies
+    lines += ["Vtx vdd_tx 0 {vdd}", "Vrx vdd_rx 0 {vdd}", "Vio vdd_io 0 {vdd}",
+              "Itx vdd_tx iref_tx 20u", "Irx vdd_rx iref_rx 20u"]
+
+    # driver inputs through kit inverters, true and complement from their own chains
+    for name, start, toggles in (("a", False, a_toggles), ("ab", True, a_toggles),
+                                 ("b", False, b_toggles), ("bb", True, b_toggles)):
+        lines += [f"V{name} {name}_s 0 {switching(start, toggles, EDGE, vdd)}",
+                  f"X{name}1 0 vdd_io {name}_s {name}_n INVx2_ASAP7_75t_R",
+                  f"X{name}2 0 vdd_io {name}_n {name} INVx3_ASAP7_75t_R"]
+
+    # transmit die
+    lines += ["Xbtx vdd_tx 0 iref_tx ibdrv vdd_tx vdd_tx vdd_tx vdd_tx vdd_tx vdd_tx vdd_tx bias",
+              "Xdrv vdd_tx 0 a ab b bb vdd_tx txp txn ibdrv driver",
+              "Xptp txp 0 pad", "Xptn txn 0 pad"]
+
+    # package with the aggressor pair driven at the outer swing from the bench
+    low, high = cm - AGGRESSOR_SWING, cm + AGGRESSOR_SWING
+    x_toggles = [plan["x"], plan["x"] + UI]
+    lines += [f"Vagp agp_s 0 {switching(False, x_toggles, AGGRESSOR_EDGE, high, low)}",
+              f"Vagn agn_s 0 {switching(True, x_toggles, AGGRESSOR_EDGE, high, low)}",
+              "Ragp agp_s agp 50", "Ragn agn_s agn 50",
+              "Xagp1 agp 0 pad", "Xagn1 agn 0 pad",
+              "Xch txp txn agp agn rxp rxn agfp agfn 0 channel",
+              "Xagp2 agfp 0 pad", "Xagn2 agfn 0 pad",
+              "Xagterm agfp agfn agcm 0 termination"]
+
+    # receive die: pads, termination and the six preamps that load the line
+    # Their references sit on vcm and their latches are left off: neither reaches the line, and both add
+    # to every time step.
+    lines += ["Xprp rxp 0 pad", "Xprn rxn 0 pad", "Xterm rxp rxn vcm 0 termination",
+              "Xbrx vdd_rx 0 iref_rx ib0 ib1 ib2 ib3 ib4 ib5 vdd_rx vdd_rx bias"]
+    trims = " ".join(["0"] * 7)
+    for k, name in enumerate(("s0", "u0", "l0", "s1", "u1", "l1")):
+        lines.append(f"X{name} vdd_rx 0 rxp rxn vcm vcm 0 vcm {name}p {name}n ib{k} {trims} preamp")
+
+    # The run stops a little past the last window and off the picosecond grid: with the stop time on the
+    # grid the final step shrank below the minimum and aborted the run.
+    lines += [f".tran 1p {plan['stop'] + OVERRUN:.6e} 0 {TMAX}", ".options method=gear maxord=2 klu",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
+              "linearize v(rxp) v(rxn)", f"wrdata {save} v(rxp) v(rxn)", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(deck, folder, name):
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    if done.returncode != 0:
+        raise PulseError(f"ngspice exited {done.returncode} on {name}; see {Path(folder) / (name + '.log')}")
+    try:
+        measure.check_log(log)
+    except measure.MeasureError as error:
+        raise PulseError(f"{name}: {error}") from None
+    return log, cpu
+
+
+def deck_files(env):
+    return [Path(env["SIGNOFF_NETLIST"]), ROOT / "circuits/comparator.sp", ROOT / "channel/channel.sp"]
+
+
+def clock_wave(pulses, periods=6, step=STEP):
+    """The forwarded clock at the receive pads, built from the data pulses: the clock pair carries the
+    same cells and channel with B held high and A alternating."""
+    times = np.arange(0.0, 2 * periods * UI, step)
+    v = np.full(times.size, float(pulses["dc_v"]))
+    wave_start = pulses["start_s"]
+    wave_end = wave_start + pulses["step_s"] * (len(pulses["a"]) - 1)
+    # every symbol whose pulse reaches the window, the ones before it included
+    for k in range(-int(wave_end / UI) - 1, 2 * periods):
+        local = times - k * UI
+        inside = (local >= wave_start) & (local <= wave_end)
+        if not np.any(inside):
+            continue
+        outer = model.waveform(pulses, "a_outer", local[inside])
+        skew = 0.5 * (model.waveform(pulses, "b_high", local[inside]) - model.waveform(pulses, "b_low", local[inside]))
+        v[inside] += (outer if k % 2 == 0 else -outer) + skew
+    return times, v
+
+
+def receiver_lines(vdd):
+    """Receive die of one pair at rest: the data line behind 50 ohm a side and six comparators."""
+    lines = ["Vrx vdd_rx 0 {vdd}", "Irx vdd_rx iref_rx 20u",
+             "Xbrx vdd_rx 0 iref_rx ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 bias"]
+
+    # data line: the channel seen from the pads is 50 ohm a side about the line common mode
+    lines += [f"Vcm cm 0 {0.4 * vdd:.6g}", "Vd d 0 dc 0 ac 1",
+              "Ep srcp cm d 0 0.5", "En srcn cm d 0 -0.5",
+              "Rsp srcp rxp 50", "Rsn srcn rxn 50",
+              "Xprp rxp 0 pad", "Xprn rxn 0 pad", "Xterm rxp rxn vcm 0 termination",
+              "Xref vdd_rx 0 vcm ib7 0 0 0 0 vdd_rx vrefp vrefn refladder"]
+    trims = " ".join(["0"] * 7)
+    for k, (name, refp, refn) in enumerate((("s0", "vcm", "vcm"), ("u0", "vrefp", "vrefn"), ("l0", "vrefn", "vrefp"),
+                                            ("s1", "vcm", "vcm"), ("u1", "vrefp", "vrefn"), ("l1", "vrefn", "vrefp"))):
+        lines.append(f"X{name} vdd_rx 0 rxp rxn {refp} {refn} 0 vcm 0 ib{k} {trims} q{name} qb{name} comparator")
+    return lines
+
+
+def clock_lines(vdd, clock=None):
+    """The clock receiver behind 50 ohm a side, at rest or fed the forwarded clock at twice its pad voltage.
+    The latches and the divider that load ck sit behind clkbuf's slicers and change nothing at its input
+    stage, where the jitter is taken, so they are left out."""
+    cm = 0.4 * vdd
+    if clock is None:
+        sources = [f"Vckp ckp_s 0 {cm:.6g}", f"Vckn ckn_s 0 {cm:.6g}"]
+    else:
+        times, v = clock
+        sources = [f"Vckp ckp_s 0 {pwl(times, [f'{cm + x:.6g}' for x in v])}",
+                   f"Vckn ckn_s 0 {pwl(times, [f'{cm - x:.6g}' for x in v])}"]
+    return sources + ["Rckp ckp_s clkp 50", "Rckn ckn_s clkn 50",
+                      "Xpcp clkp 0 pad", "Xpcn clkn 0 pad", "Xtermc clkp clkn vcmc 0 termination",
+                      "Xpreck vdd_rx 0 clkp clkn vcmc vcmc 0 vcmc prep pren ib6 0 0 0 0 0 0 0 preamp",
+                      "Xckbuf vdd_rx 0 prep pren ck ckb clkbuf"]
+
+
+def noise_deck(env, files):
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = [f"* sildual comparator and clock receiver noise at {env['corner']}", f".include {env['SIGNOFF_HEADER']}"]
+    lines += [f".include {path}" for path in files]
+    lines += receiver_lines(vdd) + clock_lines(vdd)
+    # the latches in reset hold either state, and the dc solution needs a hint to find one
+    hints = []
+    for name in ("s0", "u0", "l0", "s1", "u1", "l1"):
+        hints += [f"v(q{name})={vdd:.6g}", f"v(qb{name})=0", f"v(x{name}.xlatch.ckn)={vdd:.6g}",
+                  f"v(x{name}.xlatch.setb)={vdd:.6g}", f"v(x{name}.xlatch.resetb)={vdd:.6g}",
+                  f"v(x{name}.xlatch.outp)=0", f"v(x{name}.xlatch.outm)=0"]
+    lines.append(".nodeset " + " ".join(hints))
+    band = f"dec {NOISE_POINTS} {NOISE_BAND[0]:.3g} {NOISE_BAND[1]:.3g}"
+    lines += [".control",
+              # each preamp's gain from the comparator inputs and the noise it shows its latch, with the line at
+              # its own threshold: zero for the sign and the reference for D1
+              "ac lin 1 1e6 1e6",
+              "let gain_s = vm(xs0.prep, xs0.pren) / vm(rxp, rxn)",
+              "echo \"gain_s = $&gain_s\"",
+              f"noise v(xs0.prep, xs0.pren) Vd {band}", "echo \"onoise_s = $&onoise_total\"",
+              "op", "let reference = v(vrefp) - v(vrefn)", "echo \"reference = $&reference\"",
+              "alter Vd dc = $&reference",
+              "ac lin 1 1e6 1e6",
+              "let gain_u = vm(xu0.prep, xu0.pren) / vm(rxp, rxn)",
+              "echo \"gain_u = $&gain_u\"",
+              f"noise v(xu0.prep, xu0.pren) Vd {band}", "echo \"onoise_u = $&onoise_total\"",
+              # the clock receiver at its crossing, to the output of clkbuf's input stage
+              f"noise v(xckbuf.ap, xckbuf.an) Vd {band}", "echo \"onoise_ck = $&onoise_total\"",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def clock_deck(env, files, clock, save):
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = [f"* sildual clock receiver edges at {env['corner']}", f".include {env['SIGNOFF_HEADER']}"]
+    lines += [f".include {path}" for path in files]
+    lines += ["Vrx vdd_rx 0 {vdd}", "Irx vdd_rx iref_rx 20u",
+              "Xbrx vdd_rx 0 iref_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx ib6 vdd_rx bias"]
+    lines += clock_lines(vdd, clock)
+    lines += [f".tran 1p {clock[0][-1] + OVERRUN:.6e} 0 1p", ".control", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=12", "run", "linearize v(xckbuf.ap) v(xckbuf.an)",
+              f"wrdata {save} v(xckbuf.ap) v(xckbuf.an)", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def level(t, v, start, stop):
+    window = (t >= start) & (t <= stop)
+    if np.count_nonzero(window) < 3:
+        raise PulseError(f"no waveform between {start:.4g} and {stop:.4g} s")
+    grid = np.linspace(start, stop, 64)
+    return float(np.mean(np.interp(grid, t, v)))
+
+
+def responses(t, v, plan):
+    """The pulses on a common grid from BEFORE ahead of each launch, each less its base level and scaled to
+    one step of its own bit."""
+    grid = np.arange(-BEFORE, AFTER + STEP / 2, STEP)
+
+    def response(launch):
+        base = level(t, v, launch - BEFORE, launch)
+        return measure.sample(t, v, launch + grid) - base, base
+
+    a, minus_one = response(plan["a"])
+    b_low, _ = response(plan["b_low"])
+    x, _ = response(plan["x"])
+    b_high, plus_one = response(plan["b_high"])
+    a_outer, plus_three = response(plan["a_outer"])
+    waves = {"a": a / 2, "b_low": -b_low, "b_high": b_high, "x": x / 2, "a_outer": -a_outer / 2}
+    return {
+        "ui_s": UI, "step_s": STEP, "start_s": -BEFORE,
+        **{name: wave.tolist() for name, wave in waves.items()},
+        "dc_v": 0.5 * (plus_one + minus_one),
+        "levels_v": {"+3": plus_three, "+1": plus_one, "-1": minus_one},
+        # what is left of each response where its window ends
+        "tail_v": max(abs(float(wave[-1])) for wave in waves.values()),
+    }
+
+
+def transient(env, folder):
+    plan = schedule()
+    deck = transient_deck(env, deck_files(env), plan, "pulses.txt")
+    _, cpu = simulate(deck, folder, "pulses")
+    t, waves = measure.read_wave(Path(folder) / "pulses.txt", ["v(rxp)", "v(rxn)"], plan["stop"])
+    return responses(t, waves["v(rxp)"] - waves["v(rxn)"], plan) | {"cpu_s": cpu}
+
+
+def noise_and_jitter(env, folder, pulses):
+    """Input-referred noise of a sign and a magnitude comparator, and the clock path's jitter as the noise
+    at the clock receiver's crossing over the slope there."""
+    log, cpu = simulate(noise_deck(env, deck_files(env)), folder, "noise")
+    found = echoed(log, ["gain_s", "gain_u", "onoise_s", "onoise_u", "onoise_ck", "reference"])
+    noise = {name: found[f"onoise_{name}"] / found[f"gain_{name}"] for name in ("s", "u")}
+
+    clock = clock_wave(pulses, periods=CLOCK_PERIODS, step=CLOCK_STEP)
+    _, cpu_clock = simulate(clock_deck(env, deck_files(env), clock, "clock.txt"), folder, "clock")
+    t, waves = measure.read_wave(Path(folder) / "clock.txt", ["v(xckbuf.ap)", "v(xckbuf.an)"], clock[0][-1])
+    slope = crossing_slope(t, waves["v(xckbuf.ap)"] - waves["v(xckbuf.an)"], CLOCK_SETTLE)
+    return {"noise_v": max(noise.values()), "noise_sign_v": noise["s"], "noise_magnitude_v": noise["u"],
+            "noise_band_hz": list(NOISE_BAND), "clock_noise_v": found["onoise_ck"], "clock_slope_v_per_s": slope,
+            "jitter_s": found["onoise_ck"] / slope, "noise_cpu_s": cpu + cpu_clock}
+
+
+def echoed(log, names):
+    found = {}
+    for name in names:
+        values = re.findall(rf"^{name} = (\S+)\s*$", log, re.MULTILINE)
+        if len(values) != 1:
+            raise PulseError(f"noise run printed {len(values)} values of {name}, expected one")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            raise PulseError(f"noise run printed {name} = {values[0]!r}") from None
+        if not math.isfinite(found[name]) or found[name] <= 0:
+            raise PulseError(f"noise run printed {name} = {values[0]}, not a positive number")
+    return found
+
+
+def crossing_slope(t, v, settle):
+    """Smallest rate of change at the zero crossings after the settling time, rising and falling."""
+    keep = t >= settle
+    t, v = t[keep], v[keep]
+    rising = measure.crossings(t, v, 0.0, "rise")
+    falling = measure.crossings(t, v, 0.0, "fall")
+    if rising.size < 2 or falling.size < 2:
+        raise PulseError("the clock receiver's input stage does not toggle")
+    rates = np.gradient(v, t)
+    return float(min(np.abs(np.interp(np.concatenate([rising, falling]), t, rates))))

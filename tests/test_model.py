@@ -1,0 +1,388 @@
+import math
+
+import numpy as np
+import pytest
+
+from sildual import model, pulses
+
+UI = model.UI
+STEP = 1e-12
+
+
+def flat_pulse(values, pre=1, post=10):
+    """A waveform that holds each value for 20 ps around its UI-spaced instant, so that the cursors at
+    instant 0 are the values themselves."""
+    grid = -pre * UI + STEP * np.arange(int((pre + post) * UI / STEP) + 1)
+    levels = np.zeros(pre + post + 1)
+    levels[:len(values)] = values
+    knots = UI * np.arange(-pre, post + 1)
+    wave = np.zeros(grid.size)
+    for k, t in enumerate(knots):
+        near = np.abs(grid - t) <= 10e-12
+        wave[near] = levels[k]
+    # straight lines between the flat stretches
+    held = np.zeros(grid.size, dtype=bool)
+    for t in knots:
+        held |= np.abs(grid - t) <= 10e-12
+    wave[~held] = np.interp(grid[~held], grid[held], wave[held])
+    return wave.tolist()
+
+
+def pulse_set(a, b_high, b_low, x, dc=0.0, a_outer=None):
+    """Pulses of a linear driver unless a_outer is given: an A flip at the outer level then moves both
+    currents, a + (b_high + b_low) / 2."""
+    if a_outer is None:
+        length = max(len(a), len(b_high), len(b_low))
+        padded = [np.pad(np.asarray(w, dtype=float), (0, length - len(w))) for w in (a, b_high, b_low)]
+        a_outer = (padded[0] + 0.5 * (padded[1] + padded[2])).tolist()
+    return {"step_s": STEP, "start_s": -UI, "dc_v": dc, "a": flat_pulse(a), "a_outer": flat_pulse(a_outer),
+            "b_high": flat_pulse(b_high), "b_low": flat_pulse(b_low), "x": flat_pulse(x)}
+
+
+def mv(values):
+    return [1e-3 * v for v in values]
+
+
+KNOWN = pulse_set(a=mv([0, 60, 6, -3]), b_high=mv([0, 120, 12, 0]), b_low=mv([0, 120, 12, 0]), x=mv([0, 2, 1, 0]))
+
+
+def test_cursors_are_the_samples_at_the_instant():
+    c = model.cursors(KNOWN, 0.0)
+    assert c["first"] == 1
+    assert np.allclose(c["a"][:4], mv([0, 60, 6, -3]), atol=1e-9)
+    assert np.allclose(c["x"][:4], mv([0, 2, 1, 0]), atol=1e-9)
+
+
+def test_main_levels():
+    c = model.cursors(pulse_set(mv([0, 60]), mv([0, 130]), mv([0, 110]), mv([0]), dc=1e-3), 0.0)
+    assert model.main_levels(c) == pytest.approx({3: 0.191, 1: 0.061, -1: -0.059, -3: -0.169}, abs=1e-9)
+
+
+def test_known_eyes():
+    # mains of +-180 and +-60 mV, 18 + 3 mV of distortion and 3 mV of crosstalk a side
+    for decision in ("sign", "d1", "d2"):
+        assert model.eye_height(KNOWN, 0.0, decision) == pytest.approx(72e-3, abs=1e-9)
+    assert model.eye_bounds(KNOWN, 0.0, "d1") == pytest.approx((156e-3, 84e-3), abs=1e-9)
+    assert model.eye_bounds(KNOWN, 0.0, "d2") == pytest.approx((-84e-3, -156e-3), abs=1e-9)
+
+
+def test_b_cursor_sign_counts():
+    # a post cursor of B against one of A of opposite sign: +-6 mV, not +-18
+    p = pulse_set(mv([0, 60, 6]), mv([0, 120, -12]), mv([0, 120, -12]), mv([0]))
+    assert model.eye_height(p, 0.0, "d1") == pytest.approx(108e-3, abs=1e-9)
+    assert model.eye_height(p, 0.0, "sign") == pytest.approx(108e-3, abs=1e-9)
+
+
+def test_dc_level_moves_bounds_not_heights():
+    p = pulse_set(mv([0, 60]), mv([0, 120]), mv([0, 120]), mv([0]), dc=5e-3)
+    assert model.eye_bounds(p, 0.0, "sign") == pytest.approx((65e-3, -55e-3), abs=1e-9)
+    assert model.eye_height(p, 0.0, "sign") == pytest.approx(120e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("b_high, b_low, d1, d2", [(100, 120, 52, 72), (120, 100, 72, 52)])
+def test_magnitude_eyes_apart_in_both_orders(b_high, b_low, d1, d2):
+    p = pulse_set(mv([0, 60, 6, -3]), mv([0, b_high, 12]), mv([0, b_low, 12]), mv([0, 2, 1]))
+    assert model.eye_height(p, 0.0, "d1") == pytest.approx(d1 * 1e-3, abs=1e-9)
+    assert model.eye_height(p, 0.0, "d2") == pytest.approx(d2 * 1e-3, abs=1e-9)
+
+
+def test_slow_outer_flip_closes_the_magnitude_eyes():
+    # an outer flip that reaches 168 mV in its UI and leaves 30 behind, against 180 and 18 for a linear driver
+    p = pulse_set(mv([0, 60, 6]), mv([0, 120, 12]), mv([0, 120, 12]), mv([0]), a_outer=mv([0, 168, 30]))
+    linear = pulse_set(mv([0, 60, 6]), mv([0, 120, 12]), mv([0, 120, 12]), mv([0]))
+    assert model.eye_bounds(linear, 0.0, "d1") == pytest.approx((162e-3, 78e-3), abs=1e-9)
+    assert model.eye_bounds(p, 0.0, "d1") == pytest.approx((138e-3, 90e-3), abs=1e-9)
+    assert model.eye_bounds(p, 0.0, "d2") == pytest.approx((-90e-3, -138e-3), abs=1e-9)
+    assert model.eye_height(p, 0.0, "sign") == pytest.approx(60e-3, abs=1e-9)
+
+
+def brute_bounds(p, decision):
+    upper, lower = model.DECISIONS[decision]
+    pre, post = model.span(p, 0.0)
+    length = pre + post + 1
+    patterns = np.array(np.meshgrid(*[model.SYMBOLS] * length)).reshape(length, -1).T
+    bottom, top = math.inf, -math.inf
+    for pattern in patterns:
+        _, v = model.line_on_pattern(p, 0.0, pattern)
+        if pattern[post] in upper:
+            bottom = min(bottom, v[0])
+        else:
+            top = max(top, v[0])
+    return bottom, top
+
+
+def test_bounds_equal_a_search_of_every_pattern():
+    short = dict(pre=1, post=3)
+    p = {"step_s": STEP, "start_s": -UI, "dc_v": 2e-3,
+         "a": flat_pulse(mv([-2, 60, 6, -3]), **short), "a_outer": flat_pulse(mv([-5, 170, 25, -7]), **short),
+         "b_high": flat_pulse(mv([0, 125, 10, 2]), **short), "b_low": flat_pulse(mv([0, 115, 14, -2]), **short),
+         "x": flat_pulse(mv([0.5, 2, -1, 0]), **short)}
+    for decision in ("sign", "d1", "d2"):
+        bottom, top = brute_bounds(p, decision)
+        crosstalk = 3.5e-3
+        assert model.eye_bounds(p, 0.0, decision) == pytest.approx((bottom - crosstalk, top + crosstalk), abs=1e-9)
+
+
+@pytest.mark.parametrize("threshold, margin", [(110, 26), (130, 26), (100, 16), (140, 16)])
+def test_half_eye_margin_takes_the_nearer_side(threshold, margin):
+    assert model.half_eye_margin(KNOWN, 0.0, "d1", threshold * 1e-3) == pytest.approx(margin * 1e-3, abs=1e-9)
+
+
+def test_worst_pattern_reaches_the_bound():
+    p = pulse_set(mv([0, 60, 6, -3]), mv([0, 120, 12]), mv([0, 100, 10]), mv([0, 2, 1]), a_outer=mv([0, 170, 25, -2]))
+    for decision in ("sign", "d1", "d2"):
+        bottom, top = model.eye_bounds(p, 0.0, decision)
+        for side, expected in (("upper", bottom), ("lower", top)):
+            pattern, aggressor = model.worst_pattern(p, 0.0, decision, side)
+            _, v = model.line_on_pattern(p, 0.0, pattern, aggressor)
+            assert v[-1] == pytest.approx(expected, abs=1e-9)
+
+
+def test_worst_patterns_differ_for_d1_and_d2():
+    d1, _ = model.worst_pattern(KNOWN, 0.0, "d1", "upper")
+    d2, _ = model.worst_pattern(KNOWN, 0.0, "d2", "lower")
+    main = len(d1) - 2
+    assert d1[main] == 3 and d2[main] == -3
+    assert d1 != d2
+
+
+def test_line_on_pattern_known_values():
+    p = pulse_set(mv([0, 60, 6]), mv([0, 120, 12]), mv([0, 100, 10]), mv([0]))
+    symbols = [3] * 11 + [-1, 3, -3, 1, 3]
+    ks, v = model.line_on_pattern(p, 0.0, symbols)
+    got = dict(zip(ks.tolist(), v.tolist()))
+    # -1 after +3: -60 + 18; +3 after -1: 180 - 6; -3 after +3: -160 + 18; +1 after -3: 60 - 16
+    assert got[11] == pytest.approx(-42e-3, abs=1e-9)
+    assert got[12] == pytest.approx(174e-3, abs=1e-9)
+    assert got[13] == pytest.approx(-142e-3, abs=1e-9)
+    assert got[14] == pytest.approx(44e-3, abs=1e-9)
+
+
+def test_mag_eye_on_pattern_known_value():
+    p = pulse_set(mv([0, 60, 6]), mv([0, 120, 12]), mv([0, 100, 10]), mv([0]))
+    # every transition of a long random pattern, so the eye equals the worst case with no crosstalk
+    rng = np.random.default_rng(3)
+    a = rng.integers(0, 2, 400)
+    b = rng.integers(0, 2, 400)
+    centre = model.magnitude_centre(p)
+    expected = min(model.eye_height(p, centre, "d1"), model.eye_height(p, centre, "d2"))
+    # d2: -60 - 16 against -160 + 18
+    assert expected == pytest.approx(66e-3, abs=1e-6)
+    assert model.mag_eye_on_pattern(p, a, b, 0.0) == pytest.approx(expected, abs=1e-6)
+
+
+def test_eye_width_of_a_triangle():
+    # a triangular main cursor of 250 ps base: at u UI from the peak the main is 60(1 - u) and the
+    # neighbour takes 180u, so the sign eye is open while u < 0.25; d1 likewise with 120(1 - u)
+    grid = -UI + STEP * np.arange(int(11 * UI / STEP) + 1)
+    tri = np.clip(1 - np.abs(grid) / UI, 0, None)
+    p = {"step_s": STEP, "start_s": -UI, "dc_v": 0.0, "a": (0.06 * tri).tolist(), "a_outer": (0.18 * tri).tolist(),
+         "b_high": (0.12 * tri).tolist(), "b_low": (0.12 * tri).tolist(), "x": np.zeros(grid.size).tolist()}
+    assert model.eye_width(p, "sign", points=241) == pytest.approx(0.5, abs=0.01)
+    assert model.eye_width(p, "d1", points=241) == pytest.approx(0.5, abs=0.01)
+
+
+def test_q_factor_and_margin():
+    assert model.q_factor(1e-12) == pytest.approx(7.034, abs=1e-3)
+    assert model.margin_at_ber(36e-3, 2e-3, 1e-12) == pytest.approx(36e-3 - 14.068e-3, abs=1e-5)
+    assert model.total_sigma(1e-3, 1e-12, 2e9) == pytest.approx(math.sqrt(1e-6 + 4e-6), rel=1e-9)
+    with pytest.raises(model.ModelError):
+        model.q_factor(0)
+
+
+def test_threshold_from_tables():
+    tables = {"trip_ref0_mv": list(np.arange(-63, 64) * 1.2 + 5.0),
+              "trip_ref16_mv": list(np.arange(-63, 64) * 1.2 + 125.0)}
+    assert model.threshold(tables, "u0", -4) == pytest.approx((125.0 - 4.8) * 1e-3)
+    assert model.threshold(tables, "s1", 2) == pytest.approx((5.0 + 2.4) * 1e-3)
+    assert model.threshold(tables, "l0", 0, reference_code=8) == pytest.approx(65e-3)
+    with pytest.raises(model.ModelError):
+        model.threshold(tables, "u0", 64)
+    with pytest.raises(model.ModelError):
+        model.threshold({"trip_ref0_mv": [0.0] * 126, "trip_ref16_mv": [0.0] * 127}, "u0", 0)
+
+
+def test_missing_pulse_fails():
+    broken = dict(KNOWN)
+    del broken["b_low"]
+    with pytest.raises(model.ModelError, match="b_low"):
+        model.eye_height(broken, 0.0, "d1")
+
+
+@pytest.mark.parametrize("change", [
+    {"a": ["1e-3", "nan"] * 800},
+    {"a_outer": "none"},
+    {"x": [0.0] * 10},
+    {"b_high": list(-np.asarray(KNOWN["b_high"]))},
+    {"step_s": 0},
+    {"dc_v": None},
+])
+def test_garbled_pulses_fail(change):
+    with pytest.raises(model.ModelError):
+        model.eye_height(KNOWN | change, 0.0, "sign")
+
+
+def test_mag_eye_on_pattern_judges_the_symbols_asked():
+    p = pulse_set(mv([0, 60, 6]), mv([0, 120, 12]), mv([0, 100, 10]), mv([0]))
+    centre = model.magnitude_centre(p)
+    # +3 after -3 is the lowest +3 and -3 after +3 the highest -3, each once; a +1 after +3 is the highest
+    # level under D1
+    symbols = [1] * 11 + [3, 1, -3, 3, -1, -3, -1, 1, -1, 1, 1]
+    a = [1 if s > 0 else 0 for s in symbols]
+    b = [1 if abs(s) == 3 else 0 for s in symbols]
+    ks, v = model.line_on_pattern(p, centre, symbols)
+    line = dict(zip(ks.tolist(), v.tolist()))
+    d1 = min(line[11], line[14]) - max(line[k] for k in range(12, 20) if k != 14)
+    d2 = min(line[k] for k in range(11, 20) if symbols[k] != -3) - max(line[13], line[16])
+    assert model.mag_eye_on_pattern(p, a, b, 0.0, phases=1, start=11, count=9) == pytest.approx(min(d1, d2), abs=1e-12)
+    with pytest.raises(model.ModelError):
+        model.mag_eye_on_pattern(p, a, b, 0.0, phases=1, start=5, count=9)
+    with pytest.raises(model.ModelError):
+        model.mag_eye_on_pattern(p, a, b, 0.0, phases=1, start=11, count=20)
+
+
+def test_pattern_checks():
+    with pytest.raises(model.ModelError):
+        model.mag_eye_on_pattern(KNOWN, [0, 1, 2] * 10, [0, 1, 0] * 10, 0.0)
+    with pytest.raises(model.ModelError):
+        model.mag_eye_on_pattern(KNOWN, [0, 1] * 10, [0, 1] * 9, 0.0)
+
+
+# measurement of the pulses from the transient
+
+def synthetic_transient(low=-0.06, high=0.06, outer=0.18):
+    plan = pulses.schedule()
+    t = np.arange(0.0, plan["stop"] + 1e-12, 1e-12)
+    v = np.where(t < plan["a_step"] + 100e-12, low, np.where(t < plan["b_step"] + 100e-12, high, outer))
+
+    def bump(launch, height):
+        return height * np.exp(-0.5 * ((t - launch - 180e-12) / 30e-12) ** 2)
+
+    v += bump(plan["a"], 0.12) - bump(plan["b_low"], 0.12) + bump(plan["x"], 0.006)
+    v += bump(plan["b_high"], 0.11) - bump(plan["a_outer"], 0.34)
+    return t, v, plan
+
+
+def test_responses_known_answer():
+    t, v, plan = synthetic_transient()
+    found = pulses.responses(t, v, plan)
+    for name, peak in (("a", 0.06), ("b_low", 0.12), ("b_high", 0.11), ("x", 0.003), ("a_outer", 0.17)):
+        assert max(found[name]) == pytest.approx(peak, rel=1e-3), name
+    assert found["levels_v"] == pytest.approx({"+3": 0.18, "+1": 0.06, "-1": -0.06})
+    assert found["dc_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_responses_unequal_levels():
+    t, v, plan = synthetic_transient(low=-0.05, high=0.07)
+    found = pulses.responses(t, v, plan)
+    assert found["dc_v"] == pytest.approx(0.01)
+    assert found["levels_v"] == pytest.approx({"+3": 0.18, "+1": 0.07, "-1": -0.05})
+
+
+def test_responses_of_a_short_run_fail():
+    t, v, plan = synthetic_transient()
+    keep = t < plan["b_high"]
+    with pytest.raises(pulses.measure.MeasureError):
+        pulses.responses(t[keep], v[keep], plan)
+
+
+def test_clock_from_pulses_alternates():
+    p = pulse_set(mv([0, 60, 6]), mv([0, 120, 12]), mv([0, 120, 12]), mv([0]))
+    times, v = pulses.clock_wave(p, periods=6, step=1e-12)
+    at = lambda k: float(np.interp(k * UI, times, v))
+    # alternating outer symbols: 180 less the 18 mV the previous one pulls back
+    assert at(6) == pytest.approx(0.162, abs=1e-6)
+    assert at(7) == pytest.approx(-0.162, abs=1e-6)
+
+
+# the model bench's figures
+
+from sildual import modelbench  # noqa: E402
+
+
+def linear_tables(offset_mv, reference_mv, step_mv=1.2):
+    codes = np.arange(-63, 64)
+    return {"trip_ref0_mv": list(offset_mv + step_mv * codes),
+            "trip_ref16_mv": list(offset_mv + reference_mv + step_mv * codes)}
+
+
+def test_training_case_carries_the_product_form():
+    case = modelbench.training_case("typical", KNOWN, {1: {"s0": linear_tables(0, 0)}}, 1.5e-3, [0.0, 0.0])
+    phase = case["pairs"][0]["phases"][1]
+    assert phase["first"] == 1
+    assert phase["a"][:4] == pytest.approx([0, 60, 6, -3], abs=1e-6)
+    # the outer pulse less the inner one
+    assert phase["b"][:4] == pytest.approx([0, 120, 12, 0], abs=1e-6)
+    assert phase["x"][:4] == pytest.approx([0, 2, 1, 0], abs=1e-6)
+    assert case["noise_mv"] == pytest.approx(1.5)
+    assert case["ui_ps"] == 125
+
+
+def test_phase_instants_split_the_duty_error():
+    assert modelbench.phase_instants(100e-12, 6e-12) == pytest.approx([97e-12, 103e-12])
+
+
+def test_cal_word_clocks_of_a_run_that_never_finished():
+    assert modelbench.cal_word_clocks({"word_clocks": 2750}) == 2750
+    assert modelbench.cal_word_clocks({"word_clocks": None}) == modelbench.train.LIMIT_WORDS
+    assert modelbench.train.LIMIT_WORDS > 4096
+
+
+def test_thresholds_at_the_codes_found():
+    tables = {"s0": linear_tables(4.0, 0.0), "u0": linear_tables(-3.0, 121.0), "l0": linear_tables(2.0, -119.0)}
+    found = modelbench.thresholds(tables, {"trims": {"s0": -3, "u0": 2, "l0": 0}, "ref_code": 16})
+    assert found == pytest.approx({"s0": 0.4e-3, "u0": 120.4e-3, "l0": -117e-3})
+
+
+@pytest.mark.parametrize("first_mv, second_mv, seed", [(116.0, 122.0, 1), (122.0, 116.0, 2)])
+def test_worst_margin_and_budget(first_mv, second_mv, seed):
+    # two pairs whose D1 thresholds sit 4 and 2 mV off the 120 mV centre, each the worse once
+    trips = {s: {"s0": 0.0, "s1": 0.0, "u0": 1e-3 * u, "u1": 1e-3 * u, "l0": -0.12, "l1": -0.12}
+             for s, u in ((1, first_mv), (2, second_mv))}
+    noise = {"sign": 1e-3, "d1": 2e-3, "d2": 2e-3}
+    rows = modelbench.margins(KNOWN, [0.0, 0.0], trips, noise, 0.0)
+    worst = min((row for row in rows if row["decision"] != "sign"), key=lambda row: row["margin"])
+    # the d1 eye runs from 84 to 156 mV: 36 mV half eye, less the 4 mV the threshold is off, less 7.03 * 2 mV
+    assert worst["seed"] == seed
+    assert worst["margin"] == pytest.approx(36e-3 - 4e-3 - model.q_factor(1e-12) * 2e-3, abs=1e-6)
+    budget = modelbench.voltage_budget(KNOWN, 0.0, worst["decision"], worst)
+    assert budget["levels"] == pytest.approx(60e-3)
+    assert budget["crosstalk"] == pytest.approx(-3e-3)
+    assert sum(budget.values()) == pytest.approx(worst["margin"], abs=1e-9)
+
+
+# noise and jitter read from the runs
+
+def test_crossing_slope_of_a_sine():
+    t = np.arange(0, 2e-9, 0.5e-12)
+    v = 0.1 * np.sin(2 * np.pi * 4e9 * t)
+    assert pulses.crossing_slope(t, v, 0.3e-9) == pytest.approx(2 * np.pi * 4e9 * 0.1, rel=1e-3)
+
+
+@pytest.mark.parametrize("rise, fall", [(2e9, 5e9), (5e9, 2e9)])
+def test_crossing_slope_takes_the_slower_edge(rise, fall):
+    period = 250e-12
+    t = np.arange(0, 2e-9, 0.25e-12)
+    phase = np.mod(t, period)
+    up = 0.2 / rise
+    v = np.where(phase < up, -0.1 + rise * phase, 0.1 - fall * (phase - up))
+    v = np.maximum(v, -0.1)
+    assert pulses.crossing_slope(t, v, 0.3e-9) == pytest.approx(min(rise, fall), rel=0.02)
+
+
+def test_crossing_slope_of_a_stuck_clock_fails():
+    t = np.arange(0, 2e-9, 1e-12)
+    with pytest.raises(pulses.PulseError):
+        pulses.crossing_slope(t, np.full(t.size, 0.05), 0.3e-9)
+
+
+def test_echoed_values():
+    log = "gain_s = 2.2\nonoise_s = 0.0135\nnoise of something else = 3\n"
+    assert pulses.echoed(log, ["gain_s", "onoise_s"]) == {"gain_s": 2.2, "onoise_s": 0.0135}
+
+
+@pytest.mark.parametrize("log", ["gain_s = 2.2\n", "gain_s = 2.2\nonoise_s = nan\n", "gain_s = 2.2\nonoise_s = \n",
+                                 "gain_s = 2.2\nonoise_s = 1e-3\nonoise_s = 2e-3\n", "gain_s = -2.2\nonoise_s = 1e-3\n"])
+def test_echoed_missing_or_garbled_fails(log):
+    with pytest.raises(pulses.PulseError):
+        pulses.echoed(log, ["gain_s", "onoise_s"])
