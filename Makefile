@@ -3,7 +3,7 @@ CONFIG := signoff/sildual.toml
 CORNER ?= typical
 STAMP := build/.deps
 
-.PHONY: lane test signoff channel bench deps clean
+.PHONY: lane test signoff channel bench crossings logic cases plots deps clean
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -17,6 +17,23 @@ lane: $(STAMP)
 
 bench: $(STAMP)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/signoff/$(BENCH)-$(CORNER)
+
+# block benches at the crossed corners, outside CI; BENCHES=driver,clocks or CROSSINGS=slow_cold for a part
+crossings: $(STAMP)
+	$(PYTHON) -m sildual.crossings $(if $(BENCHES),--benches $(BENCHES)) $(if $(CROSSINGS),--crossings $(CROSSINGS)) --out build/crossings
+
+logic: $(STAMP)
+	signoff sim $(CONFIG) logic --out build/signoff/logic
+
+# training cases the logic bench reads: a synthetic one, and the model's at typical
+cases: $(STAMP)
+	$(PYTHON) tests/cases/make_training_synthetic.py
+	SILDUAL_TRAINING_CASE=$(CURDIR)/tests/cases/training_typical.json signoff sim $(CONFIG) model --corner typical --out build/signoff/model-typical
+
+# the margin scan reads the pulses of the model run that the cases target leaves
+plots: $(STAMP)
+	$(PYTHON) doc/training_trace.py --case tests/cases/training_typical.json
+	$(PYTHON) doc/margin_scan.py build/signoff/model-typical/spec/model/typical/pulses.json doc/margin_scan.png
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests

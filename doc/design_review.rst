@@ -23,14 +23,14 @@ The plan was reviewed before design work by reviewers who had the requirements a
      - high
      - A self-synchronising PRBS7 checker counts each error three times, passes a constant input and cannot lock after offset calibration.
      - Checker seeded from seven received bits, then free-running with a loss-of-lock rule; lock needs activity on A and B; reference code 16 loaded before the lock wait.
-     - cocotb cases of the logic bench
-     - logic not built yet (signoff/pending)
+     - cocotb cases of the logic bench: each_error_counted_once, stuck_input_counts_errors, no_lock_on_quiet_line, nominal_training (reference code 16 in the lock wait)
+     - built; logic_bench row
    * - R3
      - high
      - Shorting the pads for calibration leaves live data on the comparator inputs; en low floated the line; an idle clock driver stops the receiver's clock.
      - Series switches isolate each preamp under cal; en low gives zero differential current with the common-mode feedback on; the clock driver never idles.
-     - driver bench prints en_low_mv and the common mode with en low; lane bench runs the clock driver throughout
-     - en low built and measured; calibration on a live line waits for the logic (signoff/pending)
+     - driver bench prints en_low_mv and the common mode with en low; lane bench runs the clock driver throughout; cocotb cases nominal_training (calibration with PRBS on the line), rx_released_first and tx_released_first
+     - built; driver_en_low and logic_bench rows
    * - R4
      - high
      - At 0.43 vdd common mode the receiver's tail keeps 0.049 to 0.079 V at the slow corner, and weak-inversion pairs lose gm at the magnitude threshold, so the trim step there exceeds 3 mV.
@@ -41,8 +41,8 @@ The plan was reviewed before design work by reviewers who had the requirements a
      - high
      - A 6-bit trim gave ±58.9 mV before temperature drift and DNL, and 50 mV at the fast corner.
      - 7-bit sign-magnitude trim of about 1.2 mV with unary upper bits; DAC devices carry mismatch.
-     - preamp bench prints trim_step_mv and trim_range_mv without mismatch; the mismatch bench covers the seeds
-     - trim built; mismatch bench not built yet (signoff/pending)
+     - preamp bench prints trim_step_mv and trim_range_mv without mismatch; mismatch bench prints trim_step_mv and trim_range_mv over seeds 1 to 8 with every comparator device mismatched
+     - built; trim_step and trim_range rows
    * - R6
      - medium
      - With ck2 from a divider on ck4 every other symbol opens with a runt at the transmitter, and the receiver's phase-0 1:2 races ck2.
@@ -59,14 +59,14 @@ The plan was reviewed before design work by reviewers who had the requirements a
      - medium
      - The clock preamp's untrimmed offset moves ck's edges apart by up to 11.5 ps at 4 sigma.
      - Its duty error is part of the ±0.15 UI sampling budget, the mismatch bench and the model.
-     - mismatch bench, model timing budget
-     - not built yet (signoff/pending)
+     - mismatch bench prints the clock receiver's duty error over seeds 1 to 8; the lane carries seed 1 on the clock preamp
+     - built; see the README
    * - R9
      - medium
      - Sequencer and registers on the forwarded clock give no time-out when the transmitter never starts; a 64-clock lock budget timed out.
      - Registers and time-outs on an always-running clk_cfg with clock-present bits; the transmitter sends PRBS from reset; lock budget 128 word clocks.
-     - cocotb case with the forwarded clock stopped; cal_time row
-     - logic not built yet (signoff/pending)
+     - cocotb case forwarded_clock_stopped; cal_time row from the model bench
+     - built; logic_bench and cal_time rows
 
 A second reading of the plan against the specification gave four more cases. Each was checked by the shortest run that shows it, where the part exists.
 
@@ -86,16 +86,78 @@ A second reading of the plan against the specification gave four more cases. Eac
      - open, listed in signoff/pending (sampling-phase-crossed-dies)
    * - S2
      - The receiver's word boundary follows its own divider, so a received word can hold the end of one sent word and the start of the next, and neither the PRBS checkers nor training notice.
-     - Not run: the logic is not built. The lane bench aligns the received bits by search and does not depend on the boundary.
-     - A marker word before mission data, a word slip in rx4to16 with a fail flag, tested at all eight divider offsets.
-     - not built yet, listed (logic-word-alignment)
+     - cocotb cases word_alignment at the eight divider offsets and word_alignment_offsets_distinct. The lane bench still aligns the received bits by search.
+     - A marker word before mission data, a word slip in rx4to16 with a fail flag, tested at all eight divider offsets (P1 below).
+     - built; logic_bench row
    * - S3
      - A trim code found cold supplies a different voltage hot, so the residual offset grows when the die warms after training.
      - preamp bench at the slow corner: trim step 0.89 mV at −20 °C and 1.04 mV at 105 °C, a ratio of 1.17. The step follows the degeneration resistor, not the pair's gm, so a 33 mV trim found cold leaves about 5.6 mV hot, not the 16 mV of the case. That still takes half of the 10 mV budget.
      - The mismatch bench trims at one temperature extreme and measures at the other, in both directions.
-     - handled in part by the design; the check waits for the mismatch bench (trim-temperature-drift)
+     - mismatch bench trims at −20 °C and measures at 105 °C and the other way (row cross_temperature_offset, with P5)
    * - S4
      - During the reference search the errors of one comparator outside its window make the shared PRBS checker lose lock and reseed, so every comparator's window shrinks to the overlap of all four.
-     - Not run: the logic is not built.
+     - cocotb cases unequal_gain_mismatch and one_offset_moves_one_window.
      - The checker holds lock and sequence from PRBS lock to the end of the search, and the cocotb bench checks each final threshold with unequal gain mismatches.
-     - not built yet, listed (logic-search-lock)
+     - built; logic_bench row
+
+The plan's second review, of the sampling-phase trim and word alignment, gave five more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 20 12
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - P1
+     - high
+     - One marker word found by slipping one symbol a word clock fails at seven of eight divider offsets and after one bit error, and the receiver timed out when the transmitter switched late.
+     - Marker sent for several words, then a start word; all 16 shifts of the last two words compared in one word clock, two agreeing markers needed; alignment armed by the host on the receiver.
+     - cocotb cases word_alignment (eight offsets), word_alignment_marker_error, tx_mission_early, tx_mission_late, tx_mission_before_arming
+     - built; logic_bench row
+   * - P2
+     - high
+     - An eye wider than the phase sweep leaves 12 ps of crossed skew and raises no flag at a skew beyond the trim.
+     - Windows measured with the sign threshold stepped above and below zero, centres averaged; a window touching a sweep end flags the pair.
+     - model cases at skews of 0, ±20 and ±40 ps; cocotb case beyond the range
+     - not built yet (logic-phase-search, sampling-phase-crossed-dies in signoff/pending)
+   * - P3
+     - high
+     - The delay trim's own mid-code delay spreads with process and adds to the crossed skew.
+     - clkrep carries a copy at mid code; range sized from the crossed skew with both copies in place.
+     - delay-trim block bench; lane runs with the dies at opposite corners
+     - not built yet (sampling-phase-crossed-dies in signoff/pending)
+   * - P4
+     - medium
+     - With the checkers held through the searches, a transmitter reset during a search leaves the pair trained off centre with no flag.
+     - Each search ends with a final check (reseed at the kept codes, 32 clean words on every slot), else one return to the lock wait, then the flag.
+     - cocotb cases tx_reset_during_search, clock_stop_during_search, tx_reset_in_both_searches
+     - built; logic_bench row
+   * - P5
+     - low
+     - The trim step grows 17 % from −20 to 105 °C, so a 45 mV offset trimmed cold over-corrects by 8 mV hot.
+     - The mismatch bench adds a forced offset near the top of the range, trimmed cold and measured hot.
+     - mismatch bench, row cross_temperature_offset (seed 1 and a forced 50 mV offset, both directions)
+     - see the README
+
+Building the logic added one case of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 20 12
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - high
+     - A B checker seeded from its own received bits cannot lock while a magnitude threshold sits on the edge of its eye, which is the state before the reference search. In the cocotb case unequal_gain_mismatch, pair 1's l1 sat at −131.5 mV with its eye from −123 to −81 mV, no eight clean B words arrived, and the lock wait timed out before the search that would have centred it.
+     - The B checker takes its sequence from the A checker, since the transmitter sends B 64 symbols behind A, and locks on activity alone; a stuck B input still counts errors and loses lock, and nothing locks on a quiet line.
+     - cocotb cases unequal_gain_mismatch, stuck_input_counts_errors, no_lock_on_quiet_line
+     - built; logic_bench row

@@ -33,6 +33,12 @@ I0 moved with B
 Outer level low after B rose
    The I1 bias filter (20 kΩ with 200 fF) recovered too slowly. It is now 2 kΩ, and the kick capacitors are sized so that the gate lands on its bias.
 
+Level ratio at slow transistors with high resistance
+   At ss, 0.665 V, 105 °C with rscale 1.15 and cscale 0.85 (a crossed corner) the ratio was 0.365. At the outer level the top pad sits at 0.40 V, the top switch took 49 mV of the 0.27 V left above it, and the I1 cascode left saturation, so both sources lost about 8 % of their current at the outer level only. The top switches went from 640 to 1,280 fins and their predrivers from 24 to 48 fins, and the ratio there is 0.357 (locked corners 0.338, 0.347 and 0.340).
+
+Driver bench stalled at the cold slow crossing
+   After the top switches went to 1,280 fins, the driver bench at ss, 0.665 V, −20 °C did not finish in 30 minutes. Under its 1 ps step cap Newton failed again and again and cut the step to a few femtoseconds, with gear as with trapezoidal integration, from 9.3 ns or from 17.5 ns depending on the solver's rounding. The bench now caps the step at 2 ps and uses KLU. It finishes in 149 CPU s, the figures at the locked corners moved by less than 0.00001 in level ratio and 0.01 mV, and each locked corner costs 149 to 174 CPU s instead of 363 to 475.
+
 Clock buffer, replica and reference ladder
 ------------------------------------------
 
@@ -44,6 +50,9 @@ Skewed clock edges
 
 Reference gain and midpoint errors
    Single-device mirrors gave a gain error of 1.11 to 1.15 from drain-induced barrier lowering and a 1.9 mV midpoint shift. Every mirror unit is now two stacked fins, and the ladder resistors were trimmed to 5.8 kΩ for the remaining 1.03.
+
+Reference at code 0 leaks at fast and hot
+   At ff, 0.665 V, 105 °C (a crossed corner) code 0 gave 1.36 mV against the 1 mV of offset calibration. With every unit off, idle source nodes sat at vdd and idle sink nodes at ground, and the off switches leaked about 0.2 µA into the ladder. Each unit now has an NMOS dump switch, gated by the inverted code bit, that sends an idle unit's current into vcm, where the source and sink dumps cancel. Code 0 is below 0.0001 mV at every corner and crossing run, code 16 is unchanged, and the ladder draws 9.7 µA more. The crossing stays as the row reference_code0_fast_hot_low.
 
 Preamp and latch
 ----------------
@@ -59,6 +68,12 @@ Stacked loads
 
 DAC leakage at 105 °C
    Off-state leakage of the DAC unit switches was close to one LSB at 105 °C and moved the trip point ±0.45 mV between the two zero codes, so the step from code 0 to 1 was 1.83 mV. A PMOS on each idle unit now holds its source at vdd, and the shift is ±0.0005 mV.
+
+Preamp tail at slow and cold (open)
+   At ss, 0.665 V, −20 °C with the line common mode of a 0.735 V transmitter (0.294 V) the tail keeps 0.076 V and the gm ratio is 0.773, against 0.1 V and 0.8 of design review R4. Cold slow PMOS thresholds need 0.295 V of source-gate voltage on the 14-fin pairs at 16 µA, which leaves too little across the tail. Attempt 1 widened the signal and reference pairs to 36 fins: 0.107 V and 0.902 at the crossing and every row met at the three corners, but the bandwidth fell from 6.9 to 4.3 GHz, the delay rose from 20 to 34 ps, and the comparator bench at typical failed its decisions, so the change was taken back. A mend that does not load the outputs is still needed.
+
+Trim codes by dc sweep
+   A dc sweep or a transient that steps a trim bit does not converge with the kit's BSIM-CMG models, even over 175 mV ramps, and a search of the whole comparator costs about 3 CPU s a clock cycle. The trip tables therefore come from a transient search of each latch alone through the preamp's output resistance and one operating point per pair in which a bounded servo holds each preamp copy at its latch's threshold at codes 0 and ±63, with the codes between taken by unit current. Against a direct transient search at the trimmed codes the tables were off by up to 1.28 mV at typical.
 
 Kit flip-flop without an operating point
    A lone DFFHQNx1 gives no DC operating point (NaN) at the fast corner and at typical. The comparator bench loads the outputs with kit inverters, and the lane finds its operating point by a transient.
@@ -82,13 +97,13 @@ Divider output undefined with ck stopped
    The divider's slave is now cleared by the synchronised reset, so q is defined whenever rstb is low. This added about 8 ps to clock-to-q at typical.
 
 Deserialiser bench runs at 0.25 ps steps
-   With its own supply source the deserialiser bench ran at about 250 s per ns and was stopped. The cause is not found. The deserialiser is exercised by the lane, whose error count covers its decode and ordering.
+   The node that held the step down is the D input of the kit capture flip-flops behind the deserialiser's static CMOS outputs. Driven by any inverter, the first 0.2 ns took 950 to 4,600 time points at about 25 Newton iterations each, against 205 points with an ideal source. With ``abstol=1e-10`` it takes 116 points at 3 iterations each, and the bench now sets that option. Its mode check also miscounted symbols, because indexed counters in ``.control`` were unreliable; they are scalars now. The bench finishes at every corner in about 4 CPU minutes.
 
 Lane
 ----
 
 No operating point for the whole lane
-   Gmin and source stepping both fail on the lane, because the weak cross-coupled keepers of clkbuf and clkrep and the latches have no unique DC solution with the clocks at rest. Starting from rest with ramped supplies (uic) avoided that, but the driver's common mode then took 10 ns to build up from zero and the receiver's clock started only at 6.5 ns. The lane now finds its operating point by ngspice's transient operating point alone (optran with a 2 ps step over 2 ns), which settles in about a minute.
+   Gmin and source stepping both fail on the lane, because the weak cross-coupled keepers of clkbuf and clkrep and the latches have no unique DC solution with the clocks at rest. Starting from rest with ramped supplies (uic) avoided that, but the driver's common mode then took 10 ns to build up from zero and the receiver's clock started only at 6.5 ns. The lane now finds its operating point by ngspice's transient operating point alone (optran with a 4 ps step over 12 ns, with the clocks at rest), which takes a few CPU minutes. A 6 ns run is too short, because the driver's common mode is still at 0.04 V, and steps of 10 and 20 ps fail at the first time point.
 
 Behavioural stand-ins too slow
    The first behavioural blocks used ideal switches and ternary B-sources, and the time step collapsed at each edge. Smooth tanh thresholds and conductances replaced them, but the behavioural lane still ran for more than 15 CPU minutes on 40 symbols without finishing, so the lane was closed on the transistor leaves directly and the stand-ins were kept only for debugging single blocks.
@@ -97,13 +112,16 @@ Eye measured against the wrong symbols
    The first lane runs closed with no bit errors but printed eyes of −390 mV. The search that matches the sampled line to the sent levels covered only 22 lags, fewer than the symbols between the start of the data and the first sampling instant. It now matches the first 64 samples over every lag.
 
 Operating point at the fast corner
-   The 5 ps transient operating point fails at the fast corner with the time step too small at the receiver's reference input. The lane then tries a 2 ps step, which converges, at three more CPU minutes.
+   The first step of the transient operating point diverged at the fast corner (node voltages reached 1e42, then NaN), and whether ngspice recovered depended only on its minimum step, which follows the step cap: a 3 ps cap passed and a 2 ps cap failed. The lane first retried with a finer step, at three more CPU minutes. Every node now carries 1 aF (``cshunt=1e-18``, under 1 % of a wire load), and the operating point is found in one try at the three corners and the four crossed corners. Optran's own supply ramp is not used, because after 12 ns it left the driver's common mode at 0.04 V.
 
 Equal time stamps in the waveform file
    At eight printed digits two ngspice time points less than 1 fs apart printed as equal, and the waveform reader refused the file of the fast run. The lane now prints 13 digits.
 
-B errors at the fast corner (open)
-   The fast lane makes 2 B errors in 168 symbols with no A error, while the magnitude eye at the comparator inputs is open by 52 mV and the fitted sampling instant is 0.047 UI early. Both errors fall in the same slot of the word, on an outer level that follows the opposite outer level (+3 after −3, and −3 after +3), which is the largest overdrive a magnitude comparator recovers from. The first suspects are the magnitude preamp's recovery from a saturating input and an early sampling phase on that slot; a hold race in the deserialiser's B path is not ruled out, since its own bench has not finished a run. Not fixed yet.
+B errors at the fast corner
+   The fast lane made 2 B errors in 168 symbols with reference code 16, both on an outer level right after the opposite outer level. The first diagnosis judged the magnitude eye by its height (open by 52 mV) and looked for timing causes: preamp recovery, an early sampling phase and a deserialiser hold race. It never placed the threshold in the eye. At the fast corner code 16 gives 139 mV, while D1's eye at the latch instants runs from 89 to 140 mV and D2's from −138 to −93 mV, so the threshold sat on the edge of both eyes. ISI pulls the outer level in by up to 43 mV after a full-swing step, while the reference follows the DC levels. The error pattern is the worst-ISI symbol, which points at the threshold rather than at recovery. The reference search now moves each magnitude threshold to the centre of its own error-free window, and the lane runs with the codes that the logic found on the model.
+
+Lane cost
+   The lane costs about 5 CPU s a bit. KLU, clocks from a smooth source in place of pulse corners and aggressor corners only where its level changes took a short profile run from 354 to 333 CPU s. Device evaluation is 81 % of the time (2,274 BSIM-CMG instances, 440 of them in kit cells), and the 2 ps step cap sets a floor of about 13,000 time points. A 3 ps cap cut another 4 % but moved the eye width by 0.011 UI, so the cap stays at 2 ps and the cost is not yet at the 2 CPU s a bit planned.
 
 Measurement code
 ----------------

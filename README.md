@@ -86,7 +86,19 @@ Two commands do all the set-up on a fresh machine with the ASAP7 kit, ngspice an
 | `make lane` | installs the Python packages, runs the whole transistor lane at the typical corner and prints its results table |
 | `make test` | installs the Python packages and runs the tests |
 
-Other targets: `make signoff` runs the whole sign-off, `make bench BENCH=driver CORNER=slow` runs one block bench at one corner, and `make channel` regenerates the channel netlist.
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make signoff` | the whole sign-off, as CI runs it |
+| `make bench BENCH=mismatch CORNER=slow` | one bench at one corner |
+| `make logic` | the logic bench (cocotb and the Icarus reset test) |
+| `make crossings` | every block bench at the crossed corners, outside CI; writes doc/crossings.csv |
+| `make cases` | regenerates the training cases in tests/cases/ (the typical one from the model bench) |
+| `make plots` | regenerates doc/training_trace.png and doc/margin_scan.png from the model run that `make cases` leaves |
+| `make channel` | regenerates the channel netlist |
+
+The logic bench needs Icarus Verilog (iverilog, vvp) and cocotb, which requirements.txt installs; the synthesis test needs Yosys with read_slang.
 
 The project needs the `signoff` command, which is installed on the machine and is not part of this repository. It judges every figure against the limits of the specification in `signoff/sildual.limits.toml`, an exact copy of the locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off. Every row, bench, cell and fault that is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list.
 
@@ -96,8 +108,9 @@ The project needs the `signoff` command, which is installed on the machine and i
 |---|---|
 | circuits/ | one hand-written subcircuit a leaf, and the levels tx, rx and comparator that only wire leaves |
 | channel/ | the package channel model, its generator and its netlist (generated) |
-| benches/ | block benches (ngspice decks); behavioural/ holds stand-ins used only while closing the lane |
-| sildual/ | the lane bench (lane.py) and its measurement code (measure.py) |
+| benches/ | block benches (ngspice decks) |
+| rtl/ | the logic of eight pairs, one SystemVerilog module a file (TX die top tx_top, RX die top rx_top) |
+| sildual/ | the command benches (lane, model, mismatch, logic), the model's equations (model.py), its transistor decks (pulses.py), the comparator mismatch and characterisation (offsets.py, comparators.py), the training run of the RTL (train.py), the crossed-corner sweep (crossings.py) and the measurement code (measure.py) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests; cases/ holds inputs the project wrote, faults/ the planted faults |
-| doc/ | design review, design failures, plots |
+| tests/ | pytest tests; logic/ holds the cocotb bench and the Icarus reset test, cases/ inputs the project wrote, faults/ the planted faults |
+| doc/ | design review, design failures, crossed corners, plots |
