@@ -184,7 +184,7 @@ Driver at slow_cold after the mend
 Not covered here
 ----------------
 
-The preamp and comparator benches belong in the same sweep (``make crossings BENCHES=preamp,comparator``) and were not run with the figures above, apart from the preamp at slow_cold with the line common mode of a 0.735 V transmitter: tail 0.076 V and gm ratio 0.773 (``signoff sim signoff/sildual.toml preamp --corner slow --at temp=-20``), which misses design review R4 and stays listed as preamp-cold-slow. The deserialiser bench now finishes, but was not run at the crossings.
+The preamp, comparator and deserialiser benches were run later with the same script (``make crossings BENCHES=preamp,comparator,deserialiser``), and their figures are in ``doc/crossings.csv``. The comparator decides correctly and the deserialiser keeps its order and modes at every crossing run. The preamp misses design review R4 at slow_cold (tail 0.076 V, gm ratio 0.773, listed as preamp-cold-slow) and its own gain row at fast_hot_low (1.49) and slow_fast_passives (1.91), listed as preamp-gain-crossings. None of these is mended yet.
 
 No bench here can put the two dies on different supplies. The driver and clocks benches give each die its own source, but both take ``{vdd}``, and a deck's own default for a second supply parameter would override the value that signoff sets. The case of the transmitter at 0.735 V with the receiver at 0.665 V therefore stays with the preamp bench, which biases its inputs at the line common mode of a 0.735 V transmitter.
 

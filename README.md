@@ -22,60 +22,117 @@ The receiver takes A from the sign of the line with a StrongARM comparator. It t
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE with estimated wire loads), simulated in ngspice by `signoff sim` on the benches of `signoff/sildual.toml`. No layout exists. The lane ran with no mismatch, every trim at zero and reference code 16.
+Every transistor figure below is from the schematic (hand-written SPICE with estimated wire loads), simulated in ngspice by `signoff run` on the benches of `signoff/sildual.toml` in the clean-clone CI run of commit 48bbd2e. Model figures come from the Python peak-distortion model fed by schematic benches at the same corner. No layout exists.
 
 ### Lane
 
-Runs of the lane bench (`signoff sim signoff/sildual.toml lane --corner C`), 168 symbols (336 bits) of PRBS7 compared after settling, A and B together. The eye figures are taken at the latch clock edges referred back through the preamp's delay, over 144 symbols, and are the worst phase. A short run proves no low error rate.
+The lane bench (`signoff sim signoff/sildual.toml lane --corner C`) first runs everything that the model bench runs at that corner, including the RTL of eight pairs trained on the model, and then the whole transistor lane of pair 0 with mismatch seed 1 on its six comparators and clock preamp, the trims and reference code that the logic found, and 168 symbols (336 bits) of PRBS7 compared after settling, A and B together. The eye figures are taken at the latch clock edges referred back through the preamp's delay and are the worst phase. A short run proves no low error rate.
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| bit errors (A + B) | 0 | 0 | 0 | 2 (B) |
+| bit errors (A + B), transistors | 0 | 0 | 0 | 0 |
 | symbols compared | ≥ 127 | 168 | 168 | 168 |
-| sign eye height (mV) | ≥ 35 at slow | 75.0 | 93.9 | 62.2 |
-| magnitude eye height (mV) | ≥ 35 at slow | 67.9 | 73.6 | 51.8 |
-| magnitude eye width (UI) | ≥ 0.40 at slow | 0.810 | 0.802 | 0.782 |
-| sampling instant from eye centre (UI) | ±0.15 | −0.008 | +0.054 | −0.047 |
-| energy (pJ/bit) | ≤ 1.1 at typical | 0.199 | 0.180 | 0.214 |
-| CPU time (s) | | 1774 | 1428 | 2252 |
+| sign eye height (mV), transistors | ≥ 35 at slow | 71.4 | 90.2 | 64.4 |
+| magnitude eye height (mV), transistors | ≥ 35 at slow | 64.9 | 71.3 | 48.0 |
+| magnitude eye width (UI), transistors | ≥ 0.40 at slow | 0.772 | 0.759 | 0.709 |
+| sampling instant from eye centre (UI) | ±0.15 | +0.011 | +0.072 | -0.052 |
+| energy (pJ/bit), transistors | ≤ 1.1 at typical | 0.210 | 0.193 | 0.226 |
+| magnitude eye on the same symbols, model (mV) | | 71.5 | 88.4 | 45.2 |
+| model against transistors (%) | ≤ 20 | 4.9 | 24.1 | 5.9 |
+| transistor lane CPU time (s) | | 1594 | 1561 | 1679 |
 
-The typical and fast figures come from the lane bench in a clean-clone run of `.ci/run` on this design, the slow figures from a `signoff sim` run of the same bench. The fast lane needed the second, finer transient operating point, which its CPU time includes. All three use the committed 2 ps time-step cap. An earlier typical run with a 1 ps cap gave 74.9 mV, 69.0 mV, 0.805 UI, −0.009 UI and 0.199 pJ/bit (2457 CPU s), so the cap moves the eyes by at most 1.1 mV and 0.005 UI at about 70 % of the CPU time.
+![eye at the comparator inputs, typical corner, trained lane](doc/lane_eye_typical.png)
 
-The eye plot below is from the 1 ps typical run.
+### Model and training
 
-![eye at the comparator inputs, typical corner](doc/lane_eye_typical.png)
+From the model bench (`python3 -m sildual.modelbench`): pulse responses of the transistor driver through pads, channel and termination to the comparator inputs, comparator noise from `.noise` and clock jitter from the clock receiver's `.noise`, the comparators of eight pairs (seeds 1 to 8) characterised at the corner, and the RTL of eight pairs trained on the model in Icarus. The margin at 1e-12 is an estimate that assumes the noise and jitter beside it and proves no error rate.
+
+| Figure | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| word clocks from reset to mission, eight pairs | ≤ 4096 | 1419 | 1419 | 1419 |
+| sign eye, worst case (mV) | | 58.6 | 71.6 | 43.5 |
+| magnitude eye, worst case (mV) | | 59.3 | 69.8 | 37.3 |
+| magnitude eye width (UI) | | 0.740 | 0.766 | 0.629 |
+| comparator noise, input-referred (mV rms) | | 6.50 | 6.46 | 7.48 |
+| clock jitter (ps rms) | | 1.50 | 3.17 | 1.37 |
+| magnitude margin at 1e-12, estimate (mV) | ≥ 15, stretch | -23.9 | -18.0 | -47.3 |
+| bench run time (s) | | 390 | 451 | 479 |
+
+![worst-case eye against sampling instant, model, typical](doc/margin_scan.png)
+
+![trim and reference codes of pair 0 during training, RTL on the model's typical case](doc/training_trace.png)
+
+### Mismatch
+
+From the mismatch bench (`python3 -m sildual.mismatch`): seeds 1 to 8, each a pair of six comparators with every preamp and latch device given a threshold shift of 3.33 mV/√nfin sigma (delvtrand, drawn from the seed and the device's path, so the model and the lane carry the same shifts). Trims are found by the same successive approximation as the RTL, at reference code 0 and at code 16.
+
+| Figure | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| raw offset sigma (mV) | 10 to 12 at typical | 11.07 | 8.36 | 14.51 |
+| worst offset after trim (mV) | ≤ 10 | 1.69 | 1.28 | 1.86 |
+| largest trim step (mV) | ≤ 3 | 2.78 | 2.04 | 3.75 |
+| trim range, smaller side (mV) | ≥ 45 | 56.0 | 46.6 | 69.7 |
+| offset trimmed at one temperature extreme, used at the other (mV) | ≤ 10 | 6.31 | 9.48 | 4.79 |
+| clock receiver duty error, worst seed (ps) | | 1.70 | 2.13 | 2.41 |
+| bench run time (s) | | 613 | 886 | 589 |
+
+### Logic
+
+The logic bench (`python3 -m sildual.logic`) runs 27 cocotb cases of eight pairs on a behavioural lane in Icarus, with the synthetic training case, and a reset test in Icarus: 0 failures and 0 unknown outputs. The same bench on the model's typical case (`--case tests/cases/training_typical.json`, 5.2 mV rms comparator noise) misses 9 of 27 cases, which signoff/pending lists.
 
 ### Blocks
 
-From the block benches (`signoff sim ... --corner typical,slow,fast`), one row each where the specification or the design review sets a limit.
+From the block benches in the same CI run, one row each where the specification or the design review sets a limit.
 
 | Bench | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|
-| driver | inner-to-outer level ratio at the far end | 0.30 to 0.36 | 0.340 | 0.354 | 0.340 |
-| driver | levels +3 / +1 / −1 / −3 (mV) | | 177 / 60 / −60 / −178 | 144 / 51 / −51 / −145 | 204 / 69 / −69 / −204 |
+| driver | inner-to-outer level ratio at the far end | 0.30 to 0.36 | 0.338 | 0.347 | 0.340 |
+| driver | levels +3 / +1 / −1 / −3 (mV) | | 178 / 60 / -60 / -178 | 147 / 51 / -51 / -148 | 205 / 70 / -69 / -204 |
 | driver | common mode at the termination (V) | 0.40 vdd | 0.277 | 0.265 | 0.289 |
-| driver | line with en low (mV) | ≤ 1 | 0.008 | 0.007 | 0.008 |
-| driver | supply current (mA) | | 1.30 | 1.28 | 1.30 |
+| driver | line with en low (mV) | ≤ 1 | 0.007 | 0.006 | 0.007 |
+| driver | supply current (mA) | | 1.31 | 1.30 | 1.31 |
 | preamp | gain | 2 to 3 | 2.24 | 2.10 | 2.04 |
 | preamp | bandwidth (GHz) | | 6.9 | 7.2 | 7.3 |
 | preamp | gm at ±180 mV over gm at zero | ≥ 0.8 | 0.98 | 0.89 | 1.01 |
 | preamp | tail voltage (V) | ≥ 0.1 | 0.137 | 0.129 | 0.161 |
-| preamp | trim step, no mismatch (mV) | ≤ 3 | 1.28 | 1.04 | 1.61 |
-| preamp | trim range, no mismatch (mV) | ≥ 45 | 73.6 | 59.4 | 92.6 |
+| preamp | trim step, no mismatch (mV) | | 1.28 | 1.04 | 1.61 |
+| preamp | trim range, no mismatch (mV) | | 73.6 | 59.4 | 92.6 |
 | comparator | decisions at 4 GHz all right | 1 | 1 | 1 | 1 |
 | comparator | clock to q, 2 mV in (ps) | | 45 | 67 | 32 |
-| clocks | clkrep less clkbuf delay (ps) | ±5 | +1.4 | −1.9 | +2.2 |
+| clocks | clkrep less clkbuf delay (ps) | ±5 | +1.4 | -1.9 | +2.2 |
 | clocks | ck duty (%) | | 50.3 | 49.8 | 50.1 |
-| refladder | reference at code 0 / 16 / 31 (mV) | code 0 ≤ 1 | 0.04 / 119 / 227 | 0.55 / 101 / 193 | 0.01 / 139 / 263 |
+| refladder | reference at code 0 / 16 / 31 (mV) | code 0 ≤ 1 | 0.00 / 119 / 227 | 0.00 / 101 / 193 | 0.00 / 139 / 263 |
 | clkdiv2 | divides and resets cleanly | 1 | 1 | 1 | 1 |
 | serialiser | order of the serial stream | 1 | 1 | 1 | 1 |
 | serialiser | narrowest symbol at its output (UI) | ≥ 0.9 | 0.972 | 0.961 | 0.978 |
+| deserialiser | order and decode, modes | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| deserialiser | ck2 to output, max (ps) | | 16.2 | 22.3 | 12.5 |
+| deserialiser | margin before and after the logic's capture (ps) | | 237 / 261 | 232 / 265 | 240 / 259 |
 
 The channel model gives 1.98 dB of differential loss at 4 GHz and 39 ps of delay; its netlist agrees with the analytic model within 0.015 dB to 16 GHz (`tests/test_channel.py`).
 
 ![channel loss and crosstalk](doc/channel_loss.png)
 
-Mismatch, the model, the logic and the flow are not built yet; `signoff/pending` lists them with every other open item.
+The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are in doc/crossings.rst. The flow and the sampling-phase trim are not built yet; `signoff/pending` lists them with every other open item.
+
+### CPU time
+
+Seconds of each bench run in the same CI run, from the start of its deck to the end of its log. Each run is one ngspice thread on a machine of 8 cores, so this is close to its CPU time. The planted faults rerun the driver and model benches at three corners and the logic bench once.
+
+| Bench | Typical | Slow | Fast |
+|---|---|---|---|
+| clkdiv2 | 231 | 339 | 293 |
+| clocks | 200 | 187 | 189 |
+| comparator | 114 | 137 | 135 |
+| deserialiser | 233 | 229 | 210 |
+| driver | 173 | 169 | 175 |
+| lane | 2115 | 2135 | 2258 |
+| logic | 178 | no corner | no corner |
+| mismatch | 613 | 886 | 589 |
+| model | 390 | 451 | 479 |
+| preamp | 138 | 144 | 145 |
+| refladder | 156 | 157 | 154 |
+| serialiser | 73 | 97 | 72 |
 
 ## Set-up and use
 
