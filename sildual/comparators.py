@@ -1,11 +1,9 @@
 import re
-import resource
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from sildual import measure, offsets
+from sildual import measure, offsets, spice
 
 REFERENCE_CODE = 16
 CLOCK_PERIOD = 250e-12
@@ -69,25 +67,6 @@ def header_at(env, folder, temperature):
     path = Path(folder) / f"header_{temperature:g}.spice"
     path.write_text(changed)
     return path
-
-
-def run_deck(text, folder, name):
-    folder = Path(folder)
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
-    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-    (folder / f"{name}.log").write_text(log + f"\ncpu seconds {cpu:.1f}\n")
-    if done.returncode != 0:
-        raise measure.MeasureError(f"ngspice exited {done.returncode} on {name}; see {folder / (name + '.log')}", cpu)
-    try:
-        measure.check_log(log)
-    except measure.MeasureError as error:
-        raise measure.MeasureError(f"{name}: {error}", cpu) from None
-    return log, cpu
 
 
 def results(log, tag, keys):
@@ -248,7 +227,7 @@ def search(deck_for, env, folder, name, pairs, span, cycles, starts=None):
     A point found at the edge of its span is refused.
     """
     first_step = span * (RATIO - 1) / RATIO
-    log, cpu = run_deck(deck_for(first_step), folder, name)
+    log, cpu = spice.run(deck_for(first_step), folder, name)
     keys = [pair.instance(n) for pair in pairs for n in offsets.COMPARATORS]
     values = results(log, "found", keys)
     last_step = first_step / RATIO**(cycles - 1)
@@ -398,7 +377,7 @@ def operating_point(deck_for, names, header, warm, folder, name, start=None, dir
     def attempt(text, label):
         nonlocal cpu
         try:
-            log, spent = run_deck(text, folder, label)
+            log, spent = spice.run(text, folder, label)
         except measure.MeasureError as error:
             cpu += error.args[1] if len(error.args) > 1 else 0.0
             return None, str(error.args[0])

@@ -1,13 +1,11 @@
 import argparse
 import os
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from sildual import measure, model, modelbench, offsets, train
+from sildual import measure, model, modelbench, offsets, spice, train
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 125e-12
@@ -168,21 +166,6 @@ WAVES = ["v(rxdp)", "v(rxdn)", "v(xrx.ck)", "v(xrx.ckb)", "v(ck2rx)", "v(ck2rxb)
          *(f"v(r{bit}{k})" for bit in "ab" for k in range(4)), "ptx", "prx"]
 
 
-def simulate(deck, folder, name):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-    if done.returncode != 0:
-        raise measure.MeasureError(f"ngspice exited {done.returncode} on {name}; see {folder / (name + '.log')}")
-    measure.check_log(log)
-    return cpu
-
-
 def aggressor(n, seed, vdd):
     bits = measure.prbs7(n + 7, seed)[7:]
     cm = 0.4 * vdd
@@ -228,8 +211,8 @@ def run(args):
     sent_b = prbs[:total]
     t_stop = first + WORD / 2 + total * UI + 3e-9
     agg = aggressor(total + 40, AGGRESSOR_SEED, vdd)
-    cpu = simulate(deck_text(env, files, sent_a, sent_b, first, agg, t_stop, "lane.txt", ports, mismatch_lines(SEED)),
-                   folder, "lane")
+    deck = deck_text(env, files, sent_a, sent_b, first, agg, t_stop, "lane.txt", ports, mismatch_lines(SEED))
+    _, cpu = spice.run(deck, folder, "lane", share=False)
     # the eye goes beside the run's logs unless another path is given
     plot = args.plot or folder / "eye.png"
     results = analyse(folder, vdd, sent_a, sent_b, first, t_stop, args.symbols, plot, env["corner"])

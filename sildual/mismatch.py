@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sildual import comparators, measure, offsets
+from sildual import comparators, measure, offsets, spice
 
 SEEDS = tuple(range(1, 9))
 CLOCK_SEEDS = tuple(range(1, 9))
@@ -146,7 +146,7 @@ def duty_errors(t, waves, vdd, settle):
 
 def clock_duty(env, folder, seeds):
     deck, stop = clock_deck(env, seeds)
-    _, cpu = comparators.run_deck(deck, folder, "clock")
+    _, cpu = spice.run(deck, folder, "clock")
     names = [f"v(ckk{seed})" for seed in seeds]
     t, waves = measure.read_wave(Path(folder) / "clock.txt", names, stop)
     return duty_errors(t, [waves[name] for name in names], float(env["SIGNOFF_VDD"]), 3 * CLOCK_PERIOD), cpu

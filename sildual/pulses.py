@@ -1,13 +1,11 @@
 import math
 import os
 import re
-import resource
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from sildual import measure, model
+from sildual import measure, model, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 125e-12
@@ -126,24 +124,6 @@ def transient_deck(env, files, plan, save):
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
               "linearize v(rxp) v(rxn)", f"wrdata {save} v(rxp) v(rxn)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def simulate(deck, folder, name):
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
-    (Path(folder) / f"{name}.log").write_text(log)
-    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-    if done.returncode != 0:
-        raise PulseError(f"ngspice exited {done.returncode} on {name}; see {Path(folder) / (name + '.log')}")
-    try:
-        measure.check_log(log)
-    except measure.MeasureError as error:
-        raise PulseError(f"{name}: {error}") from None
-    return log, cpu
 
 
 def deck_files(env):
@@ -285,7 +265,7 @@ def responses(t, v, plan):
 def transient(env, folder):
     plan = schedule()
     deck = transient_deck(env, deck_files(env), plan, "pulses.txt")
-    _, cpu = simulate(deck, folder, "pulses")
+    _, cpu = spice.run(deck, folder, "pulses")
     t, waves = measure.read_wave(Path(folder) / "pulses.txt", ["v(rxp)", "v(rxn)"], plan["stop"])
     return responses(t, waves["v(rxp)"] - waves["v(rxn)"], plan) | {"cpu_s": cpu}
 
@@ -293,12 +273,12 @@ def transient(env, folder):
 def noise_and_jitter(env, folder, pulses):
     """Input-referred noise of a sign and a magnitude comparator, and the clock path's jitter as the noise
     at the clock receiver's crossing over the slope there."""
-    log, cpu = simulate(noise_deck(env, deck_files(env)), folder, "noise")
+    log, cpu = spice.run(noise_deck(env, deck_files(env)), folder, "noise")
     found = echoed(log, ["gain_s", "gain_u", "onoise_s", "onoise_u", "onoise_ck", "reference"])
     noise = {name: found[f"onoise_{name}"] / found[f"gain_{name}"] for name in ("s", "u")}
 
     clock = clock_wave(pulses, periods=CLOCK_PERIODS, step=CLOCK_STEP)
-    _, cpu_clock = simulate(clock_deck(env, deck_files(env), clock, "clock.txt"), folder, "clock")
+    _, cpu_clock = spice.run(clock_deck(env, deck_files(env), clock, "clock.txt"), folder, "clock")
     t, waves = measure.read_wave(Path(folder) / "clock.txt", ["v(xckbuf.ap)", "v(xckbuf.an)"], clock[0][-1])
     slope = crossing_slope(t, waves["v(xckbuf.ap)"] - waves["v(xckbuf.an)"], CLOCK_SETTLE)
     return {"noise_v": max(noise.values()), "noise_sign_v": noise["s"], "noise_magnitude_v": noise["u"],

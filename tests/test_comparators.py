@@ -175,7 +175,7 @@ def attempts(monkeypatch, failing):
             raise measure.MeasureError(f"{name}: The operating point could not be simulated", 2.0)
         return f"state {text} 0.01\nnode = 1.0\n", 1.0
 
-    monkeypatch.setattr(comparators, "run_deck", run)
+    monkeypatch.setattr(comparators.spice, "run", run)
     return tried
 
 
