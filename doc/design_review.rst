@@ -143,7 +143,7 @@ The plan's second review, of the sampling-phase trim and word alignment, gave fi
      - mismatch bench, row cross_temperature_offset (seed 1 and a forced 50 mV offset, both directions)
      - see the README
 
-Building the logic added one case of its own.
+Building the logic added two cases of its own.
 
 .. list-table::
    :header-rows: 1
@@ -161,3 +161,9 @@ Building the logic added one case of its own.
      - The B checker takes its sequence from the A checker, since the transmitter sends B 64 symbols behind A, and locks on activity alone; a stuck B input still counts errors and loses lock, and nothing locks on a quiet line.
      - cocotb cases unequal_gain_mismatch, stuck_input_counts_errors, no_lock_on_quiet_line
      - built; logic_bench row
+   * - L2
+     - high
+     - With 5.2 mV rms of comparator noise (the model's typical case) the search left magnitude thresholds up to 7.8 mV from their noise-free eye centres, and 9 of 27 cocotb cases missed. Each window edge was the first errored word, and the middle was taken in codes, although the trim step at reference code 16 is about 14 % smaller on positive codes for D1 and 19 % larger for D2.
+     - A coarse sweep finds each window, then each edge is tracked to one errored word in seventeen and averaged over 512 words, and the middle is taken in volts with the step of each sign. Offset calibration takes 127 votes a decision.
+     - logic bench on the typical case, all 27 cocotb cases
+     - built; logic_bench and cal_time rows

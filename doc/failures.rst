@@ -99,6 +99,9 @@ Divider output undefined with ck stopped
 Deserialiser bench runs at 0.25 ps steps
    The node that held the step down is the D input of the kit capture flip-flops behind the deserialiser's static CMOS outputs. Driven by any inverter, the first 0.2 ns took 950 to 4,600 time points at about 25 Newton iterations each, against 205 points with an ideal source. With ``abstol=1e-10`` it takes 116 points at 3 iterations each, and the bench now sets that option. Its mode check also miscounted symbols, because indexed counters in ``.control`` were unreliable; they are scalars now. The bench finishes at every corner in about 4 CPU minutes.
 
+Block benches over their share of CI
+   The seven block benches other than the preamp's cost about 60 CPU minutes at the three corners. Device evaluation took 75 to 90 % of each run, so the cost follows the time points, and the step caps, not the circuits, set most of them. The reference ladder bench stepped at 10 ps through 180 ns of settled levels (18,038 points) and now caps the step at 100 ps (1,856 points). The comparator bench went from a 0.25 ps to a 1 ps cap (19,508 to 5,110 points) and the clock bench from 0.5 to 1 ps (6,856 to 3,555), both keeping their output grids. KLU factors the kit cells' parasitic networks of the divider, clock, serialiser and deserialiser benches, and in the divider bench it also cut the Newton iterations from 21,485 to 12,139. The driver bench starts its pattern at 0, since its first symbol holds the operating point and is flat from the start, and keeps its 2 ps cap and KLU (9,551 to 8,051 points). At typical, slow and the cold slow crossing the reference voltages moved by less than 0.0002 mV, delays and edges by less than 0.05 ps, the comparator's latch energy by 0.006 fJ and the driver's figures not at all. Larger caps moved figures beyond that. A 2 ps cap moved the clock edge by 0.23 ps, and 3 and 4 ps caps moved the deserialiser's clock-to-output by 0.2 and 0.5 ps and its supply current by 0.3 and 0.6 %. The deserialiser bench therefore keeps its 2 ps cap, and a looser ``abstol`` did not reduce its iterations.
+
 Lane
 ----
 
@@ -122,6 +125,26 @@ B errors at the fast corner
 
 Lane cost
    The lane costs about 5 CPU s a bit. KLU, clocks from a smooth source in place of pulse corners and aggressor corners only where its level changes took a short profile run from 354 to 333 CPU s. Device evaluation is 81 % of the time (2,274 BSIM-CMG instances, 440 of them in kit cells), and the 2 ps step cap sets a floor of about 13,000 time points. A 3 ps cap cut another 4 % but moved the eye width by 0.011 UI, so the cap stays at 2 ps and the cost is not yet at the 2 CPU s a bit planned.
+
+Logic
+-----
+
+Reference search on the typical case
+   On the model's typical case (comparator noise 5.2 mV rms) the first search left magnitude thresholds up to 7.8 mV from their noise-free eye centres against the bench's allowance of two trim steps plus 1 mV, and 9 of the 27 cocotb cases missed. It swept the trims in steps of two codes for 16 words a point and took each window edge at the first errored word. The worst pattern of an edge comes once in 254 symbols of each phase, so about once a point, and the first error landed anywhere within about two noise sigmas of the edge. The misses had both signs.
+   Attempt 1 made the search two-stage: a coarse sweep in steps of four codes (6 words a point), then each edge scanned code by code from eight codes inside it outward (32 words a point), the edge taken from the number of points with at most one errored word, and the middle code rounded up. On the typical case 4 of 27 cases missed, among them two thresholds 4.7 mV off against 4.2 mV. A Python model of the search, run outside the repository on the typical case's eight pairs with four noise seeds, showed why. About 5 to 7 of 128 thresholds still missed, but 1 of 128 when the middle was taken in millivolts. The trim step at reference code 16 differs between the two signs of the code (about 14 % smaller on positive codes for D1 and 19 % larger for D2 on every seed, against equal steps at code 0), so the middle code of a window that spans code 0 sits up to 3 mV from its middle voltage, below it on D2.
+   Attempt 2 took the middle in volts, weighing positive codes by 14/16 of the negative step for D1 and 19/16 for D2, with 12 coarse words and 40 fine words. One threshold still missed, at +5.4 mV against 4.4 mV, because a stray error had shortened a coarse window and the fine scan ended inside the true edge. With one errored word allowed at a coarse point, two pairs found no fine point under the bar, as their coarse windows were now too wide, and were flagged after the retry. Scanning from eleven codes inside (18 points, 32 words) left one miss: a comparator whose window was not moved came back 3 codes away from its first training in one_offset_moves_one_window, which allows 2. The scans spent most of their words far from the edge, so the middle still wandered by up to 2 codes between trainings.
+   Attempt 3 tracks each edge instead of scanning it. After the coarse sweep each comparator's code steps one code inward on an errored word and a sixteenth of a code outward on a clean one, which settles where one word in seventeen is errored, and the edge is the mean position over 512 words after 128 words of settling. Every word is spent near the edge. The model of the search gave no miss in 512 thresholds (worst 0.62 of the allowance) and no comparator that moved by more than 2 codes between two trainings in 256. The cocotb bench passes all 27 cases on the typical case, and the logic bench now runs that case. The search takes 1,785 word clocks, and the training run on the typical case reaches mission in 2,137 (1,419 before), inside the 4,096 of the specification. A transmitter reset during the search still trains on its retry inside that limit.
+
+Offset calibration on the typical case
+   With 15 votes a decision, 5.2 mV of noise and a 1.2 mV step, the last bits of the successive approximation follow the noise, and on the typical case pair 0's s1 was calibrated two steps from the noise-free result, against the one step that nominal_training allows. A run with 63 votes and the first two-stage search failed nominal_training on the synthetic case, where pair 6 failed its first final check and trained on the retry; the cause was not traced, and the change was taken back. Each decision now takes 127 votes (sixteen words of eight samples, less one), which puts a wrong decision two steps from the trip point below 1e-4. Calibration takes 280 word clocks (84 before), and its time-out went from 256 to 320 word clocks.
+
+Model
+-----
+
+Model and lane apart at slow (open)
+   The model's magnitude eye at slow was 88.4 mV against the transistors' 71.3 mV on the same 142 symbols of the lane (24.1 %, limit 20 %), with 4.9 % at typical and 5.9 % at fast. Redone offline on the lane's waveforms, the two lines part for three reasons. The model's line left out the lane's aggressor, which the lane has. The pulse bench drove the driver from kit inverters, whose edges at the driver rise in 8 ps (20 to 80 %) at slow where the serialiser's take 14 ps. The same driver fed the lane's 168 symbols from kit inverters gave a magnitude eye about 10 mV larger than the lane's at slow, while the transmitter alone on those symbols gave the lane's line to within 0.06 mV rms at the lane's instants. Last, the transmitter has not settled when the lane starts to judge. A symbol and its repeat one PRBS period (127 UI) later, after the same data from the start of the pattern, differ in size by 7.3 mV on the inner levels and 5.5 mV on the outer ones at slow, 7.3 and 8.3 mV at typical and 7.9 and 11.1 mV at fast. Early outer levels set against late inner ones close the lane's eye over all 142 symbols. At slow it is 71.3 mV over all of them and 83.9 mV over the last 70.
+   Attempt 1 adds the aggressor's crosstalk to the model's line, each of the lane's aggressor edges answered by the step of the pulse x. It gave 5.5 % at typical, 20.8 % at slow and 4.9 % at fast.
+   Attempt 2 also takes the pulses from the transmitter as the lane runs it, with its clocks, reset, flip-flops and serialiser, each pulse timed from the crossing of the driver input that sends it. It gave 14.1 % at typical, 16.1 % at slow and 12.8 % at fast. Over the last 70 symbols the model gives 79.8, 82.7 and 57.8 mV against the lane's 78.6, 83.9 and 61.8 mV at typical, slow and fast, where attempt 1 gave 78.2, 86.7 and 45.6 mV. The pulse deck now finds its operating point by the lane's transient and costs about 450 CPU s a corner instead of about 70. What is left between the figures over all 142 symbols is the transmitter's start-up in the lane's judged symbols.
 
 Measurement code
 ----------------

@@ -1,5 +1,6 @@
 module offset_cal #(
-  parameter int SETTLE_WORDS = 4
+  parameter int SETTLE_WORDS = 4,
+  parameter int VOTE_WORDS = 16
 ) (
   input  logic        clk,
   input  logic        rst,
@@ -16,18 +17,18 @@ module offset_cal #(
   // engines 0 and 1 take phases 0 and 1 of A (s0, s1), engines 2 and 3 those of B,
   // which carries D1 (u0, u1) in the first pass and D2 (l0, l1) in the second
   localparam int ENGINES = 4;
-  localparam int WORDS = SETTLE_WORDS + 2;
+  localparam int WORDS = SETTLE_WORDS + VOTE_WORDS;
 
   logic running;
   logic pass;
   logic [2:0] step;
-  logic [2:0] word_count;
+  logic [4:0] word_count;
   logic first_vote;
   logic last_vote;
   logic [ENGINES-1:0] first;
   logic [5:0] magnitude [ENGINES];
-  logic [4:0] votes [ENGINES];
-  logic [4:0] votes_next [ENGINES];
+  logic [7:0] votes [ENGINES];
+  logic [7:0] votes_next [ENGINES];
   logic [ENGINES-1:0] majority;
   logic [6:0] trial [ENGINES];
   logic [6:0] kept [6];
@@ -35,8 +36,8 @@ module offset_cal #(
   logic [15:0] source [ENGINES];
   logic [7:0] samples [ENGINES];
 
-  assign first_vote = word_count == 3'(SETTLE_WORDS);
-  assign last_vote = word_count == 3'(WORDS - 1);
+  assign first_vote = word_count == 5'(SETTLE_WORDS);
+  assign last_vote = word_count == 5'(WORDS - 1);
   assign trial_bit = 6'd1 << (3'd6 - step);
 
   // the words are gated while idle so that the vote logic does not toggle
@@ -46,14 +47,14 @@ module offset_cal #(
   assign source[3] = running ? word_b : 16'h0;
 
   for (genvar e = 0; e < ENGINES; e++) begin : engine
-    // majority of 15 votes: eight samples of the phase in the first word, seven in the second
+    // majority of an odd number of votes: eight samples of the phase a word, seven in the last
     assign samples[e] = {source[e][14 + e % 2] && !last_vote, source[e][12 + e % 2], source[e][10 + e % 2],
                          source[e][8 + e % 2], source[e][6 + e % 2], source[e][4 + e % 2], source[e][2 + e % 2],
                          source[e][e % 2]};
-    assign votes_next[e] = (first_vote ? 5'd0 : votes[e]) + 5'(samples[e][0]) + 5'(samples[e][1])
-                           + 5'(samples[e][2]) + 5'(samples[e][3]) + 5'(samples[e][4]) + 5'(samples[e][5])
-                           + 5'(samples[e][6]) + 5'(samples[e][7]);
-    assign majority[e] = votes_next[e] >= 5'd8;
+    assign votes_next[e] = (first_vote ? 8'd0 : votes[e]) + 8'(samples[e][0]) + 8'(samples[e][1])
+                           + 8'(samples[e][2]) + 8'(samples[e][3]) + 8'(samples[e][4]) + 8'(samples[e][5])
+                           + 8'(samples[e][6]) + 8'(samples[e][7]);
+    assign majority[e] = votes_next[e] >= 8'(4 * VOTE_WORDS);
 
     // trial code: zero for the first decision, then the next bit of the magnitude with the sign found
     assign trial[e] = step == 3'd0 ? 7'd0
@@ -66,12 +67,12 @@ module offset_cal #(
       running <= 1'b0;
       pass <= 1'b0;
       step <= 3'd0;
-      word_count <= 3'd0;
+      word_count <= 5'd0;
       done <= 1'b0;
       first <= '0;
       for (int e = 0; e < ENGINES; e++) begin
         magnitude[e] <= 6'd0;
-        votes[e] <= 5'd0;
+        votes[e] <= 8'd0;
       end
       for (int c = 0; c < 6; c++)
         kept[c] <= 7'd0;
@@ -82,14 +83,14 @@ module offset_cal #(
         running <= 1'b1;
         pass <= 1'b0;
         step <= 3'd0;
-        word_count <= 3'd0;
+        word_count <= 5'd0;
         flagged <= 6'd0;
         for (int e = 0; e < ENGINES; e++)
           magnitude[e] <= 6'd0;
       end else if (running) begin
         for (int e = 0; e < ENGINES; e++)
           votes[e] <= votes_next[e];
-        word_count <= last_vote ? 3'd0 : word_count + 3'd1;
+        word_count <= last_vote ? 5'd0 : word_count + 5'd1;
         if (last_vote) begin
           // decisions
           for (int e = 0; e < ENGINES; e++)

@@ -1,8 +1,13 @@
 module ref_search #(
   parameter int SETTLE_WORDS = 4,
-  parameter int MEASURE_WORDS = 16,
-  parameter int SPAN = 62,
-  parameter int STEP = 2,
+  parameter int COARSE_WORDS = 10,
+  parameter int COARSE_SPAN = 60,
+  parameter int COARSE_STEP = 4,
+  parameter int ERROR_BAR = 1,
+  parameter int CONVERGE_WORDS = 128,
+  parameter int AVERAGE_WORDS = 512,
+  parameter int POSITIVE_STEP_D1 = 14,
+  parameter int POSITIVE_STEP_D2 = 19,
   parameter int SIGN_ERROR_WORDS = 4
 ) (
   input  logic        clk,
@@ -20,29 +25,57 @@ module ref_search #(
 
   // comparators in the order u0, u1, l0, l1
   localparam int COMPARATORS = 4;
+  localparam int AVERAGE_SHIFT = $clog2(AVERAGE_WORDS);
   localparam logic [15:0] EVEN = 16'h5555;
   localparam logic [15:0] ODD = 16'haaaa;
+  localparam logic [1:0] COARSE = 2'd0;
+  localparam logic [1:0] LOW = 2'd1;
+  localparam logic [1:0] HIGH = 2'd2;
 
   logic running;
-  logic [7:0] offset;
-  logic [4:0] word_count;
-  logic [2:0] sign_errors;
-  logic [COMPARATORS-1:0] errored;
-  logic [COMPARATORS-1:0] charged;
-  logic [COMPARATORS-1:0] in_range;
-  logic [7:0] trial [COMPARATORS];
-  logic [7:0] run_start [COMPARATORS];
-  logic [6:0] run_length [COMPARATORS];
-  logic [7:0] best_start [COMPARATORS];
-  logic [6:0] best_length [COMPARATORS];
-  logic [6:0] result [COMPARATORS];
-  logic [7:0] centre [COMPARATORS];
-  logic measuring;
-  logic point_end;
   logic finishing;
+  logic [1:0] stage;
+  logic [8:0] offset;
+  logic [9:0] word_count;
+  logic [2:0] sign_errors;
+  logic measuring;
+  logic tracking;
+  logic averaging;
+  logic point_end;
+  logic [COMPARATORS-1:0] charged;
+  logic [COMPARATORS-1:0] errored;
+  logic [COMPARATORS-1:0] in_range;
+  logic [COMPARATORS-1:0] at_limit;
+  logic [5:0] errored_words [COMPARATORS];
+  logic [8:0] base [COMPARATORS];
+  logic [8:0] step [COMPARATORS];
+  logic [8:0] trial [COMPARATORS];
+  logic [8:0] run_start [COMPARATORS];
+  logic [5:0] run_length [COMPARATORS];
+  logic [5:0] best_length [COMPARATORS];
+  logic [8:0] low_edge [COMPARATORS];
+  logic [8:0] high_edge [COMPARATORS];
+  logic signed [12:0] position [COMPARATORS];
+  logic signed [21:0] total [COMPARATORS];
+  logic signed [12:0] mean [COMPARATORS];
+  logic [8:0] low_found [COMPARATORS];
+  logic [8:0] high_found [COMPARATORS];
+  logic [8:0] low_code [COMPARATORS];
+  logic [8:0] high_code [COMPARATORS];
+  logic signed [13:0] low_volts [COMPARATORS];
+  logic signed [13:0] high_volts [COMPARATORS];
+  logic signed [13:0] middle [COMPARATORS];
+  logic signed [13:0] positive_step [COMPARATORS];
+  logic signed [13:0] walk_volts [COMPARATORS];
+  logic [5:0] walk;
+  logic [6:0] positive [COMPARATORS];
+  logic [6:0] result [COMPARATORS];
 
-  assign measuring = word_count >= 5'(SETTLE_WORDS);
-  assign point_end = word_count == 5'(SETTLE_WORDS + MEASURE_WORDS - 1);
+  assign measuring = word_count >= 10'(SETTLE_WORDS);
+  assign tracking = word_count > 10'(SETTLE_WORDS);
+  assign averaging = word_count >= 10'(SETTLE_WORDS + CONVERGE_WORDS);
+  assign point_end = stage == COARSE ? word_count == 10'(SETTLE_WORDS + COARSE_WORDS - 1)
+                                     : word_count == 10'(SETTLE_WORDS + CONVERGE_WORDS + AVERAGE_WORDS - 1);
 
   // a B error is charged to D1 when the received sign is positive, to D2 otherwise, and to the phase of its slot
   assign charged[0] = |(b_errors & sign_word & EVEN);
@@ -51,87 +84,163 @@ module ref_search #(
   assign charged[3] = |(b_errors & ~sign_word & ODD);
 
   for (genvar c = 0; c < COMPARATORS; c++) begin : window
-    assign trial[c] = {calibrated[7 * c + 6], calibrated[7 * c +: 7]} + offset;
-    assign in_range[c] = $signed(trial[c]) >= -8'sd63 && $signed(trial[c]) <= 8'sd63;
-    assign centre[c] = 8'((16'(best_length[c] - 7'd1) * STEP) >> 1);
+    assign base[c] = {{2{calibrated[7 * c + 6]}}, calibrated[7 * c +: 7]};
+    assign errored[c] = charged[c] || !errors_valid;
+
+    // coarse points share one offset; each edge is then tracked on its own, in sixteenths of a code
+    assign step[c] = stage == COARSE ? offset : 9'((position[c] + 13'sd8) >>> 4);
+    assign trial[c] = base[c] + step[c];
+    assign in_range[c] = $signed(trial[c]) >= -9'sd63 && $signed(trial[c]) <= 9'sd63;
+    assign at_limit[c] = stage == LOW ? $signed(trial[c]) <= -9'sd63 : $signed(trial[c]) >= 9'sd63;
     assign codes[7 * c +: 7] = !running ? result[c]
                              : in_range[c] ? trial[c][6:0]
-                             : trial[c][7] ? -7'sd63 : 7'sd63;
+                             : trial[c][8] ? -7'sd63 : 7'sd63;
+    assign mean[c] = 13'(total[c] >>> AVERAGE_SHIFT);
+
+    // The trim step at reference code 16 is about 14 % smaller on positive codes for D1 and 19 %
+    // larger for D2 (mismatch characterisation), so the middle of the window is taken in volts,
+    // with each code weighed in sixteenths of the negative step.
+    assign positive_step[c] = 14'(c < 2 ? POSITIVE_STEP_D1 : POSITIVE_STEP_D2);
+    assign low_code[c] = base[c] + low_found[c];
+    assign high_code[c] = base[c] + high_found[c];
+    assign low_volts[c] = $signed(low_code[c]) > 0 ? positive_step[c] * 14'(low_code[c]) : 14'sd16 * 14'($signed(low_code[c]));
+    assign high_volts[c] = $signed(high_code[c]) > 0 ? positive_step[c] * 14'(high_code[c]) : 14'sd16 * 14'($signed(high_code[c]));
+    assign middle[c] = low_volts[c] + high_volts[c];
+    assign walk_volts[c] = positive_step[c] * 14'(2 * walk + 1);
   end
 
   always_ff @(posedge clk or posedge rst)
     if (rst) begin
       running <= 1'b0;
-      offset <= 8'd0;
-      word_count <= 5'd0;
-      sign_errors <= 3'd0;
-      errored <= '0;
-      done <= 1'b0;
       finishing <= 1'b0;
+      stage <= COARSE;
+      offset <= 9'd0;
+      word_count <= 10'd0;
+      sign_errors <= 3'd0;
+      done <= 1'b0;
       valid <= 1'b0;
+      walk <= 6'd0;
       for (int c = 0; c < COMPARATORS; c++) begin
-        run_start[c] <= 8'd0;
-        run_length[c] <= 7'd0;
-        best_start[c] <= 8'd0;
-        best_length[c] <= 7'd0;
+        errored_words[c] <= 6'd0;
+        run_start[c] <= 9'd0;
+        run_length[c] <= 6'd0;
+        best_length[c] <= 6'd0;
+        low_edge[c] <= 9'd0;
+        high_edge[c] <= 9'd0;
+        position[c] <= 13'sd0;
+        total[c] <= 22'sd0;
+        low_found[c] <= 9'd0;
+        high_found[c] <= 9'd0;
+        positive[c] <= 7'd0;
         result[c] <= 7'd0;
       end
     end else begin
       done <= 1'b0;
       if (start) begin
         running <= 1'b1;
-        offset <= -8'(SPAN);
-        word_count <= 5'd0;
+        stage <= COARSE;
+        offset <= -9'(COARSE_SPAN);
+        word_count <= 10'd0;
         sign_errors <= 3'd0;
-        errored <= '0;
         valid <= 1'b0;
         for (int c = 0; c < COMPARATORS; c++) begin
-          run_length[c] <= 7'd0;
-          best_length[c] <= 7'd0;
+          errored_words[c] <= 6'd0;
+          run_length[c] <= 6'd0;
+          best_length[c] <= 6'd0;
           result[c] <= calibrated[7 * c +: 7];
         end
       end else if (running) begin
-        word_count <= point_end ? 5'd0 : word_count + 5'd1;
+        word_count <= point_end ? 10'd0 : word_count + 10'd1;
 
         // The sign thresholds stay put, so A errors mean the sequence was lost (a transmitter
         // reset or a clock stop); the search still runs to its end and the final check sees it.
         if (measuring && errors_valid && a_errors != 16'h0 && sign_errors != 3'(SIGN_ERROR_WORDS))
           sign_errors <= sign_errors + 3'd1;
-        if (measuring && errors_valid)
-          errored <= errored | charged;
-        if (measuring && !errors_valid)
-          errored <= '1;
 
-        if (point_end) begin
-          // longest error-free run of each comparator
-          for (int c = 0; c < COMPARATORS; c++)
-            if (errored[c] || charged[c] || !in_range[c] || !errors_valid) begin
-              run_length[c] <= 7'd0;
-            end else begin
-              if (run_length[c] == 7'd0)
-                run_start[c] <= offset;
-              run_length[c] <= run_length[c] + 7'd1;
-              if (run_length[c] + 7'd1 > best_length[c]) begin
-                best_length[c] <= run_length[c] + 7'd1;
-                best_start[c] <= run_length[c] == 7'd0 ? offset : run_start[c];
+        if (stage == COARSE) begin
+          // errored words at each coarse point, a missing check counting as one
+          if (measuring)
+            for (int c = 0; c < COMPARATORS; c++)
+              if (errored[c] && errored_words[c] != 6'h3f)
+                errored_words[c] <= errored_words[c] + 6'd1;
+
+          if (point_end) begin
+            // longest run of coarse points at or below the bar
+            for (int c = 0; c < COMPARATORS; c++) begin
+              errored_words[c] <= 6'd0;
+              if (!in_range[c] || 7'(errored_words[c]) + 7'(errored[c]) > 7'(ERROR_BAR)) begin
+                run_length[c] <= 6'd0;
+              end else begin
+                if (run_length[c] == 6'd0)
+                  run_start[c] <= offset;
+                run_length[c] <= run_length[c] + 6'd1;
+                if (run_length[c] + 6'd1 > best_length[c]) begin
+                  best_length[c] <= run_length[c] + 6'd1;
+                  low_edge[c] <= run_length[c] == 6'd0 ? offset : run_start[c];
+                  high_edge[c] <= offset;
+                end
               end
             end
-          errored <= '0;
-          offset <= offset + 8'(STEP);
-          if (offset == 8'(SPAN)) begin
-            running <= 1'b0;
-            finishing <= 1'b1;
+            offset <= offset + 9'(COARSE_STEP);
+            if (offset == 9'(COARSE_SPAN))
+              stage <= LOW;
+          end
+        end else begin
+          // Each edge is tracked to where one word in seventeen is errored: a code inward on an
+          // errored word, a sixteenth of a code outward on a clean one. The mean position over
+          // the last words is the edge.
+          for (int c = 0; c < COMPARATORS; c++) begin
+            if (word_count == 10'd0) begin
+              position[c] <= 13'($signed(stage == LOW ? low_edge[c] : high_edge[c])) <<< 4;
+              total[c] <= 22'sd0;
+            end else if (tracking) begin
+              if (errored[c])
+                position[c] <= stage == LOW ? position[c] + 13'sd16 : position[c] - 13'sd16;
+              else if (!at_limit[c])
+                position[c] <= stage == LOW ? position[c] - 13'sd1 : position[c] + 13'sd1;
+            end
+            if (averaging)
+              total[c] <= total[c] + 22'(position[c]);
+          end
+
+          if (point_end) begin
+            for (int c = 0; c < COMPARATORS; c++)
+              if (stage == LOW)
+                low_found[c] <= 9'((mean[c] + 13'sd8) >>> 4);
+              else
+                high_found[c] <= 9'((mean[c] + 13'sd8) >>> 4);
+            if (stage == LOW) begin
+              stage <= HIGH;
+            end else begin
+              running <= 1'b0;
+              finishing <= 1'b1;
+              walk <= 6'd0;
+              for (int c = 0; c < COMPARATORS; c++)
+                positive[c] <= 7'd0;
+            end
           end
         end
       end else if (finishing) begin
-        // each threshold to the centre of its own window
-        finishing <= 1'b0;
-        done <= 1'b1;
-        valid <= sign_errors != 3'(SIGN_ERROR_WORDS) && best_length[0] != 7'd0 && best_length[1] != 7'd0
-                 && best_length[2] != 7'd0 && best_length[3] != 7'd0;
+        // each threshold to the middle of its own window, half codes rounded up; a positive
+        // middle is found by walking the codes up, one a word clock
+        walk <= walk + 6'd1;
         for (int c = 0; c < COMPARATORS; c++)
-          if (best_length[c] != 7'd0)
-            result[c] <= 7'({calibrated[7 * c + 6], calibrated[7 * c +: 7]} + best_start[c] + centre[c]);
+          if (middle[c] > walk_volts[c])
+            positive[c] <= 7'(walk) + 7'd1;
+        if (walk == 6'd62) begin
+          finishing <= 1'b0;
+          done <= 1'b1;
+          valid <= sign_errors != 3'(SIGN_ERROR_WORDS);
+          for (int c = 0; c < COMPARATORS; c++)
+            if (best_length[c] == 6'd0)
+              valid <= 1'b0;
+            else if (middle[c] <= 14'sd0)
+              result[c] <= 7'((middle[c] + 14'sd16) >>> 5);
+            else if (middle[c] > walk_volts[c])
+              result[c] <= 7'd63;
+            else
+              result[c] <= positive[c][6:0];
+        end
       end
     end
 

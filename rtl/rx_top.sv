@@ -21,13 +21,8 @@ module rx_top #(
 );
   import sildual_pkg::*;
 
-  logic [1:0] ck2_reset;
-  logic [1:0] word_reset;
-  logic [1:0] cfg_reset;
-  logic ck2_rst;
   logic word_rst;
   logic cfg_rst;
-  logic [6:0] divider;
   logic clock_present;
   logic train_toggle;
   logic arm_toggle;
@@ -39,43 +34,16 @@ module rx_top #(
   logic [32*PAIRS-1:0] pair_status;
   logic [256*PAIRS-1:0] counts;
 
-  // resets, asserted at once and released on each clock
-  always_ff @(posedge ck2 or negedge rst_n)
-    if (!rst_n)
-      ck2_reset <= 2'b11;
-    else
-      ck2_reset <= {ck2_reset[0], 1'b0};
-
-  always_ff @(posedge word_clk or negedge rst_n)
-    if (!rst_n)
-      word_reset <= 2'b11;
-    else
-      word_reset <= {word_reset[0], ck2_rst};
-
-  always_ff @(posedge clk_cfg or negedge rst_n)
-    if (!rst_n)
-      cfg_reset <= 2'b11;
-    else
-      cfg_reset <= {cfg_reset[0], 1'b0};
-
-  assign ck2_rst = ck2_reset[1];
-  assign word_rst = word_reset[1];
-  assign cfg_rst = cfg_reset[1];
-
-  // word clock, ck2 divided by four
-  always_ff @(posedge ck2 or posedge ck2_rst)
-    if (ck2_rst)
-      divider <= 7'd0;
-    else
-      divider <= divider + 7'd1;
-
-  assign word_clk = divider[1];
-
-  clock_monitor monitor (
+  die_clocks clocks (
+    .ck2(ck2),
     .clk_cfg(clk_cfg),
-    .rst(cfg_rst),
-    .toggle(divider[6]),
-    .present(clock_present)
+    .rst_n(rst_n),
+    .word_clk(word_clk),
+    .ck2_rst(),
+    .word_rst(word_rst),
+    .cfg_rst(cfg_rst),
+    .phase(),
+    .clock_present(clock_present)
   );
 
   always_ff @(posedge word_clk or posedge word_rst)

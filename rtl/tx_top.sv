@@ -20,53 +20,25 @@ module tx_top #(
   localparam logic [9:0] CONTROL = 10'h000;
   localparam logic [9:0] STATUS = 10'h001;
 
-  logic [1:0] ck2_reset;
-  logic [1:0] word_reset;
-  logic [1:0] cfg_reset;
   logic ck2_rst;
   logic word_rst;
   logic cfg_rst;
-  logic [6:0] divider;
+  logic [1:0] phase;
   logic clock_present;
   logic mission;
   logic [1:0] mission_sync;
   logic [4:0] marker_words;
 
-  always_ff @(posedge ck2 or negedge rst_n)
-    if (!rst_n)
-      ck2_reset <= 2'b11;
-    else
-      ck2_reset <= {ck2_reset[0], 1'b0};
-
-  always_ff @(posedge word_clk or negedge rst_n)
-    if (!rst_n)
-      word_reset <= 2'b11;
-    else
-      word_reset <= {word_reset[0], ck2_rst};
-
-  always_ff @(posedge clk_cfg or negedge rst_n)
-    if (!rst_n)
-      cfg_reset <= 2'b11;
-    else
-      cfg_reset <= {cfg_reset[0], 1'b0};
-
-  assign ck2_rst = ck2_reset[1];
-  assign word_rst = word_reset[1];
-  assign cfg_rst = cfg_reset[1];
-
-  always_ff @(posedge ck2 or posedge ck2_rst)
-    if (ck2_rst)
-      divider <= 7'd0;
-    else
-      divider <= divider + 7'd1;
-
-  assign word_clk = divider[1];
-
-  clock_monitor monitor (
+  die_clocks clocks (
+    .ck2(ck2),
     .clk_cfg(clk_cfg),
-    .rst(cfg_rst),
-    .toggle(divider[6]),
-    .present(clock_present)
+    .rst_n(rst_n),
+    .word_clk(word_clk),
+    .ck2_rst(ck2_rst),
+    .word_rst(word_rst),
+    .cfg_rst(cfg_rst),
+    .phase(phase),
+    .clock_present(clock_present)
   );
 
   // registers: control (mission data) and status (ck2 present)
@@ -139,7 +111,7 @@ module tx_top #(
     tx16to4 serialiser (
       .ck2(ck2),
       .rst(ck2_rst),
-      .phase(divider[1:0]),
+      .phase(phase),
       .word_a(word_a),
       .word_b(word_b),
       .d_a(d_a[4 * p +: 4]),

@@ -10,7 +10,7 @@ from sildual import train
 ROOT = train.ROOT
 BENCH = train.BENCH
 RESET_TEST = BENCH / "reset_test.sv"
-CASE = ROOT / "tests" / "cases" / "training_synthetic.json"
+CASE = ROOT / "tests" / "cases" / "training_typical.json"
 
 
 class LogicBenchError(RuntimeError):

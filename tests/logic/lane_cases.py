@@ -6,10 +6,10 @@ import cocotb
 from cocotb.triggers import Timer
 
 from bench import CONTROL, MARKER_A, PAIRS, Bench, load_case
+from sildual import comparators
 
 CASE = Path(os.environ.get("SILDUAL_CASE", Path(__file__).resolve().parents[1] / "cases" / "training_synthetic.json"))
 BUDGET_WORDS = 4096
-VOTES = 15
 NAMES = ("s0", "s1", "u0", "u1", "l0", "l1")
 MAGNITUDE = ("u0", "u1", "l0", "l1")
 nominal = {}
@@ -19,18 +19,6 @@ alignment_shifts = {}
 
 def synthetic():
     return load_case(CASE)
-
-
-def sar(decide):
-    """Python mirror of the successive approximation, with decide(code) -> 0/1 free of noise."""
-    first = decide(0)
-    sign = 1 if first else -1
-    magnitude = 0
-    for bit in range(5, -1, -1):
-        trial = magnitude | (1 << bit)
-        if decide(sign * trial) == first:
-            magnitude = trial
-    return sign * magnitude, magnitude == 63
 
 
 def shift_table(case, pair, name, table, millivolts):
@@ -98,7 +86,7 @@ async def nominal_training(dut):
         nominal[p] = codes
         for c, name in enumerate(NAMES):
             table = case["pairs"][p]["comparators"][name]["trip_ref0_mv"]
-            expected, _ = sar(lambda code: 1 if table[code + 63] < 0 else 0)
+            expected, _ = comparators.sar(lambda code: 1 if table[code + 63] < 0 else 0, 1)
             found = bench.cal_codes[p][c]
             assert abs(found - expected) <= 1, f"pair {p} {name}: calibrated {found}, mirror {expected}"
         assert [state for _, state in bench.states[p]] == ["calibrate", "lock", "search", "check", "mission"], \
@@ -327,30 +315,27 @@ async def disturb_search(bench, action):
     await action()
 
 
-@bench_case
-async def tx_reset_during_search(dut):
-    """A TX reset in the middle of the search fails the final check once; the retry trains every pair."""
+async def retrained_after_disturbance(dut, disturbance):
     case = synthetic()
     bench = await start(dut, case=case)
-    await disturb_search(bench, lambda: bench.reset_tx(20))
+    await disturb_search(bench, lambda: disturbance(bench))
     words = await bench.train(limit_words=BUDGET_WORDS)
     assert words is not None and words <= BUDGET_WORDS
     await check_trained(bench, case)
     for p in range(PAIRS):
         assert (await bench.pair_status(p))["retried"], f"pair {p} did not return to the lock wait"
+
+
+@bench_case
+async def tx_reset_during_search(dut):
+    """A TX reset in the middle of the search fails the final check once; the retry trains every pair."""
+    await retrained_after_disturbance(dut, lambda bench: bench.reset_tx(20))
 
 
 @bench_case
 async def clock_stop_during_search(dut):
     """A 20-word stop of the forwarded clock in the middle of the search is caught by the final check."""
-    case = synthetic()
-    bench = await start(dut, case=case)
-    await disturb_search(bench, lambda: bench.stop_rx_clock(20))
-    words = await bench.train(limit_words=BUDGET_WORDS)
-    assert words is not None and words <= BUDGET_WORDS
-    await check_trained(bench, case)
-    for p in range(PAIRS):
-        assert (await bench.pair_status(p))["retried"], f"pair {p} did not return to the lock wait"
+    await retrained_after_disturbance(dut, lambda bench: bench.stop_rx_clock(20))
 
 
 @bench_case

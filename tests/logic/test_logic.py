@@ -113,7 +113,7 @@ def test_train_on_the_synthetic_case(tmp_path, monkeypatch):
 # every module that it instantiates is synthesised on its own
 @pytest.mark.parametrize("top, parameters", [
     ("prbs_generator", ""), ("prbs_checker", ""), ("tx16to4", ""), ("rx4to16", ""), ("offset_cal", ""),
-    ("ref_search", ""), ("sequencer", ""), ("regs", ""), ("clock_monitor", ""), ("tx_top", ""),
+    ("ref_search", ""), ("sequencer", ""), ("regs", ""), ("clock_monitor", ""), ("die_clocks", ""), ("tx_top", ""),
     ("rx_top", "-G PAIRS=2"),
 ])
 def test_rtl_synthesises(tmp_path, top, parameters):
