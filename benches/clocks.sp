@@ -52,7 +52,9 @@ Xdivt vload 0 ck4 ck4b rstb ck2t ck2tb clkdiv2
 Xsera vload 0 vload 0 vload 0 ck4 ck4b ck2t ck2tb a ab serialiser
 Xserb vload 0 vload 0 0 vload ck4 ck4b ck2t ck2tb b bb serialiser
 
-.tran 0.5p 3.3n
+* A 2 ps step cap moved the edges by 0.2 ps, so steps stay at 1 ps or less.
+.options klu
+.tran 0.5p 3.3n 0 1p
 .control
 run
 

@@ -54,7 +54,8 @@ Xldqbm1 0 vddck qbm ldqbm1 INVx1_ASAP7_75t_R
 Xldqbm2 0 vddck qbm ldqbm2 INVx1_ASAP7_75t_R
 
 .include $ROOT/circuits/comparator.sp
-.tran 0.25p 4800p
+* output on a 0.25 ps grid for the clock-to-output crossings, steps capped at 1 ps
+.tran 0.25p 4800p 0 1p
 
 .control
 run

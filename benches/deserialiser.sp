@@ -93,6 +93,7 @@ Xcb3 0 vdrv ck2b qb3 cb3 DFFHQNx1_ASAP7_75t_R
 * them never settled, so the step fell to 0.25 ps. 100 pA is far below every
 * switching current here.
 .options abstol=1e-10
+.options klu
 .tran 2p 11.4n
 
 .control

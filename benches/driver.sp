@@ -7,12 +7,14 @@ Itx vddtx iref_tx 20u
 Irx vddrx iref_rx 20u
 
 * serialiser output stage stand-ins
-* symbols of 2 ns from 3 ns: +3 +1 -1 -3 -1 +1 +3, then en low from 17 ns
-Vap apat 0 PWL(0 {vdd} 7n {vdd} 7.02n 0 13n 0 13.02n {vdd})
-Van anat 0 PWL(0 0 7n 0 7.02n {vdd} 13n {vdd} 13.02n 0)
-Vbp bpat 0 PWL(0 {vdd} 5n {vdd} 5.02n 0 9n 0 9.02n {vdd} 11n {vdd} 11.02n 0 15n 0 15.02n {vdd})
-Vbn bnat 0 PWL(0 0 5n 0 5.02n {vdd} 9n {vdd} 9.02n 0 11n 0 11.02n {vdd} 15n {vdd} 15.02n 0)
-Ven enpat 0 PWL(0 {vdd} 17n {vdd} 17.02n 0)
+* symbols of 2 ns from 0: +3 +1 -1 -3 -1 +1 +3, then en low from 14 ns
+* The first +3 holds the operating point and is flat from the start, so its
+* 2 ns give the same level as a longer first symbol.
+Vap apat 0 PWL(0 {vdd} 4n {vdd} 4.02n 0 10n 0 10.02n {vdd})
+Van anat 0 PWL(0 0 4n 0 4.02n {vdd} 10n {vdd} 10.02n 0)
+Vbp bpat 0 PWL(0 {vdd} 2n {vdd} 2.02n 0 6n 0 6.02n {vdd} 8n {vdd} 8.02n 0 12n 0 12.02n {vdd})
+Vbn bnat 0 PWL(0 0 2n 0 2.02n {vdd} 6n {vdd} 6.02n 0 8n 0 8.02n {vdd} 12n {vdd} 12.02n 0)
+Ven enpat 0 PWL(0 {vdd} 14n {vdd} 14.02n 0)
 Xap1 0 vlog apat ap1 INVx2_ASAP7_75t_R
 Xap2 0 vlog ap1 a INVx3_ASAP7_75t_R
 Xan1 0 vlog anat an1 INVx2_ASAP7_75t_R
@@ -53,7 +55,7 @@ Xl1 vddrx 0 rxp rxn vcm vcm 0 vcm ol1p ol1n ib6 0 0 0 0 0 0 0 preamp
 * under a 1 ps step cap the slow cold run stalled in repeated newton
 * failures, with gear as with trapezoidal steps; a 2 ps cap runs clean
 .options klu
-.tran 1p 19n 0 2p
+.tran 1p 16n 0 2p
 
 .control
 set noaskquit
@@ -66,28 +68,28 @@ let itx = -i(vtx)
 linearize rx tx cmrx cmtx itx
 
 * last nanosecond of each symbol, 1 ps grid
-let p3 = (mean(rx[4000,5000]) + mean(rx[16000,17000])) / 2
-let p1 = (mean(rx[6000,7000]) + mean(rx[14000,15000])) / 2
-let m1 = (mean(rx[8000,9000]) + mean(rx[12000,13000])) / 2
-let m3 = mean(rx[10000,11000])
-let tp3 = (mean(tx[4000,5000]) + mean(tx[16000,17000])) / 2
-let tp1 = (mean(tx[6000,7000]) + mean(tx[14000,15000])) / 2
-let tm1 = (mean(tx[8000,9000]) + mean(tx[12000,13000])) / 2
-let tm3 = mean(tx[10000,11000])
+let p3 = (mean(rx[1000,2000]) + mean(rx[13000,14000])) / 2
+let p1 = (mean(rx[3000,4000]) + mean(rx[11000,12000])) / 2
+let m1 = (mean(rx[5000,6000]) + mean(rx[9000,10000])) / 2
+let m3 = mean(rx[7000,8000])
+let tp3 = (mean(tx[1000,2000]) + mean(tx[13000,14000])) / 2
+let tp1 = (mean(tx[3000,4000]) + mean(tx[11000,12000])) / 2
+let tm1 = (mean(tx[5000,6000]) + mean(tx[9000,10000])) / 2
+let tm3 = mean(tx[7000,8000])
 
 let lvl_p3_mv = 1000 * p3
 let lvl_p1_mv = 1000 * p1
 let lvl_m1_mv = 1000 * m1
 let lvl_m3_mv = 1000 * m3
 let level_ratio = (abs(p1) + abs(m1)) / (abs(p3) + abs(m3))
-let cm_v = mean(cmrx[4000,17000])
+let cm_v = mean(cmrx[1000,14000])
 let tx_lvl_p3_mv = 1000 * tp3
 let tx_lvl_p1_mv = 1000 * tp1
 let tx_lvl_m1_mv = 1000 * tm1
 let tx_lvl_m3_mv = 1000 * tm3
-let tx_cm_v = mean(cmtx[4000,17000])
-let en_low_mv = 1000 * mean(rx[18000,19000])
-let idd_ma = 1000 * mean(itx[4000,17000])
+let tx_cm_v = mean(cmtx[1000,14000])
+let en_low_mv = 1000 * mean(rx[15000,16000])
+let idd_ma = 1000 * mean(itx[1000,14000])
 
 echo "lvl_p3_mv = $&lvl_p3_mv"
 echo "lvl_p1_mv = $&lvl_p1_mv"

@@ -10,11 +10,13 @@ Rcm vt vcm 100
 * code from the logic, one code every 30 ns
 * The sources start high because a kit cell with its input at 0 V fails the
 * operating point here. The inverters restore the polarity.
-Vc0 c0 0 pwl(0 {vdd} 30n {vdd} 30.02n 0 60n 0 60.02n 0 90n 0 90.02n {vdd} 120n {vdd} 120.02n 0 150n 0 150.02n 0)
-Vc1 c1 0 pwl(0 {vdd} 30n {vdd} 30.02n {vdd} 60n {vdd} 60.02n 0 90n 0 90.02n {vdd} 120n {vdd} 120.02n {vdd} 150n {vdd} 150.02n 0)
-Vc2 c2 0 pwl(0 {vdd} 30n {vdd} 30.02n {vdd} 60n {vdd} 60.02n 0 90n 0 90.02n {vdd} 120n {vdd} 120.02n {vdd} 150n {vdd} 150.02n 0)
-Vc3 c3 0 pwl(0 {vdd} 30n {vdd} 30.02n {vdd} 60n {vdd} 60.02n 0 90n 0 90.02n {vdd} 120n {vdd} 120.02n {vdd} 150n {vdd} 150.02n 0)
-Vc4 c4 0 pwl(0 {vdd} 30n {vdd} 30.02n {vdd} 60n {vdd} 60.02n {vdd} 90n {vdd} 90.02n 0 120n 0 120.02n 0 150n 0 150.02n 0)
+* Each edge has a corner at its middle, which holds the first steps into it
+* to 1 ps. With 2 ps steps there Newton failed on ib at the fast corner.
+Vc0 c0 0 pwl(0 {vdd} 30n {vdd} 30.01n {vdd/2} 30.02n 0 60n 0 60.02n 0 90n 0 90.01n {vdd/2} 90.02n {vdd} 120n {vdd} 120.01n {vdd/2} 120.02n 0 150n 0 150.02n 0)
+Vc1 c1 0 pwl(0 {vdd} 30n {vdd} 30.02n {vdd} 60n {vdd} 60.01n {vdd/2} 60.02n 0 90n 0 90.01n {vdd/2} 90.02n {vdd} 120n {vdd} 120.02n {vdd} 150n {vdd} 150.01n {vdd/2} 150.02n 0)
+Vc2 c2 0 pwl(0 {vdd} 30n {vdd} 30.02n {vdd} 60n {vdd} 60.01n {vdd/2} 60.02n 0 90n 0 90.01n {vdd/2} 90.02n {vdd} 120n {vdd} 120.02n {vdd} 150n {vdd} 150.01n {vdd/2} 150.02n 0)
+Vc3 c3 0 pwl(0 {vdd} 30n {vdd} 30.02n {vdd} 60n {vdd} 60.01n {vdd/2} 60.02n 0 90n 0 90.01n {vdd/2} 90.02n {vdd} 120n {vdd} 120.02n {vdd} 150n {vdd} 150.01n {vdd/2} 150.02n 0)
+Vc4 c4 0 pwl(0 {vdd} 30n {vdd} 30.02n {vdd} 60n {vdd} 60.02n {vdd} 90n {vdd} 90.01n {vdd/2} 90.02n 0 120n 0 120.02n 0 150n 0 150.02n 0)
 Xb0 0 vlogic c0 r0 INVx2_ASAP7_75t_R
 Xb1 0 vlogic c1 r1 INVx2_ASAP7_75t_R
 Xb2 0 vlogic c2 r2 INVx2_ASAP7_75t_R
@@ -34,7 +36,9 @@ Xu1 vpre 0 vcm vcm vrefp vrefn 0 vcm u1p u1n ib2 0 0 0 0 0 0 0 preamp
 Xl0 vpre 0 vcm vcm vrefn vrefp 0 vcm l0p l0n ib3 0 0 0 0 0 0 0 preamp
 Xl1 vpre 0 vcm vcm vrefn vrefp 0 vcm l1p l1n ib4 0 0 0 0 0 0 0 preamp
 
-.tran 10p 180n
+* Between code changes the ladder only settles, and steps may grow to 100 ps.
+* The output stays on a 10 ps grid for the window means.
+.tran 10p 180n 0 100p
 .control
 run
 linearize v(vrefp) v(vrefn) v(vcm) i(Vdd)

@@ -40,6 +40,7 @@ Iib ib 0 20u
 Xload vtx 0 out outb vtx 0 vtx padp padn ib driver
 Xterm padp padn vcm 0 termination
 
+.options klu
 .tran 2p 9.2n
 
 .control

@@ -44,7 +44,7 @@ signoff takes rscale and cscale in ``--at`` only for a deck that names them itse
 Results
 -------
 
-Each bench's figures at a crossing come from one run, ``signoff sim <crossing configuration> BENCH --corner CROSSING``, of the current design (schematic). The driver and refladder figures come from the reruns after the mends below, the others from the first sweep. Every row that these benches hold is met. The driver's figures at slow_cold come from its bench after the step-cap mend below.
+Each bench's figures at a crossing come from one run, ``signoff sim <crossing configuration> BENCH --corner CROSSING``, of the current design (schematic). The driver and refladder figures come from the reruns after the mends below, the preamp and comparator figures from their rerun after the trim DAC mend, and the others from the first sweep. Every row that the driver, clocks, clkdiv2, serialiser, refladder and comparator benches hold is met. The preamp's misses are listed under Not covered here. The driver's figures at slow_cold come from its bench after the step-cap mend below.
 
 .. list-table::
    :header-rows: 1
@@ -145,6 +145,48 @@ Each bench's figures at a crossing come from one run, ``signoff sim <crossing co
      - 140.5
      - 136.1
      - 103.8
+   * - preamp
+     - gain
+     - 2.89
+     - 1.49
+     - 1.91
+     - 2.34
+   * - preamp
+     - gm at ±180 mV over gm at zero
+     - 0.773
+     - 0.984
+     - 0.956
+     - 0.962
+   * - preamp
+     - tail voltage at a 0.294 V line (V)
+     - 0.076
+     - 0.155
+     - 0.130
+     - 0.160
+   * - preamp
+     - trim step, no mismatch (mV)
+     - 1.10
+     - 1.91
+     - 1.63
+     - 1.47
+   * - preamp
+     - trim range, no mismatch (mV)
+     - 64.2
+     - 106.9
+     - 93.1
+     - 84.5
+   * - comparator
+     - decisions at 4 GHz all right
+     - 1
+     - 1
+     - 1
+     - 1
+   * - comparator
+     - clock to q, 2 mV in (ps)
+     - 67.3
+     - 41.9
+     - 59.4
+     - 35.7
 
 Failures and mends
 ------------------
@@ -184,7 +226,7 @@ Driver at slow_cold after the mend
 Not covered here
 ----------------
 
-The preamp, comparator and deserialiser benches were run later with the same script (``make crossings BENCHES=preamp,comparator,deserialiser``), and their figures are in ``doc/crossings.csv``. The comparator decides correctly and the deserialiser keeps its order and modes at every crossing run. The preamp misses design review R4 at slow_cold (tail 0.076 V, gm ratio 0.773, listed as preamp-cold-slow) and its own gain row at fast_hot_low (1.49) and slow_fast_passives (1.91), listed as preamp-gain-crossings. None of these is mended yet.
+The preamp, comparator and deserialiser benches were run later with the same script (``make crossings BENCHES=preamp,comparator,deserialiser``), and their figures are in ``doc/crossings.csv``. The preamp and comparator were run again after the trim DAC's units were degenerated (Design failures, "Trim step at the fast corner"), and their rows in the table above and in ``doc/crossings.csv`` come from that rerun. The comparator decides correctly and the deserialiser keeps its order and modes at every crossing run. The preamp misses design review R4 at slow_cold (tail 0.076 V, gm ratio 0.773, listed as preamp-cold-slow) and its own gain row at fast_hot_low (1.49) and slow_fast_passives (1.91), listed as preamp-gain-crossings. The DAC change moved none of these. The gain's cause is in Design failures, "Preamp gain at crossed corners", and two attempts on the tail are in "Preamp tail at slow and cold". Neither is mended yet.
 
 No bench here can put the two dies on different supplies. The driver and clocks benches give each die its own source, but both take ``{vdd}``, and a deck's own default for a second supply parameter would override the value that signoff sets. The case of the transmitter at 0.735 V with the receiver at 0.665 V therefore stays with the preamp bench, which biases its inputs at the line common mode of a 0.735 V transmitter.
 

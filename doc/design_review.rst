@@ -91,8 +91,8 @@ A second reading of the plan against the specification gave four more cases. Eac
      - built; logic_bench row
    * - S3
      - A trim code found cold supplies a different voltage hot, so the residual offset grows when the die warms after training.
-     - preamp bench at the slow corner: trim step 0.89 mV at −20 °C and 1.04 mV at 105 °C, a ratio of 1.17. The step follows the degeneration resistor, not the pair's gm, so a 33 mV trim found cold leaves about 5.6 mV hot, not the 16 mV of the case. That still takes half of the 10 mV budget.
-     - The mismatch bench trims at one temperature extreme and measures at the other, in both directions.
+     - preamp bench at the slow corner: trim step 0.89 mV at −20 °C and 1.04 mV at 105 °C, a ratio of 1.17. The step followed the degeneration resistor, not the pair's gm, so a 33 mV trim found cold left about 5.6 mV hot, not the 16 mV of the case.
+     - The trim DAC's diode runs at a sixth of the units' current density, which pulls the unit current down when hot against the tails' output conductance. Without mismatch the step now changes by 3.5 %, 0.8 % and 1.4 % from −20 to 105 °C at slow, typical and fast. The mismatch bench trims at one temperature extreme and measures at the other, in both directions.
      - mismatch bench trims at −20 °C and measures at 105 °C and the other way (row cross_temperature_offset, with P5)
    * - S4
      - During the reference search the errors of one comparator outside its window make the shared PRBS checker lose lock and reseed, so every comparator's window shrinks to the overlap of all four.

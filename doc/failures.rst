@@ -69,8 +69,90 @@ Stacked loads
 DAC leakage at 105 °C
    Off-state leakage of the DAC unit switches was close to one LSB at 105 °C and moved the trip point ±0.45 mV between the two zero codes, so the step from code 0 to 1 was 1.83 mV. A PMOS on each idle unit now holds its source at vdd, and the shift is ±0.0005 mV.
 
+Trim step at the fast corner
+   The largest trim step was 3.75 mV at fast over seeds 1 to 8 (2.78 mV typical, 2.04 mV slow), against a mean of 1.41 mV on the same comparator, so it was not the LSB but a carry. The trip tables put it on l0 of seed 7 at reference code 16, between codes 55 and 56, where the seventh eight-fin unit comes on and the binary units go off. The units ran undegenerated in weak inversion at 0.14 µA a fin, so a threshold shift moved a unit's current by about 4 % a millivolt. That unit's −3.6 mV (3.1 sigma for eight fins) gave it 20 % more current than its neighbours. Every unit now has a resistor under its source (600 kΩ over its fins), the tail slice that feeds the DAC went from one to three fins, and the unit ratios follow the resistors.
+
+   The first version of this mend raised the offset trimmed at −20 °C and used at 105 °C from 9.48 to 11.6 mV at slow. The step rises with temperature for two reasons. The unit current rose 6.5 % from −20 to 105 °C, and the preamp converts less of the trim current at −20 °C, because the tails' output conductance shunts the degeneration resistor (the step is Itrim·R/2 over 1 + g·R/2, with g 36 µS cold and 25 µS hot at slow). The DAC's diode now runs at a sixth of the units' current density behind a larger resistor (160 fins, 36 kΩ), so the units need more gate voltage than the diode by nVt ln 6. That difference grows with temperature and takes the unit current down when hot. Between −20 and 105 °C the step at code 40 (preamp operating points without mismatch) now moves by 3.5 % at slow, 0.8 % at typical and 1.4 % at fast, against 15.6 %, 9.0 % and 6.7 % before the mend. The mismatch bench over seeds 1 to 8:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure (mV)
+        - Typical
+        - Slow
+        - Fast
+      * - largest trim step, before and after
+        - 2.78, 2.02
+        - 2.04, 1.61
+        - 3.75, 2.47
+      * - trim range, smaller side, before and after
+        - 56.0, 66.1
+        - 46.6, 51.0
+        - 69.7, 80.2
+      * - worst offset after trim, before and after
+        - 1.69, 1.42
+        - 1.28, 1.12
+        - 1.86, 2.13
+      * - trimmed at one temperature extreme, used at the other, before and after
+        - 6.31, 3.23
+        - 9.48, 4.63
+        - 4.79, 3.44
+
+   The preamp bench's gain, bandwidth, gm ratio and tail voltage are unchanged at the three corners, and the comparator bench decides correctly at each. The preamp draws 2.6 µA more (89.3 µA at typical). At fast the direct transient check at the trimmed codes now differs from the tables by up to 3.0 mV (u0 of seed 1 at reference code 16), more than one step, against 2.4 mV before the mend. No row holds it.
+
 Preamp tail at slow and cold (open)
-   At ss, 0.665 V, −20 °C with the line common mode of a 0.735 V transmitter (0.294 V) the tail keeps 0.076 V and the gm ratio is 0.773, against 0.1 V and 0.8 of design review R4. Cold slow PMOS thresholds need 0.295 V of source-gate voltage on the 14-fin pairs at 16 µA, which leaves too little across the tail. Attempt 1 widened the signal and reference pairs to 36 fins: 0.107 V and 0.902 at the crossing and every row met at the three corners, but the bandwidth fell from 6.9 to 4.3 GHz, the delay rose from 20 to 34 ps, and the comparator bench at typical failed its decisions, so the change was taken back. A mend that does not load the outputs is still needed.
+   At ss, 0.665 V, −20 °C with the line common mode of a 0.735 V transmitter (0.294 V) the tail keeps 0.076 V and the gm ratio is 0.773, against 0.1 V and 0.8 of design review R4. Cold slow PMOS thresholds need 0.295 V of source-gate voltage on the 14-fin pairs at 16 µA, which leaves too little across the tail. Attempt 1 widened the signal and reference pairs to 36 fins: 0.107 V and 0.902 at the crossing and every row met at the three corners, but the bandwidth fell from 6.9 to 4.3 GHz, the delay rose from 20 to 34 ps, and the comparator bench at typical failed its decisions, so the change was taken back. Attempt 2 made both pairs the kit's super-low-threshold PMOS (pmos_slvt, 14 fins), which lowered the source-gate voltage by 54 mV: 0.130 V and 0.905 at the crossing. The pairs' sources fell by the same amount, so at slow the input devices kept 0.174 V across them instead of 0.235 V, their output conductance rose from 11.9 to 20.6 µS, and the gain fell to 1.73 and the gm ratio to 0.773 at slow (1.97 and 0.98 at fast), so this change was taken back too. Fewer super-low-threshold fins (8 fins: tail 0.105 V at the crossing) still left a gain of 1.67 at slow in an operating-point run, and a lower output common mode costs gain in the loads. The tail, the pair and the load share what the line common mode leaves of the supply, and the gain has no margin at slow and fast (see the next entry), so a mend needs a load whose gain does not rest on the load transistors' output resistance.
+
+Preamp gain at crossed corners (open)
+   The gain is 1.49 at ff, 0.665 V, 105 °C and 1.91 at ss, 0.665 V, 105 °C with rscale 1.15, against its own row of 2 to 3, while it is 2.04 to 2.24 at the three corners and 2.89 at ss, 0.665 V, −20 °C. It is a transconductance set mostly by the degeneration resistor over an output conductance set mostly by the load transistors. The first falls as rscale rises. The second is about half the NMOS loads' output conductance, which doubles from cold to hot and rises again when the output common mode falls at ff and low supply (0.198 V). The locked corners pair high rscale with cold dies, so the two cancel there, and the crossed corners add them. Small-signal figures from the preamp's operating point (output conductance per side):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Gain
+        - Gm (µS)
+        - Output (µS)
+        - NMOS load (µS)
+        - Output common mode (V)
+      * - typical
+        - 2.24
+        - 40.5
+        - 36.2
+        - 17.5
+        - 0.247
+      * - slow
+        - 2.10
+        - 41.8
+        - 39.9
+        - 16.2
+        - 0.276
+      * - fast
+        - 2.04
+        - 38.0
+        - 37.2
+        - 20.4
+        - 0.215
+      * - ss, 0.665 V, −20 °C
+        - 2.89
+        - 48.7
+        - 33.7
+        - 12.4
+        - 0.289
+      * - ff, 0.665 V, 105 °C, rscale 1.15
+        - 1.49
+        - 36.0
+        - 48.5
+        - 31.0
+        - 0.198
+      * - ss, 0.665 V, 105 °C, rscale 1.15
+        - 1.91
+        - 35.6
+        - 37.3
+        - 19.7
+        - 0.249
+
+   The gain therefore spreads by 1.95 over the corners and crossings, against the 1.5 of its row, and no single resistor value fits. The spread shrinks only if the load's resistors, which scale with the degeneration, carry most of the output conductance. Nothing is mended yet.
 
 Trim codes by dc sweep
    A dc sweep or a transient that steps a trim bit does not converge with the kit's BSIM-CMG models, even over 175 mV ramps, and a search of the whole comparator costs about 3 CPU s a clock cycle. The trip tables therefore come from a transient search of each latch alone through the preamp's output resistance and one operating point per pair in which a bounded servo holds each preamp copy at its latch's threshold at codes 0 and ±63, with the codes between taken by unit current. Against a direct transient search at the trimmed codes the tables were off by up to 1.28 mV at typical.
@@ -100,7 +182,7 @@ Deserialiser bench runs at 0.25 ps steps
    The node that held the step down is the D input of the kit capture flip-flops behind the deserialiser's static CMOS outputs. Driven by any inverter, the first 0.2 ns took 950 to 4,600 time points at about 25 Newton iterations each, against 205 points with an ideal source. With ``abstol=1e-10`` it takes 116 points at 3 iterations each, and the bench now sets that option. Its mode check also miscounted symbols, because indexed counters in ``.control`` were unreliable; they are scalars now. The bench finishes at every corner in about 4 CPU minutes.
 
 Block benches over their share of CI
-   The seven block benches other than the preamp's cost about 60 CPU minutes at the three corners. Device evaluation took 75 to 90 % of each run, so the cost follows the time points, and the step caps, not the circuits, set most of them. The reference ladder bench stepped at 10 ps through 180 ns of settled levels (18,038 points) and now caps the step at 100 ps (1,856 points). The comparator bench went from a 0.25 ps to a 1 ps cap (19,508 to 5,110 points) and the clock bench from 0.5 to 1 ps (6,856 to 3,555), both keeping their output grids. KLU factors the kit cells' parasitic networks of the divider, clock, serialiser and deserialiser benches, and in the divider bench it also cut the Newton iterations from 21,485 to 12,139. The driver bench starts its pattern at 0, since its first symbol holds the operating point and is flat from the start, and keeps its 2 ps cap and KLU (9,551 to 8,051 points). At typical, slow and the cold slow crossing the reference voltages moved by less than 0.0002 mV, delays and edges by less than 0.05 ps, the comparator's latch energy by 0.006 fJ and the driver's figures not at all. Larger caps moved figures beyond that. A 2 ps cap moved the clock edge by 0.23 ps, and 3 and 4 ps caps moved the deserialiser's clock-to-output by 0.2 and 0.5 ps and its supply current by 0.3 and 0.6 %. The deserialiser bench therefore keeps its 2 ps cap, and a looser ``abstol`` did not reduce its iterations.
+   The seven block benches other than the preamp's cost about 60 CPU minutes at the three corners. Device evaluation took 75 to 90 % of each run, so the cost follows the time points, and the step caps, not the circuits, set most of them. The reference ladder bench stepped at 10 ps through 180 ns of settled levels (18,038 points) and now caps the step at 100 ps (1,886 points). With that cap Newton failed on the mirror input ib at the fast corner, 14 ps into a code edge, because ngspice enters each edge with a tenth of the last step or of the edge, whichever is shorter, which gave 2 ps there against 1 ps under the 10 ps cap. Each code edge now has a corner at its middle on the same ramp, which holds those steps to 1 ps. The comparator bench went from a 0.25 ps to a 1 ps cap (19,508 to 5,110 points) and the clock bench from 0.5 to 1 ps (6,856 to 3,555), both keeping their output grids. KLU factors the kit cells' parasitic networks of the divider, clock, serialiser and deserialiser benches, and in the divider bench it also cut the Newton iterations from 21,485 to 12,139. The driver bench starts its pattern at 0, since its first symbol holds the operating point and is flat from the start, and keeps its 2 ps cap and KLU (9,551 to 8,051 points). At typical, slow and the cold slow crossing the reference voltages moved by less than 0.0003 mV, delays and edges by less than 0.05 ps, the comparator's latch energy by 0.006 fJ and the driver's figures not at all. Larger caps moved figures beyond that. A 2 ps cap moved the clock edge by 0.23 ps, and 3 and 4 ps caps moved the deserialiser's clock-to-output by 0.2 and 0.5 ps and its supply current by 0.3 and 0.6 %. The deserialiser bench therefore keeps its 2 ps cap, and a looser ``abstol`` did not reduce its iterations. Run side by side with the old decks at typical on a shared machine, the seven benches took 468 CPU s against 842, the most of it in the deserialiser (155 against 194) and driver (91 against 111) benches.
 
 Lane
 ----
