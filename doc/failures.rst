@@ -205,8 +205,12 @@ Equal time stamps in the waveform file
 B errors at the fast corner
    The fast lane made 2 B errors in 168 symbols with reference code 16, both on an outer level right after the opposite outer level. The first diagnosis judged the magnitude eye by its height (open by 52 mV) and looked for timing causes: preamp recovery, an early sampling phase and a deserialiser hold race. It never placed the threshold in the eye. At the fast corner code 16 gives 139 mV, while D1's eye at the latch instants runs from 89 to 140 mV and D2's from −138 to −93 mV, so the threshold sat on the edge of both eyes. ISI pulls the outer level in by up to 43 mV after a full-swing step, while the reference follows the DC levels. The error pattern is the worst-ISI symbol, which points at the threshold rather than at recovery. The reference search now moves each magnitude threshold to the centre of its own error-free window, and the lane runs with the codes that the logic found on the model.
 
-Lane cost
-   The lane costs about 5 CPU s a bit. KLU, clocks from a smooth source in place of pulse corners and aggressor corners only where its level changes took a short profile run from 354 to 333 CPU s. Device evaluation is 81 % of the time (2,274 BSIM-CMG instances, 440 of them in kit cells), and the 2 ps step cap sets a floor of about 13,000 time points. A 3 ps cap cut another 4 % but moved the eye width by 0.011 UI, so the cap stays at 2 ps and the cost is not yet at the 2 CPU s a bit planned.
+Lane cost (open)
+   The lane cost about 5 CPU s a bit (1,594 CPU s for 168 symbols at typical). KLU, clocks from a smooth source in place of pulse corners and aggressor corners only where its level changes took a short profile run from 354 to 333 CPU s. Device evaluation is 81 % of the time (2,274 BSIM-CMG instances, 440 of them in kit cells), the 2 ps step cap sets 86 % of the time steps at typical, and each time point takes about four Newton iterations. The CPU figures below come from ngspice's rusage on a shared machine, where a Newton iteration cost 20 to 28 ms of CPU time with the load, so the iteration counts are the firmer measure. Each attempt was held to the figures of the last CI run at the same corner.
+   Attempt 1 loosened the Newton tolerances on a profile of the operating point and 6 ns of transient at typical. With ``abstol=1e-10`` the transient took 12,656 iterations against 12,738. ``vntol=1e-5`` with ``reltol=2e-3`` took 12,053 iterations and 1.5 % fewer time points. Full runs with the latter on top of attempt 2 kept the errors at 0 and every figure within 0.09 mV and 0.003 UI at typical and fast, and took 4 % fewer iterations at typical (54,286) and 9 % fewer at fast (56,141), while the CPU time measured on the loaded machine rose. The tolerances also set the transient operating point, which was not rerun at slow and at the crossed corners, so they stay at their defaults.
+   Attempt 2 feeds the bench's data and aggressor waveforms from B-sources with a pwl of time in place of PWL sources. Every PWL corner is a breakpoint, after which ngspice cuts the step tenfold and drops to first order, and 958 of the 13,842 time steps at typical were shorter than 1 ps, against 18 with B-sources. The run also ends 1.75 ns after the data in place of 3 ns, because every word reaches the capture flip-flops within 1.5 ns at the three corners. The iterations fell from 62,122 to 56,703 at typical, from 60,338 to 55,035 at slow and from 66,301 to 61,691 at fast, and typical took 1,366 CPU s (4.1 CPU s a bit). The errors stayed at 0 on 168 symbols, and the figures moved by at most 0.13 mV in eye height, 0.003 UI in eye width (0.712 against 0.709 UI at fast) and 0.001 UI in sampling offset, and the energy by less than 0.0001 pJ a bit. The lane keeps this change.
+   Attempt 3 raised the step cap on top of attempt 2. With 2.5 ps typical took 1,202 CPU s (3.6 CPU s a bit) and held its figures within 0.51 mV and 0.002 UI, but the eye width at the fast corner moved by 0.008 UI (0.717 UI). With 3 ps typical took 1,029 CPU s and its sign eye moved by 1.05 mV. The cap stays at 2 ps.
+   The rest of the run does not shorten either. An 8 ps step for the transient operating point failed at typical with a singular matrix, and 10 ns of it in place of 12 left the data line at the fast corner 73 mV below its level after 12 ns. Starting the eye two words earlier lowers the sign eye at typical by 4.8 mV, and judging the first 140 of its 144 symbols raises the magnitude eye by 3.3 mV, so the settling words and the symbol count stay. The cost is 4.1 CPU s a bit at typical against the 2 planned.
 
 Logic
 -----
@@ -223,10 +227,12 @@ Offset calibration on the typical case
 Model
 -----
 
-Model and lane apart at slow (open)
+Model and lane apart at slow
    The model's magnitude eye at slow was 88.4 mV against the transistors' 71.3 mV on the same 142 symbols of the lane (24.1 %, limit 20 %), with 4.9 % at typical and 5.9 % at fast. Redone offline on the lane's waveforms, the two lines part for three reasons. The model's line left out the lane's aggressor, which the lane has. The pulse bench drove the driver from kit inverters, whose edges at the driver rise in 8 ps (20 to 80 %) at slow where the serialiser's take 14 ps. The same driver fed the lane's 168 symbols from kit inverters gave a magnitude eye about 10 mV larger than the lane's at slow, while the transmitter alone on those symbols gave the lane's line to within 0.06 mV rms at the lane's instants. Last, the transmitter has not settled when the lane starts to judge. A symbol and its repeat one PRBS period (127 UI) later, after the same data from the start of the pattern, differ in size by 7.3 mV on the inner levels and 5.5 mV on the outer ones at slow, 7.3 and 8.3 mV at typical and 7.9 and 11.1 mV at fast. Early outer levels set against late inner ones close the lane's eye over all 142 symbols. At slow it is 71.3 mV over all of them and 83.9 mV over the last 70.
    Attempt 1 adds the aggressor's crosstalk to the model's line, each of the lane's aggressor edges answered by the step of the pulse x. It gave 5.5 % at typical, 20.8 % at slow and 4.9 % at fast.
-   Attempt 2 also takes the pulses from the transmitter as the lane runs it, with its clocks, reset, flip-flops and serialiser, each pulse timed from the crossing of the driver input that sends it. It gave 14.1 % at typical, 16.1 % at slow and 12.8 % at fast. Over the last 70 symbols the model gives 79.8, 82.7 and 57.8 mV against the lane's 78.6, 83.9 and 61.8 mV at typical, slow and fast, where attempt 1 gave 78.2, 86.7 and 45.6 mV. The pulse deck now finds its operating point by the lane's transient and costs about 450 CPU s a corner instead of about 70. What is left between the figures over all 142 symbols is the transmitter's start-up in the lane's judged symbols.
+   Attempt 2 also takes the pulses from the transmitter as the lane runs it, with its clocks, reset, flip-flops and serialiser, each pulse timed from the crossing of the driver input that sends it, and with the lane's 12 ns transient for the operating point. It gave 14.1 % at typical, 16.1 % at slow and 12.8 % at fast. Its -1 level still grew from -42.5 to -47.6 mV across the pulses at slow, so 12 ns leaves the driver's common mode and bias filters settling. The lane starts from the same 12 ns.
+   Attempt 3 runs the transient for the operating point 24 ns, after which the -1 level at slow holds within 0.3 mV and the levels come out at +50.96 and -50.78 mV. It gave 6.2 % at typical, 15.2 % at slow and 5.4 % at fast. Over the last 70 symbols the model gives 75.0, 82.1 and 53.4 mV against the lane's 78.6, 83.9 and 61.8 mV at typical, slow and fast. The pulse deck costs 508 CPU s at typical and 643 at fast instead of about 90. What is left between the figures over all 142 symbols is mostly the lane's own start-up.
+   The lane bench now starts from the same 24 ns transient, so that it judges a settled transmitter too. These figures were redone offline on the earlier lane's waveforms, and the CI run gives the lane's own.
 
 Measurement code
 ----------------

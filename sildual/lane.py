@@ -6,28 +6,16 @@ from pathlib import Path
 import numpy as np
 
 from sildual import measure, model, modelbench, offsets, spice, train
+from sildual.transmitter import CSHUNT, DATA_START, OPTRAN, RELEASE, UI, WORD, first_ck2_rise, sources
 
 ROOT = Path(__file__).resolve().parent.parent
-UI = 125e-12
-CK4 = 2 * UI
-WORD = 4 * UI
-RELEASE = 0.5e-9
-DATA_START = 1.5e-9
 AGGRESSOR_SEED = 0x35
 # the lane is pair 0 of the product, which carries mismatch seed 1
 PAIR = 0
 SEED = PAIR + 1
-CLOCK_RISE = 104.6e-12
-# The transmitter's ck2 rises about 0.2 ns (clkrep and divider) after a ckI edge, on one ckI edge of two depending
-# on where reset meets the divider's synchroniser. The bench's data change a quarter of a ck2 period away from
-# both candidates, so its flip-flops capture the same words whichever it is.
-TX_CLOCK_DELAY = 0.2e-9
-# The keepers and kit flip-flops leave the dc operating point unsolved, so it comes from a 12 ns transient with
-# the clocks at rest, long enough for the driver's common mode to build up. Its first step from rest diverged at
-# the fast corner (iref_tx) at any step size until every node got 1 aF, under 1 % of a wire load.
-OPTRAN = "optran 0 0 0 4p 12n 0"
-CSHUNT = "1e-18"
 TMAX = "2p"
+# every word reaches the capture flip-flops within 1.5 ns of the end of the data at the three corners
+TAIL = 1.75e-9
 
 
 def corner_from_env():
@@ -39,11 +27,14 @@ def corner_from_env():
 
 
 def pwl(times, values):
-    pairs = " ".join(f"{t:.6e} {v}" for t, v in zip(times, values))
-    return f"PWL({pairs})"
+    """A B-source expression through the points. A PWL source would make every corner a breakpoint, after which
+    ngspice cuts the time step tenfold. The B-source's pwl goes on along its last segment, so a point at 1 s holds
+    the last level."""
+    pairs = ", ".join(f"{t:.6e},{v}" for t, v in zip(times, values))
+    return f"pwl(time, {pairs}, 1,{values[-1]})"
 
 
-def bits_pwl(bits, start, period, edge, high, low=0.0):
+def bits_wave(bits, start, period, edge, high, low=0.0):
     """A rail-to-rail waveform holding each bit for one period from start, with linear edges."""
     times, values = [0.0], [low if bits[0] == 0 else high]
     level = values[0]
@@ -54,7 +45,7 @@ def bits_pwl(bits, start, period, edge, high, low=0.0):
             times += [t, t + edge]
             values += [level, target]
             level = target
-    return pwl(times, values)
+    return times, values
 
 
 def trim_bits(code):
@@ -91,25 +82,6 @@ def mismatch_lines(seed):
     return lines + offsets.alter_lines(seed, offsets.CLOCK, "xrx.xpreck")
 
 
-def sources(vdd_name):
-    """Bench clocks: 4 GHz quadrature through kit inverters on the bench supply."""
-    lines = []
-    # a tanh of a sine in place of a pulse, because every pulse corner is a breakpoint that cuts the time step.
-    # Its edge is 13 ps, and its centre is 1.4 ps early because its slower start delayed the receiver's clock and
-    # the line by that much against a 12 ps ramp. The second factor holds it low before its first edge.
-    for name, rise in (("ckI", CLOCK_RISE), ("ckQ", CLOCK_RISE + UI / 2)):
-        wave = (f"{{vdd}}*0.5*(1+tanh(6.6*sin({2 * np.pi / CK4:.9e}*(time-{rise:.6e}))))"
-                f"*0.5*(1+tanh((time-{rise - UI / 2:.6e})/5e-12))")
-        lines += [
-            f"B{name}src {name}_s 0 V={wave}",
-            f"X{name}1 0 {vdd_name} {name}_s {name}_n1 INVx2_ASAP7_75t_R",
-            f"X{name}2 0 {vdd_name} {name}_n1 {name}b INVx4_ASAP7_75t_R",
-            f"X{name}3 0 {vdd_name} {name}_n1 {name}_n2 INVx2_ASAP7_75t_R",
-            f"X{name}4 0 {vdd_name} {name}_n2 {name} INVx4_ASAP7_75t_R",
-        ]
-    return lines
-
-
 def deck_text(env, files, sent_a, sent_b, ck2_rise, agg, t_stop, save, ports, alters):
     vdd = float(env["SIGNOFF_VDD"])
     lines = [f"* sildual lane at {env['corner']}", f".include {env['SIGNOFF_HEADER']}"]
@@ -125,7 +97,7 @@ def deck_text(env, files, sent_a, sent_b, ck2_rise, agg, t_stop, save, ports, al
     for bit, stream in (("A", sent_a), ("B", sent_b)):
         for k in range(4):
             word_bits = 1 - stream[k::4]
-            lines.append(f"V{bit}{k} d{bit}{k}_i 0 {bits_pwl(word_bits, start, WORD, 15e-12, vdd)}")
+            lines.append(f"B{bit}{k} d{bit}{k}_i 0 V={pwl(*bits_wave(word_bits, start, WORD, 15e-12, vdd))}")
     for bit in "AB":
         for k in range(4):
             lines.append(f"Xff{bit}{k} 0 vdd_io ck2tx d{bit}{k}_i d{bit}{k} DFFHQNx1_ASAP7_75t_R")
@@ -133,11 +105,10 @@ def deck_text(env, files, sent_a, sent_b, ck2_rise, agg, t_stop, save, ports, al
                  "txdp txdn txcp txcn ck2tx ck2txb tx")
 
     # two copies of the channel, each beside an aggressor pair
-    agg_wave = lambda sign: pwl(*agg(sign))
     for pair, (tp, tn, rp, rn) in (("d", ("txdp", "txdn", "rxdp", "rxdn")), ("c", ("txcp", "txcn", "rxcp", "rxcn"))):
         lines += [
-            f"Vag{pair}p ag{pair}p_s 0 {agg_wave(+1)}",
-            f"Vag{pair}n ag{pair}n_s 0 {agg_wave(-1)}",
+            f"Bag{pair}p ag{pair}p_s 0 V={pwl(*agg(+1))}",
+            f"Bag{pair}n ag{pair}n_s 0 V={pwl(*agg(-1))}",
             f"Rag{pair}p ag{pair}p_s ag{pair}p 50",
             f"Rag{pair}n ag{pair}n_s ag{pair}n 50",
             f"Xagpad{pair}1 ag{pair}p 0 pad", f"Xagpad{pair}2 ag{pair}n 0 pad",
@@ -172,7 +143,7 @@ def aggressor(n, seed, vdd):
 
     def wave(sign):
         times, values = [0.0], [cm]
-        # a corner only where the level changes, because every pwl corner is a breakpoint that cuts the step
+        # a corner only where the level changes
         for k, bit in enumerate(bits):
             level = cm + sign * (0.18 if bit else -0.18)
             if level != values[-1]:
@@ -202,14 +173,14 @@ def run(args):
     ports = rx_ports(codes["trims"], codes["ref_code"])
 
     # first candidate ck2 rise of the transmitter at or after the data start
-    first = CLOCK_RISE + TX_CLOCK_DELAY + CK4 * np.ceil((DATA_START - CLOCK_RISE - TX_CLOCK_DELAY) / CK4)
+    first = first_ck2_rise()
 
     words = args.symbols // 4 + 8
     total = 4 * words
     prbs = measure.prbs7(total + 64 + 7)
     sent_a = prbs[64:64 + total]
     sent_b = prbs[:total]
-    t_stop = first + WORD / 2 + total * UI + 3e-9
+    t_stop = first + WORD / 2 + total * UI + TAIL
     agg = aggressor(total + 40, AGGRESSOR_SEED, vdd)
     deck = deck_text(env, files, sent_a, sent_b, first, agg, t_stop, "lane.txt", ports, mismatch_lines(SEED))
     _, cpu = spice.run(deck, folder, "lane", share=False)
@@ -242,7 +213,7 @@ def analyse(folder, vdd, sent_a, sent_b, first, t_stop, symbols, plot, corner):
         plot_eye(t, v, eye, plot, corner)
 
     t0 = first + WORD / 2 + 8 * WORD
-    n_bits = 2 * int((t_stop - 3e-9 - t0) / UI)
+    n_bits = 2 * int((t_stop - TAIL - t0) / UI)
     t1 = t0 + n_bits / 2 * UI
     energy = measure.energy_per_bit(t, {"tx": w["ptx"], "rx": w["prx"]}, t0, t1, n_bits)
     return {
@@ -256,7 +227,8 @@ def analyse(folder, vdd, sent_a, sent_b, first, t_stop, symbols, plot, corner):
 
 def compare_with_model(pulses, results):
     """The model's magnitude eye and the transistors' on the symbols that both judge, at one instant from the
-    centre of each one's magnitude eye. Empty, with the reason on stderr, where they can't be compared."""
+    centre of each one's magnitude eye, with the lane's aggressor on both. Empty, with the reason on stderr,
+    where they can't be compared."""
     eye, (t, v), levels = results["eye"], results["line"], results["levels"]
     if not np.isfinite(eye["sampling_offset_ui"]):
         print("lane: a magnitude window is shut, so the model has no instant to be compared at", file=sys.stderr)
@@ -271,8 +243,16 @@ def compare_with_model(pulses, results):
         return {}
     transistors = measure.lane_eye(t, v, eye["instant"] + (start - eye["lag"]) * UI, UI, levels[start:stop],
                                    stop - start)["mag_eye"]
+
+    # the aggressor's edges as run() draws them, met at the lane's instant of every symbol
+    times, values = aggressor(len(levels) + 40, AGGRESSOR_SEED, 0.0)(+1)
+    edges = [(0.5 * (times[k] + times[k + 1]), values[k + 1] - values[k])
+             for k in range(len(times) - 1) if values[k + 1] != values[k]]
+    instants = eye["instant"] + (np.arange(len(levels)) - eye["lag"]) * UI
     try:
-        estimate = model.mag_eye_on_pattern(pulses, *results["sent"], instant, start=start, count=stop - start)
+        crosstalk = model.crosstalk(pulses, edges, instants)
+        estimate = model.mag_eye_on_pattern(pulses, *results["sent"], instant, start=start, count=stop - start,
+                                            crosstalk_v=crosstalk)
     except model.ModelError as error:
         print(f"lane: no model eye: {error}", file=sys.stderr)
         return {}
@@ -286,10 +266,10 @@ def eye_at_clock(t, v, w, vdd, levels, first):
     edges = np.sort(np.concatenate([measure.crossings(t, w["v(xrx.ck)"], vdd / 2, "rise"),
                                     measure.crossings(t, w["v(xrx.ckb)"], vdd / 2, "rise")]))
     # the latch decides on what the preamp showed it at the edge, which left the line one preamp delay before
-    window = (t > first + 8 * WORD) & (t < t[-1] - 2e-9)
+    window = (t > first + 8 * WORD) & (t < t[-1] - 0.5e-9)
     delay = measure.delay_by_xcorr(t[window], v[window], (w["v(xrx.xs0.prep)"] - w["v(xrx.xs0.pren)"])[window],
                                    max_delay=UI / 2, step=0.25e-12)
-    edges = edges[(edges > first + 8 * WORD) & (edges < t[-1] - 2e-9)] - delay
+    edges = edges[(edges > first + 8 * WORD) & (edges < t[-1] - 0.5e-9)] - delay
     n = len(edges)
     # one instant and the ui fit every edge to within the clock's duty error
     instant = float(np.mean(edges - np.arange(n) * UI))

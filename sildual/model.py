@@ -156,6 +156,26 @@ def line_on_pattern(pulses, instant, symbols, aggressor=None):
     return ks, v
 
 
+def crosstalk(pulses, edges, times):
+    """What an aggressor adds to the line at each time. edges holds the middle of each aggressor edge and its
+    change in volts. Each change is answered by the step that the one-UI pulse x builds, in units of the swing
+    that x was measured at."""
+    check_pulses(pulses)
+    swing = pulses.get("aggressor_swing_v")
+    if not (isinstance(swing, (int, float)) and math.isfinite(swing) and swing > 0):
+        raise ModelError(f"aggressor swing {swing!r} is not a positive number")
+    times = np.asarray(times, dtype=float)
+    edges = np.asarray(edges, dtype=float).reshape(-1, 2)
+    v = np.zeros(times.size)
+    for middle, change in edges:
+        since = times - middle
+        # a step is the pulse of every UI from the edge on, and each pulse is zero outside its window
+        count = max(0, int(math.ceil((since.max() - pulses["start_s"]) / UI)) + 1)
+        step = sum((waveform(pulses, "x", since - n * UI) for n in range(count)), np.zeros(times.size))
+        v += change / swing * step
+    return v
+
+
 # scans over the sampling instant
 
 def scan(pulses, decision, instants):
@@ -259,11 +279,12 @@ def comparator_of(decision, phase):
 
 # the eye that the transistor lane is compared with
 
-def mag_eye_on_pattern(pulses, sent_a, sent_b, instant_s, phases=2, start=None, count=None):
+def mag_eye_on_pattern(pulses, sent_a, sent_b, instant_s, phases=2, start=None, count=None, crosstalk_v=None):
     """The model's magnitude eye height (volts, before comparator offset) on a finite pattern, the worse of
     D1 and D2 in the worst phase. instant_s is the sampling instant from the centre of the model's magnitude
     eye. The symbols judged are count from start, or else all that have their whole history in the
-    pattern, and symbol start + k falls in phase k % phases."""
+    pattern, and symbol start + k falls in phase k % phases. crosstalk_v, one value a symbol, is what an
+    aggressor adds at each."""
     sent_a, sent_b = np.asarray(sent_a), np.asarray(sent_b)
     if sent_a.shape != sent_b.shape or sent_a.ndim != 1:
         raise ModelError("sent_a and sent_b must be bit sequences of one length")
@@ -271,6 +292,11 @@ def mag_eye_on_pattern(pulses, sent_a, sent_b, instant_s, phases=2, start=None, 
         raise ModelError("sent bits hold values other than 0 and 1")
     symbols = (2 * sent_a.astype(int) - 1) * (1 + 2 * sent_b.astype(int))
     ks, v = line_on_pattern(pulses, magnitude_centre(pulses) + instant_s, symbols)
+    if crosstalk_v is not None:
+        crosstalk_v = np.asarray(crosstalk_v, dtype=float)
+        if crosstalk_v.shape != symbols.shape or not np.all(np.isfinite(crosstalk_v)):
+            raise ModelError("crosstalk must be one finite value for each symbol of the pattern")
+        v = v + crosstalk_v[ks]
     if start is None:
         start, count = int(ks[0]), int(ks.size)
     if count is None or count < 1 or start < ks[0] or start + count > ks[-1] + 1:

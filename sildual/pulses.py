@@ -5,19 +5,22 @@ from pathlib import Path
 
 import numpy as np
 
-from sildual import measure, model, spice
+from sildual import measure, model, spice, transmitter
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 125e-12
-EDGE = 20e-12
 AGGRESSOR_EDGE = 30e-12
 AGGRESSOR_SWING = 0.18
 STEP = 0.5e-12
 # pulse windows; what is left of a response where its window ends is printed as pulse_tail_mv
 BEFORE = UI
 AFTER = 8 * UI
-SETTLE = 0.6e-9
-FIRST = 0.3e-9
+# Symbol slots of the victim's pulses and steps, all even, because the serialiser's two half-rate streams
+# reach the driver about 2 ps apart. The aggressor's pulse comes last and clears the victim's windows while
+# the transmitter's latency stays under LATENCY_LIMIT.
+SLOTS = {"a": 12, "b_low": 22, "a_step": 32, "b_high": 38, "b_step": 48, "a_outer": 54}
+AGGRESSOR_SLOT = 70
+LATENCY_LIMIT = 7 * UI
 OVERRUN = 50.3e-12
 # a 2 ps step cap served the lane within 1.1 mV of a 1 ps cap
 TMAX = "2p"
@@ -43,20 +46,32 @@ def corner_from_env(environ=None):
     return {name: environ[name] for name in need} | {"corner": environ.get("SIGNOFF_CORNER", "?")}
 
 
-def schedule():
-    """Launch times at the bench's pattern sources, in the order the transient plays them. From -1 held:
-    an A pulse, a B pulse, the aggressor's pulse; A steps to +1 for a B pulse; B steps to 1 for an A pulse
-    down to -3 and back."""
-    a_pulse = FIRST
-    b_low = a_pulse + AFTER + BEFORE
-    aggressor = b_low + AFTER + BEFORE
-    a_step = aggressor + AFTER + BEFORE
-    b_high = a_step + SETTLE
-    b_step = b_high + AFTER + BEFORE
-    a_outer = b_step + SETTLE
-    stop = a_outer + AFTER
-    return {"a": a_pulse, "b_low": b_low, "x": aggressor, "a_step": a_step, "b_high": b_high,
-            "b_step": b_step, "a_outer": a_outer, "stop": stop}
+def schedule(start=0.0, latency=0.0):
+    """Launch times in the order the transient plays them. A victim pulse is launched where the driver input
+    that sends it crosses, its slot's nominal time plus the transmitter's latency, and the aggressor's pulse
+    at the middle of its first edge. From -1 held the bench sends an A pulse and a B pulse, steps A to +1 for
+    a B pulse, steps B to 1 for an A pulse down to -3 and back, and ends with the aggressor's pulse."""
+    plan = {name: start + slot * UI + latency for name, slot in SLOTS.items()}
+    aggressor = start + AGGRESSOR_SLOT * UI
+    return plan | {"x": aggressor, "stop": aggressor + AFTER}
+
+
+def streams():
+    """Bits A and B of each slot from the first to the aggressor's."""
+    a = np.zeros(AGGRESSOR_SLOT, dtype=np.uint8)
+    b = np.zeros(AGGRESSOR_SLOT, dtype=np.uint8)
+    a[SLOTS["a"]] = 1
+    a[SLOTS["a_step"]:] = 1
+    a[SLOTS["a_outer"]] = 0
+    b[SLOTS["b_low"]] = 1
+    b[SLOTS["b_high"]] = 1
+    b[SLOTS["b_step"]:] = 1
+    return a, b
+
+
+def data_start():
+    """Nominal time of slot 0, when the transmitter's flip-flops take their first word, timed as in the lane."""
+    return transmitter.first_ck2_rise() + transmitter.WORD / 4
 
 
 def pwl(times, values):
@@ -74,33 +89,36 @@ def switching(start_high, toggles, edge, high, low=0.0):
     return pwl(times, values)
 
 
-def transient_deck(env, files, plan, save):
+def transient_deck(env, files, save):
     vdd = float(env["SIGNOFF_VDD"])
     cm = 0.4 * vdd
-    a_toggles = [plan["a"], plan["a"] + UI, plan["a_step"], plan["a_outer"], plan["a_outer"] + UI]
-    b_toggles = [plan["b_low"], plan["b_low"] + UI, plan["b_high"], plan["b_high"] + UI, plan["b_step"]]
+    start = data_start()
+    plan = schedule(start)
     lines = [f"* sildual pulse responses at {env['corner']}", f".include {env['SIGNOFF_HEADER']}"]
     lines += [f".include {path}" for path in files]
 
-    # supplies and reference currents of both dies
+    # supplies, reference currents and reset of both dies
     lines += ["Vtx vdd_tx 0 {vdd}", "Vrx vdd_rx 0 {vdd}", "Vio vdd_io 0 {vdd}",
-              "Itx vdd_tx iref_tx 20u", "Irx vdd_rx iref_rx 20u"]
+              "Itx vdd_tx iref_tx 20u", "Irx vdd_rx iref_rx 20u",
+              f"Vrst rstb_s 0 PWL(0 0 {transmitter.RELEASE:.6e} 0 {transmitter.RELEASE + 15e-12:.6e} {{vdd}})",
+              "Xrst1 0 vdd_io rstb_s rstb_n INVx2_ASAP7_75t_R", "Xrst2 0 vdd_io rstb_n rstb INVx2_ASAP7_75t_R"]
+    lines += transmitter.sources("vdd_io")
 
-    # driver inputs through kit inverters, true and complement from their own chains
-    for name, start, toggles in (("a", False, a_toggles), ("ab", True, a_toggles),
-                                 ("b", False, b_toggles), ("bb", True, b_toggles)):
-        lines += [f"V{name} {name}_s 0 {switching(start, toggles, EDGE, vdd)}",
-                  f"X{name}1 0 vdd_io {name}_s {name}_n INVx2_ASAP7_75t_R",
-                  f"X{name}2 0 vdd_io {name}_n {name} INVx3_ASAP7_75t_R"]
-
-    # transmit die
-    lines += ["Xbtx vdd_tx 0 iref_tx ibdrv vdd_tx vdd_tx vdd_tx vdd_tx vdd_tx vdd_tx vdd_tx bias",
-              "Xdrv vdd_tx 0 a ab b bb vdd_tx txp txn ibdrv driver",
-              "Xptp txp 0 pad", "Xptn txn 0 pad"]
+    # The driver takes its inputs from the transmitter's serialiser, as in the lane. Driven from kit inverters
+    # its inputs rose in 8 ps instead of 14 at slow, and on the lane's pattern its magnitude eye came out about
+    # 10 mV larger than the lane's.
+    for bit, stream in zip("AB", streams()):
+        for k in range(4):
+            word_bits = 1 - stream[k::4]
+            toggles = [start + n * transmitter.WORD for n in range(1, word_bits.size) if word_bits[n] != word_bits[n - 1]]
+            lines.append(f"V{bit}{k} d{bit}{k}_i 0 {switching(bool(word_bits[0]), toggles, 15e-12, vdd)}")
+            lines.append(f"Xff{bit}{k} 0 vdd_io ck2tx d{bit}{k}_i d{bit}{k} DFFHQNx1_ASAP7_75t_R")
+    lines.append("Xtx vdd_tx 0 ckI ckIb ckQ ckQb iref_tx rstb vdd_tx dA0 dA1 dA2 dA3 dB0 dB1 dB2 dB3 "
+                 "txp txn txcp txcn ck2tx ck2txb tx")
 
     # package with the aggressor pair driven at the outer swing from the bench
     low, high = cm - AGGRESSOR_SWING, cm + AGGRESSOR_SWING
-    x_toggles = [plan["x"], plan["x"] + UI]
+    x_toggles = [plan["x"] - AGGRESSOR_EDGE / 2, plan["x"] - AGGRESSOR_EDGE / 2 + UI]
     lines += [f"Vagp agp_s 0 {switching(False, x_toggles, AGGRESSOR_EDGE, high, low)}",
               f"Vagn agn_s 0 {switching(True, x_toggles, AGGRESSOR_EDGE, high, low)}",
               "Ragp agp_s agp 50", "Ragn agn_s agn 50",
@@ -108,6 +126,12 @@ def transient_deck(env, files, plan, save):
               "Xch txp txn agp agn rxp rxn agfp agfn 0 channel",
               "Xagp2 agfp 0 pad", "Xagn2 agfn 0 pad",
               "Xagterm agfp agfn agcm 0 termination"]
+
+    # forwarded clock through its own channel, whose aggressor rests
+    lines += [f"Vacp acp 0 {low:.6g}", f"Vacn acn 0 {high:.6g}",
+              "Xch2 txcp txcn acp acn rxcp rxcn acfp acfn 0 channel",
+              "Xpcp rxcp 0 pad", "Xpcn rxcn 0 pad", "Xtermc rxcp rxcn vcmc 0 termination",
+              "Xacterm acfp acfn accm 0 termination"]
 
     # receive die: pads, termination and the six preamps that load the line
     # Their references sit on vcm and their latches are left off: neither reaches the line, and both add
@@ -118,12 +142,17 @@ def transient_deck(env, files, plan, save):
     for k, name in enumerate(("s0", "u0", "l0", "s1", "u1", "l1")):
         lines.append(f"X{name} vdd_rx 0 rxp rxn vcm vcm 0 vcm {name}p {name}n ib{k} {trims} preamp")
 
-    # The run stops a little past the last window and off the picosecond grid: with the stop time on the
-    # grid the final step shrank below the minimum and aborted the run.
-    lines += [f".tran 1p {plan['stop'] + OVERRUN:.6e} 0 {TMAX}", ".options method=gear maxord=2 klu",
-              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
-              "linearize v(rxp) v(rxn)", f"wrdata {save} v(rxp) v(rxn)", "quit", ".endc", ".end"]
+    # The run stops a little past the last window and off the picosecond grid: with the stop time on the grid
+    # the final step shrank below the minimum and aborted the run.
+    lines += [f".tran 1p {plan['stop'] + OVERRUN:.6e} 0 {TMAX}",
+              f".options method=gear maxord=2 klu cshunt={transmitter.CSHUNT}",
+              ".control", transmitter.OPTRAN, "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
+              f"linearize {' '.join(TRANSIENT_WAVES)}", f"wrdata {save} {' '.join(TRANSIENT_WAVES)}",
+              "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+TRANSIENT_WAVES = ["v(rxp)", "v(rxn)", "v(xtx.a)", "v(xtx.ab)"]
 
 
 def deck_files(env):
@@ -253,7 +282,7 @@ def responses(t, v, plan):
     a_outer, plus_three = response(plan["a_outer"])
     waves = {"a": a / 2, "b_low": -b_low, "b_high": b_high, "x": x / 2, "a_outer": -a_outer / 2}
     return {
-        "ui_s": UI, "step_s": STEP, "start_s": -BEFORE,
+        "ui_s": UI, "step_s": STEP, "start_s": -BEFORE, "aggressor_swing_v": AGGRESSOR_SWING,
         **{name: wave.tolist() for name, wave in waves.items()},
         "dc_v": 0.5 * (plus_one + minus_one),
         "levels_v": {"+3": plus_three, "+1": plus_one, "-1": minus_one},
@@ -262,12 +291,26 @@ def responses(t, v, plan):
     }
 
 
+def latency(t, a, nominal):
+    """Time from a slot's nominal time to the crossing of the driver's A input that sends the A pulse."""
+    rises = measure.crossings(t, a, 0.0, "rise")
+    rises = rises[rises > nominal]
+    if rises.size == 0:
+        raise PulseError("the driver's A input never rises after the A pulse's slot")
+    found = float(rises[0] - nominal)
+    if found >= LATENCY_LIMIT:
+        raise PulseError(f"the transmitter's latency of {1e12 * found:.0f} ps reaches the aggressor's window")
+    return found
+
+
 def transient(env, folder):
-    plan = schedule()
-    deck = transient_deck(env, deck_files(env), plan, "pulses.txt")
-    _, cpu = spice.run(deck, folder, "pulses")
-    t, waves = measure.read_wave(Path(folder) / "pulses.txt", ["v(rxp)", "v(rxn)"], plan["stop"])
-    return responses(t, waves["v(rxp)"] - waves["v(rxn)"], plan) | {"cpu_s": cpu}
+    files = deck_files(env) + [ROOT / "circuits/tx.sp"]
+    _, cpu = spice.run(transient_deck(env, files, "pulses.txt"), folder, "pulses")
+    start = data_start()
+    t, waves = measure.read_wave(Path(folder) / "pulses.txt", TRANSIENT_WAVES, schedule(start)["stop"])
+    delay = latency(t, waves["v(xtx.a)"] - waves["v(xtx.ab)"], schedule(start)["a"])
+    plan = schedule(start, delay)
+    return responses(t, waves["v(rxp)"] - waves["v(rxn)"], plan) | {"cpu_s": cpu, "latency_s": delay}
 
 
 def noise_and_jitter(env, folder, pulses):

@@ -1,23 +1,34 @@
 import numpy as np
 import pytest
 
-from sildual import lane, measure
+from sildual import lane, measure, transmitter
 
 
 def parse_pwl(text):
-    numbers = [float(word) for word in text[len("PWL("):-1].split()]
+    assert text.startswith("pwl(time, ") and text.endswith(")")
+    numbers = [float(word) for word in text[len("pwl(time, "):-1].replace(",", " ").split()]
     return np.array(numbers[0::2]), np.array(numbers[1::2])
 
 
+def bits_points(*args):
+    return parse_pwl(lane.pwl(*lane.bits_wave(*args)))
+
+
 def test_bits_pwl_holds_each_bit_for_one_period():
-    times, values = parse_pwl(lane.bits_pwl(np.array([0, 1, 1, 0]), 1e-9, 500e-12, 15e-12, 0.7))
+    times, values = bits_points(np.array([0, 1, 1, 0]), 1e-9, 500e-12, 15e-12, 0.7)
     probe = np.array([0.9e-9, 1.2e-9, 1.7e-9, 2.2e-9, 2.7e-9])
     assert np.interp(probe, times, values) == pytest.approx([0, 0, 0.7, 0.7, 0], abs=0)
     assert np.all(np.diff(times) >= 0)
 
 
+def test_pwl_holds_its_last_level():
+    assert lane.pwl([0.0, 1e-9, 1.02e-9], [0.0, 0.0, 0.7]) == "pwl(time, 0.000000e+00,0.0, 1.000000e-09,0.0, 1.020000e-09,0.7, 1,0.7)"
+    times, values = parse_pwl(lane.pwl([0.0, 2e-9], [0.7, 0.0]))
+    assert times[-1] == 1 and values[-1] == values[-2] == 0.0
+
+
 def test_bits_pwl_edges_start_on_the_boundary():
-    times, values = parse_pwl(lane.bits_pwl(np.array([1, 0]), 2e-9, 500e-12, 20e-12, 0.7))
+    times, values = bits_points(np.array([1, 0]), 2e-9, 500e-12, 20e-12, 0.7)
     assert values[0] == 0.7
     assert np.interp(2.5e-9, times, values) == pytest.approx(0.7, abs=0)
     assert np.interp(2.51e-9, times, values) == pytest.approx(0.35, abs=1e-12)
@@ -53,7 +64,7 @@ def test_aggressor_pair_is_antipodal():
 
 def clock_waves(t, vdd):
     waves = {}
-    for line in lane.sources("vdd_io"):
+    for line in transmitter.sources("vdd_io"):
         if line.startswith("B"):
             name, expression = line.split()[0], line.split("V=", 1)[1]
             expression = expression.replace("{vdd}", repr(vdd)).replace("time", "t")
@@ -64,22 +75,22 @@ def clock_waves(t, vdd):
 def test_clock_sources_cross_half_supply_at_their_edges():
     t = np.arange(0, 2e-9, 0.05e-12)
     waves = clock_waves(t, 0.7)
-    for name, rise in (("BckIsrc", lane.CLOCK_RISE), ("BckQsrc", lane.CLOCK_RISE + lane.UI / 2)):
+    for name, rise in (("BckIsrc", transmitter.CLOCK_RISE), ("BckQsrc", transmitter.CLOCK_RISE + lane.UI / 2)):
         rises = measure.crossings(t, waves[name], 0.35, "rise")
         falls = measure.crossings(t, waves[name], 0.35, "fall")
-        assert rises == pytest.approx(rise + lane.CK4 * np.arange(len(rises)), abs=0.05e-12)
-        assert falls == pytest.approx(rise + lane.UI + lane.CK4 * np.arange(len(falls)), abs=0.05e-12)
+        assert rises == pytest.approx(rise + transmitter.CK4 * np.arange(len(rises)), abs=0.05e-12)
+        assert falls == pytest.approx(rise + lane.UI + transmitter.CK4 * np.arange(len(falls)), abs=0.05e-12)
         assert np.all(waves[name][t < rise - 20e-12] < 0.01)
         assert waves[name].max() == pytest.approx(0.7, abs=1e-3)
 
 
 def test_data_edges_clear_both_divider_phases():
-    first = lane.CLOCK_RISE + lane.TX_CLOCK_DELAY + lane.CK4 * 5
+    first = transmitter.CLOCK_RISE + transmitter.TX_CLOCK_DELAY + transmitter.CK4 * 5
     bits = np.array([0, 1, 1, 0, 1, 0, 0, 1])
-    times, _ = parse_pwl(lane.bits_pwl(bits, first + lane.WORD / 4, lane.WORD, 15e-12, 0.7))
-    candidates = first + lane.CK4 * np.arange(-2, 20)
+    times, _ = bits_points(bits, first + lane.WORD / 4, lane.WORD, 15e-12, 0.7)
+    candidates = first + transmitter.CK4 * np.arange(-2, 20)
     distance = np.abs(times[1:, None] - candidates[None, :]).min(axis=1)
-    assert distance.min() == pytest.approx(lane.CK4 / 2 - 15e-12, abs=1e-15)
+    assert distance.min() == pytest.approx(transmitter.CK4 / 2 - 15e-12, abs=1e-15)
 
 
 @pytest.mark.parametrize("code, bits", [(0, [0] * 7), (5, [1, 0, 1, 0, 0, 0, 1]), (-5, [1, 0, 1, 0, 0, 0, 0]),
@@ -124,3 +135,10 @@ def test_mismatch_lines_reach_every_comparator_and_the_clock_preamp():
     assert prefixes == {f"xrx.x{name}" for name in ("s0", "s1", "u0", "u1", "l0", "l1", "preck")}
     assert all(line.startswith("alter @n.xrx.") and "[delvtrand]=" in line for line in lines)
     assert lines != lane.mismatch_lines(lane.SEED + 1)
+
+
+def test_first_ck2_rise_is_the_first_candidate_after_the_data_start():
+    first = transmitter.first_ck2_rise()
+    cycles = (first - transmitter.CLOCK_RISE - transmitter.TX_CLOCK_DELAY) / transmitter.CK4
+    assert cycles == pytest.approx(round(cycles), abs=1e-9)
+    assert transmitter.DATA_START <= first < transmitter.DATA_START + transmitter.CK4

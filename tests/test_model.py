@@ -171,6 +171,75 @@ def test_mag_eye_on_pattern_known_value():
     assert model.mag_eye_on_pattern(p, a, b, 0.0) == pytest.approx(expected, abs=1e-6)
 
 
+def test_crosstalk_builds_steps_from_the_pulse():
+    p = pulse_set(mv([0, 60]), mv([0, 120]), mv([0, 120]), mv([0, 2, 1])) | {"aggressor_swing_v": 0.18}
+    times = UI * np.arange(-1, 4)
+    # a full swing up at 0 is two units: twice 0, 2, 2 + 1, 2 + 1
+    assert model.crosstalk(p, [(0.0, 0.36)], times) == pytest.approx(mv([0, 4, 6, 6, 6]), abs=1e-9)
+    # and back down at 2 UI
+    assert model.crosstalk(p, [(0.0, 0.36), (2 * UI, -0.36)], times) == pytest.approx(mv([0, 4, 6, 2, 0]), abs=1e-9)
+    assert model.crosstalk(p, [(UI, -0.18)], times) == pytest.approx(mv([0, 0, -2, -3, -3]), abs=1e-9)
+
+
+def test_crosstalk_needs_the_swing_of_its_pulse():
+    p = pulse_set(mv([0, 60]), mv([0, 120]), mv([0, 120]), mv([0, 2, 1]))
+    with pytest.raises(model.ModelError, match="swing"):
+        model.crosstalk(p, [(0.0, 0.36)], [0.0])
+    with pytest.raises(model.ModelError, match="swing"):
+        model.crosstalk(p | {"aggressor_swing_v": -0.18}, [(0.0, 0.36)], [0.0])
+
+
+def test_mag_eye_on_pattern_adds_the_crosstalk_given():
+    p = pulse_set(mv([0, 60, 6]), mv([0, 120, 12]), mv([0, 100, 10]), mv([0]))
+    rng = np.random.default_rng(3)
+    a = rng.integers(0, 2, 400)
+    b = rng.integers(0, 2, 400)
+    quiet = model.mag_eye_on_pattern(p, a, b, 0.0)
+    # every outer symbol pulled 5 mV towards zero closes both magnitude eyes by 5 mV
+    symbols = (2 * a - 1) * (1 + 2 * b)
+    pull = np.where(np.abs(symbols) == 3, -5e-3 * np.sign(symbols), 0.0)
+    assert model.mag_eye_on_pattern(p, a, b, 0.0, crosstalk_v=pull) == pytest.approx(quiet - 5e-3, abs=1e-9)
+    assert model.mag_eye_on_pattern(p, a, b, 0.0, crosstalk_v=-pull) == pytest.approx(quiet + 5e-3, abs=1e-9)
+    with pytest.raises(model.ModelError):
+        model.mag_eye_on_pattern(p, a, b, 0.0, crosstalk_v=pull[:-1])
+    with pytest.raises(model.ModelError):
+        model.mag_eye_on_pattern(p, a, b, 0.0, crosstalk_v=np.where(pull == 0, np.nan, pull))
+
+
+def lane_from_model(p, sent_a, sent_b, with_aggressor):
+    """A lane result whose line is the model's own, sampled by the lane's clock at the model's eye centre."""
+    from sildual import lane, measure
+    levels = measure.symbols(sent_a, sent_b)
+    first = lane.DATA_START + 9 * UI
+    centre = model.magnitude_centre(p)
+    taus = np.arange(-0.5, 0.5, 0.02) * UI
+    lines = np.array([model.line_on_pattern(p, centre + tau, levels)[1] for tau in taus])
+    ks = model.line_on_pattern(p, centre, levels)[0]
+    t = (first + (ks[np.newaxis, :] - ks[0]) * UI + taus[:, np.newaxis]).T.ravel()
+    v = lines.T.ravel()
+    if with_aggressor:
+        # the aggressor's symbols, each a one-UI pulse from the middle of its 30 ps edge
+        bits = measure.prbs7(len(levels) + 47, lane.AGGRESSOR_SEED)[7:]
+        middles = lane.DATA_START + 0.37 * UI + 15e-12 + UI * np.arange(bits.size)
+        v = v + sum((2 * int(bit) - 1) * model.waveform(p, "x", t - middle) for bit, middle in zip(bits, middles))
+    eye = {"sampling_offset_ui": 0.0, "instant": first, "lag": int(ks[0]), "symbols": int(ks.size) - 1}
+    return {"eye": eye, "line": (t, v), "levels": levels, "sent": (sent_a, sent_b)}
+
+
+def test_compare_with_model_agrees_with_its_own_line():
+    from sildual import lane
+    p = pulse_set(mv([0, 60, 6, -3]), mv([0, 120, 12]), mv([0, 100, 10]), mv([0, 8, 4])) | {"aggressor_swing_v": 0.18}
+    rng = np.random.default_rng(5)
+    a, b = rng.integers(0, 2, 200), rng.integers(0, 2, 200)
+    same = lane.compare_with_model(p, lane_from_model(p, a, b, True))
+    assert same["model_agreement_pct"] == pytest.approx(0.0, abs=0.01)
+    assert same["model_mag_eye_mv"] == pytest.approx(same["lane_mag_eye_on_model_symbols_mv"], abs=1e-3)
+    # a lane line without the aggressor's crosstalk differs from the model's by the crosstalk it left out
+    quiet = lane.compare_with_model(p, lane_from_model(p, a, b, False))
+    assert quiet["model_mag_eye_mv"] == pytest.approx(same["model_mag_eye_mv"], abs=1e-9)
+    assert quiet["lane_mag_eye_on_model_symbols_mv"] - same["lane_mag_eye_on_model_symbols_mv"] > 3
+
+
 def test_eye_width_of_a_triangle():
     # a triangular main cursor of 250 ps base: at u UI from the peak the main is 60(1 - u) and the
     # neighbour takes 180u, so the sign eye is open while u < 0.25; d1 likewise with 120(1 - u)
@@ -284,6 +353,39 @@ def test_responses_of_a_short_run_fail():
     keep = t < plan["b_high"]
     with pytest.raises(pulses.measure.MeasureError):
         pulses.responses(t[keep], v[keep], plan)
+
+
+def test_schedule_of_slots():
+    plan = pulses.schedule(start=1e-9, latency=0.7e-9)
+    assert plan["a"] == pytest.approx(1e-9 + 12 * UI + 0.7e-9, abs=1e-18)
+    assert plan["a_outer"] - plan["b_step"] == pytest.approx(6 * UI, abs=1e-18)
+    # the aggressor is timed at its own source, so the transmitter's latency leaves it
+    assert plan["x"] == pytest.approx(1e-9 + 70 * UI, abs=1e-18)
+    assert plan["stop"] == pytest.approx(plan["x"] + 8 * UI, abs=1e-18)
+
+
+def test_streams_play_the_schedule():
+    a, b = pulses.streams()
+    symbols = (2 * a.astype(int) - 1) * (1 + 2 * b.astype(int))
+    expected = np.full(70, -1)
+    expected[12] = 1
+    expected[22] = -3
+    expected[32:] = 1
+    expected[38] = 3
+    expected[48:] = 3
+    expected[54] = -3
+    assert symbols.tolist() == expected.tolist()
+
+
+def test_latency_from_the_first_rise_after_the_slot():
+    t = np.arange(0.0, 3e-9, 1e-12)
+    # an early toggle before the slot, then the pulse's rise 0.8 ns after it
+    a = np.where((t > 0.2e-9) & (t < 0.3e-9), 1.0, -1.0) + np.where((t > 1.8e-9) & (t < 1.925e-9), 2.0, 0.0)
+    assert pulses.latency(t, a, 1e-9) == pytest.approx(0.8e-9, abs=1e-12)
+    with pytest.raises(pulses.PulseError, match="never rises"):
+        pulses.latency(t, a, 2e-9)
+    with pytest.raises(pulses.PulseError, match="latency"):
+        pulses.latency(t, a, 0.9e-9)
 
 
 def test_clock_from_pulses_alternates():
