@@ -163,7 +163,7 @@ Building the logic added two cases of its own.
      - built; logic_bench row
    * - L2
      - high
-     - With 5.2 mV rms of comparator noise (the model's typical case) the search left magnitude thresholds up to 7.8 mV from their noise-free eye centres, and 9 of 27 cocotb cases missed. Each window edge was the first errored word, and the middle was taken in codes, although the trim step at reference code 16 is about 14 % smaller on positive codes for D1 and 19 % larger for D2.
+     - With 5.2 mV rms of comparator noise (the model's typical case) the search left magnitude thresholds up to 7.8 mV from their noise-free eye centres, and 9 of 27 cocotb cases missed. Each window edge was the first errored word, and the middle was taken in codes, although the trim step at reference code 16 differs between the two signs of the code (0.73 of the negative step on positive codes for D1 and 1.37 for D2 at typical, with the DAC as built).
      - A coarse sweep finds each window, then each edge is tracked to one errored word in seventeen and averaged over 512 words, and the middle is taken in volts with the step of each sign. Offset calibration takes 127 votes a decision.
      - logic bench on the typical case, all 27 cocotb cases
      - built; logic_bench and cal_time rows

@@ -101,7 +101,7 @@ Trim step at the fast corner
    The preamp bench's gain, bandwidth, gm ratio and tail voltage are unchanged at the three corners, and the comparator bench decides correctly at each. The preamp draws 2.6 µA more (89.3 µA at typical). At fast the direct transient check at the trimmed codes now differs from the tables by up to 3.0 mV (u0 of seed 1 at reference code 16), more than one step, against 2.4 mV before the mend. No row holds it.
 
 Preamp tail at slow and cold (open)
-   At ss, 0.665 V, −20 °C with the line common mode of a 0.735 V transmitter (0.294 V) the tail keeps 0.076 V and the gm ratio is 0.773, against 0.1 V and 0.8 of design review R4. Cold slow PMOS thresholds need 0.295 V of source-gate voltage on the 14-fin pairs at 16 µA, which leaves too little across the tail. Attempt 1 widened the signal and reference pairs to 36 fins: 0.107 V and 0.902 at the crossing and every row met at the three corners, but the bandwidth fell from 6.9 to 4.3 GHz, the delay rose from 20 to 34 ps, and the comparator bench at typical failed its decisions, so the change was taken back. Attempt 2 made both pairs the kit's super-low-threshold PMOS (pmos_slvt, 14 fins), which lowered the source-gate voltage by 54 mV: 0.130 V and 0.905 at the crossing. The pairs' sources fell by the same amount, so at slow the input devices kept 0.174 V across them instead of 0.235 V, their output conductance rose from 11.9 to 20.6 µS, and the gain fell to 1.73 and the gm ratio to 0.773 at slow (1.97 and 0.98 at fast), so this change was taken back too. Fewer super-low-threshold fins (8 fins: tail 0.105 V at the crossing) still left a gain of 1.67 at slow in an operating-point run, and a lower output common mode costs gain in the loads. The tail, the pair and the load share what the line common mode leaves of the supply, and the gain has no margin at slow and fast (see the next entry), so a mend needs a load whose gain does not rest on the load transistors' output resistance.
+   At ss, 0.665 V, −20 °C with the line common mode of a 0.735 V transmitter (0.294 V) the tail keeps 0.076 V and the gm ratio is 0.773, against 0.1 V and 0.8 of design review R4. Cold slow PMOS thresholds need 0.295 V of source-gate voltage on the 14-fin pairs at 16 µA, which leaves too little across the tail. Attempt 1 widened the signal and reference pairs to 36 fins: 0.107 V and 0.902 at the crossing and every row met at the three corners, but the bandwidth fell from 6.9 to 4.3 GHz, the delay rose from 20 to 34 ps, and the comparator bench at typical failed its decisions, so the change was taken back. Attempt 2 made both pairs the kit's super-low-threshold PMOS (pmos_slvt, 14 fins), which lowered the source-gate voltage by 54 mV: 0.130 V and 0.905 at the crossing. The pairs' sources fell by the same amount, so at slow the input devices kept 0.174 V across them instead of 0.235 V, their output conductance rose from 11.9 to 20.6 µS, and the gain fell to 1.73 and the gm ratio to 0.773 at slow (1.97 and 0.98 at fast), so this change was taken back too. Fewer super-low-threshold fins (8 fins: tail 0.105 V at the crossing) still left a gain of 1.67 at slow in an operating-point run, and a lower output common mode costs gain in the loads. The tail, the pair and the load share what the line common mode leaves of the supply, and the gain has no margin at slow and fast (see the next entry), so a mend needs a load whose gain does not rest on the load transistors' output resistance. Attempt 3, on this item and the gain together, is under the next entry.
 
 Preamp gain at crossed corners (open)
    The gain is 1.49 at ff, 0.665 V, 105 °C and 1.91 at ss, 0.665 V, 105 °C with rscale 1.15, against its own row of 2 to 3, while it is 2.04 to 2.24 at the three corners and 2.89 at ss, 0.665 V, −20 °C. It is a transconductance set mostly by the degeneration resistor over an output conductance set mostly by the load transistors. The first falls as rscale rises. The second is about half the NMOS loads' output conductance, which doubles from cold to hot and rises again when the output common mode falls at ff and low supply (0.198 V). The locked corners pair high rscale with cold dies, so the two cancel there, and the crossed corners add them. Small-signal figures from the preamp's operating point (output conductance per side):
@@ -153,6 +153,62 @@ Preamp gain at crossed corners (open)
         - 0.249
 
    The gain therefore spreads by 1.95 over the corners and crossings, against the 1.5 of its row, and no single resistor value fits. The spread shrinks only if the load's resistors, which scale with the degeneration, carry most of the output conductance. Nothing is mended yet.
+
+   Attempt 3 took on both items at once. The NMOS loads' gate-source voltage had set the output common mode (0.198 to 0.289 V), so an amplifier on the load midpoint held the outputs about 25 mV below vcm (a 2-fin pmos_slvt pair against vcm with diode loads, 7 µA), and the pairs' source-gate voltage and the loads' drain voltage no longer fought over one corner's headroom. The pairs became 10-fin pmos_slvt, the loads stacked 20-fin NMOS under 50 kΩ resistors, and the degeneration fell from 22 to 14 kΩ so that the resistors carry about half of the output conductance. The DAC's tail slice rose from three to five fins to hold the range. The preamp bench met all three of its rows at the three corners (``signoff sim`` at typical, slow and fast, 404 CPU s) and at the four crossings (``sildual/crossings.py --benches preamp,comparator --jobs 1`` into a copy of the results, 780 CPU s), and the comparator bench decided correctly at all seven:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Gain
+        - gm ratio
+        - Tail (V)
+        - Bandwidth (GHz)
+        - Clock to q, 2 mV (ps)
+      * - typical
+        - 2.66
+        - 0.893
+        - 0.178
+        - 6.73
+        - 44.9 (45.3 before)
+      * - slow
+        - 2.09
+        - 0.832
+        - 0.164
+        - 8.02
+        - 64.6 (67.2)
+      * - fast
+        - 2.85
+        - 0.932
+        - 0.204
+        - 6.29
+        - 33.0 (32.5)
+      * - slow_cold
+        - 2.84
+        - 0.836
+        - 0.116
+        - 6.94
+        - 59.2 (67.3)
+      * - fast_hot_low
+        - 2.16
+        - 0.865
+        - 0.191
+        - 7.31
+        - 41.7 (41.9)
+      * - slow_fast_passives
+        - 2.10
+        - 0.873
+        - 0.165
+        - 7.59
+        - 58.1 (59.4)
+      * - fast_slow_passives
+        - 2.84
+        - 0.882
+        - 0.204
+        - 6.90
+        - 36.2 (35.7)
+
+   These figures come from the version with two-fin sign switches. The six-fin switches were added for the mismatch runs, and an operating-point and ac run of that version gave the same gain to within 0.001 at slow and fast. The preamp drew 100.2 µA at typical instead of 89.3. The mismatch bench failed on trim range. Its trip tables (seeds 1 to 5, runs stopped after the tables, 634 CPU s at typical and 587 at slow) gave a smaller side of 31.0 to 35.5 mV at typical and 41.4 to 44.6 mV at slow, against 45 and the committed 66.1 and 51.0, while the largest step stayed at 2.18 and 1.80 mV. The short side is a magnitude comparator at reference code 16, where u0 of seed 1 moves 39.1 mV on positive codes and 119.6 mV on negative ones at typical (73.9 and 99.3 before). At ±Vref the reference pair moves up to Vref over Rref from one side to the other (8.6 µA at 120 mV with 14 kΩ, 5.5 µA with 22 kΩ), and the trim current drawn from the weaker source (17.7 µA at full scale with five fins, from the operating point at typical) starves that device. With the six-fin switches, four fins of tail slice gave 42.5 mV at slow on seed 1 and five gave 42.7 mV, so the range no longer follows the DAC. The change was taken back. A mend along these lines needs a trim current that never starves the weak side at ±Vref, such as one sourced into the stronger side, or a reference pair with more current than its degeneration now allows.
 
 Trim codes by dc sweep
    A dc sweep or a transient that steps a trim bit does not converge with the kit's BSIM-CMG models, even over 175 mV ramps, and a search of the whole comparator costs about 3 CPU s a clock cycle. The trip tables therefore come from a transient search of each latch alone through the preamp's output resistance and one operating point per pair in which a bounded servo holds each preamp copy at its latch's threshold at codes 0 and ±63, with the codes between taken by unit current. Against a direct transient search at the trimmed codes the tables were off by up to 1.28 mV at typical.
@@ -220,6 +276,7 @@ Reference search on the typical case
    Attempt 1 made the search two-stage: a coarse sweep in steps of four codes (6 words a point), then each edge scanned code by code from eight codes inside it outward (32 words a point), the edge taken from the number of points with at most one errored word, and the middle code rounded up. On the typical case 4 of 27 cases missed, among them two thresholds 4.7 mV off against 4.2 mV. A Python model of the search, run outside the repository on the typical case's eight pairs with four noise seeds, showed why. About 5 to 7 of 128 thresholds still missed, but 1 of 128 when the middle was taken in millivolts. The trim step at reference code 16 differs between the two signs of the code (about 14 % smaller on positive codes for D1 and 19 % larger for D2 on every seed, against equal steps at code 0), so the middle code of a window that spans code 0 sits up to 3 mV from its middle voltage, below it on D2.
    Attempt 2 took the middle in volts, weighing positive codes by 14/16 of the negative step for D1 and 19/16 for D2, with 12 coarse words and 40 fine words. One threshold still missed, at +5.4 mV against 4.4 mV, because a stray error had shortened a coarse window and the fine scan ended inside the true edge. With one errored word allowed at a coarse point, two pairs found no fine point under the bar, as their coarse windows were now too wide, and were flagged after the retry. Scanning from eleven codes inside (18 points, 32 words) left one miss: a comparator whose window was not moved came back 3 codes away from its first training in one_offset_moves_one_window, which allows 2. The scans spent most of their words far from the edge, so the middle still wandered by up to 2 codes between trainings.
    Attempt 3 tracks each edge instead of scanning it. After the coarse sweep each comparator's code steps one code inward on an errored word and a sixteenth of a code outward on a clean one, which settles where one word in seventeen is errored, and the edge is the mean position over 512 words after 128 words of settling. Every word is spent near the edge. The model of the search gave no miss in 512 thresholds (worst 0.62 of the allowance) and no comparator that moved by more than 2 codes between two trainings in 256. The cocotb bench passes all 27 cases on the typical case, and the logic bench now runs that case. The search takes 1,785 word clocks, and the training run on the typical case reaches mission in 2,137 (1,419 before), inside the 4,096 of the specification. A transmitter reset during the search still trains on its retry inside that limit.
+   After the trim DAC's units were degenerated ("Trim step at the fast corner"), the positive-code step at reference code 16 became 0.73 of the negative one for D1 and 1.37 for D2 at typical (0.71 and 1.43 at fast), and the search's weights went from 14/16 and 19/16 to 12/16 and 22/16. The weights are fixed in the RTL at the typical corner's figures, so at the other corners the middle is taken with a small error.
 
 Offset calibration on the typical case
    With 15 votes a decision, 5.2 mV of noise and a 1.2 mV step, the last bits of the successive approximation follow the noise, and on the typical case pair 0's s1 was calibrated two steps from the noise-free result, against the one step that nominal_training allows. A run with 63 votes and the first two-stage search failed nominal_training on the synthetic case, where pair 6 failed its first final check and trained on the retry; the cause was not traced, and the change was taken back. Each decision now takes 127 votes (sixteen words of eight samples, less one), which puts a wrong decision two steps from the trip point below 1e-4. Calibration takes 280 word clocks (84 before), and its time-out went from 256 to 320 word clocks.

@@ -6,8 +6,8 @@ module ref_search #(
   parameter int ERROR_BAR = 1,
   parameter int CONVERGE_WORDS = 128,
   parameter int AVERAGE_WORDS = 512,
-  parameter int POSITIVE_STEP_D1 = 14,
-  parameter int POSITIVE_STEP_D2 = 19,
+  parameter int POSITIVE_STEP_D1 = 12,
+  parameter int POSITIVE_STEP_D2 = 22,
   parameter int SIGN_ERROR_WORDS = 4
 ) (
   input  logic        clk,
@@ -97,9 +97,9 @@ module ref_search #(
                              : trial[c][8] ? -7'sd63 : 7'sd63;
     assign mean[c] = 13'(total[c] >>> AVERAGE_SHIFT);
 
-    // The trim step at reference code 16 is about 14 % smaller on positive codes for D1 and 19 %
-    // larger for D2 (mismatch characterisation), so the middle of the window is taken in volts,
-    // with each code weighed in sixteenths of the negative step.
+    // The trim step at reference code 16 is about a quarter smaller on positive codes for D1 and a
+    // third larger for D2 (mismatch characterisation at typical), so the middle of the window is
+    // taken in volts, with each code weighed in sixteenths of the negative step.
     assign positive_step[c] = 14'(c < 2 ? POSITIVE_STEP_D1 : POSITIVE_STEP_D2);
     assign low_code[c] = base[c] + low_found[c];
     assign high_code[c] = base[c] + high_found[c];

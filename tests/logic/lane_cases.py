@@ -353,10 +353,12 @@ async def tx_reset_in_both_searches(dut):
 
 @bench_case
 async def offset_beyond_trim_range(dut):
-    """u1 of pair 5 has 90 mV of offset, beyond the trim: pair 5 is flagged and the other seven train."""
+    """u1 of pair 5 has an offset 20 mV beyond what its trim can take back: pair 5 is flagged and the other
+    seven train."""
     case = synthetic()
-    shift_table(case, 5, "u1", "trip_ref0_mv", 90.0)
-    shift_table(case, 5, "u1", "trip_ref16_mv", 90.0)
+    beyond = 20.0 - min(case["pairs"][5]["comparators"]["u1"]["trip_ref0_mv"])
+    shift_table(case, 5, "u1", "trip_ref0_mv", beyond)
+    shift_table(case, 5, "u1", "trip_ref16_mv", beyond)
     bench, _ = await trained(dut, case=case)
     fields = await bench.pair_status(5)
     assert fields["fail"] and fields["cal_flags"] == 1 << NAMES.index("u1"), fields

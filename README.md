@@ -117,7 +117,7 @@ The crossed corners (slow and cold, fast and hot at low supply, passives against
 
 ### CPU time
 
-Seconds of each bench run in the same CI run, from the start of its deck to the end of its log. Each run is one ngspice thread on a machine of 8 cores, so this is close to its CPU time. The planted faults rerun the driver and model benches at three corners and the logic bench once.
+Seconds of each bench run in the same CI run, from the start of its deck to the end of its log, each run one ngspice thread on a machine of 8 cores. The model, lane and mismatch benches of one signoff run share the ngspice runs that they have in common at a corner (the model's pulse, noise and clock decks and the comparators' states), kept under the run's output folder by the deck's text and the content of the files it includes. Whichever bench comes first at a corner solves them while the others wait, so a waiting bench's time is not CPU time, and the CPU column counts only ngspice runs that a bench solved itself. The planted faults rerun the driver and model benches at three corners and the logic bench once, each in a run of its own.
 
 | Bench | Typical | Slow | Fast |
 |---|---|---|---|
@@ -167,7 +167,7 @@ The project needs the `signoff` command, which is installed on the machine and i
 | channel/ | the package channel model, its generator and its netlist (generated) |
 | benches/ | block benches (ngspice decks) |
 | rtl/ | the logic of eight pairs, one SystemVerilog module a file (TX die top tx_top, RX die top rx_top) |
-| sildual/ | the command benches (lane, model, mismatch, logic), the model's equations (model.py), its transistor decks (pulses.py), the comparator mismatch and characterisation (offsets.py, comparators.py), the training run of the RTL (train.py), the crossed-corner sweep (crossings.py) and the measurement code (measure.py) |
+| sildual/ | the command benches (lane, model, mismatch, logic), the model's equations (model.py), its transistor decks (pulses.py), the transmitter's bench stimulus that the lane and the pulse decks share (transmitter.py), the ngspice runner that lets benches of one run share their common decks (spice.py), the comparator mismatch and characterisation (offsets.py, comparators.py), the training run of the RTL (train.py), the crossed-corner sweep (crossings.py) and the measurement code (measure.py) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests; logic/ holds the cocotb bench and the Icarus reset test, cases/ inputs the project wrote, faults/ the planted faults |
 | doc/ | design review, design failures, crossed corners, plots |
