@@ -266,7 +266,8 @@ Lane cost (open)
    Attempt 1 loosened the Newton tolerances on a profile of the operating point and 6 ns of transient at typical. With ``abstol=1e-10`` the transient took 12,656 iterations against 12,738. ``vntol=1e-5`` with ``reltol=2e-3`` took 12,053 iterations and 1.5 % fewer time points. Full runs with the latter on top of attempt 2 kept the errors at 0 and every figure within 0.09 mV and 0.003 UI at typical and fast, and took 4 % fewer iterations at typical (54,286) and 9 % fewer at fast (56,141), while the CPU time measured on the loaded machine rose. The tolerances also set the transient operating point, which was not rerun at slow and at the crossed corners, so they stay at their defaults.
    Attempt 2 feeds the bench's data and aggressor waveforms from B-sources with a pwl of time in place of PWL sources. Every PWL corner is a breakpoint, after which ngspice cuts the step tenfold and drops to first order, and 958 of the 13,842 time steps at typical were shorter than 1 ps, against 18 with B-sources. The run also ends 1.75 ns after the data in place of 3 ns, because every word reaches the capture flip-flops within 1.5 ns at the three corners. The iterations fell from 62,122 to 56,703 at typical, from 60,338 to 55,035 at slow and from 66,301 to 61,691 at fast, and typical took 1,366 CPU s (4.1 CPU s a bit). The errors stayed at 0 on 168 symbols, and the figures moved by at most 0.13 mV in eye height, 0.003 UI in eye width (0.712 against 0.709 UI at fast) and 0.001 UI in sampling offset, and the energy by less than 0.0001 pJ a bit. The lane keeps this change.
    Attempt 3 raised the step cap on top of attempt 2. With 2.5 ps typical took 1,202 CPU s (3.6 CPU s a bit) and held its figures within 0.51 mV and 0.002 UI, but the eye width at the fast corner moved by 0.008 UI (0.717 UI). With 3 ps typical took 1,029 CPU s and its sign eye moved by 1.05 mV. The cap stays at 2 ps.
-   The rest of the run does not shorten either. An 8 ps step for the transient operating point failed at typical with a singular matrix, and 10 ns of it in place of 12 left the data line at the fast corner 73 mV below its level after 12 ns. Starting the eye two words earlier lowers the sign eye at typical by 4.8 mV, and judging the first 140 of its 144 symbols raises the magnitude eye by 3.3 mV, so the settling words and the symbol count stay. The cost is 4.1 CPU s a bit at typical against the 2 planned.
+   The rest of the run does not shorten either. An 8 ps step for the transient operating point failed at typical with a singular matrix, and 10 ns of it in place of 12 left the data line at the fast corner 73 mV below its level after 12 ns. Starting the eye two words earlier lowers the sign eye at typical by 4.8 mV, and judging the first 140 of its 144 symbols raises the magnitude eye by 3.3 mV, so the settling words and the symbol count stay. The cost was 4.1 CPU s a bit at typical against the 2 planned.
+   The transient operating point then went from 12 to 24 ns, because the transmitter was still settling when the first symbols were judged ("Model and lane apart at slow"). That costs about 400 CPU s a corner. With it the transistor lane took 1,462, 1,344 and 1,513 CPU s at typical, slow and fast in the CI run of commit dc8618e, about 4.4 CPU s a bit, with 0 errors at each corner.
 
 Logic
 -----
@@ -277,6 +278,7 @@ Reference search on the typical case
    Attempt 2 took the middle in volts, weighing positive codes by 14/16 of the negative step for D1 and 19/16 for D2, with 12 coarse words and 40 fine words. One threshold still missed, at +5.4 mV against 4.4 mV, because a stray error had shortened a coarse window and the fine scan ended inside the true edge. With one errored word allowed at a coarse point, two pairs found no fine point under the bar, as their coarse windows were now too wide, and were flagged after the retry. Scanning from eleven codes inside (18 points, 32 words) left one miss: a comparator whose window was not moved came back 3 codes away from its first training in one_offset_moves_one_window, which allows 2. The scans spent most of their words far from the edge, so the middle still wandered by up to 2 codes between trainings.
    Attempt 3 tracks each edge instead of scanning it. After the coarse sweep each comparator's code steps one code inward on an errored word and a sixteenth of a code outward on a clean one, which settles where one word in seventeen is errored, and the edge is the mean position over 512 words after 128 words of settling. Every word is spent near the edge. The model of the search gave no miss in 512 thresholds (worst 0.62 of the allowance) and no comparator that moved by more than 2 codes between two trainings in 256. The cocotb bench passes all 27 cases on the typical case, and the logic bench now runs that case. The search takes 1,785 word clocks, and the training run on the typical case reaches mission in 2,137 (1,419 before), inside the 4,096 of the specification. A transmitter reset during the search still trains on its retry inside that limit.
    After the trim DAC's units were degenerated ("Trim step at the fast corner"), the positive-code step at reference code 16 became 0.73 of the negative one for D1 and 1.37 for D2 at typical (0.71 and 1.43 at fast), and the search's weights went from 14/16 and 19/16 to 12/16 and 22/16. The weights are fixed in the RTL at the typical corner's figures, so at the other corners the middle is taken with a small error.
+   At the fast corner pair 2 of the model's case fails its first final check and trains on the retry, so the eight pairs reach mission in 3,988 word clocks against 2,137 at typical and slow (CI run of commit dc8618e), 108 under the specification's 4,096.
 
 Offset calibration on the typical case
    With 15 votes a decision, 5.2 mV of noise and a 1.2 mV step, the last bits of the successive approximation follow the noise, and on the typical case pair 0's s1 was calibrated two steps from the noise-free result, against the one step that nominal_training allows. A run with 63 votes and the first two-stage search failed nominal_training on the synthetic case, where pair 6 failed its first final check and trained on the retry; the cause was not traced, and the change was taken back. Each decision now takes 127 votes (sixteen words of eight samples, less one), which puts a wrong decision two steps from the trip point below 1e-4. Calibration takes 280 word clocks (84 before), and its time-out went from 256 to 320 word clocks.

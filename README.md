@@ -22,7 +22,7 @@ The receiver takes A from the sign of the line with a StrongARM comparator. It t
 
 ## Results
 
-Every transistor figure below is from the schematic (hand-written SPICE with estimated wire loads), simulated in ngspice by `signoff run` on the benches of `signoff/sildual.toml` in the clean-clone CI run of commit 48bbd2e. Model figures come from the Python peak-distortion model fed by schematic benches at the same corner. No layout exists.
+Every transistor figure below is from the schematic (hand-written SPICE with estimated wire loads), simulated in ngspice by `signoff run` on the benches of `signoff/sildual.toml` in the clean-clone CI run of commit dc8618e. Model figures come from the Python peak-distortion model fed by schematic benches at the same corner. No layout exists.
 
 ### Lane
 
@@ -32,31 +32,30 @@ The lane bench (`signoff sim signoff/sildual.toml lane --corner C`) first runs e
 |---|---|---|---|---|
 | bit errors (A + B), transistors | 0 | 0 | 0 | 0 |
 | symbols compared | ≥ 127 | 168 | 168 | 168 |
-| sign eye height (mV), transistors | ≥ 35 at slow | 71.4 | 90.2 | 64.4 |
-| magnitude eye height (mV), transistors | ≥ 35 at slow | 64.9 | 71.3 | 48.0 |
-| magnitude eye width (UI), transistors | ≥ 0.40 at slow | 0.772 | 0.759 | 0.709 |
-| sampling instant from eye centre (UI) | ±0.15 | +0.011 | +0.072 | -0.052 |
-| energy (pJ/bit), transistors | ≤ 1.1 at typical | 0.210 | 0.193 | 0.226 |
-| magnitude eye on the same symbols, model (mV) | | 71.5 | 88.4 | 45.2 |
-| model against transistors (%) | ≤ 20 | 4.9 | 24.1 | 5.9 |
-| transistor lane CPU time (s) | | 1594 | 1561 | 1679 |
+| sign eye height (mV), transistors | ≥ 35 at slow | 71.6 | 92.1 | 65.2 |
+| magnitude eye height (mV), transistors | ≥ 35 at slow | 65.6 | 73.6 | 47.2 |
+| magnitude eye width (UI), transistors | ≥ 0.40 at slow | 0.775 | 0.759 | 0.712 |
+| sampling instant from eye centre (UI) | ±0.15 | +0.011 | +0.068 | -0.051 |
+| energy (pJ/bit), transistors | ≤ 1.1 at typical | 0.211 | 0.195 | 0.227 |
+| magnitude eye on the same symbols, model (mV) | | 72.4 | 82.1 | 50.6 |
+| model against transistors (%) | ≤ 20 | 5.0 | 11.5 | 7.1 |
+| transistor lane CPU time (s) | | 1462 | 1344 | 1513 |
 
 ![eye at the comparator inputs, typical corner, trained lane](doc/lane_eye_typical.png)
 
 ### Model and training
 
-From the model bench (`python3 -m sildual.modelbench`): pulse responses of the transistor driver through pads, channel and termination to the comparator inputs, comparator noise from `.noise` and clock jitter from the clock receiver's `.noise`, the comparators of eight pairs (seeds 1 to 8) characterised at the corner, and the RTL of eight pairs trained on the model in Icarus. The margin at 1e-12 is an estimate that assumes the noise and jitter beside it and proves no error rate.
+From the model bench (`python3 -m sildual.modelbench`): pulse responses of the transistor transmitter (clocks, flip-flops, serialiser and driver, run as in the lane) through pads, channel and termination to the comparator inputs, with the aggressor's pulse, comparator noise from `.noise` and clock jitter from the clock receiver's `.noise`, the comparators of eight pairs (seeds 1 to 8) characterised at the corner, and the RTL of eight pairs trained on the model in Icarus. The margin at 1e-12 is an estimate that assumes the noise and jitter beside it and proves no error rate.
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| word clocks from reset to mission, eight pairs | ≤ 4096 | 1419 | 1419 | 1419 |
-| sign eye, worst case (mV) | | 58.6 | 71.6 | 43.5 |
-| magnitude eye, worst case (mV) | | 59.3 | 69.8 | 37.3 |
-| magnitude eye width (UI) | | 0.740 | 0.766 | 0.629 |
-| comparator noise, input-referred (mV rms) | | 6.50 | 6.46 | 7.48 |
-| clock jitter (ps rms) | | 1.50 | 3.17 | 1.37 |
-| magnitude margin at 1e-12, estimate (mV) | ≥ 15, stretch | -23.9 | -18.0 | -47.3 |
-| bench run time (s) | | 390 | 451 | 479 |
+| word clocks from reset to mission, eight pairs | ≤ 4096 | 2137 | 2137 | 3988 |
+| sign eye, worst case (mV) | | 53.9 | 77.6 | 29.9 |
+| magnitude eye, worst case (mV) | | 56.8 | 75.2 | 23.8 |
+| magnitude eye width (UI) | | 0.739 | 0.785 | 0.485 |
+| comparator noise, input-referred (mV rms) | | 6.51 | 6.46 | 7.49 |
+| clock jitter (ps rms) | | 1.49 | 2.05 | 1.42 |
+| magnitude margin at 1e-12, estimate (mV) | ≥ 15, stretch | -21.2 | -10.5 | -46.7 |
 
 ![worst-case eye against sampling instant, model, typical](doc/margin_scan.png)
 
@@ -69,16 +68,15 @@ From the mismatch bench (`python3 -m sildual.mismatch`): seeds 1 to 8, each a pa
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
 | raw offset sigma (mV) | 10 to 12 at typical | 11.07 | 8.36 | 14.51 |
-| worst offset after trim (mV) | ≤ 10 | 1.69 | 1.28 | 1.86 |
-| largest trim step (mV) | ≤ 3 | 2.78 | 2.04 | 3.75 |
-| trim range, smaller side (mV) | ≥ 45 | 56.0 | 46.6 | 69.7 |
-| offset trimmed at one temperature extreme, used at the other (mV) | ≤ 10 | 6.31 | 9.48 | 4.79 |
-| clock receiver duty error, worst seed (ps) | | 1.70 | 2.13 | 2.41 |
-| bench run time (s) | | 613 | 886 | 589 |
+| worst offset after trim (mV) | ≤ 10 | 1.42 | 1.12 | 2.13 |
+| largest trim step (mV) | ≤ 3 | 2.02 | 1.61 | 2.47 |
+| trim range, smaller side (mV) | ≥ 45 | 66.1 | 51.0 | 80.2 |
+| offset trimmed at one temperature extreme, used at the other (mV) | ≤ 10 | 3.23 | 4.63 | 3.44 |
+| clock receiver duty error, worst seed (ps) | | 1.70 | 2.12 | 2.41 |
 
 ### Logic
 
-The logic bench (`python3 -m sildual.logic`) runs 27 cocotb cases of eight pairs on a behavioural lane in Icarus, with the synthetic training case, and a reset test in Icarus: 0 failures and 0 unknown outputs. The same bench on the model's typical case (`--case tests/cases/training_typical.json`, 5.2 mV rms comparator noise) misses 9 of 27 cases, which signoff/pending lists.
+The logic bench (`python3 -m sildual.logic`) runs 27 cocotb cases of eight pairs on a behavioural lane in Icarus, closed around the model's typical case (`tests/cases/training_typical.json`: comparators from the mismatch characterisation and 6.5 mV rms comparator noise), and a reset test in Icarus: 0 failures and 0 unknown outputs.
 
 ### Blocks
 
@@ -95,12 +93,12 @@ From the block benches in the same CI run, one row each where the specification 
 | preamp | bandwidth (GHz) | | 6.9 | 7.2 | 7.3 |
 | preamp | gm at ±180 mV over gm at zero | ≥ 0.8 | 0.98 | 0.89 | 1.01 |
 | preamp | tail voltage (V) | ≥ 0.1 | 0.137 | 0.129 | 0.161 |
-| preamp | trim step, no mismatch (mV) | | 1.28 | 1.04 | 1.61 |
-| preamp | trim range, no mismatch (mV) | | 73.6 | 59.4 | 92.6 |
+| preamp | trim step, no mismatch (mV) | | 1.55 | 1.16 | 1.99 |
+| preamp | trim range, no mismatch (mV) | | 90.0 | 66.4 | 114.7 |
 | comparator | decisions at 4 GHz all right | 1 | 1 | 1 | 1 |
 | comparator | clock to q, 2 mV in (ps) | | 45 | 67 | 32 |
-| clocks | clkrep less clkbuf delay (ps) | ±5 | +1.4 | -1.9 | +2.2 |
-| clocks | ck duty (%) | | 50.3 | 49.8 | 50.1 |
+| clocks | clkrep less clkbuf delay (ps) | ±5 | +1.4 | -1.9 | +2.7 |
+| clocks | ck duty (%) | | 50.3 | 49.8 | 50.6 |
 | refladder | reference at code 0 / 16 / 31 (mV) | code 0 ≤ 1 | 0.00 / 119 / 227 | 0.00 / 101 / 193 | 0.00 / 139 / 263 |
 | clkdiv2 | divides and resets cleanly | 1 | 1 | 1 | 1 |
 | serialiser | order of the serial stream | 1 | 1 | 1 | 1 |
@@ -117,22 +115,24 @@ The crossed corners (slow and cold, fast and hot at low supply, passives against
 
 ### CPU time
 
-Seconds of each bench run in the same CI run, from the start of its deck to the end of its log, each run one ngspice thread on a machine of 8 cores. The model, lane and mismatch benches of one signoff run share the ngspice runs that they have in common at a corner (the model's pulse, noise and clock decks and the comparators' states), kept under the run's output folder by the deck's text and the content of the files it includes. Whichever bench comes first at a corner solves them while the others wait, so a waiting bench's time is not CPU time, and the CPU column counts only ngspice runs that a bench solved itself. The planted faults rerun the driver and model benches at three corners and the logic bench once, each in a run of its own.
+Seconds of each bench run in the CI run of commit dc8618e (66 minutes of wall time on 8 cores), from the start of its run to its last file, each run one ngspice thread; in brackets, the CPU seconds of the ngspice runs that a command bench solved itself. The model, lane and mismatch benches of one signoff run share the ngspice runs that they have in common at a corner (the model's pulse, noise and clock decks and the comparators' states), kept under the run's output folder by the deck's text and the content of the files it includes. Whichever bench comes first at a corner solves them while the others wait, so a waiting bench's time is not CPU time. The planted faults rerun the driver and model benches at three corners and the logic bench once, each in a run of its own (1639 s of wall time for the three).
 
 | Bench | Typical | Slow | Fast |
 |---|---|---|---|
-| clkdiv2 | 231 | 339 | 293 |
-| clocks | 200 | 187 | 189 |
-| comparator | 114 | 137 | 135 |
-| deserialiser | 233 | 229 | 210 |
-| driver | 173 | 169 | 175 |
-| lane | 2115 | 2135 | 2258 |
-| logic | 178 | no corner | no corner |
-| mismatch | 613 | 886 | 589 |
-| model | 390 | 451 | 479 |
-| preamp | 138 | 144 | 145 |
-| refladder | 156 | 157 | 154 |
-| serialiser | 73 | 97 | 72 |
+| clkdiv2 | 69 | 63 | 67 |
+| clocks | 47 | 46 | 48 |
+| comparator | 17 | 18 | 17 |
+| deserialiser | 123 | 113 | 116 |
+| driver | 143 | 147 | 147 |
+| lane | 2161 (2072) | 2006 (1929) | 2244 (2153) |
+| logic | 169 | no corner | no corner |
+| mismatch | 728 (666) | 846 (785) | 640 (578) |
+| model | 530 (8) | 496 | 62 |
+| preamp | 86 | 72 | 82 |
+| refladder | 10 | 9 | 10 |
+| serialiser | 41 | 37 | 37 |
+
+In all, the run spent about 217 CPU minutes, 166 in the benches and 51 in the faults (the model fault's three corners took 777, 793 and 860 s). It stays inside 120 minutes of wall time on four cores or more but not on two, which `signoff/pending` lists under lane-cost.
 
 ## Set-up and use
 
