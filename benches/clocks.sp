@@ -1,9 +1,11 @@
-clocks: clkbuf behind the clock preamp, clkrep from the transmit clock, both loaded as in service
+clocks: clkbuf and its trim behind the clock preamp, clkrep and its trim from the transmit clock, both loaded as in service
 
 * Supplies and bias ramp up from zero because the operating point of the
 * latched loads fails to converge at the fast corner.
 Vbuf vbuf 0 pwl(0 0 100p {vdd})
 Vrep vrep 0 pwl(0 0 100p {vdd})
+Vtrb vtrb 0 pwl(0 0 100p {vdd})
+Vtrr vtrr 0 pwl(0 0 100p {vdd})
 Vpre vpre 0 pwl(0 0 100p {vdd})
 Vload vload 0 pwl(0 0 100p {vdd})
 Vdrv vdrv 0 pwl(0 0 100p {vdd})
@@ -21,7 +23,9 @@ Xterm clkp clkn vcm 0 termination
 Iibp ibp 0 pwl(0 0 100p 20u)
 Xpre vpre 0 clkp clkn vcm vcm 0 vcm prep pren ibp 0 0 0 0 0 0 0 preamp
 
-Xbuf vbuf 0 prep pren ck ckb clkbuf
+* trims at mid code in both paths
+Xbuf vbuf 0 prep pren ckr ckrb clkbuf
+Xtrb vtrb 0 ckr ckrb ck ckb 0 0 0 0 0 vtrb clktrim
 
 * receive load: six latches, clkdiv2 and the deserialiser
 Vdp dp 0 0.24 $ preamp level, fixed decisions
@@ -45,7 +49,8 @@ Xcki2 0 vdrv ckin cki INVx4_ASAP7_75t_R
 Xckib1 0 vdrv cksb ckibn INVx2_ASAP7_75t_R
 Xckib2 0 vdrv ckibn ckib INVx4_ASAP7_75t_R
 
-Xrep vrep 0 cki ckib ck4 ck4b clkrep
+Xrep vrep 0 cki ckib ck4r ck4rb clkrep
+Xtrr vtrr 0 ck4r ck4rb ck4 ck4b 0 0 0 0 0 vtrr clktrim
 
 * transmit load: two data serialisers and clkdiv2
 Xdivt vload 0 ck4 ck4b rstb ck2t ck2tb clkdiv2
@@ -88,11 +93,22 @@ if slewf > slew
   let slew = slewf
 end
 
+* slope of the receive trim's ramp where its detector trips, near half vdd
+let v55 = mean(v(vbuf))*0.55
+let v45 = mean(v(vbuf))*0.45
+meas tran tr55 when v(xtrb.xa.x)=$&v55 fall=1 td=$&tbin > /dev/null
+meas tran tr45 when v(xtrb.xa.x)=$&v45 fall=1 td=$&tr55 > /dev/null
+let slope = mean(v(vbuf))*0.1/(tr45-tr55)*1e-9
+
 * supply current over eight whole periods
 meas tran ibuf avg i(Vbuf) from=1.3n to=3.3n > /dev/null
 meas tran irep avg i(Vrep) from=1.3n to=3.3n > /dev/null
+meas tran itrb avg i(Vtrb) from=1.3n to=3.3n > /dev/null
+meas tran itrr avg i(Vtrr) from=1.3n to=3.3n > /dev/null
 let ib = -ibuf*1e6
 let ir = -irep*1e6
+let itb = -itrb*1e6
+let itr = -itrr*1e6
 
 echo "clkbuf_delay_ps = $&buf"
 echo "clkrep_delay_ps = $&rep"
@@ -101,5 +117,8 @@ echo "duty_pct = $&duty"
 echo "ck_slew_ps = $&slew"
 echo "idd_clkbuf_ua = $&ib"
 echo "idd_clkrep_ua = $&ir"
+echo "idd_trim_rx_ua = $&itb"
+echo "ramp_slope_mv_ps = $&slope"
+echo "idd_trim_tx_ua = $&itr"
 .endc
 .end

@@ -1,5 +1,5 @@
 * receive die
-.subckt rx vdd vss datp datn clkp clkn iref rstb cal o0 o1 r0 r1 r2 r3 r4
+.subckt rx vdd vss datp datn clkp clkn iref rstb cal o0 o1 r0 r1 r2 r3 r4 p0 p1 p2 p3 p4 p5
 + ts0_0 ts0_1 ts0_2 ts0_3 ts0_4 ts0_5 ts0_6
 + tu0_0 tu0_1 tu0_2 tu0_3 tu0_4 tu0_5 tu0_6
 + tl0_0 tl0_1 tl0_2 tl0_3 tl0_4 tl0_5 tl0_6
@@ -18,7 +18,8 @@ Xref vdd vss vcmd ib7 r0 r1 r2 r3 r4 vrefp vrefn refladder
 
 * forwarded clock
 Xpreck vdd vss clkp clkn vcmc vcmc vss vcmc ckp ckn ib6 vss vss vss vss vss vss vss preamp
-Xckbuf vdd vss ckp ckn ck ckb clkbuf
+Xckbuf vdd vss ckp ckn cki ckib clkbuf
+Xtrim vdd vss cki ckib ck ckb p0 p1 p2 p3 p4 p5 clktrim
 Xdiv vdd vss ck ckb rstb ck2 ck2b clkdiv2
 
 * phase 0 on ck rising

@@ -62,13 +62,21 @@ def reference_bits(code):
     return [(int(code) >> bit) & 1 for bit in range(5)]
 
 
-def rx_ports(trims, reference_code):
-    """The receiver's cal, o0, o1, r0..r4 and 42 trim ports in mission: cal and o1 o0 low."""
+def phase_bits(code):
+    """Levels of p0..p5, p0 the least significant."""
+    if not isinstance(code, (int, np.integer)) or not 0 <= code <= 63:
+        raise measure.MeasureError(f"phase code {code!r} is not a whole number from 0 to 63")
+    return [(int(code) >> bit) & 1 for bit in range(6)]
+
+
+def rx_ports(trims, reference_code, phase_code):
+    """The receiver's cal, o0, o1, r0..r4, p0..p5 and 42 trim ports in mission: cal and o1 o0 low."""
     missing = [name for name in offsets.COMPARATORS if name not in trims]
     if missing:
         raise measure.MeasureError(f"no trim code for {', '.join(missing)}")
     level = {0: "0", 1: "vdd_rx"}
     ports = ["0", "0", "0"] + [level[bit] for bit in reference_bits(reference_code)]
+    ports += [level[bit] for bit in phase_bits(phase_code)]
     for name in ("s0", "u0", "l0", "s1", "u1", "l1"):
         ports += [level[bit] for bit in trim_bits(trims[name])]
     return ports
@@ -168,9 +176,11 @@ def run(args):
         raise measure.MeasureError(f"lane: the training returned no codes for pair {PAIR}")
     codes = pairs[PAIR]
     print(f"lane: pair {PAIR} (seed {SEED}) trims {codes['trims']}, reference code {codes['ref_code']}, "
-          f"flags {codes.get('flags', {})}, trained in {prepared['training'].get('word_clocks')} word clocks "
-          f"on the model")
-    ports = rx_ports(codes["trims"], codes["ref_code"])
+          f"phase code {codes.get('phase_code')}, flags {codes.get('flags', {})}, "
+          f"trained in {prepared['training'].get('word_clocks')} word clocks on the model")
+    # the mid code until the training returns a phase code
+    phase_code = codes.get("phase_code", 32)
+    ports = rx_ports(codes["trims"], codes["ref_code"], phase_code)
 
     # first candidate ck2 rise of the transmitter at or after the data start
     first = first_ck2_rise()

@@ -210,7 +210,8 @@ def clock_lines(vdd, clock=None):
     return sources + ["Rckp ckp_s clkp 50", "Rckn ckn_s clkn 50",
                       "Xpcp clkp 0 pad", "Xpcn clkn 0 pad", "Xtermc clkp clkn vcmc 0 termination",
                       "Xpreck vdd_rx 0 clkp clkn vcmc vcmc 0 vcmc prep pren ib6 0 0 0 0 0 0 0 preamp",
-                      "Xckbuf vdd_rx 0 prep pren ck ckb clkbuf"]
+                      "Xckbuf vdd_rx 0 prep pren cki ckib clkbuf",
+                      "Xcktrim vdd_rx 0 cki ckib ck ckb 0 0 0 0 0 vdd_rx clktrim"]
 
 
 def noise_deck(env, files):

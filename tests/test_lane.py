@@ -113,20 +113,30 @@ def test_reference_bits_put_the_least_significant_first():
         lane.reference_bits(32)
 
 
+def test_phase_bits_put_the_least_significant_first():
+    assert lane.phase_bits(32) == [0, 0, 0, 0, 0, 1]
+    assert lane.phase_bits(1) == [1, 0, 0, 0, 0, 0]
+    assert lane.phase_bits(38) == [0, 1, 1, 0, 0, 1]
+    for code in (64, -1, 3.0):
+        with pytest.raises(measure.MeasureError):
+            lane.phase_bits(code)
+
+
 def test_rx_ports_follow_the_receiver_order():
     trims = {"s0": 1, "u0": 2, "l0": 4, "s1": 8, "u1": -16, "l1": 32}
-    ports = lane.rx_ports(trims, 17)
-    assert len(ports) == 3 + 5 + 42
+    ports = lane.rx_ports(trims, 17, 37)
+    assert len(ports) == 3 + 5 + 6 + 42
     assert ports[:3] == ["0", "0", "0"]
     assert ports[3:8] == ["vdd_rx", "0", "0", "0", "vdd_rx"]
+    assert ports[8:14] == ["vdd_rx", "0", "vdd_rx", "0", "0", "vdd_rx"]
     for block, name in enumerate(("s0", "u0", "l0", "s1", "u1", "l1")):
-        bits = ports[8 + 7 * block:15 + 7 * block]
+        bits = ports[14 + 7 * block:21 + 7 * block]
         assert [int(port == "vdd_rx") for port in bits] == lane.trim_bits(trims[name]), name
 
 
 def test_rx_ports_need_every_comparator():
     with pytest.raises(measure.MeasureError, match="l1"):
-        lane.rx_ports({"s0": 0, "u0": 0, "l0": 0, "s1": 0, "u1": 0}, 16)
+        lane.rx_ports({"s0": 0, "u0": 0, "l0": 0, "s1": 0, "u1": 0}, 16, 32)
 
 
 def test_mismatch_lines_reach_every_comparator_and_the_clock_preamp():

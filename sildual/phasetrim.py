@@ -1,0 +1,57 @@
+import math
+from pathlib import Path
+
+from sildual import measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches/clktrim.sp"
+TABLE = "clktrim_table.txt"
+CODES = 64
+MID = 32
+
+
+def read_table(path):
+    """The 64 delays of a clktrim run, ps, less the delay at the mid code."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: trim table missing")
+    rows = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(rows) != CODES:
+        raise measure.MeasureError(f"{path}: {len(rows)} rows, expected {CODES}")
+    delays = []
+    for code, row in enumerate(rows):
+        if len(row) != 2:
+            raise measure.MeasureError(f"{path}, row {code + 1}: {len(row)} fields, expected code and delay")
+        try:
+            index, delay = float(row[0]), float(row[1])
+        except ValueError:
+            raise measure.MeasureError(f"{path}, row {code + 1}: {' '.join(row)!r} is not two numbers") from None
+        if index != code:
+            raise measure.MeasureError(f"{path}, row {code + 1}: code {index:g}, expected {code}")
+        if not math.isfinite(delay) or delay <= 0:
+            raise measure.MeasureError(f"{path}, code {code}: delay {row[1]} ps is not a positive number")
+        delays.append(delay)
+    for code in range(1, CODES):
+        if delays[code] <= delays[code - 1]:
+            raise measure.MeasureError(f"{path}: delay falls from code {code - 1} ({delays[code - 1]:.3f} ps) "
+                                       f"to code {code} ({delays[code]:.3f} ps)")
+    return [delay - delays[MID] for delay in delays]
+
+
+def deck_text(env):
+    """The clktrim bench on the corner's header and cells, as signoff runs it."""
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if name not in env or not Path(env[name]).is_file():
+            raise measure.MeasureError(f"phase trim: {name} missing")
+    title, body = DECK.read_text().split("\n", 1)
+    return "\n".join([title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", body])
+
+
+def table(env, folder):
+    """Runs the clktrim bench at the corner of env in folder and returns the receive clock path's delay at
+    each code less its delay at the mid code, ps, code 0 first."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / TABLE).unlink(missing_ok=True)
+    spice.run(deck_text(env), folder, "clktrim")
+    return read_table(folder / TABLE)
