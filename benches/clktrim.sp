@@ -21,16 +21,16 @@ Iibp ibp 0 pwl(0 0 100p 20u)
 Xpre vpre 0 clkp clkn vcm vcm 0 vcm prep pren ibp 0 0 0 0 0 0 0 preamp
 Xbuf vbuf 0 prep pren cki ckib clkbuf
 
-* A code lasts one and a half clock periods from 0.84 ns on. It changes about
-* 100 ps before the ramp that it measures starts, so that ramp has restored on
-* the new code first: ck's on even codes, ckb's on odd ones. The bits count up
+* A code lasts two clock periods from 2.17 ns on and changes 10 to 40 ps
+* before cki rises, so the ramp behind ck runs and restores once on the new
+* code before the measured edge in the second period. The bits count up
 * through kit inverters, so the sources are inverted.
-Vc0 c0s 0 pulse({vdd} 0 1.205n 10p 10p 365p 750p)
-Vc1 c1s 0 pulse({vdd} 0 1.58n 10p 10p 740p 1.5n)
-Vc2 c2s 0 pulse({vdd} 0 2.33n 10p 10p 1490p 3n)
-Vc3 c3s 0 pulse({vdd} 0 3.83n 10p 10p 2990p 6n)
-Vc4 c4s 0 pulse({vdd} 0 6.83n 10p 10p 5990p 12n)
-Vc5 c5s 0 pulse({vdd} 0 12.83n 10p 10p 11990p 24n)
+Vc0 c0s 0 pulse({vdd} 0 2.66n 10p 10p 490p 1n)
+Vc1 c1s 0 pulse({vdd} 0 3.16n 10p 10p 990p 2n)
+Vc2 c2s 0 pulse({vdd} 0 4.16n 10p 10p 1990p 4n)
+Vc3 c3s 0 pulse({vdd} 0 6.16n 10p 10p 3990p 8n)
+Vc4 c4s 0 pulse({vdd} 0 10.16n 10p 10p 7990p 16n)
+Vc5 c5s 0 pulse({vdd} 0 18.16n 10p 10p 15990p 32n)
 Xc0 0 vdrv c0s p0 INVx2_ASAP7_75t_R
 Xc1 0 vdrv c1s p1 INVx2_ASAP7_75t_R
 Xc2 0 vdrv c2s p2 INVx2_ASAP7_75t_R
@@ -55,28 +55,23 @@ Xdivr vload 0 ck ckb rstb ck2r ck2rb clkdiv2
 Xdes vload 0 q0 q3 q1 q4 q2 q5 ck ckb ck2r ck2rb 0 0 qa0 qa1 qa2 qa3 qb0 qb1 qb2 qb3 deserialiser
 
 .options klu
-.tran 1p 24.85n 0 2p
+.tran 1p 34.17n 0 2p
 .control
 run
 
-* delay to the measured edge of each code from the input crossing before it,
-* as the clocks bench measures clkbuf. A failed measure keeps its old value, so
-* each is cleared first.
+* delay to ck rising in the second period of each code from the input crossing
+* before it, as the clocks bench measures clkbuf. A failed measure keeps its
+* old value, so each is cleared first.
 let h = mean(v(vbuf))/2
 let delays = vector(64)
 let failed = 0
 let k = 0
 while k < 64
-  let t0 = 0.88n + k*0.375n
+  let t0 = 2.27n + k*0.5n
   let tin = -1
   let tck = -1
-  if k % 2 = 0
-    meas tran tin when v(prep)=v(pren) rise=1 td=$&t0 > /dev/null
-    meas tran tck when v(ck)=$&h rise=1 td=$&tin > /dev/null
-  else
-    meas tran tin when v(prep)=v(pren) fall=1 td=$&t0 > /dev/null
-    meas tran tck when v(ckb)=$&h rise=1 td=$&tin > /dev/null
-  end
+  meas tran tin when v(prep)=v(pren) rise=1 td=$&t0 > /dev/null
+  meas tran tck when v(ck)=$&h rise=1 td=$&tin > /dev/null
   if tin < 0 or tck < 0
     let failed = 1
   end

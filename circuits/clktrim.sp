@@ -5,26 +5,33 @@
 * spreads far less than an inverter's delay.
 .subckt clktrim_ramp vdd vss st stb p0 p1 p2 p3 p4 p5 pb0 pb1 pb2 pb3 pb4 pb5 e ef
 * discharge, started by the clock edge itself and held by run
-Rd x s {19k*rscale} $ sets 1.8 ps a code with the bank
+Rd x s {14k*rscale} $ sets about 1.8 ps a code with the bank
 Nst s st vss vss nmos_lvt nfin=4 l=20n $ small against 19k
 Nsh s run vss vss nmos_lvt nfin=4 l=20n $ holds the discharge past the half cycle
-Npra x st pr vdd pmos_lvt nfin=24 l=20n $ restores x within 60 ps at slow
-Nprb pr run vdd vdd pmos_lvt nfin=24 l=20n $ restores x within 60 ps at slow
+* The clock gate sits away from x, because its edge half a cycle in would kick
+* a ramp still running. The fired detector starts the restore two gates before
+* run falls, which the top codes need at slow.
+Npra x run pr vdd pmos_lvt nfin=24 l=20n $ restores x after a late edge at slow
+Nprc x er pr vdd pmos_lvt nfin=16 l=20n $ restores x after a late edge at slow
+Nprb pr st vdd vdd pmos_lvt nfin=32 l=20n $ carries both restore paths
+Npq er e vdd vdd pmos_lvt nfin=2 l=20n $ light load on e
+Nnq er e vss vss nmos_lvt nfin=2 l=20n $ light load on e
 
-* binary bank, each switch scaled with its capacitor so that the off share is alike
+* Binary bank. An idle capacitor still loads x in series with its own node's
+* wire and switch, so each is sized for 0.16 fF a code net of that share.
 C0 x vss {0.05f*cscale} $ sets the code 0 delay with the parasitics
-Cb0 x b0 {0.18f*cscale} $ one code
-Cb1 x b1 {0.36f*cscale} $ two codes
-Cb2 x b2 {0.72f*cscale} $ four codes
-Cb3 x b3 {1.44f*cscale} $ eight codes
-Cb4 x b4 {2.88f*cscale} $ sixteen codes
-Cb5 x b5 {5.76f*cscale} $ thirty-two codes
-Nk0 b0 pb0 vdd vdd pmos_lvt nfin=1 l=20n $ 3 ps time constant with its capacitor
-Nk1 b1 pb1 vdd vdd pmos_lvt nfin=2 l=20n $ 3 ps time constant with its capacitor
-Nk2 b2 pb2 vdd vdd pmos_lvt nfin=4 l=20n $ 3 ps time constant with its capacitor
-Nk3 b3 pb3 vdd vdd pmos_lvt nfin=8 l=20n $ 3 ps time constant with its capacitor
-Nk4 b4 pb4 vdd vdd pmos_lvt nfin=16 l=20n $ 3 ps time constant with its capacitor
-Nk5 b5 pb5 vdd vdd pmos_lvt nfin=32 l=20n $ 3 ps time constant with its capacitor
+Cb0 x b0 {0.263f*cscale} $ one code
+Cb1 x b1 {0.454f*cscale} $ two codes
+Cb2 x b2 {0.82f*cscale} $ four codes
+Cb3 x b3 {1.538f*cscale} $ eight codes
+Cb4 x b4 {2.966f*cscale} $ sixteen codes
+Cb5 x b5 {5.815f*cscale} $ thirty-two codes
+Nk0 b0 pb0 vdd vdd pmos_lvt nfin=1 l=20n $ about 3 ps with its capacitor
+Nk1 b1 pb1 vdd vdd pmos_lvt nfin=2 l=20n $ about 3 ps with its capacitor
+Nk2 b2 pb2 vdd vdd pmos_lvt nfin=4 l=20n $ about 3 ps with its capacitor
+Nk3 b3 pb3 vdd vdd pmos_lvt nfin=8 l=20n $ about 3 ps with its capacitor
+Nk4 b4 pb4 vdd vdd pmos_lvt nfin=16 l=20n $ about 3 ps with its capacitor
+Nk5 b5 pb5 vdd vdd pmos_lvt nfin=32 l=20n $ about 3 ps with its capacitor
 
 * detector, tripping high on the slow ramp
 Npe e x vdd vdd pmos_lvt nfin=4 l=20n $ lifts the trip, steeper ramp there
@@ -51,6 +58,7 @@ Cw6 h vss {cwire*cscale}
 Cw7 pr vss {cwire*cscale}
 Cw8 rm vss {cwire*cscale}
 Cw9 hm vss {cwire*cscale}
+Cw16 er vss {cwire*cscale}
 Cw10 b0 vss {cwire*cscale}
 Cw11 b1 vss {cwire*cscale}
 Cw12 b2 vss {cwire*cscale}

@@ -240,6 +240,27 @@ Deserialiser bench runs at 0.25 ps steps
 Block benches over their share of CI
    The seven block benches other than the preamp's cost about 60 CPU minutes at the three corners. Device evaluation took 75 to 90 % of each run, so the cost follows the time points, and the step caps, not the circuits, set most of them. The reference ladder bench stepped at 10 ps through 180 ns of settled levels (18,038 points) and now caps the step at 100 ps (1,886 points). With that cap Newton failed on the mirror input ib at the fast corner, 14 ps into a code edge, because ngspice enters each edge with a tenth of the last step or of the edge, whichever is shorter, which gave 2 ps there against 1 ps under the 10 ps cap. Each code edge now has a corner at its middle on the same ramp, which holds those steps to 1 ps. The comparator bench went from a 0.25 ps to a 1 ps cap (19,508 to 5,110 points) and the clock bench from 0.5 to 1 ps (6,856 to 3,555), both keeping their output grids. KLU factors the kit cells' parasitic networks of the divider, clock, serialiser and deserialiser benches, and in the divider bench it also cut the Newton iterations from 21,485 to 12,139. The driver bench starts its pattern at 0, since its first symbol holds the operating point and is flat from the start, and keeps its 2 ps cap and KLU (9,551 to 8,051 points). At typical, slow and the cold slow crossing the reference voltages moved by less than 0.0003 mV, delays and edges by less than 0.05 ps, the comparator's latch energy by 0.006 fJ and the driver's figures not at all. Larger caps moved figures beyond that. A 2 ps cap moved the clock edge by 0.23 ps, and 3 and 4 ps caps moved the deserialiser's clock-to-output by 0.2 and 0.5 ps and its supply current by 0.3 and 0.6 %. The deserialiser bench therefore keeps its 2 ps cap, and a looser ``abstol`` did not reduce its iterations. Run side by side with the old decks at typical on a shared machine, the seven benches took 468 CPU s against 842, the most of it in the deserialiser (155 against 194) and driver (91 against 111) benches.
 
+Sampling-phase trim
+-------------------
+
+A ramp from the reference current spread with the die
+   The first trim charged a switched capacitance from a copy of the 20 µA reference and detected the ramp with an inverter. The PMOS mirror needed 0.53 V of gate drive, so it and its series switch left saturation as the ramp rose, and codes 0 to 32 spanned 90 ps at fast against 127 ps at typical. An 80 nm NMOS sink like the bias block's, 40 µA with its switch below it, kept its current, but codes 0 to 32 still spanned 103, 121 and 144 ps at fast, typical and slow, and the fixed stages (a start gate, a slow detector edge and a four-stage output latch) gave 71 to 114 ps at code 0 (a deck of the trim alone, driven by kit inverters). Both spread into the crossed skew, since the copy behind clkrep carries them too. The ramp now discharges through a resistor, whose R·C is 0.98 of typical at both slow and fast, the clock edge itself starts it, and two stages follow the detector. Codes 0 to 32 then spanned 69, 72 and 67 ps at fast, typical and slow with a 3 fF load.
+
+Top codes compressed at slow
+   With a 16-fin restore pair and a 0.3 fF unit, the restore after a late edge left the ramp node at 0.84 of vdd at code 63 at slow, and the upper half range was 42 ps against 65 ps below. The unit went to 0.18 fF and the restore pair to 24 fins a side. In the receive path the upper half at slow was still 44 ps against 72 ps below, with the delay at code 63 near 220 ps from the preamp. The resistor went from 19 to 14 kΩ, which leaves the restore more of the cycle, and the fired detector now opens a second 16-fin restore path two gates before run falls. The top steps at slow are 1.3 to 1.5 ps against 1.7 to 2.2 ps below, and the upper half range is 49 ps.
+
+Ramp kicked by the clock's falling edge
+   The restore pair's clock-gated PMOS sat on the ramp node, so cki falling half a cycle in kicked every ramp still running. Above the mid code the steps were 0.7 to 1.6 ps at fast against 2 to 2.5 ps below, and the upper half range was 52 ps against 86 ps. The clock-gated device now sits on the supply side of the pair, behind the run-gated one.
+
+Large steps at the bank's carries
+   An idle capacitor still loads the ramp node in series with its own node's wire and switch, a larger share for the small capacitors, so the small bits weighed less than their part. Codes 15 to 16 and 31 to 32 stepped 6.2 and 6.6 ps at slow and 7.0 ps at fast against a mean of 2.3 ps. Each capacitor is now sized so that its net weight is 0.16 fF a code with that share taken out.
+
+Duty after the trim
+   The late edge of each output waits for the other side's pull-up, one stage more than the sampling edge, and the duty of ck was 50.72, 51.28 and 50.40 % at typical, slow and fast. The pull-ups went from 6 to 8 fins, the inverters that drive them from 3 to 4 and the driver NMOS from 10 to 12.
+
+Block bench over its CPU
+   Two clock periods a code with the receive load cost 285 CPU s at slow. One and a half periods a code, measuring ck's ramp on even codes and ckb's on odd ones, cost 184 s but put the two edges' offset of about 2 ps into every step. The bench measures ck alone over two periods a code. Its first code, measured 1.4 ns in, stepped 6.8 ps to the next at slow because the clock receiver had not settled, so the codes now start at 2.17 ns.
+
 Lane
 ----
 
