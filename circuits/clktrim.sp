@@ -1,12 +1,12 @@
 * sampling-phase delay trim
-* One edge of the clock: the node x is held at vdd, then discharged through a
-* resistor into a switched capacitance until the detector inverter trips. The
-* delay is about R*C, and the corners pair rscale with an opposite cscale, so it
-* spreads far less than an inverter's delay.
+* Each clock edge lets the node x, held at vdd, discharge through a resistor
+* into a switched capacitance until the detector inverter trips. The delay is
+* about R*C, and the corners pair rscale with an opposite cscale, so it spreads
+* far less than an inverter's delay.
 .subckt clktrim_ramp vdd vss st stb p0 p1 p2 p3 p4 p5 pb0 pb1 pb2 pb3 pb4 pb5 e ef
 * discharge, started by the clock edge itself and held by run
 Rd x s {14k*rscale} $ sets about 1.8 ps a code with the bank
-Nst s st vss vss nmos_lvt nfin=4 l=20n $ small against 19k
+Nst s st vss vss nmos_lvt nfin=4 l=20n $ small against 14k
 Nsh s run vss vss nmos_lvt nfin=4 l=20n $ holds the discharge past the half cycle
 * The clock gate sits away from x, because its edge half a cycle in would kick
 * a ramp still running. The fired detector starts the restore two gates before
@@ -26,12 +26,12 @@ Cb2 x b2 {0.82f*cscale} $ four codes
 Cb3 x b3 {1.538f*cscale} $ eight codes
 Cb4 x b4 {2.966f*cscale} $ sixteen codes
 Cb5 x b5 {5.815f*cscale} $ thirty-two codes
-Nk0 b0 pb0 vdd vdd pmos_lvt nfin=1 l=20n $ about 3 ps with its capacitor
-Nk1 b1 pb1 vdd vdd pmos_lvt nfin=2 l=20n $ about 3 ps with its capacitor
-Nk2 b2 pb2 vdd vdd pmos_lvt nfin=4 l=20n $ about 3 ps with its capacitor
-Nk3 b3 pb3 vdd vdd pmos_lvt nfin=8 l=20n $ about 3 ps with its capacitor
-Nk4 b4 pb4 vdd vdd pmos_lvt nfin=16 l=20n $ about 3 ps with its capacitor
-Nk5 b5 pb5 vdd vdd pmos_lvt nfin=32 l=20n $ about 3 ps with its capacitor
+Nk0 b0 pb0 vdd vdd pmos_lvt nfin=1 l=20n $ fins scaled with its capacitor
+Nk1 b1 pb1 vdd vdd pmos_lvt nfin=2 l=20n $ fins scaled with its capacitor
+Nk2 b2 pb2 vdd vdd pmos_lvt nfin=4 l=20n $ fins scaled with its capacitor
+Nk3 b3 pb3 vdd vdd pmos_lvt nfin=8 l=20n $ fins scaled with its capacitor
+Nk4 b4 pb4 vdd vdd pmos_lvt nfin=16 l=20n $ fins scaled with its capacitor
+Nk5 b5 pb5 vdd vdd pmos_lvt nfin=32 l=20n $ fins scaled with its capacitor
 
 * detector, tripping high on the slow ramp
 Npe e x vdd vdd pmos_lvt nfin=4 l=20n $ lifts the trip, steeper ramp there
@@ -97,9 +97,9 @@ Nnxn yb y vss vss nmos_lvt nfin=1 l=20n $ weak keeper
 Npxn yb y vdd vdd pmos_lvt nfin=1 l=20n $ weak keeper
 
 * clock drivers, as clkbuf's
-Nn3p ckb yb vss vss nmos_lvt nfin=12 l=20n $ hastens the late edge for duty
+Nn3p ckb yb vss vss nmos_lvt nfin=11 l=20n $ hastens the late edge for duty
 Np3p ckb yb vdd vdd pmos_lvt nfin=8 l=20n $ 6 ps edge into the loads
-Nn3n ck y vss vss nmos_lvt nfin=12 l=20n $ hastens the late edge for duty
+Nn3n ck y vss vss nmos_lvt nfin=11 l=20n $ hastens the late edge for duty
 Np3n ck y vdd vdd pmos_lvt nfin=8 l=20n $ 6 ps edge into the loads
 
 Cw1 cki vss {cwire*cscale}
