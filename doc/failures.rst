@@ -256,7 +256,7 @@ Large steps at the bank's carries
    An idle capacitor still loads the ramp node in series with its own node's wire and switch, a larger share for the small capacitors, so the small bits weighed less than their part. Codes 15 to 16 and 31 to 32 stepped 6.2 and 6.6 ps at slow and 7.0 ps at fast against a mean of 2.3 ps. Each capacitor is now sized so that its net weight is 0.16 fF a code with that share taken out.
 
 Duty after the trim
-   The late edge of each output waits for the other side's pull-up, one stage more than the sampling edge, and the duty of ck was 50.72, 51.28 and 50.40 % at typical, slow and fast. The pull-ups went from 6 to 8 fins, the inverters that drive them from 3 to 4 and the driver NMOS from 10 to 12.
+   The late edge of each output waits for the other side's pull-up, one stage more than the sampling edge, and the duty of ck was 50.72, 51.28 and 50.40 % at typical, slow and fast. The pull-ups went from 6 to 8 fins, the inverters that drive them from 3 to 4 and the driver NMOS from 10 to 11, and the duty is 49.93, 50.26 and 49.81 %.
 
 Block bench over its CPU
    Two clock periods a code with the receive load cost 285 CPU s at slow. One and a half periods a code, measuring ck's ramp on even codes and ckb's on odd ones, cost 184 s but put the two edges' offset of about 2 ps into every step. The bench measures ck alone over two periods a code. Its first code, measured 1.4 ns in, stepped 6.8 ps to the next at slow because the clock receiver had not settled, so the codes now start at 2.17 ns.
