@@ -122,8 +122,8 @@ The plan's second review, of the sampling-phase trim and word alignment, gave fi
      - high
      - An eye wider than the phase sweep leaves 12 ps of crossed skew and raises no flag at a skew beyond the trim.
      - Windows measured with the sign threshold stepped above and below zero, centres averaged; a window touching a sweep end flags the pair.
-     - model cases at skews of 0, ±20 and ±40 ps; cocotb case beyond the range
-     - not built yet (logic-phase-search, sampling-phase-crossed-dies in signoff/pending)
+     - model cases at skews of 0, ±20 and ±40 ps; cocotb cases phase_found_from_late_sample, phase_found_from_early_sample, skew_beyond_trim_range and window_wider_than_sweep
+     - phase search built in the RTL (logic_bench row); crossed dies not yet (sampling-phase-crossed-dies in signoff/pending)
    * - P3
      - high
      - The delay trim's own mid-code delay spreads with process and adds to the crossed skew.
@@ -134,7 +134,7 @@ The plan's second review, of the sampling-phase trim and word alignment, gave fi
      - medium
      - With the checkers held through the searches, a transmitter reset during a search leaves the pair trained off centre with no flag.
      - Each search ends with a final check (reseed at the kept codes, 32 clean words on every slot), else one return to the lock wait, then the flag.
-     - cocotb cases tx_reset_during_search, clock_stop_during_search, tx_reset_in_both_searches
+     - cocotb cases tx_reset_during_search and clock_stop_during_search (in the phase search), tx_reset_late_in_reference_search, clock_stop_late_in_reference_search, tx_reset_in_both_searches
      - built; logic_bench row
    * - P5
      - low

@@ -1,11 +1,11 @@
 module ref_search #(
   parameter int SETTLE_WORDS = 4,
-  parameter int COARSE_WORDS = 10,
+  parameter int COARSE_WORDS = 6,
   parameter int COARSE_SPAN = 60,
   parameter int COARSE_STEP = 4,
   parameter int ERROR_BAR = 1,
-  parameter int CONVERGE_WORDS = 128,
-  parameter int AVERAGE_WORDS = 512,
+  parameter int CONVERGE_WORDS = 64,
+  parameter int AVERAGE_WORDS = 256,
   parameter int POSITIVE_STEP_D1 = 12,
   parameter int POSITIVE_STEP_D2 = 22,
   parameter int SIGN_ERROR_WORDS = 4
@@ -153,7 +153,8 @@ module ref_search #(
         word_count <= point_end ? 10'd0 : word_count + 10'd1;
 
         // The sign thresholds stay put, so A errors mean the sequence was lost (a transmitter
-        // reset or a clock stop); the search still runs to its end and the final check sees it.
+        // reset or a clock stop); the search then ends at once and the final check sends the pair
+        // back to the lock wait.
         if (measuring && errors_valid && a_errors != 16'h0 && sign_errors != 3'(SIGN_ERROR_WORDS))
           sign_errors <= sign_errors + 3'd1;
 
@@ -219,6 +220,12 @@ module ref_search #(
                 positive[c] <= 7'd0;
             end
           end
+        end
+
+        if (sign_errors == 3'(SIGN_ERROR_WORDS)) begin
+          running <= 1'b0;
+          finishing <= 1'b0;
+          done <= 1'b1;
         end
       end else if (finishing) begin
         // each threshold to the middle of its own window, half codes rounded up; a positive

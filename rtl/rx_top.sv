@@ -14,6 +14,7 @@ module rx_top #(
   output logic [2*PAIRS-1:0]    mode,
   output logic [5*PAIRS-1:0]    reference,
   output logic [42*PAIRS-1:0]   trim,
+  output logic [6*PAIRS-1:0]    phase,
   output logic                  word_clk,
   output logic [16*PAIRS-1:0]   data_a,
   output logic [16*PAIRS-1:0]   data_b,
@@ -98,9 +99,18 @@ module rx_top #(
     logic [1:0] pair_mode;
     logic [41:0] cal_codes;
     logic [5:0] flagged;
+    logic centre;
+    logic phase_start;
+    logic phase_done;
+    logic phase_valid;
+    logic phase_flag;
+    logic [13:0] sign_codes;
+    logic [5:0] pair_phase;
+    logic reference_stage;
     logic search_start;
     logic search_done;
     logic search_valid;
+    logic reference_valid;
     logic [27:0] search_codes;
     logic [4:0] pair_reference;
     logic [2:0] state;
@@ -175,6 +185,22 @@ module rx_top #(
       .flagged(flagged)
     );
 
+    phase_search sampling (
+      .clk(word_clk),
+      .rst(word_rst),
+      .centre(centre),
+      .start(phase_start),
+      .calibrated(cal_codes[13:0]),
+      .a_errors(errors_a),
+      .errors_valid(valid_a),
+      .sign_codes(sign_codes),
+      .phase(pair_phase),
+      .running(),
+      .done(phase_done),
+      .valid(phase_valid),
+      .flag(phase_flag)
+    );
+
     ref_search search (
       .clk(word_clk),
       .rst(word_rst),
@@ -186,8 +212,10 @@ module rx_top #(
       .errors_valid(valid_a && valid_b),
       .codes(search_codes),
       .done(search_done),
-      .valid(search_valid)
+      .valid(reference_valid)
     );
+
+    assign search_valid = phase_valid && reference_valid;
 
     sequencer control (
       .word_clk(word_clk),
@@ -203,11 +231,16 @@ module rx_top #(
       .locked(locked_a && locked_b),
       .errors_valid(valid_a && valid_b),
       .errors(|{errors_a, errors_b}),
+      .phase_done(phase_done),
+      .phase_valid(phase_valid),
       .search_done(search_done),
       .search_valid(search_valid),
       .aligned(aligned),
       .cal_start(cal_start),
+      .centre(centre),
+      .phase_start(phase_start),
       .search_start(search_start),
+      .reference_stage(reference_stage),
       .reseed(reseed),
       .hold(hold),
       .arm(arm),
@@ -218,9 +251,10 @@ module rx_top #(
       .timed_out(timed_out)
     );
 
-    // the magnitude comparators take the search codes from the search on
-    assign codes[13:0] = cal_codes[13:0];
-    assign codes[41:14] = state >= 3'd3 ? search_codes : cal_codes[41:14];
+    // the sign comparators take the phase search's stepped codes while it runs, and the magnitude
+    // comparators the reference search's codes from its start
+    assign codes[13:0] = sign_codes;
+    assign codes[41:14] = reference_stage ? search_codes : cal_codes[41:14];
 
     // outputs to the comparators and the deserialiser
     always_ff @(posedge word_clk or posedge word_rst)
@@ -229,15 +263,17 @@ module rx_top #(
         mode[2 * p +: 2] <= 2'b00;
         reference[5 * p +: 5] <= 5'd0;
         trim[42 * p +: 42] <= 42'h0;
+        phase[6 * p +: 6] <= 6'd32;
       end else begin
         cal[p] <= pair_cal;
         mode[2 * p +: 2] <= pair_mode;
         reference[5 * p +: 5] <= pair_reference;
+        phase[6 * p +: 6] <= pair_phase;
         for (int c = 0; c < 6; c++)
           trim[42 * p + 7 * c +: 7] <= sign_magnitude(codes[7 * c +: 7]);
       end
 
-    assign pair_status[32 * p +: 32] = {7'h0, pair_reference, shift, aligned, found, flagged,
+    assign pair_status[32 * p +: 32] = {phase_flag, pair_phase, pair_reference, shift, aligned, found, flagged,
                                          fail, search_valid, retried, timed_out, locked_a && locked_b, state};
     assign counts[256 * p +: 256] = {counts_b, counts_a};
   end

@@ -14,11 +14,16 @@ module sequencer #(
   input  logic        locked,
   input  logic        errors_valid,
   input  logic        errors,
+  input  logic        phase_done,
+  input  logic        phase_valid,
   input  logic        search_done,
   input  logic        search_valid,
   input  logic        aligned,
   output logic        cal_start,
+  output logic        centre,
+  output logic        phase_start,
   output logic        search_start,
+  output logic        reference_stage,
   output logic        reseed,
   output logic        hold,
   output logic        arm,
@@ -106,7 +111,10 @@ module sequencer #(
       entry_toggle <= 1'b0;
       retried <= 1'b0;
       cal_start <= 1'b0;
+      centre <= 1'b0;
+      phase_start <= 1'b0;
       search_start <= 1'b0;
+      reference_stage <= 1'b0;
       reseed <= 1'b0;
       hold <= 1'b0;
       arm <= 1'b0;
@@ -115,6 +123,8 @@ module sequencer #(
       clean_words <= 6'd0;
     end else begin
       cal_start <= 1'b0;
+      centre <= 1'b0;
+      phase_start <= 1'b0;
       search_start <= 1'b0;
       reseed <= 1'b0;
       arm <= 1'b0;
@@ -127,11 +137,16 @@ module sequencer #(
         entry_toggle <= !entry_toggle;
         retried <= 1'b0;
         hold <= 1'b0;
+        reference_stage <= 1'b0;
         reference <= 5'd0;
         cal_start <= 1'b1;
+        centre <= 1'b1;
       end else if (timeout_event && entry_age == 2'd3 && state != MISSION && state != FAIL && state != IDLE) begin
         entry_toggle <= !entry_toggle;
         hold <= 1'b0;
+        reference_stage <= 1'b0;
+        // a time-out in the search stops the phase search and returns the phase to the mid code
+        centre <= state == SEARCH;
         if (give_up) begin
           state <= FAIL;
         end else begin
@@ -160,10 +175,16 @@ module sequencer #(
               entry_toggle <= !entry_toggle;
               state <= SEARCH;
               hold <= 1'b1;
-              search_start <= 1'b1;
+              reference_stage <= 1'b0;
+              phase_start <= 1'b1;
             end
           SEARCH:
-            if (search_done) begin
+            // The phase search comes first, so that the reference search starts from the found phase;
+            // a phase search without a valid window skips the reference search.
+            if (!reference_stage && phase_done && phase_valid) begin
+              reference_stage <= 1'b1;
+              search_start <= 1'b1;
+            end else if (reference_stage ? search_done : phase_done) begin
               // final check at the kept codes
               entry_toggle <= !entry_toggle;
               state <= CHECK;
@@ -176,6 +197,7 @@ module sequencer #(
             if (wait_words == 2'd0 && errors_valid) begin
               if (errors || (clean_words == 6'(CHECK_WORDS - 1) && !search_valid)) begin
                 entry_toggle <= !entry_toggle;
+                reference_stage <= 1'b0;
                 if (retried) begin
                   state <= FAIL;
                 end else begin

@@ -64,7 +64,7 @@ def reset_unknowns(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sildual.logic")
-    parser.add_argument("--case", type=Path, default=CASE)
+    parser.add_argument("--case", type=Path, default=Path(os.environ.get("SILDUAL_CASE", CASE)))
     parser.add_argument("--testcase", help="run only the cocotb cases of this name")
     arguments = parser.parse_args(argv)
     folder = work_folder()

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 BENCH = ROOT / "tests" / "logic"
 MODULES = ["sildual_pkg", "clock_monitor", "die_clocks", "prbs_generator", "prbs_checker", "tx16to4", "rx4to16",
-           "offset_cal", "ref_search", "sequencer", "regs", "tx_top", "rx_top"]
+           "offset_cal", "phase_search", "ref_search", "sequencer", "regs", "tx_top", "rx_top"]
 COMPARATORS = ("s0", "s1", "u0", "u1", "l0", "l1")
 LIMIT_WORDS = 6000
 TRACE_WORDS = 4
@@ -124,7 +124,9 @@ async def training_run(dut):
         pairs.append({
             "trims": await bench.trims(p),
             "ref_code": fields["reference"],
-            "flags": {"fail": bool(fields["fail"]), "timed_out": bool(fields["timed_out"]),
+            "phase_code": fields["phase_code"],
+            "flags": {"fail": bool(fields["fail"]), "phase": bool(fields["phase_flag"]),
+                      "timed_out": bool(fields["timed_out"]),
                       "retried": bool(fields["retried"]), "search_valid": bool(fields["search_valid"]),
                       "calibration": {name: bool((fields["cal_flags"] >> c) & 1) for c, name in enumerate(COMPARATORS)}},
             "state": fields["state"],

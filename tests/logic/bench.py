@@ -38,7 +38,8 @@ def pair_fields(word):
     return {"state": STATES[word & 7], "locked": (word >> 3) & 1, "timed_out": (word >> 4) & 1,
             "retried": (word >> 5) & 1, "search_valid": (word >> 6) & 1, "fail": (word >> 7) & 1,
             "cal_flags": (word >> 8) & 0x3F, "found": (word >> 14) & 1, "aligned": (word >> 15) & 1,
-            "shift": (word >> 16) & 0xF, "reference": (word >> 20) & 0x1F}
+            "shift": (word >> 16) & 0xF, "reference": (word >> 20) & 0x1F, "phase_code": (word >> 25) & 0x3F,
+            "phase_flag": (word >> 31) & 1}
 
 
 class Bench:
@@ -85,7 +86,8 @@ class Bench:
         while True:
             await RisingEdge(dut.ck2rx)
             q_a, q_b = self.lane.receive(int(dut.rx_cal.value), int(dut.rx_mode.value),
-                                         int(dut.rx_reference.value), int(dut.rx_trim.value))
+                                         int(dut.rx_reference.value), int(dut.rx_trim.value),
+                                         int(dut.rx_phase.value))
             dut.rx_q_a.value = q_a
             dut.rx_q_b.value = q_b
 
@@ -274,7 +276,9 @@ class Bench:
         trim = int(dut.rx_trim.value)
         reference = int(dut.rx_reference.value)
         cal = int(dut.rx_cal.value)
+        phase = int(dut.rx_phase.value)
         return {"word_clock": round(self.word_clocks(), 1),
                 "pairs": [{"cal": (cal >> p) & 1, "reference": (reference >> (5 * p)) & 0x1F,
+                           "phase": (phase >> (6 * p)) & 0x3F,
                            "codes": [signed_trim((trim >> (42 * p + 7 * c)) & 0x7F) for c in range(6)]}
                           for p in range(PAIRS)]}

@@ -1,14 +1,16 @@
-import copy
 import os
+import re
 from pathlib import Path
 
 import cocotb
 from cocotb.triggers import Timer
 
 from bench import CONTROL, MARKER_A, PAIRS, Bench, load_case
+from lane_model import Sampling
 from sildual import comparators
 
 CASE = Path(os.environ.get("SILDUAL_CASE", Path(__file__).resolve().parents[1] / "cases" / "training_synthetic.json"))
+PHASE_SEARCH = Path(__file__).resolve().parents[2] / "rtl" / "phase_search.sv"
 BUDGET_WORDS = 4096
 NAMES = ("s0", "s1", "u0", "u1", "l0", "l1")
 MAGNITUDE = ("u0", "u1", "l0", "l1")
@@ -56,11 +58,82 @@ def tolerance_mv(case, pair, name):
     return 2 * step + 1.0
 
 
+def sign_step():
+    found = re.findall(r"^\s*parameter int SIGN_STEP = (\d+)", PHASE_SEARCH.read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise AssertionError(f"{PHASE_SEARCH.name} gives SIGN_STEP {len(found)} times")
+    return int(found[0])
+
+
+def sign_window(sampling, phase, threshold_mv, step_ps=0.5):
+    """Open stretch (ps from the grid's centre) of one phase's sign eye at a threshold, worst case of the
+    cursors, around the grid's middle."""
+    def open_at(instant):
+        c = sampling.cursors(instant)[phase]
+        f = c["first"]
+        low = high = 0.0
+        for j, (a, b) in enumerate(zip(c["a"], c["b"])):
+            if j != f:
+                low += min(a + b, a, -a, -a - b)
+                high += max(a + b, a, -a, -a - b)
+        crosstalk = sum(abs(x) for x in c["x"])
+        return c["a"][f] + low - crosstalk > threshold_mv and -c["a"][f] + high + crosstalk < threshold_mv
+
+    centre = 0.0
+    if not open_at(centre):
+        raise AssertionError(f"phase {phase}: the sign eye is shut at {threshold_mv:+.1f} mV at the grid's centre")
+    left = right = centre
+    while left - step_ps >= sampling.offsets[0] and open_at(left - step_ps):
+        left -= step_ps
+    while right + step_ps <= sampling.offsets[-1] and open_at(right + step_ps):
+        right += step_ps
+    return left, right
+
+
+def phase_band(case, pair):
+    """Sampling instants that centre the sign eye, and the tolerance.
+
+    The search centres each phase's window at the sign thresholds stepped by SIGN_STEP codes; with the
+    line's noise an edge shows a little outside the worst-case edge, so for an eye that is not symmetric
+    in time the centre lies between that of the open eye at zero and that at the step. The tolerance is
+    half a trim step for the rounding of the mean of eight edges and one step for an edge that noise
+    moves by a code."""
+    sampling = Sampling(case["sampling"])
+    tables = case["pairs"][pair]["comparators"]
+    centres = []
+    for level in ("zero", "step"):
+        middles = []
+        for phase in (0, 1):
+            table = tables[f"s{phase}"]["trip_ref0_mv"]
+            code = comparators.sar(lambda c: 1 if table[c + 63] < 0 else 0, 1)[0]
+            for sign in (1, -1):
+                shifted = max(-63, min(63, code + sign * sign_step())) if level == "step" else code
+                left, right = sign_window(sampling, phase, table[shifted + 63])
+                middles.append(0.5 * (left + right))
+        centres.append(sum(middles) / len(middles))
+    trim = sampling.trim_ps
+    step = max(abs(trim[k + 1] - trim[k]) for k in range(63))
+    return min(centres), max(centres), 1.5 * step
+
+
+def phase_error_ps(case, pair, code):
+    """Sampling instant at the found code less the nearest end of the centring band, 0 inside it."""
+    sampling = Sampling(case["sampling"])
+    instant = float(case["pairs"][pair]["skew_ps"]) + sampling.trim_ps[code]
+    low, high, _ = phase_band(case, pair)
+    return instant - low if instant < low else instant - high if instant > high else 0.0
+
+
 async def check_trained(bench, case, pairs=range(PAIRS)):
     for p in pairs:
         fields = await bench.pair_status(p)
         assert fields["state"] == "mission" and not fields["fail"], f"pair {p}: {fields}, states {bench.states[p]}"
         assert fields["reference"] == 16, f"pair {p}: reference code {fields['reference']}"
+        assert not fields["phase_flag"], f"pair {p}: phase flag raised, {fields}"
+        low, high, limit = phase_band(case, p)
+        error = phase_error_ps(case, p, fields["phase_code"])
+        assert abs(error) <= limit, (f"pair {p}: phase code {fields['phase_code']} samples {error:+.1f} ps outside "
+                                     f"the sign eye's centre {low:+.1f} to {high:+.1f} ps (limit {limit:.1f})")
         codes = await bench.trims(p)
         for name, error in threshold_errors(bench, p, codes).items():
             limit = tolerance_mv(case, p, name)
@@ -72,7 +145,18 @@ async def trained(dut, **options):
     bench = await start(dut, **options)
     words = await bench.train(limit_words=BUDGET_WORDS)
     assert words is not None, "training did not end inside the budget"
+    dut._log.info("every pair in mission or flagged by word clock %s", bench.mission_words() or round(words))
     return bench, words
+
+
+def skewed(case, skews, trim_ps_per_code=None):
+    """The case with each pair's sampling instant at mid code moved, and a trim of another step."""
+    for p, skew in enumerate(skews):
+        case["pairs"][p]["skew_ps"] = float(skew)
+    if trim_ps_per_code is not None:
+        sampling = case["sampling"]
+        sampling["trim_ps"] = [trim_ps_per_code * (code - sampling["mid_code"]) for code in range(64)]
+    return case
 
 
 @bench_case
@@ -308,17 +392,17 @@ async def tx_mission_late(dut):
     await check_aligned(bench)
 
 
-async def disturb_search(bench, action):
+async def disturb_search(bench, action, after_words=300):
     while (await bench.pair_status(0))["state"] != "search":
         await bench.wait_words(16)
-    await bench.wait_words(300)
+    await bench.wait_words(after_words)
     await action()
 
 
-async def retrained_after_disturbance(dut, disturbance):
+async def retrained_after_disturbance(dut, disturbance, after_words=300):
     case = synthetic()
     bench = await start(dut, case=case)
-    await disturb_search(bench, lambda: disturbance(bench))
+    await disturb_search(bench, lambda: disturbance(bench), after_words)
     words = await bench.train(limit_words=BUDGET_WORDS)
     assert words is not None and words <= BUDGET_WORDS
     await check_trained(bench, case)
@@ -326,16 +410,35 @@ async def retrained_after_disturbance(dut, disturbance):
         assert (await bench.pair_status(p))["retried"], f"pair {p} did not return to the lock wait"
 
 
+# the phase search takes about 700 word clocks from the start of the search, and the reference search
+# about 1,000 after it
+REFERENCE_SEARCH_WORDS = 1600
+
+
 @bench_case
 async def tx_reset_during_search(dut):
-    """A TX reset in the middle of the search fails the final check once; the retry trains every pair."""
+    """A TX reset in the middle of the phase search fails the final check once; the retry trains every pair."""
     await retrained_after_disturbance(dut, lambda bench: bench.reset_tx(20))
 
 
 @bench_case
 async def clock_stop_during_search(dut):
-    """A 20-word stop of the forwarded clock in the middle of the search is caught by the final check."""
+    """A 20-word stop of the forwarded clock in the middle of the phase search is caught by the final check."""
     await retrained_after_disturbance(dut, lambda bench: bench.stop_rx_clock(20))
+
+
+@bench_case
+async def tx_reset_late_in_reference_search(dut):
+    """A TX reset near the end of the reference search ends it early; the retry still reaches mission in
+    budget."""
+    await retrained_after_disturbance(dut, lambda bench: bench.reset_tx(20), REFERENCE_SEARCH_WORDS)
+
+
+@bench_case
+async def clock_stop_late_in_reference_search(dut):
+    """A 20-word stop of the forwarded clock near the end of the reference search; the retry still reaches
+    mission in budget."""
+    await retrained_after_disturbance(dut, lambda bench: bench.stop_rx_clock(20), REFERENCE_SEARCH_WORDS)
 
 
 @bench_case
@@ -363,3 +466,54 @@ async def offset_beyond_trim_range(dut):
     fields = await bench.pair_status(5)
     assert fields["fail"] and fields["cal_flags"] == 1 << NAMES.index("u1"), fields
     await check_trained(bench, case, pairs=[p for p in range(PAIRS) if p != 5])
+
+
+@bench_case
+async def phase_found_from_late_sample(dut):
+    """Every pair samples about 40 ps late at mid code: the phase search moves each to the sign eye's centre
+    and the magnitude thresholds are centred there."""
+    case = skewed(synthetic(), [40.0 - p for p in range(PAIRS)], trim_ps_per_code=3.0)
+    bench, _ = await trained(dut, case=case)
+    await check_trained(bench, case)
+    dut._log.info("phase codes %s", [(await bench.pair_status(p))["phase_code"] for p in range(PAIRS)])
+
+
+@bench_case
+async def phase_found_from_early_sample(dut):
+    """Every pair samples about 40 ps early at mid code."""
+    case = skewed(synthetic(), [-40.0 + p for p in range(PAIRS)], trim_ps_per_code=3.0)
+    bench, _ = await trained(dut, case=case)
+    await check_trained(bench, case)
+    dut._log.info("phase codes %s", [(await bench.pair_status(p))["phase_code"] for p in range(PAIRS)])
+
+
+@bench_case
+async def skew_beyond_trim_range(dut):
+    """Pair 3 samples beyond what a narrow trim takes back: it is flagged, by its phase flag or by the lock
+    time-out where the sample at mid code falls outside the eye, and the other seven train. The trim's range
+    is the open sign eye's widest edge and 6 ps, and the skew that range and 15 ps."""
+    case = synthetic()
+    sampling = Sampling(case["sampling"])
+    reach = max(abs(edge) for phase in (0, 1) for edge in sign_window(sampling, phase, 0.0)) + 6.0
+    per_code = reach / (64 - case["sampling"]["mid_code"] - 1)
+    skewed(case, [reach + 15.0 if p == 3 else 0.0 for p in range(PAIRS)], trim_ps_per_code=per_code)
+    bench, _ = await trained(dut, case=case)
+    fields = await bench.pair_status(3)
+    assert fields["fail"] and fields["state"] == "fail" and (fields["phase_flag"] or fields["timed_out"]), fields
+    dut._log.info("trim %.2f ps a code; pair 3 at %+.1f ps flagged by %s", per_code, reach + 15.0,
+                  "its phase flag" if fields["phase_flag"] else "the lock time-out")
+    await check_trained(bench, case, pairs=[p for p in range(PAIRS) if p != 3])
+
+
+@bench_case
+async def window_wider_than_sweep(dut):
+    """With a trim of 0.2 ps a code every window touches both ends of the sweep: each pair retries once and
+    is flagged with its phase flag."""
+    case = skewed(synthetic(), [0.0] * PAIRS, trim_ps_per_code=0.2)
+    bench, _ = await trained(dut, case=case)
+    for p in range(PAIRS):
+        fields = await bench.pair_status(p)
+        assert fields["fail"] and fields["phase_flag"] and fields["retried"] and not fields["timed_out"], \
+            f"pair {p}: {fields}"
+        assert [state for _, state in bench.states[p]] == ["calibrate", "lock", "search", "check", "lock", "search",
+                                                          "check", "fail"], f"pair {p}: {bench.states[p]}"

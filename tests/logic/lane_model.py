@@ -1,3 +1,4 @@
+import bisect
 import random
 
 COMPARATORS = ("s0", "s1", "u0", "u1", "l0", "l1")
@@ -20,10 +21,70 @@ def trim_code(bits):
     return magnitude if bits & 0x40 else -magnitude
 
 
+class Sampling:
+    """Cursors of both phases over the sampling instant, from the case's grid, on one frame of cursor
+    positions so that neighbouring points can be interpolated."""
+
+    NAMES = ("a", "b", "x")
+
+    def __init__(self, sampling):
+        try:
+            offsets = [float(v) for v in sampling["offsets_ps"]]
+            points = sampling["phases"]
+            self.trim_ps = [float(v) for v in sampling["trim_ps"]]
+            self.mid_code = int(sampling["mid_code"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise ValueError(f"sampling grid is missing or garbled: {error!r}") from None
+        if len(offsets) < 2 or any(b <= a for a, b in zip(offsets, offsets[1:])):
+            raise ValueError("sampling offsets must be at least two, rising")
+        if len(points) != len(offsets) or any(len(point) != 2 for point in points):
+            raise ValueError("sampling grid needs both phases at every offset")
+        if len(self.trim_ps) != 64 or self.trim_ps[self.mid_code] != 0.0:
+            raise ValueError("trim table needs 64 delays, zero at the mid code")
+        self.offsets = offsets
+        self.first = max(int(phase["first"]) for point in points for phase in point)
+        size = self.first + max(len(phase["a"]) - int(phase["first"]) for point in points for phase in point)
+        self.table = []
+        for point in points:
+            aligned = []
+            for phase in point:
+                shift = self.first - int(phase["first"])
+                cursors = {}
+                for name in self.NAMES:
+                    values = [0.0] * size
+                    for j, value in enumerate(phase.get(name, [])):
+                        values[shift + j] = float(value)
+                    cursors[name] = values
+                aligned.append(cursors)
+            self.table.append(aligned)
+
+    def cursors(self, instant_ps):
+        """Both phases' cursors at an instant from the eye centre, linear between grid points and held
+        beyond its ends."""
+        offsets = self.offsets
+        if instant_ps <= offsets[0]:
+            return [dict(phase, first=self.first) for phase in self.table[0]]
+        if instant_ps >= offsets[-1]:
+            return [dict(phase, first=self.first) for phase in self.table[-1]]
+        k = bisect.bisect_right(offsets, instant_ps) - 1
+        weight = (instant_ps - offsets[k]) / (offsets[k + 1] - offsets[k])
+        phases = []
+        for before, after in zip(self.table[k], self.table[k + 1]):
+            phase = {name: [(1 - weight) * u + weight * v for u, v in zip(before[name], after[name])]
+                     for name in self.NAMES}
+            phases.append(phase | {"first": self.first})
+        return phases
+
+
 class Pair:
-    def __init__(self, entry, index):
+    def __init__(self, entry, index, sampling):
         self.index = index
-        self.phases = entry["phases"]
+        self.sampling = sampling
+        self.skew_ps = float(entry["skew_ps"])
+        self.by_code = {}
+        self.code = None
+        self.phases = None
+        self.at_code(sampling.mid_code)
         self.tables = {}
         for name in COMPARATORS:
             tables = entry["comparators"][name]
@@ -38,6 +99,17 @@ class Pair:
             next(aggressor)
         self.aggressor = aggressor
         self.g = []
+
+    def instant_ps(self, code):
+        """Sampling instant at a phase code, from the eye centre."""
+        return self.skew_ps + self.sampling.trim_ps[code]
+
+    def at_code(self, code):
+        if code != self.code:
+            if code not in self.by_code:
+                self.by_code[code] = self.sampling.cursors(self.instant_ps(code))
+            self.code = code
+            self.phases = self.by_code[code]
 
     def send(self, a_bit, b_bit, enabled):
         level = (1 if a_bit else -1) if enabled else 0
@@ -74,10 +146,12 @@ class Lane:
     def __init__(self, case, seed=7, shift=0):
         self.noise_mv = float(case["noise_mv"])
         self.rng = random.Random(seed)
-        self.pairs = [Pair(entry, index) for index, entry in enumerate(case["pairs"])]
+        if "sampling" not in case:
+            raise ValueError("the training case has no sampling grid")
+        sampling = Sampling(case["sampling"])
+        self.pairs = [Pair(entry, index, sampling) for index, entry in enumerate(case["pairs"])]
         # the receiver reads far enough behind the transmitter that every precursor has been sent
-        first = max(phase["first"] for entry in case["pairs"] for phase in entry["phases"])
-        self.latency = max(3, (first + 3) // 4 + 2)
+        self.latency = max(3, (sampling.first + 3) // 4 + 2)
         self.shift = shift
         self.groups = 0
         self.flips = {}
@@ -99,7 +173,7 @@ class Lane:
     def decide(self, pair, name, v, code, reference):
         return 1 if v + self.rng.gauss(0.0, self.noise_mv) > pair.trip(name, code, reference) else 0
 
-    def receive(self, cal, mode, reference, trim):
+    def receive(self, cal, mode, reference, trim, phase_codes):
         """qa and qb of every pair for the next ck2 group, in the deserialiser's order qa0..qa3."""
         if trim != self.trim_bits:
             self.trim_bits = trim
@@ -114,6 +188,7 @@ class Lane:
             select = (mode >> (2 * p)) & 3
             ref = (reference >> (5 * p)) & 0x1F
             codes = self.codes[p]
+            pair.at_code((phase_codes >> (6 * p)) & 0x3F)
             if select == 3:
                 raise ValueError(f"pair {p}: deserialiser mode o1 o0 = 11 is not defined")
             for k in range(4):

@@ -2,7 +2,7 @@
 
 module reset_test;
 
-  localparam int OUTPUTS = 32 + 1 + 1 + 32 + 32 + 32 + 8 + 16 + 40 + 336 + 1 + 128 + 128 + 8;
+  localparam int OUTPUTS = 32 + 1 + 1 + 32 + 32 + 32 + 8 + 16 + 40 + 336 + 48 + 1 + 128 + 128 + 8;
   localparam int CK2_PS = 500;
   localparam int CFG_PS = 2000;
 
@@ -22,6 +22,7 @@ module reset_test;
   logic [15:0] mode;
   logic [39:0] reference;
   logic [335:0] trim;
+  logic [47:0] phase;
   logic rx_word_clk;
   logic [127:0] data_a;
   logic [127:0] data_b;
@@ -40,12 +41,12 @@ module reset_test;
   rx_top rx (
     .ck2(ck2), .rst_n(rst_n), .clk_cfg(clk_cfg), .cfg_address(address), .cfg_write_data(32'h0),
     .cfg_write(1'b0), .cfg_read_data(rx_read_data), .q_a(q_a), .q_b(q_b), .cal(cal), .mode(mode),
-    .reference(reference), .trim(trim), .word_clk(rx_word_clk), .data_a(data_a), .data_b(data_b),
+    .reference(reference), .trim(trim), .phase(phase), .word_clk(rx_word_clk), .data_a(data_a), .data_b(data_b),
     .data_valid(data_valid)
   );
 
   assign outputs = {tx_read_data, tx_word_clk, tx_enable, d_a, d_b, rx_read_data, cal, mode, reference, trim,
-                    rx_word_clk, data_a, data_b, data_valid};
+                    phase, rx_word_clk, data_a, data_b, data_valid};
 
   always #(CK2_PS / 2) ck2 = !ck2;
   always #(CFG_PS / 2) clk_cfg = !clk_cfg;
@@ -71,9 +72,9 @@ module reset_test;
       sample();
     end
 
-    // after release, through calibration and the lock wait
+    // after release, through calibration, the lock wait and the phase search
     rst_n = 1'b1;
-    repeat (2000) begin
+    repeat (4000) begin
       #(CK2_PS);
       sample();
     end

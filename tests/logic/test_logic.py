@@ -84,10 +84,16 @@ def test_logic_bench_exits_nonzero_without_its_case(tmp_path):
     assert "failures =" not in run.stdout
 
 
+def grid(points, trim_ps=None):
+    """A sampling grid of one cursor set a point, the same for both phases."""
+    return {"offsets_ps": [offset for offset, _ in points], "phases": [[phase, phase] for _, phase in points],
+            "trim_ps": trim_ps or [2.0 * (code - 32) for code in range(64)], "mid_code": 32}
+
+
 def test_line_voltage_follows_the_cursors():
-    entry = {"phases": [{"first": 1, "a": [5.0, 50.0, 10.0], "b": [10.0, 100.0, 20.0], "x": [0.0, 2.0]}] * 2,
-             "comparators": {name: {"trip_ref0_mv": [0.0] * 127} for name in lane_model.COMPARATORS}}
-    pair = lane_model.Pair(entry, 0)
+    phase = {"first": 1, "a": [5.0, 50.0, 10.0], "b": [10.0, 100.0, 20.0], "x": [0.0, 2.0]}
+    entry = {"skew_ps": 0.0, "comparators": {name: {"trip_ref0_mv": [0.0] * 127} for name in lane_model.COMPARATORS}}
+    pair = lane_model.Pair(entry, 0, lane_model.Sampling(grid([(-10.0, phase), (10.0, phase)])))
     for a_bit, b_bit in ((1, 1), (0, 0), (1, 0)):
         pair.send(a_bit, b_bit, True)
     # symbol 1 (A = -1, B = 0) with symbol 2 (+1, 0) ahead and symbol 0 (+1, +1) behind
@@ -96,13 +102,70 @@ def test_line_voltage_follows_the_cursors():
     assert lane_model.trim_code(0x45) == 5 and lane_model.trim_code(0x05) == -5
 
 
+def test_sampling_interpolates_between_points_and_holds_the_ends():
+    early = {"first": 1, "a": [10.0, 40.0], "b": [0.0, 80.0]}
+    late = {"first": 2, "a": [0.0, 30.0, 20.0], "b": [0.0, 60.0, 40.0], "x": [1.0]}
+    sampling = lane_model.Sampling(grid([(-4.0, early), (4.0, late)]))
+    # the main cursors line up although the later point starts a cursor earlier
+    quarter = sampling.cursors(-2.0)[1]
+    main = quarter["first"]
+    assert main == 2
+    assert quarter["a"][main] == pytest.approx(0.75 * 40.0 + 0.25 * 20.0)
+    assert quarter["a"][main - 1] == pytest.approx(0.75 * 10.0 + 0.25 * 30.0)
+    assert quarter["b"][main] == pytest.approx(0.75 * 80.0 + 0.25 * 40.0)
+    assert quarter["x"][0] == pytest.approx(0.25 * 1.0)
+    assert sampling.cursors(-50.0)[0]["a"][main] == pytest.approx(40.0)
+    assert sampling.cursors(50.0)[0]["a"][main] == pytest.approx(20.0)
+
+
+def test_pair_samples_at_skew_and_trim():
+    early = {"first": 0, "a": [40.0]}
+    late = {"first": 0, "a": [20.0]}
+    entry = {"skew_ps": -6.0, "comparators": {name: {"trip_ref0_mv": [0.0] * 127} for name in lane_model.COMPARATORS}}
+    pair = lane_model.Pair(entry, 0, lane_model.Sampling(grid([(-10.0, early), (10.0, late)])))
+    assert pair.instant_ps(32) == -6.0 and pair.instant_ps(40) == 10.0
+    pair.at_code(36)
+    # 2 ps at code 36 is 60 % of the way from the early point
+    assert pair.phases[0]["a"][0] == pytest.approx(0.4 * 40.0 + 0.6 * 20.0)
+    pair.at_code(32)
+    assert pair.phases[1]["a"][0] == pytest.approx(0.8 * 40.0 + 0.2 * 20.0)
+
+
+@pytest.mark.parametrize("change", ["missing", "one point", "falling", "one phase", "short trim", "trim off mid"])
+def test_sampling_refuses_a_missing_or_garbled_grid(change):
+    phase = {"first": 0, "a": [40.0]}
+    sampling = grid([(-10.0, phase), (10.0, phase)])
+    if change == "missing":
+        del sampling["phases"]
+    elif change == "one point":
+        sampling = grid([(0.0, phase)])
+    elif change == "falling":
+        sampling["offsets_ps"] = [10.0, -10.0]
+    elif change == "one phase":
+        sampling["phases"][1] = [phase]
+    elif change == "short trim":
+        sampling["trim_ps"] = sampling["trim_ps"][:63]
+    else:
+        sampling["trim_ps"][32] = 1.0
+    with pytest.raises(ValueError):
+        lane_model.Sampling(sampling)
+
+
+def test_lane_refuses_a_case_without_a_sampling_grid():
+    case = json.loads(CASE.read_text())
+    del case["sampling"]
+    with pytest.raises(ValueError):
+        lane_model.Lane(case)
+
+
 def test_train_on_the_synthetic_case(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     result = train.train(json.loads(CASE.read_text()), Path("training"))
     assert result["word_clocks"] is not None and 256 < result["word_clocks"] <= 4096
     assert len(result["pairs"]) == 8
     for pair in result["pairs"]:
-        assert not pair["flags"]["fail"] and pair["ref_code"] == 16
+        assert not pair["flags"]["fail"] and not pair["flags"]["phase"] and pair["ref_code"] == 16
+        assert 0 <= pair["phase_code"] <= 63
         assert set(pair["trims"]) == set(train.COMPARATORS)
         assert all(-63 <= code <= 63 for code in pair["trims"].values())
     assert result["trace"][-1]["pairs"][0]["reference"] == 16
@@ -113,7 +176,7 @@ def test_train_on_the_synthetic_case(tmp_path, monkeypatch):
 # every module that it instantiates is synthesised on its own
 @pytest.mark.parametrize("top, parameters", [
     ("prbs_generator", ""), ("prbs_checker", ""), ("tx16to4", ""), ("rx4to16", ""), ("offset_cal", ""),
-    ("ref_search", ""), ("sequencer", ""), ("regs", ""), ("clock_monitor", ""), ("die_clocks", ""), ("tx_top", ""),
+    ("phase_search", ""), ("ref_search", ""), ("sequencer", ""), ("regs", ""), ("clock_monitor", ""), ("die_clocks", ""), ("tx_top", ""),
     ("rx_top", "-G PAIRS=2"),
 ])
 def test_rtl_synthesises(tmp_path, top, parameters):
