@@ -280,6 +280,15 @@ Reference search on the typical case
    After the trim DAC's units were degenerated ("Trim step at the fast corner"), the positive-code step at reference code 16 became 0.73 of the negative one for D1 and 1.37 for D2 at typical (0.71 and 1.43 at fast), and the search's weights went from 14/16 and 19/16 to 12/16 and 22/16. The weights are fixed in the RTL at the typical corner's figures, so at the other corners the middle is taken with a small error.
    At the fast corner pair 2 of the model's case fails its first final check and trains on the retry, so the eight pairs reach mission in 3,988 word clocks against 2,137 at typical and slow (CI run of commit dc8618e), 108 under the specification's 4,096.
 
+Training time with the phase search
+   With the phase search ahead of it, the reference search (1,785 word clocks) ran into the search's time-out of 1,920 word clocks, and a retry after a disturbance late in the search could not fit in 4,096. The reference search now takes 6 words a coarse point (10 before) and averages each edge over 256 words (512 before), so it takes 1,149 word clocks, and it ends at once when four words of sign errors show that the checkers lost the sequence, so a disturbed search costs only the words up to the disturbance. A first try also cut the settling of each edge from 128 words to 64, and on the synthetic case three thresholds came out 3.5, 3.6 and 4.0 mV from their eye centres against allowances of 3.3, 3.6 and 3.3 mV, the last in unequal_gain_mismatch, where an edge that starts four codes inside its window needs 64 words to drift out; the settling stays at 128 words.
+
+Width of the stepped window (open)
+   The plan asked for a sign step that leaves a window of about 0.3 UI. Grids built outside the repository from the model bench's pulses at typical and at fast (cursors from the model at each instant, both phases alike) give a sign eye open from −41 to +48 ps about the magnitude centre at typical and from −29 to +33 ps at fast, worst case at zero threshold, with a flat top of about 27 mV half height at typical and 15 mV at fast, and 6.5 and 7.5 mV of noise. A step of 16 codes (22 mV at typical) gave windows of about 22 codes (0.42 UI) at typical. A step of 20 codes broke the windows at typical into pieces on the flat top, and the kept codes of the eight pairs spread over 8 codes. At fast a step of 12 codes (24 mV) broke them already, down to windows of 3 codes. A step of 8 codes (about 11 mV at typical and 16 mV at fast) keeps one window at both corners, about 33 codes (0.63 UI) wide at typical and 20 to 40 codes at fast, with the kept codes of the eight pairs within 3 codes of each other. The search keeps that step, so its window is about twice as wide as planned, and the skew that it takes back without touching an end of the sweep is about ±35 ps at typical with 2.4 ps a code. Because the eye at typical opens slowly before its centre and closes sharply after it, the kept code lies 5 to 10 ps after the magnitude centre.
+
+Synthetic case against the trim DAC's steps
+   The synthetic training case gave the magnitude trims equal steps on both signs of the code, while the reference search weighs positive codes by the degenerated DAC's unequal steps at reference code 16, so the search's middle missed the eye's middle on the synthetic case (pair 0's u0 4.7 mV from its centre against 3.6 mV in nominal_training, before the phase search). The generator now gives positive codes 0.75 of the negative step for D1 and 1.375 for D2, as the characterised comparators have, and the worst threshold in the same case came to 2.2 mV.
+
 Offset calibration on the typical case
    With 15 votes a decision, 5.2 mV of noise and a 1.2 mV step, the last bits of the successive approximation follow the noise, and on the typical case pair 0's s1 was calibrated two steps from the noise-free result, against the one step that nominal_training allows. A run with 63 votes and the first two-stage search failed nominal_training on the synthetic case, where pair 6 failed its first final check and trained on the retry; the cause was not traced, and the change was taken back. Each decision now takes 127 votes (sixteen words of eight samples, less one), which puts a wrong decision two steps from the trip point below 1e-4. Calibration takes 280 word clocks (84 before), and its time-out went from 256 to 320 word clocks.
 

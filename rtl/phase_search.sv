@@ -1,11 +1,11 @@
 module phase_search #(
   // the model reads these two lines from this file
-  parameter int SIGN_STEP = 16,
+  parameter int SIGN_STEP = 8,
   parameter int CLEAN_BAR = 0,
   parameter int SETTLE_WORDS = 4,
-  parameter int POINT_WORDS = 8,
+  parameter int POINT_WORDS = 7,
   parameter int COARSE_STEP = 4,
-  parameter int MOVE_STEP = 4
+  parameter int MOVE_STEP = 8
 ) (
   input  logic        clk,
   input  logic        rst,

@@ -4,7 +4,7 @@ module ref_search #(
   parameter int COARSE_SPAN = 60,
   parameter int COARSE_STEP = 4,
   parameter int ERROR_BAR = 1,
-  parameter int CONVERGE_WORDS = 64,
+  parameter int CONVERGE_WORDS = 128,
   parameter int AVERAGE_WORDS = 256,
   parameter int POSITIVE_STEP_D1 = 12,
   parameter int POSITIVE_STEP_D2 = 22,

@@ -405,13 +405,14 @@ async def retrained_after_disturbance(dut, disturbance, after_words=300):
     await disturb_search(bench, lambda: disturbance(bench), after_words)
     words = await bench.train(limit_words=BUDGET_WORDS)
     assert words is not None and words <= BUDGET_WORDS
+    dut._log.info("every pair in mission or flagged by word clock %s", bench.mission_words() or round(words))
     await check_trained(bench, case)
     for p in range(PAIRS):
         assert (await bench.pair_status(p))["retried"], f"pair {p} did not return to the lock wait"
 
 
-# the phase search takes about 700 word clocks from the start of the search, and the reference search
-# about 1,000 after it
+# the phase search takes about 620 word clocks from the start of the search, and the reference search tracks
+# the upper edges of its thresholds from about 1,290 to 1,680
 REFERENCE_SEARCH_WORDS = 1600
 
 
@@ -491,10 +492,10 @@ async def phase_found_from_early_sample(dut):
 async def skew_beyond_trim_range(dut):
     """Pair 3 samples beyond what a narrow trim takes back: it is flagged, by its phase flag or by the lock
     time-out where the sample at mid code falls outside the eye, and the other seven train. The trim's range
-    is the open sign eye's widest edge and 6 ps, and the skew that range and 15 ps."""
+    is the open sign eye's widest edge and 10 ps, and the skew that range and 15 ps."""
     case = synthetic()
     sampling = Sampling(case["sampling"])
-    reach = max(abs(edge) for phase in (0, 1) for edge in sign_window(sampling, phase, 0.0)) + 6.0
+    reach = max(abs(edge) for phase in (0, 1) for edge in sign_window(sampling, phase, 0.0)) + 10.0
     per_code = reach / (64 - case["sampling"]["mid_code"] - 1)
     skewed(case, [reach + 15.0 if p == 3 else 0.0 for p in range(PAIRS)], trim_ps_per_code=per_code)
     bench, _ = await trained(dut, case=case)

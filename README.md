@@ -76,7 +76,24 @@ From the mismatch bench (`python3 -m sildual.mismatch`): seeds 1 to 8, each a pa
 
 ### Logic
 
-The logic bench (`python3 -m sildual.logic`) runs 27 cocotb cases of eight pairs on a behavioural lane in Icarus, closed around the model's typical case (`tests/cases/training_typical.json`: comparators from the mismatch characterisation and 6.5 mV rms comparator noise), and a reset test in Icarus: 0 failures and 0 unknown outputs.
+The logic bench (`python3 -m sildual.logic`) runs 33 cocotb cases of eight pairs on a behavioural lane in Icarus, closed around the model's typical case (`tests/cases/training_typical.json`: comparators from the mismatch characterisation, 6.5 mV rms comparator noise and the cursors over the sampling instant), and a reset test in Icarus. In the CI run of commit dc8618e it ran the 27 cases then present, with 0 failures and 0 unknown outputs.
+
+Training runs offset calibration, the lock wait, the phase search, the reference search and the final check. The phase search sweeps each pair's sampling-phase code twice, with both sign thresholds 8 trim codes above and then below their calibrated codes, coarse in steps of four codes and then code by code at each window edge, and keeps the mean of the eight edges. A window that touches code 0 or 63, or a phase without a window, sets the pair's phase flag, sends it back to the lock wait once and then flags it. The host reads each pair's phase code and phase flag in its status register.
+
+| Pair status (0x010 + pair), bits | Field |
+|---|---|
+| 2:0 | state: idle, calibrate, lock, search, check, mission, align, fail |
+| 3 | both PRBS checkers locked |
+| 4 | a time-out fired |
+| 5 | training returned to the lock wait once |
+| 6 | phase and reference search valid |
+| 7 | fail flag |
+| 13:8 | calibration flags of s0, s1, u0, u1, l0, l1 |
+| 14, 15 | marker found, word aligned |
+| 19:16 | word shift |
+| 24:20 | reference code |
+| 30:25 | sampling-phase code |
+| 31 | phase flag |
 
 ### Blocks
 
