@@ -281,7 +281,7 @@ Reference search on the typical case
    At the fast corner pair 2 of the model's case fails its first final check and trains on the retry, so the eight pairs reach mission in 3,988 word clocks against 2,137 at typical and slow (CI run of commit dc8618e), 108 under the specification's 4,096.
 
 Training time with the phase search
-   With the phase search ahead of it, the reference search (1,785 word clocks) ran into the search's time-out of 1,920 word clocks, and a retry after a disturbance late in the search could not fit in 4,096. The reference search now takes 6 words a coarse point (10 before) and averages each edge over 256 words (512 before), so it takes 1,149 word clocks, and it ends at once when four words of sign errors show that the checkers lost the sequence, so a disturbed search costs only the words up to the disturbance. A first try also cut the settling of each edge from 128 words to 64, and on the synthetic case three thresholds came out 3.5, 3.6 and 4.0 mV from their eye centres against allowances of 3.3, 3.6 and 3.3 mV, the last in unequal_gain_mismatch, where an edge that starts four codes inside its window needs 64 words to drift out; the settling stays at 128 words.
+   With the phase search ahead of it, the reference search (1,785 word clocks) ran into the search's time-out of 1,920 word clocks, and a retry after a disturbance late in the search could not fit in 4,096. The reference search now takes 6 words a coarse point (10 before) and averages each edge over 256 words (512 before), so it takes 1,149 word clocks, and it ends at once when four words of sign errors show that the checkers lost the sequence, so a disturbed search costs only the words up to the disturbance. A first try also cut the settling of each edge from 128 words to 64, and on the synthetic case three thresholds came out 3.5, 3.6 and 4.0 mV from their eye centres against allowances of 3.3, 3.6 and 3.3 mV. With 128 words of settling the 4.0 mV miss (pair 5's u1 in unequal_gain_mismatch) came back once, and that case passed alone with either 10 coarse words or 512 words of averaging, so the shorter search is close to its allowance on that threshold. The phase search takes 7 words a point after 4 of settling and moves the code by up to 8 codes a word clock, about 620 word clocks. The final search passed the 33 cases in one run on the synthetic case and one on a scratch grid from the model's typical pulses. The eight pairs reached mission in 2,080 and 2,144 word clocks, and in 3,805 and 3,865 after a transmitter reset or a clock stop near the end of the reference search, the latest point at which a disturbance still costs a whole search again.
 
 Width of the stepped window (open)
    The plan asked for a sign step that leaves a window of about 0.3 UI. Grids built outside the repository from the model bench's pulses at typical and at fast (cursors from the model at each instant, both phases alike) give a sign eye open from −41 to +48 ps about the magnitude centre at typical and from −29 to +33 ps at fast, worst case at zero threshold, with a flat top of about 27 mV half height at typical and 15 mV at fast, and 6.5 and 7.5 mV of noise. A step of 16 codes (22 mV at typical) gave windows of about 22 codes (0.42 UI) at typical. A step of 20 codes broke the windows at typical into pieces on the flat top, and the kept codes of the eight pairs spread over 8 codes. At fast a step of 12 codes (24 mV) broke them already, down to windows of 3 codes. A step of 8 codes (about 11 mV at typical and 16 mV at fast) keeps one window at both corners, about 33 codes (0.63 UI) wide at typical and 20 to 40 codes at fast, with the kept codes of the eight pairs within 3 codes of each other. The search keeps that step, so its window is about twice as wide as planned, and the skew that it takes back without touching an end of the sweep is about ±35 ps at typical with 2.4 ps a code. Because the eye at typical opens slowly before its centre and closes sharply after it, the kept code lies 5 to 10 ps after the magnitude centre.

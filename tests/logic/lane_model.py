@@ -43,7 +43,8 @@ class Sampling:
             raise ValueError("trim table needs 64 delays, zero at the mid code")
         self.offsets = offsets
         self.first = max(int(phase["first"]) for point in points for phase in point)
-        size = self.first + max(len(phase["a"]) - int(phase["first"]) for point in points for phase in point)
+        size = self.first + max(len(phase.get(name, [])) - int(phase["first"])
+                                for point in points for phase in point for name in self.NAMES)
         self.table = []
         for point in points:
             aligned = []
