@@ -1,4 +1,6 @@
 import math
+import re
+from pathlib import Path
 from statistics import NormalDist
 
 import numpy as np
@@ -66,10 +68,11 @@ def span(pulses, instant):
     return pre, post
 
 
-def cursors(pulses, instant):
-    """UI-spaced samples of each pulse with the main cursor at index first."""
+def cursors(pulses, instant, reach=None):
+    """UI-spaced samples of each pulse with the main cursor at index first. reach, the cursors before and after
+    the main one, defaults to those inside the pulse window; a wider reach adds zeros."""
     check_pulses(pulses)
-    pre, post = span(pulses, instant)
+    pre, post = span(pulses, instant) if reach is None else reach
     times = instant + UI * np.arange(-pre, post + 1)
     found = {name: waveform(pulses, name, times) for name in WAVES}
     return found | {"first": pre, "dc": float(pulses["dc_v"])}
@@ -230,6 +233,99 @@ def slope(pulses, decision, instant, side, delta=1e-12):
     later = eye_bounds(pulses, instant + delta, decision)[index]
     earlier = eye_bounds(pulses, instant - delta, decision)[index]
     return (later - earlier) / (2 * delta)
+
+
+# phase search of the receive clock's trim
+
+def sign_bounds(pulses, instants):
+    """Bottom of the upper sign eye and top of the lower one at each instant, worst pattern with crosstalk."""
+    return np.array([eye_bounds(pulses, t, "sign") for t in instants], dtype=float).reshape(-1, 2)
+
+
+def clean_stretch(instants, bounds, threshold):
+    """Edges of the stretch of a sweep where a sign decision at this threshold stays right, the upper eye's bottom
+    above it and the lower eye's top below it, and whether the stretch reaches an end of the sweep. Of several
+    stretches the one holding the largest margin is taken, the one nearer the middle of the sweep if two tie.
+    Edges fall between points by linear interpolation of the margin; a shut eye gives nan edges."""
+    instants = np.asarray(instants, dtype=float)
+    margin = np.minimum(bounds[:, 0] - threshold, threshold - bounds[:, 1])
+    open_points = np.flatnonzero(margin > 0)
+    if open_points.size == 0:
+        return math.nan, math.nan, False
+    runs = np.split(open_points, np.flatnonzero(np.diff(open_points) > 1) + 1)
+    middle = 0.5 * (instants.size - 1)
+    # ties within a microvolt are the same eye one UI apart
+    best = max(runs, key=lambda run: (round(float(margin[run].max()), 6), -abs(0.5 * (run[0] + run[-1]) - middle)))
+    low, high = int(best[0]), int(best[-1])
+    left, right = instants[low], instants[high]
+    if low > 0:
+        left -= (instants[low] - instants[low - 1]) * margin[low] / (margin[low] - margin[low - 1])
+    if high < instants.size - 1:
+        right += (instants[high + 1] - instants[high]) * margin[high] / (margin[high] - margin[high + 1])
+    return float(left), float(right), low == 0 or high == instants.size - 1
+
+
+def rising_sweep(sweep):
+    sweep = np.asarray(sweep, dtype=float)
+    if sweep.ndim != 1 or sweep.size < 2 or not np.all(np.isfinite(sweep)):
+        raise ModelError("a trim sweep must hold a finite instant for each of at least two codes")
+    if not np.all(np.diff(sweep) > 0):
+        raise ModelError("the sampling instant of a trim sweep does not rise with the code")
+    return sweep
+
+
+def phase_search(pulses, sweep, thresholds):
+    """The search as its equations. sweep holds the sampling instant at each trim code. At each sign threshold
+    (each phase's comparator stepped above and below zero) the clean stretch is found, the kept instant is the
+    mean of their centres, and the kept code is the one whose instant lies nearest it. The pair is flagged when
+    a stretch reaches an end of the sweep or is shut."""
+    sweep = rising_sweep(sweep)
+    bounds = sign_bounds(pulses, sweep)
+    windows = [clean_stretch(sweep, bounds, threshold) for threshold in thresholds]
+    if not windows:
+        raise ModelError("a phase search needs at least one threshold")
+    shut = any(math.isnan(left) for left, _, _ in windows)
+    centres = [0.5 * (left + right) for left, right, _ in windows]
+    kept = math.nan if shut else float(np.mean(centres))
+    return {"windows": windows, "centres": centres, "kept": kept,
+            "code": None if shut else int(np.argmin(np.abs(sweep - kept))),
+            "flag": shut or any(end for _, _, end in windows)}
+
+
+def sweep_slack(pulses, sweep, thresholds, reach=0.5 * UI):
+    """How far the clean stretches stay inside the sweep, the least of them, negative by the distance that one
+    runs past an end. The sweep goes on past its ends for reach at its end steps, so that a stretch which meets an
+    end still finds its own edge there; nan when a stretch is shut."""
+    sweep = rising_sweep(sweep)
+    below = sweep[0] - (sweep[1] - sweep[0]) * np.arange(int(math.ceil(reach / (sweep[1] - sweep[0]))), 0, -1)
+    above = sweep[-1] + (sweep[-1] - sweep[-2]) * np.arange(1, int(math.ceil(reach / (sweep[-1] - sweep[-2]))) + 1)
+    wide = np.concatenate([below, sweep, above])
+    bounds = sign_bounds(pulses, wide)
+    slack = math.inf
+    for threshold in thresholds:
+        left, right, _ = clean_stretch(wide, bounds, threshold)
+        if math.isnan(left):
+            return math.nan
+        slack = min(slack, left - sweep[0], sweep[-1] - right)
+    return float(slack)
+
+
+def search_parameters(path, names=("SIGN_STEP", "CLEAN_BAR")):
+    """Whole-number parameters of the phase search as its RTL declares them, each once on a
+    `parameter int NAME = value` line."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"no {path} to read the phase search's parameters from")
+    text = re.sub(r"//[^\n]*", "", path.read_text())
+    found = {}
+    for name in names:
+        values = re.findall(rf"\bparameter\b[^;=]*?\b{name}\s*=\s*([^,;)\n]*)", text)
+        if len(values) != 1:
+            raise ModelError(f"{path.name} declares {name} {len(values)} times, not once")
+        if not re.fullmatch(r"\d+", values[0].strip()):
+            raise ModelError(f"{path.name} gives {name} as {values[0].strip()!r}, not a whole number")
+        found[name] = int(values[0])
+    return found
 
 
 # noise and error rate

@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import os
 import sys
 from pathlib import Path
@@ -10,9 +11,12 @@ from sildual import comparators, measure, model, pulses, train
 
 SEEDS = list(range(1, 9))
 BER = 1e-12
-# the specification's allowance for the sampling instant about the eye centre, taken whole in the timing budget
-SAMPLING_ALLOWANCE_UI = 0.15
 REFERENCE_CODE = 16
+SEARCH = Path(__file__).resolve().parent.parent / "rtl" / "phase_search.sv"
+# sampling instants of the training case's cursor grid, from the magnitude eye's centre
+OFFSETS_PS = list(range(-160, 161, 2))
+MID_CODE = 32
+TRIM_CODES = 64
 
 
 def phase_instants(centre, duty_s=0.0):
@@ -20,19 +24,43 @@ def phase_instants(centre, duty_s=0.0):
     return [centre - 0.5 * duty_s, centre + 0.5 * duty_s]
 
 
-def training_case(corner, found, tables, noise_v, instants):
-    """The case that the logic trains on: cursors in mV of the product's linear form, A and A*B, and the
-    comparators of eight pairs."""
-    phases = []
-    for instant in instants:
-        c = model.cursors(found, instant)
-        phases.append({"first": int(c["first"]),
-                       "a": [round(1e3 * v, 4) for v in c["a"]],
-                       "b": [round(1e3 * v, 4) for v in c["a_outer"] - c["a"]],
-                       "x": [round(1e3 * v, 4) for v in c["x"]]})
-    pairs = [{"seed": seed, "phases": phases, "comparators": tables[seed]} for seed in sorted(tables)]
+def cursor_set(c):
+    return {"first": int(c["first"]),
+            "a": [round(1e3 * v, 4) for v in c["a"]],
+            "b": [round(1e3 * v, 4) for v in c["a_outer"] - c["a"]],
+            "x": [round(1e3 * v, 4) for v in c["x"]]}
+
+
+def checked_trim(trim_ps):
+    """The trim's delays less its mid-code delay, one a code, rising with the code."""
+    try:
+        trim = np.asarray(trim_ps, dtype=float)
+    except (TypeError, ValueError):
+        raise measure.MeasureError("the trim table holds values that are not numbers") from None
+    if trim.shape != (TRIM_CODES,) or not np.all(np.isfinite(trim)):
+        raise measure.MeasureError(f"the trim table does not hold one finite delay for each of {TRIM_CODES} codes")
+    if trim[MID_CODE] != 0 or not np.all(np.diff(trim) > 0):
+        raise measure.MeasureError("the trim table is not zero at the mid code or does not rise with the code")
+    return trim
+
+
+def training_case(corner, found, tables, noise_v, centre, trim_ps, skew_ps=0.0):
+    """The case that the logic trains on: cursors in mV of the product's linear form, A and A*B, on a grid of
+    sampling instants about the magnitude eye's centre, the receive clock's trim, and the comparators of eight
+    pairs. Every cursor set of the grid has one reach, so that the grid can be interpolated."""
+    trim = checked_trim(trim_ps)
+    offsets = [1e-12 * offset for offset in OFFSETS_PS]
+    reach = (model.span(found, centre + offsets[-1])[0], model.span(found, centre + offsets[0])[1])
+    grid = []
+    for offset in offsets:
+        grid.append([cursor_set(model.cursors(found, instant, reach)) for instant in phase_instants(centre + offset)])
+    middle = grid[OFFSETS_PS.index(0)]
+    pairs = [{"seed": seed, "phases": middle, "skew_ps": float(skew_ps), "comparators": tables[seed]}
+             for seed in sorted(tables)]
+    sampling = {"offsets_ps": OFFSETS_PS, "phases": grid, "trim_ps": [round(float(v), 4) for v in trim],
+                "mid_code": MID_CODE}
     return {"generated_by": "sildual/modelbench.py, run by the model bench with SILDUAL_TRAINING_CASE set", "corner": corner, "ui_ps": round(model.UI * 1e12),
-            "noise_mv": round(1e3 * noise_v, 4), "pairs": pairs}
+            "noise_mv": round(1e3 * noise_v, 4), "sampling": sampling, "pairs": pairs}
 
 
 def thresholds(tables, result):
@@ -48,21 +76,21 @@ def cal_word_clocks(training):
     return train.LIMIT_WORDS if words is None else words
 
 
-def margins(found, instants, levels_by_pair, noise_v, jitter_s):
-    """Half-eye margin of each comparator at its own threshold, and its margin at the error rate, with the
-    noise of its own kind of comparator."""
+def margins(found, instants_by_pair, levels_by_pair, noise_v, jitter_s):
+    """Half-eye margin of each comparator at its own threshold and its own pair's sampling instants, and its
+    margin at the error rate, with the noise of its own kind of comparator."""
     rows = []
     for seed, trips in levels_by_pair.items():
-        for phase, instant in enumerate(instants):
+        for phase, instant in enumerate(instants_by_pair[seed]):
             for decision in ("sign", "d1", "d2"):
                 name = model.comparator_of(decision, phase)
                 bottom, top = model.eye_bounds(found, instant, decision)
                 half = model.half_eye_margin(found, instant, decision, trips[name])
                 slope = max(abs(model.slope(found, decision, instant, side)) for side in ("upper", "lower"))
                 sigma = model.total_sigma(noise_v[decision], jitter_s, slope)
-                rows.append({"seed": seed, "comparator": name, "decision": decision, "half_eye": half,
-                             "centre": 0.5 * (bottom + top), "threshold": trips[name], "sigma": sigma,
-                             "slope": slope, "margin": model.margin_at_ber(half, sigma, BER)})
+                rows.append({"seed": seed, "comparator": name, "decision": decision, "instant": instant,
+                             "half_eye": half, "centre": 0.5 * (bottom + top), "threshold": trips[name],
+                             "sigma": sigma, "slope": slope, "margin": model.margin_at_ber(half, sigma, BER)})
     return rows
 
 
@@ -83,24 +111,84 @@ def voltage_budget(found, instant, decision, row):
     }
 
 
-def figures(found, noise, tables, training, instants):
-    centre = float(np.mean(instants))
+def phase_code(result):
+    code = result.get("phase_code")
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < TRIM_CODES:
+        raise measure.MeasureError(f"training returned phase code {code!r}, not a whole number from 0 to {TRIM_CODES - 1}")
+    return code
+
+
+def search_thresholds(tables, result, step):
+    """Trip points (V) of both sign comparators with their calibrated codes stepped up and down, as the phase
+    search sets them."""
+    return [model.threshold(tables[name], name, result["trims"][name] + sign * step)
+            for name in ("s0", "s1") for sign in (1, -1)]
+
+
+def trained_sampling(found, tables, training, centre, trim_ps, skew_ps, step):
+    """Each pair's sampling instants at the phase code that the logic kept, and the model's search beside it.
+    skew_ps is the pairs' sampling instant at mid code less the magnitude eye's centre."""
+    trim = 1e-12 * checked_trim(trim_ps)
+    sweep = centre + 1e-12 * skew_ps + trim
+    seeds = sorted(tables)
+    results = dict(zip(seeds, training["pairs"]))
+    codes = {seed: phase_code(results[seed]) for seed in seeds}
+    levels = {seed: search_thresholds(tables[seed], results[seed], step) for seed in seeds}
+    return {
+        "centre": centre, "trim": trim, "skew": 1e-12 * skew_ps, "codes": codes,
+        "instants": {seed: phase_instants(sweep[codes[seed]]) for seed in seeds},
+        "flags": {seed: bool(results[seed].get("flags", {}).get("phase")) for seed in seeds},
+        "predicted": {seed: model.phase_search(found, sweep, levels[seed]) for seed in seeds},
+        "slack": min(model.sweep_slack(found, sweep, levels[seed]) for seed in seeds),
+    }
+
+
+def phase_figures(sampling):
+    """Phase codes, the residual that training leaves (signed, the worst pair by size), the trim's step and
+    smaller half range, and the slack of the search against the sweep's ends."""
+    centre, trim, codes = sampling["centre"], sampling["trim"], sampling["codes"]
+    residuals = {seed: instants[0] - centre for seed, instants in sampling["instants"].items()}
+    worst = max(residuals, key=lambda seed: abs(residuals[seed]))
+    predicted = sampling["predicted"][worst]["code"]
+    return {
+        "phase_code_min": min(codes.values()),
+        "phase_code_max": max(codes.values()),
+        "phase_residual_ui": residuals[worst] / model.UI,
+        "phase_worst_seed": worst,
+        "model_phase_code": math.nan if predicted is None else predicted,
+        "rtl_phase_code": codes[worst],
+        "trim_step_ps": 1e12 * float(np.max(np.diff(trim))),
+        "trim_range_ps": 1e12 * min(trim[MID_CODE] - trim[0], trim[-1] - trim[MID_CODE]),
+        "phase_range_slack_ps": 1e12 * sampling["slack"],
+    }
+
+
+def timing_budget(widths, jitter_s, residual_ui, step_ps):
+    """Half the narrower magnitude eye, less the jitter at the error rate and what training leaves of the
+    sampling instant, its residual and half a trim step."""
+    jitter = model.q_factor(BER) * jitter_s / model.UI
+    training = abs(residual_ui) + 0.5e-12 * step_ps / model.UI
+    return {"timing_margin_ui": 0.5 * min(widths["d1"], widths["d2"]) - jitter - training,
+            "timing_jitter_ui": jitter, "timing_training_ui": training}
+
+
+def figures(found, noise, tables, training, sampling):
     by_pair = {}
     for seed, result in zip(sorted(tables), training["pairs"]):
         by_pair[seed] = thresholds(tables[seed], result)
     noise_by_decision = {"sign": noise["noise_sign_v"], "d1": noise["noise_magnitude_v"], "d2": noise["noise_magnitude_v"]}
-    rows = margins(found, instants, by_pair, noise_by_decision, noise["jitter_s"])
+    rows = margins(found, sampling["instants"], by_pair, noise_by_decision, noise["jitter_s"])
     magnitude = [row for row in rows if row["decision"] != "sign"]
     worst = min(magnitude, key=lambda row: row["margin"])
     worst_sign = min((row for row in rows if row["decision"] == "sign"), key=lambda row: row["margin"])
-    budget = voltage_budget(found, instants[int(worst["comparator"][1])], worst["decision"], worst)
+    budget = voltage_budget(found, worst["instant"], worst["decision"], worst)
 
+    instants = [instant for pair in sampling["instants"].values() for instant in pair]
     heights = {decision: min(model.eye_height(found, instant, decision) for instant in instants)
                for decision in ("sign", "d1", "d2")}
     widths = {decision: model.eye_width(found, decision) for decision in ("sign", "d1", "d2")}
-    q = model.q_factor(BER)
-    jitter_ui = noise["jitter_s"] / model.UI
-    timing = 0.5 * min(widths["d1"], widths["d2"]) - q * jitter_ui - SAMPLING_ALLOWANCE_UI
+    phase = phase_figures(sampling)
+    timing = timing_budget(widths, noise["jitter_s"], phase["phase_residual_ui"], phase["trim_step_ps"])
     offsets = [abs(model.trip(tables[seed][name]["trip_ref0_mv"], result["trims"][name]))
                for seed, result in zip(sorted(tables), training["pairs"]) for name in ("s0", "s1")]
 
@@ -118,7 +206,7 @@ def figures(found, noise, tables, training, instants):
         "model_d2_eye_mv": 1e3 * heights["d2"],
         "model_mag_eye_width_ui": min(widths["d1"], widths["d2"]),
         "model_sign_eye_width_ui": widths["sign"],
-        "model_instant_ps": 1e12 * centre,
+        "model_instant_ps": 1e12 * sampling["centre"],
         "budget_levels_mv": 1e3 * budget["levels"],
         "budget_isi_mv": 1e3 * budget["isi"],
         "budget_crosstalk_mv": 1e3 * budget["crosstalk"],
@@ -126,8 +214,8 @@ def figures(found, noise, tables, training, instants):
         "budget_noise_jitter_mv": 1e3 * budget["noise"],
         "budget_worst_seed": worst["seed"],
         "sign_offset_after_trim_mv": max(offsets),
-        "timing_margin_ui": timing,
-        "timing_jitter_ui": q * jitter_ui,
+        **timing,
+        **phase,
         "pulse_tail_mv": 1e3 * found["tail_v"],
         "level_p3_mv": 1e3 * found["levels_v"]["+3"],
         "level_p1_mv": 1e3 * found["levels_v"]["+1"],
@@ -135,11 +223,17 @@ def figures(found, noise, tables, training, instants):
     }
 
 
-def prepare(env, folder):
+def prepare(env, folder, skew_ps=0.0):
+    """Pulses, comparators, the trim table and the training at the corner of env. skew_ps is the crossed skew of
+    two dies at opposite corners, the transmit data clock path's delay less the receive clock path's, so with a
+    positive skew the data arrive late and every pair samples early by that much at mid code."""
+    from sildual import phasetrim
+
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     corner = env.get("corner") or env.get("SIGNOFF_CORNER", "?")
     env = dict(env) | {"corner": corner}
+    search = model.search_parameters(SEARCH)
 
     found = pulses.transient(env, folder) | {"corner": corner}
     noise = pulses.noise_and_jitter(env, folder, found)
@@ -149,16 +243,19 @@ def prepare(env, folder):
     missing = [seed for seed in SEEDS if seed not in tables]
     if missing:
         raise measure.MeasureError(f"model: no comparators for seeds {missing}")
+    (folder / "clktrim").mkdir(exist_ok=True)
+    trim_ps = phasetrim.table(env, folder / "clktrim")
 
-    # No duty error of the clock receiver reaches the model yet, so both phases sample at the eye centre and
-    # the timing budget leaves the duty error out.
-    instants = phase_instants(model.magnitude_centre(found))
-    case = training_case(corner, found, tables, noise["noise_v"], instants)
+    # No duty error of the clock receiver reaches the model yet, so both phases sample at one instant and the
+    # timing budget leaves the duty error out.
+    centre = model.magnitude_centre(found)
+    case = training_case(corner, found, tables, noise["noise_v"], centre, trim_ps, -skew_ps)
     training = train.train(case, folder / "training")
     if len(training.get("pairs", [])) != len(SEEDS):
         raise measure.MeasureError(f"model: training returned {len(training.get('pairs', []))} pairs, not {len(SEEDS)}")
-    return {"case": case, "training": training, "pulses": found, "instants": instants,
-            "figures": figures(found, noise, tables, training, instants)}
+    sampling = trained_sampling(found, tables, training, centre, trim_ps, -skew_ps, search["SIGN_STEP"])
+    return {"case": case, "training": training, "pulses": found, "search": search, "sampling": sampling,
+            "figures": figures(found, noise, tables, training, sampling)}
 
 
 def main(argv=None):
@@ -180,9 +277,19 @@ def main(argv=None):
           f"over its gain, with the termination, line, bias and reference in and the latch out; clock jitter "
           f"{1e12 * found['jitter_s']:.3f} ps rms from the termination, clock preamp and clkbuf's input stage; "
           f"the margin at {BER:.0e} is an estimate from these and proves no error rate")
+    sampling = done["sampling"]
+    print(f"model: phase search with the sign trims stepped {done['search']['SIGN_STEP']} codes either side and a "
+          f"clean bar of {done['search']['CLEAN_BAR']} (rtl/phase_search.sv); the model's windows are those of the "
+          f"worst pattern with crosstalk and no noise")
+    for seed, code in sampling["codes"].items():
+        predicted = sampling["predicted"][seed]
+        print(f"model: seed {seed} phase code {code} (flag {int(sampling['flags'][seed])}) from the logic, "
+              f"{predicted['code']} (flag {int(predicted['flag'])}) from the model, sampling "
+              f"{1e12 * (sampling['instants'][seed][0] - sampling['centre']):+.1f} ps from the magnitude eye's centre")
+    instant = sampling["instants"][done["figures"]["budget_worst_seed"]][0]
     for decision in ("sign", "d1", "d2"):
         for side in ("upper", "lower"):
-            pattern, _ = model.worst_pattern(found, done["instants"][0], decision, side)
+            pattern, _ = model.worst_pattern(found, instant, decision, side)
             print(f"model: worst {side} side of {decision}, earliest symbol first: {' '.join(f'{s:+d}' for s in pattern)}")
     for name, value in done["figures"].items():
         print(f"{name} = {value:.6g}")

@@ -408,14 +408,17 @@ def linear_tables(offset_mv, reference_mv, step_mv=1.2):
             "trip_ref16_mv": list(offset_mv + reference_mv + step_mv * codes)}
 
 
+LINEAR_TRIM = [(code - 32) * 60 / 32 for code in range(64)]
+
+
 def test_training_case_carries_the_product_form():
-    case = modelbench.training_case("typical", KNOWN, {1: {"s0": linear_tables(0, 0)}}, 1.5e-3, [0.0, 0.0])
+    case = modelbench.training_case("typical", KNOWN, {1: {"s0": linear_tables(0, 0)}}, 1.5e-3, 0.0, LINEAR_TRIM)
     phase = case["pairs"][0]["phases"][1]
-    assert phase["first"] == 1
-    assert phase["a"][:4] == pytest.approx([0, 60, 6, -3], abs=1e-6)
+    first = phase["first"]
+    assert phase["a"][first - 1:first + 3] == pytest.approx([0, 60, 6, -3], abs=1e-6)
     # the outer pulse less the inner one
-    assert phase["b"][:4] == pytest.approx([0, 120, 12, 0], abs=1e-6)
-    assert phase["x"][:4] == pytest.approx([0, 2, 1, 0], abs=1e-6)
+    assert phase["b"][first - 1:first + 3] == pytest.approx([0, 120, 12, 0], abs=1e-6)
+    assert phase["x"][first - 1:first + 3] == pytest.approx([0, 2, 1, 0], abs=1e-6)
     assert case["noise_mv"] == pytest.approx(1.5)
     assert case["ui_ps"] == 125
 
@@ -442,7 +445,7 @@ def test_worst_margin_and_budget(first_mv, second_mv, seed):
     trips = {s: {"s0": 0.0, "s1": 0.0, "u0": 1e-3 * u, "u1": 1e-3 * u, "l0": -0.12, "l1": -0.12}
              for s, u in ((1, first_mv), (2, second_mv))}
     noise = {"sign": 1e-3, "d1": 2e-3, "d2": 2e-3}
-    rows = modelbench.margins(KNOWN, [0.0, 0.0], trips, noise, 0.0)
+    rows = modelbench.margins(KNOWN, {1: [0.0, 0.0], 2: [0.0, 0.0]}, trips, noise, 0.0)
     worst = min((row for row in rows if row["decision"] != "sign"), key=lambda row: row["margin"])
     # the d1 eye runs from 84 to 156 mV: 36 mV half eye, less the 4 mV the threshold is off, less 7.03 * 2 mV
     assert worst["seed"] == seed
@@ -488,3 +491,235 @@ def test_echoed_values():
 def test_echoed_missing_or_garbled_fails(log):
     with pytest.raises(pulses.PulseError):
         pulses.echoed(log, ["gain_s", "onoise_s"])
+
+
+# the sampling phase: the trim's sweep, the model of the phase search and the figures at the trained instant
+
+def eye_pulses(rise_ui, fall_ui, peak_s=0.0, amplitude=0.06):
+    """Triangular pulses of a linear driver, rising over rise_ui and falling over fall_ui to a peak at peak_s.
+    Past half a UI each side a neighbour's outer symbol eats into the sign eye, so a symmetric triangle of
+    half base B UI leaves a sign eye of (3 - 2B) / 2 UI, where 60(1 - u/B) meets 180(1 - (1 - u)/B)."""
+    grid = -UI + STEP * np.arange(int(11 * UI / STEP) + 1)
+    u = (grid - peak_s) / UI
+    tri = np.where(u < 0, np.clip(1 + u / rise_ui, 0, None), np.clip(1 - u / fall_ui, 0, None))
+    return {"step_s": STEP, "start_s": -UI, "dc_v": 0.0, "a": (amplitude * tri).tolist(),
+            "a_outer": (3 * amplitude * tri).tolist(), "b_high": (2 * amplitude * tri).tolist(),
+            "b_low": (2 * amplitude * tri).tolist(), "x": np.zeros(grid.size).tolist()}
+
+
+def stepped_half_window(base_ui, threshold_mv):
+    """Half width (s) of the symmetric eye where the upper eye's bottom stays above the threshold:
+    60(1 - u/B) - 180(1 - (1 - u)/B) = threshold, in the stretch where the neighbour reaches."""
+    u = (3 - (2 + threshold_mv / 60) * base_ui) / 4
+    assert u >= 1 - base_ui
+    return u * UI
+
+
+SWEEP = 1e-12 * np.array(LINEAR_TRIM)
+STEP_PS = 60 / 32
+PEAK = 3e-12
+# half bases of the 0.55 and 0.72 UI sign eyes, from (3 - 2B) / 2
+BASES = {0.55: 0.95, 0.72: 0.78}
+
+
+@pytest.mark.parametrize("width", [0.55, 0.72])
+def test_sign_eyes_of_the_construction(width):
+    p = eye_pulses(BASES[width], BASES[width], PEAK)
+    instants = PEAK + UI * np.linspace(-0.45, 0.45, 901)
+    left, right, reaches = model.clean_stretch(instants, model.sign_bounds(p, instants), 0.0)
+    assert not reaches
+    assert (right - left) / UI == pytest.approx(width, abs=1e-3)
+    assert 0.5 * (left + right) == pytest.approx(PEAK, abs=0.1e-12)
+    left, right, _ = model.clean_stretch(instants, model.sign_bounds(p, instants), 0.03)
+    assert 0.5 * (right - left) == pytest.approx(stepped_half_window(BASES[width], 30), abs=0.1e-12)
+
+
+@pytest.mark.parametrize("width", [0.55, 0.72])
+@pytest.mark.parametrize("skew_ps", [0, 20, -20, 40, -40])
+def test_phase_search_finds_the_sign_eye_centre(width, skew_ps):
+    p = eye_pulses(BASES[width], BASES[width], PEAK)
+    skew = 1e-12 * skew_ps
+    found = model.phase_search(p, skew + SWEEP, [0.03, -0.03, 0.03, -0.03])
+    # the stepped window is clean at code 0 or 63 when it runs past either end of the sweep
+    half = stepped_half_window(BASES[width], 30)
+    beyond = skew + SWEEP[0] > PEAK - half or skew + SWEEP[-1] < PEAK + half
+    assert found["flag"] == beyond
+    if not beyond:
+        assert found["kept"] == pytest.approx(PEAK, abs=(STEP_PS + 1) * 1e-12)
+        assert abs(skew + SWEEP[found["code"]] - found["kept"]) <= 0.5 * STEP_PS * 1e-12 + 1e-18
+
+
+def test_flags_of_the_construction():
+    # the two eyes and four skews give both answers, so that the case above tests both
+    flags = {(width, skew): model.phase_search(eye_pulses(BASES[width], BASES[width], PEAK), 1e-12 * skew + SWEEP,
+                                               [0.03, -0.03])["flag"] for width in BASES for skew in (40, -40)}
+    assert flags == {(0.55, 40): False, (0.55, -40): True, (0.72, 40): True, (0.72, -40): True}
+    assert not model.phase_search(eye_pulses(0.78, 0.78, PEAK), -20e-12 + SWEEP, [0.03, -0.03])["flag"]
+
+
+def test_a_skew_moves_the_kept_trim_by_exactly_the_skew():
+    # an eye that leans, so that its stepped centres differ from its peak
+    p = eye_pulses(0.30, 0.42, PEAK)
+    still = model.phase_search(p, SWEEP, [0.03, -0.025])
+    for skew in (17e-12, -23e-12):
+        moved = model.phase_search(p, skew + SWEEP, [0.03, -0.025])
+        assert not moved["flag"]
+        assert moved["kept"] == pytest.approx(still["kept"], abs=1e-18)
+        assert (moved["kept"] - skew) - still["kept"] == pytest.approx(-skew, abs=1e-18)
+    # the window at the lower threshold is the wider, so its centre and the mean sit nearer the peak
+    rise, fall = 0.30 * UI, 0.42 * UI
+    centres = [PEAK + 0.5 * (fall - rise) * (1 - mv / 60) for mv in (30, 25)]
+    assert still["centres"] == pytest.approx(centres, abs=1e-16)
+    assert still["kept"] == pytest.approx(np.mean(centres), abs=1e-16)
+
+
+def test_a_shut_window_flags():
+    found = model.phase_search(eye_pulses(0.78, 0.78, PEAK), SWEEP, [0.07, -0.07])
+    assert found["flag"] and found["code"] is None and math.isnan(found["kept"])
+    assert math.isnan(model.sweep_slack(eye_pulses(0.78, 0.78, PEAK), SWEEP, [0.07]))
+
+
+@pytest.mark.parametrize("sweep", [SWEEP[::-1], np.concatenate([SWEEP[:40], SWEEP[39:63]]), [0.0], SWEEP * np.nan])
+def test_a_sweep_that_does_not_rise_fails(sweep):
+    with pytest.raises(model.ModelError):
+        model.phase_search(KNOWN, sweep, [0.03])
+
+
+@pytest.mark.parametrize("skew_ps", [0, 30, -30, 45])
+def test_slack_against_the_ends_of_the_sweep(skew_ps):
+    p = eye_pulses(0.95, 0.95, PEAK)
+    half = stepped_half_window(0.95, 30)
+    skew = 1e-12 * skew_ps
+    expected = min(PEAK - half - (skew + SWEEP[0]), skew + SWEEP[-1] - (PEAK + half))
+    assert model.sweep_slack(p, skew + SWEEP, [0.03, -0.03]) == pytest.approx(expected, abs=0.01e-12)
+
+
+RTL_SEARCH = """module phase_search #(
+    parameter int PAIRS = 8,
+    parameter int SIGN_STEP = 24,  // trim codes
+    parameter int CLEAN_BAR = 3
+) (
+"""
+
+
+def test_search_parameters_from_the_rtl(tmp_path):
+    path = tmp_path / "phase_search.sv"
+    path.write_text(RTL_SEARCH)
+    assert model.search_parameters(path) == {"SIGN_STEP": 24, "CLEAN_BAR": 3}
+    path.write_text("module m #(parameter int CLEAN_BAR = 2, parameter int SIGN_STEP = 17);\n"
+                    "// parameter int SIGN_STEP = 5\nendmodule\n")
+    assert model.search_parameters(path) == {"SIGN_STEP": 17, "CLEAN_BAR": 2}
+
+
+@pytest.mark.parametrize("text", [
+    RTL_SEARCH.replace("    parameter int SIGN_STEP = 24,  // trim codes\n", ""),
+    RTL_SEARCH.replace("= 24", "= 2 * 12"),
+    RTL_SEARCH.replace("= 24", "= "),
+    RTL_SEARCH.replace("= 3", "= 3a"),
+    RTL_SEARCH + "    parameter int CLEAN_BAR = 4\n",
+])
+def test_garbled_search_parameters_fail(tmp_path, text):
+    path = tmp_path / "phase_search.sv"
+    path.write_text(text)
+    with pytest.raises(model.ModelError):
+        model.search_parameters(path)
+    with pytest.raises(model.ModelError, match="no"):
+        model.search_parameters(tmp_path / "missing.sv")
+
+
+def test_training_case_grid():
+    p = eye_pulses(0.30, 0.42, PEAK)
+    tables = {seed: {"s0": linear_tables(0, 0)} for seed in (1, 2)}
+    case = modelbench.training_case("typical", p, tables, 1e-3, PEAK, LINEAR_TRIM, -20.8)
+    sampling = case["sampling"]
+    assert sampling["offsets_ps"] == list(range(-160, 161, 2))
+    assert sampling["mid_code"] == 32
+    assert sampling["trim_ps"][32] == 0 and sampling["trim_ps"][0] == -60 and sampling["trim_ps"][63] == 58.125
+    assert [pair["skew_ps"] for pair in case["pairs"]] == [-20.8, -20.8]
+    grid = sampling["phases"]
+    assert len(grid) == 161 and all(len(phases) == 2 for phases in grid)
+    # one reach across the grid, so that the logic can interpolate between its points
+    assert len({(c["first"], len(c["a"]), len(c["b"]), len(c["x"])) for phases in grid for c in phases}) == 1
+
+    # offset 0 holds the cursors at the centre, with zeros where the grid reaches further
+    middle = grid[80]
+    assert case["pairs"][0]["phases"] == middle
+    c = model.cursors(p, PEAK)
+    shift = middle[0]["first"] - c["first"]
+    assert shift >= 0
+    assert middle[0]["a"][shift:shift + len(c["a"])] == pytest.approx(1e3 * c["a"], abs=1e-4)
+    assert middle[1]["b"][shift:shift + len(c["a"])] == pytest.approx(1e3 * (c["a_outer"] - c["a"]), abs=1e-4)
+    assert not any(middle[0]["a"][:shift]) and not any(middle[0]["a"][shift + len(c["a"]):])
+
+    # the main cursor 20 ps later falls 0.16 UI down the 0.42 UI fall, and 20 ps earlier 0.16 UI down the rise
+    first = middle[0]["first"]
+    assert grid[90][0]["a"][first] == pytest.approx(60 * (1 - 0.16 / 0.42), abs=1e-3)
+    assert grid[70][1]["a"][first] == pytest.approx(60 * (1 - 0.16 / 0.30), abs=1e-3)
+    assert grid[90][0]["b"][first] == pytest.approx(120 * (1 - 0.16 / 0.42), abs=1e-3)
+
+
+@pytest.mark.parametrize("change", [
+    {0: math.nan}, {32: 0.5}, {40: -3.0}, {10: "slow"},
+])
+def test_garbled_trim_tables_fail(change):
+    trim = list(LINEAR_TRIM)
+    for code, value in change.items():
+        trim[code] = value
+    with pytest.raises(modelbench.measure.MeasureError):
+        modelbench.training_case("typical", KNOWN, {1: {}}, 1e-3, 0.0, trim)
+    with pytest.raises(modelbench.measure.MeasureError):
+        modelbench.checked_trim(LINEAR_TRIM[:63])
+
+
+# a trim of 2 ps a code below the mid code and 1.5 ps above it
+BENT_TRIM = [2.0 * (code - 32) if code < 32 else 1.5 * (code - 32) for code in range(64)]
+
+
+def trained(codes, skew_ps, step=25):
+    p = eye_pulses(0.95, 0.95, PEAK)
+    tables = {seed: {"s0": linear_tables(0, 0), "s1": linear_tables(0, 0)} for seed in codes}
+    training = {"pairs": [{"trims": {"s0": 0, "s1": 0}, "phase_code": codes[seed], "flags": {"phase": False}}
+                          for seed in sorted(codes)]}
+    return modelbench.trained_sampling(p, tables, training, PEAK - 6e-12, BENT_TRIM, skew_ps, step)
+
+
+@pytest.mark.parametrize("skew_ps, worst, residual_ps", [(10, 2, 22), (-10, 1, -34)])
+def test_phase_figures_with_a_known_trim(skew_ps, worst, residual_ps):
+    # codes 20 and 40 sit 24 ps early and 12 ps late of mid code, each pair's residual the worse once
+    sampling = trained({1: 20, 2: 40}, skew_ps)
+    figures = modelbench.phase_figures(sampling)
+    assert figures["phase_code_min"] == 20 and figures["phase_code_max"] == 40
+    assert figures["phase_worst_seed"] == worst
+    assert figures["phase_residual_ui"] == pytest.approx(residual_ps / 125, abs=1e-9)
+    assert figures["rtl_phase_code"] == {1: 20, 2: 40}[worst]
+    assert figures["trim_step_ps"] == pytest.approx(2.0)
+    assert figures["trim_range_ps"] == pytest.approx(46.5)
+    # the eye's centre lies 6 ps after the magnitude centre, so the model keeps the code 6 ps - skew from mid
+    assert figures["model_phase_code"] == {10: 30, -10: 43}[skew_ps]
+    # a 30 mV step in both directions, 19.53 ps each side of the eye's centre
+    half = 1e12 * stepped_half_window(0.95, 30)
+    assert figures["phase_range_slack_ps"] == pytest.approx(min(6 - half - (skew_ps - 64), skew_ps + 46.5 - (6 + half)),
+                                                             abs=0.01)
+
+
+def test_trained_instants_move_by_exactly_the_skew():
+    still = trained({1: 20, 2: 40}, 0.0)
+    moved = trained({1: 20, 2: 40}, -20.8)
+    for seed in (1, 2):
+        assert np.array(moved["instants"][seed]) - np.array(still["instants"][seed]) == pytest.approx([-20.8e-12] * 2, abs=1e-18)
+    assert still["instants"][1] == pytest.approx([PEAK - 6e-12 - 24e-12] * 2, abs=1e-18)
+
+
+@pytest.mark.parametrize("code", [None, 64, -1, 31.5, True, "32"])
+def test_a_missing_or_garbled_phase_code_fails(code):
+    with pytest.raises(modelbench.measure.MeasureError):
+        trained({1: 20, 2: code}, 0.0)
+
+
+def test_timing_budget_takes_what_training_leaves():
+    budget = modelbench.timing_budget({"d1": 0.70, "d2": 0.60}, 1e-12, -0.176, 2.0)
+    jitter = model.q_factor(1e-12) * 1e-12 / UI
+    assert budget["timing_jitter_ui"] == pytest.approx(jitter)
+    assert budget["timing_training_ui"] == pytest.approx(0.176 + 0.008)
+    assert budget["timing_margin_ui"] == pytest.approx(0.30 - jitter - 0.184)
+    assert modelbench.timing_budget({"d1": 0.60, "d2": 0.70}, 1e-12, 0.176, 2.0) == budget
