@@ -55,7 +55,8 @@ def training_case(corner, found, tables, noise_v, centre, trim_ps, skew_ps=0.0):
     for offset in offsets:
         grid.append([cursor_set(model.cursors(found, instant, reach)) for instant in phase_instants(centre + offset)])
     middle = grid[OFFSETS_PS.index(0)]
-    pairs = [{"seed": seed, "phases": middle, "skew_ps": float(skew_ps), "comparators": tables[seed]}
+    # adding zero turns a negated zero skew into a plain one
+    pairs = [{"seed": seed, "phases": middle, "skew_ps": float(skew_ps) + 0.0, "comparators": tables[seed]}
              for seed in sorted(tables)]
     sampling = {"offsets_ps": OFFSETS_PS, "phases": grid, "trim_ps": [round(float(v), 4) for v in trim],
                 "mid_code": MID_CODE}
@@ -135,7 +136,7 @@ def trained_sampling(found, tables, training, centre, trim_ps, skew_ps, step):
     codes = {seed: phase_code(results[seed]) for seed in seeds}
     levels = {seed: search_thresholds(tables[seed], results[seed], step) for seed in seeds}
     return {
-        "centre": centre, "trim": trim, "skew": 1e-12 * skew_ps, "codes": codes,
+        "centre": centre, "trim": trim, "skew": 1e-12 * skew_ps, "codes": codes, "thresholds": levels,
         "instants": {seed: phase_instants(sweep[codes[seed]]) for seed in seeds},
         "flags": {seed: bool(results[seed].get("flags", {}).get("phase")) for seed in seeds},
         "predicted": {seed: model.phase_search(found, sweep, levels[seed]) for seed in seeds},
@@ -278,9 +279,10 @@ def main(argv=None):
           f"{1e12 * found['jitter_s']:.3f} ps rms from the termination, clock preamp and clkbuf's input stage; "
           f"the margin at {BER:.0e} is an estimate from these and proves no error rate")
     sampling = done["sampling"]
-    print(f"model: phase search with the sign trims stepped {done['search']['SIGN_STEP']} codes either side and a "
-          f"clean bar of {done['search']['CLEAN_BAR']} (rtl/phase_search.sv); the model's windows are those of the "
-          f"worst pattern with crosstalk and no noise")
+    steps = [0.5 * (levels[0] - levels[1]) for levels in sampling["thresholds"].values()]
+    print(f"model: phase search with the sign trims stepped {done['search']['SIGN_STEP']} codes either side "
+          f"({1e3 * min(steps):.1f} to {1e3 * max(steps):.1f} mV) and a clean bar of {done['search']['CLEAN_BAR']} "
+          f"(rtl/phase_search.sv); the model's windows are those of the worst pattern with crosstalk and no noise")
     for seed, code in sampling["codes"].items():
         predicted = sampling["predicted"][seed]
         print(f"model: seed {seed} phase code {code} (flag {int(sampling['flags'][seed])}) from the logic, "
