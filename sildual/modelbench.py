@@ -279,7 +279,7 @@ def main(argv=None):
           f"{1e12 * found['jitter_s']:.3f} ps rms from the termination, clock preamp and clkbuf's input stage; "
           f"the margin at {BER:.0e} is an estimate from these and proves no error rate")
     sampling = done["sampling"]
-    steps = [0.5 * (levels[0] - levels[1]) for levels in sampling["thresholds"].values()]
+    steps = [0.5 * (levels[k] - levels[k + 1]) for levels in sampling["thresholds"].values() for k in (0, 2)]
     print(f"model: phase search with the sign trims stepped {done['search']['SIGN_STEP']} codes either side "
           f"({1e3 * min(steps):.1f} to {1e3 * max(steps):.1f} mV) and a clean bar of {done['search']['CLEAN_BAR']} "
           f"(rtl/phase_search.sv); the model's windows are those of the worst pattern with crosstalk and no noise")

@@ -726,3 +726,18 @@ def test_timing_budget_takes_what_training_leaves():
     assert budget["timing_training_ui"] == pytest.approx(0.176 + 0.008)
     assert budget["timing_margin_ui"] == pytest.approx(0.30 - jitter - 0.184)
     assert modelbench.timing_budget({"d1": 0.60, "d2": 0.70}, 1e-12, 0.176, 2.0) == budget
+
+
+def test_bench_prints_both_phase_codes(monkeypatch, capsys):
+    p = eye_pulses(0.95, 0.95, PEAK) | {"noise_sign_v": 6e-3, "noise_magnitude_v": 6.5e-3, "noise_band_hz": [1e6, 1e11],
+                                        "jitter_s": 1.5e-12, "cpu_s": 10.0, "noise_cpu_s": 2.0}
+    sampling = trained({1: 20, 2: 40}, 10)
+    done = {"pulses": p, "sampling": sampling, "search": {"SIGN_STEP": 25, "CLEAN_BAR": 2}, "case": {},
+            "figures": {"budget_worst_seed": 2, **modelbench.phase_figures(sampling)}}
+    monkeypatch.setattr(modelbench.pulses, "corner_from_env", lambda: {"corner": "typical", "SIGNOFF_DIR": "."})
+    monkeypatch.setattr(modelbench, "prepare", lambda env, folder: done)
+    assert modelbench.main([]) == 0
+    out = capsys.readouterr().out
+    assert "stepped 25 codes either side (30.0 to 30.0 mV)" in out
+    assert "seed 2 phase code 40 (flag 0) from the logic, 30 (flag 0) from the model, sampling +22.0 ps" in out
+    assert "model_phase_code = 30\nrtl_phase_code = 40\n" in out
