@@ -285,8 +285,9 @@ def main(argv=None):
           f"(rtl/phase_search.sv); the model's windows are those of the worst pattern with crosstalk and no noise")
     for seed, code in sampling["codes"].items():
         predicted = sampling["predicted"][seed]
+        model_code = "no code" if predicted["code"] is None else predicted["code"]
         print(f"model: seed {seed} phase code {code} (flag {int(sampling['flags'][seed])}) from the logic, "
-              f"{predicted['code']} (flag {int(predicted['flag'])}) from the model, sampling "
+              f"{model_code} (flag {int(predicted['flag'])}) from the model, sampling "
               f"{1e12 * (sampling['instants'][seed][0] - sampling['centre']):+.1f} ps from the magnitude eye's centre")
     instant = sampling["instants"][done["figures"]["budget_worst_seed"]][0]
     for decision in ("sign", "d1", "d2"):

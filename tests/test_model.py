@@ -741,3 +741,18 @@ def test_bench_prints_both_phase_codes(monkeypatch, capsys):
     assert "stepped 25 codes either side (30.0 to 30.0 mV)" in out
     assert "seed 2 phase code 40 (flag 0) from the logic, 30 (flag 0) from the model, sampling +22.0 ps" in out
     assert "model_phase_code = 30\nrtl_phase_code = 40\n" in out
+
+
+def test_bench_prints_a_shut_search(monkeypatch, capsys):
+    p = eye_pulses(0.95, 0.95, PEAK) | {"noise_sign_v": 6e-3, "noise_magnitude_v": 6.5e-3, "noise_band_hz": [1e6, 1e11],
+                                        "jitter_s": 1.5e-12, "cpu_s": 10.0, "noise_cpu_s": 2.0}
+    # 50 codes of 1.2 mV step the thresholds past the 60 mV eye
+    sampling = trained({1: 20, 2: 40}, 10, step=50)
+    figures = modelbench.phase_figures(sampling)
+    assert math.isnan(figures["model_phase_code"]) and math.isnan(figures["phase_range_slack_ps"])
+    done = {"pulses": p, "sampling": sampling, "search": {"SIGN_STEP": 50, "CLEAN_BAR": 2}, "case": {},
+            "figures": {"budget_worst_seed": 1, **figures}}
+    monkeypatch.setattr(modelbench.pulses, "corner_from_env", lambda: {"corner": "typical", "SIGNOFF_DIR": "."})
+    monkeypatch.setattr(modelbench, "prepare", lambda env, folder: done)
+    assert modelbench.main([]) == 0
+    assert "from the logic, no code (flag 1) from the model" in capsys.readouterr().out
