@@ -3,7 +3,7 @@ CONFIG := signoff/sildual.toml
 CORNER ?= typical
 STAMP := build/.deps
 
-.PHONY: lane test signoff channel bench crossings logic cases plots deps clean
+.PHONY: lane test signoff channel bench crossings crossed logic cases plots deps clean
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -21,6 +21,10 @@ bench: $(STAMP)
 # block benches at the crossed corners, outside CI; BENCHES=driver,clocks or CROSSINGS=slow_cold for a part
 crossings: $(STAMP)
 	$(PYTHON) -m sildual.crossings $(if $(BENCHES),--benches $(BENCHES)) $(if $(CROSSINGS),--crossings $(CROSSINGS)) --out build/crossings
+
+# lane runs with the transmitter's die and the receiver's at opposite corners, outside CI
+crossed: $(STAMP)
+	$(PYTHON) -m sildual.crossed --out build/crossed
 
 logic: $(STAMP)
 	signoff sim $(CONFIG) logic --out build/signoff/logic

@@ -58,11 +58,13 @@ def row_lines(output):
     return rows
 
 
-def run(config, bench, crossing, out):
+def run(config, bench, crossing, out, env=None):
     folder = out / f"{bench}-{crossing}"
     command = ["signoff", "sim", str(config), bench, "--corner", crossing, "--out", str(folder)]
-    shown = f"signoff sim crossings.toml {bench} --corner {crossing}"
-    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    settings = "".join(f"{name}={value} " for name, value in (env or {}).items())
+    shown = f"{settings}signoff sim {Path(config).name if Path(config).is_absolute() else config} {bench} --corner {crossing}"
+    process = subprocess.Popen(command, cwd=ROOT, env=os.environ | (env or {}), stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True)
     output = process.stdout.read()
     _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)

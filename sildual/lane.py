@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sildual import measure, model, modelbench, offsets, spice, train
+from sildual import dies, measure, model, modelbench, offsets, spice, train
 from sildual.transmitter import CSHUNT, DATA_START, OPTRAN, RELEASE, UI, WORD, first_ck2_rise, sources
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,6 +16,7 @@ SEED = PAIR + 1
 TMAX = "2p"
 # every word reaches the capture flip-flops within 1.5 ns of the end of the data at the three corners
 TAIL = 1.75e-9
+DIE_SUFFIX = "_tx"
 
 
 def corner_from_env():
@@ -82,27 +83,31 @@ def mismatch_lines(seed):
     return lines + offsets.alter_lines(seed, offsets.CLOCK, "xrx.xpreck")
 
 
-def deck_text(env, files, sent_a, sent_b, ck2_rise, agg, t_stop, save, ports, alters):
+def deck_text(env, files, sent_a, sent_b, ck2_rise, agg, t_stop, save, ports, alters, die=None):
     vdd = float(env["SIGNOFF_VDD"])
-    lines = [f"* sildual lane at {env['corner']}", f".include {env['SIGNOFF_HEADER']}"]
+    title = f"* sildual lane at {env['corner']}" + (f", transmitter die at {die['name']}" if die else "")
+    lines = [title, f".include {env['SIGNOFF_HEADER']}"]
     lines += [f".include {path}" for path in files]
-    lines += ["Vtx vdd_tx 0 {vdd}", "Vrx vdd_rx 0 {vdd}", "Vio vdd_io 0 {vdd}",
-              "Ireftx vdd_tx iref_tx 20u", "Irefrx vdd_rx iref_rx 20u",
-              f"Vrst rstb_s 0 PWL(0 0 {RELEASE:.6e} 0 {RELEASE + 15e-12:.6e} {{vdd}})",
-              "Xrst1 0 vdd_io rstb_s rstb_n INVx2_ASAP7_75t_R", "Xrst2 0 vdd_io rstb_n rstb INVx2_ASAP7_75t_R"]
-    lines += sources("vdd_io")
+    reset = [f"Vrst rstb_s 0 PWL(0 0 {RELEASE:.6e} 0 {RELEASE + 15e-12:.6e} {{vdd}})",
+             "Xrst1 0 vdd_io rstb_s rstb_n INVx2_ASAP7_75t_R", "Xrst2 0 vdd_io rstb_n rstb INVx2_ASAP7_75t_R"]
+    lines += [*on_die(["Vtx vdd_tx 0 {vdd}"], die), "Vrx vdd_rx 0 {vdd}", "Vio vdd_io 0 {vdd}",
+              "Ireftx vdd_tx iref_tx 20u", "Irefrx vdd_rx iref_rx 20u", *reset]
+    if die:
+        # the transmitter's die has its own bench supply and reset buffer
+        lines += on_die(["Vio vdd_io 0 {vdd}", *reset], die, rename=True)
+    lines += on_die(sources("vdd_io"), die)
 
     # logic's last stage: kit flip-flops on the transmitter's ck2, whose QN inverts
     start = ck2_rise + WORD / 4
+    high = die["vdd"] if die else vdd
     for bit, stream in (("A", sent_a), ("B", sent_b)):
         for k in range(4):
             word_bits = 1 - stream[k::4]
-            lines.append(f"B{bit}{k} d{bit}{k}_i 0 V={pwl(*bits_wave(word_bits, start, WORD, 15e-12, vdd))}")
-    for bit in "AB":
-        for k in range(4):
-            lines.append(f"Xff{bit}{k} 0 vdd_io ck2tx d{bit}{k}_i d{bit}{k} DFFHQNx1_ASAP7_75t_R")
-    lines.append("Xtx vdd_tx 0 ckI ckIb ckQ ckQb iref_tx rstb vdd_tx dA0 dA1 dA2 dA3 dB0 dB1 dB2 dB3 "
-                 "txdp txdn txcp txcn ck2tx ck2txb tx")
+            lines.append(f"B{bit}{k} d{bit}{k}_i 0 V={pwl(*bits_wave(word_bits, start, WORD, 15e-12, high))}")
+    lines += on_die([f"Xff{bit}{k} 0 vdd_io ck2tx d{bit}{k}_i d{bit}{k} DFFHQNx1_ASAP7_75t_R"
+                     for bit in "AB" for k in range(4)], die)
+    lines += on_die(["Xtx vdd_tx 0 ckI ckIb ckQ ckQb iref_tx rstb vdd_tx dA0 dA1 dA2 dA3 dB0 dB1 dB2 dB3 "
+                     "txdp txdn txcp txcn ck2tx ck2txb tx"], die)
 
     # two copies of the channel, each beside an aggressor pair
     for pair, (tp, tn, rp, rn) in (("d", ("txdp", "txdn", "rxdp", "rxdn")), ("c", ("txcp", "txcn", "rxcp", "rxcn"))):
@@ -125,14 +130,44 @@ def deck_text(env, files, sent_a, sent_b, ck2_rise, agg, t_stop, save, ports, al
             lines.append(f"Xcap{bit}{k} 0 vdd_io ck2rxb q{bit}{k} r{bit}{k} DFFHQNx1_ASAP7_75t_R")
 
     # klu is kept out of any deck that runs .noise, where it breaks; this one runs none
+    saves = [f"wrdata {save} " + " ".join(WAVES), f"wrdata pre_{save} " + " ".join(PREAMP)]
+    if die:
+        saves.append(f"wrdata clocks_{save} " + " ".join(CLOCKS))
     lines += [f".tran 1p {t_stop:.6e} 0 {TMAX}", f".options method=gear maxord=2 klu cshunt={CSHUNT}",
               ".control", *alters, OPTRAN, "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run", "rusage all",
-              "let ptx = -v(vdd_tx)*i(vtx)", "let prx = -v(vdd_rx)*i(vrx)",
-              f"wrdata {save} " + " ".join(WAVES), f"wrdata pre_{save} " + " ".join(PREAMP), "quit", ".endc", ".end"]
+              "let ptx = -v(vdd_tx)*i(vtx)", "let prx = -v(vdd_rx)*i(vrx)", *saves, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+# the transmitter die's nodes that the bench shares with the receiver's, and the cells it instantiates
+DIE_NODES = ("vdd_io", "rstb_s", "rstb_n", "rstb")
+DIE_CELLS = ("tx", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R")
+
+
+def on_die(lines, die, rename=False):
+    """Bench lines moved onto the transmitter's die: its copies of the cells, its supply parameter, and its own
+    bench supply and reset nodes. rename gives the elements new names too, for lines that the receiver's die
+    keeps as well. Without a die the lines come back as they are."""
+    if not die:
+        return lines
+    suffix = die["suffix"]
+    moved = []
+    for line in lines:
+        words = line.replace("{vdd}", "{vdd" + suffix + "}").split(" ")
+        words = [word + suffix if word in DIE_NODES else word for word in words]
+        if words[0][0] == "X":
+            if words[-1] not in DIE_CELLS:
+                raise measure.MeasureError(f"lane: {words[-1]} has no copy on the transmitter's die")
+            words[-1] += suffix
+        if rename:
+            words[0] += suffix
+        moved.append(" ".join(words))
+    return moved
+
+
 PREAMP = ["v(xrx.xs0.prep)", "v(xrx.xs0.pren)"]
+# transmit clock to ck4 on the transmitter's die, clock preamp output to ck on the receiver's
+CLOCKS = ["v(ckI)", "v(ckIb)", "v(xtx.ck4)", "v(xtx.ck4b)", "v(xrx.ckp)", "v(xrx.ckn)", "v(xrx.ck)", "v(xrx.ckb)"]
 WAVES = ["v(rxdp)", "v(rxdn)", "v(xrx.ck)", "v(xrx.ckb)", "v(ck2rx)", "v(ck2rxb)",
          *(f"v(r{bit}{k})" for bit in "ab" for k in range(4)), "ptx", "prx"]
 
@@ -157,12 +192,19 @@ def aggressor(n, seed, vdd):
 def run(args):
     env = corner_from_env()
     folder = Path(env["SIGNOFF_DIR"])
-    files = [env["SIGNOFF_NETLIST"], ROOT / "circuits/comparator.sp", ROOT / "circuits/tx.sp", ROOT / "circuits/rx.sp",
-             ROOT / "channel/channel.sp"]
+    levels = [ROOT / "circuits/comparator.sp", ROOT / "circuits/tx.sp", ROOT / "circuits/rx.sp"]
+    files = [env["SIGNOFF_NETLIST"], *levels, ROOT / "channel/channel.sp"]
     vdd = float(env["SIGNOFF_VDD"])
+    die, skew = transmit_die(env, folder)
+    if die:
+        files.remove(ROOT / "circuits/tx.sp")
+        files.insert(1, die["path"])
 
     # codes that the logic found on the model at this corner
-    prepared = modelbench.prepare(env, folder / "model")
+    if skew is None:
+        prepared = modelbench.prepare(env, folder / "model")
+    else:
+        prepared = modelbench.prepare(env, folder / "model", skew_ps=skew)
     pairs = prepared["training"].get("pairs", [])
     if len(pairs) <= PAIR:
         raise measure.MeasureError(f"lane: the training returned no codes for pair {PAIR}")
@@ -181,13 +223,69 @@ def run(args):
     sent_a = prbs[64:64 + total]
     sent_b = prbs[:total]
     t_stop = first + WORD / 2 + total * UI + TAIL
-    agg = aggressor(total + 40, AGGRESSOR_SEED, vdd)
-    deck = deck_text(env, files, sent_a, sent_b, first, agg, t_stop, "lane.txt", ports, mismatch_lines(SEED))
+    agg = aggressor(total + 40, AGGRESSOR_SEED, die["vdd"] if die else vdd)
+    deck = deck_text(env, files, sent_a, sent_b, first, agg, t_stop, "lane.txt", ports, mismatch_lines(SEED), die)
     _, cpu = spice.run(deck, folder, "lane", share=False)
     # the eye goes beside the run's logs unless another path is given
     plot = args.plot or folder / "eye.png"
     results = analyse(folder, vdd, sent_a, sent_b, first, t_stop, args.symbols, plot, env["corner"])
+    if die:
+        results |= die_figures(folder, die, vdd, first, t_stop, skew, codes)
     return results | {"cpu_s": cpu} | compare_with_model(prepared["pulses"], results)
+
+
+def transmit_die(env, folder):
+    """The transmitter's die at the corner that SILDUAL_TX_CORNER names, written into the run folder, and the
+    skew that SILDUAL_SKEW_PS gives the model (the sampling instant at mid code less the eye centre). Without
+    a corner both dies sit at signoff's, and the die is None."""
+    name = os.environ.get("SILDUAL_TX_CORNER", "")
+    text = os.environ.get("SILDUAL_SKEW_PS", "")
+    try:
+        skew = float(text) if text else None
+    except ValueError:
+        raise measure.MeasureError(f"lane: SILDUAL_SKEW_PS {text!r} is not a number") from None
+    if skew is not None and not np.isfinite(skew):
+        raise measure.MeasureError(f"lane: SILDUAL_SKEW_PS {text!r} is not a finite number")
+    if not name:
+        return None, skew
+    if skew is None:
+        raise measure.MeasureError("lane: SILDUAL_TX_CORNER needs SILDUAL_SKEW_PS, the skew that the model trains on")
+    die = dies.corner(name) | {"suffix": DIE_SUFFIX}
+    folder.mkdir(parents=True, exist_ok=True)
+    path = dies.write_die(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], [ROOT / "circuits/tx.sp"], die,
+                          DIE_SUFFIX)
+    print(f"lane: transmitter's die at {name} ({die['process']}, {die['vdd']:g} V, {die['temp']:g} C), "
+          f"receiver's at {env['corner']}, model skew {skew:+.2f} ps")
+    return die | {"path": path}, skew
+
+
+def die_figures(folder, die, vdd, first, t_stop, skew, codes):
+    """Each die's clock delay in the run, to set beside the clocks bench's at its corner, and the phase trim."""
+    t, w = measure.read_wave(folder / "clocks_lane.txt", CLOCKS, t_stop)
+    window = (first, t[-1] - TAIL)
+    tx = path_delay(t, w["v(ckI)"] - w["v(ckIb)"], w["v(xtx.ck4)"], w["v(xtx.ck4b)"], die["vdd"], window)
+    rx = path_delay(t, w["v(xrx.ckp)"] - w["v(xrx.ckn)"], w["v(xrx.ck)"], w["v(xrx.ckb)"], vdd, window)
+    figures = {"tx_ck4_delay_ps": 1e12 * tx, "rx_ck_delay_ps": 1e12 * rx, "skew_ps": skew}
+    if "phase_code" in codes:
+        figures["phase_code"] = int(codes["phase_code"])
+    for name, value in codes.get("flags", {}).items():
+        figures[f"flag_{name}"] = int(bool(value))
+    return figures
+
+
+def path_delay(t, differential, out, outb, vdd, window):
+    """Delay from a crossing of a differential input to the next rise of the output of its sense, the mean of
+    the two senses as the clocks bench takes it."""
+    delays = []
+    for edge, wave in (("rise", out), ("fall", outb)):
+        starts = measure.crossings(t, differential, 0.0, edge)
+        starts = starts[(starts > window[0]) & (starts < window[1])]
+        rises = measure.crossings(t, wave, vdd / 2, "rise")
+        later = np.searchsorted(rises, starts)
+        if len(starts) < 4 or later[-1] >= len(rises):
+            raise measure.MeasureError(f"lane: too few clock edges to time ({len(starts)} {edge} crossings)")
+        delays.append(np.mean(rises[later] - starts))
+    return float(np.mean(delays))
 
 
 def analyse(folder, vdd, sent_a, sent_b, first, t_stop, symbols, plot, corner):

@@ -142,3 +142,69 @@ def test_first_ck2_rise_is_the_first_candidate_after_the_data_start():
     cycles = (first - transmitter.CLOCK_RISE - transmitter.TX_CLOCK_DELAY) / transmitter.CK4
     assert cycles == pytest.approx(round(cycles), abs=1e-9)
     assert transmitter.DATA_START <= first < transmitter.DATA_START + transmitter.CK4
+
+
+def crossed_deck(die):
+    env = {"SIGNOFF_VDD": "0.735", "corner": "fast", "SIGNOFF_HEADER": "header.spice"}
+    sent = measure.prbs7(64)
+    return lane.deck_text(env, ["cells.spice"], sent[:32], sent[32:], transmitter.first_ck2_rise(),
+                          lane.aggressor(40, lane.AGGRESSOR_SEED, 0.7), 6e-9, "lane.txt", ["0"] * 50, [], die)
+
+
+def instances(deck):
+    return {line.split()[0]: line.split() for line in deck.splitlines() if line[:1] in "XVB"}
+
+
+def test_the_transmitter_die_gets_its_own_cells_supply_and_reset():
+    same = instances(crossed_deck(None))
+    crossed = instances(crossed_deck({"name": "slow", "suffix": "_tx", "vdd": 0.665}))
+    assert not any(word.endswith("_tx") and word not in ("vdd_tx", "iref_tx") for words in same.values() for word in words)
+    assert crossed["Xtx"][-1] == "tx_tx" and crossed["Xtx"][8] == "rstb_tx"
+    assert crossed["Vtx"] == ["Vtx", "vdd_tx", "0", "{vdd_tx}"]
+    assert crossed["Vio_tx"] == ["Vio_tx", "vdd_io_tx", "0", "{vdd_tx}"]
+    assert crossed["Xrst2_tx"][1:] == ["0", "vdd_io_tx", "rstb_n_tx", "rstb_tx", "INVx2_ASAP7_75t_R_tx"]
+    for name in ("XckI4", "XckQ2", "XffA0", "XffB3"):
+        assert crossed[name][2] == "vdd_io_tx" and crossed[name][-1].endswith("_ASAP7_75t_R_tx"), name
+    assert "{vdd_tx}" in crossed["BckIsrc"][3]
+    assert ",0.665," in crossed["BA0"][3] + "".join(crossed["BA0"][4:])
+    # the receiver's die and its capture flip-flops stay on signoff's corner
+    for name in ("Xrx", "Xcap", "Xrst2", "Vio", "Vrx"):
+        found = [words for key, words in crossed.items() if key.startswith(name) and not key.endswith("_tx")]
+        assert found and all(words == same[words[0]] for words in found), name
+
+
+def test_a_cell_without_a_copy_on_the_transmitter_die_fails():
+    with pytest.raises(measure.MeasureError, match="INVx3"):
+        lane.on_die(["Xa 0 vdd_io a b INVx3_ASAP7_75t_R"], {"suffix": "_tx"})
+
+
+def test_the_transmitter_corner_needs_a_skew(monkeypatch, tmp_path):
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    monkeypatch.delenv("SILDUAL_TX_CORNER", raising=False)
+    monkeypatch.delenv("SILDUAL_SKEW_PS", raising=False)
+    assert lane.transmit_die(env, tmp_path) == (None, None)
+    monkeypatch.setenv("SILDUAL_TX_CORNER", "slow")
+    with pytest.raises(measure.MeasureError, match="needs SILDUAL_SKEW_PS"):
+        lane.transmit_die(env, tmp_path)
+    for text in ("-20 ps", "nan"):
+        monkeypatch.setenv("SILDUAL_SKEW_PS", text)
+        with pytest.raises(measure.MeasureError, match="SILDUAL_SKEW_PS"):
+            lane.transmit_die(env, tmp_path)
+    monkeypatch.setenv("SILDUAL_SKEW_PS", "-20.8")
+    monkeypatch.setenv("SILDUAL_TX_CORNER", "nokit")
+    with pytest.raises(measure.MeasureError, match="nokit"):
+        lane.transmit_die(env, tmp_path)
+
+
+def test_path_delay_pairs_each_input_edge_with_its_own_output():
+    t = np.arange(0, 4e-9, 0.1e-12)
+    period = 250e-12
+    differential = np.sin(2 * np.pi * t / period)
+
+    def square(delay):
+        return np.where(np.sin(2 * np.pi * (t - delay) / period) > 0, 0.7, 0.0)
+    out, outb = square(30e-12), square(period / 2 + 40e-12)
+    assert lane.path_delay(t, differential, out, outb, 0.7, (0.5e-9, 3.5e-9)) == pytest.approx(35e-12, abs=0.05e-12)
+    assert lane.path_delay(t, -differential, outb, out, 0.7, (0.5e-9, 3.5e-9)) == pytest.approx(35e-12, abs=0.05e-12)
+    with pytest.raises(measure.MeasureError, match="too few"):
+        lane.path_delay(t, differential, out, outb, 0.7, (3.4e-9, 3.5e-9))
