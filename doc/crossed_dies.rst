@@ -54,3 +54,30 @@ The crossed runs
      - −19.9
 
 The skews come from the clocks bench at slow and fast on the design before the trim (schematic). A positive skew means the data arrive late against the receive clock, so the sample lands early.
+
+``doc/crossed_dies.csv`` is written by the first ``make crossed`` run, which waits for the phase trim and the model's skew.
+
+A trial of the deck
+-------------------
+
+One crossed lane ran with 32 symbols on the design before the trim (schematic), transmitter's die at slow and receiver's at fast, as ``signoff sim`` of the lane's command at the fast corner with ``SILDUAL_SYMBOLS=32``, ``SILDUAL_TX_CORNER=slow`` and ``SILDUAL_SKEW_PS=-20.78``. The model did not take a skew yet, so the training ran at zero skew and the skew was dropped before it. The run took 2,056 CPU s, of which the lane's deck took 1,064 CPU s and the model's preparation the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Crossed lane
+     - Clocks bench at slow
+     - Clocks bench at fast
+   * - transmitter's clock delay, ckI to ck4 (ps)
+     - 40.80
+     - 41.78
+     - 23.74
+   * - receiver's clock delay, clock preamp to ck (ps)
+     - 24.47
+     - 43.63
+     - 21.00
+
+Each die's delay sits within 3.5 ps of the clocks bench's at its own corner and 17 ps or more from the other corner's. The receiver's figure is 3.5 ps above the bench's because the lane's clock comes through the channel and the clock preamp's mismatch. The lane made no error in 64 symbols (128 bits), which proves no error rate.
+
+The lane's eye figures from this run are void. With 32 symbols the lane sends 64, and its eye search tries lags up to 20 symbols while the line's lag was 24, so it printed a shut eye of −391.6 mV and no sampling offset. Taken on the same waveforms at lag 24, the eye is 73.6 mV (sign) and 55.5 mV (magnitude), 0.71 UI wide, with the sample 0.128 UI before the magnitude eye's centre over 40 symbols. The default of 136 symbols leaves the search room.

@@ -268,9 +268,13 @@ def die_figures(folder, die, vdd, first, t_stop, skew, codes):
     figures = {"tx_ck4_delay_ps": 1e12 * tx, "rx_ck_delay_ps": 1e12 * rx, "skew_ps": skew}
     if "phase_code" in codes:
         figures["phase_code"] = int(codes["phase_code"])
-    for name, value in codes.get("flags", {}).items():
-        figures[f"flag_{name}"] = int(bool(value))
-    return figures
+    return figures | flag_figures(codes.get("flags", {}))
+
+
+def flag_figures(flags):
+    """The training's flags as 0 or 1; a flag kept for each comparator is 1 when any of them is set."""
+    return {f"flag_{name}": int(any(value.values()) if isinstance(value, dict) else bool(value))
+            for name, value in flags.items()}
 
 
 def path_delay(t, differential, out, outb, vdd, window):

@@ -208,3 +208,10 @@ def test_path_delay_pairs_each_input_edge_with_its_own_output():
     assert lane.path_delay(t, -differential, outb, out, 0.7, (0.5e-9, 3.5e-9)) == pytest.approx(35e-12, abs=0.05e-12)
     with pytest.raises(measure.MeasureError, match="too few"):
         lane.path_delay(t, differential, out, outb, 0.7, (3.4e-9, 3.5e-9))
+
+
+def test_flag_figures_read_a_flag_of_each_comparator_as_any():
+    flags = {"fail": False, "phase": True, "calibration": {"s0": False, "l1": False}}
+    assert lane.flag_figures(flags) == {"flag_fail": 0, "flag_phase": 1, "flag_calibration": 0}
+    flags["calibration"]["l1"] = True
+    assert lane.flag_figures(flags)["flag_calibration"] == 1

@@ -111,7 +111,7 @@ The channel model gives 1.98 dB of differential loss at 4 GHz and 39 ps of delay
 
 ![channel loss and crosstalk](doc/channel_loss.png)
 
-The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are in doc/crossings.rst. The flow and the sampling-phase trim are not built yet; `signoff/pending` lists them with every other open item.
+The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are in doc/crossings.rst, and the lane with its two dies at opposite corners in doc/crossed_dies.rst. The flow and the sampling-phase trim are not built yet; `signoff/pending` lists them with every other open item.
 
 ### CPU time
 
@@ -151,6 +151,7 @@ Other targets:
 | `make bench BENCH=mismatch CORNER=slow` | one bench at one corner |
 | `make logic` | the logic bench (cocotb and the Icarus reset test) |
 | `make crossings` | every block bench at the crossed corners, outside CI; writes doc/crossings.csv |
+| `make crossed` | the lane with the transmitter's die and the receiver's at opposite corners, outside CI; writes doc/crossed_dies.csv |
 | `make cases` | regenerates the training cases in tests/cases/ (the typical one from the model bench) |
 | `make plots` | regenerates doc/training_trace.png and doc/margin_scan.png from the model run that `make cases` leaves |
 | `make channel` | regenerates the channel netlist |
@@ -167,7 +168,7 @@ The project needs the `signoff` command, which is installed on the machine and i
 | channel/ | the package channel model, its generator and its netlist (generated) |
 | benches/ | block benches (ngspice decks) |
 | rtl/ | the logic of eight pairs, one SystemVerilog module a file (TX die top tx_top, RX die top rx_top) |
-| sildual/ | the command benches (lane, model, mismatch, logic), the model's equations (model.py), its transistor decks (pulses.py), the transmitter's bench stimulus that the lane and the pulse decks share (transmitter.py), the ngspice runner that lets benches of one run share their common decks (spice.py), the comparator mismatch and characterisation (offsets.py, comparators.py), the training run of the RTL (train.py), the crossed-corner sweep (crossings.py) and the measurement code (measure.py) |
+| sildual/ | the command benches (lane, model, mismatch, logic), the model's equations (model.py), its transistor decks (pulses.py), the transmitter's bench stimulus that the lane and the pulse decks share (transmitter.py), the ngspice runner that lets benches of one run share their common decks (spice.py), the comparator mismatch and characterisation (offsets.py, comparators.py), the training run of the RTL (train.py), the crossed-corner sweep (crossings.py), the transmitter's die at another corner and its lane runs (dies.py, crossed.py) and the measurement code (measure.py) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests; logic/ holds the cocotb bench and the Icarus reset test, cases/ inputs the project wrote, faults/ the planted faults |
 | doc/ | design review, design failures, crossed corners, plots |
