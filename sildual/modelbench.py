@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sildual import comparators, measure, model, pulses, train
+from sildual import comparators, measure, model, phasetrim, pulses, train
 
 SEEDS = list(range(1, 9))
 BER = 1e-12
@@ -55,8 +55,7 @@ def training_case(corner, found, tables, noise_v, centre, trim_ps, skew_ps=0.0):
     for offset in offsets:
         grid.append([cursor_set(model.cursors(found, instant, reach)) for instant in phase_instants(centre + offset)])
     middle = grid[OFFSETS_PS.index(0)]
-    # adding zero turns a negated zero skew into a plain one
-    pairs = [{"seed": seed, "phases": middle, "skew_ps": float(skew_ps) + 0.0, "comparators": tables[seed]}
+    pairs = [{"seed": seed, "phases": middle, "skew_ps": float(skew_ps), "comparators": tables[seed]}
              for seed in sorted(tables)]
     sampling = {"offsets_ps": OFFSETS_PS, "phases": grid, "trim_ps": [round(float(v), 4) for v in trim],
                 "mid_code": MID_CODE}
@@ -225,11 +224,9 @@ def figures(found, noise, tables, training, sampling):
 
 
 def prepare(env, folder, skew_ps=0.0):
-    """Pulses, comparators, the trim table and the training at the corner of env. skew_ps is the crossed skew of
-    two dies at opposite corners, the transmit data clock path's delay less the receive clock path's, so with a
-    positive skew the data arrive late and every pair samples early by that much at mid code."""
-    from sildual import phasetrim
-
+    """Pulses, comparators, the trim table and the training at the corner of env. skew_ps is every pair's
+    sampling instant at mid code less the magnitude eye's centre: zero for matched dies, and minus the crossed
+    skew (transmit data clock path less receive clock path) for dies at opposite corners."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     corner = env.get("corner") or env.get("SIGNOFF_CORNER", "?")
@@ -250,11 +247,11 @@ def prepare(env, folder, skew_ps=0.0):
     # No duty error of the clock receiver reaches the model yet, so both phases sample at one instant and the
     # timing budget leaves the duty error out.
     centre = model.magnitude_centre(found)
-    case = training_case(corner, found, tables, noise["noise_v"], centre, trim_ps, -skew_ps)
+    case = training_case(corner, found, tables, noise["noise_v"], centre, trim_ps, skew_ps)
     training = train.train(case, folder / "training")
     if len(training.get("pairs", [])) != len(SEEDS):
         raise measure.MeasureError(f"model: training returned {len(training.get('pairs', []))} pairs, not {len(SEEDS)}")
-    sampling = trained_sampling(found, tables, training, centre, trim_ps, -skew_ps, search["SIGN_STEP"])
+    sampling = trained_sampling(found, tables, training, centre, trim_ps, skew_ps, search["SIGN_STEP"])
     return {"case": case, "training": training, "pulses": found, "search": search, "sampling": sampling,
             "figures": figures(found, noise, tables, training, sampling)}
 

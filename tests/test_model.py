@@ -637,8 +637,6 @@ def test_training_case_grid():
     assert sampling["mid_code"] == 32
     assert sampling["trim_ps"][32] == 0 and sampling["trim_ps"][0] == -60 and sampling["trim_ps"][63] == 58.125
     assert [pair["skew_ps"] for pair in case["pairs"]] == [-20.8, -20.8]
-    matched = modelbench.training_case("typical", p, tables, 1e-3, PEAK, LINEAR_TRIM, -0.0)
-    assert json.dumps(matched["pairs"][0]["skew_ps"]) == "0.0"
     grid = sampling["phases"]
     assert len(grid) == 161 and all(len(phases) == 2 for phases in grid)
     # one reach across the grid, so that the logic can interpolate between its points
