@@ -3,7 +3,7 @@ CONFIG := signoff/sildual.toml
 CORNER ?= typical
 STAMP := build/.deps
 
-.PHONY: lane test signoff channel bench crossings logic cases plots deps clean
+.PHONY: lane test signoff channel bench crossings wireloads wireloads-doc logic cases plots deps clean
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -21,6 +21,15 @@ bench: $(STAMP)
 # block benches at the crossed corners, outside CI; BENCHES=driver,clocks or CROSSINGS=slow_cold for a part
 crossings: $(STAMP)
 	$(PYTHON) -m sildual.crossings $(if $(BENCHES),--benches $(BENCHES)) $(if $(CROSSINGS),--crossings $(CROSSINGS)) --out build/crossings
+
+# every bench with corners at the three corners with cwire doubled, outside CI; BENCHES=preamp CORNERS=slow for a part
+JOBS ?= 3
+wireloads: $(STAMP)
+	$(PYTHON) -m sildual.wireloads $(if $(BENCHES),--benches $(BENCHES)) $(if $(CORNERS),--corners $(CORNERS)) --jobs $(JOBS)
+
+# ESTIMATED names a signoff run's output folder at the estimated loads, ESTIMATED_RUN how it was made
+wireloads-doc: $(STAMP)
+	$(PYTHON) doc/wire_loads.py $(ESTIMATED) --run "$(ESTIMATED_RUN)"
 
 logic: $(STAMP)
 	signoff sim $(CONFIG) logic --out build/signoff/logic
