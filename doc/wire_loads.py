@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sildual.crossings import read_results  # noqa: E402
-from sildual.wireloads import CORNERS, CWIRE, RESULTS, read_config, read_values, sweep_benches  # noqa: E402
+from sildual.wireloads import CORNERS, CWIRE, RESULTS, doubled, read_config, read_values, sweep_benches  # noqa: E402
 
 OUTPUT = ROOT / "doc" / "wire_loads.rst"
 KEPT = "Where the rows moved"
@@ -66,7 +66,7 @@ def table_lines(headers, rows):
     return lines
 
 
-def row_table(config_rows, benches, estimated, doubled, estimated_run):
+def row_table(config_rows, benches, estimated, doubled_rows, estimated_run):
     """Every row at each of its corners, at the estimated and the doubled load."""
     cornered = {bench["name"] for bench in benches if "no_corners" not in bench}
     reasons = {bench["name"]: bench["no_corners"] for bench in benches if "no_corners" in bench}
@@ -77,7 +77,7 @@ def row_table(config_rows, benches, estimated, doubled, estimated_run):
             value, folder = estimated.get((row["name"], corner), ("", ""))
             before = number(value)
             if bench in cornered:
-                value, verdict, run = doubled.get((row["name"], corner), ("", "not run yet", ""))
+                value, verdict, run = doubled_rows.get((row["name"], corner), ("", "not run yet", ""))
             elif bench in reasons:
                 value, verdict, run = "", f"not run, {reasons[bench]}", ""
             else:
@@ -115,10 +115,10 @@ def write(results, folders, estimated_run, output):
         raise ValueError(f"no results in {results}")
     if any(len(record) != 6 for record in records):
         raise ValueError(f"{results} has a record without six fields")
-    benches, config_rows = read_config()
+    benches, config_rows, _ = read_config()
     order = sweep_benches(benches)
     estimated = estimated_values(folders)
-    doubled = doubled_values(records)
+    doubled_rows = doubled_values(records)
     calls = [r for r in records if r[2] == "cpu_s"]
     cpu = sum(number(r[3]) or 0 for r in calls)
 
@@ -126,14 +126,17 @@ def write(results, folders, estimated_run, output):
     lines.append(
         "Nothing analog is drawn, so the lane's only layout step is its wire loads. Every local net carries "
         "``{cwire*cscale}`` to vss, 0.15 fF at every corner, and ``make wireloads`` runs every bench that has a "
-        f"corner at {', '.join(CORNERS)} with ``--at cwire={CWIRE}``, twice that estimate. "
+        f"corner at {', '.join(CORNERS)} with cwire at {1e15 * CWIRE:g} fF, twice that estimate. signoff takes cwire "
+        "in ``--at`` only from a deck that names it, and most benches leave it to their cells, so each corner with "
+        f"its wire loads doubled is a corner of its own ({', '.join(doubled(c) for c in CORNERS)}) in a "
+        "configuration, wireloads.toml, that includes the project's and changes nothing else. "
         f"This table holds {len(calls)} signoff calls of the schematic, {cpu:.0f} CPU s in all, against "
         f"{estimated_run} at the estimated loads. The logic bench has no corner and no wire load, so it is left "
         "out, and so are the flow's rows, which have no bench yet. The magnitude comparators' rows come first, "
         "as the specification asks.")
     lines.append("")
     lines += table_lines(["Row", "Corner", "Limit", "Estimated", "Doubled", "Change", "Verdict, doubled", "Runs"],
-                         sorted(row_table(config_rows, benches, estimated, doubled, estimated_run),
+                         sorted(row_table(config_rows, benches, estimated, doubled_rows, estimated_run),
                                 key=lambda cells: rank(cells[0], config_rows, order)))
     lines += ["", "Runs", "----", "",
               "Each call's CPU time is that of signoff and every simulation it started. The mismatch, model and "

@@ -299,8 +299,9 @@ def state_deck(header, netlist, pair, latch, start=None, only=None):
     servo = {f"d{x}" for x in names}
     lines += [f".nodeset v({node})={volts:.10e}" for node, volts in (start or {}).items()
               if node not in servo and owner(node, names) in (None, only)]
-    # KLU loses some single copies at -20 C that the default sparse solver finds in seconds
-    lines += ([".options klu"] if only is None else []) + [".control"]
+    # KLU loses some single copies at -20 C that the default sparse solver finds in seconds, and some of those
+    # need more than the default 100 Newton iterations (ss at -20 C with the wire loads doubled)
+    lines += ([".options klu"] if only is None else [".options itl1=1000"]) + [".control"]
     for pair, name, reference, code, x in copies:
         lines += offsets.format_lines({path[len("xpre."):]: volts for path, volts in pair.shifts[name].items()
                                        if path.startswith("xpre.")}, x)

@@ -25,15 +25,22 @@ FIELDS = ["crossing", "bench", "item", "value", "status", "run"]
 
 # signoff takes rscale and cscale in --at only from a deck that names them, and here only the cells do.
 # Each crossing is therefore a corner of its own, in a configuration that includes the project's.
-def crossing_config(folder):
+def corner_config(path, corners):
+    """Writes a configuration that includes the project's and adds corners, each (name, process, vdd, temp,
+    params)."""
     lines = [f'include = "{CONFIG}"']
-    for name, (process, vdd, temp, rscale, cscale) in CROSSINGS.items():
+    for name, process, vdd, temp, params in corners:
+        settings = ", ".join(f"{key} = {value}" for key, value in params.items())
         lines += ["", "[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}",
-                  f"temp = {temp}",
-                  f"params = {{ rscale = {rscale}, cscale = {cscale}, cwire = {CWIRE} }}"]
-    path = folder / "crossings.toml"
+                  f"temp = {temp}", f"params = {{ {settings} }}"]
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def crossing_config(folder):
+    corners = [(name, process, vdd, temp, {"rscale": rscale, "cscale": cscale, "cwire": CWIRE})
+               for name, (process, vdd, temp, rscale, cscale) in CROSSINGS.items()]
+    return corner_config(folder / "crossings.toml", corners)
 
 
 # signoff's summary line of the run, "bench crossing: name=value, ..."; None when it printed no figures

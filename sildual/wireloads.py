@@ -1,16 +1,18 @@
 import argparse
 import csv
+import fcntl
+import os
 import sys
 import threading
 import tomllib
 from pathlib import Path
 
-from sildual.crossings import ROOT, figures_line, read_results, row_lines, run_problems, simulate, write_table
+from sildual.crossings import ROOT, corner_config, figures_line, read_results, row_lines, run_problems, simulate, write_table
 
 CONFIG = "signoff/sildual.toml"
 RESULTS = ROOT / "doc" / "wire_loads.csv"
 CORNERS = ["typical", "slow", "fast"]
-CWIRE = "0.3e-15"
+CWIRE = 0.3e-15
 FIELDS = ["corner", "bench", "item", "value", "status", "run"]
 
 # the magnitude comparators first, then the clock path, the other block benches, and the model and lane
@@ -22,14 +24,25 @@ SHARED = ["mismatch", "model", "lane"]
 
 
 def read_config(path=ROOT / CONFIG):
-    """Benches and rows of a configuration and the files it includes, in the order written."""
+    """Benches, rows and corners of a configuration and the files it includes, in the order written."""
     data = tomllib.loads(Path(path).read_text())
-    benches, rows = [], []
+    benches, rows, corners = [], [], []
     for included in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
-        more_benches, more_rows = read_config(ROOT / included)
-        benches += more_benches
-        rows += more_rows
-    return benches + data.get("bench", []), rows + data.get("spec", [])
+        more = read_config(ROOT / included)
+        benches, rows, corners = benches + more[0], rows + more[1], corners + more[2]
+    return benches + data.get("bench", []), rows + data.get("spec", []), corners + data.get("corner", [])
+
+
+# signoff takes cwire in --at only from a deck that names it, and most benches leave it to their cells, so each
+# corner with its wire loads doubled is a corner of its own in a configuration that includes the project's
+def doubled(corner):
+    return f"{corner}_doubled"
+
+
+def wire_config(folder, corners):
+    doubled_corners = [(doubled(c["name"]), c["process"], c["vdd"], c["temp"], c["params"] | {"cwire": CWIRE})
+                       for c in corners]
+    return corner_config(folder / "wireloads.toml", doubled_corners)
 
 
 def sweep_benches(benches):
@@ -50,10 +63,6 @@ def calls(benches, corners):
             elif not any(corner == c and bench in group for c, group in result):
                 result.append((corner, [name for name in benches if name in SHARED]))
     return result
-
-
-def label(corner):
-    return f"{corner} cwire={float(CWIRE):g}"
 
 
 def read_values(folder):
@@ -86,7 +95,7 @@ def records_of(corner, benches, output, code, cpu, folder, shown, row_bench):
     records = [[corner, "+".join(benches), "cpu_s", f"{cpu:.0f}", f"exit {code}", shown]]
     bad = False
     for bench in benches:
-        figures = figures_line(output, bench, label(corner))
+        figures = figures_line(output, bench, doubled(corner))
         mine = [(row, verdict) for row, verdict in rows if row_bench.get(row) == bench]
         # a failed exit is the call's, so it is weighed against every row of the call
         problems = run_problems(output, figures, rows, code)
@@ -125,19 +134,20 @@ class Slots:
             self.condition.notify_all()
 
 
-def run_call(corner, benches, out, cores, slots, row_bench):
+def run_call(config, corner, benches, out, cores, slots, row_bench):
     folder = out / corner / "+".join(benches)
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "--at", f"cwire={CWIRE}", "--out", str(folder)]
+    command = ["signoff", "sim", str(config), *benches, "--corner", doubled(corner), "--out", str(folder)]
     if cores > 1:
         command += ["-j", str(cores)]
-    shown = " ".join(word for word in command if word not in ("--out", str(folder)))
+    shown = f"signoff sim wireloads.toml {' '.join(benches)} --corner {doubled(corner)}"
+    shown += f" -j {cores}" if cores > 1 else ""
 
     # a call of several benches hands back a core as each bench but the last ends
     held = [cores]
     lock = threading.Lock()
 
     def on_line(line):
-        if any(line.startswith(f"{bench} {label(corner)}:") for bench in benches):
+        if any(line.startswith(f"{bench} {doubled(corner)}:") for bench in benches):
             with lock:
                 if held[0] > 1:
                     held[0] -= 1
@@ -159,6 +169,19 @@ def write_results(path, records, benches):
                            r[2] not in ("cpu_s", "run")), FIELDS)
 
 
+def update_results(path, records, names, order):
+    """Replaces the records of the (corner, bench) names in the results file. The file is read again under a lock,
+    so that two sweeps over different benches or corners can share it."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    folder = os.open(path.parent, os.O_RDONLY)
+    try:
+        fcntl.flock(folder, fcntl.LOCK_EX)
+        kept = [r for r in read_results(path) if (r[0], r[1]) not in names]
+        write_results(path, kept + records, order)
+    finally:
+        os.close(folder)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="every bench with cwire doubled, at the three corners")
     parser.add_argument("--benches", help="a part of the sweep, with commas between names")
@@ -168,7 +191,7 @@ def main(argv=None):
     parser.add_argument("--results", type=Path, default=RESULTS)
     args = parser.parse_args(argv)
 
-    config_benches, config_rows = read_config()
+    config_benches, config_rows, config_corners = read_config()
     order = sweep_benches(config_benches)
     chosen = order if args.benches is None else [name for name in args.benches.split(",") if name]
     corners = [name for name in args.corners.split(",") if name]
@@ -179,24 +202,23 @@ def main(argv=None):
         parser.error("--jobs must be at least 1")
     row_bench = {row["name"]: row["figure"].split(".")[0] for row in config_rows}
     out = args.out.resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    config = wire_config(out, [c for c in config_corners if c["name"] in corners])
 
     # results are rewritten after every call, so a stopped sweep keeps what it finished
     planned = calls([name for name in order if name in chosen], corners)
-    kept = read_results(args.results)
     slots = Slots(args.jobs)
     lock = threading.Lock()
     fresh, failed = [], []
 
     def work(corner, benches, cores):
-        nonlocal kept
         try:
-            records, bad = run_call(corner, benches, out, cores, slots, row_bench)
+            records, bad = run_call(config, corner, benches, out, cores, slots, row_bench)
         except Exception as error:
             records, bad = [[corner, "+".join(benches), "cpu_s", "", f"did not run: {error}", ""]], True
         with lock:
             names = {(corner, name) for name in benches + ["+".join(benches)]}
-            kept = [r for r in kept if (r[0], r[1]) not in names] + records
-            write_results(args.results, kept, order)
+            update_results(args.results, records, names, order)
             fresh.extend(records)
             if bad:
                 failed.append(f"{'+'.join(benches)} at {corner}")
@@ -213,8 +235,10 @@ def main(argv=None):
     for thread in threads:
         thread.join()
 
+    # --corner judges a row at every corner given, so a row held at other corners alone is no miss here
+    held = {row["name"]: row.get("corners", CORNERS) for row in config_rows}
     missed = [f"{r[1]} at {r[0]}: {r[2]}, {r[4]}" for r in fresh
-              if r[2].startswith("row ") and not r[4].startswith("met")]
+              if r[2].startswith("row ") and not r[4].startswith("met") and r[0] in held.get(r[2][4:], CORNERS)]
     cpu = sum(float(r[3]) for r in fresh if r[2] == "cpu_s")
     print(f"{len(planned)} calls, {cpu:.0f} CPU s; results in {args.results}")
     for line in failed:

@@ -11,9 +11,9 @@ ROW_BENCH = {"preamp_gain": "preamp", "preamp_tail": "preamp", "offset_after_tri
              "prbs": "lane", "cal_time": "model"}
 
 OUTPUT = """\
-preamp slow cwire=3e-16: gain=2.0975, tail_v=0.12931, trim_step_mv=1.164
-row preamp_tail, met on the schematic: 0.129314 V (at least 0.1) at slow cwire=3e-16
-row preamp_gain, missed on the schematic: 1.93 (at least 2, at most 3) at slow cwire=3e-16
+preamp slow_doubled: gain=2.0975, tail_v=0.12931, trim_step_mv=1.164
+row preamp_tail, met on the schematic: 0.129314 V (at least 0.1) at slow_doubled
+row preamp_gain, missed on the schematic: 1.93 (at least 2, at most 3) at slow_doubled
 Not a sign-off. Schematic of preamp, latch; runs in build/wireloads/slow/preamp/spec
 """
 
@@ -32,17 +32,25 @@ def generator():
 
 
 def test_summary_line_with_the_doubled_load():
-    assert wireloads.label("slow") == "slow cwire=3e-16"
-    assert figures_line(OUTPUT, "preamp", wireloads.label("slow")) == [
+    assert figures_line(OUTPUT, "preamp", wireloads.doubled("slow")) == [
         ("gain", "2.0975"), ("tail_v", "0.12931"), ("trim_step_mv", "1.164")]
     assert figures_line(OUTPUT, "preamp", "slow") is None
-    assert figures_line("preamp slow cwire=3e-16: gain=2.1, tail_v=low\n", "preamp", "slow cwire=3e-16") is None
+    assert figures_line("preamp slow_doubled: gain=2.1, tail_v=low\n", "preamp", "slow_doubled") is None
+
+
+def test_doubled_corners_change_the_wire_load_alone(tmp_path):
+    corners = [{"name": "slow", "process": "ss", "vdd": 0.665, "temp": 105,
+                "params": {"rscale": 0.85, "cscale": 1.15, "cwire": 0.15e-15}}]
+    text = wireloads.wire_config(tmp_path, corners).read_text()
+    assert text.splitlines()[0] == 'include = "signoff/sildual.toml"'
+    assert 'name = "slow_doubled"\nprocess = "ss"\nvdd = 0.665\ntemp = 105\n' in text
+    assert "params = { rscale = 0.85, cscale = 1.15, cwire = 3e-16 }" in text
 
 
 def test_records_take_each_value_and_verdict(tmp_path):
     folder = values_folder(tmp_path, "row,where,value,unit,netlist\n"
-                                     "preamp_tail,slow cwire=3e-16,0.129314,V,schematic\n"
-                                     "preamp_gain,slow cwire=3e-16,1.93,,schematic\n")
+                                     "preamp_tail,slow_doubled,0.129314,V,schematic\n"
+                                     "preamp_gain,slow_doubled,1.93,,schematic\n")
     records, bad = wireloads.records_of("slow", ["preamp"], OUTPUT, 1, 137.4, folder, "signoff sim x", ROW_BENCH)
     assert not bad
     assert records[0] == ["slow", "preamp", "cpu_s", "137", "exit 1", "signoff sim x"]
@@ -72,14 +80,14 @@ def test_garbled_values_fail(tmp_path):
 
 
 def test_rows_go_to_their_own_bench_in_a_shared_call(tmp_path):
-    output = ("mismatch typical cwire=3e-16: offset_after_trim_mv=1.5\n"
-              "row offset_after_trim, met on the schematic: 1.5 mV (at most 10) at typical cwire=3e-16\n"
-              "model typical cwire=3e-16: cal_word_clocks=2137\n"
-              "row cal_time, met on the schematic: 2137 word clocks (at most 4096) at typical cwire=3e-16\n"
-              "row prbs, failed: the lane bench printed no figures at typical cwire=3e-16\n")
+    output = ("mismatch typical_doubled: offset_after_trim_mv=1.5\n"
+              "row offset_after_trim, met on the schematic: 1.5 mV (at most 10) at typical_doubled\n"
+              "model typical_doubled: cal_word_clocks=2137\n"
+              "row cal_time, met on the schematic: 2137 word clocks (at most 4096) at typical_doubled\n"
+              "row prbs, failed: the lane bench printed no figures at typical_doubled\n")
     folder = values_folder(tmp_path, "row,where,value,unit,netlist\n"
-                                     "offset_after_trim,typical cwire=3e-16,1.5,mV,schematic\n"
-                                     "cal_time,typical cwire=3e-16,2137,word clocks,schematic\n")
+                                     "offset_after_trim,typical_doubled,1.5,mV,schematic\n"
+                                     "cal_time,typical_doubled,2137,word clocks,schematic\n")
     records, bad = wireloads.records_of("typical", ["mismatch", "model", "lane"], output, 1, 900.0, folder,
                                         "signoff sim x", ROW_BENCH)
     assert bad
@@ -110,7 +118,7 @@ def test_document_rows_from_both_loads(tmp_path):
     results = tmp_path / "wire_loads.csv"
     write_table(results, [
         ["slow", "driver", "cpu_s", "300", "exit 0", "signoff sim d"],
-        ["slow", "driver", "row level_ratio", "0.36", "met on the schematic: 0.36 at slow cwire=3e-16",
+        ["slow", "driver", "row level_ratio", "0.36", "met on the schematic: 0.36 at slow_doubled",
          "signoff sim d"]], "test", lambda r: r)
     folder = values_folder(tmp_path / "ci", "row,where,value,unit,netlist\n"
                                             "level_ratio,slow,0.34,,schematic\nlevel_ratio,typical,0.338,,schematic\n")
@@ -145,3 +153,19 @@ def test_document_needs_its_inputs(tmp_path):
     write_table(results, [["fast", "clocks", "cpu_s", "150", "exit 0", "signoff sim c"]], "test", lambda r: r)
     with pytest.raises(ValueError, match="values.csv"):
         doc.write(results, [tmp_path / "nowhere"], "the test run", tmp_path / "out.rst")
+
+
+def test_results_keep_the_other_runs(tmp_path):
+    results = tmp_path / "wire_loads.csv"
+    order = ["preamp", "mismatch", "model", "lane"]
+    first = [["slow", "preamp", "cpu_s", "112", "exit 0", "a"], ["slow", "preamp", "row preamp_gain", "2.1", "met", "a"]]
+    wireloads.update_results(results, first, {("slow", "preamp")}, order)
+    shared = [["typical", "mismatch+model+lane", "cpu_s", "3000", "exit 0", "b"],
+              ["typical", "lane", "row prbs", "0", "met", "b"]]
+    wireloads.update_results(results, shared, {("typical", "mismatch"), ("typical", "lane"),
+                                               ("typical", "mismatch+model+lane")}, order)
+    again = [["slow", "preamp", "cpu_s", "120", "exit 1", "c"]]
+    wireloads.update_results(results, again, {("slow", "preamp")}, order)
+    kept = wireloads.read_results(results)
+    assert results.read_text().splitlines()[1] == "corner,bench,item,value,status,run"
+    assert kept == shared + again
