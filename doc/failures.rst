@@ -216,6 +216,9 @@ Trim codes by dc sweep
 Kit flip-flop without an operating point
    A lone DFFHQNx1 gives no DC operating point (NaN) at the fast corner and at typical. The comparator bench loads the outputs with kit inverters, and the lane finds its operating point by a transient.
 
+Trim states at −20 °C with the wire loads doubled
+   With cwire at 0.3 fF the mismatch bench stopped at the slow corner. The latch thresholds come from a transient search, so they move with the wire loads, and with the new thresholds one preamp copy of seed 1 at −20 °C found no operating point from the 105 °C nodesets or from nothing. Gmin and source stepping failed, and the transient operating point stopped on a time step too small at the reference ladder's bias node. The same deck with cwire set back to 0.15 fF failed as well, so the moved thresholds, not the capacitance, tipped it over. A single copy's deck now allows 1,000 Newton iterations in place of 100, and dynamic gmin stepping then converges. At the estimated loads the slow corner's mismatch figures are unchanged to the last digit printed (offset after trim 1.12 mV, step 1.61 mV, range 50.97 mV, cross-temperature offset 4.63 mV).
+
 Serialiser, divider and deserialiser
 ------------------------------------
 

@@ -66,7 +66,7 @@ def table_lines(headers, rows):
     return lines
 
 
-def row_table(config_rows, benches, estimated, doubled_rows, estimated_run):
+def row_table(config_rows, benches, estimated, doubled_rows):
     """Every row at each of its corners, at the estimated and the doubled load."""
     cornered = {bench["name"] for bench in benches if "no_corners" not in bench}
     reasons = {bench["name"]: bench["no_corners"] for bench in benches if "no_corners" in bench}
@@ -85,16 +85,16 @@ def row_table(config_rows, benches, estimated, doubled_rows, estimated_run):
             after = number(value)
             change = after - before if None not in (before, after) else None
             relative = f" ({100 * change / abs(before):+.1f} %)" if change is not None and before else ""
-            runs = "; ".join(part for part in [f"estimated: {estimated_run}" if folder else "",
+            runs = "; ".join(part for part in [f"estimated: run folder {folder}" if folder else "",
                                                f"doubled: ``{run}``" if run else ""] if part)
             lines.append([row["name"], corner, limit_text(row), shown(before), shown(after),
-                          (f"{change:+.4g}" + relative) if change is not None else "", verdict, runs])
+                          (f"{change:+.4g}" + relative) if change is not None else "", verdict.split(":")[0], runs])
     return lines
 
 
 def run_table(records, order):
     places = {name: k for k, name in enumerate(order)}
-    calls = [r for r in records if r[2] == "cpu_s"]
+    calls = [r for r in records if r[2] == "call_cpu_s"]
     calls.sort(key=lambda r: (places.get(r[1].split("+")[0], 99), CORNERS.index(r[0]) if r[0] in CORNERS else 9))
     return [[r[1].replace("+", ", "), r[0], r[3], r[4], f"``{r[5]}``" if r[5] else ""] for r in calls]
 
@@ -119,7 +119,7 @@ def write(results, folders, estimated_run, output):
     order = sweep_benches(benches)
     estimated = estimated_values(folders)
     doubled_rows = doubled_values(records)
-    calls = [r for r in records if r[2] == "cpu_s"]
+    calls = [r for r in records if r[2] == "call_cpu_s"]
     cpu = sum(number(r[3]) or 0 for r in calls)
 
     lines = [FIRST_LINE, "", "Doubled wire loads", "==================", ""]
@@ -130,13 +130,13 @@ def write(results, folders, estimated_run, output):
         "in ``--at`` only from a deck that names it, and most benches leave it to their cells, so each corner with "
         f"its wire loads doubled is a corner of its own ({', '.join(doubled(c) for c in CORNERS)}) in a "
         "configuration, wireloads.toml, that includes the project's and changes nothing else. "
-        f"This table holds {len(calls)} signoff calls of the schematic, {cpu:.0f} CPU s in all, against "
-        f"{estimated_run} at the estimated loads. The logic bench has no corner and no wire load, so it is left "
+        f"This table holds {len(calls)} signoff calls of the schematic, {cpu:.0f} CPU s in all. The estimated "
+        f"loads' figures come from {estimated_run}, each named by the folder of its run. The logic bench has no corner and no wire load, so it is left "
         "out, and so are the flow's rows, which have no bench yet. The magnitude comparators' rows come first, "
         "as the specification asks.")
     lines.append("")
     lines += table_lines(["Row", "Corner", "Limit", "Estimated", "Doubled", "Change", "Verdict, doubled", "Runs"],
-                         sorted(row_table(config_rows, benches, estimated, doubled_rows, estimated_run),
+                         sorted(row_table(config_rows, benches, estimated, doubled_rows),
                                 key=lambda cells: rank(cells[0], config_rows, order)))
     lines += ["", "Runs", "----", "",
               "Each call's CPU time is that of signoff and every simulation it started. The mismatch, model and "

@@ -53,7 +53,7 @@ def test_records_take_each_value_and_verdict(tmp_path):
                                      "preamp_gain,slow_doubled,1.93,,schematic\n")
     records, bad = wireloads.records_of("slow", ["preamp"], OUTPUT, 1, 137.4, folder, "signoff sim x", ROW_BENCH)
     assert not bad
-    assert records[0] == ["slow", "preamp", "cpu_s", "137", "exit 1", "signoff sim x"]
+    assert records[0] == ["slow", "preamp", "call_cpu_s", "137", "exit 1", "signoff sim x"]
     assert ["slow", "preamp", "gain", "2.0975", "", "signoff sim x"] in records
     rows = {r[2]: (r[3], r[4].split()[0]) for r in records if r[2].startswith("row ")}
     assert rows == {"row preamp_tail": ("0.129314", "met"), "row preamp_gain": ("1.93", "missed")}
@@ -117,7 +117,7 @@ def test_document_rows_from_both_loads(tmp_path):
     doc = generator()
     results = tmp_path / "wire_loads.csv"
     write_table(results, [
-        ["slow", "driver", "cpu_s", "300", "exit 0", "signoff sim d"],
+        ["slow", "driver", "call_cpu_s", "300", "exit 0", "signoff sim d"],
         ["slow", "driver", "row level_ratio", "0.36", "met on the schematic: 0.36 at slow_doubled",
          "signoff sim d"]], "test", lambda r: r)
     folder = values_folder(tmp_path / "ci", "row,where,value,unit,netlist\n"
@@ -136,7 +136,7 @@ def test_document_rows_from_both_loads(tmp_path):
 def test_document_keeps_its_written_section(tmp_path):
     doc = generator()
     results = tmp_path / "wire_loads.csv"
-    write_table(results, [["fast", "clocks", "cpu_s", "150", "exit 0", "signoff sim c"]], "test", lambda r: r)
+    write_table(results, [["fast", "clocks", "call_cpu_s", "150", "exit 0", "signoff sim c"]], "test", lambda r: r)
     folder = values_folder(tmp_path / "ci", "row,where,value,unit,netlist\n")
     output = tmp_path / "wire_loads.rst"
     output.write_text(f"old table\n\n{doc.KEPT}\n{'-' * len(doc.KEPT)}\n\nThe clocks moved most.\n")
@@ -150,7 +150,7 @@ def test_document_needs_its_inputs(tmp_path):
     with pytest.raises(ValueError, match="no results"):
         doc.write(tmp_path / "missing.csv", [tmp_path], "the test run", tmp_path / "out.rst")
     results = tmp_path / "wire_loads.csv"
-    write_table(results, [["fast", "clocks", "cpu_s", "150", "exit 0", "signoff sim c"]], "test", lambda r: r)
+    write_table(results, [["fast", "clocks", "call_cpu_s", "150", "exit 0", "signoff sim c"]], "test", lambda r: r)
     with pytest.raises(ValueError, match="values.csv"):
         doc.write(results, [tmp_path / "nowhere"], "the test run", tmp_path / "out.rst")
 
@@ -158,13 +158,13 @@ def test_document_needs_its_inputs(tmp_path):
 def test_results_keep_the_other_runs(tmp_path):
     results = tmp_path / "wire_loads.csv"
     order = ["preamp", "mismatch", "model", "lane"]
-    first = [["slow", "preamp", "cpu_s", "112", "exit 0", "a"], ["slow", "preamp", "row preamp_gain", "2.1", "met", "a"]]
+    first = [["slow", "preamp", "call_cpu_s", "112", "exit 0", "a"], ["slow", "preamp", "row preamp_gain", "2.1", "met", "a"]]
     wireloads.update_results(results, first, {("slow", "preamp")}, order)
-    shared = [["typical", "mismatch+model+lane", "cpu_s", "3000", "exit 0", "b"],
+    shared = [["typical", "mismatch+model+lane", "call_cpu_s", "3000", "exit 0", "b"],
               ["typical", "lane", "row prbs", "0", "met", "b"]]
     wireloads.update_results(results, shared, {("typical", "mismatch"), ("typical", "lane"),
                                                ("typical", "mismatch+model+lane")}, order)
-    again = [["slow", "preamp", "cpu_s", "120", "exit 1", "c"]]
+    again = [["slow", "preamp", "call_cpu_s", "120", "exit 1", "c"]]
     wireloads.update_results(results, again, {("slow", "preamp")}, order)
     kept = wireloads.read_results(results)
     assert results.read_text().splitlines()[1] == "corner,bench,item,value,status,run"
