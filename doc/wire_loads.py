@@ -126,12 +126,12 @@ def write(results, folders, estimated_run, output):
     lines.append(
         "Nothing analog is drawn, so the lane's only layout step is its wire loads. Every local net carries "
         "``{cwire*cscale}`` to vss, 0.15 fF at every corner, and ``make wireloads`` runs every bench that has a "
-        f"corner at {', '.join(CORNERS)} with cwire at {1e15 * CWIRE:g} fF, twice that estimate. signoff takes cwire "
+        f"corner at {', '.join(CORNERS[:-1])} and {CORNERS[-1]} with cwire at {1e15 * CWIRE:g} fF, twice that estimate. signoff takes cwire "
         "in ``--at`` only from a deck that names it, and most benches leave it to their cells, so each corner with "
         f"its wire loads doubled is a corner of its own ({', '.join(doubled(c) for c in CORNERS)}) in a "
         "configuration, wireloads.toml, that includes the project's and changes nothing else. "
         f"This table holds {len(calls)} signoff calls of the schematic, {cpu:.0f} CPU s in all. The estimated "
-        f"loads' figures come from {estimated_run}, each named by the folder of its run. The logic bench has no corner and no wire load, so it is left "
+        f"loads' figures come from {estimated_run}. The Runs column names the folder of each. The logic bench has no corner and no wire load, so it is left "
         "out, and so are the flow's rows, which have no bench yet. The magnitude comparators' rows come first, "
         "as the specification asks.")
     lines.append("")
