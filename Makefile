@@ -22,9 +22,9 @@ bench: $(STAMP)
 crossings: $(STAMP)
 	$(PYTHON) -m sildual.crossings $(if $(BENCHES),--benches $(BENCHES)) $(if $(CROSSINGS),--crossings $(CROSSINGS)) --out build/crossings
 
-# lane runs with the transmitter's die and the receiver's at opposite corners, outside CI
+# lane runs with the transmitter's die and the receiver's at opposite corners, outside CI; DIES=tx_slow_rx_fast for one
 crossed: $(STAMP)
-	$(PYTHON) -m sildual.crossed --out build/crossed
+	$(PYTHON) -m sildual.crossed $(if $(DIES),--dies $(DIES)) --out build/crossed
 
 # every bench with corners at the three corners with cwire doubled, outside CI; BENCHES=preamp CORNERS=slow for a part
 JOBS ?= 3

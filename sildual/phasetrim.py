@@ -1,4 +1,7 @@
 import math
+import os
+import re
+import sys
 from pathlib import Path
 
 from sildual import measure, spice
@@ -8,6 +11,7 @@ DECK = ROOT / "benches/clktrim.sp"
 TABLE = "clktrim_table.txt"
 CODES = 64
 MID = 32
+FIGURES = ("step_ps", "range_low_ps", "range_high_ps", "range_ps", "monotonic_ok", "mid_delay_ps")
 
 
 def read_table(path):
@@ -55,3 +59,39 @@ def table(env, folder):
     (folder / TABLE).unlink(missing_ok=True)
     spice.run(deck_text(env), folder, "clktrim")
     return read_table(folder / TABLE)
+
+
+def figures(log):
+    """The figures that the deck printed, each exactly once."""
+    found = {}
+    for name in FIGURES:
+        values = re.findall(rf"^{name} = (\S+)\s*$", log, re.MULTILINE)
+        if len(values) != 1:
+            raise measure.MeasureError(f"clktrim printed {len(values)} values of {name}, expected one")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            raise measure.MeasureError(f"clktrim printed {name} = {values[0]!r}") from None
+        if not math.isfinite(found[name]):
+            raise measure.MeasureError(f"clktrim printed {name} = {values[0]}, not a finite number")
+    return found
+
+
+# The model and lane benches run this deck at every corner for the trim table, so the block bench runs it
+# through the same store and one signoff run solves it once a corner.
+def main():
+    try:
+        if not os.environ.get("SIGNOFF_DIR"):
+            raise measure.MeasureError("phase trim: SIGNOFF_DIR missing")
+        log, _ = spice.run(deck_text(os.environ), Path(os.environ["SIGNOFF_DIR"]), "clktrim")
+        found = figures(log)
+    except measure.MeasureError as error:
+        print(f"clktrim: {error.args[0]}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

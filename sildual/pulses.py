@@ -198,8 +198,9 @@ def receiver_lines(vdd):
 
 def clock_lines(vdd, clock=None):
     """The clock receiver behind 50 ohm a side, at rest or fed the forwarded clock at twice its pad voltage.
-    The latches and the divider that load ck sit behind clkbuf's slicers and change nothing at its input
-    stage, where the jitter is taken, so they are left out."""
+    The phase trim, the latches and the divider that load ck sit behind clkbuf's slicers and change nothing at
+    its input stage, where the jitter is taken, so they are left out. The trim's switched capacitors also leave
+    nodes with no dc path, on which the noise deck's operating point fails at the fast corner."""
     cm = 0.4 * vdd
     if clock is None:
         sources = [f"Vckp ckp_s 0 {cm:.6g}", f"Vckn ckn_s 0 {cm:.6g}"]
@@ -210,8 +211,7 @@ def clock_lines(vdd, clock=None):
     return sources + ["Rckp ckp_s clkp 50", "Rckn ckn_s clkn 50",
                       "Xpcp clkp 0 pad", "Xpcn clkn 0 pad", "Xtermc clkp clkn vcmc 0 termination",
                       "Xpreck vdd_rx 0 clkp clkn vcmc vcmc 0 vcmc prep pren ib6 0 0 0 0 0 0 0 preamp",
-                      "Xckbuf vdd_rx 0 prep pren cki ckib clkbuf",
-                      "Xcktrim vdd_rx 0 cki ckib ck ckb 0 0 0 0 0 vdd_rx clktrim"]
+                      "Xckbuf vdd_rx 0 prep pren ck ckb clkbuf"]
 
 
 def noise_deck(env, files):

@@ -55,3 +55,26 @@ def test_falling_delay_fails_in_either_half(tmp_path):
 def test_deck_needs_the_corner_files(tmp_path):
     with pytest.raises(measure.MeasureError, match="SIGNOFF_NETLIST"):
         phasetrim.deck_text({"SIGNOFF_HEADER": str(write(tmp_path / "header.sp", []))})
+
+
+LOG = """step_ps = 2.24
+range_low_ps = 60.1
+range_high_ps = 52.7
+range_ps = 52.7
+monotonic_ok = 1
+mid_delay_ps = 155.27
+"""
+
+
+def test_figures_are_read_from_the_log():
+    found = phasetrim.figures("Note: no compatibility mode\n" + LOG)
+    assert found == {"step_ps": 2.24, "range_low_ps": 60.1, "range_high_ps": 52.7, "range_ps": 52.7,
+                     "monotonic_ok": 1.0, "mid_delay_ps": 155.27}
+
+
+@pytest.mark.parametrize("log", [LOG.replace("step_ps = 2.24\n", ""), LOG + "step_ps = 2.5\n",
+                                 LOG.replace("= 52.7\nmono", "= nan\nmono"), LOG.replace("1\n", "one\n"),
+                                 "clktrim: a delay measure found no edge\n"])
+def test_missing_doubled_or_garbled_figures_fail(log):
+    with pytest.raises(measure.MeasureError):
+        phasetrim.figures(log)
