@@ -268,7 +268,7 @@ Carry steps with the wire loads doubled
    The bank was sized binary with 0.15 fF on each bank node, and an idle capacitor's weight is about its own node's wire in series with the capacitor, which the carries add up. With every wire load at 0.3 fF the largest step was 5.21, 5.14 and 4.85 ps at typical, slow and fast, and the upper half range at slow was 42.86 ps (schematic, clktrim bench at the three corners with cwire at 0.3 fF, 64 codes). The mend makes the unit large against a wire load, with the resistor lowered by the same factor so that R·C stays.
    Attempt 1 took the unit to 0.64 fF a code (4 times), the resistor to 3.5 kΩ, the start and hold devices and the bank switches to 4 times their fins and the restore devices to twice. With the loads doubled the largest step at typical fell to 2.75 ps (2.11 ps at the estimated loads), so the carries were mended there. At slow with the loads doubled the trim was not monotonic, because code 32 came out 0.66 ps faster than code 31 and code 33 stepped 4.55 ps. The one-fin inverter that drives the 128-fin switch of the top bit had probably not turned it off before the measured edge, since with stronger drivers (attempt 3) code 32 stepped like the other carries. The top steps at slow were 0.67 to 0.9 ps and the upper half range 40.7 ps, so the restore did not keep up with the larger capacitance.
    Attempt 2 took the restore devices to 4 times as well (128 fins on the clock-gated one) and drove the switches of the upper three bits from two- and four-fin inverters. The trim was not monotonic even at typical (a 31.6 ps jump near code 11, a mid-code delay of 77 ps against 156 ps), so the restore devices' gates loaded the clock that starts the ramp beyond what it can drive.
-   Attempt 3 kept the stronger switch drivers and tried three sizes. With the unit at 4 times and the restore devices at 3 times, and with the unit at 3 times (0.48 fF a code, 4.67 kΩ) and the restore devices at twice, the trim at slow with the loads doubled was monotonic with largest steps of 2.89 and 2.94 ps, but the upper half range fell to 35.7 and 37.7 ps against 42.86 ps before, and to 42.1 ps at slow with the estimated loads for the second. With the unit and the restore devices both at twice (0.32 fF a code, 7 kΩ) the largest step with the loads doubled was 3.74 ps at typical and 3.52 ps at slow, and the upper half range at slow was 40.4 ps doubled and 44.99 ps at the estimated loads, against at least 45. Its fixed capacitor of 1.5 fF was about 1 fF more than the parasitics needed, which delays the top codes further. The top steps at slow fall to 0.6 to 1.0 ps in every size, so the restore after a late edge limits the range, and its clock-gated device can't grow on the clock that starts the ramp. The circuit stays as it was, so the largest steps and the upper half range at slow with the loads doubled are still missed.
+   Attempt 3 kept the stronger switch drivers and tried three sizes. With the unit at 4 times and the restore devices at 3 times, and with the unit at 3 times (0.48 fF a code, 4.67 kΩ) and the restore devices at twice, the trim at slow with the loads doubled was monotonic with largest steps of 2.89 and 2.94 ps, but the upper half range fell to 35.7 and 37.7 ps against 42.86 ps before, and to 42.1 ps at slow with the estimated loads for the second. With the unit and the restore devices both at twice (0.32 fF a code, 7 kΩ) the largest step with the loads doubled was 3.74 ps at typical and 3.52 ps at slow, and the upper half range at slow was 40.4 ps doubled and 44.99 ps at the estimated loads, against at least 45. Its fixed capacitor of 1.5 fF was about 1 fF more than the parasitics needed. With 0.5 fF there the slow corner gave a largest step of 1.99 ps and an upper half range of 46.1 ps at the estimated loads, and 3.62 ps and 41.96 ps with the loads doubled (mid-code delay 172.5 and 193.6 ps). This size was not run at typical and fast, nor in the clocks bench. The top steps at slow fall to 0.6 to 1.0 ps in every size, so the restore after a late edge limits the range, and its clock-gated device can't grow on the clock that starts the ramp. The circuit stays as it was, so the largest steps and the upper half range at slow with the loads doubled are still missed.
 
 Lane
 ----
