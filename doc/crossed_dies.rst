@@ -35,32 +35,58 @@ A crossed run also writes the transmit clock and ``ck4`` inside the transmitter,
 The crossed runs
 ----------------
 
-``make crossed`` runs ``sildual/crossed.py``. It runs the clocks bench at slow and fast, and takes the crossed skew of each pairing as the transmitter's ``clkrep_delay_ps`` at its corner less the receiver's ``clkbuf_delay_ps`` at its corner. Both lanes then run at once, as ``signoff sim signoff/sildual.toml lane --corner <receiver's corner>`` with ``SILDUAL_TX_CORNER`` and ``SILDUAL_SKEW_PS`` set. Every printed figure, signoff's verdict on each row, the skew and the CPU seconds of each run go to ``doc/crossed_dies.csv``, failures included. A pairing passes with no bit error and a sampling offset within ±0.15 UI of the magnitude eye's centre, and the script exits non-zero otherwise.
+``make crossed`` runs ``sildual/crossed.py`` (``DIES=tx_slow_rx_fast`` runs one pairing and keeps the other's records). It runs the clocks bench at slow and fast, and takes the crossed skew of each pairing as the transmitter's ``clkrep_delay_ps`` at its corner less the receiver's ``clkbuf_delay_ps`` at its corner, both paths with their phase trims at mid code. Both lanes then run at once, as ``signoff sim signoff/sildual.toml lane --corner <receiver's corner>`` with ``SILDUAL_TX_CORNER`` and ``SILDUAL_SKEW_PS`` set. Every printed figure, signoff's verdict on each row, the skew and the CPU seconds of each run go to ``doc/crossed_dies.csv``, failures included. A pairing passes with no bit error, a sampling offset within ±0.15 UI of the magnitude eye's centre, and a training that did not flag the pair; the script exits non-zero otherwise.
+
+The model that trains the lane's codes takes its pulses, noise and comparators from the receiver's corner for both dies, and only the skew is crossed, so its agreement with the crossed lane is not a figure of either corner.
+
+Results
+-------
+
+Both pairings ran on the design with the phase trim and the phase search (schematic; the transmitter-slow run after the noise deck lost its trim, commit 1e8fab9, the other on aeacf16, which differ only in that deck at the fast corner). Each lane compared 168 symbols (336 bits) of PRBS7, which proves no low error rate.
 
 .. list-table::
    :header-rows: 1
 
-   * - Pairing
-     - Transmitter's die
-     - Receiver's die
-     - Crossed skew before the trim (ps)
-   * - tx_slow_rx_fast
-     - ss, 0.665 V, 105 °C
-     - ff, 0.735 V, −20 °C
-     - +20.8
-   * - tx_fast_rx_slow
-     - ff, 0.735 V, −20 °C
-     - ss, 0.665 V, 105 °C
-     - −19.9
+   * - Figure
+     - tx_slow_rx_fast
+     - tx_fast_rx_slow
+   * - crossed skew, both trims at mid code (ps)
+     - +20.86
+     - −20.56
+   * - bit errors
+     - 0
+     - 0
+   * - sampling instant less magnitude eye centre (UI)
+     - +0.026
+     - +0.096
+   * - phase code of pair 0
+     - 45
+     - 25
+   * - training of pair 0 on the model
+     - flagged (phase)
+     - flagged (phase)
+   * - sign / magnitude eye (mV)
+     - 78.5 / 62.7
+     - 79.7 / 56.8
+   * - magnitude eye width (UI)
+     - 0.682
+     - 0.802
+   * - transmitter's ckI to ck4 / receiver's clock preamp to ck (ps)
+     - 166.3 / 169.8
+     - 147.9 / 159.6
+   * - energy (pJ/bit)
+     - 0.210
+     - 0.230
+   * - transistor lane CPU (s)
+     - 2027
+     - 1668
 
-The skews come from the clocks bench at slow and fast on the design before the trim (schematic). A positive skew means the data arrive late against the receive clock, so the sample lands early.
-
-``doc/crossed_dies.csv`` is written by the first ``make crossed`` run, which waits for the phase trim and the model's skew.
+Neither pairing passes. The lanes are error-free and sample within the ±0.15 UI allowance at the codes found, but training flagged all eight pairs at both crossings, because the sign windows at the search's stepped thresholds reach an end of the trim's sweep (doc/failures.rst, "Stepped windows beyond the sweep with the dies crossed"). The verdict lines in the CSV were written before the verdict read the training's flags and say pass; the flag figures beside them show the flagged training.
 
 A trial of the deck
 -------------------
 
-One crossed lane ran with 32 symbols on the design before the trim (schematic), transmitter's die at slow and receiver's at fast, as ``signoff sim`` of the lane's command at the fast corner with ``SILDUAL_SYMBOLS=32``, ``SILDUAL_TX_CORNER=slow`` and ``SILDUAL_SKEW_PS=-20.78``. The model did not take a skew yet, so the training ran at zero skew and the skew was dropped before it. The run took 2,056 CPU s, of which the lane's deck took 1,064 CPU s and the model's preparation the rest.
+Before the trim was built, one crossed lane ran with 32 symbols (schematic), transmitter's die at slow and receiver's at fast, as ``signoff sim`` of the lane's command at the fast corner with ``SILDUAL_SYMBOLS=32``, ``SILDUAL_TX_CORNER=slow`` and ``SILDUAL_SKEW_PS=-20.78``. The model did not take a skew yet, so the training ran at zero skew and the skew was dropped before it. The run took 2,056 CPU s, of which the lane's deck took 1,064 CPU s and the model's preparation the rest.
 
 .. list-table::
    :header-rows: 1

@@ -82,8 +82,8 @@ A second reading of the plan against the specification gave four more cases. Eac
    * - S1
      - clkrep and clkbuf sit on different dies, which can be at different corners, so their delays no longer cancel and nothing in the lane can move the sampling phase.
      - clocks bench at slow and fast: clkrep(slow) − clkbuf(fast) = +20.2 ps (+0.162 UI), clkrep(fast) − clkbuf(slow) = −19.9 ps (−0.159 UI), beyond the ±0.15 UI sampling budget before any other term.
-     - A 6-bit delay trim in the receiver's clock path (clktrim, an RC ramp into a switched capacitor bank) with a copy at mid code behind clkrep, set by a phase search during training. With both copies the crossed skew is +20.86 ps and −20.56 ps (clocks bench at slow and fast). The lane with the transmitter's die at slow and the receiver's at fast made no error in 168 symbols and sampled +0.026 UI from the magnitude eye's centre at phase code 45; the reverse made no error and sampled +0.096 UI at code 25 (make crossed, doc/crossed_dies.rst).
-     - covered by the crossed-die lane runs and the clktrim rows
+     - A 6-bit delay trim in the receiver's clock path (clktrim, an RC ramp into a switched capacitor bank) with a copy at mid code behind clkrep, set by a phase search during training. With both copies the crossed skew is +20.86 ps and −20.56 ps (clocks bench at slow and fast). The lane with the transmitter's die at slow and the receiver's at fast made no error in 168 symbols and sampled +0.026 UI from the magnitude eye's centre at phase code 45; the reverse made no error and sampled +0.096 UI at code 25 (make crossed, doc/crossed_dies.rst). Training on the model flagged every pair at both crossings, because the stepped sign windows reach an end of the trim's sweep, so those codes are not trained codes.
+     - open, listed in signoff/pending (sampling-phase-crossed-dies)
    * - S2
      - The receiver's word boundary follows its own divider, so a received word can hold the end of one sent word and the start of the next, and neither the PRBS checkers nor training notice.
      - cocotb cases word_alignment at the eight divider offsets and word_alignment_offsets_distinct. The lane bench still aligns the received bits by search.
@@ -123,13 +123,13 @@ The plan's second review, of the sampling-phase trim and word alignment, gave fi
      - An eye wider than the phase sweep leaves 12 ps of crossed skew and raises no flag at a skew beyond the trim.
      - Windows measured with the sign threshold stepped above and below zero, centres averaged; a window touching a sweep end flags the pair.
      - model cases at skews of 0, ±20 and ±40 ps; cocotb cases phase_found_from_late_sample, phase_found_from_early_sample, skew_beyond_trim_range and window_wider_than_sweep
-     - built; logic_bench row, model tests, crossed-die lane runs
+     - built; logic_bench row and model tests; at the crossed skews the windows reach the sweep's ends and every pair is flagged (sampling-phase-crossed-dies in signoff/pending)
    * - P3
      - high
      - The delay trim's own mid-code delay spreads with process and adds to the crossed skew.
      - clkrep carries a copy at mid code; range sized from the crossed skew with both copies in place.
      - delay-trim block bench (clktrim) at each corner; lane runs with the dies at opposite corners (make crossed)
-     - covered; the trim's mid-code delay is an RC product, about 126 ps at every corner (clocks bench path delay less clkbuf's delay before the trim), so both copies moved the crossed skew by under 1 ps
+     - trim built, clktrim rows met at the three corners; the trim's mid-code delay is an RC product, about 126 ps at every corner (clocks bench path delay less clkbuf's delay before the trim), so both copies moved the crossed skew by under 1 ps; the range is too small for the stepped windows at the crossed skews (sampling-phase-crossed-dies in signoff/pending)
    * - P4
      - medium
      - With the checkers held through the searches, a transmitter reset during a search leaves the pair trained off centre with no flag.

@@ -316,6 +316,9 @@ Training time with the phase search
 Width of the stepped window (open)
    The plan asked for a sign step that leaves a window of about 0.3 UI. Grids built outside the repository from the model bench's pulses at typical and at fast (cursors from the model at each instant, both phases alike) give a sign eye open from −41 to +48 ps about the magnitude centre at typical and from −29 to +33 ps at fast, worst case at zero threshold, with a flat top of about 27 mV half height at typical and 15 mV at fast, and 6.5 and 7.5 mV of noise. A step of 16 codes (22 mV at typical) gave windows of about 22 codes (0.42 UI) at typical. A step of 20 codes broke the windows at typical into pieces on the flat top, and the kept codes of the eight pairs spread over 8 codes. At fast a step of 12 codes (24 mV) broke them already, down to windows of 3 codes. A step of 8 codes (about 11 mV at typical and 16 mV at fast) keeps one window at both corners, about 33 codes (0.63 UI) wide at typical and 20 to 40 codes at fast, with the kept codes of the eight pairs within 3 codes of each other. The search keeps that step, so its window is about twice as wide as planned, and the skew that it takes back without touching an end of the sweep is about ±35 ps at typical with 2.4 ps a code. Because the eye at typical opens slowly before its centre and closes sharply after it, the kept code lies 5 to 10 ps after the magnitude centre.
 
+Stepped windows beyond the sweep with the dies crossed (open)
+   With the transmitter's die at slow and the receiver's at fast, and the reverse, training flagged every pair of the eight on the model at the receiver's corner (crossed skews +20.86 and −20.56 ps, make crossed), because a stepped window ran into an end of the trim's sweep. The lanes at the codes found made no error, but those codes are not trained codes. At fast the worst-case sign eye is open from about −30 to +33 ps about the magnitude centre, tallest (28 mV) at +25 ps, and the sweep with the skew ends at +30.2 ps, so the window reaches the end by about 3 ps. At slow the eye is open from about −49 to +51 ps with a flat top of 39 mV, and the sweep with the skew starts at −37.1 ps, so a window at a step of 8 to 15 mV reaches the start by about 10 ps (model's sign bounds on each run's pulses and trim table). A fixed step in trim codes can't serve both corners: at slow it would need about 30 mV to narrow the window enough, which shuts the fast eye. Training runs of the RTL on the two crossed cases with a step of 12, 16, 20 and 24 codes and a clean-point bar of 0, 2 and 4 errored words flagged every pair, or all but three (step 16, bar 0). The next step is a step set from the sign eye's own height, measured at the mid code before the phase sweeps, or a wider trim range (about 66 ps below the mid code at slow and 55 ps above it at fast).
+
 Synthetic case against the trim DAC's steps
    The synthetic training case gave the magnitude trims equal steps on both signs of the code, while the reference search weighs positive codes by the degenerated DAC's unequal steps at reference code 16, so the search's middle missed the eye's middle on the synthetic case (pair 0's u0 4.7 mV from its centre against 3.6 mV in nominal_training, before the phase search). The generator now gives positive codes 0.75 of the negative step for D1 and 1.375 for D2, as the characterised comparators have, and the worst threshold in the same case came to 2.2 mV.
 

@@ -44,11 +44,15 @@ def label(tx, rx):
 def verdict(found):
     """What a finished crossed lane misses, empty when it passes."""
     misses = []
-    for name in ("errors", "symbols", "sampling_offset_ui"):
+    for name in ("errors", "symbols", "sampling_offset_ui", "flag_fail"):
         if not math.isfinite(found.get(name, math.nan)):
             misses.append(f"no {name}")
     if found.get("errors", 0) != 0:
         misses.append(f"{found['errors']:g} errors")
+    # codes from a training that flagged the pair are not trained codes, whatever the lane then shows
+    if found.get("flag_fail", 0) != 0:
+        flags = [name[5:] for name in ("flag_phase", "flag_timed_out", "flag_calibration") if found.get(name, 0)]
+        misses.append(f"training flagged the pair ({', '.join(flags) or 'fail'})")
     if abs(found.get("sampling_offset_ui", 0)) > SAMPLING_BAR_UI:
         misses.append(f"sampling offset {found['sampling_offset_ui']:+.3f} UI beyond {SAMPLING_BAR_UI} UI")
     return misses

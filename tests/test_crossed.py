@@ -27,12 +27,14 @@ def test_figures_skip_cpu_and_rows_and_refuse_garbled_values():
 
 
 @pytest.mark.parametrize("found, miss", [
-    ({"errors": 0, "symbols": 136, "sampling_offset_ui": 0.149}, None),
-    ({"errors": 0, "symbols": 136, "sampling_offset_ui": -0.151}, "sampling offset -0.151"),
-    ({"errors": 0, "symbols": 136, "sampling_offset_ui": 0.151}, "sampling offset +0.151"),
-    ({"errors": 2, "symbols": 136, "sampling_offset_ui": 0.0}, "2 errors"),
-    ({"errors": 0, "symbols": 136, "sampling_offset_ui": math.nan}, "no sampling_offset_ui"),
-    ({"errors": 0, "sampling_offset_ui": 0.0}, "no symbols"),
+    ({"errors": 0, "symbols": 136, "sampling_offset_ui": 0.149, "flag_fail": 0}, None),
+    ({"errors": 0, "symbols": 136, "sampling_offset_ui": 0.0, "flag_fail": 1, "flag_phase": 1}, "training flagged the pair (phase)"),
+    ({"errors": 0, "symbols": 136, "sampling_offset_ui": 0.0}, "no flag_fail"),
+    ({"errors": 0, "symbols": 136, "sampling_offset_ui": -0.151, "flag_fail": 0}, "sampling offset -0.151"),
+    ({"errors": 0, "symbols": 136, "sampling_offset_ui": 0.151, "flag_fail": 0}, "sampling offset +0.151"),
+    ({"errors": 2, "symbols": 136, "sampling_offset_ui": 0.0, "flag_fail": 0}, "2 errors"),
+    ({"errors": 0, "symbols": 136, "sampling_offset_ui": math.nan, "flag_fail": 0}, "no sampling_offset_ui"),
+    ({"errors": 0, "sampling_offset_ui": 0.0, "flag_fail": 0}, "no symbols"),
 ])
 def test_verdict_holds_errors_and_the_sampling_instant(found, miss):
     misses = crossed.verdict(found)
