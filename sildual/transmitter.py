@@ -16,7 +16,8 @@ TX_CLOCK_DELAY = 0.2e-9
 # clocks at rest. After 12 ns the driver's common mode and bias filters were still settling at slow, and the -1
 # level grew by 5 mV across the pulse bench's pulses; after 24 ns it holds within 0.3 mV. Its first step from
 # rest diverged at the fast corner (iref_tx) at any step size until every node got 1 aF, under 1 % of a wire load.
-OPTRAN = "optran 0 0 0 4p 24n 0"
+# With the phase trims in both clock paths the lane's first step at fast failed again at 4 ps and passes at 3 ps.
+OPTRAN = "optran 0 0 0 3p 24n 0"
 CSHUNT = "1e-18"
 
 

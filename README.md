@@ -6,8 +6,9 @@ sildual is a die-to-die lane IP for chiplets on an organic package. One differen
  TX die                                          package                    RX die
  dA[3:0] -> serialiser A -+                                        +-> comparator S  (phase 0, 1)
  dB[3:0] -> serialiser B -+-> driver -> pad ==== channel ==== pad -+-> comparator D1 (phase 0, 1) -> deserialiser -> qA[3:0], qB[3:0]
- ckI, ckIb -> clkrep -> ck4, clkdiv2 -> ck2tx   aggressor ||    termination -> comparator D2 (phase 0, 1)         ^  ck2rx
- ckQ, ckQb -> serialiser (1010) -> driver -> pad ==== channel ==== pad - termination - preamp - clkbuf -> ck, ckb -+- clkdiv2
+ ckI, ckIb -> clkrep -> clktrim (code 32) -> ck4   aggressor ||    termination -> comparator D2 (phase 0, 1)                 ^  ck2rx
+ ck4 -> clkdiv2 -> ck2tx                                                                                                     |
+ ckQ, ckQb -> serialiser (1010) -> driver -> pad ==== channel ==== pad - termination - preamp - clkbuf - clktrim -> ck, ckb -+- clkdiv2
  iref -> bias                                                   refladder -> vrefp, vrefn          iref -> bias
 ```
 
@@ -128,7 +129,7 @@ The channel model gives 1.98 dB of differential loss at 4 GHz and 39 ps of delay
 
 ![channel loss and crosstalk](doc/channel_loss.png)
 
-The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are in doc/crossings.rst, and the lane with its two dies at opposite corners in doc/crossed_dies.rst. The flow and the sampling-phase trim are not built yet; `signoff/pending` lists them with every other open item.
+The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are in doc/crossings.rst, the lane with its two dies at opposite corners in doc/crossed_dies.rst, and every row with its wire loads doubled in doc/wire_loads.rst. The flow is not built yet; `signoff/pending` lists it with every other open item.
 
 ### CPU time
 
@@ -169,6 +170,8 @@ Other targets:
 | `make logic` | the logic bench (cocotb and the Icarus reset test) |
 | `make crossings` | every block bench at the crossed corners, outside CI; writes doc/crossings.csv |
 | `make crossed` | the lane with the transmitter's die and the receiver's at opposite corners, outside CI; writes doc/crossed_dies.csv |
+| `make wireloads` | every bench with a corner at the three corners with every wire load doubled, outside CI; writes doc/wire_loads.csv |
+| `make wireloads-doc ESTIMATED=folder ESTIMATED_RUN="..."` | writes doc/wire_loads.rst from doc/wire_loads.csv and a signoff run at the estimated loads |
 | `make cases` | regenerates the training cases in tests/cases/ (the typical one from the model bench) |
 | `make plots` | regenerates doc/training_trace.png and doc/margin_scan.png from the model run that `make cases` leaves |
 | `make channel` | regenerates the channel netlist |
@@ -185,7 +188,7 @@ The project needs the `signoff` command, which is installed on the machine and i
 | channel/ | the package channel model, its generator and its netlist (generated) |
 | benches/ | block benches (ngspice decks) |
 | rtl/ | the logic of eight pairs, one SystemVerilog module a file (TX die top tx_top, RX die top rx_top) |
-| sildual/ | the command benches (lane, model, mismatch, logic), the model's equations (model.py), its transistor decks (pulses.py), the transmitter's bench stimulus that the lane and the pulse decks share (transmitter.py), the ngspice runner that lets benches of one run share their common decks (spice.py), the comparator mismatch and characterisation (offsets.py, comparators.py), the training run of the RTL (train.py), the crossed-corner sweep (crossings.py), the transmitter's die at another corner and its lane runs (dies.py, crossed.py) and the measurement code (measure.py) |
+| sildual/ | the command benches (lane, model, mismatch, logic), the model's equations (model.py), its transistor decks (pulses.py), the transmitter's bench stimulus that the lane and the pulse decks share (transmitter.py), the ngspice runner that lets benches of one run share their common decks (spice.py), the comparator mismatch and characterisation (offsets.py, comparators.py), the training run of the RTL (train.py), the crossed-corner and wire-load sweeps (crossings.py, wireloads.py), the sampling-phase trim's table (phasetrim.py), the transmitter's die at another corner and its lane runs (dies.py, crossed.py) and the measurement code (measure.py) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests; logic/ holds the cocotb bench and the Icarus reset test, cases/ inputs the project wrote, faults/ the planted faults |
-| doc/ | design review, design failures, crossed corners, plots |
+| doc/ | design review, design failures, crossed corners, crossed dies, wire-load report and its generator, plots |
