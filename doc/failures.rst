@@ -319,6 +319,9 @@ Width of the stepped window (open)
 Stepped windows beyond the sweep with the dies crossed (open)
    With the transmitter's die at slow and the receiver's at fast, and the reverse, training flagged every pair of the eight on the model at the receiver's corner (crossed skews +20.86 and −20.56 ps, make crossed), because a stepped window ran into an end of the trim's sweep. The lanes at the codes found made no error, but those codes are not trained codes. At fast the worst-case sign eye is open from about −30 to +33 ps about the magnitude centre, tallest (28 mV) at +25 ps, and the sweep with the skew ends at +30.2 ps, so the window reaches the end by about 3 ps. At slow the eye is open from about −49 to +51 ps with a flat top of 39 mV, and the sweep with the skew starts at −37.1 ps, so a window at a step of 8 to 15 mV reaches the start by about 10 ps (model's sign bounds on each run's pulses and trim table). A fixed step in trim codes can't serve both corners: at slow it would need about 30 mV to narrow the window enough, which shuts the fast eye. Training runs of the RTL on the two crossed cases with a step of 12, 16, 20 and 24 codes and a clean-point bar of 0, 2 and 4 errored words flagged every pair, or all but three (step 16, bar 0). The next step is a step set from the sign eye's own height, measured at the mid code before the phase sweeps, or a wider trim range (about 66 ps below the mid code at slow and 55 ps above it at fast).
 
+Windows beyond the sweep at slow
+   In the clean-clone CI run of commit 3d4bbbf the model bench at slow trained only one pair of eight (cal_time 6,000 word clocks, the bench's cap), because at the step of 8 codes the sign windows at slow (the eye is open from about −49 to +51 ps about the magnitude centre) reach an end of the trim's sweep and flag the pair. Steps of 12, 16 and 20 codes with clean-point bars of 0 to 2 words still flagged three to eight pairs of the slow case, and larger steps shut the fast eye. The search now measures a window that reaches an end again at twice and then three times the step, where it is narrower, before it flags the pair, and the search time-out went from 1,920 to 2,560 word clocks. On the training cases of that CI run (RTL in Icarus, outside the repository) every pair trained at typical, slow and fast in 2,163, 2,765 and 2,756 word clocks, at codes 34 to 39, 36 to 41 and 31 to 39. On the crossed cases every pair trained with the receiver at slow (5,501 word clocks, with a retry, over the 4,096 of the cal_time row), and five of eight with the receiver at fast.
+
 Synthetic case against the trim DAC's steps
    The synthetic training case gave the magnitude trims equal steps on both signs of the code, while the reference search weighs positive codes by the degenerated DAC's unequal steps at reference code 16, so the search's middle missed the eye's middle on the synthetic case (pair 0's u0 4.7 mV from its centre against 3.6 mV in nominal_training, before the phase search). The generator now gives positive codes 0.75 of the negative step for D1 and 1.375 for D2, as the characterised comparators have, and the worst threshold in the same case came to 2.2 mV.
 

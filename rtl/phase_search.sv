@@ -5,7 +5,8 @@ module phase_search #(
   parameter int SETTLE_WORDS = 4,
   parameter int POINT_WORDS = 7,
   parameter int COARSE_STEP = 4,
-  parameter int MOVE_STEP = 8
+  parameter int MOVE_STEP = 8,
+  parameter int STEP_LEVELS = 3
 ) (
   input  logic        clk,
   input  logic        rst,
@@ -60,6 +61,9 @@ module phase_search #(
   logic [9:0] total;
   logic touched;
   logic [6:0] distance;
+  logic [1:0] level;
+  logic [7:0] step_now;
+  logic touch_now;
 
   assign arrived = phase == target;
   assign measuring = arrived && word_count >= 5'(SETTLE_WORDS);
@@ -78,12 +82,18 @@ module phase_search #(
     logic signed [7:0] moved;
 
     assign base = {calibrated[7 * p + 6], calibrated[7 * p +: 7]};
-    assign moved = sweep ? base - 8'(SIGN_STEP) : base + 8'(SIGN_STEP);
+    assign moved = sweep ? base - step_now : base + step_now;
     assign sign_codes[7 * p +: 7] = !running ? calibrated[7 * p +: 7]
                                   : moved < -8'sd63 ? -7'sd63
                                   : moved > 8'sd63 ? 7'sd63
                                   : moved[6:0];
   end
+
+  // A window that reaches an end of the sweep is measured again at a larger step, where it is
+  // narrower; at the largest step a window that still reaches an end flags the pair.
+  assign step_now = 8'(SIGN_STEP) * (8'(level) + 8'd1);
+  assign touch_now = low_edge[0] == 6'd0 || low_edge[1] == 6'd0
+                     || high_edge[0] == 6'(LAST_CODE) || high_edge[1] == 6'(LAST_CODE);
 
   // the next fine point is the code just outside the innermost edge that is still open
   assign low_next = low_open[0] && (!low_open[1] || low_edge[0] > low_edge[1]) ? low_edge[0] - 6'd1
@@ -115,6 +125,7 @@ module phase_search #(
       flag <= 1'b0;
       total <= 10'd0;
       touched <= 1'b0;
+      level <= 2'd0;
       for (int p = 0; p < PHASES; p++) begin
         errored_words[p] <= 4'd0;
         run_start[p] <= 6'd0;
@@ -145,6 +156,7 @@ module phase_search #(
         flag <= 1'b0;
         total <= 10'd0;
         touched <= 1'b0;
+        level <= 2'd0;
         for (int p = 0; p < PHASES; p++) begin
           errored_words[p] <= 4'd0;
           run_length[p] <= 7'd0;
@@ -243,9 +255,19 @@ module phase_search #(
           ADD: begin
             // both edges of both phases; the kept code is their mean
             total <= total + 10'(low_edge[0]) + 10'(low_edge[1]) + 10'(high_edge[0]) + 10'(high_edge[1]);
-            touched <= touched || low_edge[0] == 6'd0 || low_edge[1] == 6'd0
-                       || high_edge[0] == 6'(LAST_CODE) || high_edge[1] == 6'(LAST_CODE);
-            if (!sweep) begin
+            touched <= touched || touch_now;
+            if (touch_now && 32'(level) < STEP_LEVELS - 1) begin
+              level <= level + 2'd1;
+              sweep <= 1'b0;
+              stage <= COARSE;
+              target <= 6'd0;
+              total <= 10'd0;
+              touched <= 1'b0;
+              for (int p = 0; p < PHASES; p++) begin
+                run_length[p] <= 7'd0;
+                best_length[p] <= 7'd0;
+              end
+            end else if (!sweep) begin
               sweep <= 1'b1;
               stage <= COARSE;
               target <= 6'd0;

@@ -23,24 +23,24 @@ The receiver takes A from the sign of the line with a StrongARM comparator. It t
 
 ## Results
 
-Every transistor figure below is from the schematic (hand-written SPICE with estimated wire loads), simulated in ngspice by `signoff run` on the benches of `signoff/sildual.toml` in the clean-clone CI run of commit dc8618e. Model figures come from the Python peak-distortion model fed by schematic benches at the same corner. No layout exists.
+Every transistor figure below is from the schematic (hand-written SPICE with estimated wire loads), simulated in ngspice by `signoff run` on the benches of `signoff/sildual.toml` in the clean-clone CI run of commit 3d4bbbf, the design with the sampling-phase trim and the phase search at a fixed step. That run failed: the lane at fast found no transient operating point, and training on the model at slow flagged seven pairs of eight (cal_time 6,000 word clocks). The transient operating point now takes 3 ps steps and the phase search repeats a window that reaches an end of its sweep at a larger step (doc/failures.rst); that design has not been through a whole CI run. Model figures come from the Python peak-distortion model fed by schematic benches at the same corner. No layout exists.
 
 ### Lane
 
-The lane bench (`signoff sim signoff/sildual.toml lane --corner C`) first runs everything that the model bench runs at that corner, including the RTL of eight pairs trained on the model, and then the whole transistor lane of pair 0 with mismatch seed 1 on its six comparators and clock preamp, the trims and reference code that the logic found, and 168 symbols (336 bits) of PRBS7 compared after settling, A and B together. The eye figures are taken at the latch clock edges referred back through the preamp's delay and are the worst phase. A short run proves no low error rate.
+The lane bench (`signoff sim signoff/sildual.toml lane --corner C`) first runs everything that the model bench runs at that corner, including the RTL of eight pairs trained on the model, and then the whole transistor lane of pair 0 with mismatch seed 1 on its six comparators and clock preamp, the trims, reference code and sampling-phase code that the logic found, and 168 symbols (336 bits) of PRBS7 compared after settling, A and B together. The eye figures are taken at the latch clock edges referred back through the preamp's delay and are the worst phase. A short run proves no low error rate. At slow the codes came from a training that flagged pair 0.
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| bit errors (A + B), transistors | 0 | 0 | 0 | 0 |
-| symbols compared | ≥ 127 | 168 | 168 | 168 |
-| sign eye height (mV), transistors | ≥ 35 at slow | 71.6 | 92.1 | 65.2 |
-| magnitude eye height (mV), transistors | ≥ 35 at slow | 65.6 | 73.6 | 47.2 |
-| magnitude eye width (UI), transistors | ≥ 0.40 at slow | 0.775 | 0.759 | 0.712 |
-| sampling instant from eye centre (UI) | ±0.15 | +0.011 | +0.068 | -0.051 |
-| energy (pJ/bit), transistors | ≤ 1.1 at typical | 0.211 | 0.195 | 0.227 |
-| magnitude eye on the same symbols, model (mV) | | 72.4 | 82.1 | 50.6 |
-| model against transistors (%) | ≤ 20 | 5.0 | 11.5 | 7.1 |
-| transistor lane CPU time (s) | | 1462 | 1344 | 1513 |
+| bit errors (A + B), transistors | 0 | 0 | 0 | no run |
+| symbols compared | ≥ 127 | 168 | 168 | |
+| sign eye height (mV), transistors | ≥ 35 at slow | 85.1 | 95.7 | |
+| magnitude eye height (mV), transistors | ≥ 35 at slow | 78.6 | 81.9 | |
+| magnitude eye width (UI), transistors | ≥ 0.40 at slow | 0.777 | 0.768 | |
+| sampling instant from eye centre (UI) | ±0.15 | +0.079 | +0.101 | |
+| energy (pJ/bit), transistors | ≤ 1.1 at typical | 0.221 | 0.203 | |
+| magnitude eye on the same symbols, model (mV) | | 71.8 | 83.5 | |
+| model against transistors (%) | ≤ 20 | 8.7 | 1.9 | |
+| transistor lane CPU time (s) | | 1743 | 1692 | |
 
 ![eye at the comparator inputs, typical corner, trained lane](doc/lane_eye_typical.png)
 
@@ -50,13 +50,17 @@ From the model bench (`python3 -m sildual.modelbench`): pulse responses of the t
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| word clocks from reset to mission, eight pairs | ≤ 4096 | 2137 | 2137 | 3988 |
-| sign eye, worst case (mV) | | 53.9 | 77.6 | 29.9 |
-| magnitude eye, worst case (mV) | | 56.8 | 75.2 | 23.8 |
-| magnitude eye width (UI) | | 0.739 | 0.785 | 0.485 |
+| word clocks from reset to mission, eight pairs | ≤ 4096 | 2163 | 6000, 7 pairs flagged | 2770 |
+| sampling-phase codes found, eight pairs | | 34 to 39 | 35 to 36 | 31 to 39 |
+| trained instant less magnitude eye centre, worst pair (UI) | | +0.096 | +0.052 | +0.093 |
+| sign eye, worst case (mV) | | 54.8 | 78.9 | 26.4 |
+| magnitude eye, worst case (mV) | | 56.1 | 76.2 | 19.1 |
+| magnitude eye width (UI) | | 0.736 | 0.783 | 0.476 |
 | comparator noise, input-referred (mV rms) | | 6.51 | 6.46 | 7.49 |
-| clock jitter (ps rms) | | 1.49 | 2.05 | 1.42 |
-| magnitude margin at 1e-12, estimate (mV) | ≥ 15, stretch | -21.2 | -10.5 | -46.7 |
+| clock jitter (ps rms) | | 1.49 | 2.05 | 1.38 |
+| magnitude margin at 1e-12, estimate (mV) | ≥ 15, stretch | -20.7 | -13.4 | -46.2 |
+
+With the search's larger steps, the RTL trained every pair on the training cases of that CI run in 2,163, 2,765 and 2,756 word clocks at typical, slow and fast, at codes 34 to 39, 36 to 41 and 31 to 39 (Icarus runs of the training on those cases, not a whole model bench).
 
 ![worst-case eye against sampling instant, model, typical](doc/margin_scan.png)
 
@@ -73,13 +77,13 @@ From the mismatch bench (`python3 -m sildual.mismatch`): seeds 1 to 8, each a pa
 | largest trim step (mV) | ≤ 3 | 2.02 | 1.61 | 2.47 |
 | trim range, smaller side (mV) | ≥ 45 | 66.1 | 51.0 | 80.2 |
 | offset trimmed at one temperature extreme, used at the other (mV) | ≤ 10 | 3.23 | 4.63 | 3.44 |
-| clock receiver duty error, worst seed (ps) | | 1.70 | 2.12 | 2.41 |
+| clock receiver duty error, worst seed (ps) | | 0.98 | 0.93 | 1.84 |
 
 ### Logic
 
-The logic bench (`python3 -m sildual.logic`) runs 33 cocotb cases of eight pairs on a behavioural lane in Icarus, closed around the model's typical case (`tests/cases/training_typical.json`: comparators from the mismatch characterisation, 6.5 mV rms comparator noise and the cursors over the sampling instant), and a reset test in Icarus. In the CI run of commit dc8618e it ran the 27 cases then present, with 0 failures and 0 unknown outputs.
+The logic bench (`python3 -m sildual.logic`) runs 33 cocotb cases of eight pairs on a behavioural lane in Icarus, closed around the model's typical case (`tests/cases/training_typical.json`: comparators from the mismatch characterisation, 6.5 mV rms comparator noise and the cursors over the sampling instant), and a reset test in Icarus. In the CI run of commit 3d4bbbf it ran 33 cases with 0 failures and 0 unknown outputs, and after the search's larger steps the same 33 cases again gave 0 failures (signoff sim of the logic bench).
 
-Training runs offset calibration, the lock wait, the phase search, the reference search and the final check. The phase search sweeps each pair's sampling-phase code twice, with both sign thresholds 8 trim codes above and then below their calibrated codes, coarse in steps of four codes and then code by code at each window edge, and keeps the mean of the eight edges. A window that touches code 0 or 63, or a phase without a window, sets the pair's phase flag, sends it back to the lock wait once and then flags it. The host reads each pair's phase code and phase flag in its status register.
+Training runs offset calibration, the lock wait, the phase search, the reference search and the final check. The phase search sweeps each pair's sampling-phase code twice, with both sign thresholds 8 trim codes above and then below their calibrated codes, coarse in steps of four codes and then code by code at each window edge, and keeps the mean of the eight edges. A window that touches code 0 or 63 is measured again at twice and then three times the step, where it is narrower. A window that still touches an end, or a phase without a window, sets the pair's phase flag, sends it back to the lock wait once and then flags it. The host reads each pair's phase code and phase flag in its status register.
 
 | Pair status (0x010 + pair), bits | Field |
 |---|---|
@@ -115,8 +119,12 @@ From the block benches in the same CI run, one row each where the specification 
 | preamp | trim range, no mismatch (mV) | | 90.0 | 66.4 | 114.7 |
 | comparator | decisions at 4 GHz all right | 1 | 1 | 1 | 1 |
 | comparator | clock to q, 2 mV in (ps) | | 45 | 67 | 32 |
-| clocks | clkrep less clkbuf delay (ps) | ±5 | +1.4 | -1.9 | +2.7 |
-| clocks | ck duty (%) | | 50.3 | 49.8 | 50.6 |
+| clocks | clkrep and its trim less clkbuf and its trim, both at mid code (ps) | ±5 | +1.2 | -2.0 | +2.3 |
+| clocks | ck duty (%) | | 49.9 | 50.3 | 49.8 |
+| clktrim | largest step between adjacent codes (ps) | ≤ 3.75 | 2.24 | 2.23 | 2.05 |
+| clktrim | half ranges below / above mid code (ps) | ≥ 45 | 60.1 / 52.7 | 57.7 / 48.9 | 57.3 / 51.0 |
+| clktrim | delay rises with every code | 1 | 1 | 1 | 1 |
+| clktrim | receive clock path delay at mid code (ps) | | 155.8 | 170.4 | 146.9 |
 | refladder | reference at code 0 / 16 / 31 (mV) | code 0 ≤ 1 | 0.00 / 119 / 227 | 0.00 / 101 / 193 | 0.00 / 139 / 263 |
 | clkdiv2 | divides and resets cleanly | 1 | 1 | 1 | 1 |
 | serialiser | order of the serial stream | 1 | 1 | 1 | 1 |
@@ -133,24 +141,25 @@ The crossed corners (slow and cold, fast and hot at low supply, passives against
 
 ### CPU time
 
-Seconds of each bench run in the CI run of commit dc8618e (66 minutes of wall time on 8 cores), from the start of its run to its last file, each run one ngspice thread; in brackets, the CPU seconds of the ngspice runs that a command bench solved itself. The model, lane and mismatch benches of one signoff run share the ngspice runs that they have in common at a corner (the model's pulse, noise and clock decks and the comparators' states), kept under the run's output folder by the deck's text and the content of the files it includes. Whichever bench comes first at a corner solves them while the others wait, so a waiting bench's time is not CPU time. The planted faults rerun the driver and model benches at three corners and the logic bench once, each in a run of its own (1639 s of wall time for the three).
+Seconds of each bench run in the CI run of commit 3d4bbbf (8 cores, with other runs of the project beside it), from the start of its run to its last file, each run one ngspice thread. The model, lane, mismatch and clktrim benches of one signoff run share the ngspice runs that they have in common at a corner, kept under the run's output folder by the deck's text and the content of the files it includes, so a waiting bench's time is not CPU time. The lane at fast stopped at its operating point after 978 s; a full lane there costs about as much as at typical.
 
 | Bench | Typical | Slow | Fast |
 |---|---|---|---|
-| clkdiv2 | 69 | 63 | 67 |
-| clocks | 47 | 46 | 48 |
-| comparator | 17 | 18 | 17 |
-| deserialiser | 123 | 113 | 116 |
-| driver | 143 | 147 | 147 |
-| lane | 2161 (2072) | 2006 (1929) | 2244 (2153) |
-| logic | 169 | no corner | no corner |
-| mismatch | 728 (666) | 846 (785) | 640 (578) |
-| model | 530 (8) | 496 | 62 |
-| preamp | 86 | 72 | 82 |
-| refladder | 10 | 9 | 10 |
-| serialiser | 41 | 37 | 37 |
+| clkdiv2 | 72 | 72 | 77 |
+| clktrim | 207 | 245 | 166 |
+| clocks | 87 | 82 | 88 |
+| comparator | 28 | 30 | 27 |
+| deserialiser | 153 | 145 | 148 |
+| driver | 187 | 186 | 189 |
+| lane | 2683 | 2600 | 978, stopped |
+| logic | 302 | no corner | no corner |
+| mismatch | 724 | 757 | 584 |
+| model | 736 | 702 | 363 |
+| preamp | 111 | 109 | 124 |
+| refladder | 16 | 16 | 16 |
+| serialiser | 49 | 48 | 55 |
 
-In all, the run spent about 217 CPU minutes, 166 in the benches and 51 in the faults (the model fault's three corners took 777, 793 and 860 s). It stays inside 120 minutes of wall time on four cores or more but not on two, which `signoff/pending` lists under lane-cost.
+The spec group took 2,694 s of wall time. The transistor lane alone cost 1,743 and 1,692 CPU s at typical and slow, about 5.1 CPU s a bit, more than before the trim (lane-cost in `signoff/pending`).
 
 ## Set-up and use
 
