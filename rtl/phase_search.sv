@@ -64,6 +64,7 @@ module phase_search #(
   logic [1:0] level;
   logic [7:0] step_now;
   logic touch_now;
+  logic raise;
 
   assign arrived = phase == target;
   assign measuring = arrived && word_count >= 5'(SETTLE_WORDS);
@@ -94,6 +95,7 @@ module phase_search #(
   assign step_now = 8'(SIGN_STEP) * (8'(level) + 8'd1);
   assign touch_now = low_edge[0] == 6'd0 || low_edge[1] == 6'd0
                      || high_edge[0] == 6'(LAST_CODE) || high_edge[1] == 6'(LAST_CODE);
+  assign raise = touch_now && 32'(level) < STEP_LEVELS - 1;
 
   // the next fine point is the code just outside the innermost edge that is still open
   assign low_next = low_open[0] && (!low_open[1] || low_edge[0] > low_edge[1]) ? low_edge[0] - 6'd1
@@ -256,24 +258,19 @@ module phase_search #(
             // both edges of both phases; the kept code is their mean
             total <= total + 10'(low_edge[0]) + 10'(low_edge[1]) + 10'(high_edge[0]) + 10'(high_edge[1]);
             touched <= touched || touch_now;
-            if (touch_now && 32'(level) < STEP_LEVELS - 1) begin
-              level <= level + 2'd1;
-              sweep <= 1'b0;
+            if (raise || !sweep) begin
+              // a new sweep: the threshold's other side, or both sides again a level up
+              sweep <= !raise;
               stage <= COARSE;
               target <= 6'd0;
-              total <= 10'd0;
-              touched <= 1'b0;
               for (int p = 0; p < PHASES; p++) begin
                 run_length[p] <= 7'd0;
                 best_length[p] <= 7'd0;
               end
-            end else if (!sweep) begin
-              sweep <= 1'b1;
-              stage <= COARSE;
-              target <= 6'd0;
-              for (int p = 0; p < PHASES; p++) begin
-                run_length[p] <= 7'd0;
-                best_length[p] <= 7'd0;
+              if (raise) begin
+                level <= level + 2'd1;
+                total <= 10'd0;
+                touched <= 1'b0;
               end
             end else begin
               running <= 1'b0;

@@ -120,8 +120,8 @@ def phase_code(result):
 
 def search_thresholds(tables, result, step):
     """Trip points (V) of both sign comparators with their calibrated codes stepped up and down, as the phase
-    search sets them."""
-    return [model.threshold(tables[name], name, result["trims"][name] + sign * step)
+    search sets them, held at the trim's ends as the logic holds them."""
+    return [model.threshold(tables[name], name, max(-63, min(63, result["trims"][name] + sign * step)))
             for name in ("s0", "s1") for sign in (1, -1)]
 
 

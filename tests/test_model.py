@@ -711,6 +711,14 @@ def test_trained_instants_move_by_exactly_the_skew():
     assert still["instants"][1] == pytest.approx([PEAK - 6e-12 - 24e-12] * 2, abs=1e-18)
 
 
+def test_stepped_sign_codes_stop_at_the_trim_ends():
+    tables = {"s0": linear_tables(0, 0), "s1": linear_tables(0, 0)}
+    levels = modelbench.search_thresholds(tables, {"trims": {"s0": -60, "s1": 60}}, 8)
+    expected = [modelbench.model.threshold(tables[name], name, code)
+                for name, code in (("s0", -52), ("s0", -63), ("s1", 63), ("s1", 52))]
+    assert levels == pytest.approx(expected)
+
+
 @pytest.mark.parametrize("code", [None, 64, -1, 31.5, True, "32"])
 def test_a_missing_or_garbled_phase_code_fails(code):
     with pytest.raises(modelbench.measure.MeasureError):
