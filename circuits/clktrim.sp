@@ -5,7 +5,7 @@
 * far less than an inverter's delay.
 .subckt clktrim_ramp vdd vss st stb p0 p1 p2 p3 p4 p5 pb0 pb1 pb2 pb3 pb4 pb5 e ef
 * discharge, started by the clock edge itself and held by run
-Rd x s {14k*rscale} $ sets about 2.2 ps a code with the bank
+Rd x s {14k*rscale} $ sets about 1.8 ps a code with the bank
 Nst s st vss vss nmos_lvt nfin=4 l=20n $ small against 14k
 Nsh s run vss vss nmos_lvt nfin=4 l=20n $ holds the discharge past the half cycle
 * The clock gate sits away from x, because its edge half a cycle in would kick
@@ -18,14 +18,14 @@ Npq er e vdd vdd pmos_lvt nfin=2 l=20n $ light load on e
 Nnq er e vss vss nmos_lvt nfin=2 l=20n $ light load on e
 
 * Binary bank. An idle capacitor still loads x in series with its own node's
-* wire and switch, so each is sized for 0.19 fF a code net of that share.
+* wire and switch, so each is sized for 0.16 fF a code net of that share.
 C0 x vss {0.05f*cscale} $ sets the code 0 delay with the parasitics
-Cb0 x b0 {0.3156f*cscale} $ one code
-Cb1 x b1 {0.5448f*cscale} $ two codes
-Cb2 x b2 {0.984f*cscale} $ four codes
-Cb3 x b3 {1.846f*cscale} $ eight codes
-Cb4 x b4 {3.559f*cscale} $ sixteen codes
-Cb5 x b5 {6.978f*cscale} $ thirty-two codes
+Cb0 x b0 {0.263f*cscale} $ one code
+Cb1 x b1 {0.454f*cscale} $ two codes
+Cb2 x b2 {0.82f*cscale} $ four codes
+Cb3 x b3 {1.538f*cscale} $ eight codes
+Cb4 x b4 {2.966f*cscale} $ sixteen codes
+Cb5 x b5 {5.815f*cscale} $ thirty-two codes
 Nk0 b0 pb0 vdd vdd pmos_lvt nfin=1 l=20n $ fins scaled with its capacitor
 Nk1 b1 pb1 vdd vdd pmos_lvt nfin=2 l=20n $ fins scaled with its capacitor
 Nk2 b2 pb2 vdd vdd pmos_lvt nfin=4 l=20n $ fins scaled with its capacitor
