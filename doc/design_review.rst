@@ -123,13 +123,13 @@ The plan's second review, of the sampling-phase trim and word alignment, gave fi
      - An eye wider than the phase sweep leaves 12 ps of crossed skew and raises no flag at a skew beyond the trim.
      - Windows measured with the sign threshold stepped above and below zero, centres averaged; a window touching a sweep end flags the pair.
      - model cases at skews of 0, ±20 and ±40 ps; cocotb cases phase_found_from_late_sample, phase_found_from_early_sample, skew_beyond_trim_range and window_wider_than_sweep
-     - built; logic_bench row and model tests; at the crossed skews the windows reach the sweep's ends and every pair is flagged (sampling-phase-crossed-dies in signoff/pending)
+     - built; logic_bench row and model tests; at the crossed skews the windows reach the sweep's ends and every pair is flagged; a bank 1.2 times larger kept them inside but went back, since with it the model at fast flagged a pair (sampling-phase-crossed-dies and training-fast-margin in signoff/pending)
    * - P3
      - high
      - The delay trim's own mid-code delay spreads with process and adds to the crossed skew.
      - clkrep carries a copy at mid code; range sized from the crossed skew with both copies in place.
      - delay-trim block bench (clktrim) at each corner; lane runs with the dies at opposite corners (make crossed)
-     - trim built, clktrim rows met at the three corners; the trim's mid-code delay is an RC product, about 126 ps at every corner (clocks bench path delay less clkbuf's delay before the trim), so both copies moved the crossed skew by under 1 ps; the range is too small for the stepped windows at the crossed skews (sampling-phase-crossed-dies in signoff/pending)
+     - trim built, clktrim rows met at the three corners; the trim's mid-code delay is an RC product, about 126 ps at every corner (clocks bench path delay less clkbuf's delay before the trim), so both copies moved the crossed skew by under 1 ps; the range is too small for the stepped windows at the crossed skews; 1.2 times the bank was enough for them (half ranges 61 to 72 ps) but went back (sampling-phase-crossed-dies in signoff/pending)
    * - P4
      - medium
      - With the checkers held through the searches, a transmitter reset during a search leaves the pair trained off centre with no flag.

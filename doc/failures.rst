@@ -291,6 +291,9 @@ Equal time stamps in the waveform file
 B errors at the fast corner
    The fast lane made 2 B errors in 168 symbols with reference code 16, both on an outer level right after the opposite outer level. The first diagnosis judged the magnitude eye by its height (open by 52 mV) and looked for timing causes: preamp recovery, an early sampling phase and a deserialiser hold race. It never placed the threshold in the eye. At the fast corner code 16 gives 139 mV, while D1's eye at the latch instants runs from 89 to 140 mV and D2's from −138 to −93 mV, so the threshold sat on the edge of both eyes. ISI pulls the outer level in by up to 43 mV after a full-swing step, while the reference follows the DC levels. The error pattern is the worst-ISI symbol, which points at the threshold rather than at recovery. The reference search now moves each magnitude threshold to the centre of its own error-free window, and the lane runs with the codes that the logic found on the model.
 
+Bench data racing the transmitter's ck2 at fast
+   With the phase trim's bank 1.2 times larger, the model and lane benches at fast stopped with "the clock receiver's input stage does not toggle": every pulse of the pulse deck came out twice, one word apart, so the forwarded clock built from them had no swing. The bench's flip-flops that stand in for the logic's last stage take their data from sources that change a quarter of a ck2 period from where the transmitter's ck2 was taken to rise, 0.2 ns after a ckI edge, a figure from before the trim. With clkrep's trim copy at mid code the pulse decks (ck2tx over the first 4 to 5.5 ns) put the rise at 0.318 and 0.371 ns at fast and slow, and at 0.329, 0.351 and 0.383 ns at fast, typical and slow with the larger bank. The data therefore changed 7 ps after the ck2 edge at fast and 46 ps before it at slow on the committed bank, and 4 ps before it at fast with the larger one, which tipped the race. The data now change a quarter period from 0.355 ns, 88 ps or more from either candidate edge at fast and slow. The bench's timing, not the transmitter, was wrong; the model's eye at fast and typical over −32 to +40 ps about the magnitude centre came out the same to 1 mV before and after the mend.
+
 Lane cost (open)
    The lane cost about 5 CPU s a bit (1,594 CPU s for 168 symbols at typical). KLU, clocks from a smooth source in place of pulse corners and aggressor corners only where its level changes took a short profile run from 354 to 333 CPU s. Device evaluation is 81 % of the time (2,274 BSIM-CMG instances, 440 of them in kit cells), the 2 ps step cap sets 86 % of the time steps at typical, and each time point takes about four Newton iterations. The CPU figures below come from ngspice's rusage on a shared machine, where a Newton iteration cost 20 to 28 ms of CPU time with the load, so the iteration counts are the firmer measure. Each attempt was held to the figures of the last CI run at the same corner.
    Attempt 1 loosened the Newton tolerances on a profile of the operating point and 6 ns of transient at typical. With ``abstol=1e-10`` the transient took 12,656 iterations against 12,738. ``vntol=1e-5`` with ``reltol=2e-3`` took 12,053 iterations and 1.5 % fewer time points. Full runs with the latter on top of attempt 2 kept the errors at 0 and every figure within 0.09 mV and 0.003 UI at typical and fast, and took 4 % fewer iterations at typical (54,286) and 9 % fewer at fast (56,141), while the CPU time measured on the loaded machine rose. The tolerances also set the transient operating point, which was not rerun at slow and at the crossed corners, so they stay at their defaults.
@@ -318,9 +321,16 @@ Width of the stepped window (open)
 
 Stepped windows beyond the sweep with the dies crossed (open)
    With the transmitter's die at slow and the receiver's at fast, and the reverse, training flagged every pair of the eight on the model at the receiver's corner (crossed skews +20.86 and −20.56 ps, make crossed), because a stepped window ran into an end of the trim's sweep. The lanes at the codes found made no error, but those codes are not trained codes. At fast the worst-case sign eye is open from about −30 to +33 ps about the magnitude centre, tallest (28 mV) at +25 ps, and the sweep with the skew ends at +30.2 ps, so the window reaches the end by about 3 ps. At slow the eye is open from about −49 to +51 ps with a flat top of 39 mV, and the sweep with the skew starts at −37.1 ps, so a window at a step of 8 to 15 mV reaches the start by about 10 ps (model's sign bounds on each run's pulses and trim table). A fixed step in trim codes can't serve both corners: at slow it would need about 30 mV to narrow the window enough, which shuts the fast eye. Training runs of the RTL on the two crossed cases with a step of 12, 16, 20 and 24 codes and a clean-point bar of 0, 2 and 4 errored words flagged every pair, or all but three (step 16, bar 0). The next step is a step set from the sign eye's own height, measured at the mid code before the phase sweeps, or a wider trim range (about 66 ps below the mid code at slow and 55 ps above it at fast).
+   A bank 1.2 times larger (every bank capacitor 1.2 times, the resistor kept) gave a largest step of 2.73, 2.43 and 2.55 ps and half ranges of 71.9 / 61.1, 68.8 / 52.5 and 68.8 / 61.3 ps below / above the mid code at typical, slow and fast (clktrim bench, schematic), and the clocks bench met its delay match (+1.25, −1.95, +2.28 ps) with crossed skews of +20.6 and −20.3 ps. The crossed windows then stayed inside the sweep: on the crossed runs' training cases with that bank's trim tables (RTL in Icarus) every pair trained with the receiver at slow in 2,662 word clocks, and with the receiver at fast every pair's phase search ended unflagged but pair 8 failed both final checks on its magnitude thresholds, where seed 8's worst-case magnitude eye is about 20 mV against 7.5 mV rms of noise. The model bench at fast on that design flagged pair 1 after two final checks (cal_time 6,000 word clocks, signoff sim of the model at fast), and with the wire loads doubled the trim at slow was not monotonic, code 63 running past the clock period (make wireloads, clktrim at slow_doubled). The bank went back to its former size ("Training at the fast corner depends on the noise draw").
 
 Windows beyond the sweep at slow
    In the clean-clone CI run of commit 3d4bbbf the model bench at slow trained only one pair of eight (cal_time 6,000 word clocks, the bench's cap), because at the step of 8 codes the sign windows at slow (the eye is open from about −49 to +51 ps about the magnitude centre) reach an end of the trim's sweep and flag the pair. Steps of 12, 16 and 20 codes with clean-point bars of 0 to 2 words still flagged three to eight pairs of the slow case, and larger steps shut the fast eye. The search now measures a window that reaches an end again at twice and then three times the step, where it is narrower, before it flags the pair, and the search time-out went from 1,920 to 2,560 word clocks. On the training cases of that CI run (RTL in Icarus, outside the repository) every pair trained at typical, slow and fast in 2,163, 2,765 and 2,756 word clocks, at codes 34 to 39, 36 to 41 and 31 to 39. On the crossed cases every pair trained with the receiver at slow (5,501 word clocks, with a retry, over the 4,096 of the cal_time row), and five of eight with the receiver at fast.
+
+Retry and time-out against three step levels
+   With the model's typical case regenerated after the bench's data timing was mended, window_wider_than_sweep (a 12.6 ps sweep, so every window at the first step touches both ends) failed: training did not end inside 4,096 word clocks, because a pair whose window still reached an end at the largest step repeated all three step levels on its retry. With the retry starting at the largest step, pair 5 then ran into the search time-out of 2,560 word clocks: three step levels (about 620 word clocks each) and the reference search (1,149) need about 3,000. The retry after a window that reached an end at every step now starts at the largest step, and the search time-out is 3,328 word clocks. The logic bench then passed its 33 cases, with every pair of that case trained at the largest step (signoff sim of the logic bench). The model's typical, slow and fast cases flag no pair and never reach the time-out, so their training is unchanged.
+
+Training at the fast corner depends on the noise draw (open)
+   The behavioural lane that trains the RTL on the model draws its comparator noise from a fixed seed (7). On the model's fast case, with noise seeds 1 to 5 and 7 (Icarus runs outside the repository), training reached mission for all eight pairs with seeds 2, 3 and 7 and flagged a pair with seeds 1, 4 and 5 on the committed trim, and with the 1.2 times larger bank it passed with seeds 1, 2, 3 and 5 and flagged a pair with 4 and 7. About one final check in six fails, and a pair that fails two is flagged. The worst-case magnitude eye at fast is 19 to 22 mV at the instants that the phase search keeps, a dip between a hump of 25 mV about 8 ps before the magnitude centre and one of 37 mV about 24 ps after it, against 7.5 mV rms of comparator noise, so the worst patterns err at the 32-word check. The cal_time row at fast is met with the fixed seed, not with margin, and any change that moves the fast case's codes or pulses can flag a pair. The mend is margin at fast (the eye's dip or the noise), not a looser check.
 
 Synthetic case against the trim DAC's steps
    The synthetic training case gave the magnitude trims equal steps on both signs of the code, while the reference search weighs positive codes by the degenerated DAC's unequal steps at reference code 16, so the search's middle missed the eye's middle on the synthetic case (pair 0's u0 4.7 mV from its centre against 3.6 mV in nominal_training, before the phase search). The generator now gives positive codes 0.75 of the negative step for D1 and 1.375 for D2, as the characterised comparators have, and the worst threshold in the same case came to 2.2 mV.
@@ -337,6 +347,9 @@ Model and lane apart at slow
    Attempt 2 also takes the pulses from the transmitter as the lane runs it, with its clocks, reset, flip-flops and serialiser, each pulse timed from the crossing of the driver input that sends it, and with the lane's 12 ns transient for the operating point. It gave 14.1 % at typical, 16.1 % at slow and 12.8 % at fast. Its -1 level still grew from -42.5 to -47.6 mV across the pulses at slow, so 12 ns leaves the driver's common mode and bias filters settling. The lane starts from the same 12 ns.
    Attempt 3 runs the transient for the operating point 24 ns, after which the -1 level at slow holds within 0.3 mV and the levels come out at +50.96 and -50.78 mV. It gave 6.2 % at typical, 15.2 % at slow and 5.4 % at fast. Over the last 70 symbols the model gives 75.0, 82.1 and 53.4 mV against the lane's 78.6, 83.9 and 61.8 mV at typical, slow and fast. The pulse deck costs 508 CPU s at typical and 643 at fast instead of about 90. What is left between the figures over all 142 symbols is mostly the lane's own start-up.
    The lane bench now starts from the same 24 ns transient, so that it judges a settled transmitter too. These figures were redone offline on the earlier lane's waveforms, and the CI run gives the lane's own.
+
+Stepped sign code beyond the trim in the model
+   The fault preamp_trim_sign (sign switches swapped) is meant to fail the cal_time row, but in the CI run of commit 28ad6a1 the model bench stopped at all three corners with "trim code -71 lies outside -63..63", so the row had no value and the fault caught nothing. Offset calibration with the reversed sign ran a sign comparator's code to -63, and the model took the phase search's thresholds at that code less the step of 8. The logic holds a stepped code at ±63, and the model now does the same. On the patched copy the model bench at typical gave cal_time 6,000 word clocks (signoff sim, model at typical), the bench's cap, so the row fails as the fault requires.
 
 Measurement code
 ----------------

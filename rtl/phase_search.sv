@@ -65,6 +65,7 @@ module phase_search #(
   logic [7:0] step_now;
   logic touch_now;
   logic raise;
+  logic wide;
 
   assign arrived = phase == target;
   assign measuring = arrived && word_count >= 5'(SETTLE_WORDS);
@@ -128,6 +129,7 @@ module phase_search #(
       total <= 10'd0;
       touched <= 1'b0;
       level <= 2'd0;
+      wide <= 1'b0;
       for (int p = 0; p < PHASES; p++) begin
         errored_words[p] <= 4'd0;
         run_start[p] <= 6'd0;
@@ -148,6 +150,7 @@ module phase_search #(
         target <= MID_CODE;
         valid <= 1'b0;
         flag <= 1'b0;
+        wide <= 1'b0;
       end else if (start) begin
         running <= 1'b1;
         stage <= COARSE;
@@ -158,7 +161,9 @@ module phase_search #(
         flag <= 1'b0;
         total <= 10'd0;
         touched <= 1'b0;
-        level <= 2'd0;
+        // a retry after a window wider than the sweep at every step starts at the largest step
+        level <= wide ? 2'(STEP_LEVELS - 1) : 2'd0;
+        wide <= 1'b0;
         for (int p = 0; p < PHASES; p++) begin
           errored_words[p] <= 4'd0;
           run_length[p] <= 7'd0;
@@ -286,6 +291,7 @@ module phase_search #(
         done <= 1'b1;
         valid <= !flag && !touched;
         flag <= flag || touched;
+        wide <= touched;
       end
     end
 

@@ -27,9 +27,9 @@ module regs #(
   localparam logic [9:0] TRIM_L = 10'h030;
   localparam logic [9:0] COUNT = 10'h100;
 
-  // time-outs in clk_cfg cycles, for a 125 MHz clk_cfg: idle 32, calibration 320, lock 128, search 2560
+  // time-outs in clk_cfg cycles, for a 125 MHz clk_cfg: idle 32, calibration 320, lock 128, search 3328
   // (the phase and the reference search together), check 64 and alignment 512 word clocks
-  localparam logic [71:0] TIMEOUT_RESET = {12'd128, 12'd16, 12'd640, 12'd32, 12'd80, 12'd8};
+  localparam logic [71:0] TIMEOUT_RESET = {12'd128, 12'd16, 12'd832, 12'd32, 12'd80, 12'd8};
 
   logic [PAIRS-1:0] failed;
   logic [PAIRS-1:0] mission;

@@ -8,11 +8,10 @@ WORD = 4 * UI
 RELEASE = 0.5e-9
 DATA_START = 1.5e-9
 CLOCK_RISE = 104.6e-12
-# The transmitter's ck2 rises 0.329, 0.351 and 0.383 ns after a ckI edge at fast, typical and slow (clkrep, its
-# phase trim at mid code and the divider, in the pulse decks), on one ckI edge of two depending on where reset
-# meets the divider's synchroniser. The bench's data change a quarter of a ck2 period away from both candidates
-# about the middle of that spread, so its flip-flops capture the same words whichever it is, 97 ps or more
-# from either edge.
+# The transmitter's ck2 rises 0.318 and 0.371 ns after a ckI edge at fast and slow (clkrep, its phase trim at mid
+# code and the divider, in the pulse decks), on one ckI edge of two depending on where reset meets the divider's
+# synchroniser. The bench's data change a quarter of a ck2 period away from both candidates about the middle of
+# that spread, so its flip-flops capture the same words whichever it is, 88 ps or more from either edge.
 TX_CLOCK_DELAY = 0.355e-9
 # The keepers and kit flip-flops leave the dc operating point unsolved, so it comes from a transient with the
 # clocks at rest. After 12 ns the driver's common mode and bias filters were still settling at slow, and the -1
