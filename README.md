@@ -23,24 +23,26 @@ The receiver takes A from the sign of the line with a StrongARM comparator. It t
 
 ## Results
 
-Every transistor figure below is from the schematic (hand-written SPICE with estimated wire loads), simulated in ngspice by `signoff run` on the benches of `signoff/sildual.toml` in the clean-clone CI run of commit 3d4bbbf, the design with the sampling-phase trim and the phase search at a fixed step. That run failed: the lane at fast found no transient operating point, and training on the model at slow flagged seven pairs of eight (cal_time 6,000 word clocks). The transient operating point now takes 3 ps steps and the phase search repeats a window that reaches an end of its sweep at a larger step (doc/failures.rst); that design has not been through a whole CI run. Model figures come from the Python peak-distortion model fed by schematic benches at the same corner. No layout exists.
+Every transistor figure below is from the schematic (hand-written SPICE with estimated wire loads), simulated in ngspice. The lane, model, clocks and clktrim figures come from `signoff sim signoff/sildual.toml clktrim clocks model lane --corner C` at each corner on commit f0b6486 with the bench's data timing of commit 5028436 (the design as committed, but for the phase search's retry at the largest step and its longer time-out, which no pair of these runs reached), on a machine shared with the project's other runs. The other block figures come from the clean-clone CI run of commit 3d4bbbf, whose circuits are the same. Model figures come from the Python peak-distortion model fed by schematic benches at the same corner. No layout exists.
 
 ### Lane
 
-The lane bench (`signoff sim signoff/sildual.toml lane --corner C`) first runs everything that the model bench runs at that corner, including the RTL of eight pairs trained on the model, and then the whole transistor lane of pair 0 with mismatch seed 1 on its six comparators and clock preamp, the trims, reference code and sampling-phase code that the logic found, and 168 symbols (336 bits) of PRBS7 compared after settling, A and B together. The eye figures are taken at the latch clock edges referred back through the preamp's delay and are the worst phase. A short run proves no low error rate. At slow the codes came from a training that flagged pair 0.
+The lane bench (`signoff sim signoff/sildual.toml lane --corner C`) first runs everything that the model bench runs at that corner, including the RTL of eight pairs trained on the model, and then the whole transistor lane of pair 0 with mismatch seed 1 on its six comparators and clock preamp, the trims, reference code and sampling-phase code that the logic found, and 168 symbols (336 bits) of PRBS7 compared after settling, A and B together. The eye figures are taken at the latch clock edges referred back through the preamp's delay and are the worst phase. A short run proves no low error rate.
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| bit errors (A + B), transistors | 0 | 0 | 0 | no run |
-| symbols compared | ≥ 127 | 168 | 168 | |
-| sign eye height (mV), transistors | ≥ 35 at slow | 85.1 | 95.7 | |
-| magnitude eye height (mV), transistors | ≥ 35 at slow | 78.6 | 81.9 | |
-| magnitude eye width (UI), transistors | ≥ 0.40 at slow | 0.777 | 0.768 | |
-| sampling instant from eye centre (UI) | ±0.15 | +0.079 | +0.101 | |
-| energy (pJ/bit), transistors | ≤ 1.1 at typical | 0.221 | 0.203 | |
-| magnitude eye on the same symbols, model (mV) | | 71.8 | 83.5 | |
-| model against transistors (%) | ≤ 20 | 8.7 | 1.9 | |
-| transistor lane CPU time (s) | | 1743 | 1692 | |
+| bit errors (A + B), transistors | 0 | 0 | 0 | 0 |
+| symbols compared | ≥ 127 | 168 | 168 | 168 |
+| sign eye height (mV), transistors | ≥ 35 at slow | 77.7 | 95.0 | 56.0 |
+| magnitude eye height (mV), transistors | ≥ 35 at slow | 67.3 | 79.9 | 39.8 |
+| magnitude eye width (UI), transistors | ≥ 0.40 at slow | 0.771 | 0.754 | 0.717 |
+| sampling instant from eye centre (UI) | ±0.15 | +0.079 | +0.113 | -0.037 |
+| energy (pJ/bit), transistors | ≤ 1.1 at typical | 0.220 | 0.203 | 0.237 |
+| magnitude eye on the same symbols, model (mV) | | 72.9 | 84.0 | 42.9 |
+| model against transistors (%) | ≤ 20 | 8.2 | 5.2 | 8.0 |
+| transistor lane CPU time (s) | | 2323 | 2266 | 2516 |
+
+The sign and magnitude eyes at typical are 7 and 11 mV lower than in the CI run of commit 3d4bbbf, whose bench data changed within 15 ps of the transmitter's ck2 edge (doc/failures.rst, "Bench data racing the transmitter's ck2 at fast"). The data now start 155 ps later in the run; the cause of the lower eyes was not traced.
 
 ![eye at the comparator inputs, typical corner, trained lane](doc/lane_eye_typical.png)
 
@@ -50,17 +52,17 @@ From the model bench (`python3 -m sildual.modelbench`): pulse responses of the t
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| word clocks from reset to mission, eight pairs | ≤ 4096 | 2163 | 6000, 7 pairs flagged | 2770 |
-| sampling-phase codes found, eight pairs | | 34 to 39 | 35 to 36 | 31 to 39 |
-| trained instant less magnitude eye centre, worst pair (UI) | | +0.096 | +0.052 | +0.093 |
-| sign eye, worst case (mV) | | 54.8 | 78.9 | 26.4 |
-| magnitude eye, worst case (mV) | | 56.1 | 76.2 | 19.1 |
-| magnitude eye width (UI) | | 0.736 | 0.783 | 0.476 |
+| word clocks from reset to mission, eight pairs | ≤ 4096 | 2163 | 2765 | 2709 |
+| sampling-phase codes found, eight pairs | | 34 to 38 | 36 to 41 | 31 to 40 |
+| trained instant less magnitude eye centre, worst pair (UI) | | +0.082 | +0.118 | +0.106 |
+| sign eye, worst case (mV) | | 55.6 | 78.0 | 26.8 |
+| magnitude eye, worst case (mV) | | 57.3 | 74.7 | 19.5 |
+| magnitude eye width (UI) | | 0.737 | 0.781 | 0.480 |
 | comparator noise, input-referred (mV rms) | | 6.51 | 6.46 | 7.49 |
 | clock jitter (ps rms) | | 1.49 | 2.05 | 1.38 |
-| magnitude margin at 1e-12, estimate (mV) | ≥ 15, stretch | -20.7 | -13.4 | -46.2 |
+| magnitude margin at 1e-12, estimate (mV) | ≥ 15, stretch | -20.7 | -9.7 | -46.1 |
 
-With the search's larger steps, the RTL trained every pair on the training cases of that CI run in 2,163, 2,765 and 2,756 word clocks at typical, slow and fast, at codes 34 to 39, 36 to 41 and 31 to 39 (Icarus runs of the training on those cases, not a whole model bench).
+At fast the training passes with the fixed noise seed (7) of the behavioural lane but not with every seed: on the same case with seeds 1 to 5, seed 4 flags a pair after two failed final checks and seed 2 needs a retry (Icarus runs outside the repository; training-fast-margin in `signoff/pending`).
 
 ![worst-case eye against sampling instant, model, typical](doc/margin_scan.png)
 
@@ -159,7 +161,7 @@ Seconds of each bench run in the CI run of commit 3d4bbbf (8 cores, with other r
 | refladder | 16 | 16 | 16 |
 | serialiser | 49 | 48 | 55 |
 
-The spec group took 2,694 s of wall time. The transistor lane alone cost 1,743 and 1,692 CPU s at typical and slow, about 5.1 CPU s a bit, more than before the trim (lane-cost in `signoff/pending`).
+The spec group took 2,694 s of wall time. The transistor lane alone cost 1,743 and 1,692 CPU s at typical and slow, about 5.1 CPU s a bit, more than before the trim (lane-cost in `signoff/pending`). In the signoff sim runs of the lane table above, made with up to fourteen ngspice runs on the eight cores, it cost 2,323, 2,266 and 2,516 CPU s at typical, slow and fast.
 
 ## Set-up and use
 
