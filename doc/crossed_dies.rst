@@ -81,7 +81,7 @@ Both pairings ran on the design with the phase trim and the phase search (schema
      - 2027
      - 1668
 
-Neither pairing passes. The lanes are error-free and sample within the ±0.15 UI allowance at the codes found, but training flagged all eight pairs at both crossings, because the sign windows at the search's stepped thresholds reach an end of the trim's sweep (doc/failures.rst, "Stepped windows beyond the sweep with the dies crossed"). The verdict lines in the CSV were written before the verdict read the training's flags and say pass; the flag figures beside them show the flagged training.
+Neither pairing passes. The lanes are error-free and sample within the ±0.15 UI allowance at the codes found, but training flagged all eight pairs at both crossings, because the sign windows at the search's stepped thresholds reach an end of the trim's sweep (doc/failures.rst, "Stepped windows beyond the sweep with the dies crossed"). The verdict lines in the CSV were written before the verdict read the training's flags and say pass; the flag figures beside them show the flagged training. Both runs predate the mend of the bench's data timing, so their transmitter's flip-flops took data that changed within 50 ps of ck2 (7 ps after it with the transmitter at fast), and the lanes still made no error. A bank 1.2 times larger kept the stepped windows inside the sweep on the two crossed training cases, but was taken back (doc/failures.rst, "Stepped windows beyond the sweep with the dies crossed"), and the crossed lanes were not run on it.
 
 A trial of the deck
 -------------------
