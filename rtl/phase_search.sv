@@ -65,7 +65,6 @@ module phase_search #(
   logic [7:0] step_now;
   logic touch_now;
   logic raise;
-  logic wide;
 
   assign arrived = phase == target;
   assign measuring = arrived && word_count >= 5'(SETTLE_WORDS);
@@ -129,7 +128,6 @@ module phase_search #(
       total <= 10'd0;
       touched <= 1'b0;
       level <= 2'd0;
-      wide <= 1'b0;
       for (int p = 0; p < PHASES; p++) begin
         errored_words[p] <= 4'd0;
         run_start[p] <= 6'd0;
@@ -150,7 +148,7 @@ module phase_search #(
         target <= MID_CODE;
         valid <= 1'b0;
         flag <= 1'b0;
-        wide <= 1'b0;
+        touched <= 1'b0;
       end else if (start) begin
         running <= 1'b1;
         stage <= COARSE;
@@ -161,9 +159,9 @@ module phase_search #(
         flag <= 1'b0;
         total <= 10'd0;
         touched <= 1'b0;
-        // a retry after a window wider than the sweep at every step starts at the largest step
-        level <= wide ? 2'(STEP_LEVELS - 1) : 2'd0;
-        wide <= 1'b0;
+        // touched still holds the last search's end, at its largest step: a retry after a window wider
+        // than the sweep at every step starts there
+        level <= touched ? 2'(STEP_LEVELS - 1) : 2'd0;
         for (int p = 0; p < PHASES; p++) begin
           errored_words[p] <= 4'd0;
           run_length[p] <= 7'd0;
@@ -291,7 +289,6 @@ module phase_search #(
         done <= 1'b1;
         valid <= !flag && !touched;
         flag <= flag || touched;
-        wide <= touched;
       end
     end
 
