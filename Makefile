@@ -52,7 +52,7 @@ test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(STAMP)
-	signoff run $(CONFIG)
+	signoff run -j 12 $(CONFIG)
 
 channel: $(STAMP)
 	$(PYTHON) channel/make_channel.py
