@@ -3,7 +3,7 @@ CONFIG := signoff/sildual.toml
 CORNER ?= typical
 STAMP := build/.deps
 
-.PHONY: lane test signoff channel bench crossings crossed wireloads wireloads-doc logic cases plots deps clean
+.PHONY: lane test signoff channel bench crossings crossed wireloads wireloads-doc datasheet logic cases plots deps clean
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -34,6 +34,10 @@ wireloads: $(STAMP)
 # ESTIMATED names a signoff run's output folder at the estimated loads, ESTIMATED_RUN how it was made
 wireloads-doc: $(STAMP)
 	$(PYTHON) doc/wire_loads.py $(ESTIMATED) --run "$(ESTIMATED_RUN)"
+
+# RUN names a signoff run's output folder or its values.csv, RUN_NAME how it was made; writes the datasheet's and the README's results
+datasheet: $(STAMP)
+	$(PYTHON) doc/datasheet.py $(RUN) --run-name "$(RUN_NAME)"
 
 logic: $(STAMP)
 	signoff sim $(CONFIG) logic --out build/signoff/logic

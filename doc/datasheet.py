@@ -1,0 +1,365 @@
+import argparse
+import csv
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "sildual.toml"
+OUTPUT = ROOT / "doc" / "datasheet_results.rst"
+README = ROOT / "README.md"
+
+COLUMNS = ["row", "where", "value", "unit", "netlist"]
+NETLISTS = {"schematic": "schematic", "layout": "extracted layout", "configured": "configured netlist"}
+BEGIN = "<!-- begin of the results that doc/datasheet.py writes -->"
+END = "<!-- end of the results that doc/datasheet.py writes -->"
+
+# table of each bench, in the order of the datasheet
+GROUPS = [
+    ("lane", "Lane, transistors"),
+    ("model", "Model and training"),
+    ("mismatch", "Comparator mismatch"),
+    ("blocks", "Blocks"),
+    ("logic", "Logic"),
+    ("flow", "Routed logic"),
+]
+
+# short names of the figures; a figure missing here is shown by its row's description
+FIGURES = {
+    "lane.errors": "bit errors, A and B",
+    "lane.symbols": "PRBS7 compared",
+    "lane.sign_eye_mv": "sign eye height",
+    "lane.mag_eye_mv": "magnitude eye height",
+    "lane.mag_eye_width_ui": "magnitude eye width",
+    "lane.sampling_offset_ui": "sampling instant from the magnitude eye's centre",
+    "lane.energy_pj_per_bit": "energy, one pair with its own clock pair, both dies",
+    "lane.model_agreement_pct": "model's magnitude eye against the transistors'",
+    "model.cal_word_clocks": "training time of eight pairs, from reset to mission",
+    "model.mag_margin_1e12_mv": "magnitude margin at 1e-12, estimate",
+    "mismatch.raw_offset_sigma_mv": "raw offset sigma",
+    "mismatch.offset_after_trim_mv": "worst offset after trim",
+    "mismatch.trim_step_mv": "largest trim step",
+    "mismatch.trim_range_mv": "trim range, smaller side",
+    "mismatch.cross_temperature_offset_mv": "offset trimmed at one temperature extreme, used at the other",
+    "driver.level_ratio": "driver, inner-to-outer level ratio at the far end",
+    "driver.en_low_mv": "driver, line with en low",
+    "preamp.gain": "preamp, gain",
+    "preamp.gm_ratio": "preamp, gm at ±180 mV over gm at zero",
+    "preamp.tail_v": "preamp, tail voltage at the highest common mode",
+    "comparator.decisions_ok": "comparator, decisions at 4 GHz all right",
+    "clocks.delay_match_ps": "clkrep less clkbuf delay, trims at mid code",
+    "clktrim.step_ps": "sampling-phase trim, largest step",
+    "clktrim.range_ps": "sampling-phase trim, smaller half range",
+    "clktrim.monotonic_ok": "sampling-phase trim, delay rises with every code",
+    "refladder.vref_c0_mv": "reference at code 0",
+    "serialiser.ser_ok": "serialiser, order of the serial stream",
+    "serialiser.eye_width_ui": "serialiser, narrowest symbol at its output",
+    "clkdiv2.div_ok": "divider, divides and resets cleanly",
+    "deserialiser.des_ok": "deserialiser, order and decode",
+    "deserialiser.mode_ok": "deserialiser, D1 and D2 modes",
+    "logic.failures": "failed checks of the logic bench",
+    "logic.unknown_outputs": "outputs unknown after reset",
+    "flow.setup_slack_ps": "worst setup slack, slow and fast with 5 % derate",
+    "flow.hold_slack_ps": "worst hold slack, slow and fast with 5 % derate",
+    "flow.route_violations": "violations after detailed routing",
+}
+ORDER = {figure: rank for rank, figure in enumerate(FIGURES)}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def read_config(path=CONFIG):
+    """Corners, rows and benches of a signoff configuration and the files it includes."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"no configuration at {path}")
+    corners, rows, benches = [], [], []
+    pending = [path]
+    while pending:
+        part = tomllib.loads(pending.pop(0).read_text())
+        if "include" in part:
+            included = [part["include"]] if isinstance(part["include"], str) else part["include"]
+            pending += [ROOT / name for name in included]
+        corners += [corner["name"] for corner in part.get("corner", [])]
+        rows += part.get("spec", [])
+        benches += part.get("bench", [])
+    if not corners or not rows:
+        raise DatasheetError(f"{path} names no corner or no row")
+    return corners, rows, benches
+
+
+def values_path(run):
+    run = Path(run)
+    if run.is_dir():
+        for path in (run / "spec" / "values.csv", run / "values.csv"):
+            if path.is_file():
+                return path
+        raise DatasheetError(f"no spec/values.csv in the run folder {run}")
+    if not run.is_file():
+        raise DatasheetError(f"no values file at {run}")
+    return run
+
+
+def read_values(run, rows, corners):
+    """{(row, where): (value, netlist)} from a run's values.csv, every line checked."""
+    path = values_path(run)
+    known = {row["name"]: row for row in rows}
+    values = {}
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != COLUMNS:
+            raise DatasheetError(f"{path}: the first line is {header}, not the columns {','.join(COLUMNS)}")
+        for number, fields in enumerate(reader, start=2):
+            where = f"{path}, line {number}"
+            if len(fields) != len(COLUMNS):
+                raise DatasheetError(f"{where}: {len(fields)} fields, not {len(COLUMNS)}")
+            name, place, text, unit, netlist = (field.strip() for field in fields)
+            if name not in known:
+                raise DatasheetError(f"{where}: row {name!r} is not in the configuration")
+            if not place or place.split()[0] not in corners:
+                raise DatasheetError(f"{where}: {place!r} starts with no corner of {', '.join(corners)}")
+            if not text:
+                raise DatasheetError(f"{where}: row {name} at {place} has no figure")
+            try:
+                value = float(text)
+            except ValueError:
+                raise DatasheetError(f"{where}: figure {text!r} of row {name} is not a number") from None
+            if not math.isfinite(value):
+                raise DatasheetError(f"{where}: figure {text!r} of row {name} is not finite")
+            if unit != known[name].get("unit", ""):
+                raise DatasheetError(f"{where}: unit {unit!r} of row {name}, the configuration says "
+                                     f"{known[name].get('unit', '')!r}")
+            if netlist not in NETLISTS:
+                raise DatasheetError(f"{where}: netlist {netlist!r} is none of {', '.join(NETLISTS)}")
+            if (name, place) in values:
+                raise DatasheetError(f"{where}: row {name} at {place} a second time")
+            values[(name, place)] = (value, netlist)
+    if not values:
+        raise DatasheetError(f"{path} holds no figure")
+    return values
+
+
+def group_of(figure, benches):
+    bench = figure.split(".")[0]
+    if bench in ("lane", "model", "mismatch", "logic", "flow"):
+        return bench
+    if bench in benches and "no_corners" not in benches[bench]:
+        return "blocks"
+    return bench
+
+
+def source(figure, netlist):
+    """What a figure comes from: the model, the RTL, the routed logic or a netlist."""
+    bench = figure.split(".")[0]
+    if figure == "lane.model_agreement_pct":
+        return f"model against {NETLISTS[netlist]}"
+    if bench == "model":
+        return f"model on {NETLISTS[netlist]} pulses"
+    if bench == "logic":
+        return "RTL in Icarus"
+    if bench == "flow":
+        return "routed logic, OpenROAD flow"
+    return NETLISTS[netlist]
+
+
+def shown(value):
+    if value == int(value) and abs(value) < 1e6:
+        return str(int(value))
+    return f"{value:.4g}"
+
+
+def limit_text(row, corners, with_corners=True):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        text = f"{row['min']:g} to {row['max']:g}{unit}"
+    elif "min" in row:
+        text = f"≥ {row['min']:g}{unit}"
+    elif "max" in row:
+        text = f"≤ {row['max']:g}{unit}"
+    else:
+        text = "none"
+    held = row.get("corners", corners)
+    if with_corners and list(held) != list(corners):
+        text += f" at {', '.join(held)}"
+    return text + (", stretch" if row.get("stretch") else "")
+
+
+def limits_of(members, corners, with_corners):
+    """The limits of the rows on one figure, leaving out a row held at fewer corners than an equal one."""
+    texts = [limit_text(row, corners, with_corners) for row in members]
+    everywhere = {limit_text(row, corners, False) for row in members if "corners" not in row}
+    kept = [text for row, text in zip(members, texts)
+            if "corners" not in row or limit_text(row, corners, False) not in everywhere]
+    return "; ".join(dict.fromkeys(kept))
+
+
+def settings_text(row):
+    return " ".join(f"{name}={value:g}" if isinstance(value, (int, float)) else f"{name}={value}"
+                    for name, value in sorted(row.get("at", {}).items()))
+
+
+def lines_of(rows, values, corners, benches):
+    """Table lines of each group: label, limits, source and a cell a corner, rows on one figure merged."""
+    by_bench = {bench["name"]: bench for bench in benches}
+    merged = {}
+    for row in rows:
+        key = (row["figure"], settings_text(row))
+        merged.setdefault(key, []).append(row)
+    groups = {name: [] for name, _ in GROUPS}
+    for (figure, settings), members in merged.items():
+        names = {row["name"] for row in members}
+        held = {corner for row in members for corner in row.get("corners", corners)}
+        found = {}
+        for (name, place), (value, netlist) in values.items():
+            if name in names:
+                found.setdefault(place, set()).add((value, netlist))
+        cells, sources = [], set()
+        for corner in corners:
+            here = sorted(place for place in found if place.split()[0] == corner)
+            parts = []
+            for place in here:
+                if len(found[place]) > 1:
+                    raise DatasheetError(f"rows {', '.join(sorted(names))} disagree at {place}: "
+                                         f"{sorted(value for value, _ in found[place])}")
+                (value, netlist), = found[place]
+                sources.add(source(figure, netlist))
+                extra = " ".join(place.split()[1:])
+                parts.append(shown(value) + (f" ({extra})" if extra and extra != settings and len(here) > 1 else ""))
+            if parts:
+                cells.append("; ".join(parts))
+            else:
+                cells.append("not run" if corner in held else "no row")
+        label = FIGURES.get(figure, members[0].get("about", figure))
+        if settings:
+            label += f", at {settings.replace(' ', ', ')}"
+        if members[0].get("unit"):
+            label += f" ({members[0]['unit']})"
+        group = group_of(figure, by_bench)
+        if not sources and group in ("logic", "flow"):
+            sources.add(source(figure, "schematic"))
+        limits = limits_of(members, corners, not one_corner(group))
+        rank = (ORDER.get(figure, len(ORDER)), figure, settings)
+        groups.setdefault(group, []).append((rank, [label, limits, ", ".join(sorted(sources)) or "not run", *cells]))
+    return {name: [cells for _, cells in sorted(lines)] for name, lines in groups.items()}
+
+
+def one_corner(bench_group):
+    return bench_group in ("logic", "flow")
+
+
+def rst_table(headers, lines):
+    text = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [headers] + lines:
+        text.append(f"   * - {cells[0]}")
+        text += [f"     - {cell}" for cell in cells[1:]]
+    return text
+
+
+def markdown_table(headers, lines):
+    text = ["| " + " | ".join(headers) + " |", "|" + "---|" * len(headers)]
+    text += ["| " + " | ".join(cell.replace("|", "\\|") for cell in cells) + " |" for cells in lines]
+    return text
+
+
+def tables(groups, corners, table, heading):
+    """Every group's table with its heading, in the datasheet's order."""
+    titles = dict(GROUPS)
+    text = []
+    for name in list(titles) + [name for name in groups if name not in titles]:
+        lines = groups.get(name, [])
+        if not lines:
+            continue
+        if one_corner(name):
+            headers = ["Figure", "Limit", "Source", "Value"]
+            lines = [cells[:3] + [cells[3 + corners.index("typical") if "typical" in corners else 3]] for cells in lines]
+        else:
+            headers = ["Figure", "Limit", "Source"] + [corner.capitalize() for corner in corners]
+        for cells in lines:
+            if any(not str(cell).strip() for cell in cells):
+                raise DatasheetError(f"a blank cell in the line of {cells[0]}")
+        text += heading(titles.get(name, name)) + table(headers, lines) + [""]
+    return text
+
+
+def intro(run_name, corners):
+    return (f"Every figure below is a row of the specification from the spec/values.csv of {run_name}, "
+            f"at the {', '.join(corners[:-1])} and {corners[-1]} corners. The Source column says whether "
+            "it comes from the schematic, an extracted layout, the model (the peak-distortion model fed by "
+            "transistor benches at the same corner), the RTL in Icarus or the routed logic of the OpenROAD flow. "
+            "No layout of the analog blocks is extracted. The logic's rows have no transistor corner. "
+            "\"not run\" marks a row that the run did not measure, and \"no row\" a corner at which the "
+            "specification holds no row of that figure.")
+
+
+def rst_text(groups, corners, run_name, source_name):
+    def heading(title):
+        return [title, "~" * len(title), ""]
+
+    text = [f".. generated by doc/datasheet.py from {source_name} ({run_name}); do not edit", "",
+            intro(run_name, corners), ""]
+    return "\n".join(text + tables(groups, corners, rst_table, heading)).rstrip() + "\n"
+
+
+def markdown_text(groups, corners, run_name):
+    def heading(title):
+        return [f"#### {title}", ""]
+
+    text = [BEGIN, "", "Generated by `doc/datasheet.py` (`make datasheet`); do not edit.", "",
+            intro(run_name, corners), ""]
+    return "\n".join(text + tables(groups, corners, markdown_table, heading)).rstrip() + "\n\n" + END
+
+
+def replace_between(text, block, where):
+    if text.count(BEGIN) != 1 or text.count(END) != 1:
+        raise DatasheetError(f"{where} must hold the marker lines {BEGIN} and {END} once each")
+    start, stop = text.index(BEGIN), text.index(END)
+    if stop < start:
+        raise DatasheetError(f"{where}: the end marker comes before the begin marker")
+    return text[:start] + block + text[stop + len(END):]
+
+
+def write(run, run_name, output=OUTPUT, readme=README, config=CONFIG):
+    if not run_name.strip():
+        raise DatasheetError("the run needs a name, for example \"clean-clone CI run of commit abc1234\"")
+    corners, rows, benches = read_config(config)
+    values = read_values(run, rows, corners)
+    groups = lines_of(rows, values, corners, benches)
+    path = values_path(run)
+    try:
+        source_name = str(path.resolve().relative_to(ROOT))
+    except ValueError:
+        source_name = path.name if path.parent.name != "spec" else f"{path.parent.parent.name}/spec/{path.name}"
+    rst = rst_text(groups, corners, run_name, source_name)
+    readme_text = None
+    if readme:
+        readme_text = replace_between(Path(readme).read_text(), markdown_text(groups, corners, run_name), readme)
+    Path(output).write_text(rst)
+    if readme:
+        Path(readme).write_text(readme_text)
+    return groups
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the datasheet's and the README's results tables from one signoff run")
+    parser.add_argument("run", type=Path, help="a signoff run's output folder, or its spec/values.csv")
+    parser.add_argument("--run-name", required=True, help="how the run was made, for example "
+                        "\"clean-clone CI run of commit abc1234\"")
+    parser.add_argument("--output", type=Path, default=OUTPUT)
+    parser.add_argument("--readme", type=Path, default=README)
+    parser.add_argument("--no-readme", action="store_true")
+    parser.add_argument("--config", type=Path, default=CONFIG)
+    args = parser.parse_args(argv)
+    try:
+        write(args.run, args.run_name, args.output, None if args.no_readme else args.readme, args.config)
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

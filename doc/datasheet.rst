@@ -1,0 +1,720 @@
+sildual datasheet
+=================
+
+sildual is a die-to-die interface for chiplets on an organic package. It carries eight data pairs and one forwarded clock pair from a transmitter die to a receiver die. Each data pair carries two bits a symbol at 8 GBd, 16 Gb/s a pair and 128 Gb/s for the eight, by sign-magnitude dual-level signalling. Bit A sets the polarity of the current in the receiver's 100 Ω termination and bit B switches extra PMOS and NMOS current sources in or out. The code is Gray-coded PAM4, so one wrong decision costs one bit. A 4 GHz half-rate clock is forwarded through the same cells as the data.
+
+The circuits are hand-written SPICE on the ASAP7 predictive FinFET models (nmos_lvt, pmos_lvt) at 0.7 V ±5 %, from −20 to 105 °C. The logic is SystemVerilog for the ASAP7 standard cells. The technique follows the dual-level LVDS driver with current-source switching of the paper "Low Power Dual-Level LVDS Technique using Current Source Switching" (translated title), section II.2. The channel in every result is the project's own model of 6 mm of coupled stripline, 2 dB of loss at 4 GHz with 150 fF of pad and ESD a pin at each end, and no compliance with any standard is claimed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - A
+     - B
+     - Differential current
+     - At the termination
+   * - +3
+     - 1
+     - 1
+     - +(I0 + I1)
+     - +180 mV
+   * - +1
+     - 1
+     - 0
+     - +I0
+     - +60 mV
+   * - −1
+     - 0
+     - 0
+     - −I0
+     - −60 mV
+   * - −3
+     - 0
+     - 1
+     - −(I0 + I1)
+     - −180 mV
+
+The receiver takes A from the sign of the line with a StrongARM comparator. It takes B from two magnitude decisions against a differential reference Vref from a resistor ladder, D1 = (V > +Vref) and D2 = (V > −Vref), with B = XNOR(D1, D2). Each comparator is a voltage-difference preamp with a 7-bit offset trim into a StrongARM latch. Each phase of the forwarded clock has its own three comparators, so a pair has six (s0, u0, l0 on phase 0 and s1, u1, l1 on phase 1, where s decides the sign, u is D1 and l is D2).
+
+Block diagram
+-------------
+
+A pair of the analog tops below is one data pair with its own clock pair, which is what the lane bench simulates. In the product the eight data pairs share one forwarded clock pair, and the logic tops serve all eight.
+
+.. code-block:: text
+
+    TX die                                             package                     RX die
+    dA[3:0] -> serialiser A -+                                         +-> comparator S  (phase 0, 1)
+    dB[3:0] -> serialiser B -+-> driver -> pad ==== channel ==== pad -+-> comparator D1 (phase 0, 1) -> deserialiser -> qA[3:0], qB[3:0]
+    ckI, ckIb -> clkrep -> clktrim (code 32) -> ck4   aggressor ||    termination -> comparator D2 (phase 0, 1)                 ^  ck2rx
+    ck4 -> clkdiv2 -> ck2tx                                                                                                     |
+    ckQ, ckQb -> serialiser (1010) -> driver -> pad ==== channel ==== pad - termination - preamp - clkbuf - clktrim -> ck, ckb -+- clkdiv2
+    iref -> bias                                                   refladder -> vrefp, vrefn          iref -> bias
+
+.. code-block:: text
+
+    TX die                                                                                    RX die
+    data_a, data_b -> tx_top -> d_a, d_b -> tx (8 pairs) ==== 8 data pairs, 1 clock pair ====> rx (8 pairs) -> q_a, q_b -> rx_top -> data_a, data_b
+                      tx_top <- ck2tx <---- tx                                                 rx -> ck2rx -> rx_top
+                                                                                               rx <- cal, mode, reference, trim, phase <- rx_top
+
+The transmitter's data leave on edges of ckI delayed by clkrep and a copy of the phase trim fixed at its mid code, and the clock leaves on ckQ, half a UI later, through identical cells. At the receiver the clock passes the clock preamp, clkbuf and the sampling-phase trim, whose delays clkrep and the trim's copy have already added to the data, so matched dies sample near the eye centre with the trim at mid code. Training moves each pair's phase trim to the centre of its sign eye.
+
+Pins and ports
+--------------
+
+Analog tops
+~~~~~~~~~~~
+
+The analog tops are ``circuits/tx.sp`` (subcircuit ``tx``) and ``circuits/rx.sp`` (subcircuit ``rx``). Logic levels are those of vdd. Code buses are binary with bit 0 the least significant.
+
+.. list-table:: tx, transmitter die, one pair with its clock pair
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - die supply, 0.665 to 0.735 V
+   * - ckI, ckIb
+     - in
+     - 4 GHz data clock and its complement, from the host's clock source
+   * - ckQ, ckQb
+     - in
+     - 4 GHz clock in quadrature with ckI, for the forwarded clock
+   * - iref
+     - in
+     - 20 µA reference current into the bias mirror
+   * - rstb
+     - in
+     - reset of the clock divider, low active
+   * - en
+     - in
+     - driver enable; with en low the line carries no differential current and its common mode holds
+   * - dA0 to dA3, dB0 to dB3
+     - in
+     - four symbols of A and B a ck2 cycle, d0 sent first, captured on ck2 falling
+   * - datp, datn
+     - out
+     - data pads
+   * - clkp, clkn
+     - out
+     - forwarded clock pads
+   * - ck2, ck2b
+     - out
+     - 2 GHz clock for tx_top (ck2tx)
+
+.. list-table:: rx, receiver die, one pair with its clock pair
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - die supply, 0.665 to 0.735 V
+   * - datp, datn
+     - in
+     - data pads, terminated in 2 × 50 Ω to the line's common mode
+   * - clkp, clkn
+     - in
+     - forwarded clock pads, terminated alike
+   * - iref
+     - in
+     - 20 µA reference current into the bias mirror
+   * - rstb
+     - in
+     - reset of the receive divider, low active
+   * - cal
+     - in
+     - high during offset calibration: the preamp inputs are switched off the line and tied to its common mode
+   * - o0, o1
+     - in
+     - deserialiser mode (see Modes)
+   * - r0 to r4
+     - in
+     - reference ladder code; Vref is 0 at code 0, and about 119 mV at code 16 and 227 mV at code 31 at typical
+   * - p0 to p5
+     - in
+     - sampling-phase trim code, 32 at mid code
+   * - ts0_0 to ts0_6, tu0_*, tl0_*, ts1_*, tu1_*, tl1_*
+     - in
+     - offset trim of s0, u0, l0, s1, u1 and l1, sign-magnitude: t6 high for a positive code, t5 to t0 its size
+   * - qa0 to qa3, qb0 to qb3
+     - out
+     - four decisions of A and B a ck2 cycle, launched on ck2 rising for the logic to capture on ck2 falling
+   * - ck2, ck2b
+     - out
+     - 2 GHz clock for rx_top (ck2rx)
+
+Logic tops
+~~~~~~~~~~
+
+The logic tops are ``rtl/tx_top.sv`` and ``rtl/rx_top.sv``, with the parameter PAIRS = 8. Each runs on the 2 GHz ck2 of its die and divides it by four into a 500 MHz word clock of 16 symbols. Register access runs on clk_cfg, nominally 125 MHz and at least 62.5 MHz for the clock monitor. A read returns its data on cfg_read_data one clk_cfg cycle after the address. Widths below are for eight pairs, and pair p takes the slice ``[n*p +: n]`` of a bus of n bits a pair.
+
+.. list-table:: tx_top
+   :header-rows: 1
+
+   * - Port
+     - Width
+     - Direction
+     - Function
+   * - ck2
+     - 1
+     - in
+     - 2 GHz clock from tx
+   * - rst_n
+     - 1
+     - in
+     - asynchronous reset, low active, released on each clock
+   * - clk_cfg
+     - 1
+     - in
+     - register clock
+   * - cfg_address, cfg_write_data, cfg_write
+     - 10, 32, 1
+     - in
+     - register write
+   * - cfg_read_data
+     - 32
+     - out
+     - register read
+   * - data_a, data_b
+     - 128 each
+     - in
+     - mission words, 16 symbols a pair, bit 0 sent first, taken on word_clk
+   * - word_clk
+     - 1
+     - out
+     - 500 MHz word clock
+   * - enable
+     - 1
+     - out
+     - driver enable (en), high from the first word clock after reset
+   * - d_a, d_b
+     - 32 each
+     - out
+     - four symbols a pair and ck2 cycle, to dA0 to dA3 and dB0 to dB3 of each pair
+
+.. list-table:: rx_top
+   :header-rows: 1
+
+   * - Port
+     - Width
+     - Direction
+     - Function
+   * - ck2
+     - 1
+     - in
+     - 2 GHz clock from rx
+   * - rst_n, clk_cfg
+     - 1 each
+     - in
+     - as tx_top
+   * - cfg_address, cfg_write_data, cfg_write, cfg_read_data
+     - 10, 32, 1, 32
+     - in, out
+     - register access (see Register map)
+   * - q_a, q_b
+     - 32 each
+     - in
+     - decisions of each pair from qa0 to qa3 and qb0 to qb3
+   * - cal
+     - 8
+     - out
+     - cal pin of each pair
+   * - mode
+     - 16
+     - out
+     - o1 and o0 of each pair (bit 1 and bit 0 of its slice)
+   * - reference
+     - 40
+     - out
+     - r4 to r0 of each pair
+   * - trim
+     - 336
+     - out
+     - 42 trim pins a pair: s0, s1, u0, u1, l0 and l1 in 7-bit fields from bit 0, each t6 to t0
+   * - phase
+     - 48
+     - out
+     - p5 to p0 of each pair, 32 after reset
+   * - word_clk
+     - 1
+     - out
+     - 500 MHz word clock
+   * - data_a, data_b
+     - 128 each
+     - out
+     - received words, 16 symbols a pair, bit 0 received first
+   * - data_valid
+     - 8
+     - out
+     - the pair's words are aligned and valid
+
+Supplies and currents
+---------------------
+
+Each die has its own supply, from 0.665 to 0.735 V, and takes its own 20 µA reference current. The corners of every result are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (°C)
+     - Resistors
+     - Capacitors
+   * - typical
+     - tt
+     - 0.70
+     - 25
+     - nominal
+     - nominal
+   * - slow
+     - ss
+     - 0.665
+     - 105
+     - −15 %
+     - +15 %
+   * - fast
+     - ff
+     - 0.735
+     - −20
+     - +15 %
+     - −15 %
+
+Every local net carries an estimated wire load of 0.15 fF (scaled with the capacitors). The supply currents of the blocks come from their block benches, which drive each block and load it with its next stage, in the signoff sim run of the block and logic benches on commit 5f5860c (folder blocks-5f5860c).
+
+.. list-table:: supply currents of the blocks, schematic
+   :header-rows: 1
+
+   * - Block
+     - Typical
+     - Slow
+     - Fast
+   * - driver (mA), mean over the bench's pattern
+     - 1.31
+     - 1.30
+     - 1.31
+   * - serialiser (µA), PRBS7
+     - 13.1
+     - 12.6
+     - 14.4
+   * - preamp, each of six comparators and the clock receiver (µA)
+     - 89.3
+     - 90.3
+     - 88.8
+   * - comparator, preamp and latch (fJ a decision)
+     - 17.6
+     - 16.8
+     - 18.6
+   * - clkbuf (µA)
+     - 94.2
+     - 86.3
+     - 109.6
+   * - clkrep (µA)
+     - 118.3
+     - 117.2
+     - 128.5
+   * - clktrim, receiver (µA)
+     - 103.3
+     - 113.5
+     - 111.3
+   * - clktrim, transmitter copy at mid code (µA)
+     - 98.1
+     - 94.5
+     - 106.5
+   * - clkdiv2, each die (µA)
+     - 22.6
+     - 21.1
+     - 25.5
+   * - deserialiser (µA)
+     - 18.3
+     - 18.5
+     - 19.0
+   * - refladder (µA)
+     - 42.7
+     - 42.6
+     - 43.1
+
+The driver's figure is its mean over the bench's 13 ns pattern, 5 ns at the outer levels and 8 ns at the inner ones. No bench measures the bias mirrors alone, and they are counted in the lane's energy.
+
+Register map
+------------
+
+The receiver die's registers are in rtl/regs.sv, on clk_cfg. A write to an address that is not listed is ignored, and a read of one returns 0.
+
+.. list-table:: receiver die
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+     - Reset
+     - Function
+   * - 0x000
+     - control
+     - write
+     - 0, 1, 2
+     - 0
+     - writing 1 to bit 0 starts training of every pair, to bit 1 arms word alignment, to bit 2 clears the error counts; reads as 0
+   * - 0x001
+     - status
+     - read
+     - 0, 15:8, 23:16, 31:24
+     - 0
+     - bit 0: ck2 present; one bit a pair, pair 0 lowest: failed (15:8), in mission (23:16), word aligned (31:24)
+   * - 0x002
+     - reference
+     - read, write
+     - 4:0
+     - 16
+     - reference ladder code that training loads after offset calibration and mission keeps
+   * - 0x003 to 0x008
+     - time-outs
+     - read, write
+     - 11:0
+     - see Time-outs
+     - one time-out a state in clk_cfg cycles; 0 turns that time-out off
+   * - 0x010 + pair
+     - pair status
+     - read
+     - 31:0
+     - 0
+     - see below
+   * - 0x020 + pair
+     - sign and D1 trims
+     - read
+     - 27:0
+     - 0
+     - trim fields of s0 (6:0), s1 (13:7), u0 (20:14) and u1 (27:21) as the pins carry them
+   * - 0x030 + pair
+     - D2 trims
+     - read
+     - 13:0
+     - 0
+     - trim fields of l0 (6:0) and l1 (13:7)
+   * - 0x100 + 32 × pair + slot
+     - error counts
+     - read
+     - 7:0
+     - 0
+     - errors of A at symbol slot 0 to 15 and of B at slots 16 to 31, saturating at 255, cleared by control bit 2 and whenever the checkers reseed
+
+The trim and count registers are read from the word-clock domain without a handshake. They are static once a pair is in mission, and a count read while it moves may be off by a carry.
+
+The pair status register holds each pair's calibration status:
+
+.. list-table:: pair status, 0x010 + pair
+   :header-rows: 1
+
+   * - Bits
+     - Field
+   * - 2:0
+     - state: 0 idle, 1 calibrate, 2 lock, 3 search, 4 check, 5 mission, 6 align, 7 fail
+   * - 3
+     - both PRBS checkers locked
+   * - 4
+     - a time-out fired
+   * - 5
+     - training returned to the lock wait once
+   * - 6
+     - phase and reference search valid
+   * - 7
+     - fail flag
+   * - 13:8
+     - calibration flags of s0, s1, u0, u1, l0 and l1: the comparator's offset is beyond its trim range
+   * - 14
+     - marker found
+   * - 15
+     - word aligned
+   * - 19:16
+     - word shift
+   * - 24:20
+     - reference code
+   * - 30:25
+     - sampling-phase code
+   * - 31
+     - phase flag: the phase search found no window inside the trim's sweep
+
+The transmitter die has two registers in rtl/tx_top.sv.
+
+.. list-table:: transmitter die
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+     - Reset
+     - Function
+   * - 0x000
+     - control
+     - read, write
+     - 0
+     - 0
+     - 1 selects mission data, 0 sends PRBS7
+   * - 0x001
+     - status
+     - read
+     - 0
+     - 0
+     - ck2 present
+
+Operation
+---------
+
+Bring-up
+~~~~~~~~
+
+The transmitter sends PRBS7 on A and B of every pair from reset (B 64 symbols behind A), so the receiver trains without a sideband. The host brings the link up as follows:
+
+#. Supply both dies, feed each its 20 µA reference current, and start ckI, ckQ and clk_cfg.
+#. Release rstb and rst_n on both dies. The transmitter's enable goes high and the receiver starts training every pair at once.
+#. Poll the receiver's status register until each pair is in mission or failed. Training of eight pairs must end within 4,096 word clocks (8.2 µs).
+#. Arm word alignment (receiver control bit 1), then select mission data (transmitter control bit 0). The transmitter sends 16 marker words, a start word and then data_a and data_b.
+#. Poll the aligned bits of the receiver's status register. data_valid of a pair is high from then on.
+
+A pair that failed shows why in its pair status register. Writing control bit 0 trains every pair again.
+
+Training
+~~~~~~~~
+
+The sequencer of each pair (rtl/sequencer.sv) runs these states:
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - What the pair does
+     - Leaves for
+   * - calibrate
+     - Offset calibration with cal high and the inputs on the line's common mode, at reference code 0. Each comparator's trim is found by successive approximation on the majority of 127 decisions. The first pass takes the sign comparators and D1 (mode 01), the second D2 (mode 10).
+     - lock, or fail if a comparator ends at full scale (its calibration flag)
+   * - lock
+     - The reference register's code is loaded, and the PRBS checkers of A and B seed from the line and lock.
+     - search
+   * - search
+     - The phase search sweeps the sampling-phase code with both sign trims stepped 8 codes above and then below their calibrated codes, and keeps the mean of the window edges. The reference search then centres each magnitude comparator's trim in its window at that phase. The checkers hold their sequence throughout, so each error is charged to the comparator being swept.
+     - check
+   * - check
+     - The checkers reseed at the kept codes and need 32 clean words.
+     - mission, or lock once and then fail
+   * - mission
+     - Codes are held and data pass.
+     - align on arming
+   * - align
+     - The deserialiser looks for two agreeing markers among the 16 shifts of its last two words.
+     - mission
+   * - fail
+     - The pair's fail flag is set.
+     - calibrate when training is started again
+
+A phase window that touches code 0 or 63 is measured again at twice and then three times the step. A window that still touches an end, or a phase without a window, sets the phase flag and sends the pair back to the lock wait once before it fails. A retry after a window that touched an end at every step starts at the largest step.
+
+Time-outs
+~~~~~~~~~
+
+Each state but mission and fail has a time-out in clk_cfg cycles. An expiry in lock, search or check sends the pair back to the lock wait if it has not been sent back before, and fails it otherwise. An expiry in calibrate or align fails the pair at once, and an expiry in search also returns the phase code to 32. A count that reaches twice its limit means that the word clock has stopped, and raises the fail flag from the clk_cfg domain, so the idle time-out catches a word clock that never starts after reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - State
+     - Reset (clk_cfg cycles)
+     - Word clocks at 125 MHz clk_cfg
+   * - 0x003
+     - idle
+     - 8
+     - 32
+   * - 0x004
+     - calibrate
+     - 80
+     - 320
+   * - 0x005
+     - lock
+     - 32
+     - 128
+   * - 0x006
+     - search, phase and reference together
+     - 832
+     - 3,328
+   * - 0x007
+     - check
+     - 16
+     - 64
+   * - 0x008
+     - align, counted from the arming
+     - 128
+     - 512
+
+The host must select mission data on the transmitter within the align time-out of arming the receiver.
+
+Modes
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - cal
+     - o1 o0
+     - qb carries
+     - Used in
+   * - mission and training
+     - 0
+     - 00
+     - B = XNOR(D1, D2)
+     - lock, search, check, mission, align
+   * - calibration, D1
+     - 1
+     - 01
+     - D1 alone
+     - first pass of calibrate
+   * - calibration, D2
+     - 1
+     - 10
+     - D2 alone
+     - second pass of calibrate
+
+In mode 01 qb is D1 = (V > +Vref) and in mode 10 it is D2 = (V > −Vref), so each magnitude comparator can be trimmed alone. qa carries the sign decision in every mode.
+
+Results
+-------
+
+The figures are simulations. Transistor figures are from the schematic with estimated wire loads, simulated in ngspice. No layout of the analog blocks is drawn or extracted. Model figures come from the peak-distortion model, whose pulse responses, noise, jitter and comparators come from schematic benches at the same corner. The logic's routed figures come from the kit's stock OpenROAD flow. A transistor lane compares 168 symbols (336 bits) of PRBS7, which proves no low error rate.
+
+.. include:: datasheet_results.rst
+
+Plots
+~~~~~
+
+.. figure:: channel_loss.png
+
+   Differential loss and crosstalk of the channel model from its generator, 1.98 dB at 4 GHz.
+
+.. figure:: lane_eye_typical.png
+
+   Eye at the comparator inputs of the trained lane at typical, schematic, from the lane bench in the signoff sim run of commit f0b6486.
+
+.. figure:: margin_scan.png
+
+   Worst-case eye against the sampling instant, model at typical, from the model bench's run that ``make cases`` made on commit 1325983.
+
+.. figure:: training_trace.png
+
+   Trim and reference codes of pair 0 during training, RTL in Icarus on the model's typical case of commit 1325983.
+
+.. figure:: routed_logic.png
+
+   Routed logic, OpenROAD flow.
+
+Energy
+~~~~~~
+
+The lane bench measures the energy of one data pair with its own clock pair on both dies: all supply charge of the two dies over whole symbols after settling, divided by two bits a symbol, with the bench's clock and data sources on a supply of their own that it leaves out. The rows above give it for their run. In the signoff sim runs of the lane on commit f0b6486 with the bench's data timing of commit 5028436 it was 0.220, 0.203 and 0.237 pJ/bit at typical, slow and fast (schematic), and those figures are used below.
+
+In the product the eight data pairs share one clock pair, so the clock driver and its serialiser on the transmitter die and the clock preamp on the receiver die serve eight pairs. clkbuf, the phase trims, the dividers and clkrep stay with each pair, because each pair has its own sampling phase and its own latch load. The energy a bit of eight pairs is then E8 = E1 − (7/8) × Pclock / (16 Gb/s), where E1 is the lane's measured figure and Pclock the power of the shared blocks.
+
+No bench measures Pclock, so it is estimated from the block benches of the signoff sim run of the block and logic benches on commit 5f5860c (folder blocks-5f5860c). The clock driver is the data driver's cell with B and en tied high, so it carries the outer level all the time. Its current is estimated as the driver bench's mean supply current plus the extra current of the outer level over the 8 ns of inner symbols in the bench's 13 ns window, which is the difference of the outer and inner far-end levels over the termination (100 Ω times rscale). The clock serialiser is taken at the serialiser bench's current on PRBS data, and the clock preamp at the preamp bench's current.
+
+.. list-table:: energy a bit, measured for one pair, estimated for eight
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - one pair with its own clock pair, E1 (pJ/bit), measured, schematic
+     - 0.220
+     - 0.203
+     - 0.237
+   * - clock driver current (mA), estimate
+     - 2.03
+     - 2.00
+     - 2.03
+   * - clock serialiser and clock preamp (µW), from their benches
+     - 9.2 and 62.5
+     - 8.4 and 60.0
+     - 10.6 and 65.3
+   * - Pclock (mW), estimate
+     - 1.50
+     - 1.40
+     - 1.57
+   * - clock pair's share of E1 (pJ/bit), estimate
+     - 0.094
+     - 0.087
+     - 0.098
+   * - eight pairs sharing one clock pair, E8 (pJ/bit), estimate
+     - 0.138
+     - 0.127
+     - 0.151
+
+The estimate leaves out the larger load that eight pairs put on the shared clock preamp's output, and counts a clkbuf for every pair.
+
+Margin at 1e-12
+~~~~~~~~~~~~~~~
+
+The model estimates a margin at 1e-12 for every comparator of the eight pairs at its trained threshold and sampling instant. The margin is the distance from the comparator's trained trip point, its offset after trim included, to the nearer edge of the worst-case eye (the ISI of every other symbol and the aggressor's crosstalk at their worst), less 7.03 times the total sigma, the root sum of squares of the comparator's input-referred noise and the clock jitter times the eye's slope. The magnitude margin is that of the worst magnitude comparator. It is an estimate that holds only for the noise and jitter below, and it proves no error rate. Noise comes from ``.noise`` of the preamp with the termination, line, bias and reference, and jitter from ``.noise`` of the termination, clock preamp and clkbuf's input stage, both on the schematic at the corner. The figures below are from the model bench in the same signoff sim runs of commit f0b6486.
+
+.. list-table:: magnitude margin at 1e-12 and what it assumes, model
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - magnitude eye, worst case (mV)
+     - 57.3
+     - 74.7
+     - 19.5
+   * - comparator noise, input-referred (mV rms)
+     - 6.51
+     - 6.46
+     - 7.49
+   * - clock jitter (ps rms)
+     - 1.49
+     - 2.05
+     - 1.38
+   * - magnitude margin at 1e-12, estimate (mV)
+     - −20.7
+     - −9.7
+     - −46.1
+
+Known limitations
+-----------------
+
+The design has the limitations below. Those still open stand in ``signoff/pending`` with their records.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Limitation
+     - What was seen
+   * - No layout
+     - No analog block is drawn, so every transistor figure is from the schematic with estimated wire loads, and no fault of a layout is tested.
+   * - Routed logic
+     - The setup, hold and routing rows of the logic have a figure only from a run that includes the flow bench, and signoff/pending holds them until one meets them.
+   * - One pair simulated
+     - The analog tops and the lane bench carry one data pair with its own clock pair. The eight pairs sharing one clock pair exist in the logic and the model only, so the clock receiver's load of eight pairs and the energy of eight pairs are estimates.
+   * - Margin at 1e-12
+     - The model's magnitude margin at 1e-12 (a stretch row, at least 15 mV) is negative at every corner. At 6.5 to 7.5 mV rms of comparator noise, against 2.2 mV planned, 7.03 sigma is larger than half the worst-case eye.
+   * - Training at the fast corner
+     - The model's fast case trains all eight pairs with the behavioural lane's fixed noise seed (7), but seed 4 of seeds 1 to 5 flags a pair, and 4 of the 48 pair trainings of seeds 1 to 5 and 7 needed a retry. The worst-case magnitude eye at the kept instants is 19 to 22 mV against 7.5 mV rms of comparator noise, so the 4,096 word clock row at fast is met only with that seed.
+   * - Dies at opposite corners
+     - With the transmitter's die and the receiver's at opposite corners (on the design before the phase search's larger steps) the transistor lanes made no error in 168 symbols, but training flagged every pair on the model, because the sign windows reach an end of the phase trim's sweep.
+   * - Doubled wire loads
+     - With every wire load doubled the phase trim's largest step is 5.21, 5.14 and 4.85 ps at typical, slow and fast against at most 3.75 ps, and its upper half range at slow is 42.9 ps against at least 45 ps. The lane made B errors in 168 symbols at all three corners (1, 54 and 1).
+   * - Preamp at crossed corners
+     - At ss, 0.665 V and −20 °C with the line common mode of a 0.735 V transmitter the preamp tail keeps 0.076 V and its gm ratio is 0.773, against 0.1 V and 0.8. Its gain is 1.49 at ff, 0.665 V, 105 °C and 1.91 at ss, 0.665 V, 105 °C with the fast corner's passives, against 2 to 3.
+   * - Clock receiver's duty error
+     - The duty error of the clock receiver (up to 1.84 ps at fast in the mismatch bench) does not reach the model, whose two phases sample at one instant.
+   * - Mismatch
+     - ASAP7 has no mismatch models. Comparator offsets come from a stated threshold sigma of 3.33 mV/√nfin on fixed seeds 1 to 8.
+   * - Simulation cost
+     - The transistor lane costs about 4.4 to 5.1 CPU s a bit, so it judges 168 symbols a corner, and every error rate is a model estimate.
