@@ -1,4 +1,5 @@
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -437,14 +438,20 @@ def trip_tables(env, folder, pairs, header=None, starts=None):
     # seed's solution is no start: its servos sit millivolts apart and saturate, and gmin stepping runs anyway.
     # below WARM the whole pair is not tried from nothing: at -20 C that failed after 708 CPU s at fast
     warm = header_at(env, folder, WARM)
-    states, currents, ladders, copies, solutions = {}, {}, {}, [], {}
     direct = temperature_of(header) >= WARM
-    for pair in pairs:
-        pair_copies = state_copies(pair)
+
+    # the pairs side by side, each trying the whole pair first above WARM whatever another pair needed
+    def solve(pair):
         deck_for = lambda at, start, only: state_deck(at, env["SIGNOFF_NETLIST"], pair, latch, start, only)
-        log, spent, split = operating_point(deck_for, [x for *_, x in pair_copies], header, warm, folder,
-                                            f"states_{pair.label}", (starts or {}).get(pair.label), direct)
-        direct = direct and not split
+        return operating_point(deck_for, [x for *_, x in state_copies(pair)], header, warm, folder,
+                               f"states_{pair.label}", (starts or {}).get(pair.label), direct)
+
+    with ThreadPoolExecutor(max_workers=len(pairs)) as pool:
+        solved = list(pool.map(solve, pairs))
+
+    states, currents, ladders, copies, solutions = {}, {}, {}, [], {}
+    for pair, (log, spent, _) in zip(pairs, solved):
+        pair_copies = state_copies(pair)
         cpu += spent
         solutions[pair.label] = solution(log)
         copies += pair_copies

@@ -1,6 +1,7 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,11 @@ TMAX = "2p"
 # every word reaches the capture flip-flops within 1.5 ns of the end of the data at the three corners
 TAIL = 1.75e-9
 DIE_SUFFIX = "_tx"
+# The symbols run as SEGMENTS decks side by side, each from its own transient operating point. A deck after the
+# first repeats the LEAD symbols before its share, which span the pulse's reach and the 8 words that the eye
+# leaves to settling, so that its first judged symbol has the history that it has in one long deck.
+SEGMENTS = 2
+LEAD = 32
 
 
 def corner_from_env():
@@ -180,8 +186,9 @@ WAVES = ["v(rxdp)", "v(rxdn)", "v(xrx.ck)", "v(xrx.ckb)", "v(ck2rx)", "v(ck2rxb)
          *(f"v(r{bit}{k})" for bit in "ab" for k in range(4)), "ptx", "prx"]
 
 
-def aggressor(n, seed, vdd):
-    bits = measure.prbs7(n + 7, seed)[7:]
+def aggressor(n, seed, vdd, offset=0):
+    """The aggressor pair's waves, sign +1 or -1, carrying n symbols of its stream from symbol offset on."""
+    bits = measure.prbs7(offset + n + 7, seed)[7 + offset:]
     cm = 0.4 * vdd
 
     def wave(sign):
@@ -232,16 +239,39 @@ def run(args):
     prbs = measure.prbs7(total + 64 + 7)
     sent_a = prbs[64:64 + total]
     sent_b = prbs[:total]
-    t_stop = first + WORD / 2 + total * UI + TAIL
-    agg = aggressor(total + 40, AGGRESSOR_SEED, die["vdd"] if die else vdd)
-    deck = deck_text(env, files, sent_a, sent_b, first, agg, t_stop, "lane.txt", ports, mismatch_lines(SEED), die)
-    _, cpu = spice.run(deck, folder, "lane", share=False)
+    high = die["vdd"] if die else vdd
+    alters = mismatch_lines(SEED)
+
+    def solve(number, begin, end):
+        name = f"lane{number}"
+        t_stop = first + WORD / 2 + (end - begin) * UI + TAIL
+        agg = aggressor(end - begin + 40, AGGRESSOR_SEED, high, offset=begin)
+        deck = deck_text(env, files, sent_a[begin:end], sent_b[begin:end], first, agg, t_stop, f"{name}.txt", ports,
+                         alters, die)
+        _, cpu = spice.run(deck, folder, name, share=False)
+        found = analyse(folder, name, vdd, sent_a[begin:end], sent_b[begin:end], first, t_stop,
+                        end - begin - (total - args.symbols))
+        return found | {"begin": begin, "cpu_s": cpu, "t_stop": t_stop}
+
+    parts = segments(total, SEGMENTS)
+    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        runs = list(pool.map(lambda numbered: solve(numbered[0] + 1, *numbered[1]), enumerate(parts)))
+    results = combine(runs, sent_a, sent_b)
     # the eye goes beside the run's logs unless another path is given
-    plot = args.plot or folder / "eye.png"
-    results = analyse(folder, vdd, sent_a, sent_b, first, t_stop, args.symbols, plot, env["corner"])
+    plot_eye(runs, args.plot or folder / "eye.png", env["corner"], results["eye_symbols"])
     if die:
-        results |= die_figures(folder, die, vdd, first, t_stop, skew, codes)
-    return results | {"cpu_s": cpu} | compare_with_model(prepared["pulses"], results)
+        results |= die_figures(folder, "clocks_lane1.txt", die, vdd, first, runs[0]["t_stop"], skew, codes)
+    return results | compare_with_model(prepared["pulses"], runs, sent_a, sent_b, results["sampling_offset_ui"])
+
+
+def segments(total, count, lead=LEAD):
+    """Symbol ranges (begin, end) of count decks over total symbols, whole words and of about one length, each
+    after the first starting lead symbols before the symbols it adds."""
+    if count < 1 or total % 4 or lead % 4 or total <= (count - 1) * lead:
+        raise measure.MeasureError(f"lane: {total} symbols do not split into {count} segments with a lead of {lead}")
+    length = 4 * round((total + (count - 1) * lead) / (4 * count))
+    bounds = [0] + [length + k * (length - lead) for k in range(count - 1)] + [total]
+    return [(max(bounds[k] - (lead if k else 0), 0), bounds[k + 1]) for k in range(count)]
 
 
 def transmit_die(env, folder):
@@ -269,9 +299,9 @@ def transmit_die(env, folder):
     return die | {"path": path}, skew
 
 
-def die_figures(folder, die, vdd, first, t_stop, skew, codes):
+def die_figures(folder, name, die, vdd, first, t_stop, skew, codes):
     """Each die's clock delay in the run, to set beside the clocks bench's at its corner, and the phase trim."""
-    t, w = measure.read_wave(folder / "clocks_lane.txt", CLOCKS, t_stop)
+    t, w = measure.read_wave(folder / name, CLOCKS, t_stop)
     window = (first, t[-1] - TAIL)
     tx = path_delay(t, w["v(ckI)"] - w["v(ckIb)"], w["v(xtx.ck4)"], w["v(xtx.ck4b)"], die["vdd"], window)
     rx = path_delay(t, w["v(xrx.ckp)"] - w["v(xrx.ckn)"], w["v(xrx.ck)"], w["v(xrx.ckb)"], vdd, window)
@@ -302,10 +332,10 @@ def path_delay(t, differential, out, outb, vdd, window):
     return float(np.mean(delays))
 
 
-def analyse(folder, vdd, sent_a, sent_b, first, t_stop, symbols, plot, corner):
-    """Bits, eyes and energy of a finished lane run."""
-    t, w = measure.read_wave(folder / "lane.txt", WAVES, t_stop)
-    _, pre = measure.read_wave(folder / "pre_lane.txt", PREAMP, t_stop)
+def analyse(folder, name, vdd, sent_a, sent_b, first, t_stop, symbols):
+    """Bits, eye samples and energy of a finished lane deck that sent sent_a and sent_b."""
+    t, w = measure.read_wave(folder / f"{name}.txt", WAVES, t_stop)
+    _, pre = measure.read_wave(folder / f"pre_{name}.txt", PREAMP, t_stop)
     w |= pre
 
     # bits as the logic's first stage holds them, read on ck2 rising
@@ -319,51 +349,83 @@ def analyse(folder, vdd, sent_a, sent_b, first, t_stop, symbols, plot, corner):
 
     # eye at the comparator inputs, at the latch clock edges referred back through the preamp
     v = w["v(rxdp)"] - w["v(rxdn)"]
-    levels = measure.symbols(sent_a, sent_b)
-    eye = eye_at_clock(t, v, w, vdd, levels, first)
-    if plot:
-        plot_eye(t, v, eye, plot, corner)
+    eye = eye_at_clock(t, v, w, vdd, measure.symbols(sent_a, sent_b), first)
 
     t0 = first + WORD / 2 + 8 * WORD
     n_bits = 2 * int((t_stop - TAIL - t0) / UI)
     t1 = t0 + n_bits / 2 * UI
     energy = measure.energy_per_bit(t, {"tx": w["ptx"], "rx": w["prx"]}, t0, t1, n_bits)
+    return {"errors_a": err_a, "errors_b": err_b, "compared": compared, "eye": eye, "energy": energy,
+            "bits": n_bits}
+
+
+def combine(runs, sent_a, sent_b):
+    """The lane's figures from its decks: errors and energy over all of them, the symbols that any compared,
+    and the eyes on every symbol that any judged, each in its own phase of the latch clocks."""
+    compared = set()
+    for found in runs:
+        compared.update(range(found["begin"], found["begin"] + found["compared"]))
+    columns = eye_columns(runs, measure.symbols(sent_a, sent_b))
+    eye = measure.lane_eye_of(measure.eye_of_samples(columns["taus"], columns["grid"], columns["levels"],
+                                                     columns["phase"], 2, UI))
+    energy = sum(found["energy"] * found["bits"] for found in runs) / sum(found["bits"] for found in runs)
+    err_a = sum(found["errors_a"] for found in runs)
+    err_b = sum(found["errors_b"] for found in runs)
     return {
-        "errors": err_a + err_b, "errors_a": err_a, "errors_b": err_b, "symbols": compared,
+        "errors": err_a + err_b, "errors_a": err_a, "errors_b": err_b, "symbols": len(compared),
         "sign_eye_mv": 1e3 * eye["sign_eye"], "mag_eye_mv": 1e3 * eye["mag_eye"],
         "mag_eye_width_ui": eye["mag_eye_width_ui"], "sampling_offset_ui": eye["sampling_offset_ui"],
-        "energy_pj_per_bit": 1e12 * energy, "eye": eye, "line": (t, v), "levels": levels,
-        "sent": (sent_a, sent_b),
+        "energy_pj_per_bit": 1e12 * energy, "eye_symbols": len(set(columns["index"].tolist())),
+        "cpu_s": sum(found["cpu_s"] for found in runs), "segments": len(runs),
     }
 
 
-def compare_with_model(pulses, results):
+def eye_columns(runs, levels):
+    """Every deck's eye samples side by side, each column with its symbol's index in the whole pattern and the
+    phase of the latch clock that samples it. Decks start on whole words, so an index's parity keeps its phase."""
+    grids, index = [], []
+    for found in runs:
+        eye = found["eye"]
+        grids.append(eye["grid"])
+        index.append(found["begin"] + eye["lag"] + np.arange(eye["symbols"]))
+    index = np.concatenate(index)
+    return {"taus": runs[0]["eye"]["taus"], "grid": np.concatenate(grids, axis=1), "index": index,
+            "levels": levels[index], "phase": (index - index[0]) % 2}
+
+
+def compare_with_model(pulses, runs, sent_a, sent_b, offset):
     """The model's magnitude eye and the transistors' on the symbols that both judge, at one instant from the
-    centre of each one's magnitude eye, with the lane's aggressor on both. Empty, with the reason on stderr,
-    where they can't be compared."""
-    eye, (t, v), levels = results["eye"], results["line"], results["levels"]
-    if not np.isfinite(eye["sampling_offset_ui"]):
+    centre of each one's magnitude eye (offset, UI, the lane's sampling offset), with the lane's aggressor on
+    both. The model takes the whole pattern and the transistors every deck's samples of those symbols. Empty,
+    with the reason on stderr, where they can't be compared."""
+    levels = measure.symbols(sent_a, sent_b)
+    columns = eye_columns(runs, levels)
+    if not np.isfinite(offset):
         print("lane: a magnitude window is shut, so the model has no instant to be compared at", file=sys.stderr)
         return {}
-    instant = eye["sampling_offset_ui"] * UI
+    instant = offset * UI
     # the model judges only symbols with every cursor of their pulse inside the pattern
     pre, post = model.span(pulses, model.magnitude_centre(pulses) + instant)
-    start = max(eye["lag"], post)
-    stop = min(eye["lag"] + eye["symbols"], len(levels) - pre)
+    start = max(int(columns["index"].min()), post)
+    stop = min(int(columns["index"].max()) + 1, len(levels) - pre)
     if stop - start < 64:
         print(f"lane: only {max(stop - start, 0)} symbols for the model to judge", file=sys.stderr)
         return {}
-    transistors = measure.lane_eye(t, v, eye["instant"] + (start - eye["lag"]) * UI, UI, levels[start:stop],
-                                   stop - start)["mag_eye"]
+    chosen = (columns["index"] >= start) & (columns["index"] < stop)
+    judged = measure.eye_of_samples(columns["taus"], columns["grid"][:, chosen], columns["levels"][chosen],
+                                    (columns["index"][chosen] - start) % 2, 2, UI)
+    transistors = measure.lane_eye_of(judged)["mag_eye"]
 
-    # the aggressor's edges as run() draws them, met at the lane's instant of every symbol
+    # the aggressor's edges as run() draws them, met at the lane's instant of every symbol; the first deck
+    # starts at the pattern's first symbol, so its time is the pattern's
+    first = runs[0]["eye"]
     times, values = aggressor(len(levels) + 40, AGGRESSOR_SEED, 0.0)(+1)
     edges = [(0.5 * (times[k] + times[k + 1]), values[k + 1] - values[k])
              for k in range(len(times) - 1) if values[k + 1] != values[k]]
-    instants = eye["instant"] + (np.arange(len(levels)) - eye["lag"]) * UI
+    instants = first["instant"] + (np.arange(len(levels)) - runs[0]["begin"] - first["lag"]) * UI
     try:
         crosstalk = model.crosstalk(pulses, edges, instants)
-        estimate = model.mag_eye_on_pattern(pulses, *results["sent"], instant, start=start, count=stop - start,
+        estimate = model.mag_eye_on_pattern(pulses, sent_a, sent_b, instant, start=start, count=stop - start,
                                             crosstalk_v=crosstalk)
     except model.ModelError as error:
         print(f"lane: no model eye: {error}", file=sys.stderr)
@@ -385,30 +447,34 @@ def eye_at_clock(t, v, w, vdd, levels, first):
     n = len(edges)
     # one instant and the ui fit every edge to within the clock's duty error
     instant = float(np.mean(edges - np.arange(n) * UI))
-    # which symbol each instant meets: the lag that best matches the first samples to the sent levels
-    count = min(64, n)
+    # which symbol each instant meets: the lag that best matches the first samples to the sent levels, probed
+    # on at most half the pattern so that a short deck leaves room for its lag
+    count = min(64, n, len(levels) // 2)
     probe = measure.sample(t, v, instant + np.arange(count) * UI)
     scores = [np.dot(probe, levels[lag:lag + count]) for lag in range(len(levels) - count)]
     lag = int(np.argmax(scores))
     n = min(n, len(levels) - lag)
-    eye = measure.lane_eye(t, v, instant, UI, levels[lag:lag + n], n)
-    return eye | {"instant": instant, "symbols": n, "lag": lag}
+    taus, grid = measure.eye_samples(t, v, instant, UI, n)
+    return {"instant": instant, "symbols": n, "lag": lag, "taus": taus, "grid": grid, "trace": (t, v)}
 
 
-def plot_eye(t, v, eye, path, corner):
+def plot_eye(runs, path, corner, symbols):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(5, 3.5), dpi=64)
-    for k in range(eye["symbols"] - 1):
-        start = eye["instant"] + (k - 1) * UI
-        window = (t >= start) & (t <= start + 2 * UI)
-        axes.plot((t[window] - start) / UI - 1, 1e3 * v[window], color="tab:blue", linewidth=0.4, alpha=0.5)
+    for found in runs:
+        eye = found["eye"]
+        t, v = eye["trace"]
+        for k in range(eye["symbols"] - 1):
+            start = eye["instant"] + (k - 1) * UI
+            window = (t >= start) & (t <= start + 2 * UI)
+            axes.plot((t[window] - start) / UI - 1, 1e3 * v[window], color="tab:blue", linewidth=0.4, alpha=0.5)
     axes.axvline(0, color="tab:red", linewidth=0.8)
     axes.set_xlabel("time from the sampling instant (UI)")
     axes.set_ylabel("line at the comparator inputs (mV)")
-    axes.set_title(f"lane bench, {corner}, {eye['symbols']} symbols, schematic, mismatch seed {SEED}, trained codes", fontsize=8)
+    axes.set_title(f"lane bench, {corner}, {symbols} symbols, schematic, mismatch seed {SEED}, trained codes", fontsize=8)
     axes.set_xlim(-1, 1)
     axes.grid(alpha=0.3)
     figure.tight_layout()

@@ -309,36 +309,51 @@ def eye_scan(t, v, first_instant, ui, levels, n_symbols, phases=2, step=None) ->
     # symbol k is sampled at first_instant + k*ui + tau and carries levels[k],
     # and phase p holds the symbols with k % phases == p. A window that reaches
     # the end of the scan is marked clipped, its width then a lower bound.
-    t, v = _wave(t, v)
-    if ui <= 0:
-        raise MeasureError(f"unit interval {ui} must be positive")
     if phases < 1:
         raise MeasureError(f"phases {phases} must be at least 1")
-    step = ui / 64 if step is None else step
-    if not 0 < step <= ui / 2:
-        raise MeasureError(f"scan step {step} must lie in (0, ui/2]")
     levels = np.asarray(levels)
     if n_symbols < 1 or levels.size < n_symbols:
         raise MeasureError(f"{n_symbols} symbols requested, {levels.size} levels given")
-    levels = levels[:n_symbols]
+    taus, grid = eye_samples(t, v, first_instant, ui, n_symbols, step)
+    return eye_of_samples(taus, grid, levels[:n_symbols], np.arange(n_symbols) % phases, phases, ui)
 
+
+def eye_samples(t, v, first_instant, ui, n_symbols, step=None):
+    # the line at first_instant + k*ui + tau, one row a tau and one column
+    # a symbol, for scans of several runs taken together
+    t, v = _wave(t, v)
+    if ui <= 0:
+        raise MeasureError(f"unit interval {ui} must be positive")
+    step = ui / 64 if step is None else step
+    if not 0 < step <= ui / 2:
+        raise MeasureError(f"scan step {step} must lie in (0, ui/2]")
+    if n_symbols < 1:
+        raise MeasureError(f"{n_symbols} symbols requested")
     taus = _scan_offsets(ui, step)
-    zero = int(np.argmin(np.abs(taus)))
-    index = np.arange(n_symbols)
-    centres = first_instant + index * ui
-    grid = sample(t, v, centres[np.newaxis, :] + taus[:, np.newaxis])
+    centres = first_instant + np.arange(n_symbols) * ui
+    return taus, sample(t, v, centres[np.newaxis, :] + taus[:, np.newaxis])
 
+
+def eye_of_samples(taus, grid, levels, phase, phases, ui) -> dict:
+    # eye_scan's result from sampled columns, each with its level and phase
+    grid = np.asarray(grid, dtype=float)
+    levels = np.asarray(levels)
+    phase = np.asarray(phase)
+    if grid.ndim != 2 or grid.shape[0] != len(taus) or not grid.shape[1] == levels.size == phase.size:
+        raise MeasureError(f"{grid.shape} samples for {len(taus)} offsets, {levels.size} levels and "
+                           f"{phase.size} phases")
+    zero = int(np.argmin(np.abs(taus)))
     result = {"tau": taus, "phases": []}
-    for phase in range(phases):
-        chosen = index % phases == phase
+    for p in range(phases):
+        chosen = phase == p
         if not np.any(chosen):
-            raise MeasureError(f"no symbol falls in phase {phase} of {phases}")
-        heights = {name: np.empty(taus.size) for name in EYES}
-        for row in range(taus.size):
+            raise MeasureError(f"no symbol falls in phase {p} of {phases}")
+        heights = {name: np.empty(len(taus)) for name in EYES}
+        for row in range(len(taus)):
             try:
                 found = eye_heights(grid[row, chosen], levels[chosen])
             except MeasureError as error:
-                raise MeasureError(f"phase {phase}: {error}") from None
+                raise MeasureError(f"phase {p}: {error}") from None
             for name in EYES:
                 heights[name][row] = found[name]
         result["phases"].append({
@@ -350,10 +365,13 @@ def eye_scan(t, v, first_instant, ui, levels, n_symbols, phases=2, step=None) ->
 
 
 def lane_eye(t, v, first_instant, ui, levels, n_symbols) -> dict:
+    return lane_eye_of(eye_scan(t, v, first_instant, ui, levels, n_symbols, phases=2))
+
+
+def lane_eye_of(scan) -> dict:
     # the sampling offset is tau = 0 less the centre of a magnitude window,
     # taking the largest in size over d1, d2 and both phases. It is NaN when
     # any magnitude window is shut, so the figure cannot pass.
-    scan = eye_scan(t, v, first_instant, ui, levels, n_symbols, phases=2)
     phases = scan["phases"]
     magnitude = [(phase, name) for phase in range(len(phases)) for name in ("d1", "d2")]
 

@@ -3,6 +3,7 @@ import json
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -233,16 +234,23 @@ def prepare(env, folder, skew_ps=0.0):
     env = dict(env) | {"corner": corner}
     search = model.search_parameters(SEARCH)
 
-    found = pulses.transient(env, folder) | {"corner": corner}
-    noise = pulses.noise_and_jitter(env, folder, found)
+    # The decks run side by side, as many at once as spice.SOLVERS allows. The clock deck alone waits, for
+    # the pulses that make its forwarded clock.
+    (folder / "clktrim").mkdir(exist_ok=True)
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        responses = pool.submit(pulses.transient, env, folder)
+        comparator_noise = pool.submit(pulses.noise, env, folder)
+        characterised = pool.submit(comparators.characterise, env, SEEDS, folder / "comparators")
+        trim = pool.submit(phasetrim.table, env, folder / "clktrim")
+        found = responses.result() | {"corner": corner}
+        noise = pulses.jitter(env, folder, found, comparator_noise.result())
+        tables = characterised.result()
+        trim_ps = trim.result()
     found = found | noise
     (folder / "pulses.json").write_text(json.dumps(found))
-    tables = comparators.characterise(env, SEEDS, folder / "comparators")
     missing = [seed for seed in SEEDS if seed not in tables]
     if missing:
         raise measure.MeasureError(f"model: no comparators for seeds {missing}")
-    (folder / "clktrim").mkdir(exist_ok=True)
-    trim_ps = phasetrim.table(env, folder / "clktrim")
 
     # No duty error of the clock receiver reaches the model yet, so both phases sample at one instant and the
     # timing budget leaves the duty error out.

@@ -314,20 +314,25 @@ def transient(env, folder):
     return responses(t, waves["v(rxp)"] - waves["v(rxn)"], plan) | {"cpu_s": cpu, "latency_s": delay}
 
 
-def noise_and_jitter(env, folder, pulses):
-    """Input-referred noise of a sign and a magnitude comparator, and the clock path's jitter as the noise
-    at the clock receiver's crossing over the slope there."""
+def noise(env, folder):
+    """The noise deck's figures, which need no pulses, so that it can run beside the pulse deck."""
     log, cpu = spice.run(noise_deck(env, deck_files(env)), folder, "noise")
     found = echoed(log, ["gain_s", "gain_u", "onoise_s", "onoise_u", "onoise_ck", "reference"])
-    noise = {name: found[f"onoise_{name}"] / found[f"gain_{name}"] for name in ("s", "u")}
+    return found | {"cpu_s": cpu}
 
+
+def jitter(env, folder, pulses, found):
+    """Input-referred noise of a sign and a magnitude comparator from the noise deck's figures, and the clock
+    path's jitter as the noise at the clock receiver's crossing over the slope there, which a clock deck fed
+    the forwarded clock of the pulses gives."""
+    referred = {name: found[f"onoise_{name}"] / found[f"gain_{name}"] for name in ("s", "u")}
     clock = clock_wave(pulses, periods=CLOCK_PERIODS, step=CLOCK_STEP)
     _, cpu_clock = spice.run(clock_deck(env, deck_files(env), clock, "clock.txt"), folder, "clock")
     t, waves = measure.read_wave(Path(folder) / "clock.txt", ["v(xckbuf.ap)", "v(xckbuf.an)"], clock[0][-1])
     slope = crossing_slope(t, waves["v(xckbuf.ap)"] - waves["v(xckbuf.an)"], CLOCK_SETTLE)
-    return {"noise_v": max(noise.values()), "noise_sign_v": noise["s"], "noise_magnitude_v": noise["u"],
+    return {"noise_v": max(referred.values()), "noise_sign_v": referred["s"], "noise_magnitude_v": referred["u"],
             "noise_band_hz": list(NOISE_BAND), "clock_noise_v": found["onoise_ck"], "clock_slope_v_per_s": slope,
-            "jitter_s": found["onoise_ck"] / slope, "noise_cpu_s": cpu + cpu_clock}
+            "jitter_s": found["onoise_ck"] / slope, "noise_cpu_s": found["cpu_s"] + cpu_clock}
 
 
 def echoed(log, names):

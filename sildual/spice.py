@@ -3,14 +3,18 @@ import hashlib
 import json
 import os
 import re
-import resource
 import shutil
 import subprocess
+import tempfile
+import threading
 from pathlib import Path
 
 from sildual import measure
 
 INCLUDE = re.compile(r"(?im)^(\s*\.(?:include|inc|lib)\s+)(\S+)")
+WRITTEN = re.compile(r"(?im)^\s*(?:wrdata|write)\s+(\S+)")
+# ngspice runs of one bench at once; its threads wait here for a turn
+SOLVERS = threading.BoundedSemaphore(3)
 
 
 def _content(path):
@@ -38,48 +42,90 @@ def store_of(folder):
     return Path(folder).resolve() / "spice_store"
 
 
-def _files(folder):
-    return {path.name: path.stat().st_mtime_ns for path in Path(folder).iterdir() if path.is_file()}
+def _files(folder, names):
+    stamps = {}
+    for name in names:
+        path = Path(folder) / name
+        if path.is_file():
+            stamps[name] = path.stat().st_mtime_ns
+    return stamps
 
 
 def _ngspice(path):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-    return done.returncode, done.stdout + done.stderr, cpu
+    # the run's own rusage, because other threads of the bench run ngspice beside it
+    with tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=err)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        log = out.read().decode(errors="replace") + err.read().decode(errors="replace")
+    return process.returncode, log, usage.ru_utime + usage.ru_stime
 
 
 def run(text, folder, name, share=True):
     """Runs a deck in folder as name.sp and returns its log and CPU seconds.
 
     Benches of one signoff run at one corner solve some decks alike (the model's preparation in the model and
-    lane benches, the comparators' states in the mismatch bench). With share, a deck's log and output files
-    are kept in the run's store under the deck's key, and a later run of the same key takes them from there.
-    The first to come holds a lock while it simulates, so a second waits rather than solving it again. A failed
-    run is never kept. Raises measure.MeasureError(message, cpu) where ngspice fails.
+    lane benches, the comparators' states in the mismatch bench). With share, a deck's log and the files that
+    it writes with wrdata or write are kept in the run's store under the deck's key, and a later run of the
+    same key takes them from there. The first to come holds a lock while it simulates, so a second waits
+    rather than solving it again. A failed run is never kept. Raises measure.MeasureError(message, cpu) where
+    ngspice fails.
+
+    A thread holds one of SOLVERS only while its own ngspice runs. It takes the deck's lock only once it has a
+    turn, and gives the turn back while it waits for another bench's run of the deck, so that the bench's
+    other threads solve the decks that nobody has taken yet.
     """
     folder = Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(text)
     if not share:
-        return _checked(path, name)
+        with SOLVERS:
+            return _checked(path, name)
 
     store = store_of(folder)
     store.mkdir(parents=True, exist_ok=True)
     digest = key(text, folder)
     entry = store / digest
+    written = set(WRITTEN.findall(text))
     with open(store / f"{digest}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
         if (entry / "run.json").exists():
-            return _restore(entry, folder, name)
-        before = _files(folder)
-        log, cpu = _checked(path, name)
-        after = _files(folder)
-        outputs = [file for file, stamp in after.items()
-                   if before.get(file) != stamp and file not in (path.name, f"{name}.log")]
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            turn = False
+        else:
+            turn = _turn(lock)
+        try:
+            if (entry / "run.json").exists():
+                return _restore(entry, folder, name)
+            if not turn:
+                SOLVERS.acquire()
+                turn = True
+            before = _files(folder, written)
+            log, cpu = _checked(path, name)
+            after = _files(folder, written)
+        finally:
+            if turn:
+                SOLVERS.release()
+        outputs = sorted(file for file, stamp in after.items() if before.get(file) != stamp)
         _keep(entry, folder, outputs, log, cpu)
         return log, cpu
+
+
+def _turn(lock):
+    """Takes a turn and the deck's lock, or, where another run holds the lock, waits for it without a turn.
+    Returns whether the turn is held."""
+    SOLVERS.acquire()
+    try:
+        fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        return True
+    except BlockingIOError:
+        SOLVERS.release()
+    except BaseException:
+        SOLVERS.release()
+        raise
+    fcntl.flock(lock, fcntl.LOCK_EX)
+    return False
 
 
 def _checked(path, name):

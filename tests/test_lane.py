@@ -225,3 +225,71 @@ def test_flag_figures_read_a_flag_of_each_comparator_as_any():
     assert lane.flag_figures(flags) == {"flag_fail": 0, "flag_phase": 1, "flag_calibration": 0}
     flags["calibration"]["l1"] = True
     assert lane.flag_figures(flags)["flag_calibration"] == 1
+
+
+def test_segments_cover_the_pattern_in_words_with_a_lead():
+    assert lane.segments(168, 1) == [(0, 168)]
+    assert lane.segments(168, 2) == [(0, 100), (68, 168)]
+    parts = lane.segments(168, 3)
+    assert parts[0][0] == 0 and parts[-1][1] == 168
+    for (_, end), (begin, _) in zip(parts[:-1], parts[1:]):
+        assert end - begin == lane.LEAD
+    assert all(begin % 4 == 0 and end % 4 == 0 for begin, end in parts)
+    with pytest.raises(measure.MeasureError, match="segments"):
+        lane.segments(168, 0)
+    with pytest.raises(measure.MeasureError, match="segments"):
+        lane.segments(166, 2)
+
+
+def test_aggressor_with_an_offset_carries_the_later_part_of_its_stream():
+    whole = lane.aggressor(60, lane.AGGRESSOR_SEED, 0.7)(+1)
+    later = lane.aggressor(40, lane.AGGRESSOR_SEED, 0.7, offset=20)(+1)
+    centres = lane.DATA_START + 0.37 * lane.UI + (np.arange(40) + 0.6) * lane.UI
+    assert np.interp(centres, *later) == pytest.approx(np.interp(centres + 20 * lane.UI, *whole), abs=1e-12)
+    assert np.interp(centres, *later) != pytest.approx(np.interp(centres, *whole), abs=1e-3)
+
+
+def lane_runs(levels, ranges):
+    """Decks of a line that holds 30 mV a level at each symbol's instant and ramps between them; ranges holds
+    each deck's first symbol and the first and last symbol (exclusive) that its eye judges."""
+    first = 2e-9
+    t = first + lane.UI * np.arange(-2, len(levels) + 2, 0.25)
+    centres = first + lane.UI * np.arange(len(levels))
+    v = np.interp(t, centres, 0.03 * levels)
+    runs = []
+    for begin, low, high in ranges:
+        taus, grid = measure.eye_samples(t, v, first + low * lane.UI, lane.UI, high - low)
+        eye = {"instant": first + low * lane.UI, "lag": low - begin, "symbols": high - low, "taus": taus,
+               "grid": grid}
+        runs.append({"begin": begin, "compared": high - begin, "errors_a": 0, "errors_b": 0, "eye": eye,
+                     "energy": 0.5e-12, "bits": 2 * (high - low), "cpu_s": 100.0})
+    return runs
+
+
+def test_decks_of_a_split_lane_give_the_figures_of_one_deck():
+    sent_a, sent_b = measure.prbs7(168), measure.prbs7(168, 0x35)
+    levels = measure.symbols(sent_a, sent_b)
+    whole = lane.combine(lane_runs(levels, [(0, 24, 166)]), sent_a, sent_b)
+    runs = lane_runs(levels, [(0, 24, 98), (68, 92, 166)])
+    runs[0]["energy"], runs[1]["bits"], runs[1]["errors_b"] = 0.4e-12, 3 * runs[0]["bits"], 2
+    split = lane.combine(runs, sent_a, sent_b)
+    for name in ("sign_eye_mv", "mag_eye_mv", "mag_eye_width_ui", "sampling_offset_ui"):
+        assert split[name] == pytest.approx(whole[name], abs=1e-9), name
+    assert whole["sign_eye_mv"] == pytest.approx(60, abs=1e-6)
+    assert (split["symbols"], split["eye_symbols"], split["errors"], split["errors_b"]) == (166, 142, 2, 2)
+    assert split["energy_pj_per_bit"] == pytest.approx(0.25 * 0.4 + 0.75 * 0.5, abs=1e-9)
+    assert split["cpu_s"] == 200
+
+
+def test_a_deck_that_samples_one_symbol_late_closes_the_eye():
+    sent_a, sent_b = measure.prbs7(168), measure.prbs7(168, 0x35)
+    levels = measure.symbols(sent_a, sent_b)
+    runs = lane_runs(levels, [(0, 24, 98), (68, 92, 166)])
+    runs[1]["eye"]["lag"] += 1
+    assert lane.combine(runs, sent_a, sent_b)["sign_eye_mv"] < 0
+
+
+def test_a_deck_without_its_waves_fails(tmp_path):
+    sent = measure.prbs7(100)
+    with pytest.raises(measure.MeasureError, match="lane1.txt"):
+        lane.analyse(tmp_path, "lane1", 0.7, sent, sent, 1.6e-9, 14e-9, 68)

@@ -207,8 +207,9 @@ def test_mag_eye_on_pattern_adds_the_crosstalk_given():
         model.mag_eye_on_pattern(p, a, b, 0.0, crosstalk_v=np.where(pull == 0, np.nan, pull))
 
 
-def lane_from_model(p, sent_a, sent_b, with_aggressor):
-    """A lane result whose line is the model's own, sampled by the lane's clock at the model's eye centre."""
+def lane_from_model(p, sent_a, sent_b, with_aggressor, splits=()):
+    """Lane decks whose line is the model's own, sampled by the lane's clock at the model's eye centre, one deck
+    for each range of judged symbols between the splits."""
     from sildual import lane, measure
     levels = measure.symbols(sent_a, sent_b)
     first = lane.DATA_START + 9 * UI
@@ -223,8 +224,15 @@ def lane_from_model(p, sent_a, sent_b, with_aggressor):
         bits = measure.prbs7(len(levels) + 47, lane.AGGRESSOR_SEED)[7:]
         middles = lane.DATA_START + 0.37 * UI + 15e-12 + UI * np.arange(bits.size)
         v = v + sum((2 * int(bit) - 1) * model.waveform(p, "x", t - middle) for bit, middle in zip(bits, middles))
-    eye = {"sampling_offset_ui": 0.0, "instant": first, "lag": int(ks[0]), "symbols": int(ks.size) - 1}
-    return {"eye": eye, "line": (t, v), "levels": levels, "sent": (sent_a, sent_b)}
+    bounds = [int(ks[0]), *splits, int(ks[-1])]
+    runs = []
+    for low, high in zip(bounds[:-1], bounds[1:]):
+        instant = first + (low - ks[0]) * UI
+        grid_taus, grid = measure.eye_samples(t, v, instant, UI, high - low)
+        begin = 4 * (low // 4)
+        runs.append({"begin": begin, "eye": {"instant": instant, "lag": low - begin, "symbols": high - low,
+                                             "taus": grid_taus, "grid": grid}})
+    return runs
 
 
 def test_compare_with_model_agrees_with_its_own_line():
@@ -232,13 +240,26 @@ def test_compare_with_model_agrees_with_its_own_line():
     p = pulse_set(mv([0, 60, 6, -3]), mv([0, 120, 12]), mv([0, 100, 10]), mv([0, 8, 4])) | {"aggressor_swing_v": 0.18}
     rng = np.random.default_rng(5)
     a, b = rng.integers(0, 2, 200), rng.integers(0, 2, 200)
-    same = lane.compare_with_model(p, lane_from_model(p, a, b, True))
+    same = lane.compare_with_model(p, lane_from_model(p, a, b, True), a, b, 0.0)
     assert same["model_agreement_pct"] == pytest.approx(0.0, abs=0.01)
     assert same["model_mag_eye_mv"] == pytest.approx(same["lane_mag_eye_on_model_symbols_mv"], abs=1e-3)
     # a lane line without the aggressor's crosstalk differs from the model's by the crosstalk it left out
-    quiet = lane.compare_with_model(p, lane_from_model(p, a, b, False))
+    quiet = lane.compare_with_model(p, lane_from_model(p, a, b, False), a, b, 0.0)
     assert quiet["model_mag_eye_mv"] == pytest.approx(same["model_mag_eye_mv"], abs=1e-9)
     assert quiet["lane_mag_eye_on_model_symbols_mv"] - same["lane_mag_eye_on_model_symbols_mv"] > 3
+
+
+def test_compare_with_model_takes_every_deck_of_a_split_lane():
+    from sildual import lane
+    p = pulse_set(mv([0, 60, 6, -3]), mv([0, 120, 12]), mv([0, 100, 10]), mv([0, 8, 4])) | {"aggressor_swing_v": 0.18}
+    rng = np.random.default_rng(5)
+    a, b = rng.integers(0, 2, 200), rng.integers(0, 2, 200)
+    whole = lane.compare_with_model(p, lane_from_model(p, a, b, True), a, b, 0.0)
+    split = lane.compare_with_model(p, lane_from_model(p, a, b, True, splits=(97,)), a, b, 0.0)
+    assert split == pytest.approx(whole, abs=1e-9)
+    # the second deck alone judges fewer symbols
+    runs = lane_from_model(p, a, b, True, splits=(97,))
+    assert lane.compare_with_model(p, runs[:1], a, b, 0.0)["model_symbols"] < whole["model_symbols"]
 
 
 def test_eye_width_of_a_triangle():

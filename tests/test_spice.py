@@ -1,3 +1,10 @@
+import fcntl
+import os
+import subprocess
+import sys
+import threading
+import time
+
 import pytest
 
 from sildual import measure, spice
@@ -82,3 +89,60 @@ def test_an_error_in_the_log_fails_and_is_not_kept(runs, monkeypatch):
     with pytest.raises(measure.MeasureError):
         spice.run(deck(model), model, "states")
     assert not list(spice.store_of(model).glob("*/run.json"))
+
+
+def test_only_the_files_that_the_deck_writes_are_kept(runs, monkeypatch):
+    model, lane = runs
+    calls = []
+
+    def ngspice(path):
+        calls.append(path)
+        (path.parent / "out.txt").write_text("mine\n")
+        # another thread's deck in the same folder, finishing meanwhile
+        (path.parent / "other.txt").write_text("not mine\n")
+        return 0, "done\n", 1.0
+    monkeypatch.setattr(spice, "_ngspice", ngspice)
+    monkeypatch.setenv("SIGNOFF_DIR", str(model))
+    spice.run(deck(model), model, "states")
+    monkeypatch.setenv("SIGNOFF_DIR", str(lane))
+    spice.run(deck(lane), lane, "states")
+    assert (lane / "out.txt").read_text() == "mine\n"
+    assert not (lane / "other.txt").exists()
+
+
+def test_a_run_waiting_for_another_benches_deck_holds_no_turn(runs, monkeypatch):
+    model, lane = runs
+    calls = []
+    monkeypatch.setattr(spice, "_ngspice", fake_ngspice(calls))
+    monkeypatch.setenv("SIGNOFF_DIR", str(model))
+    text = deck(model)
+    store = spice.store_of(model)
+    store.mkdir(parents=True)
+    with open(store / f"{spice.key(text, model)}.lock", "w") as held:
+        fcntl.flock(held, fcntl.LOCK_EX)
+        waiting = threading.Thread(target=spice.run, args=(text, model, "states"))
+        waiting.start()
+        time.sleep(0.3)
+        free = [spice.SOLVERS.acquire(blocking=False) for _ in range(3)]
+        for taken in free:
+            if taken:
+                spice.SOLVERS.release()
+        assert free == [True, True, True] and waiting.is_alive() and not calls
+    waiting.join(5)
+    assert not waiting.is_alive() and len(calls) == 1
+
+
+def test_cpu_is_the_runs_own_with_other_children_beside_it(tmp_path, monkeypatch):
+    busy = "import time\nstart = time.process_time()\nwhile time.process_time() - start < {}: pass\n"
+    tool = tmp_path / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text(f"#!{sys.executable}\n" + busy.format(1.0) + "print('done')\n")
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}:{os.environ['PATH']}")
+    other = threading.Thread(target=subprocess.run, args=([sys.executable, "-c", busy.format(0.5)],))
+    other.start()
+    code, log, cpu = spice._ngspice(tmp_path / "deck.sp")
+    other.join()
+    assert (code, log.strip()) == (0, "done")
+    # the other child ends first, and a count of every child's time would hold its 0.5 s too
+    assert 0.9 < cpu < 1.3

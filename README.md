@@ -29,6 +29,8 @@ Every transistor figure below is from the schematic (hand-written SPICE with est
 
 The lane bench (`signoff sim signoff/sildual.toml lane --corner C`) first runs everything that the model bench runs at that corner, including the RTL of eight pairs trained on the model, and then the whole transistor lane of pair 0 with mismatch seed 1 on its six comparators and clock preamp, the trims, reference code and sampling-phase code that the logic found, and 168 symbols (336 bits) of PRBS7 compared after settling, A and B together. The eye figures are taken at the latch clock edges referred back through the preamp's delay and are the worst phase. A short run proves no low error rate.
 
+The transistor lane runs as two decks side by side, each from its own 24 ns transient operating point. The first carries symbols 0 to 99 of the data and aggressor streams and the second symbols 68 to 167, so that the 32 symbols it repeats give its first judged symbol the same settling as the first deck's. The errors are summed over both decks, the symbols compared are those that either deck compared, and the eye heights, eye width and sampling offset are taken over every symbol that either deck judged, each in the phase of the latch clock that sampled it. The energy is averaged over both decks' windows, and the model judges the whole pattern. The second deck's first judged symbols come out up to 1.7 mV smaller than in one long deck at typical, because the transmitter is still settling a few nanoseconds after its data start, so the split reads the eyes slightly low (sign eye 76.7 mV against 77.7 mV at typical).
+
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
 | bit errors (A + B), transistors | 0 | 0 | 0 | 0 |
@@ -162,6 +164,21 @@ Seconds of each bench run in the CI run of commit 3d4bbbf (8 cores, with other r
 | serialiser | 49 | 48 | 55 |
 
 The spec group took 2,694 s of wall time. The transistor lane alone cost 1,743 and 1,692 CPU s at typical and slow, about 5.1 CPU s a bit, more than before the trim (lane-cost in `signoff/pending`). In the signoff sim runs of the lane table above, made with up to fourteen ngspice runs on the eight cores, it cost 2,323, 2,266 and 2,516 CPU s at typical, slow and fast.
+
+The model and lane benches solve their decks side by side, at most three ngspice runs at once a bench (the pulse deck, the noise deck, the comparators' latch search and the states of the eight pairs, and the phase trim's deck). Only the clock deck waits, for the pulses. A bench that finds a deck being solved by another bench of the run waits for it without holding one of its three places, so that it solves the decks nobody has taken meanwhile, and the mismatch bench solves its pairs' states side by side in the same way. The pulse deck (about 400 CPU s at typical) sets the length of the preparation.
+
+| Run alone with `signoff sim` on the shared machine | Wall time (s) | CPU time (s) |
+|---|---|---|
+| model, typical, one ngspice run at a time | 772 | 771 |
+| model, typical, up to two ngspice runs at once | 411 | 773 |
+| model and mismatch side by side, typical, one ngspice run at a time each | 508 | 890 |
+| model, then mismatch, typical, one ngspice run at a time | 1,199 | 1,197 |
+| lane, typical, one ngspice run at a time, one transistor deck | 1,920 | 1,868 |
+| lane, typical, up to two ngspice runs at once, two transistor decks | 1,267 | 2,413 |
+| lane, slow, up to three ngspice runs at once, two transistor decks | 1,220 | 2,436 |
+| lane, fast, up to three ngspice runs at once, two transistor decks | 1,374 | 2,689 |
+
+Every figure that the model and mismatch benches print came out the same in these runs but for the CPU times, and the model took the latch search and the pair states from the mismatch bench's runs. The pulse deck outlasts the rest of the preparation with two or three ngspice runs at once. The lane's two transistor decks took 793 s each at typical against 1,154 s for the single deck, and the lane costs more CPU time because the second deck adds a transient operating point and 32 symbols (103,836 Newton iterations against 69,760).
 
 ## Set-up and use
 
