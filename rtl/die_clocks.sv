@@ -14,6 +14,7 @@ module die_clocks (
   logic [1:0] word_reset;
   logic [1:0] cfg_reset;
   logic [6:0] divider;
+  logic word_toggle;
 
   // resets, asserted at once and released on each clock
   always_ff @(posedge ck2 or negedge rst_n)
@@ -45,7 +46,15 @@ module die_clocks (
     else
       divider <= divider + 7'd1;
 
-  assign word_clk = divider[1];
+  // The word clock has a register of its own, in step with divider[1], so that its net
+  // drives clock pins only and the tree builder does not buffer the count's logic.
+  always_ff @(posedge ck2 or posedge ck2_rst)
+    if (ck2_rst)
+      word_toggle <= 1'b0;
+    else if (divider[0])
+      word_toggle <= !word_toggle;
+
+  assign word_clk = word_toggle;
   assign phase = divider[1:0];
 
   clock_monitor monitor (
