@@ -39,3 +39,6 @@ export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DERATE)
 
 # repair_timing after the tree stops on its default rules (ODB-0445)
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -apply_ndr none
+
+# No timing repair on the unplaced netlist, whose reset nets are not buffered yet
+export REMOVE_ABC_BUFFERS = 1

@@ -1,0 +1,98 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from sildual import flow
+
+CASES = Path(__file__).resolve().parent / "cases"
+ROUTED = (CASES / "flow_routed_slow.log").read_text()
+ROUTE = (CASES / "flow_route.log").read_text()
+
+
+def die_folder(root, name, slow=ROUTED, fast=ROUTED, route=ROUTE, stage="routed"):
+    folder = root / name
+    (folder / "logs" / "asap7" / name / "base").mkdir(parents=True)
+    (folder / f"{stage}-slow.log").write_text(slow)
+    (folder / f"{stage}-fast.log").write_text(fast)
+    if route is not None:
+        (folder / "logs" / "asap7" / name / "base" / "5_2_route.log").write_text(route)
+    return folder
+
+
+def test_figures_known_answer():
+    figures = flow.read_figures(ROUTED, "case")
+    assert figures["setup_slack_ps"] == pytest.approx(29.52)
+    assert figures["hold_slack_ps"] == pytest.approx(25.54)
+    assert figures["cells"] == 2816
+
+
+def test_route_violations_last_iteration():
+    assert flow.route_violations(ROUTE, "case") == 3
+
+
+def test_route_without_end_fails():
+    with pytest.raises(flow.FlowError, match="did not complete"):
+        flow.route_violations(ROUTE.replace("[INFO DRT-0198] Complete detail routing.\n", ""), "case")
+
+
+def test_route_without_count_fails():
+    with pytest.raises(flow.FlowError, match="no violation count"):
+        flow.route_violations("[INFO DRT-0198] Complete detail routing.\n", "case")
+
+
+def test_missing_figure_fails():
+    with pytest.raises(flow.FlowError, match="hold_slack_ps"):
+        flow.read_figures(ROUTED.replace("figure hold_slack_ps = 25.54\n", ""), "case")
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(flow.FlowError, match="not a number"):
+        flow.read_figures(ROUTED.replace("= 25.54", "= INF-ish"), "case")
+    with pytest.raises(flow.FlowError, match="nan"):
+        flow.read_figures(ROUTED.replace("= 25.54", "= nan"), "case")
+
+
+def test_summary_takes_worst_die_and_corner(tmp_path):
+    fast = ROUTED.replace("= 29.52", "= -12.50").replace("= 25.54", "= 40.00")
+    die_folder(tmp_path, "tx")
+    die_folder(tmp_path, "rx", fast=fast, route=ROUTE.replace("= 3.", "= 0."))
+    lines = flow.summary(tmp_path)
+    assert "setup_slack_ps = -12.50" in lines
+    assert "hold_slack_ps = 25.54" in lines
+    assert "route_violations = 3" in lines
+    assert "rx_cells = 2816" in lines
+
+
+def test_summary_of_a_stopped_die_has_no_routing_figure(tmp_path):
+    placed = ROUTED.replace("= 29.52", "= -420.00")
+    die_folder(tmp_path, "tx")
+    folder = die_folder(tmp_path, "rx", slow=placed, fast=placed, route=None, stage="placed")
+    (folder / "stopped").touch()
+    assert flow.placed_fails(folder)
+    lines = flow.summary(tmp_path)
+    assert "setup_slack_ps = -420.00" in lines
+    assert not any(line.startswith("route_violations") for line in lines)
+
+
+def test_placed_die_within_bar_goes_on(tmp_path):
+    placed = ROUTED.replace("= 29.52", "= -20.00")
+    folder = die_folder(tmp_path, "tx", slow=placed, fast=placed, route=None, stage="placed")
+    assert not flow.placed_fails(folder)
+
+
+def test_failed_or_missing_die_fails(tmp_path):
+    die_folder(tmp_path, "tx")
+    folder = die_folder(tmp_path, "rx")
+    (folder / "failed").write_text("the flow stopped before its end")
+    with pytest.raises(flow.FlowError, match="failed"):
+        flow.summary(tmp_path)
+    shutil.rmtree(folder)
+    with pytest.raises(flow.FlowError, match="no detailed routing log"):
+        flow.summary(tmp_path)
+
+
+def test_unclocked_registers_fail(tmp_path):
+    die_folder(tmp_path, "tx", fast=ROUTED.replace("unclocked_registers = 0", "unclocked_registers = 12"))
+    with pytest.raises(flow.FlowError, match="no clock"):
+        flow.summary(tmp_path, ["tx"])
