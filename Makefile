@@ -3,7 +3,7 @@ CONFIG := signoff/sildual.toml
 CORNER ?= typical
 STAMP := build/.deps
 
-.PHONY: lane test signoff channel bench crossings crossed wireloads wireloads-doc logic cases plots deps clean
+.PHONY: lane test signoff channel bench crossings crossed wireloads wireloads-doc logic cases plots flow routed-plot deps clean
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -37,6 +37,14 @@ wireloads-doc: $(STAMP)
 
 logic: $(STAMP)
 	signoff sim $(CONFIG) logic --out build/signoff/logic
+
+# both dies' logic through the kit's stock flow, in build/flow
+flow: $(STAMP)
+	flow/run
+
+# the routed picture, from the last make flow
+routed-plot:
+	$(PYTHON_EXE) doc/routed_logic.py build/flow doc/routed_logic.png
 
 # training cases the logic bench reads: a synthetic one, and the model's at typical
 cases: $(STAMP)
