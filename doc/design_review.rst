@@ -54,7 +54,7 @@ The plan was reviewed before design work by reviewers who had the requirements a
      - The deserialiser launches on ck2 and the logic captures on the same edge after its clock tree, so capture can sit inside the transition.
      - Opposite-edge capture on both 2 GHz interfaces; the flow's constraints carry the delays measured by the block benches.
      - lane bench with kit flip-flops launching on ck2 rising at the transmitter and capturing on ck2 falling at the receiver
-     - built in the lane; the flow's constraints wait for the flow (signoff/pending)
+     - built in the lane and in the flow's constraints, which carry the serialiser bench's setup and the deserialiser bench's clock-to-output at the slow and fast corners (flow bench)
    * - R8
      - medium
      - The clock preamp's untrimmed offset moves ck's edges apart by up to 11.5 ps at 4 sigma.

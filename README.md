@@ -131,6 +131,7 @@ From the block benches in the same CI run, one row each where the specification 
 | clkdiv2 | divides and resets cleanly | 1 | 1 | 1 | 1 |
 | serialiser | order of the serial stream | 1 | 1 | 1 | 1 |
 | serialiser | narrowest symbol at its output (UI) | ≥ 0.9 | 0.972 | 0.961 | 0.978 |
+| serialiser | setup of its capture latch before ck2 falls (ps) | | 22.7 | 30.8 | 16.2 |
 | deserialiser | order and decode, modes | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
 | deserialiser | ck2 to output, max (ps) | | 16.2 | 22.3 | 12.5 |
 | deserialiser | margin before and after the logic's capture (ps) | | 237 / 261 | 232 / 265 | 240 / 259 |
@@ -186,6 +187,8 @@ Other targets:
 | `make cases` | regenerates the training cases in tests/cases/ (the typical one from the model bench) |
 | `make plots` | regenerates doc/training_trace.png and doc/margin_scan.png from the model run that `make cases` leaves |
 | `make channel` | regenerates the channel netlist |
+| `make flow` | both dies' logic through the kit's stock OpenROAD flow (`flow/run`), in build/flow; prints the flow bench's figures |
+| `make routed-plot` | regenerates doc/routed_logic.png from the GDS that `make flow` leaves |
 
 The logic bench needs Icarus Verilog (iverilog, vvp) and cocotb, which requirements.txt installs; the synthesis test needs Yosys with read_slang.
 
@@ -198,8 +201,9 @@ The project needs the `signoff` command, which is installed on the machine and i
 | circuits/ | one hand-written subcircuit a leaf, and the levels tx, rx and comparator that only wire leaves |
 | channel/ | the package channel model, its generator and its netlist (generated) |
 | benches/ | block benches (ngspice decks) |
+| flow/ | the stock ORFS flow's configuration for each die (tx.mk, rx.mk and common.mk), their constraints (tx.sdc, rx.sdc), the scripts that the flow runs around the clock tree, the timing script of the placed and routed dies, and `flow/run`, which runs both dies and prints the flow bench's figures |
 | rtl/ | the logic of eight pairs, one SystemVerilog module a file (TX die top tx_top, RX die top rx_top) |
-| sildual/ | the command benches (lane, model, mismatch, logic), the model's equations (model.py), its transistor decks (pulses.py), the transmitter's bench stimulus that the lane and the pulse decks share (transmitter.py), the ngspice runner that lets benches of one run share their common decks (spice.py), the comparator mismatch and characterisation (offsets.py, comparators.py), the training run of the RTL (train.py), the crossed-corner and wire-load sweeps (crossings.py, wireloads.py), the sampling-phase trim's table (phasetrim.py), the transmitter's die at another corner and its lane runs (dies.py, crossed.py) and the measurement code (measure.py) |
+| sildual/ | the command benches (lane, model, mismatch, logic), the model's equations (model.py), its transistor decks (pulses.py), the transmitter's bench stimulus that the lane and the pulse decks share (transmitter.py), the ngspice runner that lets benches of one run share their common decks (spice.py), the comparator mismatch and characterisation (offsets.py, comparators.py), the training run of the RTL (train.py), the crossed-corner and wire-load sweeps (crossings.py, wireloads.py), the sampling-phase trim's table (phasetrim.py), the flow bench's figures from OpenROAD's reports (flow.py), the transmitter's die at another corner and its lane runs (dies.py, crossed.py) and the measurement code (measure.py) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests; logic/ holds the cocotb bench and the Icarus reset test, cases/ inputs the project wrote, faults/ the planted faults |
-| doc/ | design review, design failures, crossed corners, crossed dies, wire-load report and its generator, plots |
+| doc/ | design review, design failures, crossed corners, crossed dies, wire-load report and its generator, plots, the routed logic's picture and its generator |
