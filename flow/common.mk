@@ -18,7 +18,8 @@ export CORE_MARGIN = 2
 
 export HOLD_SLACK_MARGIN = 10
 export SETUP_SLACK_MARGIN = 0
-export TNS_END_PERCENT = 100
+# the worst tenth of the failing endpoints, so that repair of a path it cannot mend ends soon
+export TNS_END_PERCENT = 10
 
 # the tree is repaired in POST_CTS_TCL, with the SDC read again
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -2,7 +2,7 @@ unset_dont_touch $::word_gate
 
 # The word clock's register takes ck2 from the port, ahead of the ck2 tree, so that the word
 # clock's own insertion delay (register, inverter and tree) overlaps the ck2 tree's. Without
-# this the word clock reaches its registers about 0.35 ns after ck2 at the slow corner, and
+# this the word clock reaches its registers about 0.37 ns after ck2 at the slow corner, and
 # the words miss the serialiser's load one ck2 cycle later.
 set block [ord::get_db_block]
 set word_register [$block findInst [get_full_name [get_cells -filter "ref_name =~ DFF*" {clocks.word_clk$*}]]]

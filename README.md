@@ -23,7 +23,7 @@ The receiver takes A from the sign of the line with a StrongARM comparator. It t
 
 ## Results
 
-Every transistor figure below is from the schematic (hand-written SPICE with estimated wire loads), simulated in ngspice. The lane, model, clocks and clktrim figures come from `signoff sim signoff/sildual.toml clktrim clocks model lane --corner C` at each corner on commit f0b6486 with the bench's data timing of commit 5028436 (the design as committed, but for the phase search's retry at the largest step and its longer time-out, which no pair of these runs reached), on a machine shared with the project's other runs. The other block figures come from the clean-clone CI run of commit 3d4bbbf, whose circuits are the same. Model figures come from the Python peak-distortion model fed by schematic benches at the same corner. No layout exists.
+Every transistor figure below is from the schematic (hand-written SPICE with estimated wire loads), simulated in ngspice. The lane, model, clocks and clktrim figures come from `signoff sim signoff/sildual.toml clktrim clocks model lane --corner C` at each corner on commit f0b6486 with the bench's data timing of commit 5028436 (the design as committed, but for the phase search's retry at the largest step and its longer time-out, which no pair of these runs reached), on a machine shared with the project's other runs. The other block figures come from the clean-clone CI run of commit 3d4bbbf, whose circuits are the same. Model figures come from the Python peak-distortion model fed by schematic benches at the same corner. The analog blocks have no layout.
 
 ### Lane
 
@@ -140,7 +140,30 @@ The channel model gives 1.98 dB of differential loss at 4 GHz and 39 ps of delay
 
 ![channel loss and crosstalk](doc/channel_loss.png)
 
-The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are in doc/crossings.rst, the lane with its two dies at opposite corners in doc/crossed_dies.rst, and every row with its wire loads doubled in doc/wire_loads.rst. The flow is not built yet; `signoff/pending` lists it with every other open item.
+The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are in doc/crossings.rst, the lane with its two dies at opposite corners in doc/crossed_dies.rst, and every row with its wire loads doubled in doc/wire_loads.rst. `signoff/pending` lists every open item.
+
+### Flow
+
+The flow bench (`flow/run`, also `make flow`) takes the RTL of both dies (tx_top and rx_top, eight pairs) through the kit's stock OpenROAD flow for ASAP7 (ORFS) to routed blocks, the two dies side by side. Synthesis maps at the slow corner, and the flow repairs timing at the slow and fast corners together. OpenROAD then times each routed die with extracted parasitics, one corner a session, with a 5 % derate (0.95 early, 1.05 late), and the bench prints the worst slacks of both dies at both corners and the violations left by the detailed router. A die whose placed setup slack is below −500 ps stops after placement, with no routing figure, so a badly broken constraint fails the bench in a few minutes.
+
+FLOW_RESULTS
+
+| Clock | Defined on | Period (ps) |
+|---|---|---|
+| ck2 | port ck2 | 500 |
+| word_clk | the inverter after the word clock's register in die_clocks | 2000, ck2 divided by four |
+| clk_cfg | port clk_cfg, asynchronous to the other two | 8000 |
+
+| Interface | Edges | Delay (ps) | From |
+|---|---|---|---|
+| TX d_a, d_b to the serialiser | launched on ck2 rising, captured on ck2 falling | setup 30.8 | serialiser bench, slow corner (16.2 at fast) |
+| RX q_a, q_b from the deserialiser | launched on ck2 rising, captured on ck2 falling | 22.3 longest, 10.7 shortest | deserialiser bench, clock to output at the slow and the fast corner |
+
+The interface delays count from the mean arrival of ck2 at the logic's registers, so the serialiser and the deserialiser must receive ck2 with the delay of the logic's clock tree. The host's ports count from the word clock's mean arrival in the same way, and the register port from clk_cfg with 2 ns each side. Every crossing between clk_cfg and the other clocks passes a synchroniser or carries a value that is static while read, so clk_cfg is an asynchronous group of its own. The word reset may take a second ck2 cycle to release the deserialiser's capture registers, whose first words offset calibration lets settle.
+
+The word clock has a register of its own in die_clocks, in step with divider[1], so that its net drives clock pins only (the tree builder had built a tree on the divider's count logic). During the flow the port buffer on word_clk is removed before the tree is built, the word clock's inverter is kept whole and sized up, and the word clock's register takes ck2 from the port, ahead of the ck2 tree, so that its own delay overlaps the tree's. Without that the word clock reached its registers about 0.37 ns after ck2 at the slow corner and the words missed the serialiser's load one ck2 cycle later.
+
+![routed logic of both dies, transmitter left, metal 2 to 6](doc/routed_logic.png)
 
 ### CPU time
 
