@@ -43,3 +43,7 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -apply_ndr none
 
 # No timing repair on the unplaced netlist, whose reset nets are not buffered yet
 export REMOVE_ABC_BUFFERS = 1
+
+# The repair after the tree is the last; global routing only routes. A repair there on the
+# receiver's estimated wires ran many minutes without mending its worst path.
+export SKIP_INCREMENTAL_REPAIR = 1
