@@ -18,6 +18,7 @@ module offset_cal #(
   // which carries D1 (u0, u1) in the first pass and D2 (l0, l1) in the second
   localparam int ENGINES = 4;
   localparam int WORDS = SETTLE_WORDS + VOTE_WORDS;
+  localparam int VOTE_BITS = $clog2(8 * VOTE_WORDS);
 
   logic running;
   logic pass;
@@ -27,10 +28,11 @@ module offset_cal #(
   logic last_vote;
   logic [ENGINES-1:0] first;
   logic [5:0] magnitude [ENGINES];
-  logic [7:0] votes [ENGINES];
-  logic [7:0] votes_next [ENGINES];
+  logic [VOTE_BITS-1:0] votes [ENGINES];
+  logic [VOTE_BITS-1:0] votes_next [ENGINES];
   logic [ENGINES-1:0] majority;
   logic [6:0] trial [ENGINES];
+  logic [5:0] settled [ENGINES];
   logic [6:0] kept [6];
   logic [5:0] trial_bit;
   logic [15:0] source [ENGINES];
@@ -39,6 +41,10 @@ module offset_cal #(
   assign first_vote = word_count == 5'(SETTLE_WORDS);
   assign last_vote = word_count == 5'(WORDS - 1);
   assign trial_bit = 6'd1 << (3'd6 - step);
+
+  function automatic logic [6:0] signed_code(input logic positive, input logic [5:0] magnitude);
+    return positive ? {1'b0, magnitude} : -{1'b0, magnitude};
+  endfunction
 
   // the words are gated while idle so that the vote logic does not toggle
   assign source[0] = running ? word_a : 16'h0;
@@ -51,18 +57,17 @@ module offset_cal #(
     assign samples[e] = {source[e][14 + e % 2] && !last_vote, source[e][12 + e % 2], source[e][10 + e % 2],
                          source[e][8 + e % 2], source[e][6 + e % 2], source[e][4 + e % 2], source[e][2 + e % 2],
                          source[e][e % 2]};
-    assign votes_next[e] = (first_vote ? 8'd0 : votes[e]) + 8'(samples[e][0]) + 8'(samples[e][1])
-                           + 8'(samples[e][2]) + 8'(samples[e][3]) + 8'(samples[e][4]) + 8'(samples[e][5])
-                           + 8'(samples[e][6]) + 8'(samples[e][7]);
-    assign majority[e] = votes_next[e] >= 8'(4 * VOTE_WORDS);
+    assign votes_next[e] = (first_vote ? '0 : votes[e]) + VOTE_BITS'(samples[e][0]) + VOTE_BITS'(samples[e][1])
+                           + VOTE_BITS'(samples[e][2]) + VOTE_BITS'(samples[e][3]) + VOTE_BITS'(samples[e][4])
+                           + VOTE_BITS'(samples[e][5]) + VOTE_BITS'(samples[e][6]) + VOTE_BITS'(samples[e][7]);
+    assign majority[e] = votes_next[e] >= VOTE_BITS'(4 * VOTE_WORDS);
 
     // trial code: zero for the first decision, then the next bit of the magnitude with the sign found
-    assign trial[e] = step == 3'd0 ? 7'd0
-                    : first[e] ? {1'b0, magnitude[e] | trial_bit}
-                    : -{1'b0, magnitude[e] | trial_bit};
+    assign trial[e] = step == 3'd0 ? 7'd0 : signed_code(first[e], magnitude[e] | trial_bit);
+    assign settled[e] = majority[e] == first[e] ? magnitude[e] | trial_bit : magnitude[e];
   end
 
-  always_ff @(posedge clk or posedge rst)
+  always_ff @(posedge clk)
     if (rst) begin
       running <= 1'b0;
       pass <= 1'b0;
@@ -72,7 +77,7 @@ module offset_cal #(
       first <= '0;
       for (int e = 0; e < ENGINES; e++) begin
         magnitude[e] <= 6'd0;
-        votes[e] <= 8'd0;
+        votes[e] <= '0;
       end
       for (int c = 0; c < 6; c++)
         kept[c] <= 7'd0;
@@ -107,13 +112,13 @@ module offset_cal #(
             magnitude[e] <= 6'd0;
           if (!pass) begin
             for (int e = 0; e < ENGINES; e++) begin
-              kept[e] <= majority[e] == first[e] ? trial[e] : (first[e] ? {1'b0, magnitude[e]} : -{1'b0, magnitude[e]});
+              kept[e] <= signed_code(first[e], settled[e]);
               flagged[e] <= majority[e] == first[e] && magnitude[e] == 6'd62;
             end
             pass <= 1'b1;
           end else begin
             for (int e = 2; e < ENGINES; e++) begin
-              kept[e + 2] <= majority[e] == first[e] ? trial[e] : (first[e] ? {1'b0, magnitude[e]} : -{1'b0, magnitude[e]});
+              kept[e + 2] <= signed_code(first[e], settled[e]);
               flagged[e + 2] <= majority[e] == first[e] && magnitude[e] == 6'd62;
             end
             running <= 1'b0;

@@ -26,6 +26,8 @@ module phase_search #(
   localparam int PHASES = 2;
   localparam int LAST_CODE = 63;
   localparam int LAST_COARSE = LAST_CODE / COARSE_STEP * COARSE_STEP;
+  localparam int RUN_BITS = $clog2(LAST_CODE / COARSE_STEP + 2);
+  localparam int BAR_BITS = $clog2(CLEAN_BAR + 2);
   localparam logic [5:0] MID_CODE = 6'd32;
   localparam logic [15:0] EVEN = 16'h5555;
   localparam logic [15:0] ODD = 16'haaaa;
@@ -46,10 +48,10 @@ module phase_search #(
   logic point_end;
   logic [PHASES-1:0] errored;
   logic [PHASES-1:0] clean;
-  logic [3:0] errored_words [PHASES];
+  logic [BAR_BITS-1:0] errored_words [PHASES];
   logic [5:0] run_start [PHASES];
-  logic [6:0] run_length [PHASES];
-  logic [6:0] best_length [PHASES];
+  logic [RUN_BITS-1:0] run_length [PHASES];
+  logic [RUN_BITS-1:0] best_length [PHASES];
   logic [5:0] low_edge [PHASES];
   logic [5:0] high_edge [PHASES];
   logic [5:0] low_limit [PHASES];
@@ -73,7 +75,7 @@ module phase_search #(
   assign errored[1] = |(a_errors & ODD) || !errors_valid;
 
   for (genvar p = 0; p < PHASES; p++) begin : point
-    assign clean[p] = 5'(errored_words[p]) + 5'(errored[p]) <= 5'(CLEAN_BAR);
+    assign clean[p] = 32'(errored_words[p]) + 32'(errored[p]) <= CLEAN_BAR;
   end
 
   // Each sweep moves both sign thresholds the same way, off zero by the step, where the eye is
@@ -107,7 +109,7 @@ module phase_search #(
   // a unit interval; a point starts once the code has arrived.
   assign distance = 7'(target) - 7'(phase);
 
-  always_ff @(posedge clk or posedge rst)
+  always_ff @(posedge clk)
     if (rst)
       phase <= MID_CODE;
     else if ($signed(distance) > 7'sd0)
@@ -115,7 +117,7 @@ module phase_search #(
     else if ($signed(distance) < 7'sd0)
       phase <= $signed(distance) < -7'(MOVE_STEP) ? phase - 6'(MOVE_STEP) : target;
 
-  always_ff @(posedge clk or posedge rst)
+  always_ff @(posedge clk)
     if (rst) begin
       running <= 1'b0;
       stage <= COARSE;
@@ -129,10 +131,10 @@ module phase_search #(
       touched <= 1'b0;
       level <= 2'd0;
       for (int p = 0; p < PHASES; p++) begin
-        errored_words[p] <= 4'd0;
+        errored_words[p] <= '0;
         run_start[p] <= 6'd0;
-        run_length[p] <= 7'd0;
-        best_length[p] <= 7'd0;
+        run_length[p] <= '0;
+        best_length[p] <= '0;
         low_edge[p] <= 6'd0;
         high_edge[p] <= 6'd0;
         low_limit[p] <= 6'd0;
@@ -163,9 +165,9 @@ module phase_search #(
         // than the sweep at every step starts there
         level <= touched ? 2'(STEP_LEVELS - 1) : 2'd0;
         for (int p = 0; p < PHASES; p++) begin
-          errored_words[p] <= 4'd0;
-          run_length[p] <= 7'd0;
-          best_length[p] <= 7'd0;
+          errored_words[p] <= '0;
+          run_length[p] <= '0;
+          best_length[p] <= '0;
         end
       end else if (running) begin
         if (!arrived || point_end || stage == PLAN || stage == CHOOSE || stage == ADD)
@@ -173,27 +175,27 @@ module phase_search #(
         else
           word_count <= word_count + 5'd1;
 
-        // errored words at each point, a missing check counting as one
+        // errored words at each point, a missing check counting as one, up to one past the bar
         if (measuring)
           for (int p = 0; p < PHASES; p++)
-            if (errored[p] && errored_words[p] != 4'hf)
-              errored_words[p] <= errored_words[p] + 4'd1;
+            if (errored[p] && errored_words[p] != BAR_BITS'(CLEAN_BAR + 1))
+              errored_words[p] <= errored_words[p] + 1'b1;
 
         case (stage)
           COARSE:
             if (point_end) begin
               // longest run of clean coarse points of each phase
               for (int p = 0; p < PHASES; p++) begin
-                errored_words[p] <= 4'd0;
+                errored_words[p] <= '0;
                 if (!clean[p]) begin
-                  run_length[p] <= 7'd0;
+                  run_length[p] <= '0;
                 end else begin
-                  if (run_length[p] == 7'd0)
+                  if (run_length[p] == '0)
                     run_start[p] <= target;
-                  run_length[p] <= run_length[p] + 7'd1;
-                  if (run_length[p] + 7'd1 > best_length[p]) begin
-                    best_length[p] <= run_length[p] + 7'd1;
-                    low_edge[p] <= run_length[p] == 7'd0 ? target : run_start[p];
+                  run_length[p] <= run_length[p] + 1'b1;
+                  if (run_length[p] + 1'b1 > best_length[p]) begin
+                    best_length[p] <= run_length[p] + 1'b1;
+                    low_edge[p] <= run_length[p] == '0 ? target : run_start[p];
                     high_edge[p] <= target;
                   end
                 end
@@ -204,7 +206,7 @@ module phase_search #(
                 target <= target + 6'(COARSE_STEP);
             end
           PLAN:
-            if (best_length[0] == 7'd0 || best_length[1] == 7'd0) begin
+            if (best_length[0] == '0 || best_length[1] == '0) begin
               // a phase without a window ends the search at once
               running <= 1'b0;
               flag <= 1'b1;
@@ -235,7 +237,7 @@ module phase_search #(
             if (point_end) begin
               stage <= CHOOSE;
               for (int p = 0; p < PHASES; p++) begin
-                errored_words[p] <= 4'd0;
+                errored_words[p] <= '0;
                 if (low_open[p] && target + 6'd1 == low_edge[p]) begin
                   if (clean[p])
                     low_edge[p] <= target;
@@ -248,7 +250,7 @@ module phase_search #(
             if (point_end) begin
               stage <= CHOOSE;
               for (int p = 0; p < PHASES; p++) begin
-                errored_words[p] <= 4'd0;
+                errored_words[p] <= '0;
                 if (high_open[p] && target == high_edge[p] + 6'd1) begin
                   if (clean[p])
                     high_edge[p] <= target;
@@ -267,8 +269,8 @@ module phase_search #(
               stage <= COARSE;
               target <= 6'd0;
               for (int p = 0; p < PHASES; p++) begin
-                run_length[p] <= 7'd0;
-                best_length[p] <= 7'd0;
+                run_length[p] <= '0;
+                best_length[p] <= '0;
               end
               if (raise) begin
                 level <= level + 2'd1;

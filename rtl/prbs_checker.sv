@@ -1,5 +1,6 @@
 module prbs_checker #(
-  parameter bit FOLLOW = 1'b0
+  parameter bit FOLLOW = 1'b0,
+  parameter int COUNT_BITS = 4
 ) (
   input  logic         clk,
   input  logic         rst,
@@ -15,7 +16,7 @@ module prbs_checker #(
   output logic [15:0]  errors,
   output logic         errors_valid,
   output logic [15:0]  checked_word,
-  output logic [127:0] counts
+  output logic [16*COUNT_BITS-1:0] counts
 );
   import sildual_pkg::*;
 
@@ -25,7 +26,7 @@ module prbs_checker #(
   logic [4:0] word_ones;
   logic [2:0] active_words;
   logic [2:0] errored_words;
-  logic [7:0] count [SLOTS];
+  logic [COUNT_BITS-1:0] count [SLOTS];
 
   assign expected = prbs_word(state);
   assign mismatch = expected[15:0] ^ word;
@@ -33,7 +34,7 @@ module prbs_checker #(
   assign active = word_ones >= 5'd4 && word_ones <= 5'd12;
 
   // sequence, lock and loss of lock
-  always_ff @(posedge clk or posedge rst)
+  always_ff @(posedge clk)
     if (rst) begin
       state <= 7'h0;
       checking <= 1'b0;
@@ -103,21 +104,18 @@ module prbs_checker #(
     end
 
   // error count per slot, saturating
-  always_ff @(posedge clk or posedge rst)
-    if (rst) begin
+  always_ff @(posedge clk)
+    if (rst || clear || reseed) begin
       for (int k = 0; k < SLOTS; k++)
-        count[k] <= 8'd0;
-    end else if (clear || reseed) begin
-      for (int k = 0; k < SLOTS; k++)
-        count[k] <= 8'd0;
+        count[k] <= '0;
     end else if (checking && locked && mismatch != 16'h0) begin
       for (int k = 0; k < SLOTS; k++)
-        if (mismatch[k] && count[k] != 8'hff)
-          count[k] <= count[k] + 8'd1;
+        if (mismatch[k] && count[k] != '1)
+          count[k] <= count[k] + 1'b1;
     end
 
   always_comb
     for (int k = 0; k < SLOTS; k++)
-      counts[8*k +: 8] = count[k];
+      counts[COUNT_BITS*k +: COUNT_BITS] = count[k];
 
 endmodule

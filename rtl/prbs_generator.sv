@@ -15,7 +15,7 @@ module prbs_generator #(
   assign next = prbs_word(state);
   assign bits = next[15:0];
 
-  always_ff @(posedge clk or posedge rst)
+  always_ff @(posedge clk)
     if (rst)
       state <= START;
     else

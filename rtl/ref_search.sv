@@ -26,6 +26,10 @@ module ref_search #(
   // comparators in the order u0, u1, l0, l1
   localparam int COMPARATORS = 4;
   localparam int AVERAGE_SHIFT = $clog2(AVERAGE_WORDS);
+  localparam int POINTS = 2 * COARSE_SPAN / COARSE_STEP + 1;
+  localparam int RUN_BITS = $clog2(POINTS + 1);
+  localparam int BAR_BITS = $clog2(ERROR_BAR + 2);
+  localparam int COUNT_BITS = $clog2(SETTLE_WORDS + CONVERGE_WORDS + AVERAGE_WORDS);
   localparam logic [15:0] EVEN = 16'h5555;
   localparam logic [15:0] ODD = 16'haaaa;
   localparam logic [1:0] COARSE = 2'd0;
@@ -36,7 +40,7 @@ module ref_search #(
   logic finishing;
   logic [1:0] stage;
   logic [8:0] offset;
-  logic [9:0] word_count;
+  logic [COUNT_BITS-1:0] word_count;
   logic [2:0] sign_errors;
   logic measuring;
   logic tracking;
@@ -46,36 +50,38 @@ module ref_search #(
   logic [COMPARATORS-1:0] errored;
   logic [COMPARATORS-1:0] in_range;
   logic [COMPARATORS-1:0] at_limit;
-  logic [5:0] errored_words [COMPARATORS];
+  logic [BAR_BITS-1:0] errored_words [COMPARATORS];
   logic [8:0] base [COMPARATORS];
   logic [8:0] step [COMPARATORS];
   logic [8:0] trial [COMPARATORS];
   logic [8:0] run_start [COMPARATORS];
-  logic [5:0] run_length [COMPARATORS];
-  logic [5:0] best_length [COMPARATORS];
+  logic [RUN_BITS-1:0] run_length [COMPARATORS];
+  logic [RUN_BITS-1:0] best_length [COMPARATORS];
   logic [8:0] low_edge [COMPARATORS];
   logic [8:0] high_edge [COMPARATORS];
   logic signed [12:0] position [COMPARATORS];
-  logic signed [21:0] total [COMPARATORS];
+  logic signed [20:0] total [COMPARATORS];
   logic signed [12:0] mean [COMPARATORS];
   logic [8:0] low_found [COMPARATORS];
   logic [8:0] high_found [COMPARATORS];
-  logic [8:0] low_code [COMPARATORS];
-  logic [8:0] high_code [COMPARATORS];
-  logic signed [13:0] low_volts [COMPARATORS];
-  logic signed [13:0] high_volts [COMPARATORS];
-  logic signed [13:0] middle [COMPARATORS];
-  logic signed [13:0] positive_step [COMPARATORS];
-  logic signed [13:0] walk_volts [COMPARATORS];
   logic [5:0] walk;
+  logic [1:0] chosen;
+  logic [2:0] trial_bit;
+  logic [6:0] candidate;
+  logic [8:0] low_code;
+  logic [8:0] high_code;
+  logic signed [13:0] low_volts;
+  logic signed [13:0] high_volts;
+  logic signed [13:0] middle;
+  logic signed [13:0] candidate_volts;
   logic [6:0] positive [COMPARATORS];
   logic [6:0] result [COMPARATORS];
 
-  assign measuring = word_count >= 10'(SETTLE_WORDS);
-  assign tracking = word_count > 10'(SETTLE_WORDS);
-  assign averaging = word_count >= 10'(SETTLE_WORDS + CONVERGE_WORDS);
-  assign point_end = stage == COARSE ? word_count == 10'(SETTLE_WORDS + COARSE_WORDS - 1)
-                                     : word_count == 10'(SETTLE_WORDS + CONVERGE_WORDS + AVERAGE_WORDS - 1);
+  assign measuring = word_count >= COUNT_BITS'(SETTLE_WORDS);
+  assign tracking = word_count > COUNT_BITS'(SETTLE_WORDS);
+  assign averaging = word_count >= COUNT_BITS'(SETTLE_WORDS + CONVERGE_WORDS);
+  assign point_end = stage == COARSE ? word_count == COUNT_BITS'(SETTLE_WORDS + COARSE_WORDS - 1)
+                                     : word_count == COUNT_BITS'(SETTLE_WORDS + CONVERGE_WORDS + AVERAGE_WORDS - 1);
 
   // a B error is charged to D1 when the received sign is positive, to D2 otherwise, and to the phase of its slot
   assign charged[0] = |(b_errors & sign_word & EVEN);
@@ -96,39 +102,46 @@ module ref_search #(
                              : in_range[c] ? trial[c][6:0]
                              : trial[c][8] ? -7'sd63 : 7'sd63;
     assign mean[c] = 13'(total[c] >>> AVERAGE_SHIFT);
-
-    // The trim step at reference code 16 is about a quarter smaller on positive codes for D1 and a
-    // third larger for D2 (mismatch characterisation at typical), so the middle of the window is
-    // taken in volts, with each code weighed in sixteenths of the negative step.
-    assign positive_step[c] = 14'(c < 2 ? POSITIVE_STEP_D1 : POSITIVE_STEP_D2);
-    assign low_code[c] = base[c] + low_found[c];
-    assign high_code[c] = base[c] + high_found[c];
-    assign low_volts[c] = $signed(low_code[c]) > 0 ? positive_step[c] * 14'(low_code[c]) : 14'sd16 * 14'($signed(low_code[c]));
-    assign high_volts[c] = $signed(high_code[c]) > 0 ? positive_step[c] * 14'(high_code[c]) : 14'sd16 * 14'($signed(high_code[c]));
-    assign middle[c] = low_volts[c] + high_volts[c];
-    assign walk_volts[c] = positive_step[c] * 14'(2 * walk + 1);
   end
 
-  always_ff @(posedge clk or posedge rst)
+  // The trim step at reference code 16 is about a quarter smaller on positive codes for D1 and a
+  // third larger for D2 (mismatch characterisation at typical), so the middle of the window is
+  // taken in volts, with each code weighed in sixteenths of the negative step. One comparator at a
+  // time goes through this arithmetic while the search finishes, eight word clocks each.
+  function automatic logic signed [13:0] positive_volts(input logic [8:0] code);
+    return chosen[1] ? 14'(POSITIVE_STEP_D2) * 14'(code) : 14'(POSITIVE_STEP_D1) * 14'(code);
+  endfunction
+
+  assign chosen = walk[4:3];
+  assign trial_bit = walk[2:0];
+  assign low_code = base[chosen] + low_found[chosen];
+  assign high_code = base[chosen] + high_found[chosen];
+  assign low_volts = $signed(low_code) > 0 ? positive_volts(low_code) : 14'sd16 * 14'($signed(low_code));
+  assign high_volts = $signed(high_code) > 0 ? positive_volts(high_code) : 14'sd16 * 14'($signed(high_code));
+  assign middle = low_volts + high_volts;
+  assign candidate = positive[chosen] | (7'd32 >> trial_bit);
+  assign candidate_volts = positive_volts(9'(2 * candidate - 1));
+
+  always_ff @(posedge clk)
     if (rst) begin
       running <= 1'b0;
       finishing <= 1'b0;
       stage <= COARSE;
       offset <= 9'd0;
-      word_count <= 10'd0;
+      word_count <= '0;
       sign_errors <= 3'd0;
       done <= 1'b0;
       valid <= 1'b0;
       walk <= 6'd0;
       for (int c = 0; c < COMPARATORS; c++) begin
-        errored_words[c] <= 6'd0;
+        errored_words[c] <= '0;
         run_start[c] <= 9'd0;
-        run_length[c] <= 6'd0;
-        best_length[c] <= 6'd0;
+        run_length[c] <= '0;
+        best_length[c] <= '0;
         low_edge[c] <= 9'd0;
         high_edge[c] <= 9'd0;
         position[c] <= 13'sd0;
-        total[c] <= 22'sd0;
+        total[c] <= 21'sd0;
         low_found[c] <= 9'd0;
         high_found[c] <= 9'd0;
         positive[c] <= 7'd0;
@@ -140,17 +153,17 @@ module ref_search #(
         running <= 1'b1;
         stage <= COARSE;
         offset <= -9'(COARSE_SPAN);
-        word_count <= 10'd0;
+        word_count <= '0;
         sign_errors <= 3'd0;
         valid <= 1'b0;
         for (int c = 0; c < COMPARATORS; c++) begin
-          errored_words[c] <= 6'd0;
-          run_length[c] <= 6'd0;
-          best_length[c] <= 6'd0;
+          errored_words[c] <= '0;
+          run_length[c] <= '0;
+          best_length[c] <= '0;
           result[c] <= calibrated[7 * c +: 7];
         end
       end else if (running) begin
-        word_count <= point_end ? 10'd0 : word_count + 10'd1;
+        word_count <= point_end ? '0 : word_count + 1'b1;
 
         // The sign thresholds stay put, so A errors mean the sequence was lost (a transmitter
         // reset or a clock stop); the search then ends at once and the final check sends the pair
@@ -159,25 +172,25 @@ module ref_search #(
           sign_errors <= sign_errors + 3'd1;
 
         if (stage == COARSE) begin
-          // errored words at each coarse point, a missing check counting as one
+          // errored words at each coarse point, a missing check counting as one, up to one past the bar
           if (measuring)
             for (int c = 0; c < COMPARATORS; c++)
-              if (errored[c] && errored_words[c] != 6'h3f)
-                errored_words[c] <= errored_words[c] + 6'd1;
+              if (errored[c] && errored_words[c] != BAR_BITS'(ERROR_BAR + 1))
+                errored_words[c] <= errored_words[c] + 1'b1;
 
           if (point_end) begin
             // longest run of coarse points at or below the bar
             for (int c = 0; c < COMPARATORS; c++) begin
-              errored_words[c] <= 6'd0;
-              if (!in_range[c] || 7'(errored_words[c]) + 7'(errored[c]) > 7'(ERROR_BAR)) begin
-                run_length[c] <= 6'd0;
+              errored_words[c] <= '0;
+              if (!in_range[c] || 32'(errored_words[c]) + 32'(errored[c]) > ERROR_BAR) begin
+                run_length[c] <= '0;
               end else begin
-                if (run_length[c] == 6'd0)
+                if (run_length[c] == '0)
                   run_start[c] <= offset;
-                run_length[c] <= run_length[c] + 6'd1;
-                if (run_length[c] + 6'd1 > best_length[c]) begin
-                  best_length[c] <= run_length[c] + 6'd1;
-                  low_edge[c] <= run_length[c] == 6'd0 ? offset : run_start[c];
+                run_length[c] <= run_length[c] + 1'b1;
+                if (run_length[c] + 1'b1 > best_length[c]) begin
+                  best_length[c] <= run_length[c] + 1'b1;
+                  low_edge[c] <= run_length[c] == '0 ? offset : run_start[c];
                   high_edge[c] <= offset;
                 end
               end
@@ -191,9 +204,9 @@ module ref_search #(
           // errored word, a sixteenth of a code outward on a clean one. The mean position over
           // the last words is the edge.
           for (int c = 0; c < COMPARATORS; c++) begin
-            if (word_count == 10'd0) begin
+            if (word_count == '0) begin
               position[c] <= 13'($signed(stage == LOW ? low_edge[c] : high_edge[c])) <<< 4;
-              total[c] <= 22'sd0;
+              total[c] <= 21'sd0;
             end else if (tracking) begin
               if (errored[c])
                 position[c] <= stage == LOW ? position[c] + 13'sd16 : position[c] - 13'sd16;
@@ -201,7 +214,7 @@ module ref_search #(
                 position[c] <= stage == LOW ? position[c] - 13'sd1 : position[c] + 13'sd1;
             end
             if (averaging)
-              total[c] <= total[c] + 22'(position[c]);
+              total[c] <= total[c] + 21'(position[c]);
           end
 
           if (point_end) begin
@@ -228,25 +241,23 @@ module ref_search #(
           done <= 1'b1;
         end
       end else if (finishing) begin
-        // each threshold to the middle of its own window, half codes rounded up; a positive
-        // middle is found by walking the codes up, one a word clock
+        // Each threshold goes to the middle of its own window, half codes rounded up. A positive
+        // middle takes the largest code k whose volts (2k - 1) x step lie below it, found bit by bit
+        // from the top. The search ends 63 word clocks after finishing begins.
         walk <= walk + 6'd1;
-        for (int c = 0; c < COMPARATORS; c++)
-          if (middle[c] > walk_volts[c])
-            positive[c] <= 7'(walk) + 7'd1;
+        if (!walk[5] && trial_bit < 3'd6 && middle > candidate_volts)
+          positive[chosen] <= candidate;
+        if (!walk[5] && trial_bit == 3'd6 && middle <= 14'sd0)
+          positive[chosen] <= 7'((middle + 14'sd16) >>> 5);
         if (walk == 6'd62) begin
           finishing <= 1'b0;
           done <= 1'b1;
           valid <= sign_errors != 3'(SIGN_ERROR_WORDS);
           for (int c = 0; c < COMPARATORS; c++)
-            if (best_length[c] == 6'd0)
+            if (best_length[c] == '0)
               valid <= 1'b0;
-            else if (middle[c] <= 14'sd0)
-              result[c] <= 7'((middle[c] + 14'sd16) >>> 5);
-            else if (middle[c] > walk_volts[c])
-              result[c] <= 7'd63;
             else
-              result[c] <= positive[c][6:0];
+              result[c] <= positive[c];
         end
       end
     end

@@ -1,5 +1,6 @@
 module regs #(
-  parameter int PAIRS = 8
+  parameter int PAIRS = 8,
+  parameter int COUNT_BITS = 4
 ) (
   input  logic                  clk_cfg,
   input  logic                  rst,
@@ -10,7 +11,7 @@ module regs #(
   input  logic                  clock_present,
   input  logic [32*PAIRS-1:0]   pair_status,
   input  logic [42*PAIRS-1:0]   trims,
-  input  logic [256*PAIRS-1:0]  counts,
+  input  logic [32*COUNT_BITS*PAIRS-1:0] counts,
   output logic                  train_toggle,
   output logic                  arm_toggle,
   output logic                  clear_toggle,
@@ -34,6 +35,17 @@ module regs #(
   logic [PAIRS-1:0] failed;
   logic [PAIRS-1:0] mission;
   logic [PAIRS-1:0] aligned;
+  logic [2:0] pair;
+  logic [3:0] slot;
+  logic [1:0] bank;
+  logic pair_valid;
+  logic count_valid;
+  logic low_page;
+  logic [31:0] status_word;
+  logic [27:0] trim_su;
+  logic [13:0] trim_l;
+  logic [COUNT_BITS-1:0] count;
+  logic [31:0] selected;
 
   always_comb
     for (int p = 0; p < PAIRS; p++) begin
@@ -42,7 +54,7 @@ module regs #(
       aligned[p] = pair_status[32 * p + 15];
     end
 
-  always_ff @(posedge clk_cfg or posedge rst)
+  always_ff @(posedge clk_cfg)
     if (rst) begin
       train_toggle <= 1'b0;
       arm_toggle <= 1'b0;
@@ -62,30 +74,45 @@ module regs #(
           timeouts[12 * t +: 12] <= write_data[11:0];
     end
 
+  // per-pair words, selected by the pair first
+  assign pair = address[2:0];
+  assign slot = address[3:0];
+  assign bank = address[5:4];
+  assign pair_valid = !address[3] && 32'(pair) < PAIRS;
+  assign count_valid = address[9:8] == COUNT[9:8] && 32'(address[7:5]) < PAIRS;
+  assign low_page = address[9:6] == 4'h0;
+  assign status_word = pair_status[32 * pair +: 32];
+  assign trim_su = trims[42 * pair +: 28];
+  assign trim_l = trims[42 * pair + 28 +: 14];
+  assign count = counts[COUNT_BITS * address[7:0] +: COUNT_BITS];
+
+  always_comb begin
+    selected = 32'h0;
+    if (count_valid)
+      selected = 32'(count);
+    else if (low_page)
+      case (bank)
+        PAIR[5:4]: if (pair_valid) selected = status_word;
+        TRIM_SU[5:4]: if (pair_valid) selected = {4'h0, trim_su};
+        TRIM_L[5:4]: if (pair_valid) selected = {18'h0, trim_l};
+        default:
+          if (slot == STATUS[3:0])
+            selected = {aligned, mission, failed, 7'h0, clock_present};
+          else if (slot == REFERENCE[3:0])
+            selected = {27'h0, reference};
+          else
+            for (int t = 0; t < 6; t++)
+              if (slot == TIMEOUT[3:0] + 4'(t))
+                selected = {20'h0, timeouts[12 * t +: 12]};
+      endcase
+  end
+
   // Trims and counts come from the word clock domain without a handshake. They are
   // static once a pair is in mission; a count read while it moves may be off by a carry.
-  always_ff @(posedge clk_cfg or posedge rst)
-    if (rst) begin
+  always_ff @(posedge clk_cfg)
+    if (rst)
       read_data <= 32'h0;
-    end else begin
-      read_data <= 32'h0;
-      if (address == STATUS)
-        read_data <= {aligned, mission, failed, 7'h0, clock_present};
-      if (address == REFERENCE)
-        read_data <= {27'h0, reference};
-      for (int t = 0; t < 6; t++)
-        if (address == TIMEOUT + 10'(t))
-          read_data <= {20'h0, timeouts[12 * t +: 12]};
-      for (int p = 0; p < PAIRS; p++) begin
-        if (address == PAIR + 10'(p))
-          read_data <= pair_status[32 * p +: 32];
-        if (address == TRIM_SU + 10'(p))
-          read_data <= {4'h0, trims[42 * p +: 28]};
-        if (address == TRIM_L + 10'(p))
-          read_data <= {18'h0, trims[42 * p + 28 +: 14]};
-      end
-      if (address[9:8] == COUNT[9:8] && 32'(address[7:5]) < PAIRS)
-        read_data <= {24'h0, counts[256 * address[7:5] + 8 * address[4:0] +: 8]};
-    end
+    else
+      read_data <= selected;
 
 endmodule

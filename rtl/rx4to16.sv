@@ -28,17 +28,14 @@ module rx4to16 (
   logic [3:0] agree_shift;
   logic armed;
 
-  // capture on ck2 falling, d0 side first in time
-  always_ff @(negedge ck2 or posedge rst)
-    if (rst) begin
-      group_a <= 16'h0;
-      group_b <= 16'h0;
-    end else begin
-      group_a <= {q_a, group_a[15:4]};
-      group_b <= {q_b, group_b[15:4]};
-    end
+  // Capture on ck2 falling, d0 side first in time. The groups take no reset: ck2 fills them
+  // within a word, and the word registers are held in reset for the first word clocks.
+  always_ff @(negedge ck2) begin
+    group_a <= {q_a, group_a[15:4]};
+    group_b <= {q_b, group_b[15:4]};
+  end
 
-  always_ff @(posedge word_clk or posedge rst)
+  always_ff @(posedge word_clk)
     if (rst) begin
       word_a <= 16'h0;
       word_b <= 16'h0;
@@ -71,7 +68,7 @@ module rx4to16 (
         agree_shift = 4'(s);
   end
 
-  always_ff @(posedge word_clk or posedge rst)
+  always_ff @(posedge word_clk)
     if (rst) begin
       armed <= 1'b0;
       last_match <= 16'h0;
@@ -96,6 +93,7 @@ module rx4to16 (
       end
     end
 
+  // data outputs held at zero in reset, while the word clock is stopped
   always_ff @(posedge word_clk or posedge rst)
     if (rst) begin
       data_a <= 16'h0;

@@ -22,18 +22,27 @@ module rx_top #(
 );
   import sildual_pkg::*;
 
+  localparam int COUNT_BITS = 4;
+
   logic word_rst;
   logic cfg_rst;
   logic clock_present;
   logic train_toggle;
   logic arm_toggle;
   logic clear_toggle;
+  logic [2:0] train_sync;
+  logic [2:0] arm_sync;
   logic [2:0] clear_sync;
+  logic [4:0] reference_sync [2];
+  logic train_request;
+  logic arm_request;
   logic clear;
+  logic last_train;
+  logic train_written;
   logic [4:0] cfg_reference;
   logic [71:0] timeouts;
   logic [32*PAIRS-1:0] pair_status;
-  logic [256*PAIRS-1:0] counts;
+  logic [32*COUNT_BITS*PAIRS-1:0] counts;
 
   die_clocks clocks (
     .ck2(ck2),
@@ -47,15 +56,36 @@ module rx_top #(
     .clock_present(clock_present)
   );
 
-  always_ff @(posedge word_clk or posedge word_rst)
-    if (word_rst)
+  // crossings from clk_cfg, shared by the pairs
+  always_ff @(posedge word_clk)
+    if (word_rst) begin
+      train_sync <= 3'b0;
+      arm_sync <= 3'b0;
       clear_sync <= 3'b0;
-    else
+      reference_sync[0] <= 5'd0;
+      reference_sync[1] <= 5'd0;
+    end else begin
+      train_sync <= {train_sync[1:0], train_toggle};
+      arm_sync <= {arm_sync[1:0], arm_toggle};
       clear_sync <= {clear_sync[1:0], clear_toggle};
+      reference_sync[0] <= cfg_reference;
+      reference_sync[1] <= reference_sync[0];
+    end
 
+  assign train_request = train_sync[2] ^ train_sync[1];
+  assign arm_request = arm_sync[2] ^ arm_sync[1];
   assign clear = clear_sync[2] ^ clear_sync[1];
 
-  regs #(.PAIRS(PAIRS)) registers (
+  // a train write restarts every pair's time-out
+  always_ff @(posedge clk_cfg)
+    if (cfg_rst)
+      last_train <= 1'b0;
+    else
+      last_train <= train_toggle;
+
+  assign train_written = train_toggle != last_train;
+
+  regs #(.PAIRS(PAIRS), .COUNT_BITS(COUNT_BITS)) registers (
     .clk_cfg(clk_cfg),
     .rst(cfg_rst),
     .address(cfg_address),
@@ -91,8 +121,8 @@ module rx_top #(
     logic valid_b;
     logic [15:0] checked_a;
     logic [15:0] checked_b;
-    logic [127:0] counts_a;
-    logic [127:0] counts_b;
+    logic [16*COUNT_BITS-1:0] counts_a;
+    logic [16*COUNT_BITS-1:0] counts_b;
     logic cal_start;
     logic cal_done;
     logic pair_cal;
@@ -136,7 +166,7 @@ module rx_top #(
       .shift(shift)
     );
 
-    prbs_checker checker_a (
+    prbs_checker #(.COUNT_BITS(COUNT_BITS)) checker_a (
       .clk(word_clk),
       .rst(word_rst),
       .word(word_a),
@@ -154,7 +184,7 @@ module rx_top #(
       .counts(counts_a)
     );
 
-    prbs_checker #(.FOLLOW(1'b1)) checker_b (
+    prbs_checker #(.FOLLOW(1'b1), .COUNT_BITS(COUNT_BITS)) checker_b (
       .clk(word_clk),
       .rst(word_rst),
       .word(word_b),
@@ -222,9 +252,10 @@ module rx_top #(
       .word_rst(word_rst),
       .clk_cfg(clk_cfg),
       .cfg_rst(cfg_rst),
-      .train_toggle(train_toggle),
-      .arm_toggle(arm_toggle),
-      .cfg_reference(cfg_reference),
+      .train_request(train_request),
+      .arm_request(arm_request),
+      .train_written(train_written),
+      .reference_setting(reference_sync[1]),
       .timeouts(timeouts),
       .cal_done(cal_done),
       .cal_flagged(|flagged),
@@ -256,7 +287,8 @@ module rx_top #(
     assign codes[13:0] = sign_codes;
     assign codes[41:14] = reference_stage ? search_codes : cal_codes[41:14];
 
-    // outputs to the comparators and the deserialiser
+    // Outputs to the comparators and the deserialiser keep an asynchronous reset, so that they are
+    // defined in reset, while the divider holds the word clock.
     always_ff @(posedge word_clk or posedge word_rst)
       if (word_rst) begin
         cal[p] <= 1'b0;
@@ -275,7 +307,7 @@ module rx_top #(
 
     assign pair_status[32 * p +: 32] = {phase_flag, pair_phase, pair_reference, shift, aligned, found, flagged,
                                          fail, search_valid, retried, timed_out, locked_a && locked_b, state};
-    assign counts[256 * p +: 256] = {counts_b, counts_a};
+    assign counts[32 * COUNT_BITS * p +: 32 * COUNT_BITS] = {counts_b, counts_a};
   end
 
 endmodule

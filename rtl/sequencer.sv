@@ -5,9 +5,10 @@ module sequencer #(
   input  logic        word_rst,
   input  logic        clk_cfg,
   input  logic        cfg_rst,
-  input  logic        train_toggle,
-  input  logic        arm_toggle,
-  input  logic [4:0]  cfg_reference,
+  input  logic        train_request,
+  input  logic        arm_request,
+  input  logic        train_written,
+  input  logic [4:0]  reference_setting,
   input  logic [71:0] timeouts,
   input  logic        cal_done,
   input  logic        cal_flagged,
@@ -43,12 +44,7 @@ module sequencer #(
   localparam logic [2:0] ALIGN = 3'd6;
   localparam logic [2:0] FAIL = 3'd7;
 
-  logic [2:0] train_sync;
-  logic [2:0] arm_sync;
   logic [2:0] timeout_sync;
-  logic [4:0] reference_sync [2];
-  logic train_request;
-  logic arm_request;
   logic timeout_event;
   logic entry_toggle;
   logic started;
@@ -60,32 +56,22 @@ module sequencer #(
   logic [2:0] entry_sync;
   logic [2:0] state_sync [2];
   logic [1:0] fail_sync;
-  logic last_train;
   logic timeout_toggle;
   logic [12:0] elapsed;
   logic [11:0] limit;
   logic expired;
   logic dead;
 
-  // crossings from clk_cfg
-  always_ff @(posedge word_clk or posedge word_rst)
-    if (word_rst) begin
-      train_sync <= 3'b0;
-      arm_sync <= 3'b0;
+  // time-out crossing from clk_cfg
+  always_ff @(posedge word_clk)
+    if (word_rst)
       timeout_sync <= 3'b0;
-      reference_sync[0] <= 5'd0;
-      reference_sync[1] <= 5'd0;
-    end else begin
-      train_sync <= {train_sync[1:0], train_toggle};
-      arm_sync <= {arm_sync[1:0], arm_toggle};
+    else
       timeout_sync <= {timeout_sync[1:0], timeout_toggle};
-      reference_sync[0] <= cfg_reference;
-      reference_sync[1] <= reference_sync[0];
-    end
 
   // An expiry counted just before a state change is still crossing for up to three
   // word clocks after it, so a time-out is honoured only once the state is that old.
-  always_ff @(posedge word_clk or posedge word_rst)
+  always_ff @(posedge word_clk)
     if (word_rst) begin
       entry_seen <= 1'b0;
       entry_age <= 2'd0;
@@ -97,13 +83,13 @@ module sequencer #(
         entry_age <= entry_age + 2'd1;
     end
 
-  assign train_request = train_sync[2] ^ train_sync[1];
-  assign arm_request = arm_sync[2] ^ arm_sync[1];
   assign timeout_event = timeout_sync[2] ^ timeout_sync[1];
 
   // one retry of lock, search and check, then the flag
   assign give_up = retried || state == CALIBRATE || state == ALIGN;
 
+  // The state machine keeps an asynchronous reset: the time-outs on clk_cfg read its state and
+  // entry toggle, and must see IDLE when the word clock has never run.
   always_ff @(posedge word_clk or posedge word_rst)
     if (word_rst) begin
       state <= IDLE;
@@ -165,7 +151,7 @@ module sequencer #(
               end else begin
                 // reference code loaded before the lock wait
                 state <= LOCK;
-                reference <= reference_sync[1];
+                reference <= reference_setting;
                 reseed <= 1'b1;
                 wait_words <= 2'd3;
               end
@@ -233,16 +219,14 @@ module sequencer #(
     end
 
   // time-outs on clk_cfg
-  always_ff @(posedge clk_cfg or posedge cfg_rst)
+  always_ff @(posedge clk_cfg)
     if (cfg_rst) begin
       entry_sync <= 3'b0;
-      last_train <= 1'b0;
       state_sync[0] <= IDLE;
       state_sync[1] <= IDLE;
       fail_sync <= 2'b0;
     end else begin
       entry_sync <= {entry_sync[1:0], entry_toggle};
-      last_train <= train_toggle;
       state_sync[0] <= state;
       state_sync[1] <= state_sync[0];
       fail_sync <= {fail_sync[0], state == FAIL};
@@ -262,13 +246,13 @@ module sequencer #(
 
   // A second expiry in the same state means the word clock is not running, so the
   // flag is raised here; a live sequencer answers the first one by a retry or its flag.
-  always_ff @(posedge clk_cfg or posedge cfg_rst)
+  always_ff @(posedge clk_cfg)
     if (cfg_rst) begin
       elapsed <= 13'd0;
       timeout_toggle <= 1'b0;
       timed_out <= 1'b0;
       dead <= 1'b0;
-    end else if (train_toggle != last_train) begin
+    end else if (train_written) begin
       elapsed <= 13'd0;
       timed_out <= 1'b0;
       dead <= 1'b0;

@@ -44,8 +44,8 @@ package sildual_pkg;
   // trim pins t6..t0: t6 set for a positive code, t5..t0 the magnitude
   function automatic logic [6:0] sign_magnitude(input logic signed [6:0] code);
     logic [6:0] magnitude;
-    magnitude = code < 0 ? -code : code;
-    return {code > 0, magnitude[5:0]};
+    magnitude = (code ^ {7{code[6]}}) + 7'(code[6]);
+    return {!code[6] && code != 7'sd0, magnitude[5:0]};
   endfunction
 
 endpackage

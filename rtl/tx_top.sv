@@ -42,7 +42,7 @@ module tx_top #(
   );
 
   // registers: control (mission data) and status (ck2 present)
-  always_ff @(posedge clk_cfg or posedge cfg_rst)
+  always_ff @(posedge clk_cfg)
     if (cfg_rst) begin
       mission <= 1'b0;
       cfg_read_data <= 32'h0;
@@ -56,15 +56,20 @@ module tx_top #(
         cfg_read_data <= {31'h0, clock_present};
     end
 
-  // PRBS until mission is selected, then markers, the start word and data
+  // the driver stays off in reset, while the divider holds the word clock
   always_ff @(posedge word_clk or posedge word_rst)
+    if (word_rst)
+      enable <= 1'b0;
+    else
+      enable <= 1'b1;
+
+  // PRBS until mission is selected, then markers, the start word and data
+  always_ff @(posedge word_clk)
     if (word_rst) begin
       mission_sync <= 2'b0;
       marker_words <= 5'd0;
-      enable <= 1'b0;
     end else begin
       mission_sync <= {mission_sync[0], mission};
-      enable <= 1'b1;
       if (!mission_sync[1])
         marker_words <= 5'd0;
       else if (marker_words != 5'(MARKER_WORDS + 1))
@@ -90,7 +95,7 @@ module tx_top #(
       .bits(prbs_b)
     );
 
-    always_ff @(posedge word_clk or posedge word_rst)
+    always_ff @(posedge word_clk)
       if (word_rst) begin
         word_a <= 16'h0;
         word_b <= 16'h0;

@@ -83,7 +83,7 @@ From the mismatch bench (`python3 -m sildual.mismatch`): seeds 1 to 8, each a pa
 
 ### Logic
 
-The logic bench (`python3 -m sildual.logic`) runs 33 cocotb cases of eight pairs on a behavioural lane in Icarus, closed around the model's typical case (`tests/cases/training_typical.json`: comparators from the mismatch characterisation, 6.5 mV rms comparator noise and the cursors over the sampling instant), and a reset test in Icarus. In the CI run of commit 3d4bbbf it ran 33 cases with 0 failures and 0 unknown outputs, and after the search's larger steps the 33 cases gave 0 failures again (signoff sim of the logic bench), with window_wider_than_sweep now checking that every pair either trains unflagged or is flagged after its retry.
+The logic bench (`python3 -m sildual.logic`) runs 33 cocotb cases of eight pairs on a behavioural lane in Icarus, closed around the model's typical case (`tests/cases/training_typical.json`: comparators from the mismatch characterisation, 6.5 mV rms comparator noise and the cursors over the sampling instant), and a reset test in Icarus. In the CI run of commit 3d4bbbf it ran 33 cases with 0 failures and 0 unknown outputs, and after the search's larger steps the 33 cases gave 0 failures again (signoff sim of the logic bench), with window_wider_than_sweep now checking that every pair either trains unflagged or is flagged after its retry. With the logic resized (narrower counts, shared finishing arithmetic in the reference search, synchronous resets), signoff sim of the logic bench again gave 33 cases with 0 failures and 0 unknown outputs.
 
 Training runs offset calibration, the lock wait, the phase search, the reference search and the final check. The phase search sweeps each pair's sampling-phase code twice, with both sign thresholds 8 trim codes above and then below their calibrated codes, coarse in steps of four codes and then code by code at each window edge, and keeps the mean of the eight edges. A window that touches code 0 or 63 is measured again at twice and then three times the step, where it is narrower. A window that still touches an end, or a phase without a window, sets the pair's phase flag, sends it back to the lock wait once and then flags it; a retry after a window that touched an end at every step starts at the largest step. The search time-out, both searches together, is 3,328 word clocks. The host reads each pair's phase code and phase flag in its status register.
 
@@ -101,6 +101,10 @@ Training runs offset calibration, the lock wait, the phase search, the reference
 | 24:20 | reference code |
 | 30:25 | sampling-phase code |
 | 31 | phase flag |
+
+Each PRBS checker counts the wrong bits of each slot in its own register, at 0x100 + 32 × pair + 16 × bit + slot (bit 0 for A, 1 for B). A count is 4 bits wide (bits 3:0), saturates at 15, and is cleared by bit 2 of the control register and by every reseed of the checkers.
+
+Mapped to the ASAP7 RVT cells of the TT NLDM libraries (read_slang, synth with the design flattened, dfflibmap and abc), rx_top of eight pairs takes 65,803 cells, 9,329 of them flip-flops, and tx_top 2,412 cells with 655 flip-flops. With the hierarchy kept, the largest blocks of a pair are the reference search (3,515 cells), the two PRBS checkers (1,164 together) and the phase search (1,055), and the register block takes 1,927. Registers take a synchronous reset, except the reset synchronisers, the divider, the clock monitors, the sequencer's state machine (the time-outs on clk_cfg read its state) and the outputs to the analog blocks and the received data, which must be defined from the assertion of reset while the divider holds the word clock.
 
 ### Blocks
 
