@@ -45,13 +45,6 @@ set_output_delay {*}[at_mean_arrival word_clk] -min 0 [get_ports {data_a* data_b
 # comparator, ladder and trim controls, static while the comparators decide
 set_output_delay -clock word_clk 0 [get_ports {cal* mode* reference* trim* phase*}]
 
-# The word reset releases the deserialiser's capture registers, which run on ck2 falling,
-# and may take a second ck2 cycle to do so. Their first words are never used, because
-# offset calibration, the first to read them, lets four words settle.
-set capture_resets [get_pins -filter "name == RESETN" -of_objects [get_cells {pair*.deserialiser.group_*}]]
-set_multicycle_path -setup 2 -from [get_clocks word_clk] -to $capture_resets
-set_multicycle_path -hold 1 -from [get_clocks word_clk] -to $capture_resets
-
 # Deserialiser outputs: launched on ck2 rising and captured by the logic on ck2 falling. The
 # delays are the deserialiser bench's clock-to-output, longest at the slow corner (22.3 ps)
 # and shortest at the fast corner (10.7 ps).

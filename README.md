@@ -163,7 +163,7 @@ FLOW_RESULTS
 | TX d_a, d_b to the serialiser | launched on ck2 rising, captured on ck2 falling | setup 30.8 | serialiser bench, slow corner (16.2 at fast) |
 | RX q_a, q_b from the deserialiser | launched on ck2 rising, captured on ck2 falling | 22.3 longest, 10.7 shortest | deserialiser bench, clock to output at the slow and the fast corner |
 
-The interface delays count from the mean arrival of ck2 at the logic's registers, so the serialiser and the deserialiser must receive ck2 with the delay of the logic's clock tree. The host's ports count from the word clock's mean arrival in the same way, and the register port from clk_cfg with 2 ns each side. Every crossing between clk_cfg and the other clocks passes a synchroniser or carries a value that is static while read, so clk_cfg is an asynchronous group of its own. The word reset may take a second ck2 cycle to release the deserialiser's capture registers, whose first words offset calibration lets settle.
+The interface delays count from the mean arrival of ck2 at the logic's registers, so the serialiser and the deserialiser must receive ck2 with the delay of the logic's clock tree. The host's ports count from the word clock's mean arrival in the same way, and the register port from clk_cfg with 2 ns each side. Every crossing between clk_cfg and the other clocks passes a synchroniser or carries a value that is static while read, so clk_cfg is an asynchronous group of its own.
 
 The word clock has a register of its own in die_clocks, in step with divider[1], so that its net drives clock pins only (the tree builder had built a tree on the divider's count logic). During the flow the port buffer on word_clk is removed before the tree is built, the word clock's inverter is kept whole and sized up, and the word clock's register takes ck2 from the port, ahead of the ck2 tree, so that its own delay overlaps the tree's. Without that the word clock reached its registers about 0.37 ns after ck2 at the slow corner and the words missed the serialiser's load one ck2 cycle later.
 
