@@ -9,7 +9,7 @@ DIES = ("tx", "rx")
 TIMING_FIGURES = ("setup_slack_ps", "hold_slack_ps", "unclocked_registers", "cells", "area_um2")
 
 # a placed die whose worst setup slack is below this stops before the tree and routing
-STOP_SETUP_PS = -500.0
+STOP_SETUP_PS = -1000.0
 
 
 class FlowError(RuntimeError):

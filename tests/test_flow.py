@@ -65,18 +65,18 @@ def test_summary_takes_worst_die_and_corner(tmp_path):
 
 
 def test_summary_of_a_stopped_die_has_no_routing_figure(tmp_path):
-    placed = ROUTED.replace("= 29.52", "= -920.00")
+    placed = ROUTED.replace("= 29.52", "= -1420.00")
     die_folder(tmp_path, "tx")
     folder = die_folder(tmp_path, "rx", slow=placed, fast=placed, route=None, stage="placed")
     (folder / "stopped").touch()
     assert flow.placed_fails(folder)
     lines = flow.summary(tmp_path)
-    assert "setup_slack_ps = -920.00" in lines
+    assert "setup_slack_ps = -1420.00" in lines
     assert not any(line.startswith("route_violations") for line in lines)
 
 
 def test_placed_die_within_bar_goes_on(tmp_path):
-    placed = ROUTED.replace("= 29.52", "= -160.00")
+    placed = ROUTED.replace("= 29.52", "= -520.00")
     folder = die_folder(tmp_path, "tx", slow=placed, fast=placed, route=None, stage="placed")
     assert not flow.placed_fails(folder)
 
