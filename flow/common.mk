@@ -5,6 +5,9 @@ export RTL_DIR := $(abspath $(FLOW_DIR)/../rtl)
 export VERILOG_FILES = $(RTL_DIR)/sildual_pkg.sv $(filter-out $(RTL_DIR)/sildual_pkg.sv,$(sort $(wildcard $(RTL_DIR)/*.sv)))
 export SYNTH_HDL_FRONTEND = slang
 
+# RVT cells, and LVT ones where synthesis and repair need the speed
+export ASAP7_USE_VT = RVT LVT
+
 # synthesis at the slow corner, repair at both
 export CORNER = WC
 export CORNERS = slow fast
