@@ -150,7 +150,17 @@ The crossed corners (slow and cold, fast and hot at low supply, passives against
 
 The flow bench (`flow/run`, also `make flow`) takes the RTL of both dies (tx_top and rx_top, eight pairs) through the kit's stock OpenROAD flow for ASAP7 (ORFS) to routed blocks, the two dies side by side. Synthesis maps at the slow corner, and the flow repairs timing at the slow and fast corners together. OpenROAD then times each routed die with extracted parasitics, one corner a session, with a 5 % derate (0.95 early, 1.05 late), and the bench prints the worst slacks of both dies at both corners and the violations left by the detailed router. A die whose placed setup slack is below −1,000 ps stops after placement, with no routing figure, so a badly broken constraint fails the bench in a few minutes.
 
-FLOW_RESULTS
+The figures below come from `signoff sim signoff/sildual.toml flow --corner typical` on commit fcd7424 with NUM_CORES = 3. The transmitter's die was routed. The receiver's die (eight pairs after the resizing, 80,049 cells from synthesis) was placed and was still in the timing repair after its clock tree when this was written, so its routed figures are not in the table. Its worst placed path is the reference search's finishing arithmetic in the word clock domain, about 2.4 ns at the slow corner against the word clock's 2 ns. The repair had brought it to about −240 ps, so flow_setup is not met yet.
+
+| Figure | Limit | TX die, routed | RX die, placed |
+|---|---|---|---|
+| setup slack, slow / fast corner (ps) | ≥ 0 | 68.89 / 148.17 | −411.53 / 147.24 |
+| hold slack, slow / fast corner (ps) | ≥ 0 | 1.64 / 2.87 | 63.54 / 29.07 |
+| violations after detailed routing | 0 | 0 | |
+| cells | | 2,919 | 78,039 |
+| cell area (µm²) | | 467.08 | 9,892.06 |
+
+The faulted run of the layout fault (tests/faults/flow_ck2_period.patch, ck2's period typed as 250 ps in both dies' constraints) took 746 s of wall time and 1,256 CPU s with NUM_CORES = 2. The receiver's die stopped after placement at −1,422.1 ps, and the transmitter's die was routed at −83.22 ps setup and −65.07 ps hold, so flow_setup and flow_hold missed and flow_routing had no figure. Since flow_setup is not met without the fault either, the fault is not yet a catch.
 
 | Clock | Defined on | Period (ps) |
 |---|---|---|
@@ -167,7 +177,7 @@ The interface delays count from the mean arrival of ck2 at the logic's registers
 
 The word clock has a register of its own in die_clocks, in step with divider[1], so that its net drives clock pins only (the tree builder had built a tree on the divider's count logic). During the flow the port buffer on word_clk is removed before the tree is built, the word clock's inverter is kept whole and sized up, and the word clock's register takes ck2 from the port, ahead of the ck2 tree, so that its own delay overlaps the tree's. Without that the word clock reached its registers about 0.37 ns after ck2 at the slow corner and the words missed the serialiser's load one ck2 cycle later.
 
-![routed logic of both dies, transmitter left, metal 2 to 6](doc/routed_logic.png)
+![routed logic of the transmitter's die, metal 2 to 6](doc/routed_logic.png)
 
 ### CPU time
 
