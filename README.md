@@ -150,7 +150,7 @@ The crossed corners (slow and cold, fast and hot at low supply, passives against
 
 The flow bench (`flow/run`, also `make flow`) takes the RTL of both dies (tx_top and rx_top, eight pairs) through the kit's stock OpenROAD flow for ASAP7 (ORFS) to routed blocks, the two dies side by side. Synthesis maps at the slow corner, and the flow repairs timing at the slow and fast corners together. OpenROAD then times each routed die with extracted parasitics, one corner a session, with a 5 % derate (0.95 early, 1.05 late), and the bench prints the worst slacks of both dies at both corners and the violations left by the detailed router. A die whose placed setup slack is below −1,000 ps stops after placement, with no routing figure, so a badly broken constraint fails the bench in a few minutes.
 
-The figures below come from `signoff sim signoff/sildual.toml flow --corner typical` on commit fcd7424 with NUM_CORES = 3. The transmitter's die was routed. The receiver's die (eight pairs after the resizing, 80,049 cells from synthesis) was placed and was still in the timing repair after its clock tree when this was written, so its routed figures are not in the table. Its worst placed path is the reference search's finishing arithmetic in the word clock domain, about 2.4 ns at the slow corner against the word clock's 2 ns. The repair had brought it to about −240 ps, so flow_setup is not met yet.
+The figures below come from `signoff sim signoff/sildual.toml flow --corner typical` on commit fcd7424 with NUM_CORES = 3. The transmitter's die was routed. The receiver's die (eight pairs after the resizing, 80,049 cells from synthesis) was placed at −411.5 ps setup slack at the slow corner, its worst path being the reference search's finishing arithmetic in the word clock domain (about 2.4 ns at 0.63 V and 100 °C against the word clock's 2 ns). The repair after its clock tree took 25 minutes (2,427 s user and 1,125 s system CPU) and brought setup to +3.1 ps on estimated wires, with 1,887 hold buffers, but left a hold miss of −206.6 ps at clocks.word_reset[0], where ck2_rst enters the word clock's reset synchroniser and the receiver's word clock tree is much later than its ck2 tree. The run then reached the bench's 40-minute limit in global routing, so the receiver has no routed figures and the bench gave none.
 
 | Figure | Limit | TX die, routed | RX die, placed |
 |---|---|---|---|
@@ -160,7 +160,7 @@ The figures below come from `signoff sim signoff/sildual.toml flow --corner typi
 | cells | | 2,919 | 78,039 |
 | cell area (µm²) | | 467.08 | 9,892.06 |
 
-The faulted run of the layout fault (tests/faults/flow_ck2_period.patch, ck2's period typed as 250 ps in both dies' constraints) took 746 s of wall time and 1,256 CPU s with NUM_CORES = 2. The receiver's die stopped after placement at −1,422.1 ps, and the transmitter's die was routed at −83.22 ps setup and −65.07 ps hold, so flow_setup and flow_hold missed and flow_routing had no figure. Since flow_setup is not met without the fault either, the fault is not yet a catch.
+The faulted run of the layout fault (tests/faults/flow_ck2_period.patch, ck2's period typed as 250 ps in both dies' constraints) took 746 s of wall time and 1,256 CPU s with NUM_CORES = 2. The receiver's die stopped after placement at −1,422.1 ps, and the transmitter's die was routed at −83.22 ps setup and −65.07 ps hold, so flow_setup and flow_hold missed and flow_routing had no figure. Until the clean run meets flow_setup, the fault is not a catch.
 
 | Clock | Defined on | Period (ps) |
 |---|---|---|
