@@ -136,7 +136,7 @@ From the mismatch bench (`python3 -m sildual.mismatch`): seeds 1 to 8, each a pa
 
 ### Logic
 
-The logic bench (`python3 -m sildual.logic`) runs 33 cocotb cases of eight pairs on a behavioural lane in Icarus, closed around the model's typical case (`tests/cases/training_typical.json`: comparators from the mismatch characterisation, 6.5 mV rms comparator noise and the cursors over the sampling instant), and a reset test in Icarus. The case window_wider_than_sweep checks that every pair either trains unflagged or is flagged after its retry.
+The logic bench (`python3 -m sildual.logic`) runs 33 cocotb cases of eight pairs on a behavioural lane in Icarus, closed around the model's typical case (`tests/cases/training_typical.json`: comparators from the mismatch characterisation, 6.5 mV rms comparator noise and the cursors over the sampling instant), and a reset test in Icarus. The case window_wider_than_sweep checks that every pair either trains unflagged or is flagged after its retry. The logic was resized for the flow (narrower counts, shared finishing arithmetic in the reference search, synchronous resets) with the same codes, flags and word clocks on the committed training cases.
 
 Training runs offset calibration, the lock wait, the phase search, the reference search and the final check. The phase search sweeps each pair's sampling-phase code twice, with both sign thresholds 8 trim codes above and then below their calibrated codes, coarse in steps of four codes and then code by code at each window edge, and keeps the mean of the eight edges. A window that touches code 0 or 63 is measured again at twice and then three times the step, where it is narrower. A window that still touches an end, or a phase without a window, sets the pair's phase flag, sends it back to the lock wait once and then flags it; a retry after a window that touched an end at every step starts at the largest step. The search time-out, both searches together, is 3,328 word clocks. The host reads each pair's phase code and phase flag in its status register.
 
@@ -155,36 +155,51 @@ Training runs offset calibration, the lock wait, the phase search, the reference
 | 30:25 | sampling-phase code |
 | 31 | phase flag |
 
+Each PRBS checker counts the wrong bits of each slot in its own register, at 0x100 + 32 × pair + 16 × bit + slot (bit 0 for A, 1 for B). A count is 4 bits wide (bits 3:0), saturates at 15, and is cleared by bit 2 of the control register and by every reseed of the checkers.
+
+Mapped to the ASAP7 RVT cells of the TT NLDM libraries (read_slang, synth with the design flattened, dfflibmap and abc), rx_top of eight pairs takes 65,803 cells, 9,329 of them flip-flops, and tx_top 2,412 cells with 655 flip-flops. With the hierarchy kept, the largest blocks of a pair are the reference search (3,515 cells), the two PRBS checkers (1,164 together) and the phase search (1,055), and the register block takes 1,927. Registers take a synchronous reset, except the reset synchronisers, the divider, the clock monitors, the sequencer's state machine (the time-outs on clk_cfg read its state) and the outputs to the analog blocks and the received data, which must be defined from the assertion of reset while the divider holds the word clock.
+
 ### Blocks
 
-Figures of the block benches that are no row of the specification, from `signoff sim signoff/sildual.toml driver preamp comparator clocks clktrim refladder serialiser clkdiv2 deserialiser logic -j 1` on commit 5f5860c (folder blocks-5f5860c, 1,963 CPU s on one core), the run that the rows above come from.
-
-| Bench | Figure | Typical | Slow | Fast |
-|---|---|---|---|---|
-| driver | levels +3 / +1 / −1 / −3 at the far end (mV) | 178 / 60 / -60 / -178 | 147 / 51 / -51 / -148 | 205 / 70 / -69 / -204 |
-| driver | common mode at the termination (V) | 0.277 | 0.265 | 0.289 |
-| driver | supply current (mA) | 1.31 | 1.30 | 1.31 |
-| preamp | bandwidth (GHz) | 6.9 | 7.2 | 7.3 |
-| preamp | supply current (µA) | 89.3 | 90.3 | 88.8 |
-| preamp | trim step, no mismatch (mV) | 1.55 | 1.16 | 1.99 |
-| preamp | trim range, no mismatch (mV) | 90.0 | 66.4 | 114.7 |
-| comparator | clock to q, 2 mV in (ps) | 45 | 67 | 32 |
-| comparator | energy a decision, preamp and latch (fJ) | 17.6 | 16.8 | 18.6 |
-| clocks | clkbuf / clkrep delay, trims at mid code (ps) | 155.3 / 156.5 | 169.9 / 168.0 | 147.1 / 149.4 |
-| clocks | ck duty (%) | 49.9 | 50.3 | 49.8 |
-| clktrim | half ranges below / above mid code (ps) | 60.1 / 52.7 | 57.7 / 48.9 | 57.3 / 51.0 |
-| clktrim | receive clock path delay at mid code (ps) | 155.8 | 170.4 | 146.9 |
-| refladder | reference at code 16 / 31 (mV) | 119 / 227 | 101 / 193 | 139 / 263 |
-| serialiser | ck4 to out (ps) | 17.5 | 23.8 | 13.6 |
-| clkdiv2 | clock to q (ps) | 40.5 | 55.5 | 31.5 |
-| deserialiser | ck2 to output, max (ps) | 16.2 | 22.3 | 12.5 |
-| deserialiser | margin before and after the logic's capture (ps) | 237 / 261 | 232 / 265 | 240 / 259 |
 
 The channel model gives 1.98 dB of differential loss at 4 GHz and 39 ps of delay; its netlist agrees with the analytic model within 0.015 dB to 16 GHz (`tests/test_channel.py`).
 
 ![channel loss and crosstalk](doc/channel_loss.png)
 
-The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are in doc/crossings.rst, the lane with its two dies at opposite corners in doc/crossed_dies.rst, and every row with its wire loads doubled in doc/wire_loads.rst. The flow is not built yet; `signoff/pending` lists it with every other open item.
+The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are in doc/crossings.rst, the lane with its two dies at opposite corners in doc/crossed_dies.rst, and every row with its wire loads doubled in doc/wire_loads.rst. `signoff/pending` lists every open item.
+
+### Flow
+
+The flow bench (`flow/run`, also `make flow`) takes the RTL of both dies (tx_top and rx_top, eight pairs) through the kit's stock OpenROAD flow for ASAP7 (ORFS) to routed blocks, the two dies side by side. Synthesis maps at the slow corner, and the flow repairs timing at the slow and fast corners together. OpenROAD then times each routed die with extracted parasitics, one corner a session, with a 5 % derate (0.95 early, 1.05 late), and the bench prints the worst slacks of both dies at both corners and the violations left by the detailed router. A die whose placed setup slack is below −1,000 ps stops after placement, with no routing figure, so a badly broken constraint fails the bench in a few minutes.
+
+The figures below come from `signoff sim signoff/sildual.toml flow --corner typical` on commit fcd7424 with NUM_CORES = 3. The transmitter's die was routed. The receiver's die (eight pairs after the resizing, 80,049 cells from synthesis) was placed at −411.5 ps setup slack at the slow corner, its worst path being the reference search's finishing arithmetic in the word clock domain (about 2.4 ns at 0.63 V and 100 °C against the word clock's 2 ns). The repair after its clock tree took 25 minutes (2,427 s user and 1,125 s system CPU) and brought setup to +3.1 ps on estimated wires, with 1,887 hold buffers, but left a hold miss of −206.6 ps at clocks.word_reset[0], where ck2_rst enters the word clock's reset synchroniser and the receiver's word clock tree is much later than its ck2 tree. The run then reached the bench's 40-minute limit in global routing, so the receiver has no routed figures and the bench gave none.
+
+| Figure | Limit | TX die, routed | RX die, placed |
+|---|---|---|---|
+| setup slack, slow / fast corner (ps) | ≥ 0 | 68.89 / 148.17 | −411.53 / 147.24 |
+| hold slack, slow / fast corner (ps) | ≥ 0 | 1.64 / 2.87 | 63.54 / 29.07 |
+| violations after detailed routing | 0 | 0 | |
+| cells | | 2,919 | 78,039 |
+| cell area (µm²) | | 467.08 | 9,892.06 |
+
+The faulted run of the layout fault (tests/faults/flow_ck2_period.patch, ck2's period typed as 250 ps in both dies' constraints) took 746 s of wall time and 1,256 CPU s with NUM_CORES = 2. The receiver's die stopped after placement at −1,422.1 ps, and the transmitter's die was routed at −83.22 ps setup and −65.07 ps hold, so flow_setup and flow_hold missed and flow_routing had no figure. Until the clean run meets flow_setup, the fault is not a catch.
+
+| Clock | Defined on | Period (ps) |
+|---|---|---|
+| ck2 | port ck2 | 500 |
+| word_clk | the inverter after the word clock's register in die_clocks | 2000, ck2 divided by four |
+| clk_cfg | port clk_cfg, asynchronous to the other two | 8000 |
+
+| Interface | Edges | Delay (ps) | From |
+|---|---|---|---|
+| TX d_a, d_b to the serialiser | launched on ck2 rising, captured on ck2 falling | setup 30.8 | serialiser bench, slow corner (16.2 at fast) |
+| RX q_a, q_b from the deserialiser | launched on ck2 rising, captured on ck2 falling | 22.3 longest, 10.7 shortest | deserialiser bench, clock to output at the slow and the fast corner |
+
+The interface delays count from the mean arrival of ck2 at the logic's registers, so the serialiser and the deserialiser must receive ck2 with the delay of the logic's clock tree. The host's ports count from the word clock's mean arrival in the same way, and the register port from clk_cfg with 2 ns each side. Every crossing between clk_cfg and the other clocks passes a synchroniser or carries a value that is static while read, so clk_cfg is an asynchronous group of its own.
+
+The word clock has a register of its own in die_clocks, in step with divider[1], so that its net drives clock pins only (the tree builder had built a tree on the divider's count logic). During the flow the port buffer on word_clk is removed before the tree is built, the word clock's inverter is kept whole and sized up, and the word clock's register takes ck2 from the port, ahead of the ck2 tree, so that its own delay overlaps the tree's. Without that the word clock reached its registers about 0.37 ns after ck2 at the slow corner and the words missed the serialiser's load one ck2 cycle later.
+
+![routed logic of the transmitter's die, metal 2 to 6](doc/routed_logic.png)
 
 ### CPU time
 
@@ -247,6 +262,8 @@ Other targets:
 | `make cases` | regenerates the training cases in tests/cases/ (the typical one from the model bench) |
 | `make plots` | regenerates doc/training_trace.png and doc/margin_scan.png from the model run that `make cases` leaves |
 | `make channel` | regenerates the channel netlist |
+| `make flow` | both dies' logic through the kit's stock OpenROAD flow (`flow/run`), in build/flow; prints the flow bench's figures |
+| `make routed-plot` | regenerates doc/routed_logic.png from the GDS that `make flow` leaves |
 
 The logic bench needs Icarus Verilog (iverilog, vvp) and cocotb, which requirements.txt installs; the synthesis test needs Yosys with read_slang.
 
@@ -259,8 +276,9 @@ The project needs the `signoff` command, which is installed on the machine and i
 | circuits/ | one hand-written subcircuit a leaf, and the levels tx, rx and comparator that only wire leaves |
 | channel/ | the package channel model, its generator and its netlist (generated) |
 | benches/ | block benches (ngspice decks) |
+| flow/ | the stock ORFS flow's configuration for each die (tx.mk, rx.mk and common.mk), their constraints (tx.sdc, rx.sdc), the scripts that the flow runs around the clock tree, the timing script of the placed and routed dies, and `flow/run`, which runs both dies and prints the flow bench's figures |
 | rtl/ | the logic of eight pairs, one SystemVerilog module a file (TX die top tx_top, RX die top rx_top) |
-| sildual/ | the command benches (lane, model, mismatch, logic), the model's equations (model.py), its transistor decks (pulses.py), the transmitter's bench stimulus that the lane and the pulse decks share (transmitter.py), the ngspice runner that lets benches of one run share their common decks (spice.py), the comparator mismatch and characterisation (offsets.py, comparators.py), the training run of the RTL (train.py), the crossed-corner and wire-load sweeps (crossings.py, wireloads.py), the sampling-phase trim's table (phasetrim.py), the transmitter's die at another corner and its lane runs (dies.py, crossed.py) and the measurement code (measure.py) |
+| sildual/ | the command benches (lane, model, mismatch, logic), the model's equations (model.py), its transistor decks (pulses.py), the transmitter's bench stimulus that the lane and the pulse decks share (transmitter.py), the ngspice runner that lets benches of one run share their common decks (spice.py), the comparator mismatch and characterisation (offsets.py, comparators.py), the training run of the RTL (train.py), the crossed-corner and wire-load sweeps (crossings.py, wireloads.py), the sampling-phase trim's table (phasetrim.py), the flow bench's figures from OpenROAD's reports (flow.py), the transmitter's die at another corner and its lane runs (dies.py, crossed.py) and the measurement code (measure.py) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests; logic/ holds the cocotb bench and the Icarus reset test, cases/ inputs the project wrote, faults/ the planted faults |
-| doc/ | datasheet and the generator of its results tables, design review, design failures, crossed corners, crossed dies, wire-load report and its generator, plots |
+| doc/ | datasheet and the generator of its results tables, design review, design failures, crossed corners, crossed dies, wire-load report and its generator, plots, the routed logic's picture and its generator |
