@@ -1,6 +1,7 @@
 import argparse
 import csv
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -65,6 +66,80 @@ FIGURES = {
     "flow.route_violations": "violations after detailed routing",
 }
 ORDER = {figure: rank for rank, figure in enumerate(FIGURES)}
+
+# figures that the benches print beside their rows, read from each run's log
+PRINTED = {
+    "model": [
+        ("noise_sign_mv", "comparator noise, sign decision, input-referred (mV rms)"),
+        ("noise_magnitude_mv", "comparator noise, magnitude decisions, input-referred (mV rms)"),
+        ("jitter_ps_rms", "clock jitter (ps rms)"),
+        ("sign_margin_1e12_mv", "sign margin at 1e-12, estimate (mV)"),
+        ("model_sign_eye_mv", "sign eye, worst case (mV)"),
+        ("model_mag_eye_mv", "magnitude eye, worst case (mV)"),
+        ("model_mag_eye_width_ui", "magnitude eye width (UI)"),
+    ],
+    "lane": [
+        ("model_mag_eye_mv", "magnitude eye on the lane's symbols, model (mV)", "model on schematic pulses"),
+        ("lane_mag_eye_on_model_symbols_mv", "magnitude eye on the same symbols, transistors (mV)"),
+        ("cpu_s", "transistor lane, ngspice CPU time (s)"),
+    ],
+    "mismatch": [
+        ("clock_duty_error_ps", "clock receiver's duty error, worst seed (ps)"),
+    ],
+    "driver": [
+        ("lvl_p3_mv", "level +3 at the far end (mV)"),
+        ("lvl_p1_mv", "level +1 at the far end (mV)"),
+        ("lvl_m1_mv", "level −1 at the far end (mV)"),
+        ("lvl_m3_mv", "level −3 at the far end (mV)"),
+        ("cm_v", "common mode at the termination (V)"),
+        ("idd_ma", "supply current (mA)"),
+    ],
+    "preamp": [
+        ("bw_ghz", "bandwidth (GHz)"),
+        ("idd_ua", "supply current (µA)"),
+        ("trim_step_mv", "trim step, no mismatch (mV)"),
+        ("trim_range_mv", "trim range, no mismatch (mV)"),
+    ],
+    "comparator": [
+        ("tcq_2mv_ps", "clock to q, 2 mV in (ps)"),
+        ("e_fj", "energy a decision, preamp and latch (fJ)"),
+    ],
+    "clocks": [
+        ("clkbuf_delay_ps", "clkbuf delay, trim at mid code (ps)"),
+        ("clkrep_delay_ps", "clkrep delay, trim at mid code (ps)"),
+        ("duty_pct", "ck duty (%)"),
+    ],
+    "clktrim": [
+        ("range_low_ps", "half range below the mid code (ps)"),
+        ("range_high_ps", "half range above the mid code (ps)"),
+        ("mid_delay_ps", "receive clock path delay at mid code (ps)"),
+    ],
+    "refladder": [
+        ("vref_c16_mv", "reference at code 16 (mV)"),
+        ("vref_c31_mv", "reference at code 31 (mV)"),
+    ],
+    "serialiser": [
+        ("tck_out_ps", "ck4 to out (ps)"),
+        ("setup_ps", "setup of its capture latch before ck2 falls (ps)"),
+    ],
+    "clkdiv2": [
+        ("tcq_ps", "clock to q (ps)"),
+    ],
+    "deserialiser": [
+        ("ck2q_max_ps", "ck2 to output, max (ps)"),
+        ("setup_ps", "margin before the logic's capture (ps)"),
+        ("hold_ps", "margin after the logic's capture (ps)"),
+    ],
+    "flow": [
+        ("tx_cells", "transmitter logic, cells"),
+        ("tx_area_um2", "transmitter logic, cell area (µm²)"),
+        ("rx_cells", "receiver logic, cells"),
+        ("rx_area_um2", "receiver logic, cell area (µm²)"),
+    ],
+}
+PRINTED_SOURCES = {"model": "model on schematic pulses", "flow": "routed logic, OpenROAD flow"}
+PRINTED_TITLE = "Figures printed beside the rows"
+PRINTED_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 class DatasheetError(Exception):
@@ -247,6 +322,46 @@ def lines_of(rows, values, corners, benches):
     return {name: [cells for _, cells in sorted(lines)] for name, lines in groups.items()}
 
 
+def printed_of(path):
+    """{name: value} of the "name = value" lines of a bench's log."""
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = PRINTED_LINE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise DatasheetError(f"{path}: {match.group(1)} is {match.group(2)!r}, not a number") from None
+    return figures
+
+
+def printed_lines(run, corners, benches):
+    """Lines of the printed figures: "not run" where the bench's log is absent, and an error where the log is
+    there without the figure."""
+    run = Path(run)
+    folder = run / "spec" if (run / "spec").is_dir() else run.parent if run.is_file() else run
+    by_bench = {bench["name"]: bench for bench in benches}
+    lines = []
+    for bench, names in PRINTED.items():
+        places = ["typical"] if "no_corners" in by_bench.get(bench, {}) else corners
+        log = "command.log" if "command" in by_bench.get(bench, {}) else "run.log"
+        logs = {corner: folder / bench / corner / log for corner in places}
+        read = {corner: printed_of(path) for corner, path in logs.items() if path.is_file()}
+        for name, label, *own in names:
+            cells = []
+            for corner in places:
+                if corner not in read:
+                    cells.append("not run")
+                elif name not in read[corner]:
+                    raise DatasheetError(f"{logs[corner]} prints no {name}")
+                else:
+                    cells.append(shown(read[corner][name]))
+            if len(places) == 1:
+                cells = [cells[0]] + ["no corner"] * (len(corners) - 1)
+            lines.append([f"{bench}, {label}", own[0] if own else PRINTED_SOURCES.get(bench, "schematic"), *cells])
+    return lines
+
+
 def one_corner(bench_group):
     return bench_group in ("logic", "flow")
 
@@ -295,22 +410,33 @@ def intro(run_name, corners):
             "specification holds no row of that figure.")
 
 
-def rst_text(groups, corners, run_name, source_name):
+def printed_table(printed, corners, table, heading):
+    if not printed:
+        return []
+    headers = ["Figure", "Source"] + [corner.capitalize() for corner in corners]
+    note = ("From the same run's bench logs: figures without a row of their own. The logic's flow has no "
+            "transistor corner, so its figures stand in the typical column.")
+    return heading(PRINTED_TITLE) + [note, ""] + table(headers, printed) + [""]
+
+
+def rst_text(groups, corners, run_name, source_name, printed=()):
     def heading(title):
         return [title, "~" * len(title), ""]
 
     text = [f".. generated by doc/datasheet.py from {source_name} ({run_name}); do not edit", "",
             intro(run_name, corners), ""]
-    return "\n".join(text + tables(groups, corners, rst_table, heading)).rstrip() + "\n"
+    text += tables(groups, corners, rst_table, heading) + printed_table(printed, corners, rst_table, heading)
+    return "\n".join(text).rstrip() + "\n"
 
 
-def markdown_text(groups, corners, run_name):
+def markdown_text(groups, corners, run_name, printed=()):
     def heading(title):
         return [f"#### {title}", ""]
 
     text = [BEGIN, "", "Generated by `doc/datasheet.py` (`make datasheet`); do not edit.", "",
             intro(run_name, corners), ""]
-    return "\n".join(text + tables(groups, corners, markdown_table, heading)).rstrip() + "\n\n" + END
+    text += tables(groups, corners, markdown_table, heading) + printed_table(printed, corners, markdown_table, heading)
+    return "\n".join(text).rstrip() + "\n\n" + END
 
 
 def replace_between(text, block, where):
@@ -328,15 +454,16 @@ def write(run, run_name, output=OUTPUT, readme=README, config=CONFIG):
     corners, rows, benches = read_config(config)
     values = read_values(run, rows, corners)
     groups = lines_of(rows, values, corners, benches)
+    printed = printed_lines(run, corners, benches)
     path = values_path(run)
     try:
         source_name = str(path.resolve().relative_to(ROOT))
     except ValueError:
         source_name = path.name if path.parent.name != "spec" else f"{path.parent.parent.name}/spec/{path.name}"
-    rst = rst_text(groups, corners, run_name, source_name)
+    rst = rst_text(groups, corners, run_name, source_name, printed)
     readme_text = None
     if readme:
-        readme_text = replace_between(Path(readme).read_text(), markdown_text(groups, corners, run_name), readme)
+        readme_text = replace_between(Path(readme).read_text(), markdown_text(groups, corners, run_name, printed), readme)
     Path(output).write_text(rst)
     if readme:
         Path(readme).write_text(readme_text)
