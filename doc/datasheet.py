@@ -1,5 +1,6 @@
 import argparse
 import csv
+import json
 import math
 import re
 import sys
@@ -70,9 +71,9 @@ ORDER = {figure: rank for rank, figure in enumerate(FIGURES)}
 # figures that the benches print beside their rows, read from each run's log
 PRINTED = {
     "model": [
-        ("noise_sign_mv", "comparator noise, sign decision, input-referred (mV rms)"),
-        ("noise_magnitude_mv", "comparator noise, magnitude decisions, input-referred (mV rms)"),
-        ("jitter_ps_rms", "clock jitter (ps rms)"),
+        ("noise_sign_mv", "comparator noise, sign decision, input-referred (mV rms)", "schematic, .noise"),
+        ("noise_magnitude_mv", "comparator noise, magnitude decisions, input-referred (mV rms)", "schematic, .noise"),
+        ("jitter_ps_rms", "clock jitter (ps rms)", "schematic, .noise"),
         ("sign_margin_1e12_mv", "sign margin at 1e-12, estimate (mV)"),
         ("model_sign_eye_mv", "sign eye, worst case (mV)"),
         ("model_mag_eye_mv", "magnitude eye, worst case (mV)"),
@@ -277,7 +278,7 @@ def settings_text(row):
                     for name, value in sorted(row.get("at", {}).items()))
 
 
-def lines_of(rows, values, corners, benches):
+def lines_of(rows, values, corners, benches, failed=()):
     """Table lines of each group: label, limits, source and a cell a corner, rows on one figure merged."""
     by_bench = {bench["name"]: bench for bench in benches}
     merged = {}
@@ -307,7 +308,7 @@ def lines_of(rows, values, corners, benches):
             if parts:
                 cells.append("; ".join(parts))
             else:
-                cells.append("not run" if corner in held else "no row")
+                cells.append(("no figure" if names & set(failed) else "not run") if corner in held else "no row")
         label = FIGURES.get(figure, members[0].get("about", figure))
         if settings:
             label += f", at {settings.replace(' ', ', ')}"
@@ -335,7 +336,7 @@ def printed_of(path):
     return figures
 
 
-def printed_lines(run, corners, benches):
+def printed_lines(run, corners, benches, failed_benches=()):
     """Lines of the printed figures: "not run" where the bench's log is absent, and an error where the log is
     there without the figure."""
     run = Path(run)
@@ -353,7 +354,9 @@ def printed_lines(run, corners, benches):
                 if corner not in read:
                     cells.append("not run")
                 elif name not in read[corner]:
-                    raise DatasheetError(f"{logs[corner]} prints no {name}")
+                    if bench not in failed_benches:
+                        raise DatasheetError(f"{logs[corner]} prints no {name}")
+                    cells.append("no figure")
                 else:
                     cells.append(shown(read[corner][name]))
             if len(places) == 1:
@@ -406,8 +409,8 @@ def intro(run_name, corners):
             "it comes from the schematic, an extracted layout, the model (the peak-distortion model fed by "
             "transistor benches at the same corner), the RTL in Icarus or the routed logic of the OpenROAD flow. "
             "No layout of the analog blocks is extracted. The logic's rows have no transistor corner. "
-            "\"not run\" marks a row that the run did not measure, and \"no row\" a corner at which the "
-            "specification holds no row of that figure.")
+            "\"not run\" marks a row that the run did not measure, \"no figure\" one whose run ended without a "
+            "figure, and \"no row\" a corner at which the specification holds no row of that figure.")
 
 
 def printed_table(printed, corners, table, heading):
@@ -448,13 +451,28 @@ def replace_between(text, block, where):
     return text[:start] + block + text[stop + len(END):]
 
 
+def failed_rows(run):
+    """Rows whose runs gave no figure, from the run's report.json where it has one (a signoff run's folder)."""
+    run = Path(run)
+    report = run / "report.json" if run.is_dir() else None
+    if not report or not report.is_file():
+        return set()
+    try:
+        items = json.loads(report.read_text())["checks"]["spec"]["items"]
+        return {item["name"] for item in items if item["status"] == "error"}
+    except (ValueError, KeyError, TypeError) as error:
+        raise DatasheetError(f"{report} holds no spec check's items: {error!r}") from None
+
+
 def write(run, run_name, output=OUTPUT, readme=README, config=CONFIG):
     if not run_name.strip():
         raise DatasheetError("the run needs a name, for example \"clean-clone CI run of commit abc1234\"")
     corners, rows, benches = read_config(config)
     values = read_values(run, rows, corners)
-    groups = lines_of(rows, values, corners, benches)
-    printed = printed_lines(run, corners, benches)
+    failed = failed_rows(run)
+    groups = lines_of(rows, values, corners, benches, failed)
+    benches_failed = {row["figure"].split(".")[0] for row in rows if row["name"] in failed}
+    printed = printed_lines(run, corners, benches, benches_failed)
     path = values_path(run)
     try:
         source_name = str(path.resolve().relative_to(ROOT))

@@ -286,7 +286,7 @@ Each die has its own supply, from 0.665 to 0.735 V, and takes its own 20 µA ref
      - +15 %
      - −15 %
 
-Every local net carries an estimated wire load of 0.15 fF (scaled with the capacitors). The supply currents of the blocks come from their block benches, which drive each block and load it with its next stage, in the signoff sim run of the block and logic benches on commit 5f5860c (folder blocks-5f5860c).
+Every local net carries an estimated wire load of 0.15 fF (scaled with the capacitors). The supply currents of the blocks come from their block benches, which drive each block and load it with its next stage, in the clean-clone CI run of commit e071b2c.
 
 .. list-table:: supply currents of the blocks, schematic
    :header-rows: 1
@@ -600,7 +600,7 @@ Plots
 
 .. figure:: lane_eye_typical.png
 
-   Eye at the comparator inputs of the trained lane at typical, schematic, from the lane bench in the signoff sim run of commit f0b6486.
+   Eye at the comparator inputs of the trained lane at typical, schematic, from the lane bench in the clean-clone CI run of commit e071b2c.
 
 .. figure:: margin_scan.png
 
@@ -612,16 +612,16 @@ Plots
 
 .. figure:: routed_logic.png
 
-   Routed logic, OpenROAD flow.
+   Routed logic of the transmitter's die (tx_top), OpenROAD flow, from the flow bench's signoff sim run on commit fcd7424. The receiver's die has not been routed.
 
 Energy
 ~~~~~~
 
-The lane bench measures the energy of one data pair with its own clock pair on both dies: all supply charge of the two dies over whole symbols after settling, divided by two bits a symbol, with the bench's clock and data sources on a supply of their own that it leaves out. The rows above give it for their run. In the signoff sim runs of the lane on commit f0b6486 with the bench's data timing of commit 5028436 it was 0.220, 0.203 and 0.237 pJ/bit at typical, slow and fast (schematic), and those figures are used below.
+The lane bench measures the energy of one data pair with its own clock pair on both dies: all supply charge of the two dies over whole symbols after settling, divided by two bits a symbol, with the bench's clock and data sources on a supply of their own that it leaves out. In the clean-clone CI run of commit e071b2c it was 0.220, 0.203 and 0.237 pJ/bit at typical, slow and fast (schematic, lane bench logs; the energy row holds typical alone), and those figures are used below.
 
 In the product the eight data pairs share one clock pair, so the clock driver and its serialiser on the transmitter die and the clock preamp on the receiver die serve eight pairs. clkbuf, the phase trims, the dividers and clkrep stay with each pair, because each pair has its own sampling phase and its own latch load. The energy a bit of eight pairs is then E8 = E1 − (7/8) × Pclock / (16 Gb/s), where E1 is the lane's measured figure and Pclock the power of the shared blocks.
 
-No bench measures Pclock, so it is estimated from the block benches of the signoff sim run of the block and logic benches on commit 5f5860c (folder blocks-5f5860c). The clock driver is the data driver's cell with B and en tied high, so it carries the outer level all the time. Its current is estimated as the driver bench's mean supply current plus the extra current of the outer level over the 8 ns of inner symbols in the bench's 13 ns window, which is the difference of the outer and inner far-end levels over the termination (100 Ω times rscale). The clock serialiser is taken at the serialiser bench's current on PRBS data, and the clock preamp at the preamp bench's current.
+No bench measures Pclock, so it is estimated from the block benches of the clean-clone CI run of commit e071b2c. The clock driver is the data driver's cell with B and en tied high, so it carries the outer level all the time. Its current is estimated as the driver bench's mean supply current plus the extra current of the outer level over the 8 ns of inner symbols in the bench's 13 ns window, which is the difference of the outer and inner far-end levels over the termination (100 Ω times rscale). The clock serialiser is taken at the serialiser bench's current on PRBS data, and the clock preamp at the preamp bench's current.
 
 .. list-table:: energy a bit, measured for one pair, estimated for eight
    :header-rows: 1
@@ -660,7 +660,7 @@ The estimate leaves out the larger load that eight pairs put on the shared clock
 Margin at 1e-12
 ~~~~~~~~~~~~~~~
 
-The model estimates a margin at 1e-12 for every comparator of the eight pairs at its trained threshold and sampling instant. The margin is the distance from the comparator's trained trip point, its offset after trim included, to the nearer edge of the worst-case eye (the ISI of every other symbol and the aggressor's crosstalk at their worst), less 7.03 times the total sigma, the root sum of squares of the comparator's input-referred noise and the clock jitter times the eye's slope. The magnitude margin is that of the worst magnitude comparator. It is an estimate that holds only for the noise and jitter below, and it proves no error rate. Noise comes from ``.noise`` of the preamp with the termination, line, bias and reference, and jitter from ``.noise`` of the termination, clock preamp and clkbuf's input stage, both on the schematic at the corner. The figures below are from the model bench in the same signoff sim runs of commit f0b6486.
+The model estimates a margin at 1e-12 for every comparator of the eight pairs at its trained threshold and sampling instant. The margin is the distance from the comparator's trained trip point, its offset after trim included, to the nearer edge of the worst-case eye (the ISI of every other symbol and the aggressor's crosstalk at their worst), less 7.03 times the total sigma, the root sum of squares of the comparator's input-referred noise and the clock jitter times the eye's slope. The magnitude margin is that of the worst magnitude comparator. It is an estimate that holds only for the noise and jitter below, and it proves no error rate. Noise comes from ``.noise`` of the preamp with the termination, line, bias and reference, and jitter from ``.noise`` of the termination, clock preamp and clkbuf's input stage, both on the schematic at the corner. The figures below are from the model bench in the clean-clone CI run of commit e071b2c, with the magnitude decisions' noise.
 
 .. list-table:: magnitude margin at 1e-12 and what it assumes, model
    :header-rows: 1
@@ -699,7 +699,7 @@ The design has the limitations below. Those still open stand in ``signoff/pendin
    * - No layout
      - No analog block is drawn, so every transistor figure is from the schematic with estimated wire loads, and no fault of a layout is tested.
    * - Routed logic
-     - The setup, hold and routing rows of the logic have a figure only from a run that includes the flow bench, and signoff/pending holds them until one meets them.
+     - The transmitter's logic routes with positive setup and hold slack and no violation. The receiver's logic of eight pairs (about 80,000 cells after synthesis) places with its reference search's finishing arithmetic 0.4 ns over the 2 ns word clock at the slow corner, and is not routed inside the flow bench's 40 minutes, so the flow rows are unmet and the layout fault can catch nothing yet.
    * - One pair simulated
      - The analog tops and the lane bench carry one data pair with its own clock pair. The eight pairs sharing one clock pair exist in the logic and the model only, so the clock receiver's load of eight pairs and the energy of eight pairs are estimates.
    * - Margin at 1e-12
@@ -717,4 +717,4 @@ The design has the limitations below. Those still open stand in ``signoff/pendin
    * - Mismatch
      - ASAP7 has no mismatch models. Comparator offsets come from a stated threshold sigma of 3.33 mV/√nfin on fixed seeds 1 to 8.
    * - Simulation cost
-     - The transistor lane costs about 4.4 to 5.1 CPU s a bit, so it judges 168 symbols a corner, and every error rate is a model estimate.
+     - The transistor lane costs about 5.1 to 5.4 CPU s a bit in two decks side by side (clean-clone CI run of commit e071b2c), so it judges 168 symbols a corner, and every error rate is a model estimate.

@@ -338,6 +338,15 @@ Synthetic case against the trim DAC's steps
 Offset calibration on the typical case
    With 15 votes a decision, 5.2 mV of noise and a 1.2 mV step, the last bits of the successive approximation follow the noise, and on the typical case pair 0's s1 was calibrated two steps from the noise-free result, against the one step that nominal_training allows. A run with 63 votes and the first two-stage search failed nominal_training on the synthetic case, where pair 6 failed its first final check and trained on the retry; the cause was not traced, and the change was taken back. Each decision now takes 127 votes (sixteen words of eight samples, less one), which puts a wrong decision two steps from the trip point below 1e-4. Calibration takes 280 word clocks (84 before), and its time-out went from 256 to 320 word clocks.
 
+Word clock net as clock and data
+   The word clock came from the top bit of the logic's ck2 divider, so one net was a clock and the divider's count logic read it too. The flow's tree builder then built a clock tree into that count logic. The word clock now has a register of its own in die_clocks, in step with the divider's top bit, whose net drives clock pins only (signoff sim of the logic bench: 33 cases, 0 failures, 0 unknown outputs).
+
+Receiver logic too large for the flow's time (open)
+   Mapped by the flow, rx_top of eight pairs came to 80,049 cells, against about 20,000 that the flow bench can place, time and route inside its share of CI. The resizing (counts sized to what they count, one finishing datapath a reference search, synchronous resets, training unchanged) brought a direct mapping from 86,298 to 65,803 cells, most of what remains being the four edge trackers a pair of the reference search, which must run side by side to keep training inside 4,096 word clocks. In signoff sim of the flow bench on commit fcd7424 (NUM_CORES 3) the transmitter's die routed with +68.9 ps setup and +1.64 ps hold slack and no violation, while the receiver's die placed at −411.5 ps at the slow corner, its worst path the reference search's finishing arithmetic in the word clock domain (about 2.4 ns at 0.63 V and 100 °C against 2 ns). The repair after its clock tree took 25 minutes to reach +3.1 ps on estimated wires and left −206.6 ps of hold at the word clock's reset synchroniser, where ck2_rst enters the word clock domain and the word clock's tree is much later than ck2's. The bench then reached its 40-minute limit in global routing. The mend is a reference search with less state, which the two-stage reference search of the plan brings, and a pipeline stage on its finishing arithmetic.
+
+Layout fault that crashed the placer
+   The first layout fault typed ck2's period as 0.5, as if in nanoseconds, in the picosecond constraints. OpenROAD's global placement crashed on it, which is no catch. The fault now types ck2's period as ck4's (250 ps), which the flow runs through: the faulted run stopped the receiver after placement at −1,422 ps of setup slack. It counts as caught only once the clean run meets flow_setup.
+
 Model
 -----
 

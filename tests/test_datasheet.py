@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import pathlib
 
 import pytest
@@ -206,7 +207,7 @@ def test_printed_figures_by_corner(tmp_path):
     common_mode = [cells for cells in lines if cells[0].startswith("driver, common mode")][0]
     assert common_mode[1:] == ["schematic", "not run", "not run", "0.289"]
     jitter = [cells for cells in lines if cells[0].startswith("model, clock jitter")][0]
-    assert jitter[1:] == ["model on schematic pulses", "3.5", "-4.25", "not run"]
+    assert jitter[1:] == ["schematic, .noise", "3.5", "-4.25", "not run"]
     cells = [cells for cells in lines if cells[0].startswith("flow, receiver logic, cells")][0]
     assert cells[2:] == ["17000", "no corner", "no corner"]
     lane = [cells for cells in lines if cells[0].startswith("lane,")]
@@ -224,3 +225,31 @@ def test_printed_figure_not_a_number_fails(tmp_path):
     text = "\n".join(f"{name} = 1" for name in names).replace("jitter_ps_rms = 1", "jitter_ps_rms = fast")
     with pytest.raises(datasheet.DatasheetError, match="not a number"):
         printed(run_folder(tmp_path, {("model", "typical"): text}))
+
+
+# a bench that ended without figures
+
+def report(tmp_path, statuses):
+    items = [{"name": name, "status": status, "text": "a reason"} for name, status in statuses.items()]
+    (tmp_path / "report.json").write_text(json.dumps({"checks": {"spec": {"items": items}}}))
+
+
+def test_row_of_a_failed_run_says_no_figure(tmp_path):
+    run = run_folder(tmp_path, {("flow", "typical"): "flow: the flow stopped\n"})
+    report(tmp_path, {"flow_setup": "error", "flow_hold": "error", "flow_routing": "error", "level_ratio": "pass"})
+    corners, rows, benches = datasheet.read_config()
+    failed = datasheet.failed_rows(run)
+    assert failed == {"flow_setup", "flow_hold", "flow_routing"}
+    groups = datasheet.lines_of(rows, datasheet.read_values(run, rows, corners), corners, benches, failed)
+    assert line(groups, "flow", "worst setup slack")[3] == "no figure"
+    assert line(groups, "lane", "sampling instant")[-1] == "not run"
+    cells = [cells for cells in datasheet.printed_lines(run, corners, benches, {"flow"})
+             if cells[0].startswith("flow, receiver logic, cells")][0]
+    assert cells[2] == "no figure"
+
+
+def test_garbled_report_fails(tmp_path):
+    run = run_folder(tmp_path, {})
+    (tmp_path / "report.json").write_text("{\"checks\": {}}")
+    with pytest.raises(datasheet.DatasheetError, match="holds no spec check"):
+        datasheet.failed_rows(run)
