@@ -31,6 +31,8 @@ export FLOW_CONSTRAINTS = $(SDC_FILE)
 export FLOW_DERATE = $(abspath $(FLOW_DIR)/derate.tcl)
 
 export SKIP_LAST_GASP = 1
+# the bench's figures come from flow/timing.tcl, not the stages' metrics
+export SKIP_REPORT_METRICS = 1
 export TMPDIR = /tmp
 
 # The written SDC of each stage drops the derate, so each stage that times sets it again.

@@ -23,11 +23,12 @@ module die_clocks (
     else
       ck2_reset <= {ck2_reset[0], 1'b0};
 
+  // the word clock runs only once ck2_rst has fallen, so this release follows it
   always_ff @(posedge word_clk or negedge rst_n)
     if (!rst_n)
       word_reset <= 2'b11;
     else
-      word_reset <= {word_reset[0], ck2_rst};
+      word_reset <= {word_reset[0], 1'b0};
 
   always_ff @(posedge clk_cfg or negedge rst_n)
     if (!rst_n)

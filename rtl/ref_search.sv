@@ -72,6 +72,8 @@ module ref_search #(
   logic [8:0] high_code;
   logic signed [13:0] low_volts;
   logic signed [13:0] high_volts;
+  logic signed [13:0] low_held;
+  logic signed [13:0] high_held;
   logic signed [13:0] middle;
   logic signed [13:0] candidate_volts;
   logic [6:0] positive [COMPARATORS];
@@ -107,7 +109,8 @@ module ref_search #(
   // The trim step at reference code 16 is about a quarter smaller on positive codes for D1 and a
   // third larger for D2 (mismatch characterisation at typical), so the middle of the window is
   // taken in volts, with each code weighed in sixteenths of the negative step. One comparator at a
-  // time goes through this arithmetic while the search finishes, eight word clocks each.
+  // time goes through this arithmetic while the search finishes, eight word clocks each: the edges'
+  // volts are registered in the first, and the bits are decided in the other seven.
   function automatic logic signed [13:0] positive_volts(input logic [8:0] code);
     return chosen[1] ? 14'(POSITIVE_STEP_D2) * 14'(code) : 14'(POSITIVE_STEP_D1) * 14'(code);
   endfunction
@@ -118,8 +121,8 @@ module ref_search #(
   assign high_code = base[chosen] + high_found[chosen];
   assign low_volts = $signed(low_code) > 0 ? positive_volts(low_code) : 14'sd16 * 14'($signed(low_code));
   assign high_volts = $signed(high_code) > 0 ? positive_volts(high_code) : 14'sd16 * 14'($signed(high_code));
-  assign middle = low_volts + high_volts;
-  assign candidate = positive[chosen] | (7'd32 >> trial_bit);
+  assign middle = low_held + high_held;
+  assign candidate = positive[chosen] | (7'd64 >> trial_bit);
   assign candidate_volts = positive_volts(9'(2 * candidate - 1));
 
   always_ff @(posedge clk)
@@ -133,6 +136,8 @@ module ref_search #(
       done <= 1'b0;
       valid <= 1'b0;
       walk <= 6'd0;
+      low_held <= 14'sd0;
+      high_held <= 14'sd0;
       for (int c = 0; c < COMPARATORS; c++) begin
         errored_words[c] <= '0;
         run_start[c] <= 9'd0;
@@ -245,9 +250,11 @@ module ref_search #(
         // middle takes the largest code k whose volts (2k - 1) x step lie below it, found bit by bit
         // from the top. The search ends 63 word clocks after finishing begins.
         walk <= walk + 6'd1;
-        if (!walk[5] && trial_bit < 3'd6 && middle > candidate_volts)
+        low_held <= low_volts;
+        high_held <= high_volts;
+        if (!walk[5] && trial_bit != 3'd0 && trial_bit != 3'd7 && middle > candidate_volts)
           positive[chosen] <= candidate;
-        if (!walk[5] && trial_bit == 3'd6 && middle <= 14'sd0)
+        if (!walk[5] && trial_bit == 3'd7 && middle <= 14'sd0)
           positive[chosen] <= 7'((middle + 14'sd16) >>> 5);
         if (walk == 6'd62) begin
           finishing <= 1'b0;

@@ -2,6 +2,7 @@ module rx4to16 (
   input  logic        ck2,
   input  logic        word_clk,
   input  logic        rst,
+  input  logic [1:0]  phase,
   input  logic [3:0]  q_a,
   input  logic [3:0]  q_b,
   input  logic        arm,
@@ -18,6 +19,9 @@ module rx4to16 (
 
   logic [15:0] group_a;
   logic [15:0] group_b;
+  logic [15:0] held_a;
+  logic [15:0] held_b;
+  logic load;
   logic [15:0] previous_a;
   logic [15:0] previous_b;
   logic [31:0] window_a;
@@ -35,6 +39,19 @@ module rx4to16 (
     group_b <= {q_b, group_b[15:4]};
   end
 
+  // The whole word is held from the ck2 fall before the word clock rises (phase 1) until three
+  // ck2 cycles later, so the word registers may take it late by up to that much; the group
+  // itself changes every ck2 cycle, less than the word clock tree's lag (rx.sdc).
+  // set on the fall before, so that the held registers' enable has a whole ck2 cycle
+  always_ff @(negedge ck2)
+    load <= phase == 2'd0;
+
+  always_ff @(negedge ck2)
+    if (load) begin
+      held_a <= {q_a, group_a[15:4]};
+      held_b <= {q_b, group_b[15:4]};
+    end
+
   always_ff @(posedge word_clk)
     if (rst) begin
       word_a <= 16'h0;
@@ -42,8 +59,8 @@ module rx4to16 (
       previous_a <= 16'h0;
       previous_b <= 16'h0;
     end else begin
-      word_a <= group_a;
-      word_b <= group_b;
+      word_a <= held_a;
+      word_b <= held_b;
       previous_a <= word_a;
       previous_b <= word_b;
     end

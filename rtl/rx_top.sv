@@ -26,6 +26,7 @@ module rx_top #(
 
   logic word_rst;
   logic cfg_rst;
+  logic [1:0] ck2_phase;
   logic clock_present;
   logic train_toggle;
   logic arm_toggle;
@@ -52,7 +53,7 @@ module rx_top #(
     .ck2_rst(),
     .word_rst(word_rst),
     .cfg_rst(cfg_rst),
-    .phase(),
+    .phase(ck2_phase),
     .clock_present(clock_present)
   );
 
@@ -153,6 +154,7 @@ module rx_top #(
       .ck2(ck2),
       .word_clk(word_clk),
       .rst(word_rst),
+      .phase(ck2_phase),
       .q_a(q_a[4 * p +: 4]),
       .q_b(q_b[4 * p +: 4]),
       .arm(arm),

@@ -8,8 +8,9 @@ CORNERS = ("slow", "fast")
 DIES = ("tx", "rx")
 TIMING_FIGURES = ("setup_slack_ps", "hold_slack_ps", "unclocked_registers", "cells", "area_um2")
 
-# a placed die whose worst setup slack is below this stops before the tree and routing
-STOP_SETUP_PS = -1000.0
+# A placed die whose worst setup slack is below this stops before the tree and routing. The
+# repair after the tree has mended at most about 400 ps (doc/failures.rst).
+STOP_SETUP_PS = -600.0
 
 
 class FlowError(RuntimeError):

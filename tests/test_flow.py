@@ -76,7 +76,7 @@ def test_summary_of_a_stopped_die_has_no_routing_figure(tmp_path):
 
 
 def test_placed_die_within_bar_goes_on(tmp_path):
-    placed = ROUTED.replace("= 29.52", "= -520.00")
+    placed = ROUTED.replace("= 29.52", "= -420.00")
     folder = die_folder(tmp_path, "tx", slow=placed, fast=placed, route=None, stage="placed")
     assert not flow.placed_fails(folder)
 
