@@ -341,11 +341,21 @@ Offset calibration on the typical case
 Word clock net as clock and data
    The word clock came from the top bit of the logic's ck2 divider, so one net was a clock and the divider's count logic read it too. The flow's tree builder then built a clock tree into that count logic. The word clock now has a register of its own in die_clocks, in step with the divider's top bit, whose net drives clock pins only (signoff sim of the logic bench: 33 cases, 0 failures, 0 unknown outputs).
 
+Finishing arithmetic of the reference search
+   The receiver's die placed at −411.53 ps at slow in the clean-clone CI run of commit e071b2c. Its worst path was the reference search's finishing arithmetic, which in one word clock took a comparator's two window edges, weighed them with the positive-code steps, added them and compared the sum with a candidate code's volts (about 2.4 ns at 0.63 V and 100 °C against 2 ns). The repair after the tree mended it in 25 minutes. The edges' volts are now registered in the first of the eight word clocks that each comparator has, and its bits are decided in the other seven, with the same codes and word clocks on both committed training cases (Icarus). With that change alone flow/run outside CI (NUM_CORES 4) placed the receiver at +30.50 ps at slow, and the repair after the tree found no setup violation.
+
+Hold at the word clock's reset synchroniser
+   The word clock's reset synchroniser shifted in ck2_rst, a ck2 register's output, so a ck2 path ended in the word clock domain at the same edge, while the word clock's tree (six buffer levels to 8,933 sinks) reaches its registers far later than ck2's. After the repair after the tree it still missed hold by 228.37 ps in the run above. The word clock starts only once ck2_rst has fallen, so the synchroniser now shifts in a constant low and releases at the same word clock edge as before, with no ck2 path into it. The reset test and the logic bench passed, and training is unchanged.
+
+Deserialiser words against the word clock's tree
+   The word registers took the deserialiser's groups, which shift on every ck2 fall, so the default hold check saw the next change 250 ps after the word clock's edge, less than the word clock tree's lag behind ck2. After the tree 373 endpoints missed hold by up to 236.42 ps, and the repair stopped at −112.57 ps with 2,327 hold buffers (flow/run outside CI, NUM_CORES 6, on commit c24159e without the held words). The groups are now held: registers in each pair take the group on the ck2 fall before the word clock rises and keep it for four ck2 cycles, and rx.sdc moves the hold check from those registers three ck2 cycles later. A first try decoded the held registers' enable from the divider's phase, a half-cycle path to 256 enables, and placed at −242.67 ps at slow. The enable is now a register of its own, set on the ck2 fall before. After the tree 107 endpoints then missed hold, and 155 hold buffers mended all of them (flow/run outside CI on commit c24159e, NUM_CORES 4). Training is unchanged on both committed cases and the logic bench passed.
+
 Receiver logic too large for the flow's time (open)
-   Mapped by the flow, rx_top of eight pairs came to 80,049 cells, against about 20,000 that the flow bench can place, time and route inside its share of CI. The resizing (counts sized to what they count, one finishing datapath a reference search, synchronous resets, training unchanged) brought a direct mapping from 86,298 to 65,803 cells, most of what remains being the four edge trackers a pair of the reference search, which must run side by side to keep training inside 4,096 word clocks. In signoff sim of the flow bench on commit fcd7424 (NUM_CORES 3) the transmitter's die routed with +68.9 ps setup and +1.64 ps hold slack and no violation, while the receiver's die placed at −411.5 ps at the slow corner, its worst path the reference search's finishing arithmetic in the word clock domain (about 2.4 ns at 0.63 V and 100 °C against 2 ns). The repair after its clock tree took 25 minutes to reach +3.1 ps on estimated wires and left −206.6 ps of hold at the word clock's reset synchroniser, where ck2_rst enters the word clock domain and the word clock's tree is much later than ck2's. The bench then reached its 40-minute limit in global routing. The mend is a reference search with less state, which the two-stage reference search of the plan brings, and a pipeline stage on its finishing arithmetic.
+   With the mends above flow/run outside CI routed both dies (NUM_CORES 6, on commit c24159e without the held words, beside other flow runs). The receiver met setup at +31.62 ps and hold at +0.44 ps with no violation, 80,084 cells, in 50 minutes 40 seconds and about 11,200 CPU s for both dies. Its detailed routing alone took 28 minutes and 7,585 CPU s with a peak of 11.4 GB, and pin access ran twice, about 5 minutes in the global routing stage and again in the detailed router. Skipping the stages' own metrics (SKIP_REPORT_METRICS, the bench's figures come from flow/timing.tcl) cut the clock tree stage from 295 to 121 s and placement by about two minutes. With the held words and NUM_CORES 4 the same flow took 70 minutes 25 seconds (detailed routing 41 minutes on three threads) and met setup at +48.93 ps, but missed hold by 11.60 ps at fast, from the register port's cfg_address to the read data register, which the repair after the tree had left at its 10 ps margin on estimated wires. The hold margin of the repair is now 30 ps. The flat receiver is too large to route beside the lanes in CI, so the bench's limit went from 40 to 80 minutes and it is the spec group's longest run.
+   A hierarchy was tried outside CI (one pair's logic as a block, rx_pair, built once and placed eight times by rx_top with the stock flow's BLOCKS). The block routed in about 11.5 minutes on three threads with +27.58 ps setup, +10.04 ps hold and no violation (9,727 cells). The top did not route: its global routing overflowed in the 2 µm channels between the blocks and the die's edge at 8 % usage, and the divider's phase, from a ck2 rise in the top to the held registers' enable in each block on the fall, placed at −211.6 ps at slow across the 260 µm die. Both need a change before the hierarchy can replace the flat flow: a phase register of its own in each block and wider channels.
 
 Layout fault that crashed the placer
-   The first layout fault typed ck2's period as 0.5, as if in nanoseconds, in the picosecond constraints. OpenROAD's global placement crashed on it, which is no catch. The fault now types ck2's period as ck4's (250 ps), which the flow runs through: the faulted run stopped the receiver after placement at −1,422 ps of setup slack. It counts as caught only once the clean run meets flow_setup.
+   The first layout fault typed ck2's period as 0.5, as if in nanoseconds, in the picosecond constraints. OpenROAD's global placement crashed on it, which is no catch. The fault now types ck2's period as ck4's (250 ps). In the clean-clone CI run of commit e071b2c its run stopped the receiver after placement at −1,422 ps, but the clean run did not meet flow_setup then, so it caught nothing. With the mended receiver the stop lies at −600 ps, above which the repair after the tree has been seen to mend about 400 ps, and outside CI (NUM_CORES 3, beside other flow runs) the faulted run on commit c24159e stopped the receiver after placement at −738.66 ps and routed the transmitter at −88.73 ps setup and +1.81 ps hold in 12 minutes 11 seconds.
 
 Model
 -----

@@ -19,7 +19,9 @@ export PLACE_DENSITY ?= 0.60
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 
-export HOLD_SLACK_MARGIN = 10
+# The repair after the tree works on estimated wires, which left the register port's hold 22 ps
+# short once routed and extracted.
+export HOLD_SLACK_MARGIN = 30
 export SETUP_SLACK_MARGIN = 0
 # the worst tenth of the failing endpoints, so that repair of a path it cannot mend ends soon
 export TNS_END_PERCENT = 10
