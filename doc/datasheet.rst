@@ -612,7 +612,7 @@ Plots
 
 .. figure:: routed_logic.png
 
-   Routed logic of the transmitter's die (tx_top), OpenROAD flow, from the flow bench's signoff sim run on commit fcd7424. The receiver's die has not been routed.
+   Routed logic of both dies, the transmitter's (tx_top) on the left and the receiver's (rx_top, eight pairs) on the right, metal 2 to 6, OpenROAD flow, from flow/run outside CI on commit c24159e.
 
 Energy
 ~~~~~~
@@ -699,7 +699,7 @@ The design has the limitations below. Those still open stand in ``signoff/pendin
    * - No layout
      - No analog block is drawn, so every transistor figure is from the schematic with estimated wire loads, and no fault of a layout is tested.
    * - Routed logic
-     - The transmitter's logic routes with positive setup and hold slack and no violation. The receiver's logic of eight pairs (about 80,000 cells after synthesis) places with its reference search's finishing arithmetic 0.4 ns over the 2 ns word clock at the slow corner, and is not routed inside the flow bench's 40 minutes, so the flow rows are unmet and the layout fault can catch nothing yet.
+     - Both dies route with no violation outside CI, with positive setup slack at both corners, and hold slack met on the receiver before its words were held (+0.44 ps at fast). With the held words and the former 10 ps hold margin of the repair, the receiver missed hold by 11.60 ps at fast on the register port, and the margin is now 30 ps. The receiver's logic of eight pairs (about 78,000 placed cells) routes flat in about 50 minutes on six cores, so the flow bench is the longest run of CI's spec group.
    * - One pair simulated
      - The analog tops and the lane bench carry one data pair with its own clock pair. The eight pairs sharing one clock pair exist in the logic and the model only, so the clock receiver's load of eight pairs and the energy of eight pairs are estimates.
    * - Margin at 1e-12

@@ -39,10 +39,10 @@ module rx4to16 (
     group_b <= {q_b, group_b[15:4]};
   end
 
-  // The whole word is held from the ck2 fall before the word clock rises (phase 1) until three
-  // ck2 cycles later, so the word registers may take it late by up to that much; the group
-  // itself changes every ck2 cycle, less than the word clock tree's lag (rx.sdc).
-  // set on the fall before, so that the held registers' enable has a whole ck2 cycle
+  // The whole word is held from the ck2 fall before the word clock rises (phase 1) for four ck2
+  // cycles, so the word registers may take it late by up to three of them (rx.sdc). The group
+  // itself changes every ck2 cycle, sooner than the word clock tree's lag behind ck2. The enable is
+  // set on the fall before, so that it has a whole ck2 cycle.
   always_ff @(negedge ck2)
     load <= phase == 2'd0;
 

@@ -207,19 +207,19 @@ The crossed corners (slow and cold, fast and hot at low supply, passives against
 
 ### Flow
 
-The flow bench (`flow/run`, also `make flow`) takes the RTL of both dies (tx_top and rx_top, eight pairs) through the kit's stock OpenROAD flow for ASAP7 (ORFS) to routed blocks, the two dies side by side. Synthesis maps at the slow corner, and the flow repairs timing at the slow and fast corners together. OpenROAD then times each routed die with extracted parasitics, one corner a session, with a 5 % derate (0.95 early, 1.05 late), and the bench prints the worst slacks of both dies at both corners and the violations left by the detailed router. A die whose placed setup slack is below −1,000 ps stops after placement, with no routing figure, so a badly broken constraint fails the bench in a few minutes.
+The flow bench (`flow/run`, also `make flow`) takes the RTL of both dies (tx_top and rx_top, eight pairs) through the kit's stock OpenROAD flow for ASAP7 (ORFS) to routed blocks, the two dies side by side, the transmitter's on one core and the receiver's on the rest (at most five). Synthesis maps at the slow corner, and the flow repairs timing at the slow and fast corners together, hold with a 30 ps margin. OpenROAD then times each routed die with extracted parasitics, one corner a session, with a 5 % derate (0.95 early, 1.05 late), and the bench prints the worst slacks of both dies at both corners and the violations left by the detailed router. A die whose placed setup slack is below −600 ps stops after placement, with no routing figure, so a badly broken constraint fails the bench in about ten minutes.
 
-In the clean-clone CI run of commit e071b2c the bench reached its 40-minute limit with the receiver's die still in the repair after its clock tree, so it printed no figure and the flow rows stand in `signoff/pending`. Its transmitter's die had routed with the figures of the table below, and its receiver's die had placed at −411.53 ps at slow (flow folder of that run). The receiver's figures below come from `signoff sim signoff/sildual.toml flow --corner typical` on commit fcd7424 with NUM_CORES = 3. The transmitter's die was routed. The receiver's die (eight pairs after the resizing, 80,049 cells from synthesis) was placed at −411.5 ps setup slack at the slow corner, its worst path being the reference search's finishing arithmetic in the word clock domain (about 2.4 ns at 0.63 V and 100 °C against the word clock's 2 ns). The repair after its clock tree took 25 minutes (2,427 s user and 1,125 s system CPU) and brought setup to +3.1 ps on estimated wires, with 1,887 hold buffers, but left a hold miss of −206.6 ps at clocks.word_reset[0], where ck2_rst enters the word clock's reset synchroniser and the receiver's word clock tree is much later than its ck2 tree. The run then reached the bench's 40-minute limit in global routing, so the receiver has no routed figures and the bench gave none.
+The clean-clone CI run of commit e071b2c, whose figures fill the tables above, had no flow figure, because its flow bench ran into its 40-minute limit. The figures below come from flow/run outside CI on the receiver before its words were held (commit c24159e without them, NUM_CORES 6, beside other flow runs), which routed both dies with every flow figure met in 50 minutes 40 seconds and about 11,200 CPU s. The same run on commit c24159e (NUM_CORES 4) met setup at +48.93 / +144.84 ps and routed with no violation, but missed hold at −7.00 / −11.60 ps on the register port's input to its read data register, which the repair after the tree had left at its former 10 ps margin on estimated wires. The margin is now 30 ps. The receiver's die is about 78,000 placed cells, and its detailed routing alone takes about 28 minutes on five threads (7,585 CPU s, 11.4 GB), so the bench is the spec group's longest run and its limit is 80 minutes (flow-ci-time in `signoff/pending`).
 
-| Figure | Limit | TX die, routed | RX die, placed |
+| Figure, routed, outside CI | Limit | TX die | RX die |
 |---|---|---|---|
-| setup slack, slow / fast corner (ps) | ≥ 0 | 68.89 / 148.17 | −411.53 / 147.24 |
-| hold slack, slow / fast corner (ps) | ≥ 0 | 1.64 / 2.87 | 63.54 / 29.07 |
-| violations after detailed routing | 0 | 0 | |
-| cells | | 2,919 | 78,039 |
-| cell area (µm²) | | 467.08 | 9,892.06 |
+| setup slack, slow / fast corner (ps) | ≥ 0 | 68.58 / 148.29 | 31.62 / 151.62 |
+| hold slack, slow / fast corner (ps) | ≥ 0 | 1.65 / 3.05 | 15.19 / 0.44 |
+| violations after detailed routing | 0 | 0 | 0 |
+| cells | | 2,914 | 80,084 |
+| cell area (µm²) | | 466.69 | 10,367.97 |
 
-The faulted run of the layout fault (tests/faults/flow_ck2_period.patch, ck2's period typed as 250 ps in both dies' constraints) took 884 s of wall time in the faults group of that CI run (746 s and 1,256 CPU s alone with NUM_CORES = 2), with the same figures. The receiver's die stopped after placement at −1,422.1 ps, and the transmitter's die was routed at −83.22 ps setup and −65.07 ps hold, so flow_setup and flow_hold missed and flow_routing had no figure. Until the clean run meets flow_setup, the fault is not a catch.
+The layout fault (tests/faults/flow_ck2_period.patch, ck2's period typed as 250 ps in both dies' constraints) stopped the receiver after placement at −738.66 ps and routed the transmitter at −88.73 ps setup and +1.81 ps hold, so flow_setup misses (flow/run outside CI on the faulted copy of commit c24159e, NUM_CORES 3, 12 minutes 11 seconds).
 
 | Clock | Defined on | Period (ps) |
 |---|---|---|
@@ -234,9 +234,9 @@ The faulted run of the layout fault (tests/faults/flow_ck2_period.patch, ck2's p
 
 The interface delays count from the mean arrival of ck2 at the logic's registers, so the serialiser and the deserialiser must receive ck2 with the delay of the logic's clock tree. The host's ports count from the word clock's mean arrival in the same way, and the register port from clk_cfg with 2 ns each side. Every crossing between clk_cfg and the other clocks passes a synchroniser or carries a value that is static while read, so clk_cfg is an asynchronous group of its own.
 
-The word clock has a register of its own in die_clocks, in step with divider[1], so that its net drives clock pins only (the tree builder had built a tree on the divider's count logic). During the flow the port buffer on word_clk is removed before the tree is built, the word clock's inverter is kept whole and sized up, and the word clock's register takes ck2 from the port, ahead of the ck2 tree, so that its own delay overlaps the tree's. Without that the word clock reached its registers about 0.37 ns after ck2 at the slow corner and the words missed the serialiser's load one ck2 cycle later.
+The word clock has a register of its own in die_clocks, in step with divider[1], so that its net drives clock pins only (the tree builder had built a tree on the divider's count logic). During the flow the port buffer on word_clk is removed before the tree is built, the word clock's inverter is kept whole and sized up, and the word clock's register takes ck2 from the port, ahead of the ck2 tree, so that its own delay overlaps the tree's. Without that the word clock reached its registers about 0.37 ns after ck2 at the slow corner and the words missed the serialiser's load one ck2 cycle later. The word clock's tree still reaches the receiver's registers well after ck2's, so nothing in the receiver crosses from ck2 into the word clock at one edge. Its reset synchroniser shifts in a constant once the word clock runs, and the deserialiser's groups are held for four ck2 cycles from the fall before the word clock rises, with rx.sdc moving the hold check from the held registers three ck2 cycles later. The reference search's finishing arithmetic registers each comparator's edge volts one word clock before it decides the code's bits.
 
-![routed logic of the transmitter's die, metal 2 to 6](doc/routed_logic.png)
+![routed logic of both dies, transmitter on the left, metal 2 to 6](doc/routed_logic.png)
 
 ### CPU time
 
