@@ -699,7 +699,7 @@ The design has the limitations below. Those still open stand in ``signoff/pendin
    * - No layout
      - No analog block is drawn, so every transistor figure is from the schematic with estimated wire loads, and no fault of a layout is tested.
    * - Routed logic
-     - Both dies route with no violation outside CI, with positive setup slack at both corners, and hold slack met on the receiver before its words were held (+0.44 ps at fast). With the held words and the former 10 ps hold margin of the repair, the receiver missed hold by 11.60 ps at fast on the register port, and the margin is now 30 ps. The receiver's logic of eight pairs (about 78,000 placed cells) routes flat in about 50 minutes on six cores, so the flow bench is the longest run of CI's spec group.
+     - Both dies route with no violation outside CI, with positive setup slack at both corners, and hold slack met on the receiver before its words were held (+0.44 ps at fast). With the held words and the former 10 ps hold margin of the repair, the receiver missed hold by 11.60 ps at fast on the register port, and with the margin at 30 ps the clean-clone CI run of commit 8cefff6 still missed it by 0.97 ps (flow_hold open). The receiver's logic of eight pairs (about 78,000 placed cells) routes flat in about 50 minutes on six cores, so the flow bench is the longest run of CI's spec group.
    * - One pair simulated
      - The analog tops and the lane bench carry one data pair with its own clock pair. The eight pairs sharing one clock pair exist in the logic and the model only, so the clock receiver's load of eight pairs and the energy of eight pairs are estimates.
    * - Margin at 1e-12

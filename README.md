@@ -209,7 +209,7 @@ The crossed corners (slow and cold, fast and hot at low supply, passives against
 
 The flow bench (`flow/run`, also `make flow`) takes the RTL of both dies (tx_top and rx_top, eight pairs) through the kit's stock OpenROAD flow for ASAP7 (ORFS) to routed blocks, the two dies side by side, the transmitter's on one core and the receiver's on the rest (at most five). Synthesis maps at the slow corner, and the flow repairs timing at the slow and fast corners together, hold with a 30 ps margin. OpenROAD then times each routed die with extracted parasitics, one corner a session, with a 5 % derate (0.95 early, 1.05 late), and the bench prints the worst slacks of both dies at both corners and the violations left by the detailed router. A die whose placed setup slack is below −600 ps stops after placement, with no routing figure, so a badly broken constraint fails the bench in about ten minutes.
 
-The clean-clone CI run of commit e071b2c, whose figures fill the tables above, had no flow figure, because its flow bench ran into its 40-minute limit. The figures below come from flow/run outside CI on the receiver before its words were held (commit c24159e without them, NUM_CORES 6, beside other flow runs), which routed both dies with every flow figure met in 50 minutes 40 seconds and about 11,200 CPU s. The same run on commit c24159e (NUM_CORES 4) met setup at +48.93 / +144.84 ps and routed with no violation, but missed hold at −7.00 / −11.60 ps on the register port's input to its read data register, which the repair after the tree had left at its former 10 ps margin on estimated wires. The margin is now 30 ps. The receiver's die is about 78,000 placed cells, and its detailed routing alone takes about 28 minutes on five threads (7,585 CPU s, 11.4 GB), so the bench is the spec group's longest run and its limit is 80 minutes (flow-ci-time in `signoff/pending`).
+The clean-clone CI run of commit e071b2c, whose figures fill the tables above, had no flow figure, because its flow bench ran into its 40-minute limit. The figures below come from flow/run outside CI on the receiver before its words were held (commit c24159e without them, NUM_CORES 6, beside other flow runs), which routed both dies with every flow figure met in 50 minutes 40 seconds and about 11,200 CPU s. The same run on commit c24159e (NUM_CORES 4) met setup at +48.93 / +144.84 ps and routed with no violation, but missed hold at −7.00 / −11.60 ps on the register port's input to its read data register, which the repair after the tree had left at its former 10 ps margin on estimated wires. The margin is now 30 ps, and in the clean-clone CI run of commit 8cefff6 the bench routed both dies with setup met (+48.93 ps) and no violation, but the same path still missed hold by 0.97 ps at fast (flow_hold in `signoff/pending`). The receiver's die is about 78,000 placed cells, and its detailed routing alone takes about 28 minutes on five threads (7,585 CPU s, 11.4 GB), so the bench is the spec group's longest run and its limit is 80 minutes (flow-ci-time in `signoff/pending`).
 
 | Figure, routed, outside CI | Limit | TX die | RX die |
 |---|---|---|---|
