@@ -29,11 +29,6 @@ set_load 2 [all_outputs]
 # interface delays count from the mean clock arrival at the registers once the tree is built
 source /opt/signoff/sdc.tcl
 
-# The deserialiser's held words change on one ck2 fall in four, the one before the word clock
-# rises (rx4to16), so the next change reaches a word register three ck2 cycles after the one
-# that the default hold check assumes.
-set_multicycle_path 3 -hold -from [get_cells {pair*.deserialiser.held_*}]
-
 # reset: asserted at once, released through each clock's synchroniser
 set_false_path -from [get_ports rst_n]
 

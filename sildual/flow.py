@@ -6,6 +6,8 @@ from pathlib import Path
 
 CORNERS = ("slow", "fast")
 DIES = ("tx", "rx")
+# blocks and the die that places them
+BLOCKS = {"rx_pair": "rx"}
 TIMING_FIGURES = ("setup_slack_ps", "hold_slack_ps", "unclocked_registers", "cells", "area_um2")
 
 # A placed die whose worst setup slack is below this stops before the tree and routing. The
@@ -87,6 +89,14 @@ def die_figures(folder, route_log):
     return figures, False
 
 
+def route_log(out, die):
+    """The detailed router's log; a block's flow runs in the work folder of the die that holds it."""
+    if die in BLOCKS:
+        holder = BLOCKS[die]
+        return out / holder / "logs" / "asap7" / f"{holder}_{die}" / "base" / "5_2_route.log"
+    return out / die / "logs" / "asap7" / die / "base" / "5_2_route.log"
+
+
 def summary(out, dies=DIES):
     """Lines of the bench's figures; route_violations only where every die was routed."""
     lines = []
@@ -94,7 +104,7 @@ def summary(out, dies=DIES):
     routed = True
     for die in dies:
         folder = out / die
-        figures, stopped = die_figures(folder, folder / "logs" / "asap7" / die / "base" / "5_2_route.log")
+        figures, stopped = die_figures(folder, route_log(out, die))
         if stopped:
             routed = False
             lines.append(f"note: {die} stopped after placement, its setup slack {figures['setup_slack_ps']:.2f} ps "

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 BENCH = ROOT / "tests" / "logic"
 MODULES = ["sildual_pkg", "clock_monitor", "die_clocks", "prbs_generator", "prbs_checker", "tx16to4", "rx4to16",
-           "offset_cal", "phase_search", "ref_search", "sequencer", "regs", "tx_top", "rx_top"]
+           "offset_cal", "phase_search", "ref_search", "sequencer", "regs", "tx_top", "rx_pair", "rx_top"]
 COMPARATORS = ("s0", "s1", "u0", "u1", "l0", "l1")
 LIMIT_WORDS = 6000
 TRACE_WORDS = 4

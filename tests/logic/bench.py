@@ -93,7 +93,7 @@ class Bench:
 
     def handles(self):
         rx = self.dut.rx
-        pairs = [rx.pair[p] for p in range(PAIRS)]
+        pairs = [rx.pair[p].pair_logic for p in range(PAIRS)]
         return ([pair.control.state for pair in pairs],
                 [(pair.checker_a.locked, pair.checker_b.locked, pair.checker_a.checking, pair.checker_b.checking)
                  for pair in pairs])

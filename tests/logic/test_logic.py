@@ -177,6 +177,7 @@ def test_train_on_the_synthetic_case(tmp_path, monkeypatch):
 @pytest.mark.parametrize("top, parameters", [
     ("prbs_generator", ""), ("prbs_checker", ""), ("tx16to4", ""), ("rx4to16", ""), ("offset_cal", ""),
     ("phase_search", ""), ("ref_search", ""), ("sequencer", ""), ("regs", ""), ("clock_monitor", ""), ("die_clocks", ""), ("tx_top", ""),
+    ("rx_pair", ""),
     ("rx_top", "-G PAIRS=2"),
 ])
 def test_rtl_synthesises(tmp_path, top, parameters):
