@@ -38,3 +38,27 @@ puts "figure hold_slack_ps = [format %.2f [sta::time_sta_ui [sta::worst_slack_cm
 puts "figure unclocked_registers = [expr {$registers - $clocked}]"
 puts "figure cells = $cells"
 puts "figure area_um2 = [format %.2f $area]"
+
+# word clock against ck2 at each pair's pins, which rx_pair.sdc bounds
+set pair_pins [get_pins -quiet -of_objects [get_cells -quiet -filter "ref_name == rx_pair" *] -filter "name == ck2"]
+if {[llength $pair_pins]} {
+  set early inf
+  set late -inf
+  foreach ck2_pin $pair_pins {
+    set word_pin [get_pins [get_full_name [$ck2_pin instance]]/word_clk]
+    set ck2_times [list]
+    set word_times [list]
+    foreach side {min max} {
+      dict for {key time} [::clock_arrival::edges [lindex [$ck2_pin vertices] 0] rise $side] {
+        if {[lindex $key 0] eq "ck2" && [lindex $key 2] eq "rise"} { lappend ck2_times $time }
+      }
+      dict for {key time} [::clock_arrival::edges [lindex [$word_pin vertices] 0] rise $side] {
+        if {[lindex $key 0] eq "word_clk" && [lindex $key 2] eq "rise"} { lappend word_times $time }
+      }
+    }
+    set early [expr {min($early, [tcl::mathfunc::min {*}$word_times] - [tcl::mathfunc::max {*}$ck2_times])}]
+    set late [expr {max($late, [tcl::mathfunc::max {*}$word_times] - [tcl::mathfunc::min {*}$ck2_times])}]
+  }
+  puts "figure pair_word_offset_early_ps = [format %.2f [sta::time_sta_ui $early]]"
+  puts "figure pair_word_offset_late_ps = [format %.2f [sta::time_sta_ui $late]]"
+}

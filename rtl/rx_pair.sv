@@ -1,6 +1,6 @@
-module rx_pair #(
-  parameter int COUNT_BITS = 4
-) (
+module rx_pair
+  import sildual_pkg::*;
+(
   input  logic                    ck2,
   input  logic                    word_clk,
   input  logic                    word_rst,
@@ -24,10 +24,8 @@ module rx_pair #(
   output logic [15:0]             data_b,
   output logic                    data_valid,
   output logic [31:0]             status,
-  output logic [32*COUNT_BITS-1:0] counts
+  output logic [32*SLOT_COUNT_BITS-1:0] counts
 );
-  import sildual_pkg::*;
-
   logic [15:0] word_a;
   logic [15:0] word_b;
   logic found;
@@ -45,8 +43,8 @@ module rx_pair #(
   logic valid_b;
   logic [15:0] checked_a;
   logic [15:0] checked_b;
-  logic [16*COUNT_BITS-1:0] counts_a;
-  logic [16*COUNT_BITS-1:0] counts_b;
+  logic [16*SLOT_COUNT_BITS-1:0] counts_a;
+  logic [16*SLOT_COUNT_BITS-1:0] counts_b;
   logic cal_start;
   logic cal_done;
   logic pair_cal;
@@ -91,7 +89,7 @@ module rx_pair #(
     .shift(shift)
   );
 
-  prbs_checker #(.COUNT_BITS(COUNT_BITS)) checker_a (
+  prbs_checker #(.COUNT_BITS(SLOT_COUNT_BITS)) checker_a (
     .clk(word_clk),
     .rst(word_rst),
     .word(word_a),
@@ -109,7 +107,7 @@ module rx_pair #(
     .counts(counts_a)
   );
 
-  prbs_checker #(.FOLLOW(1'b1), .COUNT_BITS(COUNT_BITS)) checker_b (
+  prbs_checker #(.FOLLOW(1'b1), .COUNT_BITS(SLOT_COUNT_BITS)) checker_b (
     .clk(word_clk),
     .rst(word_rst),
     .word(word_b),

@@ -22,7 +22,7 @@ module rx_top #(
 );
   import sildual_pkg::*;
 
-  localparam int COUNT_BITS = 4;
+  localparam int COUNT_BITS = SLOT_COUNT_BITS;
 
   logic word_rst;
   logic cfg_rst;
@@ -104,8 +104,9 @@ module rx_top #(
     .timeouts(timeouts)
   );
 
+  // no parameters, because the flow places each pair from a liberty view
   for (genvar p = 0; p < PAIRS; p++) begin : pair
-    rx_pair #(.COUNT_BITS(COUNT_BITS)) pair_logic (
+    rx_pair pair_logic (
       .ck2(ck2),
       .word_clk(word_clk),
       .word_rst(word_rst),

@@ -1,6 +1,7 @@
 package sildual_pkg;
 
   localparam int SLOTS = 16;
+  localparam int SLOT_COUNT_BITS = 4;
 
   // word alignment, A and B halves; every wrong shift of marker or start differs from the marker in 14 bits
   localparam logic [15:0] MARKER_A = 16'hbb44;

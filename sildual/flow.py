@@ -6,6 +6,8 @@ from pathlib import Path
 
 CORNERS = ("slow", "fast")
 DIES = ("tx", "rx")
+# The word clock's arrival after ck2 at each pair's pins that flow/rx_pair.sdc covers
+WORD_OFFSET_PS = (0.0, 300.0)
 # blocks and the die that places them
 BLOCKS = {"rx_pair": "rx"}
 TIMING_FIGURES = ("setup_slack_ps", "hold_slack_ps", "unclocked_registers", "cells", "area_um2")
@@ -65,6 +67,14 @@ def stage_figures(folder, stage):
     for corner, values in figures.items():
         if values["unclocked_registers"] != 0:
             raise FlowError(f"{folder.name} at {corner}: {values['unclocked_registers']:g} registers have no clock")
+    # only the built tree gives the word clock's real offset
+    for corner, values in figures.items() if stage == "routed" else ():
+        for edge in ("early", "late"):
+            name = f"pair_word_offset_{edge}_ps"
+            if name in values and (values[name] < WORD_OFFSET_PS[0] or values[name] > WORD_OFFSET_PS[1]):
+                raise FlowError(f"{folder.name} at {corner}: the word clock reaches a pair {values[name]:.2f} ps "
+                                f"after ck2, outside the {WORD_OFFSET_PS[0]:g} to {WORD_OFFSET_PS[1]:g} ps "
+                                f"that the pair's block was timed for")
     slow = figures["slow"]
     return {"setup_slack_ps": min(values["setup_slack_ps"] for values in figures.values()),
             "hold_slack_ps": min(values["hold_slack_ps"] for values in figures.values()),

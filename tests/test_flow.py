@@ -96,3 +96,16 @@ def test_unclocked_registers_fail(tmp_path):
     die_folder(tmp_path, "tx", fast=ROUTED.replace("unclocked_registers = 0", "unclocked_registers = 12"))
     with pytest.raises(flow.FlowError, match="no clock"):
         flow.summary(tmp_path, ["tx"])
+
+
+def test_word_clock_outside_the_pair_range_fails(tmp_path):
+    inside = ROUTED + "figure pair_word_offset_early_ps = 12.00\nfigure pair_word_offset_late_ps = 140.00\n"
+    outside = ROUTED + "figure pair_word_offset_early_ps = -8.00\nfigure pair_word_offset_late_ps = 90.00\n"
+    assert flow.stage_figures(die_folder(tmp_path, "rx", slow=inside, fast=inside), "routed")["cells"] == 2816
+    with pytest.raises(flow.FlowError, match="outside the 0 to 300 ps"):
+        flow.stage_figures(die_folder(tmp_path / "other", "rx", slow=inside, fast=outside), "routed")
+
+
+def test_block_route_log_is_under_its_holder(tmp_path):
+    assert flow.route_log(tmp_path, "rx_pair") == tmp_path / "rx" / "logs" / "asap7" / "rx_rx_pair" / "base" / "5_2_route.log"
+    assert flow.route_log(tmp_path, "tx") == tmp_path / "tx" / "logs" / "asap7" / "tx" / "base" / "5_2_route.log"
