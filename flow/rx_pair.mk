@@ -4,6 +4,11 @@ export DESIGN_NICKNAME = rx_rx_pair
 include $(dir $(lastword $(MAKEFILE_LIST)))common.mk
 export SDC_FILE = $(abspath $(FLOW_DIR)/rx_pair.sdc)
 
+# a fixed outline, so that the receiver's floorplan can place eight of them (about 43 % of the core)
+export CORE_UTILIZATION =
+export DIE_AREA = 0 0 58.32 58.32
+export CORE_AREA = 2.052 2.16 56.268 56.16
+
 export PDN_TCL = $(FLOW_HOME)/platforms/asap7/openRoad/pdn/BLOCK_grid_strategy.tcl
 
 # M5 carries the block's own grid, and the top's grid runs over it on M6

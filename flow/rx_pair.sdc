@@ -1,8 +1,9 @@
 # times in ps, loads in fF
 
-# clocks
-create_clock -name ck2 -period 500 [get_ports ck2]
-create_clock -name word_clk -period 2000 [get_ports word_clk]
+# clocks; the word clock is ck2 divided by four in the die's die_clocks
+set ck2_period 500
+create_clock -name ck2 -period $ck2_period [get_ports ck2]
+create_clock -name word_clk -period [expr {4 * $ck2_period}] [get_ports word_clk]
 create_clock -name clk_cfg -period 8000 [get_ports clk_cfg]
 
 # The word clock is ck2 divided by four in the top's die_clocks, and it reaches this block's
@@ -40,8 +41,8 @@ set word_inputs [get_ports {word_rst train_request arm_request clear reference_s
 set_input_delay {*}[at_mean_arrival word_clk] -max 300 $word_inputs
 set_input_delay {*}[at_mean_arrival word_clk] -min 0 $word_inputs
 
-# divider phase, from the top's ck2 registers
-set_input_delay {*}[at_mean_arrival ck2] -max 150 [get_ports ck2_phase*]
+# divider phase, from the top's ck2 registers to the block's own on the next ck2 rise
+set_input_delay {*}[at_mean_arrival ck2] -max 300 [get_ports ck2_phase*]
 set_input_delay {*}[at_mean_arrival ck2] -min 0 [get_ports ck2_phase*]
 
 # deserialiser outputs, as in rx.sdc with room for the top's wires

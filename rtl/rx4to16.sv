@@ -21,6 +21,7 @@ module rx4to16 (
   logic [15:0] group_b;
   logic [15:0] held_a;
   logic [15:0] held_b;
+  logic [1:0] late_phase;
   logic load;
   logic [15:0] previous_a;
   logic [15:0] previous_b;
@@ -40,11 +41,15 @@ module rx4to16 (
   end
 
   // The whole word is held from the ck2 fall before the word clock rises (phase 1) for four ck2
-  // cycles, so the word registers may take it late by up to three of them (rx.sdc). The group
-  // itself changes every ck2 cycle, sooner than the word clock tree's lag behind ck2. The enable is
-  // set on the fall before, so that it has a whole ck2 cycle.
+  // cycles, so the word registers may take it late by up to three of them (rx_pair.sdc). The
+  // group itself changes every ck2 cycle, sooner than the word clock tree's lag behind ck2. The
+  // divider's phase is taken a ck2 cycle late, so that it has a whole cycle from the die's
+  // divider to this block, and the enable is set on the fall before, for a whole cycle more.
+  always_ff @(posedge ck2)
+    late_phase <= phase;
+
   always_ff @(negedge ck2)
-    load <= phase == 2'd0;
+    load <= late_phase == 2'd3;
 
   always_ff @(negedge ck2)
     if (load) begin
