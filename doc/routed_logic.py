@@ -8,8 +8,8 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-# ASAP7 GDS layers: M2 to M6, each in a colour of its own
-METALS = [(20, "#d1495b"), (30, "#edae49"), (40, "#00a36c"), (50, "#8d5fd3"), (60, "#30a0c8")]
+# ASAP7 GDS layers: M2 to M7, each in a colour of its own
+METALS = [(20, "#d1495b"), (30, "#edae49"), (40, "#00a36c"), (50, "#8d5fd3"), (60, "#30a0c8"), (70, "#e0e0e0")]
 DIES = ("tx", "rx")
 WIDTH, HEIGHT = 800, 420
 

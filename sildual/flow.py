@@ -14,7 +14,7 @@ TIMING_FIGURES = ("setup_slack_ps", "hold_slack_ps", "unclocked_registers", "cel
 
 # A placed die whose worst setup slack is below this stops before the tree and routing. The
 # repair after the tree has mended at most about 400 ps (doc/failures.rst).
-STOP_SETUP_PS = -600.0
+STOP_SETUP_PS = -450.0
 
 
 class FlowError(RuntimeError):
@@ -112,10 +112,17 @@ def summary(out, dies=DIES):
     lines = []
     worst = {}
     routed = True
+    stopped_blocks = set()
     for die in dies:
         folder = out / die
+        held = [block for block, holder in BLOCKS.items() if holder == die and block in stopped_blocks]
+        if held:
+            routed = False
+            lines.append(f"note: {die} was not built, its block {', '.join(held)} having stopped after placement")
+            continue
         figures, stopped = die_figures(folder, route_log(out, die))
         if stopped:
+            stopped_blocks.add(die)
             routed = False
             lines.append(f"note: {die} stopped after placement, its setup slack {figures['setup_slack_ps']:.2f} ps "
                          f"being below {STOP_SETUP_PS:g} ps")

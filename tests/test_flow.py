@@ -109,3 +109,14 @@ def test_word_clock_outside_the_pair_range_fails(tmp_path):
 def test_block_route_log_is_under_its_holder(tmp_path):
     assert flow.route_log(tmp_path, "rx_pair") == tmp_path / "rx" / "logs" / "asap7" / "rx_rx_pair" / "base" / "5_2_route.log"
     assert flow.route_log(tmp_path, "tx") == tmp_path / "tx" / "logs" / "asap7" / "tx" / "base" / "5_2_route.log"
+
+
+def test_stopped_block_leaves_its_die_unbuilt(tmp_path):
+    placed = ROUTED.replace("= 29.52", "= -900.00")
+    die_folder(tmp_path, "tx")
+    block = die_folder(tmp_path, "rx_pair", slow=placed, fast=placed, route=None, stage="placed")
+    (block / "stopped").touch()
+    lines = flow.summary(tmp_path, ["tx", "rx_pair", "rx"])
+    assert "setup_slack_ps = -900.00" in lines
+    assert any(line.startswith("note: rx was not built") for line in lines)
+    assert not any(line.startswith("route_violations") or line.startswith("rx_cells") for line in lines)
