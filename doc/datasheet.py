@@ -134,8 +134,10 @@ PRINTED = {
     "flow": [
         ("tx_cells", "transmitter logic, cells"),
         ("tx_area_um2", "transmitter logic, cell area (µm²)"),
-        ("rx_cells", "receiver logic, cells"),
-        ("rx_area_um2", "receiver logic, cell area (µm²)"),
+        ("rx_pair_cells", "receiver's pair block, cells (placed eight times)"),
+        ("rx_pair_area_um2", "receiver's pair block, cell area (µm²)"),
+        ("rx_cells", "receiver logic, cells, outside its pair blocks"),
+        ("rx_area_um2", "receiver logic, cell area (µm²), outside its pair blocks"),
     ],
 }
 PRINTED_SOURCES = {"model": "model on schematic pulses", "flow": "routed logic, OpenROAD flow"}

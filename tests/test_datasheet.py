@@ -200,7 +200,8 @@ def test_printed_figures_by_corner(tmp_path):
     typical = "\n".join(f"{name} = {k + 1.5}" for k, name in enumerate(names)) + "\nmodel: a line of words\n"
     slow = "\n".join(f"{name} = {-(k + 2.25)}" for k, name in enumerate(names)) + "\n"
     driver = "".join(f"{entry[0]} = 1.25\n" for entry in datasheet.PRINTED["driver"]).replace("cm_v = 1.25", "cm_v = 2.89000E-01")
-    flow = "tx_cells = 2000\ntx_area_um2 = 310.5\nrx_cells = 17000\nrx_area_um2 = 2400.25\n"
+    flow = ("tx_cells = 2000\ntx_area_um2 = 310.5\nrx_pair_cells = 9000\nrx_pair_area_um2 = 1200.5\n"
+            "rx_cells = 17000\nrx_area_um2 = 2400.25\n")
     lines = printed(run_folder(tmp_path, {("model", "typical"): typical, ("model", "slow"): slow,
                                           ("flow", "typical"): flow,
                                           ("driver", "fast"): driver}))
