@@ -151,7 +151,7 @@ The analog tops are ``circuits/tx.sp`` (subcircuit ``tx``) and ``circuits/rx.sp`
 Logic tops
 ~~~~~~~~~~
 
-The logic tops are ``rtl/tx_top.sv`` and ``rtl/rx_top.sv``, with the parameter PAIRS = 8. Each runs on the 2 GHz ck2 of its die and divides it by four into a 500 MHz word clock of 16 symbols. Register access runs on clk_cfg, nominally 125 MHz and at least 62.5 MHz for the clock monitor. A read returns its data on cfg_read_data one clk_cfg cycle after the address. Widths below are for eight pairs, and pair p takes the slice ``[n*p +: n]`` of a bus of n bits a pair.
+The logic tops are ``rtl/tx_top.sv`` and ``rtl/rx_top.sv``, with the parameter PAIRS = 8; rx_top holds the register block, the die's clocks and one ``rtl/rx_pair.sv`` a pair. Each runs on the 2 GHz ck2 of its die and divides it by four into a 500 MHz word clock of 16 symbols. Register access runs on clk_cfg, nominally 125 MHz and at least 62.5 MHz for the clock monitor. A read returns its data on cfg_read_data one clk_cfg cycle after the address. Widths below are for eight pairs, and pair p takes the slice ``[n*p +: n]`` of a bus of n bits a pair.
 
 .. list-table:: tx_top
    :header-rows: 1

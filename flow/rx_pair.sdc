@@ -50,11 +50,12 @@ set_input_delay {*}[at_mean_arrival ck2] -max 40 [get_ports {q_a* q_b*}]
 set_input_delay {*}[at_mean_arrival ck2] -min 10.7 [get_ports {q_a* q_b*}]
 
 # register block on clk_cfg
-set cfg_inputs [get_ports {cfg_rst timeouts* train_written}]
+set cfg_inputs [get_ports {cfg_rst timeouts* train_written count_select*}]
 set_input_delay -clock clk_cfg -max 2000 $cfg_inputs
 set_input_delay -clock clk_cfg -min 0 $cfg_inputs
-set_output_delay -clock clk_cfg -max 2000 [get_ports {status* counts*}]
-set_output_delay -clock clk_cfg -min 0 [get_ports {status* counts*}]
+set cfg_outputs [get_ports -filter "direction == output" {status* count*}]
+set_output_delay -clock clk_cfg -max 2000 $cfg_outputs
+set_output_delay -clock clk_cfg -min 0 $cfg_outputs
 
 # mission data and comparator controls, with room for the top's wires to its ports
 set_output_delay {*}[at_mean_arrival word_clk] -max 700 [get_ports {data_a* data_b* data_valid}]

@@ -11,7 +11,8 @@ module regs #(
   input  logic                  clock_present,
   input  logic [32*PAIRS-1:0]   pair_status,
   input  logic [42*PAIRS-1:0]   trims,
-  input  logic [32*COUNT_BITS*PAIRS-1:0] counts,
+  input  logic [COUNT_BITS*PAIRS-1:0] counts,
+  output logic [4:0]            count_select,
   output logic                  train_toggle,
   output logic                  arm_toggle,
   output logic                  clear_toggle,
@@ -84,7 +85,9 @@ module regs #(
   assign status_word = pair_status[32 * pair +: 32];
   assign trim_su = trims[42 * pair +: 28];
   assign trim_l = trims[42 * pair + 28 +: 14];
-  assign count = counts[COUNT_BITS * address[7:0] +: COUNT_BITS];
+  // each pair gives the count of the bit and slot in address[4:0]
+  assign count_select = address[4:0];
+  assign count = counts[COUNT_BITS * address[7:5] +: COUNT_BITS];
 
   always_comb begin
     selected = 32'h0;

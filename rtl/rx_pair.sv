@@ -15,6 +15,7 @@ module rx_pair
   input  logic                    train_written,
   input  logic [4:0]              reference_setting,
   input  logic [71:0]             timeouts,
+  input  logic [4:0]              count_select,
   output logic                    cal,
   output logic [1:0]              mode,
   output logic [4:0]              reference,
@@ -24,7 +25,7 @@ module rx_pair
   output logic [15:0]             data_b,
   output logic                    data_valid,
   output logic [31:0]             status,
-  output logic [32*SLOT_COUNT_BITS-1:0] counts
+  output logic [SLOT_COUNT_BITS-1:0] count
 );
   logic [15:0] word_a;
   logic [15:0] word_b;
@@ -45,6 +46,7 @@ module rx_pair
   logic [15:0] checked_b;
   logic [16*SLOT_COUNT_BITS-1:0] counts_a;
   logic [16*SLOT_COUNT_BITS-1:0] counts_b;
+  logic [32*SLOT_COUNT_BITS-1:0] counts;
   logic cal_start;
   logic cal_done;
   logic pair_cal;
@@ -230,5 +232,8 @@ module rx_pair
 
   assign status = {phase_flag, pair_phase, pair_reference, shift, aligned, found, flagged,
                                        fail, search_valid, retried, timed_out, locked_a && locked_b, state};
+
+  // the count that the register port reads, bit and slot chosen by its address
   assign counts = {counts_b, counts_a};
+  assign count = counts[SLOT_COUNT_BITS * count_select +: SLOT_COUNT_BITS];
 endmodule

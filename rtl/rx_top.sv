@@ -43,7 +43,8 @@ module rx_top #(
   logic [4:0] cfg_reference;
   logic [71:0] timeouts;
   logic [32*PAIRS-1:0] pair_status;
-  logic [32*COUNT_BITS*PAIRS-1:0] counts;
+  logic [COUNT_BITS*PAIRS-1:0] counts;
+  logic [4:0] count_select;
 
   die_clocks clocks (
     .ck2(ck2),
@@ -97,6 +98,7 @@ module rx_top #(
     .pair_status(pair_status),
     .trims(trim),
     .counts(counts),
+    .count_select(count_select),
     .train_toggle(train_toggle),
     .arm_toggle(arm_toggle),
     .clear_toggle(clear_toggle),
@@ -121,6 +123,7 @@ module rx_top #(
       .train_written(train_written),
       .reference_setting(reference_sync[1]),
       .timeouts(timeouts),
+      .count_select(count_select),
       .cal(cal[p]),
       .mode(mode[2 * p +: 2]),
       .reference(reference[5 * p +: 5]),
@@ -130,7 +133,7 @@ module rx_top #(
       .data_b(data_b[16 * p +: 16]),
       .data_valid(data_valid[p]),
       .status(pair_status[32 * p +: 32]),
-      .counts(counts[32 * COUNT_BITS * p +: 32 * COUNT_BITS])
+      .count(counts[COUNT_BITS * p +: COUNT_BITS])
     );
   end
 

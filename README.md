@@ -315,8 +315,8 @@ The project needs the `signoff` command, which is installed on the machine and i
 | circuits/ | one hand-written subcircuit a leaf, and the levels tx, rx and comparator that only wire leaves |
 | channel/ | the package channel model, its generator and its netlist (generated) |
 | benches/ | block benches (ngspice decks) |
-| flow/ | the stock ORFS flow's configuration for each die (tx.mk, rx.mk and common.mk), their constraints (tx.sdc, rx.sdc), the scripts that the flow runs around the clock tree, the timing script of the placed and routed dies, and `flow/run`, which runs both dies and prints the flow bench's figures |
-| rtl/ | the logic of eight pairs, one SystemVerilog module a file (TX die top tx_top, RX die top rx_top) |
+| flow/ | the stock ORFS flow's configuration for each die and the receiver's pair block (tx.mk, rx.mk, rx_pair.mk and common.mk), their constraints (tx.sdc, rx.sdc, rx_pair.sdc), the placement of the pair blocks (rx_pairs.tcl), the scripts that the flow runs around the clock tree, the timing script of the placed and routed dies, and `flow/run`, which runs both dies and prints the flow bench's figures |
+| rtl/ | the logic of eight pairs, one SystemVerilog module a file (TX die top tx_top, RX die top rx_top, one receiver pair's logic rx_pair) |
 | sildual/ | the command benches (lane, model, mismatch, logic), the model's equations (model.py), its transistor decks (pulses.py), the transmitter's bench stimulus that the lane and the pulse decks share (transmitter.py), the ngspice runner that lets benches of one run share their common decks (spice.py), the comparator mismatch and characterisation (offsets.py, comparators.py), the training run of the RTL (train.py), the crossed-corner and wire-load sweeps (crossings.py, wireloads.py), the sampling-phase trim's table (phasetrim.py), the flow bench's figures from OpenROAD's reports (flow.py), the transmitter's die at another corner and its lane runs (dies.py, crossed.py) and the measurement code (measure.py) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests; logic/ holds the cocotb bench and the Icarus reset test, cases/ inputs the project wrote, faults/ the planted faults |
