@@ -612,7 +612,7 @@ Plots
 
 .. figure:: routed_logic.png
 
-   Routed logic of both dies, the transmitter's (tx_top) on the left and the receiver's (rx_top, eight pairs) on the right, metal 2 to 6, OpenROAD flow, from flow/run outside CI on commit c24159e.
+   Routed logic of both dies, the transmitter's (tx_top) on the left and the receiver's (rx_top, eight pair blocks in two rows with the die's own logic between them) on the right, metal 2 to 7, OpenROAD flow, from the flow bench of the clean-clone CI run of commit 392ec49.
 
 Energy
 ~~~~~~
@@ -699,7 +699,7 @@ The design has the limitations below. Those still open stand in ``signoff/pendin
    * - No layout
      - No analog block is drawn, so every transistor figure is from the schematic with estimated wire loads, and no fault of a layout is tested.
    * - Routed logic
-     - Both dies route with no violation outside CI, with positive setup slack at both corners, and hold slack met on the receiver before its words were held (+0.44 ps at fast). With the held words and the former 10 ps hold margin of the repair, the receiver missed hold by 11.60 ps at fast on the register port, and with the margin at 30 ps the clean-clone CI run of commit 8cefff6 still missed it by 0.97 ps (flow_hold open). The receiver's logic of eight pairs (about 78,000 placed cells) routes flat in about 50 minutes on six cores, so the flow bench is the longest run of CI's spec group.
+     - Both dies route with no violation and every flow row met at the slow and fast corners. The receiver's die routes as a hierarchy, so its timing across the pair blocks' pins comes from the blocks' timing abstracts and not from one flat extraction, and each block is timed for a word clock 0 to 300 ps after ck2 at its pins, which the flow bench checks on the routed die (42.63 to 146.96 ps). No LVS of the routed logic was run, because the flow's make lvs fails as installed.
    * - One pair simulated
      - The analog tops and the lane bench carry one data pair with its own clock pair. The eight pairs sharing one clock pair exist in the logic and the model only, so the clock receiver's load of eight pairs and the energy of eight pairs are estimates.
    * - Margin at 1e-12

@@ -352,13 +352,13 @@ Deserialiser words against the word clock's tree
 
 Receiver logic too large for the flow's time
    With the mends above flow/run outside CI routed both dies (NUM_CORES 6, on commit c24159e without the held words, beside other flow runs). The receiver met setup at +31.62 ps and hold at +0.44 ps with no violation, 80,084 cells, in 50 minutes 40 seconds and about 11,200 CPU s for both dies. Its detailed routing alone took 28 minutes and 7,585 CPU s with a peak of 11.4 GB, and pin access ran twice, about 5 minutes in the global routing stage and again in the detailed router. Skipping the stages' own metrics (SKIP_REPORT_METRICS, the bench's figures come from flow/timing.tcl) cut the clock tree stage from 295 to 121 s and placement by about two minutes. With the held words and NUM_CORES 4 the same flow took 70 minutes 25 seconds (detailed routing 41 minutes on three threads) and met setup at +48.93 ps, but missed hold by 11.60 ps at fast, from the register port's cfg_address to the read data register, which the repair after the tree had left at its 10 ps margin on estimated wires. The hold margin of the repair is now 30 ps. The flat receiver is too large to route beside the lanes in CI, so the bench's limit went from 40 to 80 minutes and it is the spec group's longest run.
-   A first hierarchy (one pair's logic as a block, rx_pair, built once and placed eight times by rx_top with the stock flow's BLOCKS) routed the block in about 11.5 minutes on three threads with +27.58 ps setup, +10.04 ps hold and no violation (9,727 cells), but not the top: the floorplan from CORE_UTILIZATION counted the blocks' area and made a die of 260 µm with the blocks stacked in two columns, whose 4 µm channels and die edge overflowed in global routing, and the divider's phase, from a ck2 rise in the top to the held registers' enable in each block on the fall, placed at −211.6 ps at slow across it. Mend: the block has a fixed 58.32 µm outline, the top a fixed 278.64 × 155.52 µm die with the eight blocks in two rows of four, 10.8 µm channels between them and a 25.92 µm band between the rows for the top's own logic (flow/rx_pairs.tcl), and each block takes the divider's phase into a ck2 register of its own, so that the path from the top has a whole ck2 cycle and the enable follows a cycle later (same codes, flags and word clocks on both committed training cases in Icarus; logic bench 33 cases, 0 failures). flow/run outside CI (NUM_CORES 6, nothing else running) then routed both dies with every flow figure met in 22 minutes 16 seconds and 4,853 CPU s, against about 50 minutes and 11,200 CPU s flat: the block in about 7 minutes (detailed routing 3:25, 859 CPU s), the top in about 12 (5,593 cells, detailed routing 8:16, 2,067 CPU s, peak 5.2 GB), the transmitter beside them on one core in about 8.5. The register port's hold, which the flat die missed, was met at +28.96 ps at fast. The bench's limit is now 45 minutes.
+   A first hierarchy (one pair's logic as a block, rx_pair, built once and placed eight times by rx_top with the stock flow's BLOCKS) routed the block in about 11.5 minutes on three threads with +27.58 ps setup, +10.04 ps hold and no violation (9,727 cells), but not the top: the floorplan from CORE_UTILIZATION counted the blocks' area and made a die of 260 µm with the blocks stacked in two columns, whose 4 µm channels and die edge overflowed in global routing, and the divider's phase, from a ck2 rise in the top to the held registers' enable in each block on the fall, placed at −211.6 ps at slow across it. Mend: the block has a fixed 58.32 µm outline, the top a fixed 278.64 × 155.52 µm die with the eight blocks in two rows of four, 10.8 µm channels between them and a 25.92 µm band between the rows for the top's own logic (flow/rx_pairs.tcl), and each block takes the divider's phase into a ck2 register of its own, so that the path from the top has a whole ck2 cycle and the enable follows a cycle later (same codes, flags and word clocks on both committed training cases in Icarus; logic bench 33 cases, 0 failures). flow/run outside CI (NUM_CORES 6, nothing else running) then routed both dies with every flow figure met in 22 minutes 16 seconds and 4,853 CPU s, against about 50 minutes and 11,200 CPU s flat: the block in about 7 minutes (detailed routing 3:25, 859 CPU s), the top in about 12 (5,593 cells, detailed routing 8:16, 2,067 CPU s, peak 5.2 GB), the transmitter beside them on one core in about 8.5. The register port's hold, which the flat die missed, was met at +28.96 ps at fast. The bench's limit is now 45 minutes. In the clean-clone CI run of commit bc8120f, beside the lanes (and, from its 22nd minute, a flow run and a logic bench outside it at lower priority), the bench took 2,282 s and 5,161 CPU s, and the top's global routes came to 189,205 µm, most of them the 128 count wires of each pair to the register block. Each pair block now gives the register port the one count that its address selects (4 wires a pair and a 5-bit select shared by all), which took the top from 5,593 to 3,564 cells, its global routes to 159,815 µm and its detailed routing from 2,067 to 1,845 CPU s outside CI, with the same figures met; read cycles and logic cases are unchanged. In the clean-clone CI run of commit 392ec49 the bench then took 2,026 s and 4,691 CPU s, and the lanes beside it 2,340 to 2,465 s.
 
 Receiver's die on one core in signoff runs
    flow/run took its core count from nproc, which obeys OMP_NUM_THREADS, and signoff runs every bench with OMP_NUM_THREADS set to 1. In every signoff run the flow therefore had two cores, one a die, whatever its cap, while the runs outside CI set NUM_CORES. The first clean-clone CI run of commit c8cffa8 showed it: after 28 minutes the receiver's global routing ran on one thread with the machine otherwise idle, and that run was stopped. flow/run now asks nproc without that setting.
 
 Layout fault that crashed the placer
-   The first layout fault typed ck2's period as 0.5, as if in nanoseconds, in the picosecond constraints. OpenROAD's global placement crashed on it, which is no catch. The fault now types ck2's period as ck4's (250 ps). In the clean-clone CI run of commit e071b2c its run stopped the receiver after placement at −1,422 ps, but the clean run did not meet flow_setup then, so it caught nothing. With the mended receiver the stop lies at −600 ps, above which the repair after the tree has been seen to mend about 400 ps, and outside CI (NUM_CORES 3, beside other flow runs) the faulted run on commit c24159e stopped the receiver after placement at −738.66 ps and routed the transmitter at −88.73 ps setup and +1.81 ps hold in 12 minutes 11 seconds. With the hierarchy the fault also types the pair block's ck2 period, from which its word clock's period follows. Outside CI the faulted block then placed at −596.14 ps at slow (−81.52 at fast), just above that stop, so the run went on through the block's tree and routing. The repair after the tree has mended at most about 400 ps, so the stop now lies at −450 ps, which the clean block (+74.25 ps placed at slow) and top (+17.19 ps) are far above.
+   The first layout fault typed ck2's period as 0.5, as if in nanoseconds, in the picosecond constraints. OpenROAD's global placement crashed on it, which is no catch. The fault now types ck2's period as ck4's (250 ps). In the clean-clone CI run of commit e071b2c its run stopped the receiver after placement at −1,422 ps, but the clean run did not meet flow_setup then, so it caught nothing. With the mended receiver the stop lies at −600 ps, above which the repair after the tree has been seen to mend about 400 ps, and outside CI (NUM_CORES 3, beside other flow runs) the faulted run on commit c24159e stopped the receiver after placement at −738.66 ps and routed the transmitter at −88.73 ps setup and +1.81 ps hold in 12 minutes 11 seconds. With the hierarchy the fault also types the pair block's ck2 period, from which its word clock's period follows. Outside CI the faulted block then placed at −596.14 ps at slow (−81.52 at fast), just above that stop, so the run went on through the block's tree and routing. The repair after the tree has mended at most about 400 ps, so the stop now lies at −450 ps, which the clean block (+74.25 ps placed at slow) and top (+17.19 ps) are far above. In that CI run the faulted run stopped the pair block at −596.14 ps, but the transmitter's whole flow on one core made it the faults group's longest run (759 s against 652 s for preamp_trim_sign), so the transmitter now takes a third of the cores (three of eight), which took its flow from about 8.5 to 5 minutes outside CI; in the clean-clone CI run of commit 392ec49 the fault took 610 s, stopping the block at −629.93 ps, and preamp_trim_sign 736 s.
 
 Model
 -----
