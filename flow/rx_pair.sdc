@@ -1,6 +1,6 @@
 # times in ps, loads in fF
 
-# clocks; the word clock is ck2 divided by four in the die's die_clocks
+# clocks
 set ck2_period 500
 create_clock -name ck2 -period $ck2_period [get_ports ck2]
 create_clock -name word_clk -period [expr {4 * $ck2_period}] [get_ports word_clk]
