@@ -3,7 +3,7 @@ CONFIG := signoff/sildual.toml
 CORNER ?= typical
 STAMP := build/.deps
 
-.PHONY: lane test signoff channel bench crossings crossed wireloads wireloads-doc datasheet logic cases plots flow routed-plot deps clean
+.PHONY: lane test signoff channel bench crossings crossed wireloads wireloads-doc datasheet logic cases seeds plots flow routed-plot deps clean
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -54,6 +54,12 @@ routed-plot:
 cases: $(STAMP)
 	$(PYTHON) tests/cases/make_training_synthetic.py
 	SILDUAL_TRAINING_CASE=$(CURDIR)/tests/cases/training_typical.json signoff sim $(CONFIG) model --corner typical --out build/signoff/model-typical
+
+# noise seeds 1 to 8 of the behavioural lane on the model's case of each corner, into doc/training_seeds.csv;
+# CASES names a folder of training_CORNER.json or three case files, and SEEDS_RUN how they were made; without
+# CASES the model bench runs at each corner first
+seeds: $(STAMP)
+	$(PYTHON) -m sildual.seeds $(CASES) --jobs $(JOBS) $(if $(SEEDS_RUN),--run "$(SEEDS_RUN)")
 
 # the margin scan reads the pulses of the model run that the cases target leaves
 plots: $(STAMP)

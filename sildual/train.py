@@ -13,6 +13,8 @@ MODULES = ["sildual_pkg", "clock_monitor", "die_clocks", "prbs_generator", "prbs
            "offset_cal", "phase_search", "ref_search", "sequencer", "regs", "tx_top", "rx_pair", "rx_top"]
 COMPARATORS = ("s0", "s1", "u0", "u1", "l0", "l1")
 LIMIT_WORDS = 6000
+# the behavioural lane's noise draw, fixed for the benches
+NOISE_SEED = 7
 TRACE_WORDS = 4
 POLL_WORDS = 16
 
@@ -81,8 +83,11 @@ def read_result(path):
     return result
 
 
-def train(case: dict, folder: Path) -> dict:
-    """Runs the RTL of eight pairs on a training case, from reset to mission, in Icarus around the lane model."""
+def train(case: dict, folder: Path, seed: int = NOISE_SEED) -> dict:
+    """Runs the RTL of eight pairs on a training case, from reset to mission, in Icarus around the lane model,
+    whose comparator noise is drawn from seed."""
+    if isinstance(seed, bool) or not isinstance(seed, int):
+        raise TrainingError(f"noise seed {seed!r} is not a whole number")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     case_path = folder / "training_case.json"
@@ -95,7 +100,8 @@ def train(case: dict, folder: Path) -> dict:
     build_folder = folder / "logic_build"
     runner = build(build_folder)
     run_tests(runner, "sildual.train", build_folder, folder, results_xml, testcase="training_run",
-              extra_env={"SILDUAL_CASE": str(case_path), "SILDUAL_RESULT": str(result_path)},
+              extra_env={"SILDUAL_CASE": str(case_path), "SILDUAL_RESULT": str(result_path),
+                         "SILDUAL_NOISE_SEED": str(seed)},
               log_file=folder / "training.log")
     failed = failed_tests(results_xml)
     if failed:
@@ -108,7 +114,7 @@ async def training_run(dut):
     import bench as logic_bench
 
     case = logic_bench.load_case(os.environ["SILDUAL_CASE"])
-    bench = logic_bench.Bench(dut, case)
+    bench = logic_bench.Bench(dut, case, seed=int(os.environ["SILDUAL_NOISE_SEED"]))
     await bench.start()
     cocotb.start_soon(bench.release_tx())
     await bench.release_rx()
@@ -132,5 +138,6 @@ async def training_run(dut):
             "state": fields["state"],
         })
     words = bench.mission_words() if status["mission"] == 0xFF else None
-    result = {"word_clocks": words, "pairs": pairs, "trace": trace, "violations": bench.violations}
+    result = {"word_clocks": words, "pairs": pairs, "trace": trace, "violations": bench.violations,
+              "noise_seed": int(os.environ["SILDUAL_NOISE_SEED"])}
     Path(os.environ["SILDUAL_RESULT"]).write_text(json.dumps(result))
