@@ -113,8 +113,15 @@ def eye_height(pulses, instant, decision):
     return bottom - top
 
 
-def half_eye_margin(pulses, instant, decision, threshold):
-    bottom, top = eye_bounds(pulses, instant, decision)
+def narrowed(bounds, lost):
+    """The smaller of the line's eye and the latch's: the upper eye's bottom and the lower eye's top moved in by
+    what the latch loses against the line on each side, never out."""
+    bottom, top = bounds
+    return bottom + min(0.0, lost[0]), top + max(0.0, lost[1])
+
+
+def half_eye_margin(pulses, instant, decision, threshold, lost=(0.0, 0.0)):
+    bottom, top = narrowed(eye_bounds(pulses, instant, decision), lost)
     return min(bottom - threshold, threshold - top)
 
 

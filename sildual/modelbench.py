@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sildual import comparators, measure, model, phasetrim, pulses, train
+from sildual import comparators, decision, measure, model, phasetrim, pulses, train
 
 SEEDS = list(range(1, 9))
 BER = 1e-12
@@ -77,21 +77,24 @@ def cal_word_clocks(training):
     return train.LIMIT_WORDS if words is None else words
 
 
-def margins(found, instants_by_pair, levels_by_pair, noise_v, jitter_s):
+def margins(found, instants_by_pair, levels_by_pair, noise_v, jitter_s, shrink=None):
     """Half-eye margin of each comparator at its own threshold and its own pair's sampling instants, and its
-    margin at the error rate, with the noise of its own kind of comparator."""
+    margin at the error rate, with the noise of its own kind of comparator. shrink gives, for each decision, what
+    the latch loses against the line on the upper eye's bottom and the lower eye's top (decision.eyes)."""
     rows = []
     for seed, trips in levels_by_pair.items():
         for phase, instant in enumerate(instants_by_pair[seed]):
             for decision in ("sign", "d1", "d2"):
                 name = model.comparator_of(decision, phase)
-                bottom, top = model.eye_bounds(found, instant, decision)
-                half = model.half_eye_margin(found, instant, decision, trips[name])
+                lost = (shrink or {}).get(decision, (0.0, 0.0))
+                bottom, top = model.narrowed(model.eye_bounds(found, instant, decision), lost)
+                half = model.half_eye_margin(found, instant, decision, trips[name], lost)
                 slope = max(abs(model.slope(found, decision, instant, side)) for side in ("upper", "lower"))
                 sigma = model.total_sigma(noise_v[decision], jitter_s, slope)
                 rows.append({"seed": seed, "comparator": name, "decision": decision, "instant": instant,
                              "half_eye": half, "centre": 0.5 * (bottom + top), "threshold": trips[name],
-                             "sigma": sigma, "slope": slope, "margin": model.margin_at_ber(half, sigma, BER)})
+                             "shrink": lost, "sigma": sigma, "slope": slope,
+                             "margin": model.margin_at_ber(half, sigma, BER)})
     return rows
 
 
@@ -107,6 +110,7 @@ def voltage_budget(found, instant, decision, row):
         "levels": 0.5 * (min(levels[s] for s in upper) - max(levels[s] for s in lower)),
         "isi": -0.5 * ((high - crosstalk) - (low + crosstalk)),
         "crosstalk": -crosstalk,
+        "decision": 0.5 * (row["shrink"][0] - row["shrink"][1]),
         "threshold": -abs(row["threshold"] - row["centre"]),
         "noise": -q * row["sigma"],
     }
@@ -173,12 +177,40 @@ def timing_budget(widths, jitter_s, residual_ui, step_ps):
             "timing_jitter_ui": jitter, "timing_training_ui": training}
 
 
-def figures(found, noise, tables, training, sampling):
+def noise_of(noise):
+    return {"sign": noise["noise_sign_v"], "d1": noise["noise_magnitude_v"], "d2": noise["noise_magnitude_v"]}
+
+
+def decision_point(found, noise, tables, training, sampling):
+    """The sampling instant and reference code of the pair whose magnitude margin on the line is the least,
+    where the decision eye is taken."""
+    by_pair = {seed: thresholds(tables[seed], result) for seed, result in zip(sorted(tables), training["pairs"])}
+    rows = margins(found, sampling["instants"], by_pair, noise_of(noise), noise["jitter_s"])
+    worst = min((row for row in rows if row["decision"] != "sign"), key=lambda row: row["margin"])
+    result = dict(zip(sorted(tables), training["pairs"]))[worst["seed"]]
+    return worst["seed"], worst["instant"], result.get("ref_code", REFERENCE_CODE)
+
+
+def decision_figures(decided, centre):
+    eyes = decided["eyes"]
+    signal = decided["signal"]["comparators"]
+    return {
+        "decision_instant_ps": 1e12 * (decided["instant"] - centre),
+        **{f"{kind}_{name}_eye_mv": 1e3 * eyes[name][f"{kind}_eye"] for name in ("sign", "d1", "d2")
+           for kind in ("line", "decision")},
+        "decision_preamp_delay_ps": 1e12 * max(c["preamp_delay"] for c in signal),
+        "decision_preamp_gain": min(c["gain"] for c in signal),
+        "decision_wrong": sum(eyes[name]["latch"] != (1, 0) for name in eyes),
+        "decision_cpu_s": decided["cpu_s"],
+    }
+
+
+def figures(found, noise, tables, training, sampling, decided=None):
     by_pair = {}
     for seed, result in zip(sorted(tables), training["pairs"]):
         by_pair[seed] = thresholds(tables[seed], result)
-    noise_by_decision = {"sign": noise["noise_sign_v"], "d1": noise["noise_magnitude_v"], "d2": noise["noise_magnitude_v"]}
-    rows = margins(found, sampling["instants"], by_pair, noise_by_decision, noise["jitter_s"])
+    shrink = {name: eye["shrink"] for name, eye in decided["eyes"].items()} if decided else None
+    rows = margins(found, sampling["instants"], by_pair, noise_of(noise), noise["jitter_s"], shrink)
     magnitude = [row for row in rows if row["decision"] != "sign"]
     worst = min(magnitude, key=lambda row: row["margin"])
     worst_sign = min((row for row in rows if row["decision"] == "sign"), key=lambda row: row["margin"])
@@ -211,6 +243,7 @@ def figures(found, noise, tables, training, sampling):
         "budget_levels_mv": 1e3 * budget["levels"],
         "budget_isi_mv": 1e3 * budget["isi"],
         "budget_crosstalk_mv": 1e3 * budget["crosstalk"],
+        "budget_decision_mv": 1e3 * budget["decision"],
         "budget_threshold_mv": 1e3 * budget["threshold"],
         "budget_noise_jitter_mv": 1e3 * budget["noise"],
         "budget_worst_seed": worst["seed"],
@@ -221,6 +254,7 @@ def figures(found, noise, tables, training, sampling):
         "level_p3_mv": 1e3 * found["levels_v"]["+3"],
         "level_p1_mv": 1e3 * found["levels_v"]["+1"],
         "level_m1_mv": 1e3 * found["levels_v"]["-1"],
+        **(decision_figures(decided, sampling["centre"]) if decided else {}),
     }
 
 
@@ -260,8 +294,11 @@ def prepare(env, folder, skew_ps=0.0):
     if len(training.get("pairs", [])) != len(SEEDS):
         raise measure.MeasureError(f"model: training returned {len(training.get('pairs', []))} pairs, not {len(SEEDS)}")
     sampling = trained_sampling(found, tables, training, centre, trim_ps, skew_ps, search["SIGN_STEP"])
+    # the decision eye needs the kept instant, so its deck follows the training
+    seed, instant, code = decision_point(found, noise, tables, training, sampling)
+    decided = decision.run(env, folder / "decision", found, instant, code) | {"seed": seed, "reference_code": code}
     return {"case": case, "training": training, "pulses": found, "search": search, "sampling": sampling,
-            "figures": figures(found, noise, tables, training, sampling)}
+            "decided": decided, "figures": figures(found, noise, tables, training, sampling, decided)}
 
 
 def main(argv=None):
@@ -299,6 +336,18 @@ def main(argv=None):
         for side in ("upper", "lower"):
             pattern, _ = model.worst_pattern(found, instant, decision, side)
             print(f"model: worst {side} side of {decision}, earliest symbol first: {' '.join(f'{s:+d}' for s in pattern)}")
+    decided = done["decided"]
+    print(f"model: decision eye at {1e12 * (decided['instant'] - sampling['centre']):+.1f} ps from the magnitude "
+          f"eye's centre (seed {decided['seed']}, reference code {decided['reference_code']}), each worst pattern "
+          f"played into a comparator without mismatch whose latch clock follows its preamp's delay; the line eye "
+          f"against the preamp's output at the edge over its gain:")
+    for name, eye in decided["eyes"].items():
+        lost = 1e3 * (eye["shrink"][1] - eye["shrink"][0])
+        above, below = ("right" if eye["latch"][0] == 1 else "wrong"), ("right" if eye["latch"][1] == 0 else "wrong")
+        print(f"model: {name} eye {1e3 * eye['line_eye']:.1f} mV on the line, {1e3 * eye['decision_eye']:.1f} mV "
+              f"as the latch sees it (upper {1e3 * eye['line'][0]:+.1f} and {1e3 * eye['decision'][0]:+.1f} mV, "
+              f"lower {1e3 * eye['line'][1]:+.1f} and {1e3 * eye['decision'][1]:+.1f} mV), the margins take "
+              f"{lost:.1f} mV off; the latch decides {above} above and {below} below")
     for name, value in done["figures"].items():
         print(f"{name} = {value:.6g}")
     cpu = found["cpu_s"] + found["noise_cpu_s"]

@@ -755,11 +755,52 @@ def test_timing_budget_takes_what_training_leaves():
     assert modelbench.timing_budget({"d1": 0.60, "d2": 0.70}, 1e-12, 0.176, 2.0) == budget
 
 
+def decided(instant):
+    """A decision eye of known bounds: the latch sees the sign eye 4 mV less on top and D1's 9 mV less on top."""
+    eyes = {"sign": {"line": (0.030, -0.028), "decision": (0.026, -0.028), "line_eye": 0.058, "decision_eye": 0.054,
+                     "shrink": (-0.004, 0.0), "latch": (1, 0)},
+            "d1": {"line": (0.150, 0.090), "decision": (0.141, 0.090), "line_eye": 0.060, "decision_eye": 0.051,
+                   "shrink": (-0.009, 0.0), "latch": (0, 0)},
+            "d2": {"line": (-0.090, -0.150), "decision": (-0.090, -0.148), "line_eye": 0.060, "decision_eye": 0.058,
+                   "shrink": (0.0, 0.002), "latch": (1, 0)}}
+    signal = [{"threshold": 0.0, "gain": 2.2 + 0.01 * k, "delay": 28e-12, "preamp_delay": (24 + k) * 1e-12}
+              for k in range(6)]
+    return {"instant": instant, "eyes": eyes, "signal": {"reference": 0.12, "comparators": signal}, "cpu_s": 15.0,
+            "seed": 2, "reference_code": 16}
+
+
+def test_decision_figures_of_a_known_eye():
+    found = modelbench.decision_figures(decided(PEAK + 8e-12), PEAK)
+    assert found["decision_instant_ps"] == pytest.approx(8.0)
+    assert found["line_d1_eye_mv"] == pytest.approx(60.0) and found["decision_d1_eye_mv"] == pytest.approx(51.0)
+    assert found["decision_sign_eye_mv"] == pytest.approx(54.0) and found["line_sign_eye_mv"] == pytest.approx(58.0)
+    assert found["decision_preamp_delay_ps"] == pytest.approx(29.0)
+    assert found["decision_preamp_gain"] == pytest.approx(2.2)
+    assert found["decision_wrong"] == 1
+
+
+def test_margins_take_what_the_latch_loses():
+    p = eye_pulses(0.95, 0.95, PEAK)
+    levels = {1: {"s0": 0.0, "u0": 0.120, "l0": -0.120, "s1": 0.0, "u1": 0.120, "l1": -0.120}}
+    noise = {"sign": 0.0, "d1": 0.0, "d2": 0.0}
+    plain = modelbench.margins(p, {1: [PEAK, PEAK]}, levels, noise, 0.0)
+    lost = modelbench.margins(p, {1: [PEAK, PEAK]}, levels, noise, 0.0,
+                              {"sign": (-0.004, 0.0), "d1": (-0.009, 0.0), "d2": (0.0, 0.002)})
+    for before, after in zip(plain, lost):
+        bottom, top = model.eye_bounds(p, PEAK, before["decision"])
+        change = {"sign": (-0.004, 0.0), "d1": (-0.009, 0.0), "d2": (0.0, 0.002)}[before["decision"]]
+        assert after["half_eye"] == pytest.approx(min(bottom + change[0] - before["threshold"],
+                                                      before["threshold"] - top - change[1]))
+        budget = modelbench.voltage_budget(p, PEAK, after["decision"], after)
+        assert sum(budget.values()) == pytest.approx(after["margin"], abs=1e-9)
+
+
 def test_bench_prints_both_phase_codes(monkeypatch, capsys):
     p = eye_pulses(0.95, 0.95, PEAK) | {"noise_sign_v": 6e-3, "noise_magnitude_v": 6.5e-3, "noise_band_hz": [1e6, 1e11],
                                         "jitter_s": 1.5e-12, "cpu_s": 10.0, "noise_cpu_s": 2.0}
     sampling = trained({1: 20, 2: 40}, 10)
     done = {"pulses": p, "sampling": sampling, "search": {"SIGN_STEP": 25, "CLEAN_BAR": 2}, "case": {},
+            "decided": decided(sampling["centre"] + 8e-12),
             "figures": {"budget_worst_seed": 2, **modelbench.phase_figures(sampling)}}
     monkeypatch.setattr(modelbench.pulses, "corner_from_env", lambda: {"corner": "typical", "SIGNOFF_DIR": "."})
     monkeypatch.setattr(modelbench, "prepare", lambda env, folder: done)
@@ -768,6 +809,8 @@ def test_bench_prints_both_phase_codes(monkeypatch, capsys):
     assert "stepped 25 codes either side (30.0 to 30.0 mV)" in out
     assert "seed 2 phase code 40 (flag 0) from the logic, 30 (flag 0) from the model, sampling +22.0 ps" in out
     assert "model_phase_code = 30\nrtl_phase_code = 40\n" in out
+    assert ("model: d1 eye 60.0 mV on the line, 51.0 mV as the latch sees it (upper +150.0 and +141.0 mV, lower "
+            "+90.0 and +90.0 mV), the margins take 9.0 mV off; the latch decides wrong above and right below") in out
 
 
 def test_bench_prints_a_shut_search(monkeypatch, capsys):
@@ -778,7 +821,7 @@ def test_bench_prints_a_shut_search(monkeypatch, capsys):
     figures = modelbench.phase_figures(sampling)
     assert math.isnan(figures["model_phase_code"]) and math.isnan(figures["phase_range_slack_ps"])
     done = {"pulses": p, "sampling": sampling, "search": {"SIGN_STEP": 50, "CLEAN_BAR": 2}, "case": {},
-            "figures": {"budget_worst_seed": 1, **figures}}
+            "decided": decided(sampling["centre"]), "figures": {"budget_worst_seed": 1, **figures}}
     monkeypatch.setattr(modelbench.pulses, "corner_from_env", lambda: {"corner": "typical", "SIGNOFF_DIR": "."})
     monkeypatch.setattr(modelbench, "prepare", lambda env, folder: done)
     assert modelbench.main([]) == 0
