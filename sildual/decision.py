@@ -14,7 +14,10 @@ NAMES = [f"{decision}_{side}" for decision, side in PATTERNS]
 REFERENCES = {"sign": ("vcm", "vcm"), "d1": ("vrefp", "vrefn"), "d2": ("vrefn", "vrefp")}
 # the channel seen from the pads, 50 ohm a side about the line's common mode
 SOURCE_OHMS = 50.0
-LEAD = 60e-12
+# The deck starts this long before the decided symbol's instant, from the operating point of the line there,
+# which carries every earlier symbol's pulse. The preamp forgets its state within a few UI, so the longer lead
+# of the whole pattern changed the eyes by under 0.1 mV at slow and took about three times the CPU time.
+HISTORY = 4 * UI
 STEP = 2e-12
 EDGE = 15e-12
 # the latch resolves and its outputs settle within this after its clock edge at the slow corner
@@ -92,12 +95,12 @@ def clock_pwl(decide, vdd, stop):
 
 
 def layout(pulses, instant):
-    """Times of the deck: every pattern starts at LEAD and is decided at the same instant."""
+    """Times of the deck: every pattern is decided at HISTORY, its first symbol launched at start (before the
+    deck's time 0 where the pattern is longer)."""
     post = decided_index(pulses, instant)
     pre = model.span(pulses, instant)[0]
-    decide = LEAD + post * UI + instant
-    stop = decide + RESOLVE + 60e-12
-    return {"start": LEAD, "decide": decide, "stop": stop, "length": pre + post + 1}
+    start = HISTORY - post * UI - instant
+    return {"start": start, "decide": HISTORY, "stop": HISTORY + RESOLVE + 60e-12, "length": pre + post + 1}
 
 
 def deck(env, files, pulses, instant, reference_code, save):
@@ -134,6 +137,9 @@ def deck(env, files, pulses, instant, reference_code, save):
                   f"Vdly_{k} dly_{k} 0 dc 0",
                   f"Bck_{k} ck_{k} 0 V = {clock.replace('{k}', str(k))}",
                   f"Xc_{k} vdd 0 p_{k} n_{k} {refp} {refn} 0 vcm ck_{k} ib{k} 0 0 0 0 0 0 0 q_{k} qb_{k} comparator"]
+    # the latches in reset hold either state, and the slow corner's operating point needed source stepping without
+    # a hint
+    lines.append(".nodeset " + " ".join(f"v(q_{k})={vdd:.6g} v(qb_{k})=0" for k in range(len(NAMES))))
     control = [".options klu", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
                "op", "let reference = v(vrefp) - v(vrefn)", "echo \"reference = $&reference\"",
                "let negative = -reference"]

@@ -197,7 +197,8 @@ def test_deck_clocks_each_latch_at_the_instant(tmp_path):
     p = smooth_pulses()
     env = {"SIGNOFF_VDD": "0.7", "SIGNOFF_HEADER": "header.spice", "corner": "typical"}
     text, found, times = decision.deck(env, ["cells.spice"], p, 62e-12, 17, "decision.txt")
-    assert times["decide"] == pytest.approx(decision.LEAD + decision.decided_index(p, 62e-12) * UI + 62e-12)
+    assert times["decide"] == pytest.approx(decision.HISTORY)
+    assert times["start"] == pytest.approx(decision.HISTORY - decision.decided_index(p, 62e-12) * UI - 62e-12)
     assert text.count(" comparator\n") == 6
     assert "refladder" in text and "Xref vdd 0 vcm ib7 vdd 0 0 0 vdd vrefp vrefn refladder" in text
     assert f"pwl(time - 1e-12*v(dly_3), " in text
