@@ -826,3 +826,29 @@ def test_bench_prints_a_shut_search(monkeypatch, capsys):
     monkeypatch.setattr(modelbench, "prepare", lambda env, folder: done)
     assert modelbench.main([]) == 0
     assert "from the logic, no code (flag 1) from the model" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("worst", [1, 2])
+def test_decision_eye_taken_at_the_pair_with_the_least_magnitude_margin(worst):
+    # the worst pair's D1 threshold sits 4 mV below the centre, the other's 1 mV, each at its own ladder code
+    codes = {worst: 16, 3 - worst: 17}
+    offsets = {worst: -4.0, 3 - worst: -1.0}
+    names = ("s0", "s1", "u0", "u1", "l0", "l1")
+    tables = {seed: {name: linear_tables(offsets[seed] if name[0] == "u" else 0.0,
+                                         {"s": 0.0, "u": 120.0, "l": -120.0}[name[0]] * 16 / codes[seed])
+                     for name in names} for seed in (1, 2)}
+    training = {"pairs": [{"trims": {name: 0 for name in names}, "ref_code": codes[seed]} for seed in (1, 2)]}
+    sampling = {"instants": {1: [0.0, 0.0], 2: [2e-12, 2e-12]}}
+    noise = {"noise_sign_v": 1e-3, "noise_magnitude_v": 2e-3, "jitter_s": 0.0}
+    seed, instant, code = modelbench.decision_point(KNOWN, noise, tables, training, sampling)
+    assert (seed, instant, code) == (worst, sampling["instants"][worst][0], 16)
+
+
+def test_decision_figures_take_the_longest_delay_and_least_gain_in_either_order():
+    forward = decided(PEAK)
+    backward = decided(PEAK)
+    backward["signal"]["comparators"] = forward["signal"]["comparators"][::-1]
+    for found in (forward, backward):
+        figures = modelbench.decision_figures(found, PEAK)
+        assert figures["decision_preamp_delay_ps"] == pytest.approx(29.0)
+        assert figures["decision_preamp_gain"] == pytest.approx(2.2)

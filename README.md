@@ -162,7 +162,7 @@ The transistor lane runs as two decks side by side, each from its own 24 ns tran
 
 ### Model and training
 
-From the model bench (`python3 -m sildual.modelbench`): pulse responses of the transistor transmitter (clocks, flip-flops, serialiser and driver, run as in the lane) through pads, channel and termination to the comparator inputs, with the aggressor's pulse, comparator noise from `.noise` and clock jitter from the clock receiver's `.noise`, the comparators of eight pairs (seeds 1 to 8) characterised at the corner, and the RTL of eight pairs trained on the model in Icarus. The margin at 1e-12 is an estimate that assumes the model bench's noise and jitter and proves no error rate. The noise, jitter, worst-case eyes and sign margin that the bench prints stand in the generated tables above. In the clean-clone CI run of commit e071b2c the logic set the eight pairs' sampling-phase codes to 34 to 38, 36 to 41 and 31 to 40 at typical, slow and fast, with no pair flagged, from 2.0 ps before to 14.7 ps after the magnitude eye's centre (model bench logs).
+From the model bench (`python3 -m sildual.modelbench`): pulse responses of the transistor transmitter (clocks, flip-flops, serialiser and driver, run as in the lane) through pads, channel and termination to the comparator inputs, with the aggressor's pulse, comparator noise from `.noise` and clock jitter from the clock receiver's `.noise`, the comparators of eight pairs (seeds 1 to 8) characterised at the corner, and the RTL of eight pairs trained on the model in Icarus. The margin at 1e-12 is an estimate that assumes the model bench's noise and jitter and proves no error rate. The bench also takes the decision eye, the eye as the latches see it: each decision's worst patterns from above and below, at the kept sampling instant of the pair with the smallest magnitude margin, are played from 50 Ω a side into pads, termination and a comparator of that decision without mismatch (ladder at the trained code, trim at zero), whose latch is clocked every two UI with its last edge at the instant plus its preamp's delay, and the preamp's output at that edge over its gain refers each pattern back to the pads (sildual/decision.py, one deck of about 20 CPU s). The margins at 1e-12 take on each side of each eye the worse of the line and the latch, the latch's loss at that instant standing for every pair's, and the bench prints both eyes (line_sign_eye_mv, decision_sign_eye_mv and those of D1 and D2) and what the latches decided on the patterns. The noise, jitter, worst-case eyes and sign margin that the bench prints stand in the generated tables above. In the clean-clone CI run of commit e071b2c the logic set the eight pairs' sampling-phase codes to 34 to 38, 36 to 41 and 31 to 40 at typical, slow and fast, with no pair flagged, from 2.0 ps before to 14.7 ps after the magnitude eye's centre (model bench logs).
 
 At fast the training passes with the fixed noise seed (7) of the behavioural lane but not with every seed: on the same case with seeds 1 to 5, seed 4 flags a pair after two failed final checks and seed 2 needs a retry (Icarus runs outside the repository; training-fast-margin in `signoff/pending`).
 
@@ -265,7 +265,7 @@ The clean-clone CI run of commit 392ec49 (8 cores, nothing else running, `signof
 
 The lane at fast was the spec group's longest run (2,465 s); the flow bench took 2,026 s beside it, its receiver's pair block about 17.5 minutes of that and the receiver's die about 16. The lane's two transistor decks cost 2,262, 2,178 and 2,327 CPU s at typical, slow and fast for 336 bits, as the lane bench prints them, about 6.5 to 6.9 CPU s a bit (lane-cost in `signoff/pending`). In the faults group each fault reruns its row with its share of signoff's cores (-j over the number of faults), so -j 12 gives each of the four faults three and the model fault runs its three corners at once. The faults took 220 s and 317 CPU s (driver_i1_ratio), 571 s and 367 CPU s (logic_sign_charge), 736 s and 3,092 CPU s (preamp_trim_sign, the longest) and 610 s and 977 CPU s (flow_ck2_period). The whole run spent about 23,600 CPU s, so a 4-core machine needs at least about 100 minutes and a 2-core machine more than CI's 120.
 
-The model and lane benches solve their decks side by side, at most three ngspice runs at once a bench (the pulse deck, the noise deck, the comparators' latch search and the states of the eight pairs, and the phase trim's deck). Only the clock deck waits, for the pulses. A bench that finds a deck being solved by another bench of the run waits for it without holding one of its three places, so that it solves the decks nobody has taken meanwhile, and the mismatch bench solves its pairs' states side by side in the same way. The pulse deck (about 400 CPU s at typical) sets the length of the preparation.
+The model and lane benches solve their decks side by side, at most three ngspice runs at once a bench (the pulse deck, the noise deck, the comparators' latch search and the states of the eight pairs, and the phase trim's deck). Only the clock deck waits, for the pulses, and the decision deck, for the training's sampling instants. A bench that finds a deck being solved by another bench of the run waits for it without holding one of its three places, so that it solves the decks nobody has taken meanwhile, and the mismatch bench solves its pairs' states side by side in the same way. The pulse deck (about 400 CPU s at typical) sets the length of the preparation.
 
 | Run alone with `signoff sim` on the shared machine, commits 5f5860c and b33b0ea | Wall time (s) | CPU time (s) |
 |---|---|---|
@@ -302,6 +302,7 @@ Other targets:
 | `make wireloads-doc ESTIMATED=folder ESTIMATED_RUN="..."` | writes doc/wire_loads.rst from doc/wire_loads.csv and a signoff run at the estimated loads |
 | `make datasheet RUN=folder RUN_NAME="..."` | writes the rows of the specification into doc/datasheet_results.rst and this README from one signoff run's spec/values.csv |
 | `make cases` | regenerates the training cases in tests/cases/ (the typical one from the model bench) |
+| `make seeds` | trains the eight pairs on each corner's model case with noise seeds 1 to 8 and writes doc/training_seeds.csv; `CASES=folder` (or three case files) takes existing cases, else the model bench runs at each corner first |
 | `make plots` | regenerates doc/training_trace.png and doc/margin_scan.png from the model run that `make cases` leaves |
 | `make channel` | regenerates the channel netlist |
 | `make flow` | both dies' logic through the kit's stock OpenROAD flow (`flow/run`), in build/flow; prints the flow bench's figures |
@@ -320,7 +321,7 @@ The project needs the `signoff` command, which is installed on the machine and i
 | benches/ | block benches (ngspice decks) |
 | flow/ | the stock ORFS flow's configuration for each die and the receiver's pair block (tx.mk, rx.mk, rx_pair.mk and common.mk), their constraints (tx.sdc, rx.sdc, rx_pair.sdc), the placement of the pair blocks (rx_pairs.tcl), the scripts that the flow runs around the clock tree, the timing script of the placed and routed dies, and `flow/run`, which runs both dies and prints the flow bench's figures |
 | rtl/ | the logic of eight pairs, one SystemVerilog module a file (TX die top tx_top, RX die top rx_top, one receiver pair's logic rx_pair) |
-| sildual/ | the command benches (lane, model, mismatch, logic), the model's equations (model.py), its transistor decks (pulses.py), the transmitter's bench stimulus that the lane and the pulse decks share (transmitter.py), the ngspice runner that lets benches of one run share their common decks (spice.py), the comparator mismatch and characterisation (offsets.py, comparators.py), the training run of the RTL (train.py), the crossed-corner and wire-load sweeps (crossings.py, wireloads.py), the sampling-phase trim's table (phasetrim.py), the flow bench's figures from OpenROAD's reports (flow.py), the transmitter's die at another corner and its lane runs (dies.py, crossed.py) and the measurement code (measure.py) |
+| sildual/ | the command benches (lane, model, mismatch, logic), the model's equations (model.py), its transistor decks (pulses.py), the transmitter's bench stimulus that the lane and the pulse decks share (transmitter.py), the ngspice runner that lets benches of one run share their common decks (spice.py), the comparator mismatch and characterisation (offsets.py, comparators.py), the training run of the RTL (train.py) and its sweep over noise seeds (seeds.py), the decision eye's deck (decision.py), the crossed-corner and wire-load sweeps (crossings.py, wireloads.py), the sampling-phase trim's table (phasetrim.py), the flow bench's figures from OpenROAD's reports (flow.py), the transmitter's die at another corner and its lane runs (dies.py, crossed.py) and the measurement code (measure.py) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests; logic/ holds the cocotb bench and the Icarus reset test, cases/ inputs the project wrote, faults/ the planted faults |
-| doc/ | datasheet and the generator of its results tables, design review, design failures, crossed corners, crossed dies, wire-load report and its generator, plots, the routed logic's picture and its generator |
+| doc/ | datasheet and the generator of its results tables, design review, design failures, crossed corners, crossed dies, the training over noise seeds, wire-load report and its generator, plots, the routed logic's picture and its generator |
