@@ -246,6 +246,7 @@ def eyes(found, signal, sampled):
                             "decision_eye": bounds[0] - bounds[1],
                             # what the latch loses against the line on each side, none where it sees more
                             "shrink": (min(0.0, bounds[0] - line[0]), max(0.0, bounds[1] - line[1])),
+                            "threshold": signal["comparators"][k_up]["threshold"],
                             "latch": (sampled[k_up]["q"], sampled[k_low]["q"])}
     return result
 

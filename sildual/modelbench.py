@@ -200,7 +200,6 @@ def decision_figures(decided, centre):
            for kind in ("line", "decision")},
         "decision_preamp_delay_ps": 1e12 * max(c["preamp_delay"] for c in signal),
         "decision_preamp_gain": min(c["gain"] for c in signal),
-        "decision_wrong": sum(eyes[name]["latch"] != (1, 0) for name in eyes),
         "decision_cpu_s": decided["cpu_s"],
     }
 
@@ -343,11 +342,11 @@ def main(argv=None):
           f"against the preamp's output at the edge over its gain:")
     for name, eye in decided["eyes"].items():
         lost = 1e3 * (eye["shrink"][1] - eye["shrink"][0])
-        above, below = ("right" if eye["latch"][0] == 1 else "wrong"), ("right" if eye["latch"][1] == 0 else "wrong")
         print(f"model: {name} eye {1e3 * eye['line_eye']:.1f} mV on the line, {1e3 * eye['decision_eye']:.1f} mV "
               f"as the latch sees it (upper {1e3 * eye['line'][0]:+.1f} and {1e3 * eye['decision'][0]:+.1f} mV, "
               f"lower {1e3 * eye['line'][1]:+.1f} and {1e3 * eye['decision'][1]:+.1f} mV), the margins take "
-              f"{lost:.1f} mV off; the latch decides {above} above and {below} below")
+              f"{lost:.1f} mV off; at its untrimmed threshold of {1e3 * eye['threshold']:+.1f} mV the latch decided "
+              f"{eye['latch'][0]} on the upper pattern and {eye['latch'][1]} on the lower")
     for name, value in done["figures"].items():
         print(f"{name} = {value:.6g}")
     cpu = found["cpu_s"] + found["noise_cpu_s"]

@@ -159,6 +159,7 @@ def test_eye_as_the_latch_sees_it():
     assert eye["line_eye"] == pytest.approx(0.045)
     assert eye["shrink"] == pytest.approx((0.014 - 0.025, -0.014 - (-0.020)))
     assert eye["latch"] == (1, 0)
+    assert eye["threshold"] == pytest.approx(0.001)
 
 
 def test_the_latch_seeing_more_than_the_line_takes_nothing_off():

@@ -758,11 +758,11 @@ def test_timing_budget_takes_what_training_leaves():
 def decided(instant):
     """A decision eye of known bounds: the latch sees the sign eye 4 mV less on top and D1's 9 mV less on top."""
     eyes = {"sign": {"line": (0.030, -0.028), "decision": (0.026, -0.028), "line_eye": 0.058, "decision_eye": 0.054,
-                     "shrink": (-0.004, 0.0), "latch": (1, 0)},
+                     "shrink": (-0.004, 0.0), "threshold": 0.0, "latch": (1, 0)},
             "d1": {"line": (0.150, 0.090), "decision": (0.141, 0.090), "line_eye": 0.060, "decision_eye": 0.051,
-                   "shrink": (-0.009, 0.0), "latch": (0, 0)},
+                   "shrink": (-0.009, 0.0), "threshold": 0.1434, "latch": (0, 0)},
             "d2": {"line": (-0.090, -0.150), "decision": (-0.090, -0.148), "line_eye": 0.060, "decision_eye": 0.058,
-                   "shrink": (0.0, 0.002), "latch": (1, 0)}}
+                   "shrink": (0.0, 0.002), "threshold": -0.121, "latch": (1, 0)}}
     signal = [{"threshold": 0.0, "gain": 2.2 + 0.01 * k, "delay": 28e-12, "preamp_delay": (24 + k) * 1e-12}
               for k in range(6)]
     return {"instant": instant, "eyes": eyes, "signal": {"reference": 0.12, "comparators": signal}, "cpu_s": 15.0,
@@ -776,7 +776,6 @@ def test_decision_figures_of_a_known_eye():
     assert found["decision_sign_eye_mv"] == pytest.approx(54.0) and found["line_sign_eye_mv"] == pytest.approx(58.0)
     assert found["decision_preamp_delay_ps"] == pytest.approx(29.0)
     assert found["decision_preamp_gain"] == pytest.approx(2.2)
-    assert found["decision_wrong"] == 1
 
 
 def test_margins_take_what_the_latch_loses():
@@ -810,7 +809,8 @@ def test_bench_prints_both_phase_codes(monkeypatch, capsys):
     assert "seed 2 phase code 40 (flag 0) from the logic, 30 (flag 0) from the model, sampling +22.0 ps" in out
     assert "model_phase_code = 30\nrtl_phase_code = 40\n" in out
     assert ("model: d1 eye 60.0 mV on the line, 51.0 mV as the latch sees it (upper +150.0 and +141.0 mV, lower "
-            "+90.0 and +90.0 mV), the margins take 9.0 mV off; the latch decides wrong above and right below") in out
+            "+90.0 and +90.0 mV), the margins take 9.0 mV off; at its untrimmed threshold of +143.4 mV the latch decided 0 "
+            "on the upper pattern and 0 on the lower") in out
 
 
 def test_bench_prints_a_shut_search(monkeypatch, capsys):
