@@ -164,7 +164,15 @@ The transistor lane runs as two decks side by side, each from its own 24 ns tran
 
 From the model bench (`python3 -m sildual.modelbench`): pulse responses of the transistor transmitter (clocks, flip-flops, serialiser and driver, run as in the lane) through pads, channel and termination to the comparator inputs, with the aggressor's pulse, comparator noise from `.noise` and clock jitter from the clock receiver's `.noise`, the comparators of eight pairs (seeds 1 to 8) characterised at the corner, and the RTL of eight pairs trained on the model in Icarus. The margin at 1e-12 is an estimate that assumes the model bench's noise and jitter and proves no error rate. The bench also takes the decision eye, the eye as the latches see it: each decision's worst patterns from above and below, at the kept sampling instant of the pair with the smallest magnitude margin, are played from 50 Ω a side into pads, termination and a comparator of that decision without mismatch (ladder at the trained code, trim at zero), whose latch is clocked every two UI with its last edge at the instant plus its preamp's delay, and the preamp's output at that edge over its gain refers each pattern back to the pads (sildual/decision.py, one deck of about 20 CPU s). The margins at 1e-12 take on each side of each eye the worse of the line and the latch, the latch's loss at that instant standing for every pair's, and the bench prints both eyes (line_sign_eye_mv, decision_sign_eye_mv and those of D1 and D2) and what each latch decided on its pattern at its untrimmed threshold. The noise, jitter, worst-case eyes and sign margin that the bench prints stand in the generated tables above. In the clean-clone CI run of commit e071b2c the logic set the eight pairs' sampling-phase codes to 34 to 38, 36 to 41 and 31 to 40 at typical, slow and fast, with no pair flagged, from 2.0 ps before to 14.7 ps after the magnitude eye's centre (model bench logs).
 
-At fast the training passes with the fixed noise seed (7) of the behavioural lane but not with every seed: on the same case with seeds 1 to 5, seed 4 flags a pair after two failed final checks and seed 2 needs a retry (Icarus runs outside the repository; training-fast-margin in `signoff/pending`).
+At the kept instants of the model bench runs (`signoff sim`) of commit 2341de1 the latches see these eyes, beside the line's at the same instant; the margins at 1e-12 are those that the bench prints with the decision eye taken in. At fast the preamp's response opens the eyes a little, so the line's stand.
+
+| Corner | Instant from the magnitude eye's centre (ps) | Sign eye, line / latch (mV) | D1 eye, line / latch (mV) | D2 eye, line / latch (mV) | Magnitude margin at 1e-12 (mV) | Sign margin at 1e-12 (mV) |
+|---|---|---|---|---|---|---|
+| typical | +6.9 | 56.7 / 41.0 | 58.9 / 44.2 | 58.8 / 44.4 | −31.4 | −25.9 |
+| slow | +8.2 | 78.6 / 71.3 | 75.7 / 69.1 | 75.6 / 69.4 | −16.5 | −10.0 |
+| fast | +6.7 | 26.8 / 31.9 | 22.4 / 25.4 | 19.6 / 22.9 | −46.1 | −39.6 |
+
+doc/training_seeds.csv, written by `make seeds` (sildual/seeds.py), records the training of the eight pairs on each corner's model case with noise seeds 1 to 8 of the behavioural lane, failures included: each run's word clocks to mission (none where a pair failed), the pairs flagged fail, phase, time-out, retry and calibration, the phase codes kept and the case's digest. The committed record trained on the cases of the model bench runs of commit 2341de1. At typical and slow every seed trained all eight pairs, in 2,121 to 2,187 and 2,730 to 3,148 word clocks. At fast seed 4 failed pair 4 after its retry, and seeds 2, 6 and 8 each needed a retry, which took them to 3,817 to 3,958 word clocks against the 4,096 of cal_time; the bench's seed 7 trains in 2,709 (training-fast-margin in `signoff/pending`).
 
 ![worst-case eye against sampling instant, model, typical, from the model run of make cases on commit 1325983](doc/margin_scan.png)
 
@@ -265,7 +273,7 @@ The clean-clone CI run of commit 392ec49 (8 cores, nothing else running, `signof
 
 The lane at fast was the spec group's longest run (2,465 s); the flow bench took 2,026 s beside it, its receiver's pair block about 17.5 minutes of that and the receiver's die about 16. The lane's two transistor decks cost 2,262, 2,178 and 2,327 CPU s at typical, slow and fast for 336 bits, as the lane bench prints them, about 6.5 to 6.9 CPU s a bit (lane-cost in `signoff/pending`). In the faults group each fault reruns its row with its share of signoff's cores (-j over the number of faults), so -j 12 gives each of the four faults three and the model fault runs its three corners at once. The faults took 220 s and 317 CPU s (driver_i1_ratio), 571 s and 367 CPU s (logic_sign_charge), 736 s and 3,092 CPU s (preamp_trim_sign, the longest) and 610 s and 977 CPU s (flow_ck2_period). The whole run spent about 23,600 CPU s, so a 4-core machine needs at least about 100 minutes and a 2-core machine more than CI's 120.
 
-The model and lane benches solve their decks side by side, at most three ngspice runs at once a bench (the pulse deck, the noise deck, the comparators' latch search and the states of the eight pairs, and the phase trim's deck). Only the clock deck waits, for the pulses, and the decision deck, for the training's sampling instants. A bench that finds a deck being solved by another bench of the run waits for it without holding one of its three places, so that it solves the decks nobody has taken meanwhile, and the mismatch bench solves its pairs' states side by side in the same way. The pulse deck (about 400 CPU s at typical) sets the length of the preparation.
+The model and lane benches solve their decks side by side, at most three ngspice runs at once a bench (the pulse deck, the noise deck, the comparators' latch search and the states of the eight pairs, and the phase trim's deck). Only the clock deck waits, for the pulses, and the decision deck, for the training's sampling instants. A bench that finds a deck being solved by another bench of the run waits for it without holding one of its three places, so that it solves the decks nobody has taken meanwhile, and the mismatch bench solves its pairs' states side by side in the same way. The pulse deck (about 400 CPU s at typical) sets the length of the preparation. The decision deck follows the training and cost 10.8, 11.4 and 11.8 CPU s at typical, slow and fast in the model bench runs of commit 2341de1.
 
 | Run alone with `signoff sim` on the shared machine, commits 5f5860c and b33b0ea | Wall time (s) | CPU time (s) |
 |---|---|---|
