@@ -97,10 +97,8 @@ def clock_pwl(decide, vdd, stop):
 def layout(pulses, instant):
     """Times of the deck: every pattern is decided at HISTORY, its first symbol launched at start (before the
     deck's time 0 where the pattern is longer)."""
-    post = decided_index(pulses, instant)
-    pre = model.span(pulses, instant)[0]
-    start = HISTORY - post * UI - instant
-    return {"start": start, "decide": HISTORY, "stop": HISTORY + RESOLVE + 60e-12, "length": pre + post + 1}
+    start = HISTORY - decided_index(pulses, instant) * UI - instant
+    return {"start": start, "decide": HISTORY, "stop": HISTORY + RESOLVE + 60e-12}
 
 
 def deck(env, files, pulses, instant, reference_code, save):

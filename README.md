@@ -162,7 +162,7 @@ The transistor lane runs as two decks side by side, each from its own 24 ns tran
 
 ### Model and training
 
-From the model bench (`python3 -m sildual.modelbench`): pulse responses of the transistor transmitter (clocks, flip-flops, serialiser and driver, run as in the lane) through pads, channel and termination to the comparator inputs, with the aggressor's pulse, comparator noise from `.noise` and clock jitter from the clock receiver's `.noise`, the comparators of eight pairs (seeds 1 to 8) characterised at the corner, and the RTL of eight pairs trained on the model in Icarus. The margin at 1e-12 is an estimate that assumes the model bench's noise and jitter and proves no error rate. The bench also takes the decision eye, the eye as the latches see it: each decision's worst patterns from above and below, at the kept sampling instant of the pair with the smallest magnitude margin, are played from 50 Ω a side into pads, termination and a comparator of that decision without mismatch (ladder at the trained code, trim at zero), whose latch is clocked every two UI with its last edge at the instant plus its preamp's delay, and the preamp's output at that edge over its gain refers each pattern back to the pads (sildual/decision.py, one deck of about 20 CPU s). The margins at 1e-12 take on each side of each eye the worse of the line and the latch, the latch's loss at that instant standing for every pair's, and the bench prints both eyes (line_sign_eye_mv, decision_sign_eye_mv and those of D1 and D2) and what each latch decided on its pattern at its untrimmed threshold. The noise, jitter, worst-case eyes and sign margin that the bench prints stand in the generated tables above. In the clean-clone CI run of commit e071b2c the logic set the eight pairs' sampling-phase codes to 34 to 38, 36 to 41 and 31 to 40 at typical, slow and fast, with no pair flagged, from 2.0 ps before to 14.7 ps after the magnitude eye's centre (model bench logs).
+From the model bench (`python3 -m sildual.modelbench`): pulse responses of the transistor transmitter (clocks, flip-flops, serialiser and driver, run as in the lane) through pads, channel and termination to the comparator inputs, with the aggressor's pulse, comparator noise from `.noise` and clock jitter from the clock receiver's `.noise`, the comparators of eight pairs (seeds 1 to 8) characterised at the corner, and the RTL of eight pairs trained on the model in Icarus. The margin at 1e-12 is an estimate that assumes the model bench's noise and jitter and proves no error rate. The bench also takes the decision eye, the eye as the latches see it: each decision's worst patterns from above and below, at the kept sampling instant of the pair with the smallest magnitude margin, are played from 50 Ω a side into pads, termination and a comparator of that decision without mismatch (ladder at the trained code, trim at zero), whose latch is clocked every two UI with its last edge at the instant plus its preamp's delay, and the preamp's output at that edge over its gain refers each pattern back to the pads (sildual/decision.py, one deck of about 11 CPU s). The margins at 1e-12 take on each side of each eye the worse of the line and the latch, the latch's loss at that instant standing for every pair's, and the bench prints both eyes (line_sign_eye_mv, decision_sign_eye_mv and those of D1 and D2) and what each latch decided on its pattern at its untrimmed threshold. The noise, jitter, worst-case eyes and sign margin that the bench prints stand in the generated tables above. In the clean-clone CI run of commit e071b2c the logic set the eight pairs' sampling-phase codes to 34 to 38, 36 to 41 and 31 to 40 at typical, slow and fast, with no pair flagged, from 2.0 ps before to 14.7 ps after the magnitude eye's centre (model bench logs).
 
 At the kept instants of the model bench runs (`signoff sim`) of commit 2341de1 the latches see these eyes, beside the line's at the same instant; the margins at 1e-12 are those that the bench prints with the decision eye taken in. At fast the preamp's response opens the eyes a little, so the line's stand.
 
