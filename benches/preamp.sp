@@ -11,8 +11,12 @@ Vcm vcm 0 {0.4*vdd}
 
 * differential input through the termination source resistance
 Vd d 0 dc 0 ac 1 pwl(0 -0.06 200p -0.06 220p 0.06 450p 0.06 470p -0.06)
-Ep srcp vcm d 0 0.5
-En srcn vcm d 0 -0.5
+
+* recovery: D1's preamp at reference code 16 sees the line go from a -3 to a +3
+* after 500 ps at -3, the edge linear over 44 ps (35 ps from 10 to 90 %)
+Vrec drec d dc 0 pwl(0 0 700p 0 720p -0.12 1220p -0.12 1264p 0.24)
+Ep srcp vcm drec 0 0.5
+En srcn vcm drec 0 -0.5
 Vsense srcp senp 0
 Rsp senp inp 50
 Rsn srcn inn 50
@@ -22,7 +26,7 @@ Cwp inp 0 {cwire*cscale}
 Cwn inn 0 {cwire*cscale}
 
 * references around the common mode
-Vr r 0 dc 0
+Vr r 0 dc 0 pwl(0 0 700p 0 720p 0.12)
 Erp refp vcm r 0 0.5
 Ern refn vcm r 0 -0.5
 
@@ -221,7 +225,7 @@ alter Vt5 dc = 0
 alter Vt6 dc = 0
 
 * input to output delay on a 120 mV step
-tran 0.25p 700p
+tran 0.25p 1600p
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 linearize vin vout
@@ -247,6 +251,33 @@ end
 let tout = time[k-1] + dt*(0 - vout[k-1])/(vout[k] - vout[k-1])
 let delay_ps = max(rise, tout - tin)*1e12
 
+* recovery from the -3 at D1: from the line's crossing to the output's zero
+* crossing and to half its settled value, the slew rate on the way
+let k = floor(1200p/dt)
+let pinned = vout[k]
+while vin[k] lt 0
+  let k = k + 1
+end
+let tin = time[k-1] + dt*(0 - vin[k-1])/(vin[k] - vin[k-1])
+let kin = k
+let settled = vout[length(vout) - 1]
+while vout[k] lt 0
+  let k = k + 1
+end
+let tzero = time[k-1] + dt*(0 - vout[k-1])/(vout[k] - vout[k-1])
+let half = 0.5*settled
+while vout[k] lt half
+  let k = k + 1
+end
+let thalf = time[k-1] + dt*(half - vout[k-1])/(vout[k] - vout[k-1])
+let rate = deriv(vout)
+let slew = vecmax(rate[kin - floor(40p/dt), k])
+let recovery_ps = (thalf - tin)*1e12
+let recovery_zero_ps = (tzero - tin)*1e12
+let pinned_mv = pinned*1e3
+let settled_mv = settled*1e3
+let slew_v_per_ns = slew*1e-9
+
 let gain = $gainv
 let bw_ghz = $bwv
 let idd_ua = $idd
@@ -258,7 +289,7 @@ let cin_ff = $cinv
 let cal_residual_mv = $calres
 let trim_step_mv = $step*1e3
 let trim_range_mv = min($trippos - $tripzero, $tripzero - $tripneg)*1e3
-print gain bw_ghz idd_ua out_cm_v swing_mv gm_ratio tail_v trim_step_mv trim_range_mv cin_ff delay_ps cal_residual_mv
+print gain bw_ghz idd_ua out_cm_v swing_mv gm_ratio tail_v trim_step_mv trim_range_mv cin_ff delay_ps cal_residual_mv recovery_ps recovery_zero_ps pinned_mv settled_mv slew_v_per_ns
 .endc
 
 .end

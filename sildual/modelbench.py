@@ -280,7 +280,10 @@ def main(argv=None):
     print(f"model: figures from the schematic's pulse responses at {env['corner']}; comparator noise "
           f"{1e3 * found['noise_sign_v']:.3f} mV rms (sign) and {1e3 * found['noise_magnitude_v']:.3f} mV rms "
           f"(magnitude), preamp output from {found['noise_band_hz'][0]:.0e} to {found['noise_band_hz'][1]:.0e} Hz "
-          f"over its gain, with the termination, line, bias and reference in and the latch out; clock jitter "
+          f"over its gain, with the termination, line, bias and reference in, and the latch's own noise in: "
+          f"{1e3 * found['latch_noise_v']:.3f} mV rms at its input, from a .noise of its input stage over the noise "
+          f"bandwidth of its {1e12 * found['latch_window_s']:.1f} ps integration, {1e3 * found['latch_sign_v']:.3f} "
+          f"and {1e3 * found['latch_magnitude_v']:.3f} mV referred through the preamps' gains; clock jitter "
           f"{1e12 * found['jitter_s']:.3f} ps rms from the termination, clock preamp and clkbuf's input stage; "
           f"the margin at {BER:.0e} is an estimate from these and proves no error rate")
     sampling = done["sampling"]

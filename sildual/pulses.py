@@ -27,6 +27,14 @@ TMAX = "2p"
 # comparator noise is the preamp output integrated over this band, over the gain at low frequency
 NOISE_BAND = (1e6, 100e9)
 NOISE_POINTS = 5
+# The latch's own noise is its input stage's noise density, read above the flicker corner, over the noise
+# bandwidth 1/(2 T) of an integration that runs for T from the clock's crossing until the latch's outputs
+# reach a third of vdd, about an nmos threshold, where its cross-coupled pair takes over.
+LATCH_FREQUENCY = 1e9
+LATCH_END = 1 / 3
+LATCH_EDGE = 10e-12
+LATCH_CLOCK = 100e-12
+LATCH_STOP = 300e-12
 CLOCK_PERIODS = 4
 CLOCK_SETTLE = 0.5e-9
 # the source's breakpoints bound the time step, so the clock is given on a coarser grid than the pulses
@@ -246,6 +254,53 @@ def noise_deck(env, files):
     return "\n".join(lines) + "\n"
 
 
+def latch_deck(env, files):
+    """A latch's input stage with its clock high and its integrating nodes held at their reset level, for its
+    noise density, and a latch clocked once from reset with balanced inputs, for its integration time. Both
+    latches' inputs sit at the output common mode of a preamp at rest."""
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = [f"* sildual latch noise at {env['corner']}", f".include {env['SIGNOFF_HEADER']}"]
+    lines += [f".include {path}" for path in files]
+    lines += ["Vdd vdd 0 {vdd}", "Vcm vcm 0 {0.4*vdd}", "Iref ib 0 20u",
+              "Xnominal vdd 0 vcm vcm vcm vcm 0 vcm nominalp nominaln ib 0 0 0 0 0 0 0 preamp",
+              "Bcommon common 0 V = (v(nominalp) + v(nominaln))/2",
+              "Vd d 0 dc 0 ac 1", "Ep stagep common d 0 0.5", "En stagen common d 0 -0.5",
+              "Xstage vdd 0 stagep stagen vdd stageq stageqb latch",
+              # the drains' currents as voltages, so that .noise can take their difference
+              "Vdinp xstage.dinp 0 0", "Vdinn xstage.dinn 0 0",
+              "Hdinp hdinp 0 Vdinp 1", "Hdinn hdinn 0 Vdinn 1",
+              f"Vck ck 0 PWL(0 0 {LATCH_CLOCK:.6e} 0 {LATCH_CLOCK + LATCH_EDGE:.6e} {{vdd}})",
+              "Vbalance b 0 0", "Etimep timep common b 0 0.5", "Etimen timen common b 0 -0.5",
+              "Xtime vdd 0 timep timen ck timeq timeqb latch"]
+    lines += [".control",
+              f"noise v(hdinp, hdinn) Vd lin 1 {LATCH_FREQUENCY:.3g} {LATCH_FREQUENCY:.3g}",
+              "setplot noise1", "let density = inoise_spectrum", "echo \"latch_density = $&density\"",
+              f"tran 0.1p {LATCH_STOP:.6e}",
+              "let outcm = (v(xtime.outp) + v(xtime.outm))/2",
+              f"meas tran latch_start when v(ck)={0.5 * vdd:.6g} rise=1",
+              f"meas tran latch_end when outcm={LATCH_END * vdd:.6g} rise=1",
+              "echo \"latch_start = $&latch_start\"", "echo \"latch_end = $&latch_end\"",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def latch_noise(density, start, end):
+    """Input-referred rms noise of a latch whose input stage has a white density (V/sqrt(Hz)) and integrates
+    from start to end: the density over a noise bandwidth of 1/(2 T)."""
+    window = end - start
+    if not (math.isfinite(density) and density > 0):
+        raise PulseError(f"latch noise density {density} is not a positive number")
+    if not (math.isfinite(window) and window > 0):
+        raise PulseError(f"latch integration from {start:.4g} to {end:.4g} s is empty")
+    return density / math.sqrt(2 * window)
+
+
+def referred(onoise, gain, latch):
+    """A comparator's input-referred noise: the preamp's output noise and the latch's own noise at its input,
+    summed in power and divided by the preamp's gain."""
+    return math.hypot(onoise, latch) / gain
+
+
 def clock_deck(env, files, clock, save):
     vdd = float(env["SIGNOFF_VDD"])
     lines = [f"* sildual clock receiver edges at {env['corner']}", f".include {env['SIGNOFF_HEADER']}"]
@@ -318,21 +373,35 @@ def noise(env, folder):
     """The noise deck's figures, which need no pulses, so that it can run beside the pulse deck."""
     log, cpu = spice.run(noise_deck(env, deck_files(env)), folder, "noise")
     found = echoed(log, ["gain_s", "gain_u", "onoise_s", "onoise_u", "onoise_ck", "reference"])
-    return found | {"cpu_s": cpu}
+    latch_log, latch_cpu = spice.run(latch_deck(env, deck_files(env)), folder, "latchnoise")
+    found |= echoed(latch_log, ["latch_density", "latch_start", "latch_end"])
+    return found | {"cpu_s": cpu + latch_cpu}
 
 
 def jitter(env, folder, pulses, found):
-    """Input-referred noise of a sign and a magnitude comparator from the noise deck's figures, and the clock
+    """Input-referred noise of a sign and a magnitude comparator from the noise decks' figures, and the clock
     path's jitter as the noise at the clock receiver's crossing over the slope there, which a clock deck fed
     the forwarded clock of the pulses gives."""
-    referred = {name: found[f"onoise_{name}"] / found[f"gain_{name}"] for name in ("s", "u")}
     clock = clock_wave(pulses, periods=CLOCK_PERIODS, step=CLOCK_STEP)
     _, cpu_clock = spice.run(clock_deck(env, deck_files(env), clock, "clock.txt"), folder, "clock")
     t, waves = measure.read_wave(Path(folder) / "clock.txt", ["v(xckbuf.ap)", "v(xckbuf.an)"], clock[0][-1])
     slope = crossing_slope(t, waves["v(xckbuf.ap)"] - waves["v(xckbuf.an)"], CLOCK_SETTLE)
-    return {"noise_v": max(referred.values()), "noise_sign_v": referred["s"], "noise_magnitude_v": referred["u"],
-            "noise_band_hz": list(NOISE_BAND), "clock_noise_v": found["onoise_ck"], "clock_slope_v_per_s": slope,
+    return comparator_noise(found) | {"noise_band_hz": list(NOISE_BAND), "clock_noise_v": found["onoise_ck"], "clock_slope_v_per_s": slope,
             "jitter_s": found["onoise_ck"] / slope, "noise_cpu_s": found["cpu_s"] + cpu_clock}
+
+
+def comparator_noise(found):
+    """Input-referred noise of the sign and magnitude comparators with the latch in, the worse of the two, and
+    the latch's share of each."""
+    need = ["gain_s", "gain_u", "onoise_s", "onoise_u", "latch_density", "latch_start", "latch_end"]
+    missing = [name for name in need if name not in found]
+    if missing:
+        raise PulseError(f"noise figures lack {', '.join(missing)}")
+    latch = latch_noise(found["latch_density"], found["latch_start"], found["latch_end"])
+    total = {name: referred(found[f"onoise_{name}"], found[f"gain_{name}"], latch) for name in ("s", "u")}
+    return {"noise_v": max(total.values()), "noise_sign_v": total["s"], "noise_magnitude_v": total["u"],
+            "latch_noise_v": latch, "latch_sign_v": latch / found["gain_s"], "latch_magnitude_v": latch / found["gain_u"],
+            "latch_window_s": found["latch_end"] - found["latch_start"]}
 
 
 def echoed(log, names):

@@ -508,6 +508,56 @@ def test_echoed_values():
     assert pulses.echoed(log, ["gain_s", "onoise_s"]) == {"gain_s": 2.2, "onoise_s": 0.0135}
 
 
+def test_latch_noise_is_density_over_half_the_window():
+    assert pulses.latch_noise(8e-9, 100e-12, 120e-12) == pytest.approx(8e-9 / math.sqrt(40e-12), rel=1e-9)
+    assert pulses.latch_noise(8e-9, 100e-12, 140e-12) == pytest.approx(8e-9 / math.sqrt(80e-12), rel=1e-9)
+
+
+@pytest.mark.parametrize("density, start, end", [(8e-9, 120e-12, 100e-12), (8e-9, 100e-12, 100e-12),
+                                                 (0.0, 100e-12, 120e-12), (float("nan"), 100e-12, 120e-12)])
+def test_latch_noise_refuses_an_empty_window_or_density(density, start, end):
+    with pytest.raises(pulses.PulseError):
+        pulses.latch_noise(density, start, end)
+
+
+def test_referred_noise_sums_preamp_and_latch_in_power():
+    assert pulses.referred(3e-3, 2.0, 4e-3) == pytest.approx(2.5e-3, rel=1e-9)
+    assert pulses.referred(3e-3, 2.0, 0.0) == pytest.approx(1.5e-3, rel=1e-9)
+
+
+def comparator_figures(onoise_s, gain_s, onoise_u, gain_u):
+    # a latch density and window that give 4 mV at the latch's input
+    return {"gain_s": gain_s, "gain_u": gain_u, "onoise_s": onoise_s, "onoise_u": onoise_u,
+            "latch_density": 4e-3 * math.sqrt(2 * 20e-12), "latch_start": 100e-12, "latch_end": 120e-12}
+
+
+def test_comparator_noise_takes_the_worse_comparator_in_either_order():
+    magnitude_worse = pulses.comparator_noise(comparator_figures(3e-3, 2.0, 6e-3, 2.5))
+    assert magnitude_worse["latch_noise_v"] == pytest.approx(4e-3, rel=1e-9)
+    assert magnitude_worse["noise_sign_v"] == pytest.approx(2.5e-3, rel=1e-9)
+    assert magnitude_worse["noise_magnitude_v"] == pytest.approx(math.hypot(6e-3, 4e-3) / 2.5, rel=1e-9)
+    assert magnitude_worse["noise_v"] == magnitude_worse["noise_magnitude_v"]
+    assert magnitude_worse["latch_sign_v"] == pytest.approx(2e-3, rel=1e-9)
+    assert magnitude_worse["latch_window_s"] == pytest.approx(20e-12, rel=1e-9)
+    sign_worse = pulses.comparator_noise(comparator_figures(6e-3, 2.5, 3e-3, 2.0))
+    assert sign_worse["noise_v"] == sign_worse["noise_sign_v"] == pytest.approx(math.hypot(6e-3, 4e-3) / 2.5, rel=1e-9)
+
+
+def test_comparator_noise_needs_the_latch_figures():
+    found = comparator_figures(3e-3, 2.0, 6e-3, 2.5)
+    del found["latch_end"]
+    with pytest.raises(pulses.PulseError, match="latch_end"):
+        pulses.comparator_noise(found)
+
+
+def test_latch_deck_reads_its_sizes_from_the_cell(tmp_path):
+    env = {"SIGNOFF_HEADER": "header.sp", "SIGNOFF_VDD": "0.7", "corner": "typical"}
+    deck = pulses.latch_deck(env, [tmp_path / "cells.sp"])
+    assert "Xstage vdd 0 stagep stagen vdd stageq stageqb latch" in deck
+    assert "Vdinp xstage.dinp 0 0" in deck and "Vdinn xstage.dinn 0 0" in deck
+    assert "meas tran latch_end when outcm=0.233333 rise=1" in deck
+
+
 @pytest.mark.parametrize("log", ["gain_s = 2.2\n", "gain_s = 2.2\nonoise_s = nan\n", "gain_s = 2.2\nonoise_s = \n",
                                  "gain_s = 2.2\nonoise_s = 1e-3\nonoise_s = 2e-3\n", "gain_s = -2.2\nonoise_s = 1e-3\n"])
 def test_echoed_missing_or_garbled_fails(log):
@@ -757,7 +807,8 @@ def test_timing_budget_takes_what_training_leaves():
 
 def test_bench_prints_both_phase_codes(monkeypatch, capsys):
     p = eye_pulses(0.95, 0.95, PEAK) | {"noise_sign_v": 6e-3, "noise_magnitude_v": 6.5e-3, "noise_band_hz": [1e6, 1e11],
-                                        "jitter_s": 1.5e-12, "cpu_s": 10.0, "noise_cpu_s": 2.0}
+                                        "latch_noise_v": 1.4e-3, "latch_window_s": 19e-12, "latch_sign_v": 0.6e-3,
+                                        "latch_magnitude_v": 0.7e-3, "jitter_s": 1.5e-12, "cpu_s": 10.0, "noise_cpu_s": 2.0}
     sampling = trained({1: 20, 2: 40}, 10)
     done = {"pulses": p, "sampling": sampling, "search": {"SIGN_STEP": 25, "CLEAN_BAR": 2}, "case": {},
             "figures": {"budget_worst_seed": 2, **modelbench.phase_figures(sampling)}}
@@ -766,13 +817,15 @@ def test_bench_prints_both_phase_codes(monkeypatch, capsys):
     assert modelbench.main([]) == 0
     out = capsys.readouterr().out
     assert "stepped 25 codes either side (30.0 to 30.0 mV)" in out
+    assert "latch's own noise in: 1.400 mV rms at its input" in out and "its 19.0 ps integration, 0.600 and 0.700 mV" in out
     assert "seed 2 phase code 40 (flag 0) from the logic, 30 (flag 0) from the model, sampling +22.0 ps" in out
     assert "model_phase_code = 30\nrtl_phase_code = 40\n" in out
 
 
 def test_bench_prints_a_shut_search(monkeypatch, capsys):
     p = eye_pulses(0.95, 0.95, PEAK) | {"noise_sign_v": 6e-3, "noise_magnitude_v": 6.5e-3, "noise_band_hz": [1e6, 1e11],
-                                        "jitter_s": 1.5e-12, "cpu_s": 10.0, "noise_cpu_s": 2.0}
+                                        "latch_noise_v": 1.4e-3, "latch_window_s": 19e-12, "latch_sign_v": 0.6e-3,
+                                        "latch_magnitude_v": 0.7e-3, "jitter_s": 1.5e-12, "cpu_s": 10.0, "noise_cpu_s": 2.0}
     # 50 codes of 1.2 mV step the thresholds past the 60 mV eye
     sampling = trained({1: 20, 2: 40}, 10, step=50)
     figures = modelbench.phase_figures(sampling)
