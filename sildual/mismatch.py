@@ -18,8 +18,10 @@ CLOCK_PERIOD = 250e-12
 # the forwarded clock's fundamental after the channel: the 180 mV outer level less 2 dB at 4 GHz
 CLOCK_AMPLITUDE = 0.143
 CLOCK_CYCLES = 6
-CHECK_SPAN = 0.004
-CHECK_CYCLES = 8
+# The direct check searches 8 mV either side of the table's trip point, to the same last step as 4 mV in 8
+# cycles: with the fourfold preamp the tables and the check differ by more than 4 mV at fast.
+CHECK_SPAN = 0.008
+CHECK_CYCLES = 9
 
 
 def environment():
