@@ -94,6 +94,7 @@ PRINTED = {
         ("lvl_m3_mv", "level −3 at the far end (mV)"),
         ("cm_v", "common mode at the termination (V)"),
         ("idd_ma", "supply current (mA)"),
+        ("droop_mv", "level +3 two UI into a run of 24 less at its end (mV)"),
     ],
     "preamp": [
         ("bw_ghz", "bandwidth (GHz)"),
