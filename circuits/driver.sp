@@ -33,22 +33,24 @@ Cw4 mid vss {cwire*cscale}
 * bias port and cascode bias
 Nib1 ibs ib vdd vdd pmos_lvt nfin=8 l=20n $ source unit, 20 uA
 Nib2 ib vpc ibs vdd pmos_lvt nfin=8 l=20n $ cascode unit
-Cib ib vdd {250f*cscale} $ absorbs i1 gate kicks
+Cib ib vdd {100f*cscale} $ absorbs i1 gate kicks
 Ncb1 vnb ib vdd vdd pmos_lvt nfin=2 l=20n $ about 5 uA
 Ncb2 vnb vnb vss vss nmos_lvt nfin=1 l=20n $ diode for cascode leg
 Ncb3 vpc vnb vss vss nmos_lvt nfin=1 l=20n $ pulls 5 uA from vpc
 Ncb4 vpc vpc cb1 vdd pmos_lvt nfin=1 l=20n $ stacked diode sets
 Ncb5 cb1 vpc vdd vdd pmos_lvt nfin=1 l=20n $ source vsd 0.1 to 0.15 V
-Cpc vpc vss {120f*cscale} $ steadies cascode gates
+Cpc vpc vss {50f*cscale} $ steadies cascode gates
 
 * The i0 gate and the i1 cascode gate are fed through RC filters so that
-* the charge kicked by i1 switching does not move the i0 current.
+* the charge kicked by i1 switching does not move the i0 current. The bias
+* caps stay small because 20 uA and the 5 uA cascode leg must charge them
+* inside the lane's transient operating point.
 Rf0 ib vg0 {20k*rscale}
-Cf0 vg0 vdd {250f*cscale} $ 5 ns filter
+Cf0 vg0 vdd {100f*cscale} $ 2 ns filter
 Rf1 ib vg1 {2k*rscale}
-Cf1 vg1 vdd {500f*cscale} $ reservoir for the i1 gate
+Cf1 vg1 vdd {200f*cscale} $ reservoir for the i1 gate
 Rfc vpc vc1 {20k*rscale}
-Cfc vc1 vss {500f*cscale} $ takes the s1 kick
+Cfc vc1 vss {200f*cscale} $ takes the s1 kick
 
 * sources, i0 always on, i1 switched by b
 Ns0 s0 vg0 vdd vdd pmos_lvt nfin=592 l=20n $ 74 units, 1.48 mA

@@ -39,6 +39,9 @@ Level ratio at slow transistors with high resistance
 Driver bench stalled at the cold slow crossing
    After the top switches went to 1,280 fins, the driver bench at ss, 0.665 V, −20 °C did not finish in 30 minutes. Under its 1 ps step cap Newton failed again and again and cut the step to a few femtoseconds, with gear as with trapezoidal integration, from 9.3 ns or from 17.5 ns depending on the solver's rounding. The bench now caps the step at 2 ps and uses KLU. It finishes in 149 CPU s, the figures at the locked corners moved by less than 0.00001 in level ratio and 0.01 mV, and each locked corner costs 149 to 174 CPU s instead of 363 to 475.
 
+Driver unsettled after the lane's transient operating point
+   With the back-termination the bias filter capacitors first grew with the devices, 2.5 times. The 20 µA reference and the 5 µA cascode leg could not charge them inside the 24 ns transient operating point of the pulse deck, and at slow the −1 level still grew from −21 to −39 mV over the first 8 ns of pulses. The model's worst-case eyes at slow fell to 58.7 mV (magnitude) and 25.1 mV (sign), against 74.7 and 78.0 mV without the back-termination. The driver bench starts from a DC operating point and did not show it. The capacitors are back at their earlier sizes (Cib 100 fF, Cpc 50 fF, Cf0 100 fF, Cf1 and Cfc 200 fF).
+
 Clock buffer, replica and reference ladder
 ------------------------------------------
 
