@@ -55,6 +55,9 @@ Xl1 vddrx 0 rxp rxn vcm vcm 0 vcm ol1p ol1n ib6 0 0 0 0 0 0 0 preamp
 * under a 1 ps step cap the slow cold run stalled in repeated newton
 * failures, with gear as with trapezoidal steps; a 2 ps cap runs clean
 .options klu
+* Gmin and source stepping failed at ff with low resistance and capacitance
+* high (a crossing), so the dc solution starts from the +3 level's pads.
+.nodeset v(txp)=0.42 v(txn)=0.16 v(rxp)=0.39 v(rxn)=0.19 v(vcm)=0.29
 .tran 1p 17n 0 2p
 
 .control
@@ -89,6 +92,7 @@ let tx_lvl_m1_mv = 1000 * tm1
 let tx_lvl_m3_mv = 1000 * tm3
 let tx_cm_v = mean(cmtx[1000,15000])
 let en_low_mv = 1000 * mean(rx[16000,17000])
+let cm_en_low_v = mean(cmrx[16000,17000])
 let idd_ma = 1000 * mean(itx[1000,15000])
 
 * outer level 2 UI into the run of +3 less its level at the end
@@ -111,6 +115,7 @@ echo "tx_lvl_m1_mv = $&tx_lvl_m1_mv"
 echo "tx_lvl_m3_mv = $&tx_lvl_m3_mv"
 echo "tx_cm_v = $&tx_cm_v"
 echo "en_low_mv = $&en_low_mv"
+echo "cm_en_low_v = $&cm_en_low_v"
 echo "idd_ma = $&idd_ma"
 echo "droop_mv = $&droop_mv"
 .endc

@@ -208,10 +208,13 @@ The back-termination was sized on the model bench (`signoff sim signoff/sildual.
 | Back-termination | I0, I1 (mA) | Driver supply current, typical (mA) | Worst-case magnitude eye, typical / fast (mV) | Worst-case sign eye, typical / fast (mV) |
 |---|---|---|---|---|
 | none | 0.6, 1.2 | 1.31 | 57.3 / 19.5 | 55.6 / 26.8 |
-| 2 × 100 Ω | 1.04, 2.08 | 2.21 | 72.1 / 46.0 | 58.7 / 47.0 |
-| 2 × 50 Ω | 1.48, 2.96 | 3.05 | 99.1 / 81.6 | 50.8 / 44.8 |
+| 2 × 100 Ω, first bias filters | 1.04, 2.08 | 2.21 | 72.1 / 46.0 | 58.7 / 47.0 |
+| 2 × 50 Ω, first bias filters | 1.48, 2.96 | 3.05 | 99.1 / 81.6 | 50.8 / 44.8 |
+| 2 × 50 Ω, as built | 1.48, 2.96 | 3.05 | 88.1 / 63.6 | 84.3 / 77.5 |
 
-The first line is from the clean-clone CI run of commit e071b2c. The other two are from signoff sim runs of an intermediate design whose bias filter capacitors were 2.5 times (2 × 50 Ω) and 1.75 times (2 × 100 Ω) their present size. The 2 × 50 Ω driver keeps the widest magnitude eyes at the cost of 0.85 mA, and it was kept. That design had not settled inside the model's transient operating point at slow, where its inner level still grew by about 18 mV over the first 8 ns of the pulse deck, and it gave worst-case eyes of 58.7 mV (magnitude) and 25.1 mV (sign) there. The filter capacitors are now back to the sizes of the driver without a back-termination, which its bias currents charge in time.
+The first line is from the clean-clone CI run of commit 392ec49 (tables above), the others from signoff sim runs of the model and driver benches. In the two middle lines the bias filter capacitors were 1.75 to 2.5 times their present size. The 2 × 50 Ω driver kept the widest magnitude eyes at the cost of 0.85 mA, and it was kept. Its first version had not settled inside the model's transient operating point at slow, where its inner level still grew by about 18 mV over the first 8 ns of the pulse deck, and it gave worst-case eyes of 58.7 mV (magnitude) and 25.1 mV (sign) there. The filter capacitors went back to the sizes of the driver without a back-termination, which the bias currents charge in time, and the driver as built gives 75.5 mV (magnitude) and 75.9 mV (sign) at slow, against 74.7 and 78.0 mV without a back-termination. At fast its training flags a pair (`signoff/pending`, driver-training-fast). The 2 × 100 Ω driver was not run again with the smaller capacitors.
+
+The driver bench also prints the outer level's droop, the +3 level at the far end two UI into a run of 24 UI of +3 (after a +1) less its level at the end of the run. In signoff sim runs of the driver as built it was 2.4, 6.9 and −14.8 mV at typical, slow and fast, where a negative figure is a level that still rises through the run. No row holds it.
 
 The block benches' rows and the figures they print beside them stand in the generated tables above. The channel model gives 1.98 dB of differential loss at 4 GHz and 39 ps of delay; its netlist agrees with the analytic model within 0.015 dB to 16 GHz (`tests/test_channel.py`).
 
