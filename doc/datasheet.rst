@@ -514,7 +514,7 @@ The sequencer of each pair (rtl/sequencer.sv) runs these states:
      - The pair's fail flag is set.
      - calibrate when training is started again
 
-A phase window that touches code 0 or 63 is measured again at twice and then three times the step. A window that still touches an end, or a phase without a window, sets the phase flag and sends the pair back to the lock wait once before it fails. A retry after a window that touched an end at every step starts at the largest step.
+A phase window that touches code 0 or 63 is measured again at two, three and then four times the step. A window that still touches an end, or a phase without a window, sets the phase flag and sends the pair back to the lock wait once before it fails. A retry after a window that touched an end at every step starts at the largest step.
 
 Time-outs
 ~~~~~~~~~

@@ -6,7 +6,7 @@ module phase_search #(
   parameter int POINT_WORDS = 7,
   parameter int COARSE_STEP = 4,
   parameter int MOVE_STEP = 8,
-  parameter int STEP_LEVELS = 3
+  parameter int STEP_LEVELS = 4
 ) (
   input  logic        clk,
   input  logic        rst,
