@@ -358,6 +358,9 @@ Windows beyond the sweep at slow
 Retry and time-out against three step levels
    With the model's typical case regenerated after the bench's data timing was mended, window_wider_than_sweep (a 12.6 ps sweep, so every window at the first step touches both ends) failed: training did not end inside 4,096 word clocks, because a pair whose window still reached an end at the largest step repeated all three step levels on its retry. With the retry starting at the largest step, pair 5 then ran into the search time-out of 2,560 word clocks: three step levels (about 620 word clocks each) and the reference search (1,149) need about 3,000. The retry after a window that reached an end at every step now starts at the largest step, and the search time-out is 3,328 word clocks. The logic bench then passed its 33 cases, with every pair of that case trained at the largest step (signoff sim of the logic bench). The model's typical, slow and fast cases flag no pair and never reach the time-out, so their training is unchanged.
 
+Sign windows at fast with the back-terminated driver
+   With the back-terminated driver the model's worst-case sign eye at fast grew from 26.8 to 81.3 mV, and training on the model at fast flagged pairs 3, 6 and 7 (cal_time 6,000 word clocks, signoff sim of the model at fast on the merged driver and fourfold preamp), because their sign windows still reached an end of the sweep at three times the step of 8 codes. A fourth step level, four times the step, keeps every window of that case inside the sweep, and every pair trains with the bench's seed 7 in 3,281 word clocks. The search time-out of 3,328 word clocks stays, since the logic bench passed its 33 cases with the fourth level (signoff sim of the logic bench). On the same case with noise seeds 1 to 8 every pair reaches mission, but seeds 1, 2, 5 and 8 need a retry after a failed final check, and the retry sweeps all four step levels again, so they take 4,194 to 4,381 word clocks (make seeds). A retry that started at the step where the last search ended was tried: pairs failed on seeds 1, 2 and 5 (Icarus on the fast case), and the change was taken back.
+
 Training at the fast corner depends on the noise draw (open)
    The behavioural lane that trains the RTL on the model draws its comparator noise from a fixed seed (7). On the model's fast case, with noise seeds 1 to 5 and 7 (Icarus runs outside the repository), training reached mission for all eight pairs with seeds 2, 3 and 7 and flagged a pair with seeds 1, 4 and 5 on the case from before the bench's data timing was mended, and with the 1.2 times larger bank it passed with seeds 1, 2, 3 and 5 and flagged a pair with 4 and 7. On the case of the committed design (signoff sim of the model at fast) seeds 1, 2, 3, 5 and 7 passed and seed 4 flagged a pair; 4 of those 48 pair trainings needed a retry. Between one final check in six and one in twelve fails, and a pair that fails two is flagged. The worst-case magnitude eye at fast is 19 to 22 mV at the instants that the phase search keeps, a dip between a hump of 25 mV about 8 ps before the magnitude centre and one of 37 mV about 24 ps after it, against 7.5 mV rms of comparator noise, so the worst patterns err at the 32-word check. With noise seeds 1 to 8 on the fast case of commit 2341de1 (make seeds, doc/training_seeds.csv) seed 4 fails pair 4 after its retry and seeds 2, 6 and 8 need a retry, taking 3,817 to 3,958 word clocks, while the typical and slow cases train every pair with every seed. The cal_time row at fast is met with the fixed seed, not with margin, and any change that moves the fast case's codes or pulses can flag a pair. The mend is margin at fast (the eye's dip or the noise), not a looser check.
 
