@@ -143,6 +143,67 @@ The plan's second review, of the sampling-phase trim and word alignment, gave fi
      - mismatch bench, row cross_temperature_offset (seed 1 and a forced 50 mV offset, both directions)
      - see the README
 
+The third review, of the matched driver, the noise budget, the trim's span and the magnitude phase pass, gave eight more cases. M1 and M5 are worked in the present design, and the others belong to the sampling-phase work that follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 20 12
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - M1
+     - high
+     - Headroom was worked at the far-end swing. With the line's 47 Ω the low pad sits at about 0.145 V at fast at the outer level, where a sink that leaves saturation moves the untrimmed level ratio from 0.333 to 0.36.
+     - Headroom worked at the near end; NMOS switch and sink sized for 4.44 mA in 0.145 V; the switches' drain capacitance in the pulse deck's transistor driver; the driver bench prints the outer level's droop.
+     - driver bench at the three corners (level_ratio, droop_mv) and make crossings BENCHES=driver
+     - built; level_ratio met at the three corners and three of the four crossings, 0.3648 at slow_fast_passives against 0.36 (driver-ratio-slow-fast-passives in signoff/pending)
+   * - M2
+     - high
+     - A calibrated trim has only its range less its offset left on one side, so a stepped sign threshold runs out, and with the back-termination the levels follow the transmitter's resistors while Vref does not.
+     - Stepped sign thresholds from the ladder (D1 alone and D2 alone at code k); the reference search moves the ladder code before the fine trims.
+     - cocotb cases with a calibrated offset near the end of the trim and with the dies crossed; crossed-die training on the model
+     - not built yet; the sign thresholds are still stepped by the trims
+   * - M3
+     - medium
+     - The height taken at mid code shrinks with crossed skew, so the step from it makes a window whose far edge passes the trim on a fast receiver.
+     - The height is measured at the mid code and at about ±21 ps, and the step follows the largest.
+     - cocotb cases at skews of 0, ±20 and ±40 ps with eyes of 0.55 and 0.9 UI
+     - not built yet
+   * - M4
+     - medium
+     - Linear height sweeps and code-by-code window sweeps take about 3,744 word clocks, and 5,700 with the retry.
+     - Heights by bisection on the ladder code, window sweeps four codes at a time with single codes near the edges.
+     - cal_time row; cocotb case with a transmitter reset late in each search
+     - not built yet; at fast four step levels and a retry take 4,194 to 4,381 word clocks on four of eight noise seeds (training-fast-margin in signoff/pending)
+   * - M5
+     - low
+     - With an offset allowance of 3.2 mV, a 70 mV eye and 2.5 mV of noise leave 14.2 mV of margin, and the jitter was stated as 1 and as 1.5 ps rms.
+     - Eyes of at least 74 mV, comparator noise of at most 2.2 mV rms with the latch's own noise, one jitter figure of 1.5 ps rms.
+     - model bench at the three corners: row comparator_noise, stretch row mag_margin, jitter printed
+     - built in part; noise 4.00, 4.06 and 4.51 mV rms and margin 10.4, 4.0 and −15.0 mV at typical, slow and fast, jitter 0.66, 1.28 and 0.53 ps rms (sildual:spec:comparator_noise and mag-margin in signoff/pending)
+   * - Q1
+     - high
+     - A magnitude phase pass at the trained thresholds, unstepped, sees windows as wide as the eye, past the sweep, and a clipped window lands the phase late.
+     - The pass steps the ladder up and then down by a fraction of the magnitude eye's height and averages the two centres.
+     - cocotb cases of the pass with crossed skews and a 0.9 UI eye
+     - not built yet
+   * - Q2
+     - high
+     - With the pass, the retry path came to 4,526 word clocks at typical and 5,730 at slow on the present step times.
+     - C + 2 × (L + P + M + Q + F + K) under 4,096 at every corner, the reference search near 600 word clocks.
+     - cal_time row; cocotb case with a transmitter reset late in the last search
+     - not built yet
+   * - Q3
+     - medium
+     - Thresholds centred at the late instant stay there after the phase moves, and the margin falls from 15 to about 5.5 mV.
+     - The reference search in two stages around the pass: the ladder move before it, the fine trims after it.
+     - model's mag_margin row; lane sampling offset at every corner and with doubled wire loads
+     - not built yet; at fast the trained thresholds sit 15.5 mV off the eye's middle (model bench)
+
 Building the logic added two cases of its own.
 
 .. list-table::
