@@ -703,7 +703,7 @@ The design has the limitations below. Those still open stand in ``signoff/pendin
    * - One pair simulated
      - The analog tops and the lane bench carry one data pair with its own clock pair. The eight pairs sharing one clock pair exist in the logic and the model only, so the clock receiver's load of eight pairs and the energy of eight pairs are estimates.
    * - Margin at 1e-12
-     - The model's magnitude margin at 1e-12 (a stretch row, at least 15 mV) is negative at every corner. At 6.5 to 7.5 mV rms of comparator noise, against 2.2 mV planned, 7.03 sigma is larger than half the worst-case eye.
+     - The model's magnitude margin at 1e-12 (a stretch row, at least 15 mV) is negative at every corner. At the 6.5 to 7.5 mV rms of comparator noise behind the table above, against 2.2 mV planned, 7.03 sigma is larger than half the worst-case eye. The present preamp, at eight times the first design's current (574 µA at typical), gives 2.84, 2.91 and 3.21 mV rms at typical, slow and fast in the model bench's noise decks run alone.
    * - Training at the fast corner
      - The model's fast case trains all eight pairs with the behavioural lane's fixed noise seed (7), but seed 4 of seeds 1 to 5 flags a pair, and 4 of the 48 pair trainings of seeds 1 to 5 and 7 needed a retry. The worst-case magnitude eye at the kept instants is 19 to 22 mV against 7.5 mV rms of comparator noise, so the 4,096 word clock row at fast is met only with that seed.
    * - Dies at opposite corners

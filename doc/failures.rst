@@ -103,13 +103,15 @@ Trim step at the fast corner
 Comparator noise above the budget (open)
    The comparators' input-referred noise was 6.5, 6.5 and 7.5 mV rms at typical, slow and fast against the budget's 2.2 mV, with the latch left out. Nearly all of it is the preamp's own. At typical the NMOS loads gave 46 % of the preamp's output noise power, the four tails 29 %, the two degeneration resistors 13 % and the input switches and pairs most of the rest; the reference ladder, termination and line together gave under 1 %. The noise deck now takes in the latch's own noise as well (1.4 mV rms at its input at typical, 0.7 mV at the comparator's input). Each noise current at the outputs is input-referred through the degeneration, whose drop at the tail current must stay about 0.35 V for the gm ratio and the trim range, so at a given output pole the noise power falls as one over the tail current, and at a given current it rises with the pole. Figures below are from the noise decks run alone at each design (latch in, magnitude comparator, which is the worse one).
 
-   Attempt 1 scaled every fin and resistor of the signal path and the trim, three and four times, so that every voltage, the gain and the trim step stay. Four times (64 µA tails, 297 µA a preamp, 1.46 mW for seven at typical) is the budget, and gave 4.00, 4.06 and 4.51 mV at typical, slow and fast; three times gave 4.46 mV at typical. The noise fell less than the current rose because the latch's input and the wires do not scale, so the bandwidth went from 6.9 to 10.0 GHz. This design is kept.
+   Attempt 1 scaled every fin and resistor of the signal path and the trim, three and four times, so that every voltage, the gain and the trim step stay. Four times (64 µA tails, 297 µA a preamp, 1.46 mW for seven at typical) was the first budget, and gave 4.00, 4.06 and 4.51 mV at typical, slow and fast; three times gave 4.46 mV at typical. The noise fell less than the current rose because the latch's input and the wires do not scale, so the bandwidth went from 6.9 to 10.0 GHz. This design was kept until attempt 4.
 
    Attempt 2 degenerated the NMOS loads with 400 Ω and lifted their gates with a 12-fin shift source: 3.73 mV at typical. The loads and their resistors still gave 36 % of the power, and the magnitude comparator's gain fell to 1.98 while the sign comparator's rose to 2.47, so it was taken back.
 
    Attempt 3 put the tails in strong inversion (a 4-fin bias diode, 14-fin tails, 2-fin shift and 3-fin trim slice, 16-fin input switches): 3.53, 3.68 and 4.00 mV at typical, slow and fast, 266 to 282 µA. The tails' lower output resistance cut the trim step and range, to 55.6 mV at slow without mismatch against 66.5 (the mismatch bench's seeds took about 15 mV from the slow range in the last CI run, which would leave it under 45), and the gm ratio at slow fell to 0.838, so it was taken back. With 6 to 12-fin loads in strong inversion besides, the noise came to 3.24 to 3.54 mV at typical, but the output common mode rose to 0.31 to 0.41 V or, lowered to 0.25 V by a larger shift current, the gain fell to 1.86.
 
    Two trades were measured beside these. 3 fF on each output took the noise to 2.39 mV at typical, at 4.3 GHz of bandwidth and 79 ps of recovery against the 50 ps of preamp_recovery. Clamp diodes across the outputs (2-fin NMOS) held the output pinned by a −3 at −349 mV instead of −389 mV, and the recovery stayed at 43.0 ps against 42.5 ps without them. Reaching 2.2 mV at the bandwidth that the recovery needs takes about (4.0/2.2)², 3.3 times the current, near 4.8 mW for seven preamps.
+
+   Attempt 4 scaled the signal path and trim twice more, eight times the first design (128 µA tails, 2.75 kΩ degeneration, 9.375 kΩ loads, 574 µA a preamp and 2.81 mW for seven at typical), and added 0.5 fF on each output, which holds the bandwidth at 9.8, 10.0 and 10.2 GHz at typical, slow and fast against 10.9, 11.3 and 11.3 GHz without it. The noise came to 2.84, 2.91 and 3.21 mV (2.98, 3.06 and 3.34 without the capacitors), and the recovery with doubled wire loads to 45.9, 48.2 and 42.7 ps against 50. The one-fin threshold sigma of the mismatch bench went from 6.66 to 8.85 mV, which gives 11.0 mV of raw offset sigma at typical (9.42 mV, the square-root scaling of the preamp's fins alone, gave 11.7 mV, since the latch does not scale). The preamp's own noise power halved as the current doubled. Reaching 2.2 mV at fast takes about 2.2 times this current again, near 6.3 mW for seven preamps. This design is kept.
 
 Direct check at fast outside its search
    With the fourfold preamp the mismatch bench stopped at fast: the direct transient check found u0 of seed 1 at 143.4 mV at reference code 16, at the edge of its 4 mV search around the table's 139.4 mV. The check now searches 8 mV either side in one more cycle, to the same last step, and gives 4.03 mV at fast against 3.0 mV on the former preamp. The cause is not traced; the latches' stated offsets are twice those of the former preamp's comparators, because the stated sigma doubled.

@@ -9,9 +9,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
 
 # Threshold sigma of a one-fin device, sized so that the comparators of the mismatch bench's fixed seeds show
-# 11 mV of raw offset sigma at the typical corner. A device of n fins gets sigma1 / sqrt(n). It doubled when the
-# preamp's devices grew fourfold, which alone would have halved their offset.
-SIGMA1 = 0.00666
+# 11 mV of raw offset sigma at the typical corner. A device of n fins gets sigma1 / sqrt(n). It rose as the
+# preamp's devices grew fourfold and then twofold again, which alone would have cut their offset.
+SIGMA1 = 0.00885
 
 COMPARATORS = ("s0", "s1", "u0", "u1", "l0", "l1")
 CLOCK = "ck"
