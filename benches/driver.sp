@@ -7,14 +7,14 @@ Itx vddtx iref_tx 20u
 Irx vddrx iref_rx 20u
 
 * serialiser output stage stand-ins
-* symbols of 2 ns from 0: +3 +1 -1 -3 -1 +1, then 24 UI of +3 and en low from 15 ns
+* symbols of 2 ns from 0: +3 +1 -1 -3 -1 +1 +3, then en low from 14 ns
 * The first +3 holds the operating point and is flat from the start, so its
 * 2 ns give the same level as a longer first symbol.
 Vap apat 0 PWL(0 {vdd} 4n {vdd} 4.02n 0 10n 0 10.02n {vdd})
 Van anat 0 PWL(0 0 4n 0 4.02n {vdd} 10n {vdd} 10.02n 0)
 Vbp bpat 0 PWL(0 {vdd} 2n {vdd} 2.02n 0 6n 0 6.02n {vdd} 8n {vdd} 8.02n 0 12n 0 12.02n {vdd})
 Vbn bnat 0 PWL(0 0 2n 0 2.02n {vdd} 6n {vdd} 6.02n 0 8n 0 8.02n {vdd} 12n {vdd} 12.02n 0)
-Ven enpat 0 PWL(0 {vdd} 15n {vdd} 15.02n 0)
+Ven enpat 0 PWL(0 {vdd} 14n {vdd} 14.02n 0)
 Xap1 0 vlog apat ap1 INVx2_ASAP7_75t_R
 Xap2 0 vlog ap1 a INVx3_ASAP7_75t_R
 Xan1 0 vlog anat an1 INVx2_ASAP7_75t_R
@@ -55,10 +55,7 @@ Xl1 vddrx 0 rxp rxn vcm vcm 0 vcm ol1p ol1n ib6 0 0 0 0 0 0 0 preamp
 * under a 1 ps step cap the slow cold run stalled in repeated newton
 * failures, with gear as with trapezoidal steps; a 2 ps cap runs clean
 .options klu
-* Gmin and source stepping failed at ff with low resistance and capacitance
-* high (a crossing), so the dc solution starts from the +3 level's pads.
-.nodeset v(txp)=0.42 v(txn)=0.16 v(rxp)=0.39 v(rxn)=0.19 v(vcm)=0.29
-.tran 1p 17n 0 2p
+.tran 1p 16n 0 2p
 
 .control
 set noaskquit
@@ -71,11 +68,11 @@ let itx = -i(vtx)
 linearize rx tx cmrx cmtx itx
 
 * last nanosecond of each symbol, 1 ps grid
-let p3 = (mean(rx[1000,2000]) + mean(rx[14000,15000])) / 2
+let p3 = (mean(rx[1000,2000]) + mean(rx[13000,14000])) / 2
 let p1 = (mean(rx[3000,4000]) + mean(rx[11000,12000])) / 2
 let m1 = (mean(rx[5000,6000]) + mean(rx[9000,10000])) / 2
 let m3 = mean(rx[7000,8000])
-let tp3 = (mean(tx[1000,2000]) + mean(tx[14000,15000])) / 2
+let tp3 = (mean(tx[1000,2000]) + mean(tx[13000,14000])) / 2
 let tp1 = (mean(tx[3000,4000]) + mean(tx[11000,12000])) / 2
 let tm1 = (mean(tx[5000,6000]) + mean(tx[9000,10000])) / 2
 let tm3 = mean(tx[7000,8000])
@@ -85,23 +82,14 @@ let lvl_p1_mv = 1000 * p1
 let lvl_m1_mv = 1000 * m1
 let lvl_m3_mv = 1000 * m3
 let level_ratio = (abs(p1) + abs(m1)) / (abs(p3) + abs(m3))
-let cm_v = mean(cmrx[1000,15000])
+let cm_v = mean(cmrx[1000,14000])
 let tx_lvl_p3_mv = 1000 * tp3
 let tx_lvl_p1_mv = 1000 * tp1
 let tx_lvl_m1_mv = 1000 * tm1
 let tx_lvl_m3_mv = 1000 * tm3
-let tx_cm_v = mean(cmtx[1000,15000])
-let en_low_mv = 1000 * mean(rx[16000,17000])
-let cm_en_low_v = mean(cmrx[16000,17000])
-let idd_ma = 1000 * mean(itx[1000,15000])
-
-* outer level 2 UI into the run of +3 less its level at the end
-let mid = (p1 + p3) / 2
-meas tran t_run when rx=$&mid rise=1 td=12n > /dev/null
-let t_early = t_run + 175p
-let t_early_end = t_run + 200p
-meas tran early avg rx from=$&t_early to=$&t_early_end > /dev/null
-let droop_mv = 1000 * (early - mean(rx[14875,14900]))
+let tx_cm_v = mean(cmtx[1000,14000])
+let en_low_mv = 1000 * mean(rx[15000,16000])
+let idd_ma = 1000 * mean(itx[1000,14000])
 
 echo "lvl_p3_mv = $&lvl_p3_mv"
 echo "lvl_p1_mv = $&lvl_p1_mv"
@@ -115,8 +103,6 @@ echo "tx_lvl_m1_mv = $&tx_lvl_m1_mv"
 echo "tx_lvl_m3_mv = $&tx_lvl_m3_mv"
 echo "tx_cm_v = $&tx_cm_v"
 echo "en_low_mv = $&en_low_mv"
-echo "cm_en_low_v = $&cm_en_low_v"
 echo "idd_ma = $&idd_ma"
-echo "droop_mv = $&droop_mv"
 .endc
 .end

@@ -42,9 +42,7 @@ Ncb5 cb1 vpc vdd vdd pmos_lvt nfin=1 l=20n $ source vsd 0.1 to 0.15 V
 Cpc vpc vss {50f*cscale} $ steadies cascode gates
 
 * The i0 gate and the i1 cascode gate are fed through RC filters so that
-* the charge kicked by i1 switching does not move the i0 current. The bias
-* caps stay small because 20 uA and the 5 uA cascode leg must charge them
-* inside the lane's transient operating point.
+* the charge kicked by i1 switching does not move the i0 current.
 Rf0 ib vg0 {20k*rscale}
 Cf0 vg0 vdd {100f*cscale} $ 2 ns filter
 Rf1 ib vg1 {2k*rscale}
@@ -53,62 +51,59 @@ Rfc vpc vc1 {20k*rscale}
 Cfc vc1 vss {200f*cscale} $ takes the s1 kick
 
 * sources, i0 always on, i1 switched by b
-Ns0 s0 vg0 vdd vdd pmos_lvt nfin=592 l=20n $ 74 units, 1.48 mA
-Nc0 top vpc s0 vdd pmos_lvt nfin=592 l=20n $ cascode, level ratio
-Ns1 s1 gp vdd vdd pmos_lvt nfin=1184 l=20n $ 148 units, 2.96 mA
-Nc1 top vc1 s1 vdd pmos_lvt nfin=1184 l=20n $ cascode, level ratio
+Ns0 s0 vg0 vdd vdd pmos_lvt nfin=240 l=20n $ 30 units, 0.6 mA
+Nc0 top vpc s0 vdd pmos_lvt nfin=240 l=20n $ cascode, level ratio
+Ns1 s1 gp vdd vdd pmos_lvt nfin=480 l=20n $ 60 units, 1.2 mA
+Nc1 top vc1 s1 vdd pmos_lvt nfin=480 l=20n $ cascode, level ratio
 
 * bridge
-Ntp padp gtp top vdd pmos_lvt nfin=3160 l=20n $ high pad 0.28 V below vdd at slow
-Ntn padn gtn top vdd pmos_lvt nfin=3160 l=20n $ as ntp
-Nbp padp gbp bot vss nmos_lvt nfin=790 l=20n $ low pad 0.145 V at fast
-Nbn padn gbn bot vss nmos_lvt nfin=790 l=20n $ as nbp
+Ntp padp gtp top vdd pmos_lvt nfin=1280 l=20n $ top node headroom, outer level
+Ntn padn gtn top vdd pmos_lvt nfin=1280 l=20n $ as ntp
+Nbp padp gbp bot vss nmos_lvt nfin=320 l=20n $ bottom pad near 0.15 V
+Nbn padn gbn bot vss nmos_lvt nfin=320 l=20n $ as nbp
 
 * sinks, i0 always on, i1 switched by b
-Nk0 bot vn vss vss nmos_lvt nfin=444 l=20n $ 74 master units
-Nk1 bot gn vss vss nmos_lvt nfin=888 l=20n $ 148 master units
-
-* back-termination
-* The far end's 100 ohm spreads 15 % against a line of about 88 ohm, so the
-* wave it returns is absorbed here instead of arriving one round trip later.
-Rbp padp cm {50*rscale}
-Rbn cm padn {50*rscale}
-Ccm cm vss {1p*cscale} $ centre node decoupling
+Nk0 bot vn vss vss nmos_lvt nfin=180 l=20n $ 60 diode units
+Nk1 bot gn vss vss nmos_lvt nfin=360 l=20n $ 120 diode units
 
 * switch predrivers
 Xenb vdd vss en enb driver_inv fp=2 fn=2 $ static
-Xntp vdd vss ab en xtp driver_nand2 fp=10 fn=10 $ light load on a and ab
-Xitp vdd vss xtp gtp driver_inv fp=120 fn=120 $ 150 fF switch gate
-Xntn vdd vss a en xtn driver_nand2 fp=10 fn=10 $ light load on a and ab
-Xitn vdd vss xtn gtn driver_inv fp=120 fn=120 $ 150 fF switch gate
-Xnbp vdd vss ab enb xbp driver_nor2 fp=14 fn=7 $ slow rise, make before break
-Xibp vdd vss xbp gbp driver_inv fp=40 fn=40 $ 37 fF switch gate
-Xnbn vdd vss a enb xbn driver_nor2 fp=14 fn=7 $ slow rise, make before break
-Xibn vdd vss xbn gbn driver_inv fp=40 fn=40 $ 37 fF switch gate
+Xntp vdd vss ab en xtp driver_nand2 fp=6 fn=6 $ light load on a and ab
+Xitp vdd vss xtp gtp driver_inv fp=48 fn=48 $ 60 fF switch gate
+Xntn vdd vss a en xtn driver_nand2 fp=6 fn=6 $ light load on a and ab
+Xitn vdd vss xtn gtn driver_inv fp=48 fn=48 $ 60 fF switch gate
+Xnbp vdd vss ab enb xbp driver_nor2 fp=8 fn=4 $ slow rise, make before break
+Xibp vdd vss xbp gbp driver_inv fp=16 fn=16 $ 15 fF switch gate
+Xnbn vdd vss a enb xbn driver_nor2 fp=8 fn=4 $ slow rise, make before break
+Xibn vdd vss xbn gbn driver_inv fp=16 fn=16 $ 15 fF switch gate
 
 * i1 gate switching with capacitive pull-up and pull-down
-Xbx vdd vss b bx driver_inv fp=20 fn=20 $ drives the 50 fF kick
-Xby vdd vss bb by driver_inv fp=20 fn=20 $ drives the 32 fF kick
-Npass gp by vg1 vss nmos_lvt nfin=20 l=20n $ joins i1 gate to bias
-Noffp gp by vdd vdd pmos_lvt nfin=10 l=20n $ holds i1 off at vdd
-Ckp bx gp {50f*cscale} $ kick of about one vsg
-Npassn gn by vn vss nmos_lvt nfin=20 l=20n $ joins i1 gate to vn
-Noffn gn bx vss vss nmos_lvt nfin=10 l=20n $ holds i1 off at vss
-Ckn by gn {32f*cscale} $ kick of about one vgs
+Xbx vdd vss b bx driver_inv fp=8 fn=8 $ drives the 20 fF kick
+Xby vdd vss bb by driver_inv fp=8 fn=8 $ drives the 13 fF kick
+Npass gp by vg1 vss nmos_lvt nfin=8 l=20n $ joins i1 gate to bias
+Noffp gp by vdd vdd pmos_lvt nfin=4 l=20n $ holds i1 off at vdd
+Ckp bx gp {20f*cscale} $ kick of about one vsg
+Npassn gn by vn vss nmos_lvt nfin=8 l=20n $ joins i1 gate to vn
+Noffn gn bx vss vss nmos_lvt nfin=4 l=20n $ holds i1 off at vss
+Ckn by gn {13f*cscale} $ kick of about one vgs
 
-* common-mode feedback on the centre node, 0.40 vdd
+* common-mode feedback
+* The far-end level is 50 ohm times the sum of source and sink currents, so the
+* loop must bring the sinks back within a fraction of a nanosecond after b moves.
+Rsp padp cms {10k*rscale} $ sense, 0.5% of the line load
+Rsn padn cms {10k*rscale} $ sense, 0.5% of the line load
 Rdt vdd cmref {72k*rscale} $ 0.40 vdd
 Rdb cmref vss {48k*rscale} $ 6 uA divider
 Cref cmref vss {50f*cscale} $ supply noise filter
 Nft tail ib vdd vdd pmos_lvt nfin=8 l=20n $ about 20 uA tail
-Nfa vo cm tail vdd pmos_lvt nfin=16 l=20n $ weak inversion pair
+Nfa vo cms tail vdd pmos_lvt nfin=16 l=20n $ weak inversion pair
 Nfb dm cmref tail vdd pmos_lvt nfin=16 l=20n $ as nfa
 Nla dm dm vss vss nmos_lvt nfin=2 l=20n $ mirror load, 10 uA
 Nlo vo dm vss vss nmos_lvt nfin=2 l=20n $ mirror load, 10 uA
-Cc vo cz {300f*cscale} $ dominant pole of the loop
+Cc vo cz {200f*cscale} $ dominant pole of the loop
 Rz cz vdd {20k*rscale} $ zero for phase margin
-Nfd vn vo vdd vdd pmos_lvt nfin=8 l=20n $ feeds the sink master
-Nlb vn vn vss vss nmos_lvt nfin=6 l=20n $ sink master, 20 uA
+Nfd vn vo vdd vdd pmos_lvt nfin=4 l=20n $ feeds the sink master
+Nlb vn vn vss vss nmos_lvt nfin=3 l=20n $ sink master, 15 uA
 
 Cw1 a vss {cwire*cscale}
 Cw2 ab vss {cwire*cscale}
@@ -140,7 +135,7 @@ Cw27 xbn vss {cwire*cscale}
 Cw28 enb vss {cwire*cscale}
 Cw29 bx vss {cwire*cscale}
 Cw30 by vss {cwire*cscale}
-Cw31 cm vss {cwire*cscale}
+Cw31 cms vss {cwire*cscale}
 Cw32 cmref vss {cwire*cscale}
 Cw33 tail vss {cwire*cscale}
 Cw34 dm vss {cwire*cscale}

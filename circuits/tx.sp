@@ -12,9 +12,9 @@ Xsera vdd vss dA0 dA1 dA2 dA3 ck4 ck4b ck2 ck2b a ab serialiser
 Xserb vdd vss dB0 dB1 dB2 dB3 ck4 ck4b ck2 ck2b b bb serialiser
 Xdrv vdd vss a ab b bb en datp datn ibdat driver
 
-* forwarded clock on ckQ through the same gates, never idle
+* forwarded clock: the same cells on ckQ, outer level, never idle
 Xserc vdd vss vdd vss vdd vss ckQ ckQb ck2 ck2b c cb serialiser
-Xdrvc vdd vss c cb clkp clkn ibclk clockdriver
+Xdrvc vdd vss c cb vdd vss vdd clkp clkn ibclk driver
 
 Xpad1 datp vss pad
 Xpad2 datn vss pad

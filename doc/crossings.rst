@@ -44,7 +44,7 @@ signoff takes rscale and cscale in ``--at`` only for a deck that names them itse
 Results
 -------
 
-Each bench's figures at a crossing come from one run, ``signoff sim <crossing configuration> BENCH --corner CROSSING``, of the current design (schematic). The driver and refladder figures come from the reruns after the mends below, the preamp and comparator figures from their rerun after the trim DAC mend, and the others from the first sweep. The driver's figures are those of the back-terminated driver (2 × 50 Ω), from ``make crossings BENCHES=driver``, and its level ratio misses the 0.36 limit at slow_fast_passives (0.365, listed as driver-ratio-slow-fast-passives, Design failures, "Driver level ratio at slow transistors with high resistance, back-terminated"). Every other row that the driver, clocks, clkdiv2, serialiser, refladder and comparator benches hold is met. The preamp's misses are listed under Not covered here. The driver's figures at slow_cold come from its bench after the step-cap mend below.
+Each bench's figures at a crossing come from one run, ``signoff sim <crossing configuration> BENCH --corner CROSSING``, of the current design (schematic). The driver and refladder figures come from the reruns after the mends below, the preamp and comparator figures from their rerun after the trim DAC mend, and the others from the first sweep. Every row that the driver, clocks, clkdiv2, serialiser, refladder and comparator benches hold is met. The preamp's misses are listed under Not covered here. The driver's figures at slow_cold come from its bench after the step-cap mend below.
 
 .. list-table::
    :header-rows: 1
@@ -57,22 +57,22 @@ Each bench's figures at a crossing come from one run, ``signoff sim <crossing co
      - fast_slow_passives
    * - driver
      - level ratio
-     - 0.341
-     - 0.353
-     - 0.365
-     - 0.329
+     - 0.339
+     - 0.347
+     - 0.357
+     - 0.331
    * - driver
      - outer level (mV)
-     - 145
-     - 209
-     - 198
-     - 152
+     - 148
+     - 204
+     - 193
+     - 155
    * - driver
      - inner level (mV)
-     - 49.5
-     - 73.9
-     - 72.2
-     - 51.1
+     - 50.2
+     - 70.6
+     - 69.1
+     - 51.6
    * - driver
      - line common mode (V)
      - 0.268
@@ -81,16 +81,10 @@ Each bench's figures at a crossing come from one run, ``signoff sim <crossing co
      - 0.289
    * - driver
      - line with en low (mV)
-     - 0.005
-     - 0.006
      - 0.007
-     - 0.004
-   * - driver
-     - outer level 2 UI into 24 UI of +3 less at their end (mV)
-     - 3.0
-     - −4.9
-     - −5.1
-     - 10.6
+     - 0.008
+     - 0.009
+     - 0.005
    * - clocks
      - clkrep less clkbuf delay (ps)
      - +0.5

@@ -100,9 +100,7 @@ PRINTED = {
         ("lvl_m1_mv", "level −1 at the far end (mV)"),
         ("lvl_m3_mv", "level −3 at the far end (mV)"),
         ("cm_v", "common mode at the termination (V)"),
-        ("cm_en_low_v", "line common mode with en low (V)"),
         ("idd_ma", "supply current (mA)"),
-        ("droop_mv", "level +3 two UI into a run of 24 less at its end (mV)"),
     ],
     "preamp": [
         ("bw_ghz", "bandwidth (GHz)"),

@@ -340,7 +340,7 @@ Every local net carries an estimated wire load of 0.15 fF (scaled with the capac
      - 42.6
      - 43.1
 
-In that run the driver had no back-termination, and its figure is its mean over the bench's pattern of then, 5 ns at the outer levels and 8 ns at the inner ones. The driver bench's pattern now holds the outer levels for 6 ns of 14. No bench measures the bias mirrors alone, and they are counted in the lane's energy.
+The driver's figure is its mean over the bench's 13 ns pattern, 5 ns at the outer levels and 8 ns at the inner ones. No bench measures the bias mirrors alone, and they are counted in the lane's energy.
 
 Register map
 ------------
@@ -621,7 +621,7 @@ The lane bench measures the energy of one data pair with its own clock pair on b
 
 In the product the eight data pairs share one clock pair, so the clock driver and its serialiser on the transmitter die and the clock preamp on the receiver die serve eight pairs. clkbuf, the phase trims, the dividers and clkrep stay with each pair, because each pair has its own sampling phase and its own latch load. The energy a bit of eight pairs is then E8 = E1 − (7/8) × Pclock / (16 Gb/s), where E1 is the lane's measured figure and Pclock the power of the shared blocks.
 
-No bench measures Pclock, so it is estimated from the block benches of the clean-clone CI run of commit e071b2c. At that commit the clock driver was the data driver's cell with B and en tied high, so it carried the outer level all the time. It is now a cell of its own (clockdriver) with the same current and gates and no back-termination. Its current is estimated as the driver bench's mean supply current plus the extra current of the outer level over the 8 ns of inner symbols in the bench's 13 ns window, which is the difference of the outer and inner far-end levels over the termination (100 Ω times rscale). The clock serialiser is taken at the serialiser bench's current on PRBS data, and the clock preamp at the preamp bench's current.
+No bench measures Pclock, so it is estimated from the block benches of the clean-clone CI run of commit e071b2c. The clock driver is the data driver's cell with B and en tied high, so it carries the outer level all the time. Its current is estimated as the driver bench's mean supply current plus the extra current of the outer level over the 8 ns of inner symbols in the bench's 13 ns window, which is the difference of the outer and inner far-end levels over the termination (100 Ω times rscale). The clock serialiser is taken at the serialiser bench's current on PRBS data, and the clock preamp at the preamp bench's current.
 
 .. list-table:: energy a bit, measured for one pair, estimated for eight
    :header-rows: 1

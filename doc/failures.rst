@@ -39,15 +39,6 @@ Level ratio at slow transistors with high resistance
 Driver bench stalled at the cold slow crossing
    After the top switches went to 1,280 fins, the driver bench at ss, 0.665 V, −20 °C did not finish in 30 minutes. Under its 1 ps step cap Newton failed again and again and cut the step to a few femtoseconds, with gear as with trapezoidal integration, from 9.3 ns or from 17.5 ns depending on the solver's rounding. The bench now caps the step at 2 ps and uses KLU. It finishes in 149 CPU s, the figures at the locked corners moved by less than 0.00001 in level ratio and 0.01 mV, and each locked corner costs 149 to 174 CPU s instead of 363 to 475.
 
-Driver unsettled after the lane's transient operating point
-   With the back-termination the bias filter capacitors first grew with the devices, 2.5 times. The 20 µA reference and the 5 µA cascode leg could not charge them inside the 24 ns transient operating point of the pulse deck, and at slow the −1 level still grew from −21 to −39 mV over the first 8 ns of pulses. The model's worst-case eyes at slow fell to 58.7 mV (magnitude) and 25.1 mV (sign), against 74.7 and 78.0 mV without the back-termination. The driver bench starts from a DC operating point and did not show it. The capacitors are back at their earlier sizes (Cib 100 fF, Cpc 50 fF, Cf0 100 fF, Cf1 and Cfc 200 fF).
-
-Driver level ratio at slow transistors with high resistance, back-terminated
-   With the back-termination every device of the current path carries 2.47 times the current of the driver without one, at the same near-end swing. At the slow_fast_passives crossing (ss, 0.665 V, 105 °C, rscale 1.15, cscale 0.85) the ratio is 0.3648 (0.357 before), because the outer level is 8.5 % short of three times the inner one with the high pad 0.26 V below vdd for source, cascode and switch. Attempt 1 made the top switches 1.5 times wider (4,740 fins) and gave 0.3625. Attempt 2 made the sources, their cascodes and the reference unit 1.5 times wider and gave 0.3692, because a wider cascode leaves the source less drain voltage. Attempt 3 made the bottom switches and sinks 1.5 times wider and gave 0.3642. Each added capacitance at the pads or the bridge, and none is kept. The row holds at the three locked corners and the other crossings.
-
-Driver operating point at fast with low resistance
-   At the fast_slow_passives crossing (ff, 0.735 V, −20 °C, rscale 0.85, cscale 1.15) the driver bench's DC solution failed after gmin and source stepping and the transient operating point, with KLU and with more iterations and steps. Without KLU, or with a node set of the pads at the +3 level, it converged to the same figures. The bench keeps KLU and sets the pads.
-
 Clock buffer, replica and reference ladder
 ------------------------------------------
 

@@ -209,21 +209,6 @@ Mapped to the ASAP7 RVT cells of the TT NLDM libraries (read_slang, synth with t
 
 ### Blocks and channel
 
-The driver is matched. A back-termination of 2 × 50 Ω runs from padp and padn to a centre node decoupled by 1 pF, and the common-mode feedback holds that node at 0.40 vdd. It absorbs the wave that the far end's termination (100 Ω ±15 %) reflects against the line of about 88 Ω, which a current-source driver would return one round trip (about 80 ps) later. The far end then sees about 0.405 of the bridge current, so I0 and I1 are 1.48 and 2.96 mA. The near-end swing stays about ±132 mV a side at the outer level, so the headroom is that of the driver without a back-termination while every device of the current path carries about 2.5 times the current. The clock pair's driver (clockdriver) has no back-termination and carries 1.8 mA, because the clock's reflections repeat every cycle and add no pattern-dependent ISI.
-
-The back-termination was sized on the model bench (`signoff sim signoff/sildual.toml model --corner C`) with two values, each with I0 and I1 scaled for the far end's ±60 and ±180 mV. The driver bench's supply current is its mean over its pattern, which holds the outer levels for 6 ns of 14.
-
-| Back-termination | I0, I1 (mA) | Driver supply current, typical (mA) | Worst-case magnitude eye, typical / fast (mV) | Worst-case sign eye, typical / fast (mV) |
-|---|---|---|---|---|
-| none | 0.6, 1.2 | 1.31 | 57.3 / 19.5 | 55.6 / 26.8 |
-| 2 × 100 Ω, first bias filters | 1.04, 2.08 | 2.21 | 72.1 / 46.0 | 58.7 / 47.0 |
-| 2 × 50 Ω, first bias filters | 1.48, 2.96 | 3.05 | 99.1 / 81.6 | 50.8 / 44.8 |
-| 2 × 50 Ω, as built | 1.48, 2.96 | 3.05 | 88.1 / 63.6 | 84.3 / 77.5 |
-
-The first line is from the clean-clone CI run of commit 392ec49 (tables above), the others from signoff sim runs of the model and driver benches. In the two middle lines the bias filter capacitors were 1.75 to 2.5 times their present size. The 2 × 50 Ω driver kept the widest magnitude eyes at the cost of 0.85 mA, and it was kept. Its first version had not settled inside the model's transient operating point at slow, where its inner level still grew by about 18 mV over the first 8 ns of the pulse deck, and it gave worst-case eyes of 58.7 mV (magnitude) and 25.1 mV (sign) there. The filter capacitors went back to the sizes of the driver without a back-termination, which the bias currents charge in time, and the driver as built gives 75.5 mV (magnitude) and 75.9 mV (sign) at slow, against 74.7 and 78.0 mV without a back-termination. At fast its training flags a pair (`signoff/pending`, driver-training-fast). The 2 × 100 Ω driver was not run again with the smaller capacitors.
-
-The driver bench also prints the outer level's droop, the +3 level at the far end two UI into a run of 24 UI of +3 (after a +1) less its level at the end of the run. In signoff sim runs of the driver as built it was 2.4, 6.9 and −14.8 mV at typical, slow and fast, where a negative figure is a level that still rises through the run. No row holds it.
-
 The block benches' rows and the figures they print beside them stand in the generated tables above. The channel model gives 1.98 dB of differential loss at 4 GHz and 39 ps of delay; its netlist agrees with the analytic model within 0.015 dB to 16 GHz (`tests/test_channel.py`).
 
 ![channel loss and crosstalk](doc/channel_loss.png)
