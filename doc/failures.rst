@@ -358,8 +358,9 @@ Retry and time-out against three step levels
 Sign windows at fast with the back-terminated driver
    With the back-terminated driver the model's worst-case sign eye at fast grew from 26.8 to 81.3 mV, and training on the model at fast flagged pairs 3, 6 and 7 (cal_time 6,000 word clocks, signoff sim of the model at fast on the merged driver and fourfold preamp), because their sign windows still reached an end of the sweep at three times the step of 8 codes. A fourth step level, four times the step, keeps every window of that case inside the sweep, and every pair trains with the bench's seed 7 in 3,281 word clocks. The search time-out of 3,328 word clocks stays, since the logic bench passed its 33 cases with the fourth level (signoff sim of the logic bench). On the same case with noise seeds 1 to 8 every pair reaches mission, but seeds 1, 2, 5 and 8 need a retry after a failed final check, and the retry sweeps all four step levels again, so they take 4,194 to 4,381 word clocks (make seeds). A retry that started at the step where the last search ended was tried: pairs failed on seeds 1, 2 and 5 (Icarus on the fast case), and the change was taken back.
 
-Training at the fast corner depends on the noise draw (open)
+Training at the fast corner depends on the noise draw
    The behavioural lane that trains the RTL on the model draws its comparator noise from a fixed seed (7). On the model's fast case, with noise seeds 1 to 5 and 7 (Icarus runs outside the repository), training reached mission for all eight pairs with seeds 2, 3 and 7 and flagged a pair with seeds 1, 4 and 5 on the case from before the bench's data timing was mended, and with the 1.2 times larger bank it passed with seeds 1, 2, 3 and 5 and flagged a pair with 4 and 7. On the case of the committed design (signoff sim of the model at fast) seeds 1, 2, 3, 5 and 7 passed and seed 4 flagged a pair; 4 of those 48 pair trainings needed a retry. Between one final check in six and one in twelve fails, and a pair that fails two is flagged. The worst-case magnitude eye at fast is 19 to 22 mV at the instants that the phase search keeps, a dip between a hump of 25 mV about 8 ps before the magnitude centre and one of 37 mV about 24 ps after it, against 7.5 mV rms of comparator noise, so the worst patterns err at the 32-word check. With noise seeds 1 to 8 on the fast case of commit 2341de1 (make seeds, doc/training_seeds.csv) seed 4 fails pair 4 after its retry and seeds 2, 6 and 8 need a retry, taking 3,817 to 3,958 word clocks, while the typical and slow cases train every pair with every seed. The cal_time row at fast is met with the fixed seed, not with margin, and any change that moves the fast case's codes or pulses can flag a pair. The mend is margin at fast (the eye's dip or the noise), not a looser check.
+   With the eightfold preamp (2.84, 2.91 and 3.21 mV rms of comparator noise) and the current-source driver, every pair trains with no flag and no retry at every corner with noise seeds 1 to 8, in 2,148 to 2,162, 2,671 to 3,262 and 2,144 to 2,699 word clocks at typical, slow and fast (make seeds on the model bench runs of commit 5ee0ec8, doc/training_seeds.csv).
 
 Synthetic case against the trim DAC's steps
    The synthetic training case gave the magnitude trims equal steps on both signs of the code, while the reference search weighs positive codes by the degenerated DAC's unequal steps at reference code 16, so the search's middle missed the eye's middle on the synthetic case (pair 0's u0 4.7 mV from its centre against 3.6 mV in nominal_training, before the phase search). The generator now gives positive codes 0.75 of the negative step for D1 and 1.375 for D2, as the characterised comparators have, and the worst threshold in the same case came to 2.2 mV.
