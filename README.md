@@ -172,7 +172,7 @@ At the kept instants of the model bench runs (`signoff sim`) of commit 2341de1 t
 | slow | +8.2 | 78.6 / 71.3 | 75.7 / 69.1 | 75.6 / 69.4 | −16.5 | −10.0 |
 | fast | +6.7 | 26.8 / 31.9 | 22.4 / 25.4 | 19.6 / 22.9 | −46.1 | −39.6 |
 
-doc/training_seeds.csv, written by `make seeds` (sildual/seeds.py), records the training of the eight pairs on each corner's model case with noise seeds 1 to 8 of the behavioural lane, failures included: each run's word clocks to mission (none where a pair failed), the pairs flagged fail, phase, time-out, retry and calibration, the phase codes kept and the case's digest. The committed record trained on the cases of the model bench runs (`signoff sim`) of commit 5ee0ec8, the eightfold preamp with the current-source driver. Every seed trained all eight pairs at every corner with no flag and no retry, in 2,148 to 2,162 word clocks at typical, 2,671 to 3,262 at slow and 2,144 to 2,699 at fast, against the 4,096 of cal_time.
+doc/training_seeds.csv, written by `make seeds` (sildual/seeds.py), records the training of the eight pairs on each corner's model case with noise seeds 1 to 8 of the behavioural lane, failures included: each run's word clocks to mission (none where a pair failed), the pairs flagged fail, phase, time-out, retry and calibration, the phase codes kept and the case's digest. The committed record trained on the cases of the model bench runs (`signoff sim`) of commit 7415e5a, the eightfold preamp with the current-source driver. Every seed trained all eight pairs at every corner with no flag and no retry, in 2,148 to 2,162 word clocks at typical, 2,671 to 3,262 at slow and 2,144 to 2,699 at fast, against the 4,096 of cal_time.
 
 ![worst-case eye against sampling instant, model, typical, from the model run of make cases on commit 1325983](doc/margin_scan.png)
 
