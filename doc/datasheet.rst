@@ -660,7 +660,7 @@ The estimate leaves out the larger load that eight pairs put on the shared clock
 Margin at 1e-12
 ~~~~~~~~~~~~~~~
 
-The model estimates a margin at 1e-12 for every comparator of the eight pairs at its trained threshold and sampling instant. The margin is the distance from the comparator's trained trip point, its offset after trim included, to the nearer edge of the worst-case eye (the ISI of every other symbol and the aggressor's crosstalk at their worst), less 7.03 times the total sigma, the root sum of squares of the comparator's input-referred noise and the clock jitter times the eye's slope. The magnitude margin is that of the worst magnitude comparator. It is an estimate that holds only for the noise and jitter below, and it proves no error rate. Noise comes from ``.noise`` of the preamp with the termination, line, bias and reference, and jitter from ``.noise`` of the termination, clock preamp and clkbuf's input stage, both on the schematic at the corner. The figures below are from the model bench in the clean-clone CI run of commit e071b2c, with the magnitude decisions' noise.
+The model estimates a margin at 1e-12 for every comparator of the eight pairs at its trained threshold and sampling instant. The margin is the distance from the comparator's trained trip point, its offset after trim included, to the nearer edge of the worst-case eye (the ISI of every other symbol and the aggressor's crosstalk at their worst), less 7.03 times the total sigma, the root sum of squares of the comparator's input-referred noise and the clock jitter times the eye's slope. The edges of the eye are the worse, on each side, of the line's eye and the decision eye, the preamp's output at the latch's clock edge on the same worst patterns referred back through its gain. The magnitude margin is that of the worst magnitude comparator. It is an estimate that holds only for the noise and jitter below, and it proves no error rate. Noise comes from ``.noise`` of the preamp with the termination, line, bias and reference, with the latch's own noise added (a ``.noise`` of its input stage over the window in which it integrates, referred through the preamp's gain), and jitter from ``.noise`` of the termination, clock preamp and clkbuf's input stage, both on the schematic at the corner. The figures below are from the model bench in the clean-clone CI run of commit e071b2c, with the magnitude decisions' noise.
 
 .. list-table:: magnitude margin at 1e-12 and what it assumes, model
    :header-rows: 1
@@ -704,8 +704,10 @@ The design has the limitations below. Those still open stand in ``signoff/pendin
      - The analog tops and the lane bench carry one data pair with its own clock pair. The eight pairs sharing one clock pair exist in the logic and the model only, so the clock receiver's load of eight pairs and the energy of eight pairs are estimates.
    * - Margin at 1e-12
      - The model's magnitude margin at 1e-12 (a stretch row, at least 15 mV) is negative at every corner. At the 6.5 to 7.5 mV rms of comparator noise behind the table above, against 2.2 mV planned, 7.03 sigma is larger than half the worst-case eye. The present preamp, at eight times the first design's current (574 µA at typical), gives 2.84, 2.91 and 3.21 mV rms at typical, slow and fast in the model bench's noise decks run alone.
-   * - Training at the fast corner
-     - The model's fast case trains all eight pairs with the behavioural lane's fixed noise seed (7), but seed 4 of seeds 1 to 5 flags a pair, and 4 of the 48 pair trainings of seeds 1 to 5 and 7 needed a retry. The worst-case magnitude eye at the kept instants is 19 to 22 mV against 7.5 mV rms of comparator noise, so the 4,096 word clock row at fast is met only with that seed.
+   * - Driver without back-termination
+     - The driver is a current source behind its pads, so the far end's reflection against the line returns one round trip later as ISI. At fast the model's ISI and crosstalk take 48.1 mV of the magnitude eye. A back-terminated driver was built and measured but is not in the design, because its lane at fast was 25.4 % apart from the model against the 20 % of model_agreement (doc/failures.rst).
+   * - Comparator noise
+     - The comparators' input-referred noise, the latch's own included, is 2.84, 2.91 and 3.21 mV rms at typical, slow and fast (model bench, signoff sim) against the 2.2 mV of the row comparator_noise.
    * - Dies at opposite corners
      - With the transmitter's die and the receiver's at opposite corners (on the design before the phase search's larger steps) the transistor lanes made no error in 168 symbols, but training flagged every pair on the model, because the sign windows reach an end of the phase trim's sweep.
    * - Doubled wire loads
@@ -715,6 +717,6 @@ The design has the limitations below. Those still open stand in ``signoff/pendin
    * - Clock receiver's duty error
      - The duty error of the clock receiver (up to 1.84 ps at fast in the mismatch bench) does not reach the model, whose two phases sample at one instant.
    * - Mismatch
-     - ASAP7 has no mismatch models. Comparator offsets come from a stated threshold sigma of 3.33 mV/√nfin on fixed seeds 1 to 8.
+     - ASAP7 has no mismatch models. Comparator offsets come from a stated threshold sigma of 8.85 mV/√nfin on fixed seeds 1 to 8, sized for 11 mV of raw comparator offset sigma at typical with the eightfold preamp.
    * - Simulation cost
      - The transistor lane costs about 5.1 to 5.4 CPU s a bit in two decks side by side (clean-clone CI run of commit e071b2c), so it judges 168 symbols a corner, and every error rate is a model estimate.

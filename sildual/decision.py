@@ -1,5 +1,4 @@
 import math
-import re
 from pathlib import Path
 
 import numpy as np
@@ -176,19 +175,7 @@ def wave_names():
 
 
 def echoed(log, names):
-    """Values echoed once each as 'name = value'; a missing, repeated or garbled one fails."""
-    found = {}
-    for name in names:
-        values = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", log, re.MULTILINE)
-        if len(values) != 1:
-            raise DecisionError(f"the decision deck printed {len(values)} values of {name}, expected one")
-        try:
-            found[name] = float(values[0])
-        except ValueError:
-            raise DecisionError(f"the decision deck printed {name} = {values[0]!r}") from None
-        if not math.isfinite(found[name]):
-            raise DecisionError(f"the decision deck printed {name} = {values[0]}")
-    return found
+    return measure.echoed(log, names, "the decision deck", DecisionError)
 
 
 def small_signal(log):

@@ -472,3 +472,20 @@ def energy_per_bit(t, powers: dict[str, np.ndarray], t0, t1, bits) -> float:
     if energy <= 0:
         raise MeasureError(f"energy over the window is {energy:.6g} J, not positive: check the current signs")
     return energy / bits
+
+
+def echoed(log, names, source, error=MeasureError, positive=False):
+    """Values that a deck echoed once each as 'name = value'; a missing, repeated, garbled or non-finite one
+    fails, and with positive so does one at or below zero."""
+    found = {}
+    for name in names:
+        values = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", log, re.MULTILINE)
+        if len(values) != 1:
+            raise error(f"{source} printed {len(values)} values of {name}, expected one")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            raise error(f"{source} printed {name} = {values[0]!r}") from None
+        if not math.isfinite(found[name]) or (positive and found[name] <= 0):
+            raise error(f"{source} printed {name} = {values[0]}" + (", not a positive number" if positive else ""))
+    return found

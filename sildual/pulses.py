@@ -405,18 +405,7 @@ def comparator_noise(found):
 
 
 def echoed(log, names):
-    found = {}
-    for name in names:
-        values = re.findall(rf"^{name} = (\S+)\s*$", log, re.MULTILINE)
-        if len(values) != 1:
-            raise PulseError(f"noise run printed {len(values)} values of {name}, expected one")
-        try:
-            found[name] = float(values[0])
-        except ValueError:
-            raise PulseError(f"noise run printed {name} = {values[0]!r}") from None
-        if not math.isfinite(found[name]) or found[name] <= 0:
-            raise PulseError(f"noise run printed {name} = {values[0]}, not a positive number")
-    return found
+    return measure.echoed(log, names, "noise run", PulseError, positive=True)
 
 
 def crossing_slope(t, v, settle):

@@ -15,6 +15,7 @@ from sildual.measure import (  # noqa: E402
     check_log,
     crossings,
     delay_by_xcorr,
+    echoed,
     energy_per_bit,
     eye_heights,
     eye_scan,
@@ -678,3 +679,16 @@ def test_energy_bad_input():
         energy_per_bit(t, {"vdd": -powers["vdd"]}, 1e-9, 5e-9, 10)
     with pytest.raises(MeasureError, match="differ in shape"):
         energy_per_bit(t, {"vdd": powers["vdd"][:50]}, 1e-9, 5e-9, 10)
+
+
+def test_echoed_reads_each_value_once_and_keeps_its_sign():
+    log = "a = -2.5e-3\nb = 4\nb_other = 9\n"
+    assert echoed(log, ["a", "b"], "deck") == {"a": -2.5e-3, "b": 4.0}
+    with pytest.raises(MeasureError, match="not a positive number"):
+        echoed(log, ["a", "b"], "deck", positive=True)
+
+
+@pytest.mark.parametrize("log", ["a = 1\n", "a = 1\nb = inf\n", "a = 1\nb = x\n", "a = 1\nb = 2\nb = 3\n"])
+def test_echoed_missing_repeated_or_garbled_fails(log):
+    with pytest.raises(MeasureError, match="deck printed"):
+        echoed(log, ["a", "b"], "deck")
