@@ -1,6 +1,5 @@
 import math
 import os
-import re
 from pathlib import Path
 
 import numpy as np
