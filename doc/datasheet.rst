@@ -286,7 +286,7 @@ Each die has its own supply, from 0.665 to 0.735 V, and takes its own 20 µA ref
      - +15 %
      - −15 %
 
-Every local net carries an estimated wire load of 0.15 fF (scaled with the capacitors). The supply currents of the blocks come from their block benches, which drive each block and load it with its next stage, in the clean-clone CI run of commit e071b2c.
+Every local net carries an estimated wire load of 0.15 fF (scaled with the capacitors). The supply currents of the blocks come from their block benches, which drive each block and load it with its next stage, in the clean-clone CI run of commit e071b2c, the preamp's and the comparator's in that of commit 35c0cbe.
 
 .. list-table:: supply currents of the blocks, schematic
    :header-rows: 1
@@ -304,13 +304,13 @@ Every local net carries an estimated wire load of 0.15 fF (scaled with the capac
      - 12.6
      - 14.4
    * - preamp, each of six comparators and the clock receiver (µA)
-     - 89.3
-     - 90.3
-     - 88.8
+     - 574.3
+     - 582.1
+     - 570.4
    * - comparator, preamp and latch (fJ a decision)
-     - 17.6
-     - 16.8
-     - 18.6
+     - 102.4
+     - 98.5
+     - 107.1
    * - clkbuf (µA)
      - 94.2
      - 86.3
@@ -617,11 +617,11 @@ Plots
 Energy
 ~~~~~~
 
-The lane bench measures the energy of one data pair with its own clock pair on both dies: all supply charge of the two dies over whole symbols after settling, divided by two bits a symbol, with the bench's clock and data sources on a supply of their own that it leaves out. In the clean-clone CI run of commit e071b2c it was 0.220, 0.203 and 0.237 pJ/bit at typical, slow and fast (schematic, lane bench logs; the energy row holds typical alone), and those figures are used below.
+The lane bench measures the energy of one data pair with its own clock pair on both dies: all supply charge of the two dies over whole symbols after settling, divided by two bits a symbol, with the bench's clock and data sources on a supply of their own that it leaves out. In the clean-clone CI run of commit 35c0cbe it was 0.368, 0.344 and 0.393 pJ/bit at typical, slow and fast (schematic, lane bench logs; the energy row holds typical alone), and those figures are used below.
 
 In the product the eight data pairs share one clock pair, so the clock driver and its serialiser on the transmitter die and the clock preamp on the receiver die serve eight pairs. clkbuf, the phase trims, the dividers and clkrep stay with each pair, because each pair has its own sampling phase and its own latch load. The energy a bit of eight pairs is then E8 = E1 − (7/8) × Pclock / (16 Gb/s), where E1 is the lane's measured figure and Pclock the power of the shared blocks.
 
-No bench measures Pclock, so it is estimated from the block benches of the clean-clone CI run of commit e071b2c. The clock driver is the data driver's cell with B and en tied high, so it carries the outer level all the time. Its current is estimated as the driver bench's mean supply current plus the extra current of the outer level over the 8 ns of inner symbols in the bench's 13 ns window, which is the difference of the outer and inner far-end levels over the termination (100 Ω times rscale). The clock serialiser is taken at the serialiser bench's current on PRBS data, and the clock preamp at the preamp bench's current.
+No bench measures Pclock, so it is estimated from the block benches of the clean-clone CI run of commit 35c0cbe. The clock driver is the data driver's cell with B and en tied high, so it carries the outer level all the time. Its current is estimated as the driver bench's mean supply current plus the extra current of the outer level over the 8 ns of inner symbols in the bench's 13 ns window, which is the difference of the outer and inner far-end levels over the termination (100 Ω times rscale). The clock serialiser is taken at the serialiser bench's current on PRBS data, and the clock preamp at the preamp bench's current.
 
 .. list-table:: energy a bit, measured for one pair, estimated for eight
    :header-rows: 1
@@ -631,36 +631,36 @@ No bench measures Pclock, so it is estimated from the block benches of the clean
      - Slow
      - Fast
    * - one pair with its own clock pair, E1 (pJ/bit), measured, schematic
-     - 0.220
-     - 0.203
-     - 0.237
+     - 0.368
+     - 0.344
+     - 0.393
    * - clock driver current (mA), estimate
      - 2.03
-     - 2.00
+     - 1.99
      - 2.03
    * - clock serialiser and clock preamp (µW), from their benches
-     - 9.2 and 62.5
-     - 8.4 and 60.0
-     - 10.6 and 65.3
+     - 9.1 and 402.0
+     - 8.4 and 387.1
+     - 10.6 and 419.2
    * - Pclock (mW), estimate
-     - 1.50
-     - 1.40
-     - 1.57
+     - 1.83
+     - 1.72
+     - 1.92
    * - clock pair's share of E1 (pJ/bit), estimate
-     - 0.094
-     - 0.087
-     - 0.098
+     - 0.115
+     - 0.108
+     - 0.120
    * - eight pairs sharing one clock pair, E8 (pJ/bit), estimate
-     - 0.138
-     - 0.127
-     - 0.151
+     - 0.267
+     - 0.250
+     - 0.288
 
 The estimate leaves out the larger load that eight pairs put on the shared clock preamp's output, and counts a clkbuf for every pair.
 
 Margin at 1e-12
 ~~~~~~~~~~~~~~~
 
-The model estimates a margin at 1e-12 for every comparator of the eight pairs at its trained threshold and sampling instant. The margin is the distance from the comparator's trained trip point, its offset after trim included, to the nearer edge of the worst-case eye (the ISI of every other symbol and the aggressor's crosstalk at their worst), less 7.03 times the total sigma, the root sum of squares of the comparator's input-referred noise and the clock jitter times the eye's slope. The edges of the eye are the worse, on each side, of the line's eye and the decision eye, the preamp's output at the latch's clock edge on the same worst patterns referred back through its gain. The magnitude margin is that of the worst magnitude comparator. It is an estimate that holds only for the noise and jitter below, and it proves no error rate. Noise comes from ``.noise`` of the preamp with the termination, line, bias and reference, with the latch's own noise added (a ``.noise`` of its input stage over the window in which it integrates, referred through the preamp's gain), and jitter from ``.noise`` of the termination, clock preamp and clkbuf's input stage, both on the schematic at the corner. The figures below are from the model bench in the clean-clone CI run of commit e071b2c, with the magnitude decisions' noise.
+The model estimates a margin at 1e-12 for every comparator of the eight pairs at its trained threshold and sampling instant. The margin is the distance from the comparator's trained trip point, its offset after trim included, to the nearer edge of the worst-case eye (the ISI of every other symbol and the aggressor's crosstalk at their worst), less 7.03 times the total sigma, the root sum of squares of the comparator's input-referred noise and the clock jitter times the eye's slope. The edges of the eye are the worse, on each side, of the line's eye and the decision eye, the preamp's output at the latch's clock edge on the same worst patterns referred back through its gain. The magnitude margin is that of the worst magnitude comparator. It is an estimate that holds only for the noise and jitter below, and it proves no error rate. Noise comes from ``.noise`` of the preamp with the termination, line, bias and reference, with the latch's own noise added (a ``.noise`` of its input stage over the window in which it integrates, referred through the preamp's gain), and jitter from ``.noise`` of the termination, clock preamp and clkbuf's input stage, both on the schematic at the corner. The figures below are from the model bench in the clean-clone CI run of commit 35c0cbe, with the magnitude decisions' noise.
 
 .. list-table:: magnitude margin at 1e-12 and what it assumes, model
    :header-rows: 1
@@ -670,21 +670,21 @@ The model estimates a margin at 1e-12 for every comparator of the eight pairs at
      - Slow
      - Fast
    * - magnitude eye, worst case (mV)
-     - 57.3
-     - 74.7
-     - 19.5
+     - 56.5
+     - 75.1
+     - 17.7
    * - comparator noise, input-referred (mV rms)
-     - 6.51
-     - 6.46
-     - 7.49
+     - 2.84
+     - 2.91
+     - 3.21
    * - clock jitter (ps rms)
-     - 1.49
-     - 2.05
-     - 1.38
+     - 0.65
+     - 1.18
+     - 0.51
    * - magnitude margin at 1e-12, estimate (mV)
-     - −20.7
-     - −9.7
-     - −46.1
+     - −2.7
+     - 9.9
+     - −16.6
 
 Known limitations
 -----------------
@@ -703,7 +703,7 @@ The design has the limitations below. Those still open stand in ``signoff/pendin
    * - One pair simulated
      - The analog tops and the lane bench carry one data pair with its own clock pair. The eight pairs sharing one clock pair exist in the logic and the model only, so the clock receiver's load of eight pairs and the energy of eight pairs are estimates.
    * - Margin at 1e-12
-     - The model's magnitude margin at 1e-12 (a stretch row, at least 15 mV) is negative at every corner. At the 6.5 to 7.5 mV rms of comparator noise behind the table above, against 2.2 mV planned, 7.03 sigma is larger than half the worst-case eye. The present preamp, at eight times the first design's current (574 µA at typical), gives 2.84, 2.91 and 3.21 mV rms at typical, slow and fast in the model bench's noise decks run alone.
+     - The model's magnitude margin at 1e-12 (a stretch row, at least 15 mV) is −2.7, 9.9 and −16.6 mV at typical, slow and fast. Comparator noise and jitter take 20.0 to 22.6 mV of it at 7.03 sigma, and at fast the ISI and crosstalk of the driver without back-termination take 48.1 mV of the worst-case eye.
    * - Driver without back-termination
      - The driver is a current source behind its pads, so the far end's reflection against the line returns one round trip later as ISI. At fast the model's ISI and crosstalk take 48.1 mV of the magnitude eye. A back-terminated driver was built and measured but is not in the design, because its lane at fast was 25.4 % apart from the model against the 20 % of model_agreement (doc/failures.rst).
    * - Comparator noise
@@ -719,4 +719,4 @@ The design has the limitations below. Those still open stand in ``signoff/pendin
    * - Mismatch
      - ASAP7 has no mismatch models. Comparator offsets come from a stated threshold sigma of 8.85 mV/√nfin on fixed seeds 1 to 8, sized for 11 mV of raw comparator offset sigma at typical with the eightfold preamp.
    * - Simulation cost
-     - The transistor lane costs about 5.1 to 5.4 CPU s a bit in two decks side by side (clean-clone CI run of commit e071b2c), so it judges 168 symbols a corner, and every error rate is a model estimate.
+     - The transistor lane costs about 5.4 to 5.9 CPU s a bit in two decks side by side (ngspice's CPU time in the clean-clone CI run of commit 35c0cbe), so it judges 168 symbols a corner, and every error rate is a model estimate.

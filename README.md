@@ -156,21 +156,23 @@ From the same run's bench logs: figures without a row of their own. The logic's 
 
 The lane bench (`signoff sim signoff/sildual.toml lane --corner C`) first runs everything that the model bench runs at that corner, including the RTL of eight pairs trained on the model, and then the whole transistor lane of pair 0 with mismatch seed 1 on its six comparators and clock preamp, the trims, reference code and sampling-phase code that the logic found, and 168 symbols (336 bits) of PRBS7 compared after settling, A and B together. The eye figures are taken at the latch clock edges referred back through the preamp's delay and are the worst phase. The energy is all supply charge of both dies over whole symbols after settling, divided by two bits a symbol.
 
+Energy at typical, from the clean-clone CI run of commit 35c0cbe: one data pair with its own clock pair takes 0.368 pJ/bit on both dies (lane bench, schematic, measured). Eight pairs sharing one clock pair take about 0.267 pJ/bit, an estimate: the measured figure less seven eighths of the clock pair's power, 1.83 mW over 16 Gb/s, where that power is estimated from the driver bench's current and levels for the clock driver at its outer level, the serialiser bench for the clock serialiser and the preamp bench for the clock preamp (doc/datasheet.rst, Energy).
+
 The transistor lane runs as two decks side by side, each from its own 24 ns transient operating point. The first carries symbols 0 to 99 of the data and aggressor streams and the second symbols 68 to 167, so that the 32 symbols it repeats give its first judged symbol the same settling as the first deck's. The errors are summed over both decks, the symbols compared are those that either deck compared, and the eye heights, eye width and sampling offset are taken over every symbol that either deck judged, each in the phase of the latch clock that sampled it. The energy is averaged over both decks' windows, and the model judges the whole pattern. The second deck's first judged symbols come out up to 1.7 mV smaller than in one long deck at typical, because the transmitter is still settling a few nanoseconds after its data start, so the split reads the eyes slightly low (sign eye 76.7 mV against 77.7 mV in signoff sim runs of the lane at typical with two decks and with one).
 
 ![eye at the comparator inputs, typical corner, trained lane, clean-clone CI run of commit e071b2c](doc/lane_eye_typical.png)
 
 ### Model and training
 
-From the model bench (`python3 -m sildual.modelbench`): pulse responses of the transistor transmitter (clocks, flip-flops, serialiser and driver, run as in the lane) through pads, channel and termination to the comparator inputs, with the aggressor's pulse, comparator noise from `.noise` and clock jitter from the clock receiver's `.noise`, the comparators of eight pairs (seeds 1 to 8) characterised at the corner, and the RTL of eight pairs trained on the model in Icarus. The margin at 1e-12 is an estimate that assumes the model bench's noise and jitter and proves no error rate. The bench also takes the decision eye, the eye as the latches see it: each decision's worst patterns from above and below, at the kept sampling instant of the pair with the smallest magnitude margin, are played from 50 Ω a side into pads, termination and a comparator of that decision without mismatch (ladder at the trained code, trim at zero), whose latch is clocked every two UI with its last edge at the instant plus its preamp's delay, and the preamp's output at that edge over its gain refers each pattern back to the pads (sildual/decision.py, one deck of about 11 CPU s). The margins at 1e-12 take on each side of each eye the worse of the line and the latch, the latch's loss at that instant standing for every pair's, and the bench prints both eyes (line_sign_eye_mv, decision_sign_eye_mv and those of D1 and D2) and what each latch decided on its pattern at its untrimmed threshold. The noise, jitter, worst-case eyes and sign margin that the bench prints stand in the generated tables above. In the clean-clone CI run of commit e071b2c the logic set the eight pairs' sampling-phase codes to 34 to 38, 36 to 41 and 31 to 40 at typical, slow and fast, with no pair flagged, from 2.0 ps before to 14.7 ps after the magnitude eye's centre (model bench logs).
+From the model bench (`python3 -m sildual.modelbench`): pulse responses of the transistor transmitter (clocks, flip-flops, serialiser and driver, run as in the lane) through pads, channel and termination to the comparator inputs, with the aggressor's pulse, comparator noise from `.noise` and clock jitter from the clock receiver's `.noise`, the comparators of eight pairs (seeds 1 to 8) characterised at the corner, and the RTL of eight pairs trained on the model in Icarus. The margin at 1e-12 is an estimate that assumes the model bench's noise and jitter and proves no error rate. The bench also takes the decision eye, the eye as the latches see it: each decision's worst patterns from above and below, at the kept sampling instant of the pair with the smallest magnitude margin, are played from 50 Ω a side into pads, termination and a comparator of that decision without mismatch (ladder at the trained code, trim at zero), whose latch is clocked every two UI with its last edge at the instant plus its preamp's delay, and the preamp's output at that edge over its gain refers each pattern back to the pads (sildual/decision.py, one deck of about 11 CPU s). The margins at 1e-12 take on each side of each eye the worse of the line and the latch, the latch's loss at that instant standing for every pair's, and the bench prints both eyes (line_sign_eye_mv, decision_sign_eye_mv and those of D1 and D2) and what each latch decided on its pattern at its untrimmed threshold. The noise, jitter, worst-case eyes and sign margin that the bench prints stand in the generated tables above. In the clean-clone CI run of commit 35c0cbe the logic set the eight pairs' sampling-phase codes to 34 to 37, 36 to 38 and 31 to 35 at typical, slow and fast, with no pair flagged, from 2.0 ps before to 9.9 ps after the magnitude eye's centre (model bench logs).
 
-At the kept instants of the model bench runs (`signoff sim`) of commit 2341de1 the latches see these eyes, beside the line's at the same instant; the margins at 1e-12 are those that the bench prints with the decision eye taken in. At fast the preamp's response opens the eyes a little, so the line's stand.
+At the kept instants of the model bench in the clean-clone CI run of commit 35c0cbe the latches see these eyes, beside the line's at the same instant; the margins at 1e-12 are those that the bench prints with the decision eye taken in. At typical and slow the latch sees 5 to 10 mV less than the line, the preamp's recovery from the opposite outer level, and at fast the preamp's response opens the eyes a little, so the line's stand.
 
 | Corner | Instant from the magnitude eye's centre (ps) | Sign eye, line / latch (mV) | D1 eye, line / latch (mV) | D2 eye, line / latch (mV) | Magnitude margin at 1e-12 (mV) | Sign margin at 1e-12 (mV) |
 |---|---|---|---|---|---|---|
-| typical | +6.9 | 56.7 / 41.0 | 58.9 / 44.2 | 58.8 / 44.4 | −31.4 | −25.9 |
-| slow | +8.2 | 78.6 / 71.3 | 75.7 / 69.1 | 75.6 / 69.4 | −16.5 | −10.0 |
-| fast | +6.7 | 26.8 / 31.9 | 22.4 / 25.4 | 19.6 / 22.9 | −46.1 | −39.6 |
+| typical | +8.6 | 54.8 / 45.1 | 56.7 / 47.2 | 56.5 / 47.4 | −2.7 | 2.5 |
+| slow | +6.6 | 78.2 / 72.9 | 75.5 / 70.3 | 75.4 / 70.6 | 9.9 | 15.6 |
+| fast | +3.3 | 25.4 / 27.3 | 21.0 / 23.9 | 18.2 / 21.1 | −16.6 | −11.3 |
 
 doc/training_seeds.csv, written by `make seeds` (sildual/seeds.py), records the training of the eight pairs on each corner's model case with noise seeds 1 to 8 of the behavioural lane, failures included: each run's word clocks to mission (none where a pair failed), the pairs flagged fail, phase, time-out, retry and calibration, the phase codes kept and the case's digest. The committed record trained on the cases of the model bench runs (`signoff sim`) of commit 7415e5a, the eightfold preamp with the current-source driver. Every seed trained all eight pairs at every corner with no flag and no retry, in 2,148 to 2,162 word clocks at typical, 2,671 to 3,262 at slow and 2,144 to 2,699 at fast, against the 4,096 of cal_time.
 
