@@ -143,7 +143,7 @@ The plan's second review, of the sampling-phase trim and word alignment, gave fi
      - mismatch bench, row cross_temperature_offset (seed 1 and a forced 50 mV offset, both directions)
      - see the README
 
-The third review, of the matched driver, the noise budget, the trim's span and the magnitude phase pass, gave eight more cases. M1 was built and measured on a branch and M5 is built in part; the others belong to the sampling-phase work that follows.
+The third review, of the matched driver, the noise budget, the trim's span and the magnitude phase pass, gave eight more cases. M1 was built and measured, then taken back out of the design, and M5 is built in part; the others belong to the sampling-phase work that follows.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +160,7 @@ The third review, of the matched driver, the noise budget, the trim's span and t
      - Headroom was worked at the far-end swing. With the line's 47 Ω the low pad sits at about 0.145 V at fast at the outer level, where a sink that leaves saturation moves the untrimmed level ratio from 0.333 to 0.36.
      - Headroom worked at the near end; NMOS switch and sink sized for 4.44 mA in 0.145 V; the switches' drain capacitance in the pulse deck's transistor driver; the driver bench prints the outer level's droop.
      - driver bench at the three corners (level_ratio, droop_mv) and make crossings BENCHES=driver
-     - built and measured on a branch, not in the design: level_ratio met at the three corners and three of the four crossings (0.3648 at slow_fast_passives against 0.36), outer level at fast still rising 14.8 mV between 2 and 24 UI, and its lane at fast 25.4 % apart from the model (matched-driver in signoff/pending)
+     - built and measured (commit 9de6f6d), then taken back out of the design: level_ratio met at the three corners and three of the four crossings (0.3648 at slow_fast_passives against 0.36), outer level at fast still rising 14.8 mV between 2 and 24 UI, and its lane at fast 25.4 % apart from the model (matched-driver in signoff/pending)
    * - M2
      - high
      - A calibrated trim has only its range less its offset left on one side, so a stepped sign threshold runs out, and with the back-termination the levels follow the transmitter's resistors while Vref does not.

@@ -40,7 +40,7 @@ Driver bench stalled at the cold slow crossing
    After the top switches went to 1,280 fins, the driver bench at ss, 0.665 V, −20 °C did not finish in 30 minutes. Under its 1 ps step cap Newton failed again and again and cut the step to a few femtoseconds, with gear as with trapezoidal integration, from 9.3 ns or from 17.5 ns depending on the solver's rounding. The bench now caps the step at 2 ps and uses KLU. It finishes in 149 CPU s, the figures at the locked corners moved by less than 0.00001 in level ratio and 0.01 mV, and each locked corner costs 149 to 174 CPU s instead of 363 to 475.
 
 Back-terminated driver: model and lane apart at fast (open)
-   A driver with a back-termination of 2 × 50 Ω to a centre node decoupled by 1 pF, the common-mode feedback on that node, I0 and I1 at 1.48 and 2.96 mA with every device of the current path 2.47 times wider, and the clock pair's driver a cell of its own without back-termination at 1.8 mA, was built and measured (branch s15-driver, commit 9de6f6d). The level ratio was 0.340, 0.348 and 0.346 at typical, slow and fast, en low left 0.006 mV, the common mode held 0.277, 0.265 and 0.289 V, and the driver drew 3.05 mA against 1.31 (driver bench). On the model the worst-case magnitude eye went from 57.3 to 88.1 mV at typical and from 19.5 to 63.6 mV at fast, and the sign eye from 55.6 to 84.3 and from 26.8 to 77.5 mV, while slow stayed at 75.5 mV (model bench). A 2 × 100 Ω version, sized on the model beside it, gave 72.1 and 46.0 mV magnitude eyes at typical and fast for 2.21 mA. With the fourfold preamp the magnitude margin at 1e-12 came to 10.4, 4.0 and −15.0 mV at typical, slow and fast.
+   A driver with a back-termination of 2 × 50 Ω to a centre node decoupled by 1 pF, the common-mode feedback on that node, I0 and I1 at 1.48 and 2.96 mA with every device of the current path 2.47 times wider, and the clock pair's driver a cell of its own without back-termination at 1.8 mA, was built and measured (commit 9de6f6d, merged and taken back out in commit 7415e5a). The level ratio was 0.340, 0.348 and 0.346 at typical, slow and fast, en low left 0.006 mV, the common mode held 0.277, 0.265 and 0.289 V, and the driver drew 3.05 mA against 1.31 (driver bench). On the model the worst-case magnitude eye went from 57.3 to 88.1 mV at typical and from 19.5 to 63.6 mV at fast, and the sign eye from 55.6 to 84.3 and from 26.8 to 77.5 mV, while slow stayed at 75.5 mV (model bench). A 2 × 100 Ω version, sized on the model beside it, gave 72.1 and 46.0 mV magnitude eyes at typical and fast for 2.21 mA. With the fourfold preamp the magnitude margin at 1e-12 came to 10.4, 4.0 and −15.0 mV at typical, slow and fast.
    Training on the model at fast then flagged three pairs, whose sign windows reached an end of the sweep at three times the sign step in the wider eye. A fourth step level trained them ("Sign windows at fast with the back-terminated driver"). The transistor lane at fast (signoff sim, fourfold preamp) made no error in 168 symbols, with a magnitude eye of 78.4 mV, 0.402 pJ/bit and the sampling instant 0.137 UI after the magnitude eye's centre, but the model's eye on the same symbols and instant was 98.3 mV, 25.4 % high against the 20 % of model_agreement (7.9 % at fast with the current-source driver in the clean-clone CI run of commit 392ec49). The driver bench at fast showed the outer level still rising by 14.8 mV between 2 and 24 UI into a run of +3, a slow settling that the model's pulse window does not hold, and the kept instant lies where the eye's edge is steep. Neither cause was traced. With the eightfold preamp the model at fast needed a retry and 4,341 word clocks against the 4,096 of cal_time. The level ratio at the slow_fast_passives crossing was 0.3648 against 0.36, and wider top switches (0.3625), sources and cascodes (0.3692) or bottom switches and sinks (0.3642) did not mend it. The current-source driver stays until the lane and the model agree at fast with the matched driver.
 
 Clock buffer, replica and reference ladder
