@@ -184,7 +184,7 @@ The third review, of the matched driver, the noise budget, the trim's span and t
      - With an offset allowance of 3.2 mV, a 70 mV eye and 2.5 mV of noise leave 14.2 mV of margin, and the jitter was stated as 1 and as 1.5 ps rms.
      - Eyes of at least 74 mV, comparator noise of at most 2.2 mV rms with the latch's own noise, one jitter figure of 1.5 ps rms.
      - model bench at the three corners: row comparator_noise, stretch row mag_margin, jitter printed
-     - built in part; noise 4.00, 4.06 and 4.51 mV rms and margin 10.4, 4.0 and −15.0 mV at typical, slow and fast, jitter 0.66, 1.28 and 0.53 ps rms (sildual:spec:comparator_noise and mag-margin in signoff/pending)
+     - built in part; noise 2.84, 2.91 and 3.21 mV rms, margin −2.7, 9.9 and −16.6 mV and jitter 0.65, 1.18 and 0.51 ps rms at typical, slow and fast (clean-clone CI run of commit 35c0cbe; sildual:spec:comparator_noise and mag-margin in signoff/pending)
    * - Q1
      - high
      - A magnitude phase pass at the trained thresholds, unstepped, sees windows as wide as the eye, past the sweep, and a clipped window lands the phase late.
@@ -202,7 +202,7 @@ The third review, of the matched driver, the noise budget, the trim's span and t
      - Thresholds centred at the late instant stay there after the phase moves, and the margin falls from 15 to about 5.5 mV.
      - The reference search in two stages around the pass: the ladder move before it, the fine trims after it.
      - model's mag_margin row; lane sampling offset at every corner and with doubled wire loads
-     - not built yet; at fast the trained thresholds sit 15.5 mV off the eye's middle (model bench)
+     - not built yet
 
 Building the logic added two cases of its own.
 
