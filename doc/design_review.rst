@@ -123,7 +123,7 @@ The plan's second review, of the sampling-phase trim and word alignment, gave fi
      - An eye wider than the phase sweep leaves 12 ps of crossed skew and raises no flag at a skew beyond the trim.
      - Windows measured with the sign threshold stepped above and below zero, centres averaged; a window touching a sweep end flags the pair.
      - model cases at skews of 0, ±20 and ±40 ps; cocotb cases phase_found_from_late_sample, phase_found_from_early_sample, skew_beyond_trim_range and window_wider_than_sweep
-     - built; logic_bench row and model tests; at the crossed skews the windows reach the sweep's ends and every pair is flagged; a bank 1.2 times larger kept them inside but went back, since with it the model at fast flagged a pair (sampling-phase-crossed-dies and training-fast-margin in signoff/pending)
+     - built; logic_bench row and model tests; at the crossed skews the windows reach the sweep's ends and every pair is flagged; a bank 1.2 times larger kept them inside but went back, since with it the model at fast flagged a pair (sampling-phase-crossed-dies in signoff/pending)
    * - P3
      - high
      - The delay trim's own mid-code delay spreads with process and adds to the crossed skew.
