@@ -77,6 +77,10 @@ def cal_word_clocks(training):
     return train.LIMIT_WORDS if words is None else words
 
 
+def thresholds_by_pair(tables, training):
+    return {seed: thresholds(tables[seed], result) for seed, result in zip(sorted(tables), training["pairs"])}
+
+
 def margins(found, instants_by_pair, levels_by_pair, noise_v, jitter_s, shrink=None):
     """Half-eye margin of each comparator at its own threshold and its own pair's sampling instants, and its
     margin at the error rate, with the noise of its own kind of comparator. shrink gives, for each decision, what
@@ -184,8 +188,7 @@ def noise_of(noise):
 def decision_point(found, noise, tables, training, sampling):
     """The sampling instant and reference code of the pair whose magnitude margin on the line is the least,
     where the decision eye is taken."""
-    by_pair = {seed: thresholds(tables[seed], result) for seed, result in zip(sorted(tables), training["pairs"])}
-    rows = margins(found, sampling["instants"], by_pair, noise_of(noise), noise["jitter_s"])
+    rows = margins(found, sampling["instants"], thresholds_by_pair(tables, training), noise_of(noise), noise["jitter_s"])
     worst = min((row for row in rows if row["decision"] != "sign"), key=lambda row: row["margin"])
     result = dict(zip(sorted(tables), training["pairs"]))[worst["seed"]]
     return worst["seed"], worst["instant"], result.get("ref_code", REFERENCE_CODE)
@@ -205,9 +208,7 @@ def decision_figures(decided, centre):
 
 
 def figures(found, noise, tables, training, sampling, decided=None):
-    by_pair = {}
-    for seed, result in zip(sorted(tables), training["pairs"]):
-        by_pair[seed] = thresholds(tables[seed], result)
+    by_pair = thresholds_by_pair(tables, training)
     shrink = {name: eye["shrink"] for name, eye in decided["eyes"].items()} if decided else None
     rows = margins(found, sampling["instants"], by_pair, noise_of(noise), noise["jitter_s"], shrink)
     magnitude = [row for row in rows if row["decision"] != "sign"]

@@ -385,8 +385,9 @@ def jitter(env, folder, pulses, found):
     _, cpu_clock = spice.run(clock_deck(env, deck_files(env), clock, "clock.txt"), folder, "clock")
     t, waves = measure.read_wave(Path(folder) / "clock.txt", ["v(xckbuf.ap)", "v(xckbuf.an)"], clock[0][-1])
     slope = crossing_slope(t, waves["v(xckbuf.ap)"] - waves["v(xckbuf.an)"], CLOCK_SETTLE)
-    return comparator_noise(found) | {"noise_band_hz": list(NOISE_BAND), "clock_noise_v": found["onoise_ck"], "clock_slope_v_per_s": slope,
-            "jitter_s": found["onoise_ck"] / slope, "noise_cpu_s": found["cpu_s"] + cpu_clock}
+    return comparator_noise(found) | {"noise_band_hz": list(NOISE_BAND), "clock_noise_v": found["onoise_ck"],
+                                      "clock_slope_v_per_s": slope, "jitter_s": found["onoise_ck"] / slope,
+                                      "noise_cpu_s": found["cpu_s"] + cpu_clock}
 
 
 def comparator_noise(found):
