@@ -703,11 +703,9 @@ The design has the limitations below. Those still open stand in ``signoff/pendin
    * - One pair simulated
      - The analog tops and the lane bench carry one data pair with its own clock pair. The eight pairs sharing one clock pair exist in the logic and the model only, so the clock receiver's load of eight pairs and the energy of eight pairs are estimates.
    * - Margin at 1e-12
-     - The model's magnitude margin at 1e-12 (a stretch row, at least 15 mV) is −2.7, 9.9 and −16.6 mV at typical, slow and fast. Comparator noise and jitter take 20.0 to 22.6 mV of it at 7.03 sigma, and at fast the ISI and crosstalk of the driver without back-termination take 48.1 mV of the worst-case eye.
+     - The model's magnitude margin at 1e-12 (a stretch row, at least 15 mV) is 0.7, 13.4 and −11.1 mV at typical, slow and fast (model bench, signoff sim). Comparator noise and jitter take 13.3 to 14.9 mV of it at 7.03 sigma, and at fast the ISI and crosstalk of the driver without back-termination take 49.3 mV of the worst-case eye.
    * - Driver without back-termination
-     - The driver is a current source behind its pads, so the far end's reflection against the line returns one round trip later as ISI. At fast the model's ISI and crosstalk take 48.1 mV of the magnitude eye. A back-terminated driver was built and measured but is not in the design, because its lane at fast was 25.4 % apart from the model against the 20 % of model_agreement (doc/failures.rst).
-   * - Comparator noise
-     - The comparators' input-referred noise, the latch's own included, is 2.84, 2.91 and 3.21 mV rms at typical, slow and fast (model bench, signoff sim) against the 2.2 mV of the row comparator_noise.
+     - The driver is a current source behind its pads, so the far end's reflection against the line returns one round trip later as ISI. At fast the model's ISI and crosstalk take 49.3 mV of the magnitude eye. A back-terminated driver was built and measured but is not in the design, because its lane at fast was 25.4 % apart from the model against the 20 % of model_agreement (doc/failures.rst).
    * - Dies at opposite corners
      - With the transmitter's die and the receiver's at opposite corners (on the design before the phase search's larger steps) the transistor lanes made no error in 168 symbols, but training flagged every pair on the model, because the sign windows reach an end of the phase trim's sweep.
    * - Doubled wire loads
@@ -717,6 +715,6 @@ The design has the limitations below. Those still open stand in ``signoff/pendin
    * - Clock receiver's duty error
      - The duty error of the clock receiver (up to 1.84 ps at fast in the mismatch bench) does not reach the model, whose two phases sample at one instant.
    * - Mismatch
-     - ASAP7 has no mismatch models. Comparator offsets come from a stated threshold sigma of 8.85 mV/√nfin on fixed seeds 1 to 8, sized for 11 mV of raw comparator offset sigma at typical with the eightfold preamp.
+     - ASAP7 has no mismatch models. Comparator offsets come from a stated threshold sigma of 13.06 mV/√nfin on fixed seeds 1 to 8, sized for 11 mV of raw comparator offset sigma at typical with the preamp of twenty times the first design's current.
    * - Simulation cost
      - The transistor lane costs about 5.4 to 5.9 CPU s a bit in two decks side by side (ngspice's CPU time in the clean-clone CI run of commit 35c0cbe), so it judges 168 symbols a corner, and every error rate is a model estimate.

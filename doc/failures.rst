@@ -104,7 +104,7 @@ Trim step at the fast corner
 
    The preamp bench's gain, bandwidth, gm ratio and tail voltage are unchanged at the three corners, and the comparator bench decides correctly at each. The preamp draws 2.6 µA more (89.3 µA at typical). At fast the direct transient check at the trimmed codes now differs from the tables by up to 3.0 mV (u0 of seed 1 at reference code 16), more than one step, against 2.4 mV before the mend. No row holds it.
 
-Comparator noise above the budget (open)
+Comparator noise above the budget
    The comparators' input-referred noise was 6.5, 6.5 and 7.5 mV rms at typical, slow and fast against the budget's 2.2 mV, with the latch left out. Nearly all of it is the preamp's own. At typical the NMOS loads gave 46 % of the preamp's output noise power, the four tails 29 %, the two degeneration resistors 13 % and the input switches and pairs most of the rest; the reference ladder, termination and line together gave under 1 %. The noise deck now takes in the latch's own noise as well (1.4 mV rms at its input at typical, 0.7 mV at the comparator's input). Each noise current at the outputs is input-referred through the degeneration, whose drop at the tail current must stay about 0.35 V for the gm ratio and the trim range, so at a given output pole the noise power falls as one over the tail current, and at a given current it rises with the pole. Figures below are from the noise decks run alone at each design (latch in, magnitude comparator, which is the worse one).
 
    Attempt 1 scaled every fin and resistor of the signal path and the trim, three and four times, so that every voltage, the gain and the trim step stay. Four times (64 µA tails, 297 µA a preamp, 1.46 mW for seven at typical) was the first budget, and gave 4.00, 4.06 and 4.51 mV at typical, slow and fast; three times gave 4.46 mV at typical. The noise fell less than the current rose because the latch's input and the wires do not scale, so the bandwidth went from 6.9 to 10.0 GHz. This design was kept until attempt 4.
@@ -115,7 +115,45 @@ Comparator noise above the budget (open)
 
    Two trades were measured beside these. 3 fF on each output took the noise to 2.39 mV at typical, at 4.3 GHz of bandwidth and 79 ps of recovery against the 50 ps of preamp_recovery. Clamp diodes across the outputs (2-fin NMOS) held the output pinned by a −3 at −349 mV instead of −389 mV, and the recovery stayed at 43.0 ps against 42.5 ps without them. Reaching 2.2 mV at the bandwidth that the recovery needs takes about (4.0/2.2)², 3.3 times the current, near 4.8 mW for seven preamps.
 
-   Attempt 4 scaled the signal path and trim twice more, eight times the first design (128 µA tails, 2.75 kΩ degeneration, 9.375 kΩ loads, 574 µA a preamp and 2.81 mW for seven at typical), and added 0.5 fF on each output, which holds the bandwidth at 9.8, 10.0 and 10.2 GHz at typical, slow and fast against 10.9, 11.3 and 11.3 GHz without it. The noise came to 2.84, 2.91 and 3.21 mV (2.98, 3.06 and 3.34 without the capacitors), and the recovery with doubled wire loads to 45.9, 48.2 and 42.7 ps against 50. The one-fin threshold sigma of the mismatch bench went from 6.66 to 8.85 mV, which gives 11.0 mV of raw offset sigma at typical (9.42 mV, the square-root scaling of the preamp's fins alone, gave 11.7 mV, since the latch does not scale). The preamp's own noise power halved as the current doubled. Reaching 2.2 mV at fast takes about 2.2 times this current again, near 6.3 mW for seven preamps. This design is kept.
+   Attempt 4 scaled the signal path and trim twice more, eight times the first design (128 µA tails, 2.75 kΩ degeneration, 9.375 kΩ loads, 574 µA a preamp and 2.81 mW for seven at typical), and added 0.5 fF on each output, which holds the bandwidth at 9.8, 10.0 and 10.2 GHz at typical, slow and fast against 10.9, 11.3 and 11.3 GHz without it. The noise came to 2.84, 2.91 and 3.21 mV (2.98, 3.06 and 3.34 without the capacitors), and the recovery with doubled wire loads to 45.9, 48.2 and 42.7 ps against 50. The one-fin threshold sigma of the mismatch bench went from 6.66 to 8.85 mV, which gives 11.0 mV of raw offset sigma at typical (9.42 mV, the square-root scaling of the preamp's fins alone, gave 11.7 mV, since the latch does not scale). The preamp's own noise power halved as the current doubled. Reaching 2.2 mV at fast takes about 2.2 times this current again, near 6.3 mW for seven preamps. This design was kept until attempt 5.
+
+   Attempt 5 scaled the signal path and trim two and a half times more, twenty times the first design (320 µA tails, 1.1 kΩ degeneration, 3.75 kΩ loads), with 1.79 fF on each output. The capacitors grow faster than the scale because they also stand in for the latch's input and the wires, which do not scale (about 0.36 fF a side, from the bandwidths of attempts 1 and 4). A wider latch input pair was tried first, for a smaller factor: at eighteen times (1.45 fF on each output) with 8-fin latch input devices in place of 4, the latch's share at fast fell from 0.70 to 0.55 mV and the noise came to 2.17 mV at fast and 1.93 mV at typical; an 8-fin latch tail besides gave 2.17 mV at fast, and eighteen times with the latch as it is 2.21 mV. None of these left margin under 2.2 mV, and a wider latch moves every comparator's timing and offset, so the latch stays as it is. At twenty times the noise decks run alone gave 1.89, 1.97 and 2.11 mV at typical, slow and fast, and the model bench's runs (``signoff sim``) the figures below, with every row of the preamp, comparator, mismatch, refladder and clocks benches met at the three corners. The preamp draws 1,406, 1,425 and 1,396 µA at typical, slow and fast, and seven preamps 6.89 mW at typical, 4.1 mW more than attempt 4, about 0.25 pJ/bit more for a pair at 16 Gb/s. The lane at fast made no error in 168 symbols, its magnitude eye was 0.72 % from the model's, its sampling offset was −0.052 UI, and it took 0.660 pJ/bit against 0.393 on the eightfold preamp; the lane was not run at typical or slow on this design. The preamp's input capacitance rose to 15.0 fF, and the model's ISI and crosstalk to 28.7 and 49.3 mV at typical and fast (27.5 and 48.1 before). The one-fin threshold sigma went from 8.85 to 13.06 mV for 11.0 mV of raw offset sigma at typical: 12.04 mV, from the square-root scaling of the preamp's fins against the latch's share fitted to attempts 1 and 4, gave 10.1 mV, and the raw offset follows the sigma in proportion. The larger sigma is mostly the latch's, whose offsets move with temperature, so the cross-temperature offset rose to 5.69 mV at typical and 9.30 mV at fast against 10 (3.30 and 6.73 before). The planted fault preamp_trim_sign, rewritten for the new fin counts, still fails cal_time (6,000 word clocks at typical, model bench on a patched copy). This design is kept.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Typical
+        - Slow
+        - Fast
+      * - comparator noise, magnitude (mV rms)
+        - 1.89
+        - 1.97
+        - 2.11
+      * - comparator noise, sign (mV rms)
+        - 1.77
+        - 1.86
+        - 1.93
+      * - bandwidth (GHz)
+        - 9.64
+        - 9.89
+        - 10.13
+      * - recovery, wire loads doubled (ps)
+        - 45.1
+        - 47.1
+        - 42.2
+      * - training (word clocks)
+        - 2,160
+        - 2,671
+        - 2,179
+      * - magnitude margin at 1e-12 (mV)
+        - 0.70
+        - 13.36
+        - −11.09
+      * - sign margin at 1e-12 (mV)
+        - 7.18
+        - 19.99
+        - −6.30
 
 Direct check at fast outside its search
    With the fourfold preamp the mismatch bench stopped at fast: the direct transient check found u0 of seed 1 at 143.4 mV at reference code 16, at the edge of its 4 mV search around the table's 139.4 mV. The check now searches 8 mV either side in one more cycle, to the same last step, and gives 4.03 mV at fast against 3.0 mV on the former preamp. The cause is not traced; the latches' stated offsets are twice those of the former preamp's comparators, because the stated sigma doubled.

@@ -192,7 +192,7 @@ doc/training_seeds.csv, written by `make seeds` (sildual/seeds.py), records the 
 
 ### Mismatch
 
-From the mismatch bench (`python3 -m sildual.mismatch`): seeds 1 to 8, each a pair of six comparators with every preamp and latch device given a threshold shift of 3.33 mV/√nfin sigma (delvtrand, drawn from the seed and the device's path, so the model and the lane carry the same shifts). Trims are found by the same successive approximation as the RTL, at reference code 0 and at code 16.
+From the mismatch bench (`python3 -m sildual.mismatch`): seeds 1 to 8, each a pair of six comparators with every preamp and latch device given a threshold shift of 13.06 mV/√nfin sigma (delvtrand, drawn from the seed and the device's path, so the model and the lane carry the same shifts). Trims are found by the same successive approximation as the RTL, at reference code 0 and at code 16.
 
 ### Logic
 
