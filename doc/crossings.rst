@@ -226,7 +226,7 @@ Driver at slow_cold after the mend
 Not covered here
 ----------------
 
-The preamp, comparator and deserialiser benches were run later with the same script (``make crossings BENCHES=preamp,comparator,deserialiser``), and their figures are in ``doc/crossings.csv``. The preamp and comparator were run again after the trim DAC's units were degenerated (Design failures, "Trim step at the fast corner"), and their rows in the table above and in ``doc/crossings.csv`` come from that rerun. The comparator decides correctly and the deserialiser keeps its order and modes at every crossing run. The preamp misses design review R4 at slow_cold (tail 0.076 V, gm ratio 0.773, listed as preamp-cold-slow) and its own gain row at fast_hot_low (1.49) and slow_fast_passives (1.91), listed as preamp-gain-crossings. The DAC change moved none of these. The gain's cause and a third attempt on both items are in Design failures, "Preamp gain at crossed corners", and the first two attempts on the tail are in "Preamp tail at slow and cold". Neither is mended yet, and the figures here are those of the committed design.
+The preamp, comparator and deserialiser benches were run later with the same script (``make crossings BENCHES=preamp,comparator,deserialiser``), and their figures are in ``doc/crossings.csv``. The preamp and comparator were run again after the trim DAC's units were degenerated (Design failures, "Trim step at the fast corner"), and their rows in the table above and in ``doc/crossings.csv`` come from that rerun. The comparator decides correctly and the deserialiser keeps its order and modes at every crossing run. The preamp misses design review R4 at slow_cold (tail 0.076 V, gm ratio 0.773, listed as preamp-cold-slow) and its own gain row at fast_hot_low (1.49) and slow_fast_passives (1.91), listed as preamp-gain-crossings. The DAC change moved none of these. The gain's cause and a third attempt on both items are in Design failures, "Preamp gain at crossed corners", and the first two attempts on the tail are in "Preamp tail at slow and cold". The preamp was run again at the crossings on the preamp of twenty times the first design's current (``make crossings BENCHES=preamp``): gain, gm ratio and tail voltage are those above to three digits, and the recovery, a row at the crossings for the first time, is 50.88 ps at slow_cold (51.82 ps with the wire loads doubled) against 50, and at most 45.0 ps at the other crossings (45.6 ps with the wire loads doubled), so it joins preamp-cold-slow. Neither is mended yet, and the figures here are those of the committed design.
 
 No bench here can put the two dies on different supplies. The driver and clocks benches give each die its own source, but both take ``{vdd}``, and a deck's own default for a second supply parameter would override the value that signoff sets. The case of the transmitter at 0.735 V with the receiver at 0.665 V therefore stays with the preamp bench, which biases its inputs at the line common mode of a 0.735 V transmitter.
 

@@ -143,7 +143,7 @@ The plan's second review, of the sampling-phase trim and word alignment, gave fi
      - mismatch bench, row cross_temperature_offset (seed 1 and a forced 50 mV offset, both directions)
      - see the README
 
-The third review, of the matched driver, the noise budget, the trim's span and the magnitude phase pass, gave eight more cases. M1 was built and measured, then taken back out of the design, and M5 is built in part; the others belong to the sampling-phase work that follows.
+The third review, of the matched driver, the noise budget, the trim's span and the magnitude phase pass, gave eight more cases. M1 was built and measured but is not in the design, and M5 is built; the others belong to the sampling-phase work that follows.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +160,7 @@ The third review, of the matched driver, the noise budget, the trim's span and t
      - Headroom was worked at the far-end swing. With the line's 47 Ω the low pad sits at about 0.145 V at fast at the outer level, where a sink that leaves saturation moves the untrimmed level ratio from 0.333 to 0.36.
      - Headroom worked at the near end; NMOS switch and sink sized for 4.44 mA in 0.145 V; the switches' drain capacitance in the pulse deck's transistor driver; the driver bench prints the outer level's droop.
      - driver bench at the three corners (level_ratio, droop_mv) and make crossings BENCHES=driver
-     - built and measured (commit 9de6f6d), then taken back out of the design: level_ratio met at the three corners and three of the four crossings (0.3648 at slow_fast_passives against 0.36), outer level at fast still rising 14.8 mV between 2 and 24 UI, and its lane at fast 25.4 % apart from the model (matched-driver in signoff/pending)
+     - built and measured (commit 9de6f6d, mended in commit c2409f7), not in the design: level_ratio met at the three corners and three of the four crossings (0.3647 at slow_fast_passives against 0.36), droop 6.19, 4.04 and 1.19 mV at typical, slow and fast, and with the twentyfold preamp its lanes 28.9, 22.6 and 11.8 % apart from the model at typical, slow and fast (signoff sim; matched-driver in signoff/pending)
    * - M2
      - high
      - A calibrated trim has only its range less its offset left on one side, so a stepped sign threshold runs out, and with the back-termination the levels follow the transmitter's resistors while Vref does not.
@@ -184,7 +184,7 @@ The third review, of the matched driver, the noise budget, the trim's span and t
      - With an offset allowance of 3.2 mV, a 70 mV eye and 2.5 mV of noise leave 14.2 mV of margin, and the jitter was stated as 1 and as 1.5 ps rms.
      - Eyes of at least 74 mV, comparator noise of at most 2.2 mV rms with the latch's own noise, one jitter figure of 1.5 ps rms.
      - model bench at the three corners: row comparator_noise, stretch row mag_margin, jitter printed
-     - built in part; noise 2.84, 2.91 and 3.21 mV rms, margin −2.7, 9.9 and −16.6 mV and jitter 0.65, 1.18 and 0.51 ps rms at typical, slow and fast (clean-clone CI run of commit 35c0cbe; sildual:spec:comparator_noise and mag-margin in signoff/pending)
+     - built: comparator noise 1.89, 1.97 and 2.11 mV rms at typical, slow and fast on the preamp of twenty times the first design's current, margin 0.70, 13.36 and −11.09 mV and jitter 0.55, 1.12 and 0.40 ps rms (signoff sim of the model bench; mag-margin in signoff/pending)
    * - Q1
      - high
      - A magnitude phase pass at the trained thresholds, unstepped, sees windows as wide as the eye, past the sweep, and a clipped window lands the phase late.

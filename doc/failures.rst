@@ -39,9 +39,24 @@ Level ratio at slow transistors with high resistance
 Driver bench stalled at the cold slow crossing
    After the top switches went to 1,280 fins, the driver bench at ss, 0.665 V, −20 °C did not finish in 30 minutes. Under its 1 ps step cap Newton failed again and again and cut the step to a few femtoseconds, with gear as with trapezoidal integration, from 9.3 ns or from 17.5 ns depending on the solver's rounding. The bench now caps the step at 2 ps and uses KLU. It finishes in 149 CPU s, the figures at the locked corners moved by less than 0.00001 in level ratio and 0.01 mV, and each locked corner costs 149 to 174 CPU s instead of 363 to 475.
 
-Back-terminated driver: model and lane apart at fast (open)
+Driver level ratio at slow transistors with high resistance, back-terminated
+   With the back-termination every device of the current path carries 2.47 times the current of the driver without one, at the same near-end swing. At the slow_fast_passives crossing (ss, 0.665 V, 105 °C, rscale 1.15, cscale 0.85) the ratio is 0.3648 (0.357 before), because the outer level is 8.5 % short of three times the inner one with the high pad 0.26 V below vdd for source, cascode and switch. Attempt 1 made the top switches 1.5 times wider (4,740 fins) and gave 0.3625. Attempt 2 made the sources, their cascodes and the reference unit 1.5 times wider and gave 0.3692, because a wider cascode leaves the source less drain voltage. Attempt 3 made the bottom switches and sinks 1.5 times wider and gave 0.3642. Each added capacitance at the pads or the bridge, and none is kept. The row holds at the three locked corners and the other crossings.
+
+Driver operating point at fast with low resistance
+   At the fast_slow_passives crossing (ff, 0.735 V, −20 °C, rscale 0.85, cscale 1.15) the driver bench's DC solution failed after gmin and source stepping and the transient operating point, with KLU and with more iterations and steps. Without KLU, or with a node set of the pads at the +3 level, it converged to the same figures. The bench keeps KLU and sets the pads.
+
+Back-terminated driver: model and lane apart (open)
    A driver with a back-termination of 2 × 50 Ω to a centre node decoupled by 1 pF, the common-mode feedback on that node, I0 and I1 at 1.48 and 2.96 mA with every device of the current path 2.47 times wider, and the clock pair's driver a cell of its own without back-termination at 1.8 mA, was built and measured (commit 9de6f6d, merged and taken back out in commit 7415e5a). The level ratio was 0.340, 0.348 and 0.346 at typical, slow and fast, en low left 0.006 mV, the common mode held 0.277, 0.265 and 0.289 V, and the driver drew 3.05 mA against 1.31 (driver bench). On the model the worst-case magnitude eye went from 57.3 to 88.1 mV at typical and from 19.5 to 63.6 mV at fast, and the sign eye from 55.6 to 84.3 and from 26.8 to 77.5 mV, while slow stayed at 75.5 mV (model bench). A 2 × 100 Ω version, sized on the model beside it, gave 72.1 and 46.0 mV magnitude eyes at typical and fast for 2.21 mA. With the fourfold preamp the magnitude margin at 1e-12 came to 10.4, 4.0 and −15.0 mV at typical, slow and fast.
-   Training on the model at fast then flagged three pairs, whose sign windows reached an end of the sweep at three times the sign step in the wider eye. A fourth step level trained them ("Sign windows at fast with the back-terminated driver"). The transistor lane at fast (signoff sim, fourfold preamp) made no error in 168 symbols, with a magnitude eye of 78.4 mV, 0.402 pJ/bit and the sampling instant 0.137 UI after the magnitude eye's centre, but the model's eye on the same symbols and instant was 98.3 mV, 25.4 % high against the 20 % of model_agreement (7.9 % at fast with the current-source driver in the clean-clone CI run of commit 392ec49). The driver bench at fast showed the outer level still rising by 14.8 mV between 2 and 24 UI into a run of +3, a slow settling that the model's pulse window does not hold, and the kept instant lies where the eye's edge is steep. Neither cause was traced. With the eightfold preamp the model at fast needed a retry and 4,341 word clocks against the 4,096 of cal_time. The level ratio at the slow_fast_passives crossing was 0.3648 against 0.36, and wider top switches (0.3625), sources and cascodes (0.3692) or bottom switches and sinks (0.3642) did not mend it. The current-source driver stays until the lane and the model agree at fast with the matched driver.
+
+   Training on the model at fast then flagged three pairs, whose sign windows reached an end of the sweep at three times the sign step in the wider eye. A fourth step level trained them ("Sign windows at fast with the back-terminated driver"). The transistor lane at fast (signoff sim, fourfold preamp) made no error in 168 symbols, with a magnitude eye of 78.4 mV, 0.402 pJ/bit and the sampling instant 0.137 UI after the magnitude eye's centre, but the model's eye on the same symbols and instant was 98.3 mV, 25.4 % high against the 20 % of model_agreement (7.9 % at fast with the current-source driver in the clean-clone CI run of commit 392ec49). The driver bench at fast showed the outer level still rising by 14.8 mV between 2 and 24 UI into a run of +3, a slow settling that the model's pulse window does not hold, and the kept instant lies where the eye's edge is steep. Neither cause was traced. With the eightfold preamp the model at fast needed a retry and 4,341 word clocks against the 4,096 of cal_time. The level ratio at the slow_fast_passives crossing was 0.3648 against 0.36, and wider top switches (0.3625), sources and cascodes (0.3692) or bottom switches and sinks (0.3642) did not mend it. The current-source driver stayed in the design until the lane and the model agreed at fast with the matched driver.
+
+   Attempt 2 (commit c2409f7) put the matched driver back and traced the settling on the driver bench's deck at fast with the internal nodes saved. The 14.8 mV was a dip about 2 UI into the run rather than a slow rise. The I1 sink's gate kick (Ckn, 32 fF) overshot the sink bias by 13 mV (0.324 V against 0.311), the extra sink current pulled the centre node from 0.289 to 0.272 V, and the sink gate and the common-mode loop rang back over about 0.4 ns, so the far-end level was 194.7 mV 2 UI into the run against 209.3 mV at 4 UI. With Ckn at 26 fF the centre node moves less than 3 mV and the droop is 1.19, 6.19 and 4.04 mV at fast, typical and slow (driver bench), with the level ratio at 0.345, 0.340 and 0.348. On the same deck a 4 pF centre decoupling and a four times larger loop capacitor left the dip as it was, and a 200 fF reservoir on the sink gate cut it to 6.0 mV. The lane at fast (signoff sim, eightfold preamp) then made no error in 168 symbols with a magnitude eye of 88.7 mV and the model's eye on the same symbols was 99.0 mV, 11.6 % apart, which meets model_agreement; its sampling instant was 0.089 UI after the magnitude eye's centre (0.137 in attempt 1, with the fourfold preamp), so the two changes are not told apart.
+
+   A slower error is left. When I1 switches, s1 moves between 0.36 and 0.63 V and the I1 cascode's gate charge with it, and the cascode bias vpc (a 5 µA leg) and vc1 (behind 20 kΩ) restore it with a time constant of 6 to 7 ns (about 50 UI) at fast. After a B step vc1 sits 19.5 mV above its settled value, and the outer level is 5.8 mV low at fast 4 UI into the run and 2.6 mV low after 24 UI (211.8 mV settled), and 8.6 mV high at slow. The model's pulses end 8 UI after their launch and do not hold it. The pulse deck launches the outer A pulse 6 UI after its B step, so that pulse carries the drift as a tail of −1 to −2 mV from the fourth to the eighth UI (pulse_tail_mv 2.06 mV at fast). A cascode bias leg of 40 µA with 200 fF and 2 kΩ to vc1 restored vc1 within about 1.5 ns, but the I1 source's gate kick (Ckp, 50 fF) then showed in the same way: it overshoots the source bias by 5, 21 and 36 mV at fast, typical and slow, because cscale moves Ckp and not the gate, and vg1 recovers over nanoseconds. With Ckp at 44 fF as well, the outer level at fast was 14 mV low 4 UI into a run. Neither change is kept; both were measured on the driver deck only.
+
+   The model at fast still needs a retry, with 4,686 word clocks against the 4,096 of cal_time (4,341 before the mend). In both runs it is pair 1 (noise seed 2). In the phase search at the fourth step level, the sign window with the thresholds 32 codes below the calibrated ones had no clean coarse point on one phase. A phase without a window ends the search with the flag set, and the retry starts again from the first step level. At the three lower levels the windows reached the ends of the sweep. The driver's mend does not move this; it belongs to the search's step levels at the fast corner's eye. The level ratio at the slow_fast_passives crossing is 0.3647 (make crossings BENCHES=driver CROSSINGS=slow_fast_passives).
+
+   Attempt 2 was then merged with the preamp of twenty times the first design's current ("Comparator noise above the budget", attempt 5) and run through ``signoff sim`` of the mismatch, model and lane benches at each corner. Training took 2,645, 2,366 and 2,719 word clocks at typical, slow and fast with no retry, and the model's magnitude margin at 1e-12 was 23.54, 21.52 and 8.07 mV (sign margin 28.74, 25.34 and 20.14 mV). The lanes made no error in 168 symbols, but the model's magnitude eye on the lane's symbols was 101.6 mV against 78.9 mV at typical and 86.6 against 70.6 mV at slow, 28.9 % and 22.6 % apart against the 20 % of model_agreement, and 11.8 % at fast (99.6 against 89.1 mV). The lanes drew 0.715, 0.673 and 0.757 pJ/bit. The I1 source's gate kick overshoots its bias by 21 and 36 mV at typical and slow against 5 mV at fast (see above), and the outer level then settles over nanoseconds, beyond the model's 8 UI pulses; the disagreement is largest where that overshoot is, which points at it, but it was not traced further. The current-source driver stays.
 
 Clock buffer, replica and reference ladder
 ------------------------------------------
