@@ -286,7 +286,7 @@ Each die has its own supply, from 0.665 to 0.735 V, and takes its own 20 µA ref
      - +15 %
      - −15 %
 
-Every local net carries an estimated wire load of 0.15 fF (scaled with the capacitors). The supply currents of the blocks come from their block benches, which drive each block and load it with its next stage, in the clean-clone CI run of commit e071b2c, the preamp's and the comparator's in that of commit 35c0cbe.
+Every local net carries an estimated wire load of 0.15 fF (scaled with the capacitors). The supply currents of the blocks come from their block benches, which drive each block and load it with its next stage, in the clean-clone CI run of commit e071b2c, the preamp's and the comparator's in that of commit 4401a13.
 
 .. list-table:: supply currents of the blocks, schematic
    :header-rows: 1
@@ -304,13 +304,13 @@ Every local net carries an estimated wire load of 0.15 fF (scaled with the capac
      - 12.6
      - 14.4
    * - preamp, each of six comparators and the clock receiver (µA)
-     - 574.3
-     - 582.1
-     - 570.4
+     - 1405.7
+     - 1425.2
+     - 1396.0
    * - comparator, preamp and latch (fJ a decision)
-     - 102.4
-     - 98.5
-     - 107.1
+     - 247.9
+     - 238.5
+     - 258.8
    * - clkbuf (µA)
      - 94.2
      - 86.3
@@ -617,11 +617,11 @@ Plots
 Energy
 ~~~~~~
 
-The lane bench measures the energy of one data pair with its own clock pair on both dies: all supply charge of the two dies over whole symbols after settling, divided by two bits a symbol, with the bench's clock and data sources on a supply of their own that it leaves out. In the clean-clone CI run of commit 35c0cbe it was 0.368, 0.344 and 0.393 pJ/bit at typical, slow and fast (schematic, lane bench logs; the energy row holds typical alone), and those figures are used below.
+The lane bench measures the energy of one data pair with its own clock pair on both dies: all supply charge of the two dies over whole symbols after settling, divided by two bits a symbol, with the bench's clock and data sources on a supply of their own that it leaves out. In the clean-clone CI run of commit 4401a13 it was 0.621, 0.586 and 0.660 pJ/bit at typical, slow and fast (schematic, lane bench logs; the energy row holds typical alone), and those figures are used below.
 
 In the product the eight data pairs share one clock pair, so the clock driver and its serialiser on the transmitter die and the clock preamp on the receiver die serve eight pairs. clkbuf, the phase trims, the dividers and clkrep stay with each pair, because each pair has its own sampling phase and its own latch load. The energy a bit of eight pairs is then E8 = E1 − (7/8) × Pclock / (16 Gb/s), where E1 is the lane's measured figure and Pclock the power of the shared blocks.
 
-No bench measures Pclock, so it is estimated from the block benches of the clean-clone CI run of commit 35c0cbe. The clock driver is the data driver's cell with B and en tied high, so it carries the outer level all the time. Its current is estimated as the driver bench's mean supply current plus the extra current of the outer level over the 8 ns of inner symbols in the bench's 13 ns window, which is the difference of the outer and inner far-end levels over the termination (100 Ω times rscale). The clock serialiser is taken at the serialiser bench's current on PRBS data, and the clock preamp at the preamp bench's current.
+No bench measures Pclock, so it is estimated from the block benches of the clean-clone CI run of commit 4401a13. The clock driver is the data driver's cell with B and en tied high, so it carries the outer level all the time. Its current is estimated as the driver bench's mean supply current plus the extra current of the outer level over the 8 ns of inner symbols in the bench's 13 ns window, which is the difference of the outer and inner far-end levels over the termination (100 Ω times rscale). The clock serialiser is taken at the serialiser bench's current on PRBS data, and the clock preamp at the preamp bench's current.
 
 .. list-table:: energy a bit, measured for one pair, estimated for eight
    :header-rows: 1
@@ -631,36 +631,36 @@ No bench measures Pclock, so it is estimated from the block benches of the clean
      - Slow
      - Fast
    * - one pair with its own clock pair, E1 (pJ/bit), measured, schematic
-     - 0.368
-     - 0.344
-     - 0.393
+     - 0.621
+     - 0.586
+     - 0.660
    * - clock driver current (mA), estimate
      - 2.03
      - 1.99
      - 2.03
    * - clock serialiser and clock preamp (µW), from their benches
-     - 9.1 and 402.0
-     - 8.4 and 387.1
-     - 10.6 and 419.2
+     - 9.1 and 984.0
+     - 8.4 and 947.7
+     - 10.6 and 1026.0
    * - Pclock (mW), estimate
-     - 1.83
-     - 1.72
-     - 1.92
+     - 2.41
+     - 2.28
+     - 2.53
    * - clock pair's share of E1 (pJ/bit), estimate
-     - 0.115
-     - 0.108
-     - 0.120
+     - 0.151
+     - 0.142
+     - 0.158
    * - eight pairs sharing one clock pair, E8 (pJ/bit), estimate
-     - 0.267
-     - 0.250
-     - 0.288
+     - 0.489
+     - 0.462
+     - 0.521
 
 The estimate leaves out the larger load that eight pairs put on the shared clock preamp's output, and counts a clkbuf for every pair.
 
 Margin at 1e-12
 ~~~~~~~~~~~~~~~
 
-The model estimates a margin at 1e-12 for every comparator of the eight pairs at its trained threshold and sampling instant. The margin is the distance from the comparator's trained trip point, its offset after trim included, to the nearer edge of the worst-case eye (the ISI of every other symbol and the aggressor's crosstalk at their worst), less 7.03 times the total sigma, the root sum of squares of the comparator's input-referred noise and the clock jitter times the eye's slope. The edges of the eye are the worse, on each side, of the line's eye and the decision eye, the preamp's output at the latch's clock edge on the same worst patterns referred back through its gain. The magnitude margin is that of the worst magnitude comparator. It is an estimate that holds only for the noise and jitter below, and it proves no error rate. Noise comes from ``.noise`` of the preamp with the termination, line, bias and reference, with the latch's own noise added (a ``.noise`` of its input stage over the window in which it integrates, referred through the preamp's gain), and jitter from ``.noise`` of the termination, clock preamp and clkbuf's input stage, both on the schematic at the corner. The figures below are from the model bench in the clean-clone CI run of commit 35c0cbe, with the magnitude decisions' noise.
+The model estimates a margin at 1e-12 for every comparator of the eight pairs at its trained threshold and sampling instant. The margin is the distance from the comparator's trained trip point, its offset after trim included, to the nearer edge of the worst-case eye (the ISI of every other symbol and the aggressor's crosstalk at their worst), less 7.03 times the total sigma, the root sum of squares of the comparator's input-referred noise and the clock jitter times the eye's slope. The edges of the eye are the worse, on each side, of the line's eye and the decision eye, the preamp's output at the latch's clock edge on the same worst patterns referred back through its gain. The magnitude margin is that of the worst magnitude comparator. It is an estimate that holds only for the noise and jitter below, and it proves no error rate. Noise comes from ``.noise`` of the preamp with the termination, line, bias and reference, with the latch's own noise added (a ``.noise`` of its input stage over the window in which it integrates, referred through the preamp's gain), and jitter from ``.noise`` of the termination, clock preamp and clkbuf's input stage, both on the schematic at the corner. The figures below are from the model bench in the clean-clone CI run of commit 4401a13, with the magnitude decisions' noise.
 
 .. list-table:: magnitude margin at 1e-12 and what it assumes, model
    :header-rows: 1
@@ -670,21 +670,21 @@ The model estimates a margin at 1e-12 for every comparator of the eight pairs at
      - Slow
      - Fast
    * - magnitude eye, worst case (mV)
-     - 56.5
-     - 75.1
-     - 17.7
+     - 54.4
+     - 74.4
+     - 14.8
    * - comparator noise, input-referred (mV rms)
-     - 2.84
-     - 2.91
-     - 3.21
+     - 1.89
+     - 1.97
+     - 2.11
    * - clock jitter (ps rms)
-     - 0.65
-     - 1.18
-     - 0.51
+     - 0.55
+     - 1.12
+     - 0.40
    * - magnitude margin at 1e-12, estimate (mV)
-     - −2.7
-     - 9.9
-     - −16.6
+     - 0.7
+     - 13.4
+     - −11.1
 
 Known limitations
 -----------------
@@ -717,4 +717,4 @@ The design has the limitations below. Those still open stand in ``signoff/pendin
    * - Mismatch
      - ASAP7 has no mismatch models. Comparator offsets come from a stated threshold sigma of 13.06 mV/√nfin on fixed seeds 1 to 8, sized for 11 mV of raw comparator offset sigma at typical with the preamp of twenty times the first design's current.
    * - Simulation cost
-     - The transistor lane costs about 5.4 to 5.9 CPU s a bit in two decks side by side (ngspice's CPU time in the clean-clone CI run of commit 35c0cbe), so it judges 168 symbols a corner, and every error rate is a model estimate.
+     - The transistor lane costs about 7.2 to 7.8 CPU s a bit in two decks side by side (ngspice's CPU time in the clean-clone CI run of commit 4401a13), so it judges 168 symbols a corner, and every error rate is a model estimate.

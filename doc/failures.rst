@@ -376,10 +376,10 @@ Lane cost (open)
    The transient operating point then went from 12 to 24 ns, because the transmitter was still settling when the first symbols were judged ("Model and lane apart at slow"). That costs about 400 CPU s a corner. With it the transistor lane took 1,462, 1,344 and 1,513 CPU s at typical, slow and fast in the CI run of commit dc8618e, about 4.4 CPU s a bit, with 0 errors at each corner.
 
 B error on a late decision with the wire loads doubled
-   A lane at typical with every wire load at 0.3 fF (mismatch seed 1, trained codes, phase code 42 where the estimated loads give 37) made one B error in 168 symbols with a 69.9 mV magnitude eye at the pins and a sampling offset of +0.140 UI. The symbol was an isolated +3 between a −3 and a +1. At the latch edge, referred back by the preamp's small-signal delay (24.5 ps), the line stood at 145 mV, 25 mV above +Vref, but D1's preamp output, recovering from about −350 mV, reached only +30 mV 10 ps before the edge, was at +26 mV at the edge and crossed zero 15 ps after it, so the latch decided 0. A second wrong decision of the same kind (D2 on an isolated −3 after a +3, preamp at −45 mV at the edge) came before the compared symbols. The eye at the pins misses this, because the comparator decides on the preamp's output, whose large-signal recovery from the opposite outer level is ISI of its own, and the late instant exposes it. The mends are at the causes: the preamp bench holds the preamp's recovery from its largest input as a row at every corner, the model bench plays its worst patterns through the transistor comparators at the kept instant so that the model's eye is the one the latch decides on, and the sampling instant is to centre the magnitude eye (the magnitude phase pass, not built yet).
+   A lane at typical with every wire load at 0.3 fF (mismatch seed 1, trained codes, phase code 42 where the estimated loads give 37) made one B error in 168 symbols with a 69.9 mV magnitude eye at the pins and a sampling offset of +0.140 UI. The symbol was an isolated +3 between a −3 and a +1. At the latch edge, referred back by the preamp's small-signal delay (24.5 ps), the line stood at 145 mV, 25 mV above +Vref, but D1's preamp output, recovering from about −350 mV, reached only +30 mV 10 ps before the edge, was at +26 mV at the edge and crossed zero 15 ps after it, so the latch decided 0. A second wrong decision of the same kind (D2 on an isolated −3 after a +3, preamp at −45 mV at the edge) came before the compared symbols. The eye at the pins misses this, because the comparator decides on the preamp's output, whose large-signal recovery from the opposite outer level is ISI of its own, and the late instant exposes it. The mends are at the causes: the preamp bench holds the preamp's recovery from its largest input as a row at every corner, the model bench plays its worst patterns through the transistor comparators at the kept instant so that the model's eye is the one the latch decides on, and the sampling instant is to centre the magnitude eye (the magnitude phase pass, not built yet). With the preamp of twenty times the first design's current (recovery 45.1 ps at typical with the loads doubled) the same lane at typical made no error in 168 symbols, with a sampling offset of +0.042 UI and model agreement 9.1 % (make wireloads, doc/wire_loads.csv).
 
 B error on the line's own ISI at fast with the wire loads doubled
-   At fast with every wire load at 0.3 fF (sampling offset −0.042 UI, magnitude eye 33.9 mV, model agreement 23.1 %) the one B error fell on the same pattern, an isolated +3 after a −3, but there the line itself peaked at 137 mV against a threshold of 140 mV. The outer level after a full-swing step was 60 mV short of its settled 200 mV, the ISI of a current-source driver that returns the far end's reflection one round trip later, and the model, 23 % high on the eye, had placed the threshold in an eye that it overestimated. The mend is the back-terminated driver, which absorbs the reflected wave at the transmitter.
+   At fast with every wire load at 0.3 fF (sampling offset −0.042 UI, magnitude eye 33.9 mV, model agreement 23.1 %) the one B error fell on the same pattern, an isolated +3 after a −3, but there the line itself peaked at 137 mV against a threshold of 140 mV. The outer level after a full-swing step was 60 mV short of its settled 200 mV, the ISI of a current-source driver that returns the far end's reflection one round trip later, and the model, 23 % high on the eye, had placed the threshold in an eye that it overestimated. The planned mend is the back-terminated driver, which absorbs the reflected wave at the transmitter, and it is not in the design ("Back-terminated driver: model and lane apart"). With the preamp of twenty times the first design's current and the current-source driver the lane at fast with the loads doubled made no error in 168 symbols, with a 35.3 mV magnitude eye, a sampling offset of −0.039 UI and model agreement 5.3 % (make wireloads, doc/wire_loads.csv), so this pattern no longer errs there, but the line's ISI that caused it is still in the eye.
 
 Logic
 -----
