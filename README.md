@@ -264,27 +264,27 @@ The word clock has a register of its own in die_clocks, in step with divider[1],
 
 ### CPU time
 
-The clean-clone CI run of commit 35c0cbe (8 cores, nothing else running, `signoff run -j 12`, started 09:03 UTC) took 3,454 s of wall time and about 24,100 CPU s (user and system time of the whole run): the tests 53 s, the spec group 2,326 s and the faults group 1,072 s. The wall time of a bench runs from its run folder's first to its last file. The CPU time was read every 2 s from /proc by a script outside the repository and charged to the bench and corner of each process's run folder, so a bench with a planted fault carries its fault's rerun as well (driver with driver_i1_ratio, model with preamp_trim_sign, logic with logic_sign_charge, flow with flow_ck2_period), and a deck that one bench solved for another counts at the first (clktrim waits for the model's and the lane's trim deck).
+The clean-clone CI run of commit 4401a13 (8 cores, `signoff run -j 12`, started 15:07 UTC) took 4,344 s of wall time and about 29,200 CPU s (user and system time of the whole run): the tests 56 s, the spec group 3,148 s and the faults group 1,136 s. A `make wireloads` call (mismatch, model and lane at fast with the wire loads doubled, three ngspice runs) ran beside it for its first 30 minutes or so, so the wall times carry that contention. The wall time of a bench runs from its run folder's first to its last file. The CPU time was read every 2 s from /proc by a script outside the repository and charged to the bench and corner of each process's run folder, so a bench with a planted fault carries its fault's rerun as well (driver with driver_i1_ratio, model with preamp_trim_sign, logic with logic_sign_charge, flow with flow_ck2_period), and a deck that one bench solved for another counts at the first.
 
 | Bench | Wall, typical / slow / fast (s) | CPU, typical / slow / fast (s), fault reruns included |
 |---|---|---|
-| clkdiv2 | 141 / 130 / 132 | 64 / 60 / 59 |
-| clktrim | 512 / 520 / 488 | 0 / 0 / 0 |
-| clocks | 99 / 103 / 102 | 58 / 56 / 56 |
-| comparator | 33 / 36 / 30 | 19 / 19 / 18 |
-| deserialiser | 206 / 203 / 185 | 106 / 108 / 105 |
-| driver | 239 / 262 / 260 | 199 / 206 / 200 |
-| flow | 1,876, no corner | 4,002, no corner |
-| lane | 2,248 / 2,194 / 2,319 | 2,068 / 2,031 / 2,199 |
-| logic | 467, no corner | 629, no corner |
-| mismatch | 878 / 832 / 765 | 554 / 525 / 452 |
-| model | 956 / 942 / 1,000 | 2,263 / 2,072 / 2,617 |
-| preamp, and with the wire loads doubled | 180 and 163 / 159 and 143 / 163 and 154 | 86 and 86 / 76 and 81 / 88 and 87 |
-| refladder | 16 / 17 / 18 | 10 / 9 / 10 |
-| serialiser | 645 / 511 / 694 | 421 / 320 / 454 |
-| refladder, fast at 0.665 V and 105 °C | 25 | 10 |
+| clkdiv2 | 176 / 168 / 162 | 73 / 72 / 65 |
+| clktrim | not timed | 0 / 0 / 0 |
+| clocks | 157 / 155 / 172 | 74 / 72 / 75 |
+| comparator | 43 / 48 / 41 | 23 / 23 / 20 |
+| deserialiser | 305 / 289 / 284 | 146 / 138 / 148 |
+| driver | 403 / 309 / 314 | 296 / 306 / 240 |
+| flow | 2,544, no corner | 4,871, no corner |
+| lane | 3,104 / 2,959 / 3,141 | 3,510 / 3,359 / 2,839 |
+| logic | 671, no corner | 696, no corner |
+| mismatch | 1,187 / 1,194 / 995 | 773 / 716 / 540 |
+| model | 1,310 / 1,225 / 1,377 | 1,625 / 1,586 / 2,851 |
+| preamp, and with the wire loads doubled | 262 and 195 / 195 and 195 / 220 and 220 | 124 and 98 / 86 and 96 / 106 and 109 |
+| refladder | 35 / 33 / 40 | 16 / 14 / 19 |
+| serialiser | 974 / 724 / 1,022 | 607 / 446 / 653 |
+| refladder, fast at 0.665 V and 105 °C | 26 | 10 |
 
-The faults took 236 s (driver_i1_ratio), 701 s (logic_sign_charge), 709 s (flow_ck2_period) and 1,071 s (preamp_trim_sign) of wall time. The lane at fast was the spec group's longest run (2,319 s), and the flow bench took 1,876 s beside it. The lane's two transistor decks cost 1,875, 1,820 and 1,980 CPU s of ngspice time at typical, slow and fast for 336 bits. The eightfold preamp made the mismatch bench's pairs slower to solve than in the run of commit 392ec49 (389, 392 and 321 CPU s then). A 2-core machine would need about 200 minutes for the whole run (lane-cost in `signoff/pending`).
+The faults group took 1,136 s of wall time. The lane's two transistor decks cost 2,556, 2,406 and 2,609 CPU s of ngspice time at typical, slow and fast for 336 bits, against 1,875, 1,820 and 1,980 in the run of commit 35c0cbe on the eightfold preamp. A 2-core machine would need about 245 minutes for the whole run (lane-cost in `signoff/pending`).
 
 The model and lane benches solve their decks side by side, at most three ngspice runs at once a bench (the pulse deck, the noise deck, the comparators' latch search and the states of the eight pairs, and the phase trim's deck). Only the clock deck waits, for the pulses, and the decision deck, for the training's sampling instants. A bench that finds a deck being solved by another bench of the run waits for it without holding one of its three places, so that it solves the decks nobody has taken meanwhile, and the mismatch bench solves its pairs' states side by side in the same way. The pulse deck (about 400 CPU s at typical) sets the length of the preparation. The decision deck follows the training and cost 10.8, 11.4 and 11.8 CPU s at typical, slow and fast in the model bench runs of commit 2341de1.
 
