@@ -20,7 +20,8 @@ LATCH_CYCLES = 10
 # the servo's output is bounded so that Newton's first steps cannot drive the inputs beyond the supplies
 SERVO_GAIN = 3e3
 SERVO_LIMIT = 0.4
-# differential half-circuit output resistance of the preamp, 1.24 to 1.38 kohm over the three corners
+# differential half-circuit output resistance of the preamp, 1.24 to 1.38 kohm over the three corners, scaled
+# with the preamp from the eightfold design's measured 3.1 to 3.45 kohm, not measured again
 PREAMP_OUTPUT = "1.3k"
 PHASE = {"s0": 0, "u0": 0, "l0": 0, "s1": 1, "u1": 1, "l1": 1}
 BIAS_SINK = {"s0": 0, "u0": 1, "l0": 2, "s1": 3, "u1": 4, "l1": 5}
