@@ -39,7 +39,7 @@ The receiver takes A from the sign of the line with a StrongARM comparator. It t
 Block diagram
 -------------
 
-A pair of the analog tops below is one data pair with its own clock pair, which is what the lane bench simulates. In the product the eight data pairs share one forwarded clock pair, and the logic tops serve all eight.
+A pair of the analog tops below is one data pair with its own clock pair, which is what the lane bench simulates. In the product the eight data pairs share one forwarded clock pair, and the logic tops serve all eight. Each logic top takes its ck2 from pair 0's analog top (tx_top from pair 0's tx, rx_top from pair 0's rx), and the other tops' ck2 outputs stay open. The other pairs' deserialisers launch on their own ck2, which their phase trims move by up to about ±60 ps from pair 0's, and rx_top captures them half a ck2 cycle (250 ps) after pair 0's launch edge. Each analog top has its own bias mirror and iref pin, so a die of eight tops takes eight 20 µA reference currents (160 µA).
 
 .. code-block:: text
 
@@ -151,7 +151,7 @@ The analog tops are ``circuits/tx.sp`` (subcircuit ``tx``) and ``circuits/rx.sp`
 Logic tops
 ~~~~~~~~~~
 
-The logic tops are ``rtl/tx_top.sv`` and ``rtl/rx_top.sv``, with the parameter PAIRS = 8; rx_top holds the register block, the die's clocks and one ``rtl/rx_pair.sv`` a pair. Each runs on the 2 GHz ck2 of its die and divides it by four into a 500 MHz word clock of 16 symbols. Register access runs on clk_cfg, nominally 125 MHz and at least 62.5 MHz for the clock monitor. A read returns its data on cfg_read_data one clk_cfg cycle after the address. Widths below are for eight pairs, and pair p takes the slice ``[n*p +: n]`` of a bus of n bits a pair.
+The logic tops are ``rtl/tx_top.sv`` and ``rtl/rx_top.sv``, with the parameter PAIRS = 8; rx_top holds the register block, the die's clocks and one ``rtl/rx_pair.sv`` a pair. Each runs on the 2 GHz ck2 of its die and divides it by four into a 500 MHz word clock of 16 symbols. Register access runs on clk_cfg, at least 62.5 MHz for the clock monitor and at most 125 MHz, the period at which the layout is timed (flow/rx.sdc and flow/tx.sdc). The time-outs' reset counts assume 125 MHz, and at a slower clk_cfg they last longer in proportion. A read returns its data on cfg_read_data one clk_cfg cycle after the address. Widths below are for eight pairs, and pair p takes the slice ``[n*p +: n]`` of a bus of n bits a pair.
 
 .. list-table:: tx_top
    :header-rows: 1
@@ -256,7 +256,7 @@ The logic tops are ``rtl/tx_top.sv`` and ``rtl/rx_top.sv``, with the parameter P
 Supplies and currents
 ---------------------
 
-Each die has its own supply, from 0.665 to 0.735 V, and takes its own 20 µA reference current. The corners of every result are these:
+Each die has its own supply, from 0.665 to 0.735 V, and each analog top takes its own 20 µA reference current. The corners of every result are these:
 
 .. list-table::
    :header-rows: 1
@@ -384,8 +384,8 @@ The receiver die's registers are in rtl/regs.sv, on clk_cfg. A write to an addre
      - pair status
      - read
      - 31:0
-     - 0
-     - see below
+     - 0x40000000
+     - see below; bits 30:25 reset to phase code 32
    * - 0x020 + pair
      - sign and D1 trims
      - read
@@ -401,11 +401,11 @@ The receiver die's registers are in rtl/regs.sv, on clk_cfg. A write to an addre
    * - 0x100 + 32 × pair + slot
      - error counts
      - read
-     - 7:0
+     - 3:0
      - 0
-     - errors of A at symbol slot 0 to 15 and of B at slots 16 to 31, saturating at 255, cleared by control bit 2 and whenever the checkers reseed
+     - errors of A at symbol slot 0 to 15 and of B at slots 16 to 31, counted only while the checker is locked, saturating at 15; cleared by reset, control bit 2 and the sequencer's reseed, but not when a checker loses lock and relocks by itself
 
-The trim and count registers are read from the word-clock domain without a handshake. They are static once a pair is in mission, and a count read while it moves may be off by a carry.
+The pair status, trim and count registers are read from the word-clock domain without a handshake, so a read while a field changes may mix its old and new bits. Every field is static once a pair is in mission or has failed. While a pair trains, a host may read its status to follow its progress, but it must act only on a state of mission or fail that two reads in a row agree on, and read the trims after that. A count read while it moves may be off by a carry. The word-clock fields of pair status are unknown while ck2 is stopped, because their registers reset on the word clock.
 
 The pair status register holds each pair's calibration status:
 
@@ -439,7 +439,7 @@ The pair status register holds each pair's calibration status:
    * - 30:25
      - sampling-phase code
    * - 31
-     - phase flag: the phase search found no window inside the trim's sweep
+     - phase flag: the phase search found no window, or a window that still touched an end of the sweep at its largest step
 
 The transmitter die has two registers in rtl/tx_top.sv.
 
@@ -701,15 +701,15 @@ The design has the limitations below. Those still open stand in ``signoff/pendin
    * - Routed logic
      - Both dies route with no violation and every flow row met at the slow and fast corners. The receiver's die routes as a hierarchy, so its timing across the pair blocks' pins comes from the blocks' timing abstracts and not from one flat extraction, and each block is timed for a word clock 0 to 300 ps after ck2 at its pins, which the flow bench checks on the routed die (42.63 to 146.96 ps). No LVS of the routed logic was run, because the flow's make lvs fails as installed.
    * - One pair simulated
-     - The analog tops and the lane bench carry one data pair with its own clock pair. The eight pairs sharing one clock pair exist in the logic and the model only, so the clock receiver's load of eight pairs and the energy of eight pairs are estimates.
+     - The analog tops and the lane bench carry one data pair with its own clock pair. The eight pairs sharing one clock pair exist in the logic and the model only, so the clock receiver's load of eight pairs and the energy of eight pairs are estimates. No bench shows that the eight clock dividers of a die leave reset in the same phase, or times the other pairs' deserialiser outputs against pair 0's ck2.
    * - Margin at 1e-12
      - The model's magnitude margin at 1e-12 (a stretch row, at least 15 mV) is 0.7, 13.4 and −11.1 mV at typical, slow and fast (model bench, signoff sim). Comparator noise and jitter take 13.3 to 14.9 mV of it at 7.03 sigma, and at fast the ISI and crosstalk of the driver without back-termination take 49.3 mV of the worst-case eye.
    * - Driver without back-termination
-     - The driver is a current source behind its pads, so the far end's reflection against the line returns one round trip later as ISI. At fast the model's ISI and crosstalk take 49.3 mV of the magnitude eye. A back-terminated driver was built and measured but is not in the design, because its lane at fast was 25.4 % apart from the model against the 20 % of model_agreement (doc/failures.rst).
+     - The driver is a current source behind its pads, so the far end's reflection against the line returns one round trip later as ISI. At fast the model's ISI and crosstalk take 49.3 mV of the magnitude eye. A back-terminated driver was built and measured but is not in the design. With the preamp of twenty times the first design's current its magnitude margin was 23.5, 21.5 and 8.1 mV at typical, slow and fast, but its lanes were 28.9 % and 22.6 % apart from the model at typical and slow against the 20 % of model_agreement (signoff sim runs, doc/failures.rst).
    * - Dies at opposite corners
      - With the transmitter's die and the receiver's at opposite corners (on the design before the phase search's larger steps) the transistor lanes made no error in 168 symbols, but training flagged every pair on the model, because the sign windows reach an end of the phase trim's sweep.
    * - Doubled wire loads
-     - With every wire load doubled the phase trim's largest step is 5.21, 5.14 and 4.85 ps at typical, slow and fast against at most 3.75 ps, and its upper half range at slow is 42.9 ps against at least 45 ps. The lane made B errors in 168 symbols at all three corners (1, 54 and 1).
+     - With every wire load doubled the phase trim's largest step is 5.21, 5.14 and 4.85 ps at typical, slow and fast against at most 3.75 ps, and its upper half range at slow is 42.9 ps against at least 45 ps. With the preamp of twenty times the first design's current the lane made no error in 168 symbols at typical and fast, and 44 B errors at slow, where the phase search flagged every pair (make wireloads, doc/wire_loads.csv).
    * - Preamp at crossed corners
      - At ss, 0.665 V and −20 °C with the line common mode of a 0.735 V transmitter the preamp tail keeps 0.076 V and its gm ratio is 0.773, against 0.1 V and 0.8. Its gain is 1.49 at ff, 0.665 V, 105 °C and 1.91 at ss, 0.665 V, 105 °C with the fast corner's passives, against 2 to 3.
    * - Clock receiver's duty error
