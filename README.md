@@ -215,7 +215,7 @@ Training runs offset calibration, the lock wait, the phase search, the reference
 | 30:25 | sampling-phase code |
 | 31 | phase flag |
 
-Each PRBS checker counts the wrong bits of each slot in its own register, at 0x100 + 32 × pair + 16 × bit + slot (bit 0 for A, 1 for B). A count is 4 bits wide (bits 3:0), saturates at 15, and is cleared by bit 2 of the control register and by every reseed of the checkers.
+Each PRBS checker counts the wrong bits of each slot in its own register, at 0x100 + 32 × pair + 16 × bit + slot (bit 0 for A, 1 for B). A count is 4 bits wide (bits 3:0), saturates at 15, counts only while its checker is locked, and is cleared by bit 2 of the control register and by the sequencer's reseed of the checkers, not when a checker loses lock and relocks by itself.
 
 Mapped to the ASAP7 RVT cells of the TT NLDM libraries (read_slang, synth with the design flattened, dfflibmap and abc, on commit ccf4e45), rx_top of eight pairs took 65,803 cells, 9,329 of them flip-flops, and tx_top 2,412 cells with 655 flip-flops. With the hierarchy kept, the largest blocks of a pair are the reference search (3,515 cells), the two PRBS checkers (1,164 together) and the phase search (1,055), and the register block takes 1,927. Routed, each pair is a block of its own (see Flow), and it gives the register port the one error count that the address selects, so that four wires a pair cross the die to the register block. Registers take a synchronous reset, except the reset synchronisers, the divider, the clock monitors, the sequencer's state machine (the time-outs on clk_cfg read its state) and the outputs to the analog blocks and the received data, which must be defined from the assertion of reset while the divider holds the word clock.
 
