@@ -85,7 +85,7 @@ def pwl(times, values):
     return "PWL(" + " ".join(f"{t:.6e} {v}" for t, v in zip(times, values)) + ")"
 
 
-def switching(start_high, toggles, edge, high, low=0.0):
+def switching_points(start_high, toggles, edge, high, low=0.0):
     times, values = [0.0], [high if start_high else low]
     level = values[0]
     for t in sorted(toggles):
@@ -93,7 +93,21 @@ def switching(start_high, toggles, edge, high, low=0.0):
         times += [t, t + edge]
         values += [level, target]
         level = target
-    return pwl(times, values)
+    return times, values
+
+
+def switching(start_high, toggles, edge, high, low=0.0):
+    return pwl(*switching_points(start_high, toggles, edge, high, low))
+
+
+def aggressor_waves(middle, cm):
+    """Times and the two sides' voltages of the aggressor pair: one UI at the outer swing about cm, its first edge
+    centred on middle."""
+    low, high = cm - AGGRESSOR_SWING, cm + AGGRESSOR_SWING
+    toggles = [middle - AGGRESSOR_EDGE / 2, middle - AGGRESSOR_EDGE / 2 + UI]
+    times, positive = switching_points(False, toggles, AGGRESSOR_EDGE, high, low)
+    _, negative = switching_points(True, toggles, AGGRESSOR_EDGE, high, low)
+    return times, positive, negative
 
 
 def transient_deck(env, files, save):
@@ -124,18 +138,16 @@ def transient_deck(env, files, save):
                  "txp txn txcp txcn ck2tx ck2txb tx")
 
     # package with the aggressor pair driven at the outer swing from the bench
-    low, high = cm - AGGRESSOR_SWING, cm + AGGRESSOR_SWING
-    x_toggles = [plan["x"] - AGGRESSOR_EDGE / 2, plan["x"] - AGGRESSOR_EDGE / 2 + UI]
-    lines += [f"Vagp agp_s 0 {switching(False, x_toggles, AGGRESSOR_EDGE, high, low)}",
-              f"Vagn agn_s 0 {switching(True, x_toggles, AGGRESSOR_EDGE, high, low)}",
+    times, positive, negative = aggressor_waves(plan["x"], cm)
+    lines += [f"Vagp agp_s 0 {pwl(times, positive)}", f"Vagn agn_s 0 {pwl(times, negative)}",
               "Ragp agp_s agp 50", "Ragn agn_s agn 50",
               "Xagp1 agp 0 pad", "Xagn1 agn 0 pad",
               "Xch txp txn agp agn rxp rxn agfp agfn 0 channel",
               "Xagp2 agfp 0 pad", "Xagn2 agfn 0 pad",
               "Xagterm agfp agfn agcm 0 termination"]
 
-    # forwarded clock through its own channel, whose aggressor rests
-    lines += [f"Vacp acp 0 {low:.6g}", f"Vacn acn 0 {high:.6g}",
+    # forwarded clock through its own channel, whose aggressor rests where the data's starts
+    lines += [f"Vacp acp 0 {positive[0]:.6g}", f"Vacn acn 0 {negative[0]:.6g}",
               "Xch2 txcp txcn acp acn rxcp rxcn acfp acfn 0 channel",
               "Xpcp rxcp 0 pad", "Xpcn rxcn 0 pad", "Xtermc rxcp rxcn vcmc 0 termination",
               "Xacterm acfp acfn accm 0 termination"]

@@ -237,3 +237,168 @@ def test_temperature_of_a_header(tmp_path):
     header.write_text("* fast\n.param vdd=0.735\n")
     with pytest.raises(measure.MeasureError):
         comparators.temperature_of(header)
+
+
+# trip tables from faked runs of the latch search and the states decks
+
+UNIT_CURRENTS = [1e-6, 2e-6, 4e-6] + [8e-6] * 7
+
+
+def known_trip(seed, name, reference, code):
+    """Trip point (V) of a copy: unequal at 0, +63 and -63, the seeds' offsets in opposite orders."""
+    zero = {1: 4e-3, 2: -7e-3}[seed] + (0.121 if reference and name[0] == "u" else 0.0)
+    zero -= 0.121 if reference and name[0] == "l" else 0.0
+    return zero + {0: 0.0, 63: {1: 0.080, 2: 0.070}[seed], -63: {1: -0.070, 2: -0.080}[seed]}[code]
+
+
+def known_latch(seed, name):
+    return {1: 1e-3, 2: -2e-3}[seed] * (1 + comparators.PHASE[name])
+
+
+def fake_runs(monkeypatch, railed=None):
+    """spice.run for trip_tables: the latch search echoes each latch's balance and the states deck each copy's
+    trip point, unit currents and the ladder's reference. railed is (copy, volts) for one copy at seed 1."""
+    names = []
+
+    def run(text, folder, name):
+        names.append(name)
+        if name == "latches":
+            keys = [line.split()[0][2:] for line in text.splitlines() if line.startswith("Vdx")]
+            return "".join(f"found {x} {known_latch(int(x[-1]), x[1:3]):.9e}\n" for x in keys), 3.0
+        seed = {"states_p1": 1, "states_p2": 2, "states_forced": 1}[name]
+        log = ["ladder ladder 1.210000e-01"]
+        for _, comparator, reference, code, x in comparators.state_copies(comparators.Pair(seed)):
+            value = known_trip(seed, comparator, reference, code)
+            if railed and railed[0] == x and seed == 1:
+                value = railed[1]
+            log.append(f"state {x} {value:.9e}")
+            if code:
+                log += [f"unit {x}.{unit} {-current if code < 0 else current:.6e}"
+                        for unit, current in zip(comparators.UNITS, UNIT_CURRENTS)]
+        return "\n".join(log) + "\nvdd = 7.0e-01\nopxs0r0c0 = 2.5e-01\n", 5.0
+
+    monkeypatch.setattr(comparators.spice, "run", run)
+    return names
+
+
+def corner(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* typical\n.temp 27\n.param vdd=0.7\n")
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": "netlist.sp", "SIGNOFF_VDD": "0.7",
+            "SIGNOFF_DIR": str(tmp_path)}
+
+
+def expected_column(seed, name, reference):
+    zero = known_trip(seed, name, reference, 0)
+    up = known_trip(seed, name, reference, 63) - zero
+    down = known_trip(seed, name, reference, -63) - zero
+    return [1e3 * (zero + (down if code < 0 else up) * abs(code) / 63) for code in range(-63, 64)]
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_trip_tables_of_faked_runs_in_either_order(monkeypatch, tmp_path, order):
+    names = fake_runs(monkeypatch)
+    pairs = [comparators.Pair(seed) for seed in order]
+    tables, cpu, solutions = comparators.trip_tables(corner(tmp_path), tmp_path, pairs)
+    assert sorted(names) == ["latches", "states_p1", "states_p2"] and cpu == pytest.approx(13.0)
+    assert solutions == {"p1": {"opxs0r0c0": 0.25}, "p2": {"opxs0r0c0": 0.25}}
+    for seed in order:
+        for name in ("s0", "s1", "u0", "u1", "l0", "l1"):
+            entry = tables[f"p{seed}", name]
+            assert entry["latch_mv"] == pytest.approx(1e3 * known_latch(seed, name), abs=1e-9)
+            assert entry["reference_mv"] == pytest.approx(121.0, abs=1e-9)
+            assert entry["trip_ref0_mv"] == pytest.approx(expected_column(seed, name, 0), abs=1e-6)
+            reference = 0 if name[0] == "s" else comparators.REFERENCE_CODE
+            assert entry["trip_ref16_mv"] == pytest.approx(expected_column(seed, name, reference), abs=1e-6)
+    # seed 1 at code 8 (one thermometer unit of 63): 4 + 80 * 8 / 63 mV, and at -1: 4 - 70 / 63
+    assert tables["p1", "s0"]["trip_ref0_mv"][63 + 8] == pytest.approx(4 + 80 * 8 / 63, abs=1e-6)
+    assert tables["p1", "s0"]["trip_ref0_mv"][63 - 1] == pytest.approx(4 - 70 / 63, abs=1e-6)
+
+
+def test_a_forced_pair_shares_the_latch_search_of_its_seed(monkeypatch, tmp_path):
+    names = fake_runs(monkeypatch)
+    pairs = [comparators.Pair(1), comparators.Pair(2), mismatch.forced_pair()]
+    tables, _, _ = comparators.trip_tables(corner(tmp_path), tmp_path, pairs)
+    assert names.count("latches") == 1 and "states_forced" in names
+    for name in ("s0", "u1"):
+        assert tables["forced", name]["latch_mv"] == tables["p1", name]["latch_mv"]
+
+
+@pytest.mark.parametrize("volts, fails", [(0.39, False), (-0.39, False), (0.395, True), (-0.395, True)])
+def test_a_servo_at_its_rail_has_no_trip_point(monkeypatch, tmp_path, volts, fails):
+    fake_runs(monkeypatch, railed=("xu1r16cm63", volts))
+    if fails:
+        with pytest.raises(measure.MeasureError, match="servo"):
+            comparators.trip_tables(corner(tmp_path), tmp_path, [comparators.Pair(1)])
+    else:
+        tables, _, _ = comparators.trip_tables(corner(tmp_path), tmp_path, [comparators.Pair(1)])
+        assert tables["p1", "u1"]["trip_ref16_mv"][0] == pytest.approx(1e3 * volts, abs=1e-6)
+
+
+def test_a_states_log_without_a_copy_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch)
+    run = comparators.spice.run
+
+    def short(text, folder, name):
+        log, cpu = run(text, folder, name)
+        return "\n".join(line for line in log.splitlines() if "xl0r0c0 " not in line), cpu
+
+    monkeypatch.setattr(comparators.spice, "run", short)
+    with pytest.raises(measure.MeasureError, match="xl0r0c0"):
+        comparators.trip_tables(corner(tmp_path), tmp_path, [comparators.Pair(1)])
+
+
+# the search refuses a balance stuck at an end of its span
+
+def stuck(span, cycles, sign):
+    first = span * (comparators.RATIO - 1) / comparators.RATIO
+    return sign * sum(first / comparators.RATIO**n for n in range(cycles))
+
+
+def searched(monkeypatch, tmp_path, value, starts=None):
+    pair = comparators.Pair(1)
+    monkeypatch.setattr(comparators.spice, "run", lambda text, folder, name: (
+        "".join(f"found {pair.instance(n)} {value:.9e}\n" for n in ("s0", "s1", "u0", "u1", "l0", "l1")), 1.0))
+    centres = {(pair.label, n): starts for n in ("s0", "s1", "u0", "u1", "l0", "l1")} if starts is not None else None
+    return comparators.search(lambda step: "deck", {}, tmp_path, "latches", [pair], 0.06, 10, centres)
+
+
+@pytest.mark.parametrize("centre", [0.0, 0.05, -0.05])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_search_stuck_at_an_end_of_its_span_fails(monkeypatch, tmp_path, centre, sign):
+    with pytest.raises(measure.MeasureError, match="edge of its search"):
+        searched(monkeypatch, tmp_path, centre + stuck(0.06, 10, sign), centre if centre else None)
+
+
+@pytest.mark.parametrize("centre", [0.0, 0.05, -0.05])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_search_a_few_last_steps_inside_its_span_passes(monkeypatch, tmp_path, centre, sign):
+    last = 0.06 * (comparators.RATIO - 1) / comparators.RATIO / comparators.RATIO**9
+    value = centre + sign * (0.06 - 3 * last)
+    found, cpu = searched(monkeypatch, tmp_path, value, centre if centre else None)
+    assert found["p1", "u1"] == pytest.approx(value, abs=1e-9) and cpu == 1.0
+
+
+# the mismatch bench's forced pair
+
+def test_forced_pair_raises_one_input_device_by_phase():
+    forced, plain = mismatch.forced_pair(), comparators.Pair(1)
+    assert forced.seed == 1 and forced.label == "forced"
+    for name in ("s0", "s1", "u0", "u1", "l0", "l1"):
+        raised = "xpre.nsa" if name.endswith("0") else "xpre.nsb"
+        change = {path: forced.shifts[name][path] - plain.shifts[name][path] for path in plain.shifts[name]}
+        assert change[raised] == pytest.approx(0.050, abs=1e-15)
+        assert all(volts == 0 for path, volts in change.items() if path != raised)
+
+
+def test_forced_pair_s_deck_lowers_delvtrand_by_the_forced_offset():
+    forced, plain = mismatch.forced_pair(), comparators.Pair(1)
+    latch = {(label, name): 0.0 for label in ("forced", "p1") for name in ("s0", "s1", "u0", "u1", "l0", "l1")}
+
+    def delvtrand(pair, line_start):
+        deck = comparators.state_deck("header", "netlist", pair, latch)
+        return float(next(line for line in deck.splitlines() if line.startswith(line_start)).split("=")[1])
+
+    for copy, device in (("xs0r0c0", "nsa"), ("xl1r16c63", "nsb")):
+        start = f"alter @n.{copy}.{device}[delvtrand]"
+        assert delvtrand(forced, start) - delvtrand(plain, start) == pytest.approx(-0.050, abs=1e-8)

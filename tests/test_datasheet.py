@@ -254,3 +254,38 @@ def test_garbled_report_fails(tmp_path):
     (tmp_path / "report.json").write_text("{\"checks\": {}}")
     with pytest.raises(datasheet.DatasheetError, match="holds no spec check"):
         datasheet.failed_rows(run)
+
+
+def rst_rows(text):
+    rows = []
+    for line in text.splitlines():
+        if line.startswith("   * - "):
+            rows.append([line[len("   * - "):]])
+        elif line.startswith("     - ") and rows:
+            rows[-1].append(line[len("     - "):])
+    return rows
+
+
+def model_logs():
+    names = [entry[0] for entry in datasheet.PRINTED["model"]]
+    typical = "".join(f"{name} = {k + 1.5}\n" for k, name in enumerate(names))
+    return {("model", "typical"): typical, ("model", "slow"): "model: the training never reached mission\n"}
+
+
+@pytest.mark.parametrize("failed", [{"cal_time": "error"}, {"mag_margin": "error", "cal_time": "pass"}])
+def test_printed_figures_of_a_failed_bench_are_marked_in_the_datasheet(tmp_path, failed):
+    run = run_folder(tmp_path, model_logs())
+    report(tmp_path, failed | {"level_ratio": "pass"})
+    output = tmp_path / "results.rst"
+    datasheet.write(run, "a test run", output=output, readme=None)
+    rows = {cells[0]: cells[1:] for cells in rst_rows(output.read_text())}
+    assert rows["model, clock jitter (ps rms)"] == ["schematic, .noise", "3.5", "no figure", "not run"]
+    assert rows["model, magnitude eye width (UI)"] == ["model on schematic pulses", "8.5", "no figure", "not run"]
+
+
+def test_a_failure_of_another_bench_leaves_a_missing_figure_an_error(tmp_path):
+    run = run_folder(tmp_path, model_logs())
+    report(tmp_path, {"trim_step": "error", "cal_time": "pass"})
+    with pytest.raises(datasheet.DatasheetError, match="prints no noise_sign_mv"):
+        datasheet.write(run, "a test run", output=tmp_path / "results.rst", readme=None)
+    assert not (tmp_path / "results.rst").exists()

@@ -692,3 +692,27 @@ def test_echoed_reads_each_value_once_and_keeps_its_sign():
 def test_echoed_missing_repeated_or_garbled_fails(log):
     with pytest.raises(MeasureError, match="deck printed"):
         echoed(log, ["a", "b"], "deck")
+
+
+# the lane's delay search: half a UI of lags at 0.25 ps
+LANE_STEP = 0.25e-12
+
+
+def lane_delay(delay):
+    bits = prbs7(24).astype(float)
+    t = np.arange(0, 2.5e-9, 0.125e-12)
+    return delay_by_xcorr(t, nrz(t, bits, UI, 0.0), 0.3 * nrz(t, bits, UI, delay) + 0.2, UI / 2, LANE_STEP)
+
+
+@pytest.mark.parametrize("fraction", [0.3, 0.7])
+@pytest.mark.parametrize("lag", [1, 40, 121, 248])
+def test_delay_by_xcorr_fits_between_steps_over_every_lag(lag, fraction):
+    # a fit off by a factor of 2 misses by 0.3 of a step or more
+    delay = (lag + fraction) * LANE_STEP
+    assert lane_delay(delay) == pytest.approx(delay, abs=0.02 * LANE_STEP)
+
+
+@pytest.mark.parametrize("delay, found", [(0.0, 0.0), (0.1e-12, 0.0), (62.5e-12, 62.5e-12), (62.4e-12, 62.5e-12)])
+def test_delay_by_xcorr_at_the_ends_of_its_lags_takes_the_end_step(delay, found):
+    # no neighbour beyond the first and last lag, so the search gives that lag, within half a step of the delay
+    assert lane_delay(delay) == pytest.approx(found, abs=1e-18)

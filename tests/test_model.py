@@ -905,3 +905,106 @@ def test_decision_figures_take_the_longest_delay_and_least_gain_in_either_order(
         figures = modelbench.decision_figures(found, PEAK)
         assert figures["decision_preamp_delay_ps"] == pytest.approx(29.0)
         assert figures["decision_preamp_gain"] == pytest.approx(2.2)
+
+
+# clean stretches of a sweep, on bounds of known shape
+
+def tents(instants, peaks):
+    """Sign bounds whose margin at a zero threshold rises and falls by 1 mV a ps about each (centre, height)."""
+    instants = np.asarray(instants, dtype=float)
+    margin = np.full(instants.size, -5e-3)
+    for centre, height in peaks:
+        margin = np.maximum(margin, height - 1e9 * np.abs(instants - centre))
+    return np.stack([margin, -margin], axis=1)
+
+
+@pytest.mark.parametrize("peaks, kept", [
+    ([(-30e-12, 4e-3), (25e-12, 9e-3)], (25e-12, 9e-3)),
+    ([(-30e-12, 9e-3), (25e-12, 4e-3)], (-30e-12, 9e-3)),
+])
+def test_clean_stretch_takes_the_one_with_the_largest_margin_in_either_order(peaks, kept):
+    instants = 1e-12 * np.arange(-60, 61, 2.0)
+    left, right, reaches = model.clean_stretch(instants, tents(instants, peaks), 0.0)
+    centre, height = kept
+    assert (left, right) == pytest.approx((centre - height / 1e9, centre + height / 1e9), abs=1e-18)
+    assert not reaches
+    # a threshold moves both edges in by its distance from the bound it meets
+    left, right, _ = model.clean_stretch(instants, tents(instants, peaks), 2e-3)
+    assert (left, right) == pytest.approx((centre - (height - 2e-3) / 1e9, centre + (height - 2e-3) / 1e9), abs=1e-18)
+
+
+@pytest.mark.parametrize("centres, kept", [((-36e-12, 20e-12), 20e-12), ((-20e-12, 36e-12), -20e-12)])
+def test_clean_stretches_that_tie_give_the_one_nearer_the_middle(centres, kept):
+    instants = 1e-12 * np.arange(-60, 61, 2.0)
+    left, right, _ = model.clean_stretch(instants, tents(instants, [(c, 6e-3) for c in centres]), 0.0)
+    assert 0.5 * (left + right) == pytest.approx(kept, abs=1e-18)
+
+
+@pytest.mark.parametrize("centre, low_end", [(-56e-12, True), (56e-12, False)])
+def test_clean_stretch_at_an_end_of_the_sweep_says_so(centre, low_end):
+    instants = 1e-12 * np.arange(-60, 61, 2.0)
+    left, right, reaches = model.clean_stretch(instants, tents(instants, [(centre, 8e-3)]), 0.0)
+    assert reaches
+    assert (left, right) == pytest.approx((-60e-12, -48e-12) if low_end else (48e-12, 60e-12), abs=1e-18)
+
+
+def test_clean_stretch_of_a_shut_eye_is_nan():
+    instants = 1e-12 * np.arange(-60, 61, 2.0)
+    left, right, reaches = model.clean_stretch(instants, tents(instants, [(0.0, -1e-3)]), 0.0)
+    assert math.isnan(left) and math.isnan(right) and not reaches
+
+
+# a sweep of 2 ps steps at its low end and 1.5 ps at its high end, so that each end's extension has its own step
+UNEVEN = 1e-12 * np.array(BENT_TRIM)
+
+
+@pytest.mark.parametrize("centre, height, slack", [
+    # inside: 20 ps from the low end; past the low end by 8 ps, and past the high end by 5 ps
+    (-30e-12, 14e-3, 20e-12),
+    (-60e-12, 12e-3, -8e-12),
+    (40.5e-12, 11e-3, -5e-12),
+])
+def test_sweep_slack_runs_past_each_end_at_that_end_s_step(monkeypatch, centre, height, slack):
+    seen = []
+
+    def bounds(found, instants):
+        seen.append(np.asarray(instants))
+        return tents(instants, [(centre, height)])
+
+    monkeypatch.setattr(model, "sign_bounds", bounds)
+    assert model.sweep_slack(KNOWN, UNEVEN, [0.0]) == pytest.approx(slack, abs=1e-18)
+    wide = seen[0]
+    # half a UI each way, at 2 ps below and 1.5 ps above
+    assert np.all(np.diff(wide) > 0)
+    assert wide[0] == pytest.approx(UNEVEN[0] - 64e-12, abs=1e-18)
+    assert wide[-1] == pytest.approx(UNEVEN[-1] + 63e-12, abs=1e-18)
+    assert np.diff(wide[:33]) == pytest.approx([2e-12] * 32, abs=1e-18)
+    assert np.diff(wide[-43:]) == pytest.approx([1.5e-12] * 42, abs=1e-18)
+
+
+def test_sweep_slack_takes_the_worst_threshold(monkeypatch):
+    monkeypatch.setattr(model, "sign_bounds", lambda found, instants: tents(instants, [(-30e-12, 14e-3)]))
+    # at 6 mV the stretch reaches 8 ps from its centre and keeps 26 ps from the low end, at zero 20 ps
+    assert model.sweep_slack(KNOWN, UNEVEN, [6e-3, 0.0]) == pytest.approx(20e-12, abs=1e-18)
+    assert model.sweep_slack(KNOWN, UNEVEN, [0.0, 6e-3]) == pytest.approx(20e-12, abs=1e-18)
+
+
+# an eye open to the end of its scan
+
+@pytest.mark.parametrize("heights", [[3, 2, 1, -1, -2], [-2, -1, 1, 2, 3], [1, 2, 3, 2, 1]])
+def test_window_open_to_an_end_of_the_scan_raises_the_model_s_error(heights):
+    with pytest.raises(model.ModelError, match="end of the scan"):
+        model.open_window([0.0, 1.0, 2.0, 3.0, 4.0], heights)
+
+
+@pytest.mark.parametrize("heights, edges", [([-1, 1, 3, 1, -3], (0.5, 3.25)), ([-3, 1, 3, 1, -1], (0.75, 3.5))])
+def test_window_edges_in_either_order(heights, edges):
+    assert model.open_window([0.0, 1.0, 2.0, 3.0, 4.0], heights) == pytest.approx(edges, abs=1e-12)
+
+
+def test_eye_width_and_centre_of_an_eye_open_to_the_end_raise_the_model_s_error(monkeypatch):
+    monkeypatch.setattr(model, "scan", lambda found, decision, instants: np.linspace(0.02, 0.01, len(instants)))
+    with pytest.raises(model.ModelError, match="end of the scan"):
+        model.eye_width(KNOWN, "d1")
+    with pytest.raises(model.ModelError, match="end of the scan"):
+        model.magnitude_centre(KNOWN)
