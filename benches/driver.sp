@@ -10,11 +10,15 @@ Irx vddrx iref_rx 20u
 * symbols of 2 ns from 0: +3 +1 -1 -3 -1 +1 +3, then en low from 14 ns
 * The first +3 holds the operating point and is flat from the start, so its
 * 2 ns give the same level as a longer first symbol.
-Vap apat 0 PWL(0 {vdd} 4n {vdd} 4.02n 0 10n 0 10.02n {vdd})
-Van anat 0 PWL(0 0 4n 0 4.02n {vdd} 10n {vdd} 10.02n 0)
+* From 16 ns the cell runs as the forwarded clock's driver: en high again,
+* B high and A a 4 GHz square wave.
+Vap apat apclk PWL(0 {vdd} 4n {vdd} 4.02n 0 10n 0 10.02n {vdd})
+Van anat anclk PWL(0 0 4n 0 4.02n {vdd} 10n {vdd} 10.02n 0)
+Vapc apclk 0 PULSE(0 {-vdd} 16n 20p 20p 105p 250p)
+Vanc anclk 0 PULSE(0 {vdd} 16n 20p 20p 105p 250p)
 Vbp bpat 0 PWL(0 {vdd} 2n {vdd} 2.02n 0 6n 0 6.02n {vdd} 8n {vdd} 8.02n 0 12n 0 12.02n {vdd})
 Vbn bnat 0 PWL(0 0 2n 0 2.02n {vdd} 6n {vdd} 6.02n 0 8n 0 8.02n {vdd} 12n {vdd} 12.02n 0)
-Ven enpat 0 PWL(0 {vdd} 14n {vdd} 14.02n 0)
+Ven enpat 0 PWL(0 {vdd} 14n {vdd} 14.02n 0 16n 0 16.02n {vdd})
 Xap1 0 vlog apat ap1 INVx2_ASAP7_75t_R
 Xap2 0 vlog ap1 a INVx3_ASAP7_75t_R
 Xan1 0 vlog anat an1 INVx2_ASAP7_75t_R
@@ -55,11 +59,17 @@ Xl1 vddrx 0 rxp rxn vcm vcm 0 vcm ol1p ol1n ib6 0 0 0 0 0 0 0 preamp
 * under a 1 ps step cap the slow cold run stalled in repeated newton
 * failures, with gear as with trapezoidal steps; a 2 ps cap runs clean
 .options klu
-.tran 1p 16n 0 2p
+.tran 1p 19.3n 0 2p
 
 .control
 set noaskquit
+set wr_singlescale
+set wr_vecnames
 run
+
+* clock pattern, raw time points for sildual.clockdriver
+wrdata clock_pattern.txt i(vtx) v(a)
+
 let rx = v(rxp) - v(rxn)
 let tx = v(txp) - v(txn)
 let cmrx = (v(rxp) + v(rxn)) / 2

@@ -474,6 +474,25 @@ def energy_per_bit(t, powers: dict[str, np.ndarray], t0, t1, bits) -> float:
     return energy / bits
 
 
+def mean_over_periods(t, v, clock, level, start, periods) -> tuple[float, float, float]:
+    """Mean of v from the first rise of clock through level at or after start to the rise that many periods
+    later, with the window's edges taken between time points; the mean and both edges."""
+    t, v = _wave(t, v)
+    _, clock = _wave(t, clock)
+    if periods < 1:
+        raise MeasureError(f"period count {periods} must be at least 1")
+    rises = crossings(t, clock, level, "rise")
+    rises = rises[rises >= start]
+    if rises.size < periods + 1:
+        raise MeasureError(f"{rises.size} rises of the clock through {level:.6g} after {start:.6g} s, "
+                           f"{periods + 1} needed for {periods} whole periods")
+    t0, t1 = float(rises[0]), float(rises[periods])
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    values = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (t1 - t0)), t0, t1
+
+
 def echoed(log, names, source, error=MeasureError, positive=False):
     """Values that a deck echoed once each as 'name = value'; a missing, repeated, garbled or non-finite one
     fails, and with positive so does one at or below zero."""

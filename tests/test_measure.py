@@ -20,6 +20,7 @@ from sildual.measure import (  # noqa: E402
     eye_heights,
     eye_scan,
     lane_eye,
+    mean_over_periods,
     prbs7,
     read_wave,
     sample,
@@ -679,6 +680,51 @@ def test_energy_bad_input():
         energy_per_bit(t, {"vdd": -powers["vdd"]}, 1e-9, 5e-9, 10)
     with pytest.raises(MeasureError, match="differ in shape"):
         energy_per_bit(t, {"vdd": powers["vdd"][:50]}, 1e-9, 5e-9, 10)
+
+
+# mean over whole periods
+
+PERIOD = 250e-12
+
+
+def periods_case():
+    # clock rises through 0.35 V at 0.1 ns + k periods, off the 1 ps grid by 0.3 ps
+    t = np.arange(0, 3e-9, 1e-12)
+    first = 100.3e-12
+    clock = 0.35 + 0.3 * np.sin(2 * math.pi * (t - first) / PERIOD)
+    return t, clock, first
+
+
+def test_mean_over_periods_of_a_ramp_takes_the_window_centre():
+    t, clock, first = periods_case()
+    current = 2e-3 + 0.5e-3 * np.sin(4 * math.pi * (t - first) / PERIOD) + 1e6 * t
+    mean, t0, t1 = mean_over_periods(t, current, clock, 0.35, 0.5e-9, 4)
+    assert t0 == pytest.approx(first + 2 * PERIOD, abs=0.01e-12)
+    assert t1 == pytest.approx(first + 6 * PERIOD, abs=0.01e-12)
+    assert mean == pytest.approx(2e-3 + 1e6 * (t0 + t1) / 2, rel=1e-6)
+
+
+def test_mean_over_periods_starts_at_the_next_rise_not_a_fall():
+    t, clock, first = periods_case()
+    # a start just after a rise skips the fall and waits for the next rise, with the ramp either way
+    for start in (first + 0.01e-12, first + PERIOD / 2 + 1e-12):
+        for offset, slope in ((3e-3, -2e5), (1e-3, 2e5)):
+            mean, t0, t1 = mean_over_periods(t, offset + slope * t, clock, 0.35, start, 2)
+            assert (t0, t1) == pytest.approx((first + PERIOD, first + 3 * PERIOD), abs=0.01e-12)
+            assert mean == pytest.approx(offset + slope * (first + 2 * PERIOD), rel=1e-7)
+
+
+def test_mean_over_periods_needs_whole_periods():
+    t, clock, first = periods_case()
+    current = np.full_like(t, 1e-3)
+    with pytest.raises(MeasureError, match="4 rises .* 12 needed for 11 whole periods"):
+        mean_over_periods(t, current, clock, 0.35, 2e-9, 11)
+    with pytest.raises(MeasureError, match="at least 1"):
+        mean_over_periods(t, current, clock, 0.35, 0.0, 0)
+    with pytest.raises(MeasureError, match="differ in shape"):
+        mean_over_periods(t, current[:100], clock, 0.35, 0.0, 2)
+    with pytest.raises(MeasureError, match="0 rises"):
+        mean_over_periods(t, current, np.full_like(t, 0.7), 0.35, 0.0, 2)
 
 
 def test_echoed_reads_each_value_once_and_keeps_its_sign():
