@@ -35,7 +35,7 @@ wireloads: $(STAMP)
 wireloads-doc: $(STAMP)
 	$(PYTHON) doc/wire_loads.py $(ESTIMATED) --run "$(ESTIMATED_RUN)"
 
-# RUN names a signoff run's output folder or its values.csv, RUN_NAME how it was made; writes the datasheet's and the README's results
+# RUN names a signoff run's output folder or its values.csv, RUN_NAME how it was made; writes the datasheet's and the README's results and the datasheet's energy table
 datasheet: $(STAMP)
 	$(PYTHON) doc/datasheet.py $(RUN) --run-name "$(RUN_NAME)"
 

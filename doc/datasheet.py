@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "sildual.toml"
 OUTPUT = ROOT / "doc" / "datasheet_results.rst"
+ENERGY_OUTPUT = ROOT / "doc" / "datasheet_energy.rst"
 README = ROOT / "README.md"
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
@@ -103,6 +104,7 @@ PRINTED = {
         ("lvl_m3_mv", "level −3 at the far end (mV)"),
         ("cm_v", "common mode at the termination (V)"),
         ("idd_ma", "supply current (mA)"),
+        ("clock_idd_ma", "supply current on the clock pattern, B high and A at 4 GHz (mA)"),
     ],
     "preamp": [
         ("bw_ghz", "bandwidth (GHz)"),
@@ -153,29 +155,56 @@ PRINTED_SOURCES = {"model": "model on schematic pulses", "flow": "routed logic, 
 PRINTED_TITLE = "Figures printed beside the rows"
 PRINTED_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
+# energy of eight pairs that share one clock pair: each input's bench, printed figure, line and basis
+PAIRS = 8
+PAIR_RATE = 16e9
+ENERGY_INPUTS = [
+    ("lane", "energy_pj_per_bit", "one pair with its own clock pair, E1 (pJ/bit)", "measured, lane bench, both dies"),
+    ("driver", "clock_idd_ma", "clock driver (mA)", "measured, driver bench on the clock pattern"),
+    ("serialiser", "idd_ua", "clock serialiser (µA)", "estimate, serialiser bench on PRBS7"),
+    ("preamp", "idd_ua", "clock preamp (µA)", "estimate, preamp bench with one latch load"),
+]
+ENERGY_TITLE = "energy a bit, measured for one pair, estimated for eight"
+
 
 class DatasheetError(Exception):
     pass
 
 
-def read_config(path=CONFIG):
-    """Corners, rows and benches of a signoff configuration and the files it includes."""
+def config_parts(path=CONFIG):
+    """A signoff configuration and the files it includes, each read."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"no configuration at {path}")
-    corners, rows, benches = [], [], []
-    pending = [path]
+    parts, pending = [], [path]
     while pending:
         part = tomllib.loads(pending.pop(0).read_text())
         if "include" in part:
             included = [part["include"]] if isinstance(part["include"], str) else part["include"]
             pending += [ROOT / name for name in included]
+        parts.append(part)
+    return parts
+
+
+def read_config(path=CONFIG):
+    """Corners, rows and benches of a signoff configuration and the files it includes."""
+    corners, rows, benches = [], [], []
+    for part in config_parts(path):
         corners += [corner["name"] for corner in part.get("corner", [])]
         rows += part.get("spec", [])
         benches += part.get("bench", [])
     if not corners or not rows:
         raise DatasheetError(f"{path} names no corner or no row")
     return corners, rows, benches
+
+
+def supplies(path=CONFIG):
+    """{corner: supply in volts} of a signoff configuration."""
+    found = {corner["name"]: float(corner["vdd"]) for part in config_parts(path) for corner in part.get("corner", [])
+             if "vdd" in corner}
+    if not found:
+        raise DatasheetError(f"{path} gives no corner a supply")
+    return found
 
 
 def values_path(run):
@@ -347,18 +376,35 @@ def printed_of(path):
     return figures
 
 
+def run_folder(run):
+    run = Path(run)
+    return run / "spec" if (run / "spec").is_dir() else run.parent if run.is_file() else run
+
+
+def bench_figures(folder, bench, settings, corner):
+    """The figures of one bench at one corner from its logs, a deck's post script included, or None where the
+    run has no log of it."""
+    logs = ["command.log"] if "command" in settings else ["run.log"] + (["post.log"] if "post" in settings else [])
+    paths = [folder / bench / corner / log for log in logs]
+    if not paths[0].is_file():
+        return None
+    figures = {}
+    for path in paths:
+        if path.is_file():
+            figures |= printed_of(path)
+    return figures
+
+
 def printed_lines(run, corners, benches, failed_benches=()):
     """Lines of the printed figures: "not run" where the bench's log is absent, and an error where the log is
     there without the figure."""
-    run = Path(run)
-    folder = run / "spec" if (run / "spec").is_dir() else run.parent if run.is_file() else run
+    folder = run_folder(run)
     by_bench = {bench["name"]: bench for bench in benches}
     lines = []
     for bench, names in PRINTED.items():
         places = ["typical"] if "no_corners" in by_bench.get(bench, {}) else corners
-        log = "command.log" if "command" in by_bench.get(bench, {}) else "run.log"
-        logs = {corner: folder / bench / corner / log for corner in places}
-        read = {corner: printed_of(path) for corner, path in logs.items() if path.is_file()}
+        read = {corner: bench_figures(folder, bench, by_bench.get(bench, {}), corner) for corner in places}
+        read = {corner: figures for corner, figures in read.items() if figures is not None}
         for name, label, *own in names:
             cells = []
             for corner in places:
@@ -366,7 +412,7 @@ def printed_lines(run, corners, benches, failed_benches=()):
                     cells.append("not run")
                 elif name not in read[corner]:
                     if bench not in failed_benches:
-                        raise DatasheetError(f"{logs[corner]} prints no {name}")
+                        raise DatasheetError(f"{folder / bench / corner} prints no {name}")
                     cells.append("no figure")
                 else:
                     cells.append(shown(read[corner][name]))
@@ -374,6 +420,62 @@ def printed_lines(run, corners, benches, failed_benches=()):
                 cells = [cells[0]] + ["no corner"] * (len(corners) - 1)
             lines.append([f"{bench}, {label}", own[0] if own else PRINTED_SOURCES.get(bench, "schematic"), *cells])
     return lines
+
+
+def energy_lines(run, corners, benches, volts, failed_benches=()):
+    """The energy table's lines: its inputs from the bench logs, then Pclock, the clock pair's share of a pair's
+    energy and the energy a bit of eight pairs sharing one clock pair, each with its basis and a cell a corner."""
+    folder = run_folder(run)
+    by_bench = {bench["name"]: bench for bench in benches}
+    inputs, lines = {}, []
+    for bench, name, label, basis in ENERGY_INPUTS:
+        cells = []
+        for corner in corners:
+            figures = bench_figures(folder, bench, by_bench.get(bench, {}), corner)
+            if figures is None:
+                cells.append("not run")
+            elif name not in figures:
+                if bench not in failed_benches:
+                    raise DatasheetError(f"{folder / bench / corner} prints no {name}")
+                cells.append("no figure")
+            else:
+                if not math.isfinite(figures[name]) or figures[name] <= 0:
+                    raise DatasheetError(f"{folder / bench / corner} prints {name} = {figures[name]}, not a positive number")
+                inputs[(bench, corner)] = figures[name]
+                cells.append(f"{figures[name]:.3f}" if bench in ("lane", "driver") else f"{figures[name]:.1f}")
+        lines.append([label, basis, *cells])
+
+    pclock, share, eight = [], [], []
+    for corner in corners:
+        if not all((bench, corner) in inputs for bench in ("driver", "serialiser", "preamp")):
+            pclock.append("incomplete")
+            share.append("incomplete")
+            eight.append("incomplete")
+            continue
+        if corner not in volts:
+            raise DatasheetError(f"the configuration gives the {corner} corner no supply")
+        driver, serialiser, preamp = (inputs[(bench, corner)] for bench in ("driver", "serialiser", "preamp"))
+        power = volts[corner] * (driver * 1e-3 + (serialiser + preamp) * 1e-6)
+        part = power / PAIR_RATE * 1e12
+        pclock.append(f"{power * 1e3:.3f}")
+        share.append(f"{part:.3f}")
+        single = inputs.get(("lane", corner))
+        eight.append("incomplete" if single is None else f"{single - (PAIRS - 1) / PAIRS * part:.3f}")
+    lines.append(["Pclock, the three clock blocks at the corner's supply (mW)", "estimate", *pclock])
+    lines.append(["clock pair's share of E1, Pclock over 16 Gb/s (pJ/bit)", "estimate", *share])
+    lines.append(["eight pairs sharing one clock pair, E8 (pJ/bit)", "estimate", *eight])
+    return lines
+
+
+def energy_text(lines, corners, run_name, source_name):
+    headers = ["Figure", "Basis"] + [corner.capitalize() for corner in corners]
+    text = [f".. generated by doc/datasheet.py from {source_name} ({run_name}); do not edit", "",
+            f"The figures below come from the bench logs of {run_name}. \"not run\" marks a figure that the run "
+            "did not measure, \"no figure\" one whose bench ended without it, and \"incomplete\" a result that "
+            "lacks one of them.", ""]
+    table = rst_table(headers, lines)
+    table[0] = f".. list-table:: {ENERGY_TITLE}"
+    return "\n".join(text + table) + "\n"
 
 
 def one_corner(bench_group):
@@ -475,7 +577,7 @@ def failed_rows(run):
         raise DatasheetError(f"{report} holds no spec check's items: {error!r}") from None
 
 
-def write(run, run_name, output=OUTPUT, readme=README, config=CONFIG):
+def write(run, run_name, output=OUTPUT, readme=README, config=CONFIG, energy=ENERGY_OUTPUT):
     if not run_name.strip():
         raise DatasheetError("the run needs a name, for example \"clean-clone CI run of commit abc1234\"")
     corners, rows, benches = read_config(config)
@@ -490,10 +592,13 @@ def write(run, run_name, output=OUTPUT, readme=README, config=CONFIG):
     except ValueError:
         source_name = path.name if path.parent.name != "spec" else f"{path.parent.parent.name}/spec/{path.name}"
     rst = rst_text(groups, corners, run_name, source_name, printed)
+    energy_rst = energy_text(energy_lines(run, corners, benches, supplies(config), benches_failed),
+                             corners, run_name, source_name)
     readme_text = None
     if readme:
         readme_text = replace_between(Path(readme).read_text(), markdown_text(groups, corners, run_name, printed), readme)
     Path(output).write_text(rst)
+    Path(energy).write_text(energy_rst)
     if readme:
         Path(readme).write_text(readme_text)
     return groups
@@ -505,12 +610,13 @@ def main(argv=None):
     parser.add_argument("--run-name", required=True, help="how the run was made, for example "
                         "\"clean-clone CI run of commit abc1234\"")
     parser.add_argument("--output", type=Path, default=OUTPUT)
+    parser.add_argument("--energy", type=Path, default=ENERGY_OUTPUT)
     parser.add_argument("--readme", type=Path, default=README)
     parser.add_argument("--no-readme", action="store_true")
     parser.add_argument("--config", type=Path, default=CONFIG)
     args = parser.parse_args(argv)
     try:
-        write(args.run, args.run_name, args.output, None if args.no_readme else args.readme, args.config)
+        write(args.run, args.run_name, args.output, None if args.no_readme else args.readme, args.config, args.energy)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -340,7 +340,7 @@ Every local net carries an estimated wire load of 0.15 fF (scaled with the capac
      - 42.6
      - 43.1
 
-The driver's figure is its mean over the bench's 13 ns pattern, 5 ns at the outer levels and 8 ns at the inner ones. No bench measures the bias mirrors alone, and they are counted in the lane's energy.
+The driver's figure is its mean over the bench's 13 ns pattern, 5 ns at the outer levels and 8 ns at the inner ones. Its current on the clock pattern is in the Energy section. No bench measures the bias mirrors alone, and they are counted in the lane's energy.
 
 Register map
 ------------
@@ -617,45 +617,19 @@ Plots
 Energy
 ~~~~~~
 
-The lane bench measures the energy of one data pair with its own clock pair on both dies: all supply charge of the two dies over whole symbols after settling, divided by two bits a symbol, with the bench's clock and data sources on a supply of their own that it leaves out. In the clean-clone CI run of commit 4401a13 it was 0.621, 0.586 and 0.660 pJ/bit at typical, slow and fast (schematic, lane bench logs; the energy row holds typical alone), and those figures are used below.
+The lane bench measures the energy of one data pair with its own clock pair on both dies, E1. It takes all supply charge of the two dies over whole symbols after settling and divides it by two bits a symbol, with the bench's clock and data sources on a supply of their own that it leaves out.
 
-In the product the eight data pairs share one clock pair, so the clock driver and its serialiser on the transmitter die and the clock preamp on the receiver die serve eight pairs. clkbuf, the phase trims, the dividers and clkrep stay with each pair, because each pair has its own sampling phase and its own latch load. The energy a bit of eight pairs is then E8 = E1 − (7/8) × Pclock / (16 Gb/s), where E1 is the lane's measured figure and Pclock the power of the shared blocks.
+In the product the eight data pairs share one clock pair, so the clock driver and its serialiser on the transmitter die and the clock preamp on the receiver die serve eight pairs. clkbuf, the phase trims, the dividers and clkrep stay with each pair, because each pair has its own sampling phase and its own latch load. The energy a bit of eight pairs is then E8 = E1 − (7/8) × Pclock / (16 Gb/s), where Pclock is the power of the three shared blocks at the corner's supply.
 
-No bench measures Pclock, so it is estimated from the block benches of the clean-clone CI run of commit 4401a13. The clock driver is the data driver's cell with B and en tied high, so it carries the outer level all the time. Its current is estimated as the driver bench's mean supply current plus the extra current of the outer level over the 8 ns of inner symbols in the bench's 13 ns window, which is the difference of the outer and inner far-end levels over the termination (100 Ω times rscale). The clock serialiser is taken at the serialiser bench's current on PRBS data, and the clock preamp at the preamp bench's current.
+The clock driver's current is measured. After its data pattern the driver bench runs the data driver's cell as the clock pair uses it, with en and B high and A a 4 GHz square wave, into the same pads, channel, termination and preamp loads. Its figure is the mean supply current over eight whole periods of A, from a rising edge after four periods of settling, so it takes in the predrivers' switching at 4 GHz that the data pattern leaves out. The bench drives A from kit inverters, with a 20 to 80 % rise of 5.4 ps at typical, where the lane drives it from the clock serialiser's output stage, sized for a 20 ps edge, so the current of the driver's input gates may differ a little. The figure includes the bench's bias block and its 20 µA reference, as the driver's current on the data pattern does.
 
-.. list-table:: energy a bit, measured for one pair, estimated for eight
-   :header-rows: 1
+The clock serialiser and the clock preamp are still estimates. The clock serialiser is taken at the serialiser bench's current on PRBS7 data. On the clock pattern its capture latches and 4:2 stage hold still while its output stage switches every symbol, and no bench measures that. On PRBS7 it takes under 0.4 % of Pclock. The clock preamp is taken at the preamp bench's current with one latch load, which leaves out the larger load that eight pairs put on its output, a clkbuf a pair.
 
-   * - Figure
-     - Typical
-     - Slow
-     - Fast
-   * - one pair with its own clock pair, E1 (pJ/bit), measured, schematic
-     - 0.621
-     - 0.586
-     - 0.660
-   * - clock driver current (mA), estimate
-     - 2.03
-     - 1.99
-     - 2.03
-   * - clock serialiser and clock preamp (µW), from their benches
-     - 9.1 and 984.0
-     - 8.4 and 947.7
-     - 10.6 and 1026.0
-   * - Pclock (mW), estimate
-     - 2.41
-     - 2.28
-     - 2.53
-   * - clock pair's share of E1 (pJ/bit), estimate
-     - 0.151
-     - 0.142
-     - 0.158
-   * - eight pairs sharing one clock pair, E8 (pJ/bit), estimate
-     - 0.489
-     - 0.462
-     - 0.521
+``make datasheet`` writes the table below from the bench logs of one signoff run and names the run. Each line says whether it is measured or an estimate.
 
-The estimate leaves out the larger load that eight pairs put on the shared clock preamp's output, and counts a clkbuf for every pair.
+.. include:: datasheet_energy.rst
+
+The table's run holds no lane. With the lane's E1 from the clean-clone CI run of commit 4401a13, 0.621, 0.586 and 0.660 pJ/bit at typical, slow and fast, the Pclock above gives an E8 of 0.474, 0.449 and 0.504 pJ/bit.
 
 Margin at 1e-12
 ~~~~~~~~~~~~~~~

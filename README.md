@@ -166,7 +166,7 @@ From the same run's bench logs: figures without a row of their own. The logic's 
 
 The lane bench (`signoff sim signoff/sildual.toml lane --corner C`) first runs everything that the model bench runs at that corner, including the RTL of eight pairs trained on the model, and then the whole transistor lane of pair 0 with mismatch seed 1 on its six comparators and clock preamp, the trims, reference code and sampling-phase code that the logic found, and 168 symbols (336 bits) of PRBS7 compared after settling, A and B together. The eye figures are taken at the latch clock edges referred back through the preamp's delay and are the worst phase. The energy is all supply charge of both dies over whole symbols after settling, divided by two bits a symbol.
 
-Energy at typical, from the clean-clone CI run of commit 4401a13: one data pair with its own clock pair takes 0.621 pJ/bit on both dies (lane bench, schematic, measured), above the design's 0.5 pJ/bit target, because the seven preamps take 6.89 mW for the comparator noise. Eight pairs sharing one clock pair take about 0.489 pJ/bit, an estimate: the measured figure less seven eighths of the clock pair's power, 2.41 mW over 16 Gb/s, where that power is estimated from the driver bench's current and levels for the clock driver at its outer level, the serialiser bench for the clock serialiser and the preamp bench for the clock preamp (doc/datasheet.rst, Energy).
+Energy at typical, from the clean-clone CI run of commit 4401a13: one data pair with its own clock pair takes 0.621 pJ/bit on both dies (lane bench, schematic, measured), above the design's 0.5 pJ/bit target, because the seven preamps take 6.89 mW for the comparator noise. Eight pairs sharing one clock pair take about 0.47 pJ/bit, an estimate: the measured figure less seven eighths of the clock pair's power, 2.68 mW over 16 Gb/s. Of that power the clock driver's 2.41 mA is measured on the clock pattern (signoff sim of the driver bench at typical on branch pclock, schematic), and the clock serialiser and the clock preamp are estimated from the serialiser and preamp benches of the same CI run (doc/datasheet.rst, Energy).
 
 The transistor lane runs as two decks side by side, each from its own 24 ns transient operating point. The first carries symbols 0 to 99 of the data and aggressor streams and the second symbols 68 to 167, so that the 32 symbols it repeats give its first judged symbol the same settling as the first deck's. The errors are summed over both decks, the symbols compared are those that either deck compared, and the eye heights, eye width and sampling offset are taken over every symbol that either deck judged, each in the phase of the latch clock that sampled it. The energy is averaged over both decks' windows, and the model judges the whole pattern. The second deck's first judged symbols come out up to 1.7 mV smaller than in one long deck at typical, because the transmitter is still settling a few nanoseconds after its data start, so the split reads the eyes slightly low (sign eye 76.7 mV against 77.7 mV in signoff sim runs of the lane at typical with two decks and with one).
 
@@ -321,7 +321,7 @@ Other targets:
 | `make crossed` | the lane with the transmitter's die and the receiver's at opposite corners, outside CI; writes doc/crossed_dies.csv |
 | `make wireloads` | every bench with a corner at the three corners with every wire load doubled, outside CI; writes doc/wire_loads.csv |
 | `make wireloads-doc ESTIMATED=folder ESTIMATED_RUN="..."` | writes doc/wire_loads.rst from doc/wire_loads.csv and a signoff run at the estimated loads |
-| `make datasheet RUN=folder RUN_NAME="..."` | writes the rows of the specification into doc/datasheet_results.rst and this README from one signoff run's spec/values.csv |
+| `make datasheet RUN=folder RUN_NAME="..."` | writes the rows of the specification into doc/datasheet_results.rst and this README from one signoff run's spec/values.csv, and the energy table into doc/datasheet_energy.rst from the same run's bench logs |
 | `make cases` | regenerates the training cases in tests/cases/ (the typical one from the model bench) |
 | `make seeds` | trains the eight pairs on each corner's model case with noise seeds 1 to 8 and writes doc/training_seeds.csv; `CASES=folder` (or three case files) takes existing cases, else the model bench runs at each corner first |
 | `make plots` | regenerates doc/training_trace.png and doc/margin_scan.png from the model run that `make cases` leaves |
