@@ -6,6 +6,7 @@ module rx4to16 (
   input  logic [3:0]  q_a,
   input  logic [3:0]  q_b,
   input  logic        arm,
+  input  logic        mission,
   output logic [15:0] word_a,
   output logic [15:0] word_b,
   output logic [15:0] data_a,
@@ -97,8 +98,9 @@ module rx4to16 (
       found <= 1'b0;
       aligned <= 1'b0;
       shift <= 4'd0;
-    end else if (arm) begin
-      armed <= 1'b1;
+    end else if (arm || !mission) begin
+      // leaving mission drops the alignment, which only a new arming finds again
+      armed <= arm;
       last_match <= 16'h0;
       found <= 1'b0;
       aligned <= 1'b0;
@@ -124,7 +126,7 @@ module rx4to16 (
     end else begin
       data_a <= window_a[shift +: 16];
       data_b <= window_b[shift +: 16];
-      valid <= aligned && !arm;
+      valid <= aligned && mission && !arm;
     end
 
 endmodule

@@ -68,6 +68,8 @@ module rx_pair
   logic [27:0] search_codes;
   logic [4:0] pair_reference;
   logic [2:0] state;
+  logic started;
+  logic mission;
   logic retried;
   logic fail;
   logic timed_out;
@@ -81,6 +83,7 @@ module rx_pair
     .q_a(q_a),
     .q_b(q_b),
     .arm(arm),
+    .mission(mission),
     .word_a(word_a),
     .word_b(word_b),
     .data_a(data_a),
@@ -202,6 +205,8 @@ module rx_pair
     .arm(arm),
     .reference(pair_reference),
     .state(state),
+    .started(started),
+    .mission(mission),
     .retried(retried),
     .fail(fail),
     .timed_out(timed_out)
@@ -230,10 +235,13 @@ module rx_pair
         trim[7 * c +: 7] <= sign_magnitude(codes[7 * c +: 7]);
     end
 
-  assign status = {phase_flag, pair_phase, pair_reference, shift, aligned, found, flagged,
-                                       fail, search_valid, retried, timed_out, locked_a && locked_b, state};
+  // Until the word clock's first edge its registers hold no reset value, so the register port
+  // reads only the fields that reset without it, and counts of zero.
+  assign status = started ? {phase_flag, pair_phase, pair_reference, shift, aligned, found, flagged, fail,
+                             search_valid, retried, timed_out, locked_a && locked_b, state}
+                          : {24'h0, fail, 2'b0, timed_out, 1'b0, state};
 
   // the count that the register port reads, bit and slot chosen by its address
   assign counts = {counts_b, counts_a};
-  assign count = counts[SLOT_COUNT_BITS * count_select +: SLOT_COUNT_BITS];
+  assign count = started ? counts[SLOT_COUNT_BITS * count_select +: SLOT_COUNT_BITS] : '0;
 endmodule

@@ -1,5 +1,6 @@
 module sequencer #(
-  parameter int CHECK_WORDS = 32
+  parameter int CHECK_WORDS = 32,
+  parameter int STOP_FLOOR = 16
 ) (
   input  logic        word_clk,
   input  logic        word_rst,
@@ -30,6 +31,8 @@ module sequencer #(
   output logic        arm,
   output logic [4:0]  reference,
   output logic [2:0]  state,
+  output logic        started,
+  output logic        mission,
   output logic        retried,
   output logic        fail,
   output logic        timed_out
@@ -47,7 +50,6 @@ module sequencer #(
   logic [2:0] timeout_sync;
   logic timeout_event;
   logic entry_toggle;
-  logic started;
   logic entry_seen;
   logic [1:0] entry_age;
   logic [1:0] wait_words;
@@ -59,6 +61,8 @@ module sequencer #(
   logic timeout_toggle;
   logic [12:0] elapsed;
   logic [11:0] limit;
+  logic [12:0] stop_limit;
+  logic waiting;
   logic expired;
   logic dead;
 
@@ -84,6 +88,9 @@ module sequencer #(
     end
 
   assign timeout_event = timeout_sync[2] ^ timeout_sync[1];
+
+  // aligned data stay valid through a new arming only
+  assign mission = state == MISSION || state == ALIGN;
 
   // one retry of lock, search and check, then the flag
   assign give_up = retried || state == CALIBRATE || state == ALIGN;
@@ -242,10 +249,17 @@ module sequencer #(
                : state_sync[1] == ALIGN ? timeouts[71:60]
                : 12'd0;
 
+  assign waiting = state_sync[1] == IDLE;
   assign expired = limit != 12'd0 && elapsed == {1'b0, limit};
 
-  // A second expiry in the same state means the word clock is not running, so the
-  // flag is raised here; a live sequencer answers the first one by a retry or its flag.
+  // The sequencer's answer to an expiry takes about four clk_cfg cycles to cross back, so the
+  // stopped-clock check waits the limit again but never fewer than STOP_FLOOR cycles. At twice
+  // a limit of one or two cycles it fired before the answer and flagged a running pair.
+  assign stop_limit = limit < 12'(STOP_FLOOR) ? 13'(limit) + 13'(STOP_FLOOR) : {limit, 1'b0};
+
+  // No answer to an expiry means that the word clock is not running, and so does the idle
+  // time-out, which has no answer to wait for. Any state change shows the word clock running
+  // and clears the flag, so that a word clock that starts late leaves the pair to train.
   always_ff @(posedge clk_cfg)
     if (cfg_rst) begin
       elapsed <= 13'd0;
@@ -258,12 +272,13 @@ module sequencer #(
       dead <= 1'b0;
     end else if (entry_sync[2] ^ entry_sync[1]) begin
       elapsed <= 13'd0;
+      dead <= 1'b0;
     end else if (limit != 12'd0) begin
-      if (elapsed == {limit, 1'b0})
+      if (elapsed == (waiting ? {1'b0, limit} : stop_limit))
         dead <= 1'b1;
       else
         elapsed <= elapsed + 13'd1;
-      if (expired) begin
+      if (expired && !waiting) begin
         timeout_toggle <= !timeout_toggle;
         timed_out <= 1'b1;
       end
