@@ -18,6 +18,7 @@ COMPARATORS = ("s0", "s1", "u0", "u1", "l0", "l1")
 
 CONTROL = 0x000
 STATUS = 0x001
+TIMEOUT = 0x003
 PAIR_STATUS = 0x010
 TRIM_SU = 0x020
 TRIM_L = 0x030
@@ -54,7 +55,8 @@ class Bench:
         self.rx_release_ps = None
         self.mission_count = 0
 
-    async def start(self):
+    async def start(self, ck2=True):
+        """Starts clk_cfg with both dies in reset, and both ck2 clocks unless ck2 is false."""
         dut = self.dut
         dut.tx_rst_n.value = 0
         dut.rx_rst_n.value = 0
@@ -67,13 +69,31 @@ class Bench:
         dut.rx_q_a.value = 0
         dut.rx_q_b.value = 0
         dut.ck2rx.value = 0
+        if not ck2:
+            dut.ck2tx.value = 0
+            self.cfg_clock.start()
+            await Timer(20 * CK2_PS, unit="ps")
+            return
         self.tx_clock.start()
         self.cfg_clock.start()
+        await self.start_rx_clock()
+        await Timer(20 * CK2_PS, unit="ps")
+
+    async def start_rx_clock(self):
         await Timer(RX_CLOCK_DELAY_PS, unit="ps")
         self.rx_clock.start()
         cocotb.start_soon(self.transmit_loop())
         cocotb.start_soon(self.receive_loop())
-        await Timer(20 * CK2_PS, unit="ps")
+
+    async def start_ck2(self):
+        """Starts the transmitter's ck2 and, as it is forwarded, the receiver's, both dies out of reset."""
+        self.tx_clock.start()
+        await self.start_rx_clock()
+
+    async def release_without_ck2(self):
+        self.dut.tx_rst_n.value = 1
+        self.dut.rx_rst_n.value = 1
+        self.rx_release_ps = get_sim_time("ps")
 
     async def transmit_loop(self):
         dut = self.dut
@@ -224,6 +244,7 @@ class Bench:
             await Timer(words * WORD_PS, unit="ps")
 
     async def write(self, die, address, data):
+        """Writes a register; returns the time of the clk_cfg edge that takes the write."""
         dut = self.dut
         await FallingEdge(dut.clk_cfg)
         getattr(dut, f"{die}_address").value = address
@@ -231,6 +252,13 @@ class Bench:
         getattr(dut, f"{die}_write").value = 1
         await FallingEdge(dut.clk_cfg)
         getattr(dut, f"{die}_write").value = 0
+        return get_sim_time("ps") - CFG_PS // 2
+
+    async def record_groups(self, clock, signal, groups):
+        """Pair 0's four bits of signal at each fall of clock, with its time."""
+        while True:
+            await FallingEdge(clock)
+            groups.append((get_sim_time("ps"), int(signal.value) & 0xF))
 
     async def read(self, die, address):
         dut = self.dut
@@ -282,3 +310,40 @@ class Bench:
                            "phase": (phase >> (6 * p)) & 0x3F,
                            "codes": [signed_trim((trim >> (42 * p + 7 * c)) & 0x7F) for c in range(6)]}
                           for p in range(PAIRS)]}
+
+
+def bit_times(groups):
+    """Bits in the order sent, each with the time of its group, from (time_ps, nibble) groups that send
+    bit 0 first."""
+    bits = []
+    last_ps = None
+    for time_ps, nibble in groups:
+        if not 0 <= nibble <= 15:
+            raise ValueError(f"group {nibble} at {time_ps} ps is not four bits")
+        if last_ps is not None and time_ps <= last_ps:
+            raise ValueError(f"group at {time_ps} ps does not follow {last_ps} ps")
+        last_ps = time_ps
+        bits.extend((time_ps, (nibble >> k) & 1) for k in range(4))
+    return bits
+
+
+def word_positions(bits, word):
+    return [j for j in range(len(bits) - 15) if sum(bits[j + k][1] << k for k in range(16)) == word]
+
+
+def word_start_ps(groups, word, after_ps):
+    """Time of the group that carries the first bit of the earliest copy of word sent after after_ps."""
+    bits = bit_times(groups)
+    starts = [bits[j][0] for j in word_positions(bits, word) if bits[j][0] > after_ps]
+    if not starts:
+        raise ValueError(f"no {word:#06x} after {after_ps} ps")
+    return starts[0]
+
+
+def word_end_ps(groups, word, before_ps):
+    """Time of the group that completes the latest copy of word sent by before_ps."""
+    bits = bit_times(groups)
+    ends = [bits[j + 15][0] for j in word_positions(bits, word) if bits[j + 15][0] <= before_ps]
+    if not ends:
+        raise ValueError(f"no {word:#06x} by {before_ps} ps")
+    return ends[-1]

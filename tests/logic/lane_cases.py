@@ -3,9 +3,11 @@ import re
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import Timer
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
-from bench import CONTROL, MARKER_A, PAIRS, Bench, load_case
+from bench import (CFG_PS, CONTROL, MARKER_A, PAIRS, STATES, TIMEOUT, WORD_PS, Bench, load_case, word_end_ps,
+                   word_start_ps)
 from lane_model import Sampling
 from sildual import comparators
 
@@ -17,6 +19,7 @@ MAGNITUDE = ("u0", "u1", "l0", "l1")
 nominal = {}
 bench_case = cocotb.test(timeout_time=20, timeout_unit="us")
 alignment_shifts = {}
+data_latencies = {}
 
 
 def synthetic():
@@ -332,13 +335,18 @@ async def word_alignment(dut, offset):
     bench, _ = await trained(dut, shift=2 * (offset & 1), rx_delay_ck2=offset >> 1)
     await align(bench)
     alignment_shifts[offset] = await check_aligned(bench)
-    dut._log.info("offset %d: shift %d", offset, alignment_shifts[offset])
+    data_latencies[offset] = await data_latency_ps(bench)
+    dut._log.info("offset %d: shift %d, data latency %d ps", offset, alignment_shifts[offset], data_latencies[offset])
+    low, high = DATA_LATENCY_PS
+    assert low <= data_latencies[offset] <= high, f"data latency {data_latencies[offset]} ps"
 
 
 @bench_case
 async def word_alignment_offsets_distinct(dut):
     """The eight divider offsets gave eight different shifts."""
     assert len(alignment_shifts) == 8 and len(set(alignment_shifts.values())) == 8, alignment_shifts
+    dut._log.info("data latency %d to %d ps over the eight offsets", min(data_latencies.values()),
+                  max(data_latencies.values()))
 
 
 @bench_case
@@ -523,3 +531,223 @@ async def window_wider_than_sweep(dut):
         assert trained_clean or flagged, f"pair {p}: {fields}"
         outcomes.append("trained" if trained_clean else "flagged")
     dut._log.info("pairs at a sweep of 12.6 ps: %s", " ".join(outcomes))
+
+
+# Latencies in ps, with clk_cfg at 125 MHz and the word clock at 500 MHz. A crossing's synchroniser
+# takes two or three word clocks after the clk_cfg edge, as the clocks' phases fall.
+DATA_LATENCY_PS = (2250, 4250)
+CONTROL_LATENCY_PS = (4000, 6000)
+VALID_LATENCY_PS = (6000, 8000)
+TX_MISSION_LATENCY_PS = (4000, 8000)
+
+
+async def data_latency_ps(bench, words=8):
+    """Time from the capture of a word's last bit on pair 0's q_a to that word on data_a, the same for
+    each of several words."""
+    dut = bench.dut
+    groups = []
+    recorder = cocotb.start_soon(bench.record_groups(dut.ck2rx, dut.rx_q_a, groups))
+    await bench.wait_words(24)
+    latencies = set()
+    for _ in range(words):
+        await FallingEdge(dut.rx_word_clk)
+        assert int(dut.rx_data_valid.value) & 1, "pair 0 data not valid"
+        out_ps = get_sim_time("ps") - WORD_PS // 2
+        latencies.add(out_ps - word_end_ps(groups, int(dut.rx_data_a.value) & 0xFFFF, out_ps))
+    recorder.cancel()
+    assert len(latencies) == 1, f"latencies {sorted(latencies)} ps"
+    return latencies.pop()
+
+
+async def watch_pairs(bench, changes):
+    """Each pair's state and data_valid changes, timed at the word clock edge that made them."""
+    dut = bench.dut
+    rx = dut.rx
+    handles = [rx.pair[p].pair_logic.control.state for p in range(PAIRS)]
+    last = None
+    while True:
+        await FallingEdge(dut.rx_word_clk)
+        edge_ps = get_sim_time("ps") - WORD_PS // 2
+        valid = int(dut.rx_data_valid.value)
+        now = [(STATES[int(handles[p].value)], (valid >> p) & 1) for p in range(PAIRS)]
+        if last is not None:
+            for p in range(PAIRS):
+                if now[p][0] != last[p][0]:
+                    changes.append((edge_ps, p, "state", now[p][0]))
+                if now[p][1] != last[p][1]:
+                    changes.append((edge_ps, p, "valid", now[p][1]))
+        last = now
+
+
+def first_change(changes, kind, after_ps, pairs=range(PAIRS)):
+    """Time by which every listed pair has made its first change of kind after after_ps, less after_ps."""
+    times = []
+    for p in pairs:
+        found = [ps for ps, pair, what, _ in changes if pair == p and what == kind and ps > after_ps]
+        assert found, f"pair {p}: no {kind} change after {after_ps} ps"
+        times.append(found[0])
+    return max(times) - after_ps
+
+
+async def aligned_link(dut):
+    case = synthetic()
+    bench, _ = await trained(dut, case=case)
+    await align(bench)
+    await check_aligned(bench)
+    changes = []
+    cocotb.start_soon(watch_pairs(bench, changes))
+    await bench.wait_words(2)
+    return bench, case, changes
+
+
+async def retrain_from_mission(bench, changes):
+    """Control bit 0 with every pair aligned; checks data_valid's fall and returns the write's time."""
+    write_ps = await bench.write("rx", CONTROL, 1)
+    await bench.wait_words(64)
+    control = first_change(changes, "state", write_ps)
+    valid = first_change(changes, "valid", write_ps)
+    bench.dut._log.info("control bit 0: pairs leave mission %d ps and data_valid falls %d ps after the write",
+                        control, valid)
+    low, high = CONTROL_LATENCY_PS
+    assert low <= control <= high, f"control latency {control} ps"
+    low, high = VALID_LATENCY_PS
+    assert low <= valid <= high, f"data_valid latency {valid} ps"
+    assert int(bench.dut.rx_data_valid.value) == 0
+    return write_ps
+
+
+def valid_rises(changes, after_ps):
+    return [(ps, p) for ps, p, what, value in changes if what == "valid" and value == 1 and ps > after_ps]
+
+
+@bench_case
+async def retrain_with_tx_back_to_prbs(dut):
+    """The host's retrain: the TX back to PRBS, then control bit 0. Every pair trains again, data_valid falls
+    with the write and rises only after a new arming and alignment."""
+    bench, case, changes = await aligned_link(dut)
+    await bench.write("tx", CONTROL, 0)
+    write_ps = await retrain_from_mission(bench, changes)
+    words = await bench.train(limit_words=bench.word_clocks() + BUDGET_WORDS)
+    assert words is not None, "training did not end inside the budget"
+    await check_trained(bench, case)
+    status = await bench.status()
+    assert status["aligned"] == 0 and status["fail"] == 0 and status["mission"] == 0xFF, status
+    for p in range(PAIRS):
+        fields = await bench.pair_status(p)
+        assert not fields["timed_out"] and not fields["retried"], f"pair {p}: {fields}"
+        assert [state for _, state in bench.states[p]][-5:] == ["calibrate", "lock", "search", "check", "mission"]
+    arm_ps = await bench.write("rx", CONTROL, 2)
+    assert not valid_rises(changes, write_ps), valid_rises(changes, write_ps)[:4]
+    groups = []
+    recorder = cocotb.start_soon(bench.record_groups(dut.ck2tx, dut.tx_d_a, groups))
+    tx_ps = await bench.write("tx", CONTROL, 1)
+    bench.received = [[] for _ in range(PAIRS)]
+    await check_aligned(bench)
+    recorder.cancel()
+    assert all(ps > arm_ps for ps, _ in valid_rises(changes, write_ps))
+    tx_latency = word_start_ps(groups, MARKER_A, tx_ps) - tx_ps
+    dut._log.info("TX mission: first marker bit on d_a %d ps after the write", tx_latency)
+    low, high = TX_MISSION_LATENCY_PS
+    assert low <= tx_latency <= high, f"TX mission latency {tx_latency} ps"
+
+
+@bench_case
+async def retrain_with_tx_in_mission(dut):
+    """Control bit 0 while the TX still sends mission words: the checkers find no PRBS, so the lock wait times
+    out twice and every pair is flagged, as expected of that order. data_valid falls with the write and stays
+    low."""
+    bench, _, changes = await aligned_link(dut)
+    write_ps = await retrain_from_mission(bench, changes)
+    words = await bench.train(limit_words=bench.word_clocks() + 1024)
+    assert words is not None, "the pairs neither trained nor failed"
+    status = await bench.status()
+    assert status["fail"] == 0xFF and status["aligned"] == 0 and status["mission"] == 0, status
+    for p in range(PAIRS):
+        fields = await bench.pair_status(p)
+        assert fields["state"] == "fail" and fields["timed_out"] and fields["retried"], f"pair {p}: {fields}"
+        assert fields["cal_flags"] == 0 and not fields["found"], f"pair {p}: {fields}"
+    assert not valid_rises(changes, write_ps), valid_rises(changes, write_ps)[:4]
+    assert int(dut.rx_data_valid.value) == 0
+
+
+async def start_without_ck2(dut):
+    case = synthetic()
+    bench = Bench(dut, case)
+    await bench.start(ck2=False)
+    cocotb.start_soon(bench.monitor())
+    await bench.release_without_ck2()
+    return bench, case
+
+
+async def check_waiting_for_ck2(bench):
+    status = await bench.status()
+    assert status["clock_present"] == 0 and status["fail"] == 0xFF and status["mission"] == 0, status
+    for p in range(PAIRS):
+        fields = await bench.pair_status(p)
+        assert fields["state"] == "idle" and fields["fail"] and not fields["timed_out"], f"pair {p}: {fields}"
+
+
+# the longest wait has only clk_cfg running, so a longer limit costs little
+@cocotb.test(timeout_time=50, timeout_unit="us")
+@cocotb.parametrize(delay_ns=[300, 3000, 30000])
+async def late_forwarded_clock(dut, delay_ns):
+    """Both dies leave reset with ck2 stopped and the TX's ck2, forwarded to the RX, starts later. While it is
+    stopped each pair reads idle and flagged; once it runs every pair trains and reports no flag, time-out or
+    retry."""
+    bench, case = await start_without_ck2(dut)
+    await Timer(delay_ns // 2, unit="ns")
+    await check_waiting_for_ck2(bench)
+    await Timer(delay_ns - delay_ns // 2, unit="ns")
+    await bench.start_ck2()
+    while not (await bench.status())["clock_present"]:
+        await bench.wait_words(8)
+    words = await bench.train(limit_words=bench.word_clocks() + BUDGET_WORDS)
+    assert words is not None, "training did not end inside the budget"
+    await check_trained(bench, case)
+    status = await bench.status()
+    assert status["fail"] == 0 and status["mission"] == 0xFF, status
+    for p in range(PAIRS):
+        fields = await bench.pair_status(p)
+        assert not fields["timed_out"] and not fields["retried"], f"pair {p}: {fields}"
+        assert [state for _, state in bench.states[p]] == ["calibrate", "lock", "search", "check", "mission"], \
+            f"pair {p}: {bench.states[p]}"
+
+
+@bench_case
+async def forwarded_clock_never_starts(dut):
+    """ck2 never starts: every pair stays idle and flagged, and the die status shows no clock."""
+    bench, _ = await start_without_ck2(dut)
+    await Timer(300, unit="ns")
+    await check_waiting_for_ck2(bench)
+    await Timer(3000, unit="ns")
+    await check_waiting_for_ck2(bench)
+
+
+async def watch_flags(bench, early):
+    """Pairs whose fail output rises while their sequencer is not in fail, sampled on clk_cfg."""
+    rx = bench.dut.rx
+    controls = [rx.pair[p].pair_logic.control for p in range(PAIRS)]
+    while True:
+        await RisingEdge(bench.dut.clk_cfg)
+        for p, control in enumerate(controls):
+            if int(control.fail.value) and STATES[int(control.state.value)] != "fail":
+                early.add(p)
+
+
+@bench_case
+@cocotb.parametrize(limit=[1, 2, 3, 4, 5, 6, 8])
+async def short_lock_timeout(dut, limit):
+    """A lock time-out of a few clk_cfg cycles on a quiet line with the word clock running: the sequencer
+    answers both expiries, a retry and then the flag, and no pair is flagged before its sequencer fails it."""
+    bench = await start(dut, release_tx=False)
+    await bench.wait_words(16)
+    await bench.write("rx", TIMEOUT + 2, limit)
+    assert await bench.read("rx", TIMEOUT + 2) == limit
+    early = set()
+    cocotb.start_soon(watch_flags(bench, early))
+    words = await bench.train(limit_words=1024)
+    assert words is not None, "the pairs neither trained nor failed"
+    for p in range(PAIRS):
+        fields = await bench.pair_status(p)
+        assert fields["state"] == "fail" and fields["timed_out"] and fields["retried"], f"pair {p}: {fields}"
+    assert not early, f"pairs {sorted(early)} flagged while their sequencer ran"

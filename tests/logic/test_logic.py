@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "tests" / "cases"))
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
 import lane_model  # noqa: E402
+from bench import word_end_ps, word_start_ps  # noqa: E402
 import make_training_synthetic  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "training_synthetic.json"
@@ -82,6 +83,44 @@ def test_logic_bench_exits_nonzero_without_its_case(tmp_path):
                          cwd=ROOT, env=environment, capture_output=True, text=True)
     assert run.returncode != 0
     assert "failures =" not in run.stdout
+
+
+def groups_of(bits, step_ps=100):
+    """Four bits a group, bit 0 first, the groups at step_ps, 2 * step_ps, ..."""
+    return [((g + 1) * step_ps, sum(bit << k for k, bit in enumerate(bits[4 * g:4 * g + 4])))
+            for g in range(len(bits) // 4)]
+
+
+def word_bits(word):
+    return [(word >> k) & 1 for k in range(16)]
+
+
+def test_word_times_take_the_first_and_last_bit_of_the_right_copy():
+    # 0xbb44 from bit 4 (group 2) to bit 19 (group 5), and again from bit 40 (group 11) to bit 55 (group 14)
+    groups = groups_of([0] * 4 + word_bits(0xBB44) + [1] * 20 + word_bits(0xBB44) + [0] * 8)
+    assert word_start_ps(groups, 0xBB44, 0) == 200
+    assert word_start_ps(groups, 0xBB44, 200) == 1100
+    assert word_end_ps(groups, 0xBB44, 10000) == 1400
+    assert word_end_ps(groups, 0xBB44, 1399) == 500
+
+
+def test_word_times_keep_the_bit_order():
+    groups = groups_of([0] * 8 + word_bits(0x0001) + [0] * 8)
+    assert word_start_ps(groups, 0x0001, 0) == 300
+    with pytest.raises(ValueError):
+        word_start_ps(groups, 0x8000, 0)
+    with pytest.raises(ValueError):
+        word_end_ps(groups, 0x8000, 10000)
+
+
+@pytest.mark.parametrize("groups", [[(100, 16), (200, 0), (300, 0), (400, 0)],
+                                    [(100, 0), (100, 0), (300, 0), (400, 0)],
+                                    [(100, 0), (200, 0), (300, 0)]])
+def test_word_times_refuse_garbled_or_short_records(groups):
+    with pytest.raises(ValueError):
+        word_start_ps(groups, 0x0000, 0)
+    with pytest.raises(ValueError):
+        word_end_ps(groups, 0x0000, 10000)
 
 
 def grid(points, trim_ps=None):
