@@ -251,7 +251,7 @@ The logic tops are ``rtl/tx_top.sv`` and ``rtl/rx_top.sv``, with the parameter P
    * - data_valid
      - 8
      - out
-     - the pair's words are aligned and valid
+     - the pair's words are aligned and valid, low from one word clock after the pair leaves mission until it aligns again
 
 Supplies and currents
 ---------------------
@@ -367,7 +367,7 @@ The receiver die's registers are in rtl/regs.sv, on clk_cfg. A write to an addre
      - read
      - 0, 15:8, 23:16, 31:24
      - 0
-     - bit 0: ck2 present; one bit a pair, pair 0 lowest: failed (15:8), in mission (23:16), word aligned (31:24)
+     - bit 0: ck2 present; one bit a pair, pair 0 lowest: failed (15:8), in mission (23:16), word aligned (31:24, cleared when the pair leaves mission)
    * - 0x002
      - reference
      - read, write
@@ -403,11 +403,11 @@ The receiver die's registers are in rtl/regs.sv, on clk_cfg. A write to an addre
      - read
      - 7:0
      - 0
-     - errors of A at symbol slot 0 to 15 and of B at slots 16 to 31, saturating at 255, cleared by control bit 2 and whenever the checkers reseed
+     - errors of A at symbol slot 0 to 15 and of B at slots 16 to 31, saturating at 255, cleared by control bit 2 and whenever the checkers reseed, and 0 until the word clock starts
 
 The trim and count registers are read from the word-clock domain without a handshake. They are static once a pair is in mission, and a count read while it moves may be off by a carry.
 
-The pair status register holds each pair's calibration status:
+The pair status register holds each pair's calibration status. Until the pair's word clock has run, its word clock registers hold no reset value, so the register reads only the state, the time-out bit and the fail flag, and 0 in the other fields.
 
 .. list-table:: pair status, 0x010 + pair
    :header-rows: 1
@@ -425,13 +425,13 @@ The pair status register holds each pair's calibration status:
    * - 6
      - phase and reference search valid
    * - 7
-     - fail flag
+     - fail flag, also set while the word clock has not started after the idle time-out, and cleared when it starts
    * - 13:8
      - calibration flags of s0, s1, u0, u1, l0 and l1: the comparator's offset is beyond its trim range
    * - 14
      - marker found
    * - 15
-     - word aligned
+     - word aligned, cleared when the pair leaves mission
    * - 19:16
      - word shift
    * - 24:20
@@ -474,12 +474,55 @@ Bring-up
 The transmitter sends PRBS7 on A and B of every pair from reset (B 64 symbols behind A), so the receiver trains without a sideband. The host brings the link up as follows:
 
 #. Supply both dies, feed each its 20 µA reference current, and start ckI, ckQ and clk_cfg.
-#. Release rstb and rst_n on both dies. The transmitter's enable goes high and the receiver starts training every pair at once.
-#. Poll the receiver's status register until each pair is in mission or failed. Training of eight pairs must end within 4,096 word clocks (8.2 µs).
+#. Release rstb and rst_n on both dies. The transmitter's enable goes high and the receiver starts training every pair at once, from the first edges of its word clock.
+#. Poll the receiver's status register until bit 0 shows ck2 present, and then until each pair is in mission or failed.
 #. Arm word alignment (receiver control bit 1), then select mission data (transmitter control bit 0). The transmitter sends 16 marker words, a start word and then data_a and data_b.
-#. Poll the aligned bits of the receiver's status register. data_valid of a pair is high from then on.
+#. Poll the aligned bits of the receiver's status register. data_valid of a pair rises with its aligned bit.
 
-A pair that failed shows why in its pair status register. Writing control bit 0 trains every pair again.
+The cal_time row asks that the model's training of eight pairs end within 4,096 word clocks (8.2 µs). That is a figure of the model's cases and not a bound on a pair. The time-outs of calibration and of two rounds of lock, search and check add up to 1,840 clk_cfg cycles, 7,360 word clocks (14.7 µs) at 125 MHz, so a pair is in mission or flagged by then, counted from the word clock's start. A host that keeps its own deadline waits that long after ck2 present before it reads a pair as failed.
+
+A pair that failed shows why in its pair status register. Writing control bit 0 trains every pair again (see Retraining).
+
+The receiver's ck2 is the forwarded clock, so it starts when the transmitter's does, which may be long after rst_n is released. Until the word clock's first edge every pair reads state idle, status bit 0 is clear, and after the idle time-out each pair's fail flag is set. When the clock starts, each pair enters calibration, its fail flag clears and training runs as from reset, so the pair reports only what training finds. A clock that never starts leaves every pair idle and flagged. The logic bench starts ck2 0.3, 3 and 30 µs after reset, where every pair trains with no flag, time-out or retry, and never, where every pair stays flagged (cocotb in Icarus, RTL).
+
+Retraining
+~~~~~~~~~~
+
+The lock wait seeds the checkers from the line, so the transmitter must send PRBS again before the receiver trains:
+
+#. Select PRBS on the transmitter (write 0 to its control bit 0).
+#. Write 1 to the receiver's control bit 0.
+#. Poll the status register as in bring-up, then arm the receiver and select mission data again.
+
+With the transmitter left in mission the checkers find no PRBS, the lock wait times out twice and every pair is flagged, with its time-out and retry bits set. That is the expected result of that order, and the logic bench checks it as such. In the order above every pair trains with no time-out or retry.
+
+data_valid and the aligned bit of a pair fall one word clock after the pair leaves mission, for a retrain or a new arming, and rise again only when the pair finds the start word after a new arming. A pair that fails after arming, or a retrain that fails, leaves them low. data_a and data_b keep following the line while data_valid is low.
+
+Latencies
+~~~~~~~~~
+
+The logic bench measures these latencies on the RTL (cocotb in Icarus, clk_cfg at 125 MHz, word clock at 500 MHz, signoff sim of the logic bench, branch bringup). A crossing from clk_cfg takes two or three word clocks after the clk_cfg edge that takes the write, as the clocks' phases fall, and the figures below are for one phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - From
+     - To
+     - Measured
+   * - receiver control write (clk_cfg edge)
+     - every pair's state
+     - 4.125 ns (2 word clocks)
+   * - receiver control bit 0 (clk_cfg edge)
+     - data_valid low
+     - 6.125 ns (3 word clocks)
+   * - transmitter control bit 0 (clk_cfg edge)
+     - first marker bit at d_a
+     - 4.75 ns
+   * - capture of a word's last bit from qa (ck2 fall)
+     - the word on data_a
+     - 2.25 to 4.25 ns, by the word shift
+
+data_b takes the same registers as data_a. The first data word follows the first marker bit by 17 word clocks, the 16 markers and the start word.
 
 Training
 ~~~~~~~~
@@ -519,7 +562,11 @@ A phase window that touches code 0 or 63 is measured again at two, three and the
 Time-outs
 ~~~~~~~~~
 
-Each state but mission and fail has a time-out in clk_cfg cycles. An expiry in lock, search or check sends the pair back to the lock wait if it has not been sent back before, and fails it otherwise. An expiry in calibrate or align fails the pair at once, and an expiry in search also returns the phase code to 32. A count that reaches twice its limit means that the word clock has stopped, and raises the fail flag from the clk_cfg domain, so the idle time-out catches a word clock that never starts after reset.
+Each state but mission and fail has a time-out in clk_cfg cycles. An expiry in lock, search or check sends the pair back to the lock wait if it has not been sent back before, and fails it otherwise. An expiry in calibrate or align fails the pair at once, and an expiry in search also returns the phase code to 32.
+
+An expiry that the sequencer does not answer within the limit again, and within no fewer than 16 clk_cfg cycles, means that the word clock has stopped, and raises the fail flag from the clk_cfg domain. The idle time-out has no answer to wait for, so its expiry alone raises the flag while the word clock has not started, without the time-out bit. Any state change of the sequencer shows the word clock running and clears the flag.
+
+The sequencer's answer takes about four clk_cfg cycles to cross back. With the check at twice the limit, a lock time-out of one or two cycles flagged a running pair, and the floor of 16 cycles mends that. The logic bench sets the lock time-out to 1 to 6 and 8 cycles on a quiet line with the word clock running, and each pair is flagged only by its sequencer, after a retry. With the floor the check waits at least 16 cycles whatever the limit, so the smallest safe time-out of a state is set by the state's own length. The defaults below leave margin over calibration (280 word clocks), the search (about 620 word clocks a step level of the phase search and 1,149 for the reference search) and the check (35).
 
 .. list-table::
    :header-rows: 1

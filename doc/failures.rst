@@ -443,6 +443,12 @@ Receiver's die on one core in signoff runs
 Layout fault that crashed the placer
    The first layout fault typed ck2's period as 0.5, as if in nanoseconds, in the picosecond constraints. OpenROAD's global placement crashed on it, which is no catch. The fault now types ck2's period as ck4's (250 ps). In the clean-clone CI run of commit e071b2c its run stopped the receiver after placement at −1,422 ps, but the clean run did not meet flow_setup then, so it caught nothing. With the mended receiver the stop lies at −600 ps, above which the repair after the tree has been seen to mend about 400 ps, and outside CI (NUM_CORES 3, beside other flow runs) the faulted run on commit c24159e stopped the receiver after placement at −738.66 ps and routed the transmitter at −88.73 ps setup and +1.81 ps hold in 12 minutes 11 seconds. With the hierarchy the fault also types the pair block's ck2 period, from which its word clock's period follows. Outside CI the faulted block then placed at −596.14 ps at slow (−81.52 at fast), just above that stop, so the run went on through the block's tree and routing. The repair after the tree has mended at most about 400 ps, so the stop now lies at −450 ps, which the clean block (+74.25 ps placed at slow) and top (+17.19 ps) are far above. In that CI run the faulted run stopped the pair block at −596.14 ps, but the transmitter's whole flow on one core made it the faults group's longest run (759 s against 652 s for preamp_trim_sign), so the transmitter now takes a third of the cores (three of eight), which took its flow from about 8.5 to 5 minutes outside CI; in the clean-clone CI run of commit 392ec49 the fault took 610 s, stopping the block at −629.93 ps, and preamp_trim_sign 736 s.
 
+Fail flag from a late word clock
+   With ck2 started 300 ns after rst_n was released (clk_cfg at 125 MHz, default time-outs), the idle time-out expired twice before the word clock ran, and the second expiry set the pair's stopped-clock flag, which only a write of control bit 0 cleared. The pair then trained with the flag set (pair status 0x40000f91, die status 0x0000ff01). On a package the forwarded clock starts whenever the transmitter does, so the flag must not outlive the clock's absence. The idle expiry now sets the flag alone, without the time-out bit, and any state change of the sequencer clears it, so a late clock leaves the pair to train and a clock that never starts is still flagged. The status fields and counts that come from word clock registers read 0 until the word clock's first edge, since those registers have no reset value before it. The same check at twice a lock time-out of one or two clk_cfg cycles fired before the sequencer's answer crossed back and flagged a running pair, so it now waits at least 16 cycles after an expiry. The logic bench covers ck2 started 0.3, 3 and 30 µs late and never, and lock time-outs of 1 to 6 and 8 cycles.
+
+data_valid through a retrain
+   The deserialiser's aligned bit, and data_valid with it, cleared only on a new arming, so both stayed high through a retrain and on a pair that failed in training after it had aligned, while data_a and data_b carried calibration and PRBS words. Both now fall one word clock after the pair leaves mission and rise again only on a new alignment. The logic bench retrains an aligned link with the transmitter back on PRBS, where every pair trains and aligns again, and with the transmitter left in mission, where every pair is flagged, and data_valid stays low from the retrain to the new alignment in both.
+
 Model
 -----
 
