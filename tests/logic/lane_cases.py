@@ -6,7 +6,7 @@ import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from bench import (CFG_PS, CONTROL, MARKER_A, PAIRS, STATES, TIMEOUT, WORD_PS, Bench, load_case, word_end_ps,
+from bench import (CONTROL, MARKER_A, PAIRS, STATES, TIMEOUT, WORD_PS, Bench, load_case, word_end_ps,
                    word_start_ps)
 from lane_model import Sampling
 from sildual import comparators
@@ -16,6 +16,12 @@ PHASE_SEARCH = Path(__file__).resolve().parents[2] / "rtl" / "phase_search.sv"
 BUDGET_WORDS = 4096
 NAMES = ("s0", "s1", "u0", "u1", "l0", "l1")
 MAGNITUDE = ("u0", "u1", "l0", "l1")
+# Latencies in ps, with clk_cfg at 125 MHz and the word clock at 500 MHz. A crossing's synchroniser
+# takes two or three word clocks after the clk_cfg edge, as the clocks' phases fall.
+DATA_LATENCY_PS = (2250, 4250)
+CONTROL_LATENCY_PS = (4000, 6000)
+VALID_LATENCY_PS = (6000, 8000)
+TX_MISSION_LATENCY_PS = (4000, 8000)
 nominal = {}
 bench_case = cocotb.test(timeout_time=20, timeout_unit="us")
 alignment_shifts = {}
@@ -331,7 +337,8 @@ async def check_aligned(bench):
 @bench_case
 @cocotb.parametrize(offset=list(range(8)))
 async def word_alignment(dut, offset):
-    """Word alignment at each of the eight divider offsets (half ck2 phase and four divider starts)."""
+    """Word alignment at each of the eight divider offsets (half ck2 phase and four divider starts), and the
+    latency from pair 0's q_a to data_a at each."""
     bench, _ = await trained(dut, shift=2 * (offset & 1), rx_delay_ck2=offset >> 1)
     await align(bench)
     alignment_shifts[offset] = await check_aligned(bench)
@@ -531,14 +538,6 @@ async def window_wider_than_sweep(dut):
         assert trained_clean or flagged, f"pair {p}: {fields}"
         outcomes.append("trained" if trained_clean else "flagged")
     dut._log.info("pairs at a sweep of 12.6 ps: %s", " ".join(outcomes))
-
-
-# Latencies in ps, with clk_cfg at 125 MHz and the word clock at 500 MHz. A crossing's synchroniser
-# takes two or three word clocks after the clk_cfg edge, as the clocks' phases fall.
-DATA_LATENCY_PS = (2250, 4250)
-CONTROL_LATENCY_PS = (4000, 6000)
-VALID_LATENCY_PS = (6000, 8000)
-TX_MISSION_LATENCY_PS = (4000, 8000)
 
 
 async def data_latency_ps(bench, words=8):
