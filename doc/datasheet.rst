@@ -385,7 +385,7 @@ The receiver die's registers are in rtl/regs.sv, on clk_cfg. A write to an addre
      - read
      - 31:0
      - 0
-     - see below; 0x40000000 (phase code 32 in bits 30:25) once the word clock has run in reset
+     - see below; 0x40000000 (phase code 32 in bits 30:25) once the word clock has started
    * - 0x020 + pair
      - sign and D1 trims
      - read
@@ -501,7 +501,7 @@ data_valid and the aligned bit of a pair fall one word clock after the pair leav
 Latencies
 ~~~~~~~~~
 
-The logic bench measures these latencies on the RTL (cocotb in Icarus, clk_cfg at 125 MHz, word clock at 500 MHz, signoff sim of the logic bench, branch bringup). A crossing from clk_cfg takes two or three word clocks after the clk_cfg edge that takes the write, as the clocks' phases fall, and the figures below are for one phase.
+The logic bench's cases measure these latencies on the RTL (cocotb in Icarus, clk_cfg at 125 MHz, word clock at 500 MHz) and hold each to its bound. A crossing from clk_cfg takes two or three word clocks after the clk_cfg edge that takes the write, as the clocks' phases fall, and the figures below are for one phase.
 
 .. list-table::
    :header-rows: 1
