@@ -178,7 +178,7 @@ The third review, of the matched driver, the noise budget, the trim's span and t
      - Linear height sweeps and code-by-code window sweeps take about 3,744 word clocks, and 5,700 with the retry.
      - Heights by bisection on the ladder code, window sweeps four codes at a time with single codes near the edges.
      - cal_time row; cocotb case with a transmitter reset late in each search
-     - not built yet; the phase search sweeps code by code near the edges at up to four step levels, and every pair of the model's cases trains in at most 3,262 word clocks with noise seeds 1 to 8 (make seeds)
+     - not built yet; the phase search sweeps code by code near the edges at up to four step levels, and every pair of the model's cases trains in at most 2,672 word clocks with noise seeds 1 to 8 (make seeds)
    * - M5
      - low
      - With an offset allowance of 3.2 mV, a 70 mV eye and 2.5 mV of noise leave 14.2 mV of margin, and the jitter was stated as 1 and as 1.5 ps rms.

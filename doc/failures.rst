@@ -413,7 +413,7 @@ Sign windows at fast with the back-terminated driver
 
 Training at the fast corner depends on the noise draw
    The behavioural lane that trains the RTL on the model draws its comparator noise from a fixed seed (7). On the model's fast case, with noise seeds 1 to 5 and 7 (Icarus runs outside the repository), training reached mission for all eight pairs with seeds 2, 3 and 7 and flagged a pair with seeds 1, 4 and 5 on the case from before the bench's data timing was mended, and with the 1.2 times larger bank it passed with seeds 1, 2, 3 and 5 and flagged a pair with 4 and 7. On the case of the committed design (signoff sim of the model at fast) seeds 1, 2, 3, 5 and 7 passed and seed 4 flagged a pair; 4 of those 48 pair trainings needed a retry. Between one final check in six and one in twelve fails, and a pair that fails two is flagged. The worst-case magnitude eye at fast is 19 to 22 mV at the instants that the phase search keeps, a dip between a hump of 25 mV about 8 ps before the magnitude centre and one of 37 mV about 24 ps after it, against 7.5 mV rms of comparator noise, so the worst patterns err at the 32-word check. With noise seeds 1 to 8 on the fast case of commit 2341de1 (make seeds, doc/training_seeds.csv) seed 4 fails pair 4 after its retry and seeds 2, 6 and 8 need a retry, taking 3,817 to 3,958 word clocks, while the typical and slow cases train every pair with every seed. The cal_time row at fast is met with the fixed seed, not with margin, and any change that moves the fast case's codes or pulses can flag a pair. The mend is margin at fast (the eye's dip or the noise), not a looser check.
-   With the eightfold preamp (2.84, 2.91 and 3.21 mV rms of comparator noise) and the current-source driver, every pair trains with no flag and no retry at every corner with noise seeds 1 to 8, in 2,148 to 2,162, 2,671 to 3,262 and 2,144 to 2,699 word clocks at typical, slow and fast (make seeds on the model bench runs of commit 7415e5a, doc/training_seeds.csv).
+   With the eightfold preamp (2.84, 2.91 and 3.21 mV rms of comparator noise) and the current-source driver, every pair trains with no flag and no retry at every corner with noise seeds 1 to 8, in 2,148 to 2,162, 2,671 to 3,262 and 2,144 to 2,699 word clocks at typical, slow and fast (make seeds on the model bench runs of commit 7415e5a). With the preamp of twenty times the first design's current it is the same with 2,122 to 2,160, 2,632 to 2,672 and 2,127 to 2,179 word clocks (make seeds on the model bench runs of commit 0e56e2a, doc/training_seeds.csv).
 
 Synthetic case against the trim DAC's steps
    The synthetic training case gave the magnitude trims equal steps on both signs of the code, while the reference search weighs positive codes by the degenerated DAC's unequal steps at reference code 16, so the search's middle missed the eye's middle on the synthetic case (pair 0's u0 4.7 mV from its centre against 3.6 mV in nominal_training, before the phase search). The generator now gives positive codes 0.75 of the negative step for D1 and 1.375 for D2, as the characterised comparators have, and the worst threshold in the same case came to 2.2 mV.

@@ -184,7 +184,7 @@ At the kept instants of the model bench in the clean-clone CI run of commit 4401
 | slow | +6.6 | 77.2 / 68.7 | 74.5 / 65.8 | 74.4 / 66.8 | 13.4 | 20.0 |
 | fast | +4.9 | 21.6 / 26.1 | 17.6 / 21.7 | 14.8 / 19.1 | −11.1 | −6.3 |
 
-doc/training_seeds.csv, written by `make seeds` (sildual/seeds.py), records the training of the eight pairs on each corner's model case with noise seeds 1 to 8 of the behavioural lane, failures included: each run's word clocks to mission (none where a pair failed), the pairs flagged fail, phase, time-out, retry and calibration, the phase codes kept and the case's digest. The committed record trained on the cases of the model bench runs (`signoff sim`) of commit 7415e5a, the eightfold preamp with the current-source driver. Every seed trained all eight pairs at every corner with no flag and no retry, in 2,148 to 2,162 word clocks at typical, 2,671 to 3,262 at slow and 2,144 to 2,699 at fast, against the 4,096 of cal_time. The record was not rerun on the preamp of twenty times the first design's current; on that preamp the model bench's own training, with its fixed noise seed, took 2,160, 2,671 and 2,179 word clocks at typical, slow and fast (clean-clone CI run of commit 4401a13).
+doc/training_seeds.csv, written by `make seeds` (sildual/seeds.py), records the training of the eight pairs on each corner's model case with noise seeds 1 to 8 of the behavioural lane, failures included: each run's word clocks to mission (none where a pair failed), the pairs flagged fail, phase, time-out, retry and calibration, the phase codes kept and the case's digest. The committed record trained on the cases of the model bench runs (`signoff sim` at each corner) of commit 0e56e2a, the preamp of twenty times the first design's current with the current-source driver, whose model figures match those of the clean-clone CI run of commit 4401a13, with the receiver logic of commit cccbff9. Every seed trained all eight pairs at every corner with no flag and no retry, in 2,122 to 2,160 word clocks at typical, 2,632 to 2,672 at slow and 2,127 to 2,179 at fast, against the 4,096 of cal_time. The receiver logic before its bring-up changes gave the same word clocks and phase codes on these cases.
 
 ![worst-case eye against sampling instant, model, typical, from the model run of make cases on commit 1325983](doc/margin_scan.png)
 
