@@ -160,7 +160,7 @@ The third review, of the matched driver, the noise budget, the trim's span and t
      - Headroom was worked at the far-end swing. With the line's 47 Ω the low pad sits at about 0.145 V at fast at the outer level, where a sink that leaves saturation moves the untrimmed level ratio from 0.333 to 0.36.
      - Headroom worked at the near end; NMOS switch and sink sized for 4.44 mA in 0.145 V; the switches' drain capacitance in the pulse deck's transistor driver; the driver bench prints the outer level's droop.
      - driver bench at the three corners (level_ratio, droop_mv) and make crossings BENCHES=driver
-     - built and measured (commit 9de6f6d, mended in commit c2409f7), not in the design: level_ratio met at the three corners and three of the four crossings (0.3647 at slow_fast_passives against 0.36), droop 6.19, 4.04 and 1.19 mV at typical, slow and fast, and with the twentyfold preamp its lanes 28.9, 22.6 and 11.8 % apart from the model at typical, slow and fast (signoff sim; matched-driver in signoff/pending)
+     - built and measured (commit 9de6f6d, mended in a second attempt whose commit was not kept), not in the design: level_ratio met at the three corners and three of the four crossings (0.3647 at slow_fast_passives against 0.36), droop 6.19, 4.04 and 1.19 mV at typical, slow and fast, and with the twentyfold preamp its lanes 28.9, 22.6 and 11.8 % apart from the model at typical, slow and fast (signoff sim; matched-driver in signoff/pending)
    * - M2
      - high
      - A calibrated trim has only its range less its offset left on one side, so a stepped sign threshold runs out, and with the back-termination the levels follow the transmitter's resistors while Vref does not.

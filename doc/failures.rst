@@ -50,7 +50,7 @@ Back-terminated driver: model and lane apart (open)
 
    Training on the model at fast then flagged three pairs, whose sign windows reached an end of the sweep at three times the sign step in the wider eye. A fourth step level trained them ("Sign windows at fast with the back-terminated driver"). The transistor lane at fast (signoff sim, fourfold preamp) made no error in 168 symbols, with a magnitude eye of 78.4 mV, 0.402 pJ/bit and the sampling instant 0.137 UI after the magnitude eye's centre, but the model's eye on the same symbols and instant was 98.3 mV, 25.4 % high against the 20 % of model_agreement (7.9 % at fast with the current-source driver in the clean-clone CI run of commit 392ec49). The driver bench at fast showed the outer level still rising by 14.8 mV between 2 and 24 UI into a run of +3, a slow settling that the model's pulse window does not hold, and the kept instant lies where the eye's edge is steep. Neither cause was traced. With the eightfold preamp the model at fast needed a retry and 4,341 word clocks against the 4,096 of cal_time. The level ratio at the slow_fast_passives crossing was 0.3648 against 0.36, and wider top switches (0.3625), sources and cascodes (0.3692) or bottom switches and sinks (0.3642) did not mend it. The current-source driver stayed in the design until the lane and the model agreed at fast with the matched driver.
 
-   Attempt 2 (commit c2409f7) put the matched driver back and traced the settling on the driver bench's deck at fast with the internal nodes saved. The 14.8 mV was a dip about 2 UI into the run rather than a slow rise. The I1 sink's gate kick (Ckn, 32 fF) overshot the sink bias by 13 mV (0.324 V against 0.311), the extra sink current pulled the centre node from 0.289 to 0.272 V, and the sink gate and the common-mode loop rang back over about 0.4 ns, so the far-end level was 194.7 mV 2 UI into the run against 209.3 mV at 4 UI. With Ckn at 26 fF the centre node moves less than 3 mV and the droop is 1.19, 6.19 and 4.04 mV at fast, typical and slow (driver bench), with the level ratio at 0.345, 0.340 and 0.348. On the same deck a 4 pF centre decoupling and a four times larger loop capacitor left the dip as it was, and a 200 fF reservoir on the sink gate cut it to 6.0 mV. The lane at fast (signoff sim, eightfold preamp) then made no error in 168 symbols with a magnitude eye of 88.7 mV and the model's eye on the same symbols was 99.0 mV, 11.6 % apart, which meets model_agreement; its sampling instant was 0.089 UI after the magnitude eye's centre (0.137 in attempt 1, with the fourfold preamp), so the two changes are not told apart.
+   Attempt 2 (a commit not kept in the repository) put the matched driver back and traced the settling on the driver bench's deck at fast with the internal nodes saved. The 14.8 mV was a dip about 2 UI into the run rather than a slow rise. The I1 sink's gate kick (Ckn, 32 fF) overshot the sink bias by 13 mV (0.324 V against 0.311), the extra sink current pulled the centre node from 0.289 to 0.272 V, and the sink gate and the common-mode loop rang back over about 0.4 ns, so the far-end level was 194.7 mV 2 UI into the run against 209.3 mV at 4 UI. With Ckn at 26 fF the centre node moves less than 3 mV and the droop is 1.19, 6.19 and 4.04 mV at fast, typical and slow (driver bench), with the level ratio at 0.345, 0.340 and 0.348. On the same deck a 4 pF centre decoupling and a four times larger loop capacitor left the dip as it was, and a 200 fF reservoir on the sink gate cut it to 6.0 mV. The lane at fast (signoff sim, eightfold preamp) then made no error in 168 symbols with a magnitude eye of 88.7 mV and the model's eye on the same symbols was 99.0 mV, 11.6 % apart, which meets model_agreement; its sampling instant was 0.089 UI after the magnitude eye's centre (0.137 in attempt 1, with the fourfold preamp), so the two changes are not told apart.
 
    A slower error is left. When I1 switches, s1 moves between 0.36 and 0.63 V and the I1 cascode's gate charge with it, and the cascode bias vpc (a 5 µA leg) and vc1 (behind 20 kΩ) restore it with a time constant of 6 to 7 ns (about 50 UI) at fast. After a B step vc1 sits 19.5 mV above its settled value, and the outer level is 5.8 mV low at fast 4 UI into the run and 2.6 mV low after 24 UI (211.8 mV settled), and 8.6 mV high at slow. The model's pulses end 8 UI after their launch and do not hold it. The pulse deck launches the outer A pulse 6 UI after its B step, so that pulse carries the drift as a tail of −1 to −2 mV from the fourth to the eighth UI (pulse_tail_mv 2.06 mV at fast). A cascode bias leg of 40 µA with 200 fF and 2 kΩ to vc1 restored vc1 within about 1.5 ns, but the I1 source's gate kick (Ckp, 50 fF) then showed in the same way: it overshoots the source bias by 5, 21 and 36 mV at fast, typical and slow, because cscale moves Ckp and not the gate, and vg1 recovers over nanoseconds. With Ckp at 44 fF as well, the outer level at fast was 14 mV low 4 UI into a run. Neither change is kept; both were measured on the driver deck only.
 

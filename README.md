@@ -166,7 +166,7 @@ From the same run's bench logs: figures without a row of their own. The logic's 
 
 The lane bench (`signoff sim signoff/sildual.toml lane --corner C`) first runs everything that the model bench runs at that corner, including the RTL of eight pairs trained on the model, and then the whole transistor lane of pair 0 with mismatch seed 1 on its six comparators and clock preamp, the trims, reference code and sampling-phase code that the logic found, and 168 symbols (336 bits) of PRBS7 compared after settling, A and B together. The eye figures are taken at the latch clock edges referred back through the preamp's delay and are the worst phase. The energy is all supply charge of both dies over whole symbols after settling, divided by two bits a symbol.
 
-Energy at typical, from the clean-clone CI run of commit 4401a13: one data pair with its own clock pair takes 0.621 pJ/bit on both dies (lane bench, schematic, measured), above the design's 0.5 pJ/bit target, because the seven preamps take 6.89 mW for the comparator noise. Eight pairs sharing one clock pair take about 0.47 pJ/bit, an estimate: the measured figure less seven eighths of the clock pair's power, 2.68 mW over 16 Gb/s. Of that power the clock driver's 2.41 mA is measured on the clock pattern (signoff sim of the driver bench at typical on branch pclock, schematic), and the clock serialiser and the clock preamp are estimated from the serialiser and preamp benches of the same CI run (doc/datasheet.rst, Energy).
+Energy at typical, from the clean-clone CI run of commit 4401a13: one data pair with its own clock pair takes 0.621 pJ/bit on both dies (lane bench, schematic, measured), above the design's 0.5 pJ/bit target, because the seven preamps take 6.89 mW for the comparator noise. Eight pairs sharing one clock pair take about 0.47 pJ/bit, an estimate: the measured figure less seven eighths of the clock pair's power, 2.68 mW over 16 Gb/s. Of that power the clock driver's 2.41 mA is measured on the clock pattern (signoff sim of the driver bench at typical, schematic), and the clock serialiser and the clock preamp are estimated from the serialiser and preamp benches of the same CI run (doc/datasheet.rst, Energy).
 
 The transistor lane runs as two decks side by side, each from its own 24 ns transient operating point. The first carries symbols 0 to 99 of the data and aggressor streams and the second symbols 68 to 167, so that the 32 symbols it repeats give its first judged symbol the same settling as the first deck's. The errors are summed over both decks, the symbols compared are those that either deck compared, and the eye heights, eye width and sampling offset are taken over every symbol that either deck judged, each in the phase of the latch clock that sampled it. The energy is averaged over both decks' windows, and the model judges the whole pattern. The second deck's first judged symbols come out up to 1.7 mV smaller than in one long deck at typical, because the transmitter is still settling a few nanoseconds after its data start, so the split reads the eyes slightly low (sign eye 76.7 mV against 77.7 mV in signoff sim runs of the lane at typical with two decks and with one).
 
