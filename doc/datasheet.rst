@@ -676,12 +676,10 @@ The clock serialiser and the clock preamp are still estimates. The clock seriali
 
 .. include:: datasheet_energy.rst
 
-The table's run holds no lane. With the lane's E1 from the clean-clone CI run of commit 4401a13, 0.621, 0.586 and 0.660 pJ/bit at typical, slow and fast, the Pclock above gives an E8 of 0.474, 0.449 and 0.504 pJ/bit.
-
 Margin at 1e-12
 ~~~~~~~~~~~~~~~
 
-The model estimates a margin at 1e-12 for every comparator of the eight pairs at its trained threshold and sampling instant. The margin is the distance from the comparator's trained trip point, its offset after trim included, to the nearer edge of the worst-case eye (the ISI of every other symbol and the aggressor's crosstalk at their worst), less 7.03 times the total sigma, the root sum of squares of the comparator's input-referred noise and the clock jitter times the eye's slope. The edges of the eye are the worse, on each side, of the line's eye and the decision eye, the preamp's output at the latch's clock edge on the same worst patterns referred back through its gain. The magnitude margin is that of the worst magnitude comparator. It is an estimate that holds only for the noise and jitter below, and it proves no error rate. Noise comes from ``.noise`` of the preamp with the termination, line, bias and reference, with the latch's own noise added (a ``.noise`` of its input stage over the window in which it integrates, referred through the preamp's gain), and jitter from ``.noise`` of the termination, clock preamp and clkbuf's input stage, both on the schematic at the corner. The figures below are from the model bench in the clean-clone CI run of commit 4401a13, with the magnitude decisions' noise.
+The model estimates a margin at 1e-12 for every comparator of the eight pairs at its trained threshold and sampling instant. The margin is the distance from the comparator's trained trip point, its offset after trim included, to the nearer edge of the worst-case eye (the ISI of every other symbol and the aggressor's crosstalk at their worst), less 7.03 times the total sigma, the root sum of squares of the comparator's input-referred noise and the clock jitter times the eye's slope. The edges of the eye are the worse, on each side, of the line's eye and the decision eye, the preamp's output at the latch's clock edge on the same worst patterns referred back through its gain. The magnitude margin is that of the worst magnitude comparator. It is an estimate that holds only for the noise and jitter below, and it proves no error rate. Noise comes from ``.noise`` of the preamp with the termination, line, bias and reference, with the latch's own noise added (a ``.noise`` of its input stage over the window in which it integrates, referred through the preamp's gain), and jitter from ``.noise`` of the termination, clock preamp and clkbuf's input stage, both on the schematic at the corner. The figures below are from the model bench in the clean-clone CI run of commit 591be90, with the magnitude decisions' noise.
 
 .. list-table:: magnitude margin at 1e-12 and what it assumes, model
    :header-rows: 1
@@ -720,7 +718,7 @@ The design has the limitations below. Those still open stand in ``signoff/pendin
    * - No layout
      - No analog block is drawn, so every transistor figure is from the schematic with estimated wire loads, and no fault of a layout is tested.
    * - Routed logic
-     - Both dies route with no violation and every flow row met at the slow and fast corners. The receiver's die routes as a hierarchy, so its timing across the pair blocks' pins comes from the blocks' timing abstracts and not from one flat extraction, and each block is timed for a word clock 0 to 300 ps after ck2 at its pins, which the flow bench checks on the routed die (42.63 to 146.96 ps). No LVS of the routed logic was run, because the flow's make lvs fails as installed.
+     - Both dies route with no violation and every flow row met at the slow and fast corners. The receiver's die routes as a hierarchy, so its timing across the pair blocks' pins comes from the blocks' timing abstracts and not from one flat extraction, and each block is timed for a word clock 0 to 300 ps after ck2 at its pins, which the flow bench checks on the routed die (57.25 to 168.91 ps in a signoff sim of the flow bench on commit dfa7ee2). No LVS of the routed logic was run, because the flow's make lvs fails as installed.
    * - One pair simulated
      - The analog tops and the lane bench carry one data pair with its own clock pair. The eight pairs sharing one clock pair exist in the logic and the model only, so the clock receiver's load of eight pairs and the energy of eight pairs are estimates. No bench shows that the eight clock dividers of a die leave reset in the same phase, or times the other pairs' deserialiser outputs against pair 0's ck2.
    * - Margin at 1e-12
@@ -738,4 +736,4 @@ The design has the limitations below. Those still open stand in ``signoff/pendin
    * - Mismatch
      - ASAP7 has no mismatch models. Comparator offsets come from a stated threshold sigma of 13.06 mV/√nfin on fixed seeds 1 to 8, sized for 11 mV of raw comparator offset sigma at typical with the preamp of twenty times the first design's current.
    * - Simulation cost
-     - The transistor lane costs about 7.2 to 7.8 CPU s a bit in two decks side by side (ngspice's CPU time in the clean-clone CI run of commit 4401a13), so it judges 168 symbols a corner, and every error rate is a model estimate.
+     - The transistor lane costs about 5.9 to 6.5 CPU s a bit in two decks side by side (ngspice's CPU time in the clean-clone CI run of commit 591be90), so it judges 168 symbols a corner, and every error rate is a model estimate.
