@@ -385,7 +385,7 @@ The receiver die's registers are in rtl/regs.sv, on clk_cfg. A write to an addre
      - read
      - 31:0
      - 0
-     - see below; 0x40000000 (phase code 32 in bits 30:25) once the word clock has started
+     - see below; once the word clock has started, bits 30:25 hold phase code 32 until the phase search moves it
    * - 0x020 + pair
      - sign and D1 trims
      - read
