@@ -444,6 +444,14 @@ def delay_by_xcorr(t, x, y, max_delay, step) -> float:
 
 # energy
 
+def _integral(t, v, t0, t1) -> float:
+    """Trapezoidal integral of v from t0 to t1, with both ends interpolated between time points."""
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    values = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
+
+
 def energy_per_bit(t, powers: dict[str, np.ndarray], t0, t1, bits) -> float:
     # each power is supply voltage times the current drawn. ngspice reports a
     # source's current as negative while it delivers, so a total that is not
@@ -465,10 +473,7 @@ def energy_per_bit(t, powers: dict[str, np.ndarray], t0, t1, bits) -> float:
             raise MeasureError(f"power {name} holds values that are not finite")
         total = total + power
 
-    inside = (t > t0) & (t < t1)
-    times = np.concatenate(([t0], t[inside], [t1]))
-    values = np.concatenate(([np.interp(t0, t, total)], total[inside], [np.interp(t1, t, total)]))
-    energy = float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
+    energy = _integral(t, total, t0, t1)
     if energy <= 0:
         raise MeasureError(f"energy over the window is {energy:.6g} J, not positive: check the current signs")
     return energy / bits
@@ -487,10 +492,7 @@ def mean_over_periods(t, v, clock, level, start, periods) -> tuple[float, float,
         raise MeasureError(f"{rises.size} rises of the clock through {level:.6g} after {start:.6g} s, "
                            f"{periods + 1} needed for {periods} whole periods")
     t0, t1 = float(rises[0]), float(rises[periods])
-    inside = (t > t0) & (t < t1)
-    times = np.concatenate(([t0], t[inside], [t1]))
-    values = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (t1 - t0)), t0, t1
+    return _integral(t, v, t0, t1) / (t1 - t0), t0, t1
 
 
 def echoed(log, names, source, error=MeasureError, positive=False):
