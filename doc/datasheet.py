@@ -395,6 +395,18 @@ def bench_figures(folder, bench, settings, corner):
     return figures
 
 
+def missing_cell(figures, name, where, bench, failed_benches):
+    """The cell of a figure that a bench's logs lack: "not run" without logs, "no figure" if the bench failed,
+    and otherwise an error; None where the figure is there."""
+    if figures is None:
+        return "not run"
+    if name in figures:
+        return None
+    if bench not in failed_benches:
+        raise DatasheetError(f"{where} prints no {name}")
+    return "no figure"
+
+
 def printed_lines(run, corners, benches, failed_benches=()):
     """Lines of the printed figures: "not run" where the bench's log is absent, and an error where the log is
     there without the figure."""
@@ -404,18 +416,11 @@ def printed_lines(run, corners, benches, failed_benches=()):
     for bench, names in PRINTED.items():
         places = ["typical"] if "no_corners" in by_bench.get(bench, {}) else corners
         read = {corner: bench_figures(folder, bench, by_bench.get(bench, {}), corner) for corner in places}
-        read = {corner: figures for corner, figures in read.items() if figures is not None}
         for name, label, *own in names:
             cells = []
             for corner in places:
-                if corner not in read:
-                    cells.append("not run")
-                elif name not in read[corner]:
-                    if bench not in failed_benches:
-                        raise DatasheetError(f"{folder / bench / corner} prints no {name}")
-                    cells.append("no figure")
-                else:
-                    cells.append(shown(read[corner][name]))
+                missing = missing_cell(read[corner], name, folder / bench / corner, bench, failed_benches)
+                cells.append(missing or shown(read[corner][name]))
             if len(places) == 1:
                 cells = [cells[0]] + ["no corner"] * (len(corners) - 1)
             lines.append([f"{bench}, {label}", own[0] if own else PRINTED_SOURCES.get(bench, "schematic"), *cells])
@@ -432,12 +437,9 @@ def energy_lines(run, corners, benches, volts, failed_benches=()):
         cells = []
         for corner in corners:
             figures = bench_figures(folder, bench, by_bench.get(bench, {}), corner)
-            if figures is None:
-                cells.append("not run")
-            elif name not in figures:
-                if bench not in failed_benches:
-                    raise DatasheetError(f"{folder / bench / corner} prints no {name}")
-                cells.append("no figure")
+            missing = missing_cell(figures, name, folder / bench / corner, bench, failed_benches)
+            if missing:
+                cells.append(missing)
             else:
                 if not math.isfinite(figures[name]) or figures[name] <= 0:
                     raise DatasheetError(f"{folder / bench / corner} prints {name} = {figures[name]}, not a positive number")
