@@ -248,7 +248,7 @@ def run(args):
         agg = aggressor(end - begin + 40, AGGRESSOR_SEED, high, offset=begin)
         deck = deck_text(env, files, sent_a[begin:end], sent_b[begin:end], first, agg, t_stop, f"{name}.txt", ports,
                          alters, die)
-        _, cpu = spice.run(deck, folder, name, share=False)
+        _, cpu = spice.run(deck, folder, name)
         found = analyse(folder, name, vdd, sent_a[begin:end], sent_b[begin:end], first, t_stop,
                         end - begin - (total - args.symbols))
         return found | {"begin": begin, "cpu_s": cpu, "t_stop": t_stop}

@@ -77,8 +77,6 @@ def figures(log):
     return found
 
 
-# The model and lane benches run this deck at every corner for the trim table, so the block bench runs it
-# through the same store and one signoff run solves it once a corner.
 def main():
     try:
         if not os.environ.get("SIGNOFF_DIR"):

@@ -19,8 +19,8 @@ FIELDS = ["corner", "bench", "item", "value", "status", "run"]
 FIRST = ["preamp", "comparator", "mismatch", "clocks", "clkdiv2", "clktrim"]
 LAST = ["model", "lane"]
 
-# these share a store of solved decks when they run in one signoff call with one output folder
-SHARED = ["mismatch", "model", "lane"]
+# the long benches of one corner, run side by side in one signoff call
+TOGETHER = ["mismatch", "model", "lane"]
 
 
 def read_config(path=ROOT / CONFIG):
@@ -53,15 +53,15 @@ def sweep_benches(benches):
 
 
 def calls(benches, corners):
-    """Signoff calls of the sweep, each (corner, benches). The shared benches of one corner go in one call, in
+    """Signoff calls of the sweep, each (corner, benches). The long benches of one corner go in one call, in
     the place of the first of them."""
     result = []
     for bench in benches:
         for corner in corners:
-            if bench not in SHARED:
+            if bench not in TOGETHER:
                 result.append((corner, [bench]))
             elif not any(corner == c and bench in group for c, group in result):
-                result.append((corner, [name for name in benches if name in SHARED]))
+                result.append((corner, [name for name in benches if name in TOGETHER]))
     return result
 
 
