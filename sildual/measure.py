@@ -226,6 +226,8 @@ def _wave(t, v):
         raise MeasureError(f"time and value arrays differ in shape ({t.shape} and {v.shape})")
     if t.size < 2:
         raise MeasureError("a waveform needs at least two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("a waveform holds values that are not finite")
     if np.any(np.diff(t) <= 0):
         raise MeasureError("time does not increase")
     return t, v
@@ -467,10 +469,8 @@ def energy_per_bit(t, powers: dict[str, np.ndarray], t0, t1, bits) -> float:
         raise MeasureError(f"window {t0:.6g} to {t1:.6g} s lies outside the waveform")
 
     total = np.zeros_like(t)
-    for name, power in powers.items():
+    for power in powers.values():
         _, power = _wave(t, power)
-        if not np.all(np.isfinite(power)):
-            raise MeasureError(f"power {name} holds values that are not finite")
         total = total + power
 
     energy = _integral(t, total, t0, t1)

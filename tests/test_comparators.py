@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -402,3 +404,71 @@ def test_forced_pair_s_deck_lowers_delvtrand_by_the_forced_offset():
     for copy, device in (("xs0r0c0", "nsa"), ("xl1r16c63", "nsb")):
         start = f"alter @n.{copy}.{device}[delvtrand]"
         assert delvtrand(forced, start) - delvtrand(plain, start) == pytest.approx(-0.050, abs=1e-8)
+
+
+# references and trim codes as the decks wire them
+
+def ports_of(cell):
+    text = (comparators.offsets.CIRCUITS / f"{cell}.sp").read_text()
+    return next(line.split()[2:] for line in text.splitlines() if line.startswith(f".subckt {cell} "))
+
+
+def instances(deck, cell):
+    """Each instance of cell in a deck, {instance: {port: node}}."""
+    ports = ports_of(cell)
+    found = {}
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[-1] == cell and words[0].lower().startswith("x"):
+            assert len(words) == len(ports) + 2, line
+            found[words[0]] = dict(zip(ports, words[1:-1]))
+    return found
+
+
+TRIMS = {("p1", "s0"): 0, ("p1", "u0"): -63, ("p1", "l0"): -1, ("p1", "s1"): 1, ("p1", "u1"): 63,
+         ("p1", "l1"): 42}
+BITS = {0: "0000000", -63: "1111110", -1: "1000000", 1: "1000001", 63: "1111111", 42: "0101011"}
+
+
+def trim_bits(ports):
+    return "".join("1" if ports[f"t{bit}"] == "high" else "0" for bit in range(7))
+
+
+def test_comparator_deck_wires_the_references_and_the_trim_codes():
+    pair = comparators.Pair(1)
+    starts = {(pair.label, name): 0.0 for name in comparators.PHASE}
+    deck = comparators.comparator_deck("header", "netlist", [pair], 0.7, 4, 0.01, 1, TRIMS, starts)
+    found = instances(deck, "comparator")
+    assert sorted(found) == sorted(f"x{name}p1" for name in comparators.PHASE)
+    for name in comparators.PHASE:
+        ports = found[f"x{name}p1"]
+        # D1 (u) takes the ladder's top as refp and D2 (l) its bottom, the sign comparators the common mode
+        wanted = {"s": ("vcm", "vcm"), "u": ("vrefpp1", "vrefnp1"), "l": ("vrefnp1", "vrefpp1")}[name[0]]
+        assert (ports["refp"], ports["refn"]) == wanted, name
+        assert (ports["inp"], ports["inn"], ports["ck"]) == (f"px{name}p1", f"nx{name}p1", f"ck{name[1]}p1")
+        assert trim_bits(ports) == BITS[TRIMS["p1", name]], name
+
+
+def test_state_deck_wires_the_references_and_the_trim_codes():
+    pair = comparators.Pair(1)
+    latch = {(pair.label, name): 0.0 for name in comparators.PHASE}
+    found = instances(comparators.state_deck("header", "netlist", pair, latch), "preamp")
+    assert len(found) == 3 * 10
+    for x, ports in found.items():
+        kind, reference, minus, magnitude = re.fullmatch(r"x([sul])[01]r(\d+)c(m?)(\d+)", x).groups()
+        code = -int(magnitude) if minus else int(magnitude)
+        wanted = {"s": ("vcm", "vcm"), "u": (f"vrefpr{reference}", f"vrefnr{reference}"),
+                  "l": (f"vrefnr{reference}", f"vrefpr{reference}")}[kind]
+        assert (ports["refp"], ports["refn"]) == wanted, x
+        assert trim_bits(ports) == BITS[code], x
+
+
+@pytest.mark.parametrize("code", [64, -64, 100])
+def test_a_trim_code_beyond_six_bits_of_magnitude_is_refused(code):
+    with pytest.raises(ValueError, match="out of range"):
+        comparators.trim_nets(code, "high")
+    pair = comparators.Pair(1)
+    codes = dict(TRIMS) | {("p1", "l1"): code}
+    starts = {(pair.label, name): 0.0 for name in comparators.PHASE}
+    with pytest.raises(ValueError, match="out of range"):
+        comparators.comparator_deck("header", "netlist", [pair], 0.7, 4, 0.01, 1, codes, starts)

@@ -212,3 +212,81 @@ def test_read_wave_of_the_deck_refuses_a_short_file(tmp_path):
     path.write_text("time " + " ".join(names) + "\n0 " + " ".join(["0"] * (len(names) - 1)) + "\n")
     with pytest.raises(measure.MeasureError):
         measure.read_wave(path, names)
+
+
+# the latch clocks of the generated deck
+
+def deck_clock(text, k):
+    """Latch clock k of a deck: the argument of its pwl and its points."""
+    line = next(line for line in text.splitlines() if line.startswith(f"Bck_{k} "))
+    body = line.split("V = pwl(", 1)[1].rstrip(")")
+    argument, points = body.split(", ", 1)
+    numbers = [float(value) for pair in points.split(", ") for value in pair.split(",")]
+    return argument, np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def edges(times, values):
+    """The middle of each ramp of a pwl and whether it rises."""
+    changes = np.flatnonzero(np.diff(values) != 0)
+    return [((times[j] + times[j + 1]) / 2, bool(values[j + 1] > values[j])) for j in changes]
+
+
+def test_deck_clock_rises_at_the_decided_instant_and_takes_its_delay_later(tmp_path):
+    p = smooth_pulses()
+    env = {"SIGNOFF_VDD": "0.7", "SIGNOFF_HEADER": "header.spice", "corner": "typical"}
+    text, _, times = decision.deck(env, ["cells.spice"], p, 62e-12, 17, "decision.txt")
+    decide = times["decide"]
+    for k in range(len(decision.NAMES)):
+        argument, points, values = deck_clock(text, k)
+        # the pwl reads time less the delay, so the clock comes that much later
+        assert argument == f"time - 1e-12*v(dly_{k})"
+        assert values[0] == 0.0 and set(values) == {0.0, 0.7}
+        middles, rising = zip(*edges(points, values))
+        assert middles == pytest.approx([decide - 2 * UI, decide - UI, decide, decide + UI], abs=1e-18)
+        assert rising == (True, False, True, False)
+        assert points[-1] > times["stop"]
+        assert f"Vdly_{k} dly_{k} 0 dc 0" in text
+        assert f"let dps_{k} = 1e12 * delay_{k}" in text and f"alter Vdly_{k} dc = $&dps_{k}" in text
+        # the delay is the source's phase less the preamp output's, which lags
+        out = f"ph(v(xc_{k}.prep) - v(xc_{k}.pren))"
+        radians = 2 * np.pi * decision.DELAY_HZ
+        assert f"let delay_{k} = (ph(v(sp_{k}) - v(sn_{k})) - {out}) / {radians:.9e}" in text
+
+
+def write_columns(path, t, columns):
+    rows = [" ".join(["time", *columns])]
+    rows += [" ".join(f"{value:.12e}" for value in row) for row in zip(t, *columns.values())]
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("shift, fails", [(0.0, False), (-2e-12, True), (2e-12, True)])
+def test_run_takes_each_latch_edge_at_the_instant_plus_its_delay(monkeypatch, tmp_path, shift, fails):
+    # the fake deck clocks each latch by its own pwl, moved by the delay that its log reports (plus a shift)
+    p = smooth_pulses()
+    env = {"SIGNOFF_VDD": "0.7", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "netlist.spice",
+           "corner": "typical"}
+    values = known_values()
+
+    def run(text, folder, name):
+        _, _, times = decision.deck(env, ["netlist.spice"], p, 62e-12, 17, "decision.txt")
+        t = np.arange(0.0, times["stop"] + 1e-12, 0.5e-12)
+        columns = {}
+        for k in range(len(decision.NAMES)):
+            _, points, levels = deck_clock(text, k)
+            clock = np.interp(t - values[f"delay_{k}"] - shift, points, levels)
+            rise = times["decide"] + values[f"delay_{k}"] + shift
+            columns |= {f"out_{k}": 0.01 * k + 1e9 * (t - rise) * 0.01, f"v(ck_{k})": clock,
+                        f"v(q_{k})": np.where(t > rise + 40e-12, 0.7, 0.0)}
+        write_columns(folder / "decision.txt", t, columns)
+        return fake_log(values), 5.0
+
+    monkeypatch.setattr(decision.spice, "run", run)
+    if fails:
+        with pytest.raises(decision.DecisionError, match="rises at"):
+            decision.run(env, tmp_path, p, 62e-12, 17)
+        return
+    found = decision.run(env, tmp_path, p, 62e-12, 17)
+    c = found["signal"]["comparators"]
+    assert [bound for name in ("sign", "d1", "d2") for bound in found["eyes"][name]["decision"]] == pytest.approx(
+        [c[k]["threshold"] + 0.01 * k / c[k]["gain"] for k in range(len(decision.NAMES))], abs=1e-6)
+    assert found["cpu_s"] == 5.0

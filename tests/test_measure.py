@@ -762,3 +762,66 @@ def test_delay_by_xcorr_fits_between_steps_over_every_lag(lag, fraction):
 def test_delay_by_xcorr_at_the_ends_of_its_lags_takes_the_end_step(delay, found):
     # no neighbour beyond the first and last lag, so the search gives that lag, within half a step of the delay
     assert lane_delay(delay) == pytest.approx(found, abs=1e-18)
+
+
+# the ends of an integration window
+
+def hat_spike(size, index, height=1.0):
+    v = np.ones(size)
+    v[index] += height
+    return v
+
+
+# a unit spike at a sample, its neighbours one apart, adds the area of its hat inside the window from 10.25
+# to 20.5: none from samples 9 and 22, which only their neighbours separate from the window
+@pytest.mark.parametrize("index, area", [(9, 0.0), (10, 0.28125), (11, 0.96875), (15, 1.0), (20, 0.875),
+                                         (21, 0.125), (22, 0.0)])
+def test_energy_window_takes_what_lies_inside_it_at_both_ends(index, area):
+    t = np.arange(31.0)
+    energy = energy_per_bit(t, {"vdd": hat_spike(t.size, index)}, 10.25, 20.5, 2)
+    assert energy == pytest.approx((10.25 + area) / 2, rel=1e-12)
+
+
+def edged_clock(t, first, period):
+    """A clock whose every rise crosses 0.5 midway along a straight 2-unit ramp, at first + k periods."""
+    knots, values = [t[0]], [0.0]
+    for rise in np.arange(first, t[-1] - period, period):
+        knots += [rise - 1.0, rise + 1.0, rise + period / 2 - 1.0, rise + period / 2 + 1.0]
+        values += [0.0, 1.0, 1.0, 0.0]
+    knots.append(t[-1])
+    values.append(0.0)
+    return np.interp(t, knots, values)
+
+
+# clock rises at 5.25 and 45.25 bound two periods of 20; a spike at 4 or 47 only reaches the window through the
+# samples beside its ends
+@pytest.mark.parametrize("index, area", [(4, 0.0), (5, 0.28125), (6, 0.96875), (44, 1.0), (45, 0.71875),
+                                         (46, 0.03125), (47, 0.0)])
+def test_mean_over_periods_takes_what_lies_inside_its_window_at_both_ends(index, area):
+    t = np.arange(120.0)
+    clock = edged_clock(t, 5.25, 20.0)
+    mean, t0, t1 = mean_over_periods(t, hat_spike(t.size, index), clock, 0.5, 3.0, 2)
+    assert (t0, t1) == pytest.approx((5.25, 45.25), abs=1e-12)
+    assert mean == pytest.approx(1.0 + area / 40.0, rel=1e-12)
+
+
+# the first crossing of a level
+
+def test_crossings_of_a_wave_that_crosses_several_times_start_at_the_first():
+    # rises through 0.5 at 1.5 and at 6, where a sample sits on the level; falls at 3 + 5/6 and 7 + 2/3
+    t = np.arange(11.0)
+    v = np.array([0.0, 0.2, 0.8, 1.0, 0.4, 0.1, 0.5, 0.9, 0.3, 0.0, 0.0])
+    assert crossings(t, v, 0.5, "rise") == pytest.approx([1.5, 6.0], abs=1e-12)
+    assert crossings(t, v, 0.5, "fall") == pytest.approx([3 + 5 / 6, 7 + 2 / 3], abs=1e-12)
+    assert crossings(t, -v, -0.5, "fall") == pytest.approx([1.5, 6.0], abs=1e-12)
+    assert crossings(t, -v, -0.5, "rise") == pytest.approx([3 + 5 / 6, 7 + 2 / 3], abs=1e-12)
+
+
+def test_crossings_of_a_garbled_wave_fail():
+    t = np.arange(11.0)
+    with pytest.raises(MeasureError):
+        crossings(t, np.zeros(10), 0.5, "rise")
+    with pytest.raises(MeasureError, match="not finite"):
+        crossings(t, np.where(t == 4.0, np.nan, 0.0), 0.5, "fall")
+    with pytest.raises(MeasureError, match="not finite"):
+        energy_per_bit(t, {"vdd": np.where(t == 4.0, np.inf, 1.0)}, 1.0, 9.0, 8)

@@ -1008,3 +1008,23 @@ def test_eye_width_and_centre_of_an_eye_open_to_the_end_raise_the_model_s_error(
         model.eye_width(KNOWN, "d1")
     with pytest.raises(model.ModelError, match="end of the scan"):
         model.magnitude_centre(KNOWN)
+
+
+# the earlier edge of the eye width
+
+def tent(left, right):
+    """Heights of an eye open from left to right, rising at 2 V/s and falling at 3 V/s from its edges."""
+    return lambda found, decision, instants: np.minimum(2.0 * (instants - left), 3.0 * (right - instants))
+
+
+def test_eye_width_moves_with_the_earlier_edge_alone(monkeypatch):
+    centre = model.scan_instants(KNOWN)[60]
+    left, right = centre - 0.31 * UI, centre + 0.43 * UI
+    monkeypatch.setattr(model, "scan", tent(left, right))
+    instants = model.scan_instants(KNOWN)
+    assert model.open_window(instants, model.scan(KNOWN, "d1", instants)) == pytest.approx((left, right), abs=1e-18)
+    assert model.eye_width(KNOWN, "d1") == pytest.approx(0.74, abs=1e-9)
+    monkeypatch.setattr(model, "scan", tent(left - 7e-12, right))
+    assert model.eye_width(KNOWN, "d1") == pytest.approx(0.74 + 7e-12 / UI, abs=1e-9)
+    monkeypatch.setattr(model, "scan", tent(left, right + 7e-12))
+    assert model.eye_width(KNOWN, "d1") == pytest.approx(0.74 + 7e-12 / UI, abs=1e-9)

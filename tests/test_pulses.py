@@ -175,3 +175,61 @@ def test_deck_drives_the_aggressor_and_rests_the_clock_s():
     assert f"Vagp agp_s 0 {pulses.pwl(times, positive)}" in deck
     assert f"Vagn agn_s 0 {pulses.pwl(times, negative)}" in deck
     assert "Vacp acp 0 0.1" in deck and "Vacn acn 0 0.46" in deck
+
+
+# noise referred to the input with the latch in
+
+@pytest.mark.parametrize("gains, onoise, worse", [((2.0, 2.5), (3e-3, 6e-3), "magnitude"),
+                                                  ((2.5, 2.0), (6e-3, 3e-3), "sign")])
+def test_latch_noise_is_referred_through_each_comparator_s_own_gain(gains, onoise, worse):
+    found = noise_figures(0.3e-3) | {"gain_s": gains[0], "gain_u": gains[1], "onoise_s": onoise[0],
+                                     "onoise_u": onoise[1]}
+    noise = pulses.comparator_noise(found)
+    # the latch's own 4 mV over each gain, and hypot(3, 4) = 5 mV or hypot(6, 4) mV with it over the same gain
+    assert noise["latch_noise_v"] == pytest.approx(4e-3, rel=1e-9)
+    assert noise["latch_sign_v"] == pytest.approx(4e-3 / gains[0], rel=1e-9)
+    assert noise["latch_magnitude_v"] == pytest.approx(4e-3 / gains[1], rel=1e-9)
+    assert noise["noise_sign_v"] == pytest.approx(math.hypot(onoise[0], 4e-3) / gains[0], rel=1e-9)
+    assert noise["noise_magnitude_v"] == pytest.approx(math.hypot(onoise[1], 4e-3) / gains[1], rel=1e-9)
+    assert noise["noise_v"] == noise[f"noise_{worse}_v"] == pytest.approx(math.sqrt(52e-6) / 2.5, rel=1e-9)
+    assert noise["latch_window_s"] == pytest.approx(20e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["gain_s", "gain_u", "onoise_u", "latch_density", "latch_end"])
+def test_comparator_noise_without_a_figure_fails(name):
+    found = noise_figures(0.3e-3)
+    found.pop(name)
+    with pytest.raises(pulses.PulseError, match=name):
+        pulses.comparator_noise(found)
+
+
+# the level of a wave over a window
+
+@pytest.mark.parametrize("index, moves", [(9, False), (10, True), (40, True), (73, True), (74, False)])
+def test_level_takes_the_window_and_nothing_beyond_it(index, moves):
+    # samples one apart, with the window from sample 10 to sample 73, so that its 64 points are the samples
+    t = np.arange(101.0)
+    v = np.full(t.size, 0.1)
+    v[index] += 0.064
+    assert pulses.level(t, v, 10.0, 73.0) == pytest.approx(0.101 if moves else 0.1, rel=1e-12)
+
+
+def test_level_of_a_window_without_samples_fails():
+    t = np.arange(101.0)
+    with pytest.raises(pulses.PulseError, match="no waveform"):
+        pulses.level(t, np.zeros(t.size), 10.2, 11.8)
+
+
+# the driver's first rise after the slot
+
+def test_latency_is_the_first_rise_after_the_slot_between_samples():
+    nominal = 200e-12
+    # rises through zero at nominal - 5.7, + 37.3 and + 87.3 ps, falls at + 30.7 and + 61.7 ps
+    knots = 1e-12 * np.array([0.0, 194, 195, 230, 231, 237, 238, 261, 262, 287, 288, 400])
+    values = [-0.3, -0.3, 0.7, 0.7, -0.3, -0.3, 0.7, 0.7, -0.3, -0.3, 0.7, 0.7]
+    t = 1e-12 * np.arange(401.0)
+    a = np.interp(t, knots, values)
+    assert pulses.latency(t, a, nominal) == pytest.approx(37.3e-12, abs=1e-18)
+    assert pulses.latency(t, a, 240e-12) == pytest.approx(47.3e-12, abs=1e-18)
+    with pytest.raises(pulses.PulseError, match="never rises"):
+        pulses.latency(t, a, 300e-12)
