@@ -140,7 +140,7 @@ def write(results, folders, estimated_run, output):
                                 key=lambda cells: rank(cells[0], config_rows, order)))
     lines += ["", "Runs", "----", "",
               "Each call's CPU time is that of signoff and every simulation it started. The mismatch, model and "
-              "lane benches of one corner run in one call, so that they solve the decks they share once.", ""]
+              "lane benches of one corner run side by side in one call, and each solves its own decks.", ""]
     lines += table_lines(["Benches", "Corner", "CPU (s)", "Status", "Command"], run_table(records, order))
     kept = kept_section(output)
     if kept:
