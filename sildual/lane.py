@@ -383,14 +383,15 @@ def combine(runs, sent_a, sent_b):
 def eye_columns(runs, levels):
     """Every deck's eye samples side by side, each column with its symbol's index in the whole pattern and the
     phase of the latch clock that samples it. Decks start on whole words, so an index's parity keeps its phase."""
-    grids, index = [], []
+    grids, index, since = [], [], []
     for found in runs:
         eye = found["eye"]
         grids.append(eye["grid"])
         index.append(found["begin"] + eye["lag"] + np.arange(eye["symbols"]))
+        since.append(eye["lag"] + np.arange(eye["symbols"]))
     index = np.concatenate(index)
     return {"taus": runs[0]["eye"]["taus"], "grid": np.concatenate(grids, axis=1), "index": index,
-            "levels": levels[index], "phase": (index - index[0]) % 2}
+            "since": np.concatenate(since), "levels": levels[index], "phase": (index - index[0]) % 2}
 
 
 def compare_with_model(pulses, runs, sent_a, sent_b, offset):
@@ -404,14 +405,17 @@ def compare_with_model(pulses, runs, sent_a, sent_b, offset):
         print("lane: a magnitude window is shut, so the model has no instant to be compared at", file=sys.stderr)
         return {}
     instant = offset * UI
-    # the model judges only symbols with every cursor of their pulse inside the pattern
+    # Both judge only symbols with every cursor of their pulse inside the pattern. A deck starts from an operating
+    # point with the line at rest, so its own symbols before a pulse's reach lack the history that the model gives
+    # them, and their columns are left out.
     pre, post = model.span(pulses, model.magnitude_centre(pulses) + instant)
     start = max(int(columns["index"].min()), post)
     stop = min(int(columns["index"].max()) + 1, len(levels) - pre)
-    if stop - start < 64:
-        print(f"lane: only {max(stop - start, 0)} symbols for the model to judge", file=sys.stderr)
+    chosen = (columns["index"] >= start) & (columns["index"] < stop) & (columns["since"] >= post)
+    judged_symbols = np.unique(columns["index"][chosen])
+    if judged_symbols.size < 64:
+        print(f"lane: only {judged_symbols.size} symbols for the model to judge", file=sys.stderr)
         return {}
-    chosen = (columns["index"] >= start) & (columns["index"] < stop)
     judged = measure.eye_of_samples(columns["taus"], columns["grid"][:, chosen], columns["levels"][chosen],
                                     (columns["index"][chosen] - start) % 2, 2, UI)
     transistors = measure.lane_eye_of(judged)["mag_eye"]
@@ -426,11 +430,11 @@ def compare_with_model(pulses, runs, sent_a, sent_b, offset):
     try:
         crosstalk = model.crosstalk(pulses, edges, instants)
         estimate = model.mag_eye_on_pattern(pulses, sent_a, sent_b, instant, start=start, count=stop - start,
-                                            crosstalk_v=crosstalk)
+                                            crosstalk_v=crosstalk, only=judged_symbols)
     except model.ModelError as error:
         print(f"lane: no model eye: {error}", file=sys.stderr)
         return {}
-    return {"model_symbols": stop - start, "model_mag_eye_mv": 1e3 * estimate,
+    return {"model_symbols": judged_symbols.size, "model_mag_eye_mv": 1e3 * estimate,
             "lane_mag_eye_on_model_symbols_mv": 1e3 * transistors,
             "model_agreement_pct": 100 * abs(estimate - transistors) / transistors}
 

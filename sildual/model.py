@@ -382,12 +382,13 @@ def comparator_of(decision, phase):
 
 # the eye that the transistor lane is compared with
 
-def mag_eye_on_pattern(pulses, sent_a, sent_b, instant_s, phases=2, start=None, count=None, crosstalk_v=None):
+def mag_eye_on_pattern(pulses, sent_a, sent_b, instant_s, phases=2, start=None, count=None, crosstalk_v=None,
+                       only=None):
     """The model's magnitude eye height (volts, before comparator offset) on a finite pattern, the worse of
     D1 and D2 in the worst phase. instant_s is the sampling instant from the centre of the model's magnitude
     eye. The symbols judged are count from start, or else all that have their whole history in the
-    pattern, and symbol start + k falls in phase k % phases. crosstalk_v, one value a symbol, is what an
-    aggressor adds at each."""
+    pattern, and symbol start + k falls in phase k % phases; only, where given, keeps those of them whose
+    indices it holds. crosstalk_v, one value a symbol, is what an aggressor adds at each."""
     sent_a, sent_b = np.asarray(sent_a), np.asarray(sent_b)
     if sent_a.shape != sent_b.shape or sent_a.ndim != 1:
         raise ModelError("sent_a and sent_b must be bit sequences of one length")
@@ -406,6 +407,8 @@ def mag_eye_on_pattern(pulses, sent_a, sent_b, instant_s, phases=2, start=None, 
         raise ModelError(f"symbols {start} to {start + (count or 0) - 1} are not all judged: the pattern gives "
                          f"the line from symbol {ks[0]} to {ks[-1]}")
     chosen = (ks >= start) & (ks < start + count)
+    if only is not None:
+        chosen &= np.isin(ks, np.asarray(only, dtype=int))
     ks, v = ks[chosen], v[chosen]
     heights = []
     for phase in range(phases):

@@ -18,6 +18,7 @@ SEARCH = Path(__file__).resolve().parent.parent / "rtl" / "phase_search.sv"
 OFFSETS_PS = list(range(-160, 161, 2))
 MID_CODE = 32
 TRIM_CODES = 64
+LOSSES = ("main", "pre", "post", "crosstalk", "offset", "latch", "noise")
 
 
 def phase_instants(centre, duty_s=0.0):
@@ -120,6 +121,38 @@ def voltage_budget(found, instant, decision, row):
     }
 
 
+def losses(found, row):
+    """What one comparator's half eye loses to each cause on the side of the eye that sets it, from the settled
+    half-level down to its margin at the error rate, each positive where it takes away: the settled half-level
+    less every loss is the row's margin. A symbol's settled level is the dc level with every cursor of a run of
+    that symbol, so the main cursor falls short of it by what the run's other cursors add. The worst symbols are
+    those whose main levels lie nearest the threshold, and the offset is the threshold's distance, toward that
+    side, from the middle of their settled levels."""
+    c = model.cursors(found, row["instant"])
+    upper, lower = model.DECISIONS[row["decision"]]
+    first = c["first"]
+    main = model.main_levels(c)
+    cursor = np.array([model.contributions(c, j) for j in range(len(c["a"]))]).reshape(-1, 4)
+    settled = dict(zip(model.SYMBOLS, c["dc"] + cursor.sum(axis=0)))
+    high, low = min(upper, key=main.get), max(lower, key=main.get)
+    middle = 0.5 * (settled[high] + settled[low])
+    bottom, top = model.narrowed(model.eye_bounds(found, row["instant"], row["decision"]), row["shrink"])
+    threshold = row["threshold"]
+    pre, post = cursor[:first], cursor[first + 1:]
+    if bottom - threshold <= threshold - top:
+        symbol, side = high, "upper"
+        table = {"main": settled[high] - main[high], "pre": -float(pre.min(axis=1).sum()),
+                 "post": -float(post.min(axis=1).sum()), "offset": threshold - middle,
+                 "latch": -min(0.0, row["shrink"][0])}
+    else:
+        symbol, side = low, "lower"
+        table = {"main": main[low] - settled[low], "pre": float(pre.max(axis=1).sum()),
+                 "post": float(post.max(axis=1).sum()), "offset": middle - threshold,
+                 "latch": max(0.0, row["shrink"][1])}
+    return {"settled_half": 0.5 * (settled[high] - settled[low]), "side": side, "symbol": symbol, **table,
+            "crosstalk": float(np.sum(np.abs(c["x"]))), "noise": model.q_factor(BER) * row["sigma"]}
+
+
 def phase_code(result):
     code = result.get("phase_code")
     if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < TRIM_CODES:
@@ -215,6 +248,7 @@ def figures(found, noise, tables, training, sampling, decided=None):
     worst = min(magnitude, key=lambda row: row["margin"])
     worst_sign = min((row for row in rows if row["decision"] == "sign"), key=lambda row: row["margin"])
     budget = voltage_budget(found, worst["instant"], worst["decision"], worst)
+    lost = losses(found, worst)
 
     instants = [instant for pair in sampling["instants"].values() for instant in pair]
     heights = {decision: min(model.eye_height(found, instant, decision) for instant in instants)
@@ -247,10 +281,17 @@ def figures(found, noise, tables, training, sampling, decided=None):
         "budget_threshold_mv": 1e3 * budget["threshold"],
         "budget_noise_jitter_mv": 1e3 * budget["noise"],
         "budget_worst_seed": worst["seed"],
+        "settled_half_mv": 1e3 * lost["settled_half"],
+        **{f"loss_{name}_mv": 1e3 * lost[name] for name in LOSSES},
         "sign_offset_after_trim_mv": max(offsets),
         **timing,
         **phase,
         "pulse_tail_mv": 1e3 * found["tail_v"],
+        "pulse_window_ui": found["window_ui"],
+        "pulse_remaining_mv": 1e3 * found["remaining_v"],
+        "pulse_peak_inner_ui": found["peak_inner_s"] / model.UI,
+        "pulse_peak_outer_ui": found["peak_outer_s"] / model.UI,
+        "pulse_peak_difference_ui": (found["peak_outer_s"] - found["peak_inner_s"]) / model.UI,
         "level_p3_mv": 1e3 * found["levels_v"]["+3"],
         "level_p1_mv": 1e3 * found["levels_v"]["+1"],
         "level_m1_mv": 1e3 * found["levels_v"]["-1"],
@@ -351,7 +392,15 @@ def main(argv=None):
               f"lower {1e3 * eye['line'][1]:+.1f} and {1e3 * eye['decision'][1]:+.1f} mV), the margins take "
               f"{lost:.1f} mV off; at its untrimmed threshold of {1e3 * eye['threshold']:+.1f} mV the latch decided "
               f"{eye['latch'][0]} on the upper pattern and {eye['latch'][1]} on the lower")
-    for name, value in done["figures"].items():
+    shown = done["figures"]
+    print(f"model: pulses run {found['window_ui']} UI after their launch, where the estimated sum of what is left "
+          f"of pulse {found['remaining_pulse']}, the largest, is {1e3 * found['remaining_v']:.3f} mV; the inner and "
+          f"outer A pulses peak {shown['pulse_peak_inner_ui']:.3f} and {shown['pulse_peak_outer_ui']:.3f} UI after "
+          f"their launch")
+    taken = ", ".join(f"{name} {shown[f'loss_{name}_mv']:.3f}" for name in LOSSES)
+    print(f"model: the worst magnitude comparator's settled half-level of {shown['settled_half_mv']:.3f} mV less its "
+          f"losses ({taken} mV) leaves its margin at 1e-12 of {shown['mag_margin_1e12_mv']:.3f} mV")
+    for name, value in shown.items():
         print(f"{name} = {value:.6g}")
     cpu = found["cpu_s"] + found["noise_cpu_s"]
     print(f"pulses_cpu_s = {cpu:.6g}")

@@ -11,15 +11,27 @@ UI = 125e-12
 AGGRESSOR_EDGE = 30e-12
 AGGRESSOR_SWING = 0.18
 STEP = 0.5e-12
-# pulse windows; what is left of a response where its window ends is printed as pulse_tail_mv
+# Pulse windows run from BEFORE ahead of the launch until the estimated sum of what is left of every pulse is
+# under TAIL_LIMIT, never shorter than SHORTEST nor longer than LONGEST. The estimate fits a geometric decay
+# to the envelope of the window's last TAIL_FIT UI.
 BEFORE = UI
-AFTER = 8 * UI
+SHORTEST = 8
+LONGEST = 64
+TAIL_FIT = 4
+TAIL_LIMIT = 0.5e-3
+# Under the simulator's resolution a tail's decay cannot be told from its noise, so such a tail is bounded as
+# held for LONGEST more UI; no node of the lane recovers more slowly than that.
+RESOLUTION = 2e-6
 # Symbol slots of the victim's pulses and steps, all even, because the serialiser's two half-rate streams
-# reach the driver about 2 ps apart. The aggressor's pulse comes last and clears the victim's windows while
-# the transmitter's latency stays under LATENCY_LIMIT.
-SLOTS = {"a": 12, "b_low": 22, "a_step": 32, "b_high": 38, "b_step": 48, "a_outer": 54}
-AGGRESSOR_SLOT = 70
+# reach the driver about 2 ps apart. Each launch follows the event before it by SPACING, so that every window
+# of up to LONGEST holds one event alone and the other bit has settled before each pulse. The aggressor's
+# pulse comes last and clears the outer pulse's window while the transmitter's latency stays under
+# LATENCY_LIMIT.
+SPACING = 66
+ORDER = ("a", "b_low", "a_step", "b_high", "b_step", "a_outer")
+SLOTS = {name: 12 + SPACING * k for k, name in enumerate(ORDER)}
 LATENCY_LIMIT = 7 * UI
+AGGRESSOR_SLOT = SLOTS["a_outer"] + SPACING + 8
 OVERRUN = 50.3e-12
 # a 2 ps step cap served the lane within 1.1 mV of a 1 ps cap
 TMAX = "2p"
@@ -57,10 +69,11 @@ def schedule(start=0.0, latency=0.0):
     """Launch times in the order the transient plays them. A victim pulse is launched where the driver input
     that sends it crosses, its slot's nominal time plus the transmitter's latency, and the aggressor's pulse
     at the middle of its first edge. From -1 held the bench sends an A pulse and a B pulse, steps A to +1 for
-    a B pulse, steps B to 1 for an A pulse down to -3 and back, and ends with the aggressor's pulse."""
+    a B pulse, steps B to 1 for an A pulse down to -3 and back, and ends with the aggressor's pulse. The run
+    stops LONGEST after the aggressor's launch."""
     plan = {name: start + slot * UI + latency for name, slot in SLOTS.items()}
     aggressor = start + AGGRESSOR_SLOT * UI
-    return plan | {"x": aggressor, "stop": aggressor + AFTER}
+    return plan | {"x": aggressor, "stop": aggressor + LONGEST * UI}
 
 
 def streams():
@@ -333,10 +346,67 @@ def level(t, v, start, stop):
     return float(np.mean(np.interp(grid, t, v)))
 
 
+def envelope(wave, per, count):
+    """Largest magnitude in each of the last count UI of a wave of per points a UI, earliest first. Neighbouring
+    UI share their boundary point, and the last UI ends on the wave's last point."""
+    wave = np.abs(np.asarray(wave, dtype=float))
+    end = wave.size - 1
+    if count < 2 or end < count * per:
+        raise PulseError(f"a tail of {wave.size} points is shorter than {count} UI of {per} points")
+    return np.array([wave[end - (count - k) * per:end - (count - k - 1) * per + 1].max() for k in range(count)])
+
+
+def remaining(wave, step, fit=TAIL_FIT):
+    """Estimated sum, over one sample a UI at any phase, of what is left of a pulse past the end of its wave: the
+    envelope of its last fit UI fitted with a geometric decay of ratio r a UI, and the last envelope e carried on
+    as e r / (1 - r). A tail that does not decay has no bound, unless it lies within RESOLUTION, where it is
+    bounded as held at e for LONGEST more UI if that is less."""
+    if not np.all(np.isfinite(np.asarray(wave, dtype=float))):
+        raise PulseError("a pulse holds values that are not finite")
+    e = envelope(wave, int(round(UI / step)), fit)
+    if e[-1] == 0:
+        return 0.0
+    ratio = math.inf if np.any(e == 0) else math.exp(np.polyfit(np.arange(fit), np.log(e), 1)[0])
+    decayed = math.inf if ratio >= 1 else float(e[-1] * ratio / (1 - ratio))
+    return min(decayed, float(e[-1] * LONGEST)) if e.max() <= RESOLUTION else decayed
+
+
+def window(waves, step):
+    """The shortest window, in whole UI after the launch from SHORTEST to LONGEST, at which every pulse's estimated
+    remainder is under TAIL_LIMIT, and those remainders. The waves start BEFORE ahead of their launch."""
+    per = int(round(UI / step))
+    ahead = int(round(BEFORE / step))
+    longest = min([LONGEST] + [(len(wave) - 1 - ahead) // per for wave in waves.values()])
+    if longest < SHORTEST:
+        raise PulseError(f"the pulses run {longest} UI after their launch, short of the {SHORTEST} UI of the shortest window")
+    for length in range(SHORTEST, longest + 1):
+        left = {name: remaining(wave[:ahead + length * per + 1], step) for name, wave in waves.items()}
+        if max(left.values()) < TAIL_LIMIT:
+            return length, left
+    worst = max(left, key=left.get)
+    raise PulseError(f"pulse {worst} still has an estimated {1e3 * left[worst]:.3g} mV left {length} UI after its "
+                     f"launch, against {1e3 * TAIL_LIMIT:.3g} mV, and the pulses end there")
+
+
+def peak(wave, start, step):
+    """Time of a wave's largest value from its first point's time start, between grid points by a parabola
+    through the largest point and its neighbours."""
+    wave = np.asarray(wave, dtype=float)
+    if wave.ndim != 1 or wave.size < 3 or not np.all(np.isfinite(wave)):
+        raise PulseError("a pulse to find the peak of is not a finite waveform of three points or more")
+    k = int(np.argmax(wave))
+    if k in (0, wave.size - 1):
+        raise PulseError("a pulse peaks at the end of its window")
+    before, middle, after = wave[k - 1:k + 2]
+    curve = before - 2 * middle + after
+    shift = 0.0 if curve == 0 else 0.5 * (before - after) / curve
+    return start + step * (k + shift)
+
+
 def responses(t, v, plan):
     """The pulses on a common grid from BEFORE ahead of each launch, each less its base level and scaled to
-    one step of its own bit."""
-    grid = np.arange(-BEFORE, AFTER + STEP / 2, STEP)
+    one step of its own bit, cut where every pulse's estimated remainder is under TAIL_LIMIT."""
+    grid = np.arange(-BEFORE, LONGEST * UI + STEP / 2, STEP)
 
     def response(launch):
         base = level(t, v, launch - BEFORE, launch)
@@ -348,13 +418,20 @@ def responses(t, v, plan):
     b_high, plus_one = response(plan["b_high"])
     a_outer, plus_three = response(plan["a_outer"])
     waves = {"a": a / 2, "b_low": -b_low, "b_high": b_high, "x": x / 2, "a_outer": -a_outer / 2}
+    length, left = window(waves, STEP)
+    waves = {name: wave[:int(round((BEFORE + length * UI) / STEP)) + 1] for name, wave in waves.items()}
     return {
         "ui_s": UI, "step_s": STEP, "start_s": -BEFORE, "aggressor_swing_v": AGGRESSOR_SWING,
         **{name: wave.tolist() for name, wave in waves.items()},
         "dc_v": 0.5 * (plus_one + minus_one),
         "levels_v": {"+3": plus_three, "+1": plus_one, "-1": minus_one},
+        "window_ui": length,
+        "remaining_v": max(left.values()),
+        "remaining_pulse": max(left, key=left.get),
         # what is left of each response where its window ends
         "tail_v": max(abs(float(wave[-1])) for wave in waves.values()),
+        "peak_inner_s": peak(waves["a"], -BEFORE, STEP),
+        "peak_outer_s": peak(waves["a_outer"], -BEFORE, STEP),
     }
 
 

@@ -255,8 +255,15 @@ def test_compare_with_model_takes_every_deck_of_a_split_lane():
     rng = np.random.default_rng(5)
     a, b = rng.integers(0, 2, 200), rng.integers(0, 2, 200)
     whole = lane.compare_with_model(p, lane_from_model(p, a, b, True), a, b, 0.0)
-    split = lane.compare_with_model(p, lane_from_model(p, a, b, True, splits=(97,)), a, b, 0.0)
-    assert split == pytest.approx(whole, abs=1e-9)
+    runs = lane_from_model(p, a, b, True, splits=(97,))
+    split = lane.compare_with_model(p, runs, a, b, 0.0)
+    # the second deck's symbols within a pulse's reach of its start are left out
+    post = model.span(p, model.magnitude_centre(p))[1]
+    assert split["model_symbols"] == whole["model_symbols"] - (post - runs[1]["eye"]["lag"])
+    assert split["model_agreement_pct"] == pytest.approx(0.0, abs=0.01)
+    # and so a deck that starts from rest, whose first symbols lack their history, still agrees
+    runs[1]["eye"]["grid"][:, :post - runs[1]["eye"]["lag"]] *= 0.5
+    assert lane.compare_with_model(p, runs, a, b, 0.0) == pytest.approx(split, abs=1e-9)
     # the second deck alone judges fewer symbols
     runs = lane_from_model(p, a, b, True, splits=(97,))
     assert lane.compare_with_model(p, runs[:1], a, b, 0.0)["model_symbols"] < whole["model_symbols"]
@@ -330,6 +337,12 @@ def test_mag_eye_on_pattern_judges_the_symbols_asked():
         model.mag_eye_on_pattern(p, a, b, 0.0, phases=1, start=5, count=9)
     with pytest.raises(model.ModelError):
         model.mag_eye_on_pattern(p, a, b, 0.0, phases=1, start=11, count=20)
+    # without symbols 11 and 13, the lowest +3 is 14 and the highest -3 is 16
+    kept = [12, 14, 15, 16, 17, 18, 19]
+    d1 = line[14] - max(line[k] for k in kept if k != 14)
+    d2 = min(line[k] for k in kept if symbols[k] != -3) - line[16]
+    assert model.mag_eye_on_pattern(p, a, b, 0.0, phases=1, start=11, count=9, only=kept) == pytest.approx(
+        min(d1, d2), abs=1e-12)
 
 
 def test_pattern_checks():
@@ -380,22 +393,22 @@ def test_responses_of_a_short_run_fail():
 def test_schedule_of_slots():
     plan = pulses.schedule(start=1e-9, latency=0.7e-9)
     assert plan["a"] == pytest.approx(1e-9 + 12 * UI + 0.7e-9, abs=1e-18)
-    assert plan["a_outer"] - plan["b_step"] == pytest.approx(6 * UI, abs=1e-18)
+    assert plan["a_outer"] - plan["b_step"] == pytest.approx(66 * UI, abs=1e-18)
     # the aggressor is timed at its own source, so the transmitter's latency leaves it
-    assert plan["x"] == pytest.approx(1e-9 + 70 * UI, abs=1e-18)
-    assert plan["stop"] == pytest.approx(plan["x"] + 8 * UI, abs=1e-18)
+    assert plan["x"] == pytest.approx(1e-9 + 416 * UI, abs=1e-18)
+    assert plan["stop"] == pytest.approx(plan["x"] + 64 * UI, abs=1e-18)
 
 
 def test_streams_play_the_schedule():
     a, b = pulses.streams()
     symbols = (2 * a.astype(int) - 1) * (1 + 2 * b.astype(int))
-    expected = np.full(70, -1)
+    expected = np.full(416, -1)
     expected[12] = 1
-    expected[22] = -3
-    expected[32:] = 1
-    expected[38] = 3
-    expected[48:] = 3
-    expected[54] = -3
+    expected[78] = -3
+    expected[144:] = 1
+    expected[210] = 3
+    expected[276:] = 3
+    expected[342] = -3
     assert symbols.tolist() == expected.tolist()
 
 
@@ -476,6 +489,42 @@ def test_worst_margin_and_budget(first_mv, second_mv, seed):
     assert budget["levels"] == pytest.approx(60e-3)
     assert budget["crosstalk"] == pytest.approx(-3e-3)
     assert sum(budget.values()) == pytest.approx(worst["margin"], abs=1e-9)
+
+
+# KNOWN at instant 0 gives D1 the upper symbol +3 (main 180, settled 195 mV) and the lower +1 (main 60, settled
+# 63 mV), a settled half-level of 66 mV about 129 mV, post-cursors of 18 and 3 mV and 3 mV of crosstalk.
+@pytest.mark.parametrize("threshold_mv, side, table", [
+    (116.0, "lower", {"main": -3.0, "pre": 0.0, "post": 21.0, "crosstalk": 3.0, "offset": 13.0, "latch": 0.0}),
+    (122.0, "upper", {"main": 15.0, "pre": 0.0, "post": 21.0, "crosstalk": 3.0, "offset": -7.0, "latch": 0.0})])
+def test_loss_table_of_known_cursors(threshold_mv, side, table):
+    trips = {1: {"s0": 0.0, "s1": 0.0, "u0": 1e-3 * threshold_mv, "u1": 1e-3 * threshold_mv, "l0": -0.12, "l1": -0.12}}
+    rows = modelbench.margins(KNOWN, {1: [0.0, 0.0]}, trips, {"sign": 1e-3, "d1": 2e-3, "d2": 2e-3}, 0.0)
+    row = next(row for row in rows if row["comparator"] == "u0")
+    lost = modelbench.losses(KNOWN, row)
+    assert lost["side"] == side
+    assert lost["settled_half"] == pytest.approx(66e-3, abs=1e-9)
+    assert {name: 1e3 * lost[name] for name in table} == pytest.approx(table, abs=1e-6)
+    assert lost["noise"] == pytest.approx(model.q_factor(1e-12) * 2e-3, rel=1e-9)
+    assert lost["settled_half"] - sum(lost[name] for name in modelbench.LOSSES) == pytest.approx(row["margin"], abs=1e-9)
+
+
+def test_losses_add_up_to_the_margin_on_either_side():
+    # a pre-cursor of 5 mV, unequal B pulses and the latch's losses on both eyes, thresholds each side of both eyes
+    p = pulse_set(mv([5, 60, 6, -3]), mv([0, 130, 12]), mv([0, 110, 9]), mv([1, 2, 1]), dc=4e-3)
+    trips = {seed: {"s0": 0.0, "s1": 0.0, "u0": 1e-3 * d1, "u1": 1e-3 * d1, "l0": 1e-3 * d2, "l1": 1e-3 * d2}
+             for seed, (d1, d2) in enumerate([(110.0, -135.0), (131.0, -118.0), (120.0, -122.0)])}
+    shrink = {"d1": (-0.004, 0.003), "d2": (-0.002, 0.006)}
+    rows = modelbench.margins(p, {seed: [2e-12, 2e-12] for seed in trips}, trips,
+                              {"sign": 1e-3, "d1": 2e-3, "d2": 2e-3}, 0.0, shrink)
+    sides = set()
+    for row in (row for row in rows if row["decision"] != "sign"):
+        lost = modelbench.losses(p, row)
+        sides.add(lost["side"])
+        assert lost["pre"] == pytest.approx(5e-3, abs=1e-9)
+        assert lost["latch"] == pytest.approx({"d1": (0.004, 0.003), "d2": (0.002, 0.006)}[row["decision"]][
+            lost["side"] == "lower"], abs=1e-12)
+        assert lost["settled_half"] - sum(lost[name] for name in modelbench.LOSSES) == pytest.approx(row["margin"], abs=1e-9)
+    assert sides == {"upper", "lower"}
 
 
 # noise and jitter read from the runs
@@ -844,14 +893,20 @@ def test_margins_take_what_the_latch_loses():
         assert sum(budget.values()) == pytest.approx(after["margin"], abs=1e-9)
 
 
+PULSE_RUN = {"window_ui": 26, "remaining_v": 0.4454e-3, "remaining_pulse": "a_outer"}
+SHOWN = {"pulse_peak_inner_ui": 1.44, "pulse_peak_outer_ui": 1.52, "settled_half_mv": 66.0, "mag_margin_1e12_mv": 17.932,
+         **{f"loss_{name}_mv": value for name, value in zip(modelbench.LOSSES, (-3, 0, 21, 3, 13, 0, 14.068))}}
+
+
 def test_bench_prints_both_phase_codes(monkeypatch, capsys):
     p = eye_pulses(0.95, 0.95, PEAK) | {"noise_sign_v": 6e-3, "noise_magnitude_v": 6.5e-3, "noise_band_hz": [1e6, 1e11],
                                         "latch_noise_v": 1.4e-3, "latch_window_s": 19e-12, "latch_sign_v": 0.6e-3,
-                                        "latch_magnitude_v": 0.7e-3, "jitter_s": 1.5e-12, "cpu_s": 10.0, "noise_cpu_s": 2.0}
+                                        "latch_magnitude_v": 0.7e-3, "jitter_s": 1.5e-12, "cpu_s": 10.0, "noise_cpu_s": 2.0,
+                                        **PULSE_RUN}
     sampling = trained({1: 20, 2: 40}, 10)
     done = {"pulses": p, "sampling": sampling, "search": {"SIGN_STEP": 25, "CLEAN_BAR": 2}, "case": {},
             "decided": decided(sampling["centre"] + 8e-12),
-            "figures": {"budget_worst_seed": 2, **modelbench.phase_figures(sampling)}}
+            "figures": {"budget_worst_seed": 2, **modelbench.phase_figures(sampling), **SHOWN}}
     monkeypatch.setattr(modelbench.pulses, "corner_from_env", lambda: {"corner": "typical", "SIGNOFF_DIR": "."})
     monkeypatch.setattr(modelbench, "prepare", lambda env, folder: done)
     assert modelbench.main([]) == 0
@@ -863,18 +918,23 @@ def test_bench_prints_both_phase_codes(monkeypatch, capsys):
     assert ("model: d1 eye 60.0 mV on the line, 51.0 mV as the latch sees it (upper +150.0 and +141.0 mV, lower "
             "+90.0 and +90.0 mV), the margins take 9.0 mV off; at its untrimmed threshold of +143.4 mV the latch decided 0 "
             "on the upper pattern and 0 on the lower") in out
+    assert ("pulses run 26 UI after their launch, where the estimated sum of what is left of pulse a_outer, the "
+            "largest, is 0.445 mV; the inner and outer A pulses peak 1.440 and 1.520 UI after their launch") in out
+    assert ("settled half-level of 66.000 mV less its losses (main -3.000, pre 0.000, post 21.000, crosstalk 3.000, "
+            "offset 13.000, latch 0.000, noise 14.068 mV) leaves its margin at 1e-12 of 17.932 mV") in out
 
 
 def test_bench_prints_a_shut_search(monkeypatch, capsys):
     p = eye_pulses(0.95, 0.95, PEAK) | {"noise_sign_v": 6e-3, "noise_magnitude_v": 6.5e-3, "noise_band_hz": [1e6, 1e11],
                                         "latch_noise_v": 1.4e-3, "latch_window_s": 19e-12, "latch_sign_v": 0.6e-3,
-                                        "latch_magnitude_v": 0.7e-3, "jitter_s": 1.5e-12, "cpu_s": 10.0, "noise_cpu_s": 2.0}
+                                        "latch_magnitude_v": 0.7e-3, "jitter_s": 1.5e-12, "cpu_s": 10.0, "noise_cpu_s": 2.0,
+                                        **PULSE_RUN}
     # 50 codes of 1.2 mV step the thresholds past the 60 mV eye
     sampling = trained({1: 20, 2: 40}, 10, step=50)
     figures = modelbench.phase_figures(sampling)
     assert math.isnan(figures["model_phase_code"]) and math.isnan(figures["phase_range_slack_ps"])
     done = {"pulses": p, "sampling": sampling, "search": {"SIGN_STEP": 50, "CLEAN_BAR": 2}, "case": {},
-            "decided": decided(sampling["centre"]), "figures": {"budget_worst_seed": 1, **figures}}
+            "decided": decided(sampling["centre"]), "figures": {"budget_worst_seed": 1, **figures, **SHOWN}}
     monkeypatch.setattr(modelbench.pulses, "corner_from_env", lambda: {"corner": "typical", "SIGNOFF_DIR": "."})
     monkeypatch.setattr(modelbench, "prepare", lambda env, folder: done)
     assert modelbench.main([]) == 0

@@ -75,38 +75,135 @@ def bump(t, launch, height):
     return height * np.exp(-0.5 * ((t - launch - 180e-12) / 30e-12) ** 2)
 
 
-def tail(t, launch, height):
-    """A plateau that holds height where the window that starts at launch ends, and is gone well before the
-    next launch's base level."""
-    end = launch + pulses.AFTER
-    return height * np.interp(t, [end - 0.4 * UI, end - 0.2 * UI, end + 0.2 * UI, end + 0.4 * UI], [0, 1, 1, 0])
+def tail(t, launch, height, tau):
+    """An exponential tail of time constant tau from 300 ps after launch."""
+    since = np.clip(t - launch - 300e-12, 0.0, None)
+    return np.where(t > launch + 300e-12, height * np.exp(-since / tau), 0.0)
 
 
 def line(t, plan, tails=None):
     v = np.where(t < plan["a_step"] + 100e-12, -0.06, np.where(t < plan["b_step"] + 100e-12, 0.06, 0.18))
     v = v + bump(t, plan["a"], 0.12) - bump(t, plan["b_low"], 0.12) + bump(t, plan["x"], 0.006)
     v = v + bump(t, plan["b_high"], 0.11) - bump(t, plan["a_outer"], 0.34)
-    for name, height in (tails or {}).items():
-        v = v + tail(t, plan[name], height)
+    for name, (height, tau) in (tails or {}).items():
+        v = v + tail(t, plan[name], height, tau)
     return v
 
 
+# A pulse tail of 1 mV at 300 ps decaying with 1 ns leaves e r / (1 - r), with r = exp(-UI / 1 ns) and e its value
+# one UI before the window's end, 1 mV exp(-(n UI - 300 ps) / 1 ns) / (1 - r) at a window of n UI: under 0.5 mV
+# first at 26 UI (0.4454 mV), where 0.0523 mV is left at the end. The outer pulse is halved, so it takes 2 mV.
+@pytest.mark.parametrize("slow, fast", [("a_outer", "b_low"), ("b_low", "a_outer")])
 @pytest.mark.parametrize("sign", [1, -1])
-def test_tail_takes_the_largest_end_whatever_its_sign(sign):
+def test_window_runs_until_the_slowest_tail_is_summed(slow, fast, sign):
     plan = pulses.schedule()
     t = np.arange(0.0, plan["stop"] + 1e-12, 1e-12)
-    # b_low's response turns its sign and a's is halved, so their ends are -4 and +1.5 mV for sign 1
-    found = pulses.responses(t, line(t, plan, {"b_low": sign * 4e-3, "a": sign * 3e-3, "x": -sign * 2e-3}), plan)
-    assert found["b_low"][-1] == pytest.approx(-sign * 4e-3, abs=1e-9)
-    assert found["a"][-1] == pytest.approx(sign * 1.5e-3, abs=1e-9)
-    assert found["x"][-1] == pytest.approx(-sign * 1e-3, abs=1e-9)
-    assert found["tail_v"] == pytest.approx(4e-3, abs=1e-9)
+    height = {"a_outer": 2e-3, "b_low": 1e-3}
+    found = pulses.responses(t, line(t, plan, {slow: (sign * height[slow], 1e-9),
+                                               fast: (-sign * height[fast], 0.3e-9)}), plan)
+    assert found["window_ui"] == 26
+    assert found["remaining_pulse"] == slow
+    assert found["remaining_v"] == pytest.approx(0.4454e-3, abs=0.5e-6)
+    assert found["tail_v"] == pytest.approx(0.0523e-3, abs=0.1e-6)
+    assert len(found["a"]) == int(round((pulses.BEFORE + 26 * UI) / pulses.STEP)) + 1
+    # b_low's response and the outer pulse are turned, so both end at -sign times 0.0523 mV
+    assert found[slow][-1] == pytest.approx(-sign * 0.0523e-3, abs=0.1e-6)
 
 
-def test_tail_of_clean_responses_is_nil():
+def test_window_of_clean_responses_is_the_shortest():
     plan = pulses.schedule()
     t = np.arange(0.0, plan["stop"] + 1e-12, 1e-12)
-    assert pulses.responses(t, line(t, plan), plan)["tail_v"] == pytest.approx(0.0, abs=1e-9)
+    found = pulses.responses(t, line(t, plan), plan)
+    assert found["window_ui"] == pulses.SHORTEST
+    assert found["tail_v"] == pytest.approx(0.0, abs=1e-9)
+    assert found["remaining_v"] < 1e-6
+
+
+def test_a_tail_that_outlasts_the_longest_window_fails():
+    plan = pulses.schedule()
+    t = np.arange(0.0, plan["stop"] + 1e-12, 1e-12)
+    # 0.3 mV decaying with 5 ns still leaves about 1 mV after 64 UI
+    with pytest.raises(pulses.PulseError, match="pulse x .* 64 UI"):
+        pulses.responses(t, line(t, plan, {"x": (0.6e-3, 5e-9)}), plan)
+
+
+def exponential(ratio, height=1e-3, length=20, step=1e-12):
+    """height ratio**(t / UI) from 0 to length UI."""
+    t = step * np.arange(int(round(length * UI / step)) + 1)
+    return height * ratio ** (t / UI)
+
+
+@pytest.mark.parametrize("ratio", [0.5, 0.8, 0.95])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_remaining_of_a_geometric_tail(ratio, sign):
+    # the sum of the envelopes past the end: height ratio**20 (1 + ratio + ...)
+    wave = sign * exponential(ratio)
+    assert pulses.remaining(wave, 1e-12) == pytest.approx(1e-3 * ratio ** 20 / (1 - ratio), rel=1e-6)
+
+
+def test_remaining_of_a_ringing_tail_follows_its_envelope():
+    t = 1e-12 * np.arange(int(round(20 * UI / 1e-12)) + 1)
+    # ringing at 0.4 UI under an envelope that halves each UI
+    wave = exponential(0.5) * np.cos(2 * np.pi * t / (0.4 * UI))
+    assert pulses.remaining(wave, 1e-12) == pytest.approx(1e-3 * 0.5 ** 20 / (1 - 0.5), rel=1e-3)
+
+
+def test_remaining_without_decay_has_no_bound():
+    assert pulses.remaining(np.full(3000, 1e-3), 1e-12) == math.inf
+    assert pulses.remaining(exponential(1.1), 1e-12) == math.inf
+    assert pulses.remaining(np.zeros(3000), 1e-12) == 0.0
+
+
+def test_remaining_within_the_resolution_is_held_for_the_longest_window():
+    flat = np.full(3000, 1e-6)
+    assert pulses.remaining(flat, 1e-12) == pytest.approx(1e-6 * pulses.LONGEST, rel=1e-9)
+    # a decay under the resolution keeps its own sum where that is less
+    assert pulses.remaining(exponential(0.5, height=1.5e-6, length=4), 1e-12) == pytest.approx(
+        1.5e-6 * 0.5 ** 4 / 0.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("wave", [np.full(400, 1e-3), np.where(np.arange(3000) == 2000, np.nan, 1e-3)])
+def test_remaining_of_a_short_or_garbled_tail_fails(wave):
+    with pytest.raises(pulses.PulseError):
+        pulses.remaining(wave, 1e-12)
+
+
+def test_envelope_takes_each_ui_largest_magnitude():
+    wave = np.zeros(4 * 125 + 1)
+    wave[[0, 130, 300, 499]] = [9.0, -3.0, 2.0, -1.0]
+    assert pulses.envelope(wave, 125, 4).tolist() == [9.0, 3.0, 2.0, 1.0]
+    with pytest.raises(pulses.PulseError):
+        pulses.envelope(wave, 125, 5)
+
+
+def test_window_of_waves_too_short_fails():
+    waves = {"a": np.zeros(int(round((pulses.BEFORE + 6 * UI) / 1e-12)) + 1)}
+    with pytest.raises(pulses.PulseError, match="shortest"):
+        pulses.window(waves, 1e-12)
+
+
+@pytest.mark.parametrize("vertex", [0.3e-12, -0.2e-12, 0.0])
+def test_peak_between_grid_points(vertex):
+    grid = 1e-12 * np.arange(-50, 51)
+    wave = 0.1 - 1e18 * (grid - 20e-12 - vertex) ** 2
+    assert pulses.peak(wave, -50e-12, 1e-12) == pytest.approx(20e-12 + vertex, abs=1e-16)
+
+
+def test_peak_at_the_window_edge_or_garbled_fails():
+    with pytest.raises(pulses.PulseError, match="end"):
+        pulses.peak(np.linspace(0, 1, 50), 0.0, 1e-12)
+    with pytest.raises(pulses.PulseError):
+        pulses.peak([0.0, np.nan, 0.0], 0.0, 1e-12)
+
+
+def test_peaks_of_the_inner_and_outer_pulses():
+    plan = pulses.schedule()
+    t = np.arange(0.0, plan["stop"] + 1e-12, 1e-12)
+    # the outer pulse peaks 3 ps later than the inner one
+    v = line(t, plan) + bump(t, plan["a_outer"], 0.34) - bump(t, plan["a_outer"] + 3e-12, 0.34)
+    found = pulses.responses(t, v, plan)
+    assert found["peak_inner_s"] == pytest.approx(180e-12, abs=0.05e-12)
+    assert found["peak_outer_s"] == pytest.approx(183e-12, abs=0.05e-12)
 
 
 def transient_run(monkeypatch, latency, shift_line=None):
@@ -175,3 +272,46 @@ def test_deck_drives_the_aggressor_and_rests_the_clock_s():
     assert f"Vagp agp_s 0 {pulses.pwl(times, positive)}" in deck
     assert f"Vagn agn_s 0 {pulses.pwl(times, negative)}" in deck
     assert "Vacp acp 0 0.1" in deck and "Vacn acn 0 0.46" in deck
+
+
+# the pulse deck's slots
+
+def driver_bits(deck, start):
+    """Bits A and B of each slot as the deck's flip-flop inputs hold them in the middle of each word. The
+    flip-flops' outputs are inverted, so each input carries the bit's complement."""
+    sources = {line.split()[0]: line for line in deck if line.startswith(("VA", "VB"))}
+    found = {}
+    for bit in "AB":
+        slots = np.zeros(pulses.AGGRESSOR_SLOT, dtype=int)
+        for k in range(4):
+            numbers = [float(x) for x in sources[f"V{bit}{k}"].split("PWL(")[1].rstrip(")").split()]
+            times, values = numbers[0::2], numbers[1::2]
+            for n in range(k, pulses.AGGRESSOR_SLOT, 4):
+                middle = start + (n // 4) * pulses.transmitter.WORD + pulses.transmitter.WORD / 2
+                slots[n] = 1 - int(np.interp(middle, times, values) > 0.35)
+        found[bit] = slots
+    return found["A"], found["B"]
+
+
+def test_deck_plays_each_pulse_alone_with_the_other_bit_settled():
+    deck = pulses.transient_deck(ENV, [Path("cells.sp")], "pulses.txt").splitlines()
+    a, b = driver_bits(deck, pulses.data_start())
+    assert np.flatnonzero(np.diff(a)).tolist() == [11, 12, 143, 341, 342]
+    assert np.flatnonzero(np.diff(b)).tolist() == [77, 78, 209, 210, 275]
+    # A pulses at -1 and +3, B pulses at -1 and +1, steps to +1 and to +3
+    assert [a[12], b[12], a[78], b[78], a[210], b[210], a[342], b[342]] == [1, 0, 0, 1, 1, 1, 0, 1]
+    assert np.delete(a, 342)[144:].min() == 1 and b[276:].min() == 1
+    # every event is 66 slots after the one before it, so the other bit and the last pulse have settled
+    events = sorted(set(np.flatnonzero(np.diff(a)) + 1) | set(np.flatnonzero(np.diff(b)) + 1))
+    launches = [events[0]] + [k for prev, k in zip(events, events[1:]) if k - prev > 1]
+    assert np.diff(launches).tolist() == [66] * 5
+
+
+def test_deck_runs_the_longest_window_past_the_aggressor():
+    deck = pulses.transient_deck(ENV, [Path("cells.sp")], "pulses.txt").splitlines()
+    plan = pulses.schedule(pulses.data_start())
+    tran = [line for line in deck if line.startswith(".tran")][0].split()
+    assert float(tran[2]) == pytest.approx(plan["x"] + 64 * UI + pulses.OVERRUN, abs=1e-15)
+    # the outer pulse's longest window ends before the aggressor's base level at the largest latency
+    late = pulses.schedule(pulses.data_start(), pulses.LATENCY_LIMIT)
+    assert late["a_outer"] + 64 * UI < plan["x"] - pulses.BEFORE
