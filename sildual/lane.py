@@ -19,8 +19,8 @@ TMAX = "2p"
 TAIL = 1.75e-9
 DIE_SUFFIX = "_tx"
 # The symbols run as SEGMENTS decks side by side, each from its own transient operating point. A deck after the
-# first repeats the LEAD symbols before its share, which span the pulse's reach and the 8 words that the eye
-# leaves to settling, so that its first judged symbol has the history that it has in one long deck.
+# first repeats the LEAD symbols before its share, which span the 8 words that the eye leaves to settling. The
+# comparison with the model leaves out a deck's symbols that lie within a pulse's reach of its start.
 SEGMENTS = 2
 LEAD = 32
 
