@@ -383,9 +383,9 @@ def window(waves, step):
         left = {name: remaining(wave[:ahead + length * per + 1], step) for name, wave in waves.items()}
         if max(left.values()) < TAIL_LIMIT:
             return length, left
-    worst = max(left, key=left.get)
-    raise PulseError(f"pulse {worst} still has an estimated {1e3 * left[worst]:.3g} mV left {length} UI after its "
-                     f"launch, against {1e3 * TAIL_LIMIT:.3g} mV, and the pulses end there")
+    over = ", ".join(f"{name} {1e3 * value:.3g}" for name, value in left.items() if value >= TAIL_LIMIT)
+    raise PulseError(f"pulses still have an estimated {over} mV left {length} UI after their launch, against "
+                     f"{1e3 * TAIL_LIMIT:.3g} mV, and the pulses end there")
 
 
 def peak(wave, start, step):

@@ -122,8 +122,8 @@ def test_window_of_clean_responses_is_the_shortest():
 def test_a_tail_that_outlasts_the_longest_window_fails():
     plan = pulses.schedule()
     t = np.arange(0.0, plan["stop"] + 1e-12, 1e-12)
-    # 0.3 mV decaying with 5 ns still leaves about 1 mV after 64 UI
-    with pytest.raises(pulses.PulseError, match="pulse x .* 64 UI"):
+    # the halved x pulse's 0.3 mV decaying with 5 ns is 0.0659 mV at 63 UI, and with r = 0.9753 leaves 2.6 mV
+    with pytest.raises(pulses.PulseError, match=r"estimated x 2\.6 mV left 64 UI"):
         pulses.responses(t, line(t, plan, {"x": (0.6e-3, 5e-9)}), plan)
 
 
