@@ -19,8 +19,8 @@ SHORTEST = 8
 LONGEST = 64
 TAIL_FIT = 4
 TAIL_LIMIT = 0.5e-3
-# Under the simulator's resolution a tail's decay cannot be told from its noise, so such a tail is bounded as
-# held for LONGEST more UI; no node of the lane recovers more slowly than that.
+# Under the simulator's resolution a tail's decay cannot be told from its noise, so such a tail is also bounded
+# as held for LONGEST more UI, and the smaller bound is kept.
 RESOLUTION = 2e-6
 # Symbol slots of the victim's pulses and steps, all even, because the serialiser's two half-rate streams
 # reach the driver about 2 ps apart. Each launch follows the event before it by SPACING, so that every window
