@@ -373,14 +373,21 @@ def remaining(wave, step, fit=TAIL_FIT):
 
 def window(waves, step):
     """The shortest window, in whole UI after the launch from SHORTEST to LONGEST, at which every pulse's estimated
-    remainder is under TAIL_LIMIT, and those remainders. The waves start BEFORE ahead of their launch."""
+    remainder is under TAIL_LIMIT, and those remainders. The waves start BEFORE ahead of their launch. Up to the
+    longest window the remainder is the measured envelopes' sum, and past it the estimate, because a tail fitted
+    early can cross zero and turn."""
     per = int(round(UI / step))
     ahead = int(round(BEFORE / step))
     longest = min([LONGEST] + [(len(wave) - 1 - ahead) // per for wave in waves.values()])
     if longest < SHORTEST:
         raise PulseError(f"the pulses run {longest} UI after their launch, short of the {SHORTEST} UI of the shortest window")
+    after = {}
+    for name, wave in waves.items():
+        cut = wave[:ahead + longest * per + 1]
+        after[name] = np.cumsum(envelope(cut, per, longest)[::-1])[::-1].tolist() + [0.0]
+        after[name] = [measured + remaining(cut, step) for measured in after[name]]
     for length in range(SHORTEST, longest + 1):
-        left = {name: remaining(wave[:ahead + length * per + 1], step) for name, wave in waves.items()}
+        left = {name: sums[length] for name, sums in after.items()}
         if max(left.values()) < TAIL_LIMIT:
             return length, left
     over = ", ".join(f"{name} {1e3 * value:.3g}" for name, value in left.items() if value >= TAIL_LIMIT)

@@ -315,3 +315,18 @@ def test_deck_runs_the_longest_window_past_the_aggressor():
     # the outer pulse's longest window ends before the aggressor's base level at the largest latency
     late = pulses.schedule(pulses.data_start(), pulses.LATENCY_LIMIT)
     assert late["a_outer"] + 64 * UI < plan["x"] - pulses.BEFORE
+
+
+def test_a_tail_that_turns_after_it_looks_done_keeps_the_window_open():
+    step = 1e-12
+    t = -UI + step * np.arange(int(round(65 * UI / step)) + 1)
+    u = np.clip(t / UI, 0.0, None)
+    # halving each UI, then a slow opposite tail of 10 uV that the fast part hides for the first 8 UI
+    wave = np.where(t >= 0, 2e-3 * 0.5 ** u - 10e-6 * (1 - np.exp(-u / 20)) * np.exp(-u / 200), 0.0)
+    head = wave[:int(round((pulses.BEFORE + 8 * UI) / step)) + 1]
+    assert pulses.remaining(head, step) < 20e-6
+    with pytest.raises(pulses.PulseError, match="estimated a .* mV left 64 UI"):
+        pulses.window({"a": wave}, step)
+    # without the slow tail the window closes at the shortest
+    length, left = pulses.window({"a": np.where(t >= 0, 2e-3 * 0.5 ** u, 0.0)}, step)
+    assert length == pulses.SHORTEST and left["a"] == pytest.approx(2e-3 * 0.5 ** 8 / 0.5, rel=1e-3)
