@@ -181,7 +181,7 @@ The pulse deck plays each pulse and each step of the other bit 66 UI after the e
 
 For the comparator that sets mag_margin_1e12_mv the bench prints a loss table on the side of the eye that sets its half eye. A symbol's settled level is the dc level with every cursor of a run of that symbol, and the settled half-level (settled_half_mv) is half the distance between the settled levels of the two symbols nearest the threshold. The losses are the main cursor's shortfall from the settled level (loss_main_mv), the worst pre-cursors and post-cursors (loss_pre_mv, loss_post_mv), the aggressor's crosstalk (loss_crosstalk_mv), the threshold's distance from the middle of the settled levels, with the offset after trim and the trained centring in it (loss_offset_mv), what the latch loses against the line (loss_latch_mv), and 7.03 times the total sigma of noise and jitter (loss_noise_mv). The settled half-level less the losses is the margin.
 
-A `signoff sim` of the model bench at typical on commit 0a77663, with the current-source driver, failed the window check. 64 UI after their launch the B pulses at −1 and +1 still had estimated remainders of 1.56 and 1.36 mV, decaying by about 3.3 % a UI, and the envelopes of the A pulses and the aggressor's pulse were growing at the ends of their windows. Before and during those windows the −1 level was still settling after the transient's start, by 0.17 mV over its first 10 ns, and the +3 level from the B step, by 0.2 mV from 66 to 130 UI after it. The pulse deck took 2,037 CPU s, against about 400 CPU s with 8 UI windows, and the bench stopped after 34 minutes. At fast (commit 8fe379d) the check failed in the same way. Both B pulses' tails crossed zero 33 to 36 UI after their launch and grew again, to 24 and 13 µV at 64 UI, so the B pulse at +1 had an estimated 3.25 mV left and the others did not decay. The pulse deck took 2,052 CPU s. In the clean-clone CI run of commit 591be90 the logic set the eight pairs' sampling-phase codes to 35 to 36, 35 to 36 and 30 to 36 at typical, slow and fast, with no pair flagged, from 3.6 ps before to 7.0 ps after the magnitude eye's centre (model bench logs).
+A `signoff sim` of the model bench at typical on commit 0a77663, with the current-source driver, failed the window check. 64 UI after their launch the B pulses at −1 and +1 still had estimated remainders of 1.56 and 1.36 mV, decaying by about 3.3 % a UI, and the envelopes of the A pulses and the aggressor's pulse were growing at the ends of their windows. Before and during those windows the −1 level was still settling after the transient's start, by 0.17 mV over its first 10 ns, and the +3 level from the B step, by 0.2 mV from 66 to 130 UI after it. The pulse deck took 2,037 CPU s, against about 400 CPU s with 8 UI windows, and the bench stopped after 34 minutes. At fast (commit 8fe379d) the check failed in the same way. Both B pulses' tails crossed zero between 32 and 40 UI after their launch and grew again, to 24 and 13 µV at 64 UI, so the B pulse at +1 had an estimated 3.25 mV left and the others did not decay. The pulse deck took 2,052 CPU s. In the clean-clone CI run of commit 591be90 the logic set the eight pairs' sampling-phase codes to 35 to 36, 35 to 36 and 30 to 36 at typical, slow and fast, with no pair flagged, from 3.6 ps before to 7.0 ps after the magnitude eye's centre (model bench logs).
 
 At the kept instants of the model bench in the clean-clone CI run of commit 591be90 the latches see these eyes, beside the line's at the same instant; the margins at 1e-12 are those that the bench prints with the decision eye taken in. At typical and slow the latch sees 8 to 11 mV less than the line, the preamp's recovery from the opposite outer level, and at fast the preamp's response opens the eyes a little, so the line's stand.
 
