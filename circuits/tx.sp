@@ -14,7 +14,7 @@ Xdrv vdd vss a ab b bb en datp datn ibdat driver
 
 * forwarded clock: the same cells on ckQ, outer level, never idle
 Xserc vdd vss vdd vss vdd vss ckQ ckQb ck2 ck2b c cb serialiser
-Xdrvc vdd vss c cb vdd vss vdd clkp clkn ibclk driver
+Xdrvc vdd vss c cb clkp clkn ibclk clockdriver
 
 Xpad1 datp vss pad
 Xpad2 datn vss pad

@@ -38,7 +38,7 @@ def test_window_follows_the_clock_edges():
 
 def test_supply_current_sign():
     t, a, current = clock_run()
-    with pytest.raises(MeasureError, match="sign of i\\(vtx\\) slipped"):
+    with pytest.raises(MeasureError, match="sign of i\\(vclk\\) slipped"):
         clockdriver.supply_current(t, current, a, 0.7)
 
 
@@ -49,7 +49,7 @@ def test_run_too_short_for_eight_periods():
         clockdriver.supply_current(t[keep], -current[keep], a[keep], 0.7)
 
 
-def write_run(folder, t, a, current, header="time i(vtx) v(a)"):
+def write_run(folder, t, a, current, header="time i(vclk) v(ac)"):
     rows = "\n".join(f"{x:.10e} {-y:.10e} {z:.10e}" for x, y, z in zip(t, current, a))
     (folder / "clock_pattern.txt").write_text(f" {header}\n{rows}\n")
 
@@ -65,8 +65,8 @@ def test_main_prints_the_figure(tmp_path, monkeypatch, capsys):
 
 
 @pytest.mark.parametrize("header, message", [
-    ("time v(a) i(vtx)", "differ from the expected"),
-    ("time i(vtx)", "differ from the expected"),
+    ("time v(ac) i(vclk)", "differ from the expected"),
+    ("time i(vclk)", "differ from the expected"),
 ])
 def test_main_fails_on_a_garbled_file(tmp_path, monkeypatch, capsys, header, message):
     t, a, current = clock_run()
