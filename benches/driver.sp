@@ -74,6 +74,9 @@ Xl1 vddrx 0 rxp rxn vcm vcm 0 vcm ol1p ol1n ib6 0 0 0 0 0 0 0 preamp
 * Gmin and source stepping failed at ff with low resistance and capacitance
 * high (a crossing), so the dc solution starts from the +1 level's pads.
 .nodeset v(txp)=0.32 v(txn)=0.24 v(rxp)=0.31 v(rxn)=0.25 v(vcm)=0.28
+* At the slow cold crossing gmin and source stepping failed as well until the
+* bridge and bias nodes were set too.
+.nodeset v(xdut.top)=0.33 v(xdut.bot)=0.22 v(xdut.vn)=0.32 v(xdut.cm)=0.27 v(ibdrv)=0.36 v(xdut.vpc)=0.22 v(xdut.vg1)=0.36
 .tran 1p 39n 0 2p
 
 .control

@@ -58,6 +58,98 @@ Back-terminated driver: model and lane apart (open)
 
    Attempt 2 was then merged with the preamp of twenty times the first design's current ("Comparator noise above the budget", attempt 5) and run through ``signoff sim`` of the mismatch, model and lane benches at each corner. Training took 2,645, 2,366 and 2,719 word clocks at typical, slow and fast with no retry, and the model's magnitude margin at 1e-12 was 23.54, 21.52 and 8.07 mV (sign margin 28.74, 25.34 and 20.14 mV). The lanes made no error in 168 symbols, but the model's magnitude eye on the lane's symbols was 101.6 mV against 78.9 mV at typical and 86.6 against 70.6 mV at slow, 28.9 % and 22.6 % apart against the 20 % of model_agreement, and 11.8 % at fast (99.6 against 89.1 mV). The lanes drew 0.715, 0.673 and 0.757 pJ/bit. The I1 source's gate kick overshoots its bias by 21 and 36 mV at typical and slow against 5 mV at fast (see above), and the outer level then settles over nanoseconds, beyond the model's 8 UI pulses; the disagreement is largest where that overshoot is, which points at it, but it was not traced further. The current-source driver stays.
 
+   Attempt 3 put the matched driver back (circuits/driver.sp, with the clock pair's driver a cell of its own, circuits/clockdriver.sp, at 1.8 mA without back-termination) and made every node that the I1 gates return to settle within about a UI. The driver bench now steps B from 0 to 1 under a constant A after the operating point at +1, holds the outer level for 112 UI, steps back and holds the inner level as long, and then flips A at each level. It prints the outer level's error at whole UIs after the line's crossing of the step against its mean over the last nanosecond of the run, the sum of its magnitude from 2 to 64 UI (settle_sum_mv, the project row driver_settle_sum, at most 2 mV), the same sum after the step back (inner_settle_sum_mv), and for each flip the instant at which the pulse s(t) − s(t − 1 UI) of its normalised step peaks (flip_peak_inner_ui, flip_peak_outer_ui and their difference flip_peak_skew_ui). The changes were traced on a shorter copy of the bench's deck with the internal nodes saved (68 UI of outer level, outside the repository), and the figures given with them come from that deck:
+
+   - The I1 source has no cascode. I1 flows only at the outer level, where the top node always sits at one voltage, while the cascode's source node swung 0.27 V with B and kicked the cascode bias for tens of UI.
+   - The I1 source's gate returns to a diode of 160 µA at the source's current density (vg1), the cascode leg carries 40 µA (5 before) with 20 fF, and the sink master 80 µA (20 before), so each recovers in about a UI after a B edge.
+   - The gate kicks are an 850-fin pmos_lvt on the source's gate and an 800-fin nmos_lvt on the sink's gate, each with its channel on the gate it kicks, in place of capacitors scaled by cscale.
+   - I0's gate sits on ib, without the 20 kΩ and 100 fF filter. Behind it the gate kept the charge that each B step couples in from s0 and drifted for tens of UI, 0.18 mV 24 UI after the step at typical, which took about 0.1 mV off the outer level.
+   - The bottom switches are twice as wide (1,580 fins) and the I1 sink has 1,040 fins, so the sinks carry the sources' current at both levels with one sink bias. With 790 and 948 fins the sinks were near triode at the outer level, the common-mode loop had to move vn by 20 mV at each B step, and it did so over tens of UI through its 20 kΩ and 300 fF zero.
+   - The top switches' predriver turns them on faster than it turns them off (NAND 14 and 7 fins, inverter 80 and 160 fins). At the inner level the top node sits 0.1 V lower, so with equal edges the switches broke before they made, the top node pumped up and a wrong-way step of 6 % of the swing went ahead of the inner flip. With the bottom switches doubled that put the inner pulse's peak 0.26 UI after the outer one's at typical.
+   - I1 is 1,040 fins, about 3.0 mA, so the level ratio sits near 0.33 at typical.
+
+   The driver bench (signoff sim at each corner, make crossings BENCHES=driver for the crossings, doc/crossings.csv):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Level ratio
+        - Levels (mV)
+        - Centre (V, share of vdd)
+        - Supply (mA)
+        - Clock pair (mA)
+        - Error at 2, 4, 8, 24, 64 UI (mV)
+        - Sum, outer and inner (mV)
+        - Peaks, inner and outer (UI)
+      * - typical
+        - 0.3277
+        - 183.3, 60.1, -60.1, -183.3
+        - 0.2773, 0.396
+        - 3.62
+        - 2.40
+        - -1.20, 0.86, 0.10, -0.01, 0.00
+        - 4.04, 2.28
+        - 1.728, 1.680
+      * - slow
+        - 0.3423
+        - 144.3, 49.4, -49.4, -144.4
+        - 0.2643, 0.397
+        - 3.50
+        - 2.33
+        - 0.58, 0.16, 0.19, 0.03, 0.01
+        - 3.45, 1.87
+        - 1.808, 1.776
+      * - fast
+        - 0.3125
+        - 228.0, 71.3, -71.2, -227.9
+        - 0.2895, 0.394
+        - 3.79
+        - 2.48
+        - 5.49, -0.29, 0.15, -0.03, -0.01
+        - 10.61, 5.41
+        - 1.672, 1.632
+      * - slow_cold
+        - 0.3439
+        - 141.2, 48.6, -48.6, -141.3
+        - 0.2678, 0.403
+        - 3.42
+        - 2.29
+        - -1.89, 0.23, 0.13, 0.02, 0.01
+        - 4.02, 1.40
+        - 1.792, 1.752
+      * - fast_hot_low
+        - 0.3255
+        - 221.9, 72.2, -72.2, -221.8
+        - 0.2514, 0.378
+        - 3.74
+        - 2.47
+        - 1.53, 1.04, -0.04, -0.16, -0.05
+        - 11.99, 5.27
+        - 1.712, 1.424
+      * - slow_fast_passives
+        - 0.3501
+        - 201.9, 70.7, -70.7, -201.9
+        - 0.2648, 0.398
+        - 3.45
+        - 2.33
+        - -1.18, -0.31, 0.15, -0.05, -0.01
+        - 4.25, 3.73
+        - 1.808, 1.536
+      * - fast_slow_passives
+        - 0.3072
+        - 161.9, 49.7, -49.7, -161.9
+        - 0.2894, 0.394
+        - 3.83
+        - 2.46
+        - 3.34, 0.82, -0.09, -0.02, -0.01
+        - 7.74, 2.69
+        - 1.680, 1.640
+
+   The level ratio (0.307 to 0.350) and en low (under 0.003 mV) hold at every corner and crossing, and the centre node holds 0.394 to 0.403 vdd except at fast_hot_low, where it sits at 0.378 vdd. The inner and outer flips' pulses peak within 0.05 UI of each other at the three corners, slow_cold and fast_slow_passives, but 0.29 and 0.27 UI apart at fast_hot_low and slow_fast_passives, the two crossings at 0.665 V and 105 °C with high resistance and low capacitance. The three crossings other than slow_cold ran before the bench set the bridge and bias nodes for its DC solution, which slow_cold needed to converge. The sum of the outer level's error is above the 2 mV of driver_settle_sum everywhere, so the row is missed. What is left is mostly the first two UI, where the sink gate and the common-mode loop ring after the kick (vn 2 to 5 mV off at 1 UI) and the cascode bias takes the top node's step through the I0 cascode (vpc 4 to 8 mV off at 1 UI). On the shorter deck, kick devices of 900 fins each gave sums of 4.9, 2.2 and 9.9 mV at typical, slow and fast. A common-mode loop with a 5 kΩ zero rang and left a larger tail. A separate cascode bias for the ib port did not move the I0 drift, which came from the filter.
+
+   The driver draws 3.62, 3.50 and 3.79 mA at typical, slow and fast over two inner and two outer symbols (idd_ma), and the clock pair's cell 2.40, 2.33 and 2.48 mA (clock_idd_ma). Attempt 1's 3.05 mA was a mean over a pattern that held the outer level 5 of 13 ns. The bias legs add about 0.29 mA (the 40 µA cascode leg, the 160 µA gate return and the 80 µA sink master against 5 and 20 µA before). The lane, model and mismatch benches were not run on this design, so its energy a bit and its agreement with the model are not measured. The planted fault driver_i1_ratio, with Ns1 and Nk1 at 520 fins, gives a level ratio of 0.485 at typical (driver bench on a patched copy).
+
 Clock buffer, replica and reference ladder
 ------------------------------------------
 
