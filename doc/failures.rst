@@ -150,6 +150,98 @@ Back-terminated driver: model and lane apart (open)
 
    The driver draws 3.62, 3.50 and 3.79 mA at typical, slow and fast over two inner and two outer symbols (idd_ma), and the clock pair's cell 2.40, 2.33 and 2.48 mA (clock_idd_ma). Attempt 1's 3.05 mA was a mean over a pattern that held the outer level 5 of 13 ns. The bias legs add about 0.29 mA (the 40 µA cascode leg, the 160 µA gate return and the 80 µA sink master against 5 and 20 µA before). The lane, model and mismatch benches were not run on this design, so its energy a bit and its agreement with the model are not measured. The planted fault driver_i1_ratio, with Ns1 and Nk1 at 520 fins, gives a level ratio of 0.485 at typical (driver bench on a patched copy).
 
+   Attempt 4 traced the first few UI after the B step on a shorter copy of the driver bench's deck (outside the repository): the B step from 0 to 1 alone, without the clock pair's cell, 68 UI of outer level, the settled level taken as the mean of the last 0.5 ns, and the driver's internal nodes saved. Its sums are close to the bench's at typical and fast (3.93 and 10.13 mV against 4.04 and 10.61) and lower at fast_hot_low (9.51 against 11.99), where the last 0.5 ns still carries the slow tail. Its operating point did not converge at slow_cold, so that crossing was not traced. Three causes overlap in the first five UI, and their signs differ from corner to corner:
+
+   - The top node steps by about 0.1 V and drags the cascode gate vpc through the I0 cascode. Vpc peaks 14 to 24 mV high 50 to 100 ps after the edge at typical, slow, fast and fast_hot_low, s0 follows it, and the outer level is high for three to five UI. A 15 fF capacitor from bx to vpc turned the step into a 154 mV dip and the error into −10 mV for four UI, so the charge to cancel is that of about 1.5 fF on bx.
+   - At fast the sink gate overshoots by 7.5 mV and rings, vn dips by 11.6 mV, the centre node by 9.8 mV, and the common-mode loop's output vo moves by 33 mV. The bottom node and the centre node then ring with a period of about 0.2 ns for 0.6 ns, which is the 5.5 mV at 2 UI.
+   - At typical the I1 source's gate comes down late (gp 20.6 mV high 50 ps after the edge, 1 to 2 mV high over the next 150 ps) and the sink gate is 2.6 mV low after 200 ps, so the level is low in the first three UI. The cascode's step offsets part of this error there.
+   - At fast_hot_low the centre node settles 5.9 mV higher at the outer level than at the inner one and returns over nanoseconds, which leaves the tail of 0.1 to 0.2 mV past 8 UI.
+
+   Sums of the outer level's error from 2 to 64 UI on the shorter deck (mV), where a dash marks a corner not run:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Typical
+        - Slow
+        - Fast
+        - fast_hot_low
+        - slow_fast_passives
+        - fast_slow_passives
+      * - none (attempt 3)
+        - 3.93
+        - 2.89
+        - 10.13
+        - 9.51
+        - 3.51
+        - 7.45
+      * - 1.5 fF from bx to vpc
+        - 4.99
+        - \-
+        - 6.74
+        - 7.55
+        - \-
+        - \-
+      * - 2.2 fF from bx to vpc
+        - \-
+        - \-
+        - 6.39
+        - 8.74
+        - \-
+        - \-
+      * - 100 fF from vn to vss
+        - 5.96
+        - \-
+        - 11.87
+        - 10.77
+        - \-
+        - \-
+      * - I1 sink gate returned to a master of its own, 160 µA, fed from vo
+        - 4.62
+        - \-
+        - 16.46
+        - 10.16
+        - \-
+        - \-
+      * - source kick of 880 fins
+        - 3.51
+        - 3.99
+        - 9.72
+        - \-
+        - \-
+        - \-
+      * - 1.5 fF and a source kick of 920 fins
+        - 3.76
+        - \-
+        - 4.98
+        - 12.38
+        - \-
+        - \-
+      * - as above with a sink kick of 760 fins
+        - 3.65
+        - \-
+        - \-
+        - \-
+        - \-
+        - \-
+      * - 1.5 fF and a source kick of 1,000 fins
+        - 3.34
+        - \-
+        - 3.55
+        - \-
+        - \-
+        - \-
+      * - 1 fF and a source kick of 880 fins
+        - 2.59
+        - 4.53
+        - 6.55
+        - 9.43
+        - 3.89
+        - 4.98
+
+   The last change lowered the sum at typical, fast, fast_hot_low and fast_slow_passives but raised it at slow and slow_fast_passives. At slow the larger source kick alone raised the sum from 2.89 to 3.99 mV. A larger source kick helps at typical and fast and hurts at slow and fast_hot_low, so a kick of one size does not follow the source gate's charge over supply and temperature. A reservoir on vn and a separate return for the sink gate both raised the sum at the three corners where they ran, and the cause was not traced. No change lowered the sum at every corner, so none was kept and the circuit is attempt 3's. The driver bench at fast (signoff sim) gave the same figures as attempt 3's run (settle_sum_mv 10.61). The common-mode loop's response to the centre node's dip, the centre node's share of 0.378 vdd at fast_hot_low and the flip peak skew at the two crossings at 0.665 V and 105 °C were not worked on.
+
 Clock buffer, replica and reference ladder
 ------------------------------------------
 
