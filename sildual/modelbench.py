@@ -287,6 +287,7 @@ def figures(found, noise, tables, training, sampling, decided=None):
         **timing,
         **phase,
         "pulse_tail_mv": 1e3 * found["tail_v"],
+        "pulse_spacing_ui": found["spacing_ui"],
         "pulse_window_ui": found["window_ui"],
         "pulse_remaining_mv": 1e3 * found["remaining_v"],
         "pulse_peak_inner_ui": found["peak_inner_s"] / model.UI,
@@ -393,7 +394,8 @@ def main(argv=None):
               f"{lost:.1f} mV off; at its untrimmed threshold of {1e3 * eye['threshold']:+.1f} mV the latch decided "
               f"{eye['latch'][0]} on the upper pattern and {eye['latch'][1]} on the lower")
     shown = done["figures"]
-    print(f"model: pulses run {found['window_ui']} UI after their launch, where the estimated sum of what is left "
+    print(f"model: from the deck of events {found['spacing_ui']} UI apart, pulses run {found['window_ui']} UI after "
+          f"their launch, where the estimated sum of what is left "
           f"of pulse {found['remaining_pulse']}, the largest, is {1e3 * found['remaining_v']:.3f} mV; the inner and "
           f"outer A pulses peak {shown['pulse_peak_inner_ui']:.3f} and {shown['pulse_peak_outer_ui']:.3f} UI after "
           f"their launch")

@@ -12,8 +12,8 @@ AGGRESSOR_EDGE = 30e-12
 AGGRESSOR_SWING = 0.18
 STEP = 0.5e-12
 # Pulse windows run from BEFORE ahead of the launch until the estimated sum of what is left of every pulse is
-# under TAIL_LIMIT, never shorter than SHORTEST nor longer than LONGEST. The estimate fits a geometric decay
-# to the envelope of the window's last TAIL_FIT UI.
+# under TAIL_LIMIT, never shorter than SHORTEST nor longer than LONGEST. The estimate carries the envelope of the
+# window's last TAIL_FIT UI on at its slowest decay.
 BEFORE = UI
 SHORTEST = 8
 LONGEST = 64
@@ -22,16 +22,20 @@ TAIL_LIMIT = 0.5e-3
 # Under the simulator's resolution a tail's decay cannot be told from its noise, so such a tail is also bounded
 # as held for LONGEST more UI, and the smaller bound is kept.
 RESOLUTION = 2e-6
+# The line still drifts slowly after the transient operating point and after each step of the other bit, so each
+# pulse is taken less the straight line fitted to the QUIET UI before its launch. A drift that bends within the
+# window is left in and reads as a tail, which keeps the window open rather than cutting it early.
+QUIET = 6
 # Symbol slots of the victim's pulses and steps, all even, because the serialiser's two half-rate streams
-# reach the driver about 2 ps apart. Each launch follows the event before it by SPACING, so that every window
-# of up to LONGEST holds one event alone and the other bit has settled before each pulse. The aggressor's
-# pulse comes last and clears the outer pulse's window while the transmitter's latency stays under
-# LATENCY_LIMIT.
-SPACING = 66
+# reach the driver about 2 ps apart. Each launch follows the event before it by the deck's spacing, and a deck
+# serves windows of up to its spacing less QUIET, so that every window and the quiet stretch after it hold one
+# event alone. A step settles as what is left of its own bit's pulse, so the windows also bound the other bit's
+# settling before each launch. The short deck serves where every pulse ends within its reach; where one does
+# not, the long deck is solved, whose reach is LONGEST. The aggressor's pulse comes last and clears the outer
+# pulse's window while the transmitter's latency stays under LATENCY_LIMIT.
+SPACINGS = (24, LONGEST + QUIET)
 ORDER = ("a", "b_low", "a_step", "b_high", "b_step", "a_outer")
-SLOTS = {name: 12 + SPACING * k for k, name in enumerate(ORDER)}
 LATENCY_LIMIT = 7 * UI
-AGGRESSOR_SLOT = SLOTS["a_outer"] + SPACING + 8
 OVERRUN = 50.3e-12
 # a 2 ps step cap served the lane within 1.1 mV of a 1 ps cap
 TMAX = "2p"
@@ -65,27 +69,40 @@ def corner_from_env(environ=None):
     return {name: environ[name] for name in need} | {"corner": environ.get("SIGNOFF_CORNER", "?")}
 
 
-def schedule(start=0.0, latency=0.0):
+def slots(spacing):
+    """Symbol slot of each victim event and of the aggressor's pulse for a deck of the given spacing in UI."""
+    found = {name: 12 + spacing * k for k, name in enumerate(ORDER)}
+    return found | {"x": found["a_outer"] + spacing + 8}
+
+
+def reach(spacing):
+    """The longest window, in UI after the launch, that a deck of the given spacing serves."""
+    return spacing - QUIET
+
+
+def schedule(start=0.0, latency=0.0, spacing=SPACINGS[-1]):
     """Launch times in the order the transient plays them. A victim pulse is launched where the driver input
     that sends it crosses, its slot's nominal time plus the transmitter's latency, and the aggressor's pulse
     at the middle of its first edge. From -1 held the bench sends an A pulse and a B pulse, steps A to +1 for
     a B pulse, steps B to 1 for an A pulse down to -3 and back, and ends with the aggressor's pulse. The run
-    stops LONGEST after the aggressor's launch."""
-    plan = {name: start + slot * UI + latency for name, slot in SLOTS.items()}
-    aggressor = start + AGGRESSOR_SLOT * UI
-    return plan | {"x": aggressor, "stop": aggressor + LONGEST * UI}
+    stops the deck's reach after the aggressor's launch."""
+    found = slots(spacing)
+    plan = {name: start + found[name] * UI + latency for name in ORDER}
+    aggressor = start + found["x"] * UI
+    return plan | {"x": aggressor, "stop": aggressor + reach(spacing) * UI}
 
 
-def streams():
+def streams(spacing=SPACINGS[-1]):
     """Bits A and B of each slot from the first to the aggressor's."""
-    a = np.zeros(AGGRESSOR_SLOT, dtype=np.uint8)
-    b = np.zeros(AGGRESSOR_SLOT, dtype=np.uint8)
-    a[SLOTS["a"]] = 1
-    a[SLOTS["a_step"]:] = 1
-    a[SLOTS["a_outer"]] = 0
-    b[SLOTS["b_low"]] = 1
-    b[SLOTS["b_high"]] = 1
-    b[SLOTS["b_step"]:] = 1
+    found = slots(spacing)
+    a = np.zeros(found["x"], dtype=np.uint8)
+    b = np.zeros(found["x"], dtype=np.uint8)
+    a[found["a"]] = 1
+    a[found["a_step"]:] = 1
+    a[found["a_outer"]] = 0
+    b[found["b_low"]] = 1
+    b[found["b_high"]] = 1
+    b[found["b_step"]:] = 1
     return a, b
 
 
@@ -123,12 +140,12 @@ def aggressor_waves(middle, cm):
     return times, positive, negative
 
 
-def transient_deck(env, files, save):
+def transient_deck(env, files, save, spacing=SPACINGS[-1]):
     vdd = float(env["SIGNOFF_VDD"])
     cm = 0.4 * vdd
     start = data_start()
-    plan = schedule(start)
-    lines = [f"* sildual pulse responses at {env['corner']}", f".include {env['SIGNOFF_HEADER']}"]
+    plan = schedule(start, spacing=spacing)
+    lines = [f"* sildual pulse responses {spacing} UI apart at {env['corner']}", f".include {env['SIGNOFF_HEADER']}"]
     lines += [f".include {path}" for path in files]
 
     # supplies, reference currents and reset of both dies
@@ -141,7 +158,7 @@ def transient_deck(env, files, save):
     # The driver takes its inputs from the transmitter's serialiser, as in the lane. Driven from kit inverters
     # its inputs rose in 8 ps instead of 14 at slow, and on the lane's pattern its magnitude eye came out about
     # 10 mV larger than the lane's.
-    for bit, stream in zip("AB", streams()):
+    for bit, stream in zip("AB", streams(spacing)):
         for k in range(4):
             word_bits = 1 - stream[k::4]
             toggles = [start + n * transmitter.WORD for n in range(1, word_bits.size) if word_bits[n] != word_bits[n - 1]]
@@ -346,6 +363,16 @@ def level(t, v, start, stop):
     return float(np.mean(np.interp(grid, t, v)))
 
 
+def baseline(t, v, launch):
+    """Level at the launch and slope of the straight line fitted to the QUIET UI before it."""
+    start = launch - QUIET * UI
+    if t.size < 3 or start < t[0] or launch > t[-1]:
+        raise PulseError(f"no waveform between {start:.4g} and {launch:.4g} s")
+    grid = np.linspace(start, launch, 8 * QUIET + 1)
+    slope, base = np.polyfit((grid - launch) / UI, np.interp(grid, t, v), 1)
+    return float(base), float(slope / UI)
+
+
 def envelope(wave, per, count):
     """Largest magnitude in each of the last count UI of a wave of per points a UI, earliest first. Neighbouring
     UI share their boundary point, and the last UI ends on the wave's last point."""
@@ -358,27 +385,34 @@ def envelope(wave, per, count):
 
 def remaining(wave, step, fit=TAIL_FIT):
     """Estimated sum, over one sample a UI at any phase, of what is left of a pulse past the end of its wave: the
-    envelope of its last fit UI fitted with a geometric decay of ratio r a UI, and the last envelope e carried on
-    as e r / (1 - r). A tail that does not decay has no bound, unless it lies within RESOLUTION, where it is
+    envelope e of its last UI carried on at r, the slowest of the UI-to-UI decays of its last fit UI, as
+    e r / (1 - r). A tail that does not decay has no bound, unless it lies within RESOLUTION, where it is
     bounded as held at e for LONGEST more UI if that is less."""
     if not np.all(np.isfinite(np.asarray(wave, dtype=float))):
         raise PulseError("a pulse holds values that are not finite")
     e = envelope(wave, int(round(UI / step)), fit)
     if e[-1] == 0:
         return 0.0
-    ratio = math.inf if np.any(e == 0) else math.exp(np.polyfit(np.arange(fit), np.log(e), 1)[0])
+
+    # A tail that bends towards a zero crossing decays ever faster before it turns, so its slowest decay is kept
+    # and not a fit through all of them.
+    ratio = math.inf if np.any(e[:-1] == 0) else float(np.max(e[1:] / e[:-1]))
     decayed = math.inf if ratio >= 1 else float(e[-1] * ratio / (1 - ratio))
     return min(decayed, float(e[-1] * LONGEST)) if e.max() <= RESOLUTION else decayed
 
 
-def window(waves, step):
-    """The shortest window, in whole UI after the launch from SHORTEST to LONGEST, at which every pulse's estimated
+class OpenWindow(PulseError):
+    pass
+
+
+def window(waves, step, longest=LONGEST):
+    """The shortest window, in whole UI after the launch from SHORTEST to longest, at which every pulse's estimated
     remainder is under TAIL_LIMIT, and those remainders. The waves start BEFORE ahead of their launch. Up to the
     longest window the remainder is the measured envelopes' sum, and past it the estimate, because a tail fitted
-    early can cross zero and turn."""
+    early can cross zero and turn. Raises OpenWindow where no window up to longest closes."""
     per = int(round(UI / step))
     ahead = int(round(BEFORE / step))
-    longest = min([LONGEST] + [(len(wave) - 1 - ahead) // per for wave in waves.values()])
+    longest = min([longest] + [(len(wave) - 1 - ahead) // per for wave in waves.values()])
     if longest < SHORTEST:
         raise PulseError(f"the pulses run {longest} UI after their launch, short of the {SHORTEST} UI of the shortest window")
     after = {}
@@ -391,7 +425,7 @@ def window(waves, step):
         if max(left.values()) < TAIL_LIMIT:
             return length, left
     over = ", ".join(f"{name} {1e3 * value:.3g}" for name, value in left.items() if value >= TAIL_LIMIT)
-    raise PulseError(f"pulses still have an estimated {over} mV left {length} UI after their launch, against "
+    raise OpenWindow(f"pulses still have an estimated {over} mV left {length} UI after their launch, against "
                      f"{1e3 * TAIL_LIMIT:.3g} mV, and the pulses end there")
 
 
@@ -410,14 +444,14 @@ def peak(wave, start, step):
     return start + step * (k + shift)
 
 
-def responses(t, v, plan):
-    """The pulses on a common grid from BEFORE ahead of each launch, each less its base level and scaled to
-    one step of its own bit, cut where every pulse's estimated remainder is under TAIL_LIMIT."""
-    grid = np.arange(-BEFORE, LONGEST * UI + STEP / 2, STEP)
+def responses(t, v, plan, spacing=SPACINGS[-1]):
+    """The pulses on a common grid from BEFORE ahead of each launch, each less its baseline and scaled to one step
+    of its own bit, cut where every pulse's estimated remainder is under TAIL_LIMIT within the deck's reach."""
+    grid = np.arange(-BEFORE, reach(spacing) * UI + STEP / 2, STEP)
 
     def response(launch):
-        base = level(t, v, launch - BEFORE, launch)
-        return measure.sample(t, v, launch + grid) - base, base
+        base, slope = baseline(t, v, launch)
+        return measure.sample(t, v, launch + grid) - (base + slope * grid), base
 
     a, minus_one = response(plan["a"])
     b_low, _ = response(plan["b_low"])
@@ -425,13 +459,14 @@ def responses(t, v, plan):
     b_high, plus_one = response(plan["b_high"])
     a_outer, plus_three = response(plan["a_outer"])
     waves = {"a": a / 2, "b_low": -b_low, "b_high": b_high, "x": x / 2, "a_outer": -a_outer / 2}
-    length, left = window(waves, STEP)
+    length, left = window(waves, STEP, reach(spacing))
     waves = {name: wave[:int(round((BEFORE + length * UI) / STEP)) + 1] for name, wave in waves.items()}
     return {
         "ui_s": UI, "step_s": STEP, "start_s": -BEFORE, "aggressor_swing_v": AGGRESSOR_SWING,
         **{name: wave.tolist() for name, wave in waves.items()},
         "dc_v": 0.5 * (plus_one + minus_one),
         "levels_v": {"+3": plus_three, "+1": plus_one, "-1": minus_one},
+        "spacing_ui": spacing,
         "window_ui": length,
         "remaining_v": max(left.values()),
         "remaining_pulse": max(left, key=left.get),
@@ -455,13 +490,28 @@ def latency(t, a, nominal):
 
 
 def transient(env, folder):
+    """The pulses of the first deck in SPACINGS whose reach holds every window, solving the next only where the
+    one before it leaves a window open, with the CPU time of every deck solved."""
     files = deck_files(env) + [ROOT / "circuits/tx.sp"]
-    _, cpu = spice.run(transient_deck(env, files, "pulses.txt"), folder, "pulses")
     start = data_start()
-    t, waves = measure.read_wave(Path(folder) / "pulses.txt", TRANSIENT_WAVES, schedule(start)["stop"])
-    delay = latency(t, waves["v(xtx.a)"] - waves["v(xtx.ab)"], schedule(start)["a"])
-    plan = schedule(start, delay)
-    return responses(t, waves["v(rxp)"] - waves["v(rxn)"], plan) | {"cpu_s": cpu, "latency_s": delay}
+    cpu = 0.0
+    for spacing in SPACINGS:
+        name = f"pulses{spacing}"
+        _, used = spice.run(transient_deck(env, files, f"{name}.txt", spacing), folder, name)
+        cpu += used
+        nominal = schedule(start, spacing=spacing)
+        t, waves = measure.read_wave(Path(folder) / f"{name}.txt", TRANSIENT_WAVES, nominal["stop"])
+        delay = latency(t, waves["v(xtx.a)"] - waves["v(xtx.ab)"], nominal["a"])
+        plan = schedule(start, delay, spacing)
+        try:
+            found = responses(t, waves["v(rxp)"] - waves["v(rxn)"], plan, spacing)
+        except OpenWindow as error:
+            if spacing == SPACINGS[-1]:
+                raise PulseError(f"{error.args[0]} (decks {', '.join(map(str, SPACINGS))} UI apart, "
+                                 f"{cpu:.0f} CPU s)") from None
+            print(f"pulses: {spacing} UI apart, {error.args[0]}; the next deck is solved", flush=True)
+            continue
+        return found | {"cpu_s": cpu, "latency_s": delay}
 
 
 def noise(env, folder):

@@ -390,25 +390,27 @@ def test_responses_of_a_short_run_fail():
         pulses.responses(t[keep], v[keep], plan)
 
 
-def test_schedule_of_slots():
-    plan = pulses.schedule(start=1e-9, latency=0.7e-9)
+@pytest.mark.parametrize("spacing, aggressor", [(24, 164), (70, 440)])
+def test_schedule_of_slots(spacing, aggressor):
+    plan = pulses.schedule(start=1e-9, latency=0.7e-9, spacing=spacing)
     assert plan["a"] == pytest.approx(1e-9 + 12 * UI + 0.7e-9, abs=1e-18)
-    assert plan["a_outer"] - plan["b_step"] == pytest.approx(66 * UI, abs=1e-18)
+    assert plan["a_outer"] - plan["b_step"] == pytest.approx(spacing * UI, abs=1e-18)
     # the aggressor is timed at its own source, so the transmitter's latency leaves it
-    assert plan["x"] == pytest.approx(1e-9 + 416 * UI, abs=1e-18)
-    assert plan["stop"] == pytest.approx(plan["x"] + 64 * UI, abs=1e-18)
+    assert plan["x"] == pytest.approx(1e-9 + aggressor * UI, abs=1e-18)
+    assert plan["stop"] == pytest.approx(plan["x"] + (spacing - pulses.QUIET) * UI, abs=1e-18)
 
 
-def test_streams_play_the_schedule():
-    a, b = pulses.streams()
+@pytest.mark.parametrize("spacing", [24, 70])
+def test_streams_play_the_schedule(spacing):
+    a, b = pulses.streams(spacing)
     symbols = (2 * a.astype(int) - 1) * (1 + 2 * b.astype(int))
-    expected = np.full(416, -1)
+    expected = np.full(12 + 6 * spacing + 8, -1)
     expected[12] = 1
-    expected[78] = -3
-    expected[144:] = 1
-    expected[210] = 3
-    expected[276:] = 3
-    expected[342] = -3
+    expected[12 + spacing] = -3
+    expected[12 + 2 * spacing:] = 1
+    expected[12 + 3 * spacing] = 3
+    expected[12 + 4 * spacing:] = 3
+    expected[12 + 5 * spacing] = -3
     assert symbols.tolist() == expected.tolist()
 
 
@@ -893,7 +895,7 @@ def test_margins_take_what_the_latch_loses():
         assert sum(budget.values()) == pytest.approx(after["margin"], abs=1e-9)
 
 
-PULSE_RUN = {"window_ui": 26, "remaining_v": 0.4454e-3, "remaining_pulse": "a_outer"}
+PULSE_RUN = {"spacing_ui": 70, "window_ui": 26, "remaining_v": 0.4454e-3, "remaining_pulse": "a_outer"}
 SHOWN = {"pulse_peak_inner_ui": 1.44, "pulse_peak_outer_ui": 1.52, "settled_half_mv": 66.0, "mag_margin_1e12_mv": 17.932,
          **{f"loss_{name}_mv": value for name, value in zip(modelbench.LOSSES, (-3, 0, 21, 3, 13, 0, 14.068))}}
 

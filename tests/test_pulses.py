@@ -206,18 +206,21 @@ def test_peaks_of_the_inner_and_outer_pulses():
     assert found["peak_outer_s"] == pytest.approx(183e-12, abs=0.05e-12)
 
 
-def transient_run(monkeypatch, latency, shift_line=None):
+def transient_run(monkeypatch, latency, shift_line=None, tails=None, drift=0.0):
     """A fake pulse deck whose A input rises latency after the A pulse's slot and whose line answers each pulse
-    at its slot plus shift_line (latency unless given)."""
+    at its slot plus shift_line (latency unless given), with the given tails on the deck of each spacing and a
+    baseline drifting by drift volts a second."""
     start = pulses.data_start()
-    nominal = pulses.schedule(start)
-    plan = pulses.schedule(start, latency if shift_line is None else shift_line)
 
     def run(text, folder, name):
-        assert name == "pulses" and "wrdata pulses.txt v(rxp) v(rxn) v(xtx.a) v(xtx.ab)" in text
+        spacing = int(name.removeprefix("pulses"))
+        assert spacing in pulses.SPACINGS
+        assert f"wrdata {name}.txt v(rxp) v(rxn) v(xtx.a) v(xtx.ab)" in text
+        nominal = pulses.schedule(start, spacing=spacing)
+        plan = pulses.schedule(start, latency if shift_line is None else shift_line, spacing)
         t = np.arange(0.0, nominal["stop"] + 2e-12, 1e-12)
-        v = line(t, plan)
-        a_bits, _ = pulses.streams()
+        v = line(t, plan, (tails or {}).get(spacing)) + drift * t
+        a_bits, _ = pulses.streams(spacing)
         # the driver's A input follows the stream one latency after each slot, with 15 ps edges
         levels = 2.0 * a_bits - 1
         knots, values = [0.0], [levels[0]]
@@ -226,17 +229,19 @@ def transient_run(monkeypatch, latency, shift_line=None):
             knots += [middle - 7.5e-12, middle + 7.5e-12]
             values += [levels[k - 1], levels[k]]
         level = np.interp(t, knots, values)
-        write_wave(Path(folder) / "pulses.txt", t, {"v(rxp)": 0.28 + 0.6 * v, "v(rxn)": 0.28 - 0.4 * v,
-                                                    "v(xtx.a)": 0.35 + 0.3 * level, "v(xtx.ab)": 0.35 - 0.3 * level})
-        return "", 4.0
+        write_wave(Path(folder) / f"{name}.txt", t, {"v(rxp)": 0.28 + 0.6 * v, "v(rxn)": 0.28 - 0.4 * v,
+                                                     "v(xtx.a)": 0.35 + 0.3 * level, "v(xtx.ab)": 0.35 - 0.3 * level})
+        solved.append(spacing)
+        return "", float(spacing)
 
+    solved = []
     monkeypatch.setattr(pulses.spice, "run", run)
-    return nominal
+    return solved
 
 
 @pytest.mark.parametrize("latency", [0.31e-9, 0.52e-9])
 def test_transient_takes_the_rise_of_the_a_input_and_measures_there(monkeypatch, tmp_path, latency):
-    transient_run(monkeypatch, latency)
+    solved = transient_run(monkeypatch, latency)
     found = pulses.transient(ENV, tmp_path)
     assert found["latency_s"] == pytest.approx(latency, abs=0.1e-12)
     for name, peak in (("a", 0.06), ("b_low", 0.12), ("b_high", 0.11), ("x", 0.003), ("a_outer", 0.17)):
@@ -244,7 +249,39 @@ def test_transient_takes_the_rise_of_the_a_input_and_measures_there(monkeypatch,
         # each pulse peaks 180 ps after its launch, one UI into its window
         assert pulses.STEP * int(np.argmax(found[name])) == pytest.approx(pulses.BEFORE + 180e-12, abs=1e-12), name
     assert found["levels_v"] == pytest.approx({"+3": 0.18, "+1": 0.06, "-1": -0.06}, abs=1e-9)
-    assert found["cpu_s"] == 4.0
+    # the short deck serves clean pulses alone
+    assert solved == [24] and found["spacing_ui"] == 24 and found["cpu_s"] == 24.0
+
+
+# A tail of 1 mV at 300 ps decaying with 1 ns needs 26 UI (see above), more than the short deck's reach of 18.
+def test_transient_solves_the_long_deck_where_a_window_outruns_the_short_one(monkeypatch, tmp_path):
+    solved = transient_run(monkeypatch, 0.31e-9, tails={24: {"b_low": (-1e-3, 1e-9)}, 70: {"b_low": (-1e-3, 1e-9)}})
+    found = pulses.transient(ENV, tmp_path)
+    assert solved == [24, 70]
+    assert found["spacing_ui"] == 70 and found["window_ui"] == 26 and found["remaining_pulse"] == "b_low"
+    assert found["cpu_s"] == 94.0
+
+
+def test_transient_whose_tail_outruns_the_long_deck_fails(monkeypatch, tmp_path):
+    # the halved x pulse's 0.3 mV decaying with 5 ns leaves 2.6 mV at 64 UI (see above)
+    solved = transient_run(monkeypatch, 0.31e-9, tails={24: {"x": (0.6e-3, 5e-9)}, 70: {"x": (0.6e-3, 5e-9)}})
+    with pytest.raises(pulses.PulseError, match=r"estimated x 2\.6 mV left 64 UI.*decks 24, 70 UI apart, 94 CPU s"):
+        pulses.transient(ENV, tmp_path)
+    assert solved == [24, 70]
+
+
+def test_transient_of_a_drifting_line_serves_the_short_deck(monkeypatch, tmp_path):
+    # 0.3 mV a ns is 2.7 mV across a window of 18 UI, which reads as a tail that does not decay unless removed
+    transient_run(monkeypatch, 0.31e-9, drift=0.3e6)
+    found = pulses.transient(ENV, tmp_path)
+    assert found["spacing_ui"] == 24 and found["window_ui"] == pulses.SHORTEST
+    assert found["remaining_v"] < 1e-6
+
+
+def test_transient_without_its_wave_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(pulses.spice, "run", lambda text, folder, name: ("", 1.0))
+    with pytest.raises(measure.MeasureError):
+        pulses.transient(ENV, tmp_path)
 
 
 def test_transient_whose_a_input_rises_too_late_fails(monkeypatch, tmp_path):
@@ -334,45 +371,70 @@ def test_latency_is_the_first_rise_after_the_slot_between_samples():
 
 # the pulse deck's slots
 
-def driver_bits(deck, start):
+def driver_bits(deck, start, spacing):
     """Bits A and B of each slot as the deck's flip-flop inputs hold them in the middle of each word. The
     flip-flops' outputs are inverted, so each input carries the bit's complement."""
     sources = {line.split()[0]: line for line in deck if line.startswith(("VA", "VB"))}
+    count = pulses.slots(spacing)["x"]
     found = {}
     for bit in "AB":
-        slots = np.zeros(pulses.AGGRESSOR_SLOT, dtype=int)
+        slots = np.zeros(count, dtype=int)
         for k in range(4):
             numbers = [float(x) for x in sources[f"V{bit}{k}"].split("PWL(")[1].rstrip(")").split()]
             times, values = numbers[0::2], numbers[1::2]
-            for n in range(k, pulses.AGGRESSOR_SLOT, 4):
+            for n in range(k, count, 4):
                 middle = start + (n // 4) * pulses.transmitter.WORD + pulses.transmitter.WORD / 2
                 slots[n] = 1 - int(np.interp(middle, times, values) > 0.35)
         found[bit] = slots
     return found["A"], found["B"]
 
 
-def test_deck_plays_each_pulse_alone_with_the_other_bit_settled():
-    deck = pulses.transient_deck(ENV, [Path("cells.sp")], "pulses.txt").splitlines()
-    a, b = driver_bits(deck, pulses.data_start())
-    assert np.flatnonzero(np.diff(a)).tolist() == [11, 12, 143, 341, 342]
-    assert np.flatnonzero(np.diff(b)).tolist() == [77, 78, 209, 210, 275]
+@pytest.mark.parametrize("spacing", [24, 70])
+def test_deck_plays_each_pulse_alone_with_the_other_bit_settled(spacing):
+    deck = pulses.transient_deck(ENV, [Path("cells.sp")], "pulses.txt", spacing).splitlines()
+    a, b = driver_bits(deck, pulses.data_start(), spacing)
+    s = spacing
+    assert np.flatnonzero(np.diff(a)).tolist() == [11, 12, 11 + 2 * s, 11 + 5 * s, 12 + 5 * s]
+    assert np.flatnonzero(np.diff(b)).tolist() == [11 + s, 12 + s, 11 + 3 * s, 12 + 3 * s, 11 + 4 * s]
     # A pulses at -1 and +3, B pulses at -1 and +1, steps to +1 and to +3
-    assert [a[12], b[12], a[78], b[78], a[210], b[210], a[342], b[342]] == [1, 0, 0, 1, 1, 1, 0, 1]
-    assert np.delete(a, 342)[144:].min() == 1 and b[276:].min() == 1
-    # every event is 66 slots after the one before it, so the other bit and the last pulse have settled
+    assert [a[12], b[12], a[12 + s], b[12 + s], a[12 + 3 * s], b[12 + 3 * s], a[12 + 5 * s], b[12 + 5 * s]] == [
+        1, 0, 0, 1, 1, 1, 0, 1]
+    assert np.delete(a, 12 + 5 * s)[12 + 2 * s:].min() == 1 and b[12 + 4 * s:].min() == 1
+    # every event is one spacing after the one before it
     events = sorted(set(np.flatnonzero(np.diff(a)) + 1) | set(np.flatnonzero(np.diff(b)) + 1))
     launches = [events[0]] + [k for prev, k in zip(events, events[1:]) if k - prev > 1]
-    assert np.diff(launches).tolist() == [66] * 5
+    assert np.diff(launches).tolist() == [s] * 5
 
 
-def test_deck_runs_the_longest_window_past_the_aggressor():
-    deck = pulses.transient_deck(ENV, [Path("cells.sp")], "pulses.txt").splitlines()
-    plan = pulses.schedule(pulses.data_start())
+@pytest.mark.parametrize("spacing, launches", [(24, [12, 36, 60, 84, 108, 132, 164]),
+                                               (70, [12, 82, 152, 222, 292, 362, 440])])
+def test_deck_launch_times_of_each_spacing(spacing, launches):
+    start = pulses.data_start()
+    plan = pulses.schedule(start, spacing=spacing)
+    names = [*pulses.ORDER, "x"]
+    assert [plan[name] for name in names] == pytest.approx([start + k * UI for k in launches], abs=1e-18)
+    deck = pulses.transient_deck(ENV, [Path("cells.sp")], "pulses.txt", spacing).splitlines()
     tran = [line for line in deck if line.startswith(".tran")][0].split()
-    assert float(tran[2]) == pytest.approx(plan["x"] + 64 * UI + pulses.OVERRUN, abs=1e-15)
-    # the outer pulse's longest window ends before the aggressor's base level at the largest latency
-    late = pulses.schedule(pulses.data_start(), pulses.LATENCY_LIMIT)
-    assert late["a_outer"] + 64 * UI < plan["x"] - pulses.BEFORE
+    assert float(tran[2]) == pytest.approx(start + (launches[-1] + spacing - 6) * UI + pulses.OVERRUN, abs=1e-15)
+    # the aggressor's pulse rises at its launch
+    times, positive, _ = pulses.aggressor_waves(plan["x"], 0.4 * 0.7)
+    source = [line for line in deck if line.startswith("Vagp")][0]
+    assert source == f"Vagp agp_s 0 {pulses.pwl(times, positive)}"
+    assert np.interp(plan["x"] + 15e-12, times, positive) > np.interp(plan["x"] - 15e-12, times, positive)
+
+
+@pytest.mark.parametrize("spacing", [24, 70])
+def test_deck_reach_ends_before_the_next_quiet_stretch(spacing):
+    deck = pulses.transient_deck(ENV, [Path("cells.sp")], "pulses.txt", spacing).splitlines()
+    plan = pulses.schedule(pulses.data_start(), spacing=spacing)
+    tran = [line for line in deck if line.startswith(".tran")][0].split()
+    assert float(tran[2]) == pytest.approx(plan["x"] + pulses.reach(spacing) * UI + pulses.OVERRUN, abs=1e-15)
+    # each window of the deck's reach ends where the next launch's quiet stretch starts, at the largest latency
+    late = pulses.schedule(pulses.data_start(), pulses.LATENCY_LIMIT, spacing)
+    for name, following in zip(pulses.ORDER, pulses.ORDER[1:]):
+        assert late[name] + pulses.reach(spacing) * UI == pytest.approx(late[following] - pulses.QUIET * UI, abs=1e-15)
+    assert late["a_outer"] + pulses.reach(spacing) * UI < plan["x"] - pulses.QUIET * UI
+    assert pulses.reach(pulses.SPACINGS[-1]) == pulses.LONGEST
 
 
 def test_a_tail_that_turns_after_it_looks_done_keeps_the_window_open():
@@ -388,3 +450,67 @@ def test_a_tail_that_turns_after_it_looks_done_keeps_the_window_open():
     # without the slow tail the window closes at the shortest
     length, left = pulses.window({"a": np.where(t >= 0, 2e-3 * 0.5 ** u, 0.0)}, step)
     assert length == pulses.SHORTEST and left["a"] == pytest.approx(2e-3 * 0.5 ** 8 / 0.5, rel=1e-3)
+
+
+# the baseline each pulse is taken from
+
+def test_baseline_is_the_line_through_the_quiet_stretch():
+    t = np.arange(0.0, 4e-9, 1e-12)
+    launch = 3e-9
+    # a ramp of -0.2 mV a ns through -60 mV at the launch, and a step well before the quiet stretch
+    v = -0.06 - 0.2e6 * (t - launch) + np.where(t < launch - (pulses.QUIET + 1) * UI, 0.05, 0.0)
+    base, slope = pulses.baseline(t, v, launch)
+    assert base == pytest.approx(-0.06, abs=1e-12)
+    assert slope == pytest.approx(-0.2e6, rel=1e-9)
+    with pytest.raises(pulses.PulseError, match="no waveform"):
+        pulses.baseline(t, v, 0.5e-9)
+
+
+@pytest.mark.parametrize("drift", [0.4e6, -0.4e6])
+def test_a_drifting_baseline_is_removed_exactly(drift):
+    plan = pulses.schedule(spacing=24)
+    t = np.arange(0.0, plan["stop"] + 1e-12, 1e-12)
+    clean = pulses.responses(t, line(t, plan), plan, 24)
+    found = pulses.responses(t, line(t, plan) + drift * t, plan, 24)
+    assert found["window_ui"] == clean["window_ui"] == pulses.SHORTEST
+    for name in ("a", "b_low", "b_high", "x", "a_outer"):
+        assert np.max(np.abs(np.array(found[name]) - clean[name])) < 1e-12, name
+    # the levels are taken at each launch, where the drift has moved them
+    assert found["levels_v"]["-1"] - clean["levels_v"]["-1"] == pytest.approx(drift * plan["a"], abs=1e-12)
+    assert found["levels_v"]["+3"] - clean["levels_v"]["+3"] == pytest.approx(drift * plan["a_outer"], abs=1e-12)
+    assert clean["levels_v"] == pytest.approx({"+3": 0.18, "+1": 0.06, "-1": -0.06}, abs=1e-8)
+
+
+def test_a_real_slow_tail_on_a_drifting_line_still_fails():
+    plan = pulses.schedule()
+    t = np.arange(0.0, plan["stop"] + 1e-12, 1e-12)
+    v = line(t, plan, {"x": (0.6e-3, 5e-9)}) - 0.3e6 * t
+    with pytest.raises(pulses.OpenWindow, match=r"estimated x 2\.6 mV left 64 UI"):
+        pulses.responses(t, v, plan)
+
+
+def test_a_window_beyond_the_short_deck_s_reach_stays_open():
+    plan = pulses.schedule(spacing=24)
+    t = np.arange(0.0, plan["stop"] + 1e-12, 1e-12)
+    # the tail that needs 26 UI (see above) is not done by the short deck's 18
+    with pytest.raises(pulses.OpenWindow, match="left 18 UI"):
+        pulses.responses(t, line(t, plan, {"b_low": (-1e-3, 1e-9)}), plan, 24)
+
+
+def stepped(values, per=125):
+    """A tail that holds each value for one UI of per points, and its last value on the closing point."""
+    return np.append(np.repeat(values, per), values[-1])
+
+
+def test_remaining_of_a_tail_bending_to_a_zero_crossing_keeps_its_slowest_decay():
+    # decays of 0.5, 0.25 and 0.125 a UI: the slowest, 0.5, carries the last 12.5 uV on to 12.5 uV more, where a
+    # fit through all four would have called it 2.6 uV
+    wave = stepped(1e-3 * np.array([0.8, 0.4, 0.1, 0.0125]))
+    assert pulses.remaining(wave, 1e-12) == pytest.approx(12.5e-6, rel=1e-9)
+    assert pulses.remaining(-wave, 1e-12) == pytest.approx(12.5e-6, rel=1e-9)
+
+
+def test_remaining_of_a_tail_that_crossed_zero_and_grows_has_no_bound():
+    # the tail crossed zero in the third UI and grows again by a factor of 3
+    wave = stepped(1e-3 * np.array([0.4, 0.05, -0.02, -0.06]))
+    assert pulses.remaining(wave, 1e-12) == math.inf
