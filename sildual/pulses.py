@@ -364,13 +364,14 @@ def level(t, v, start, stop):
 
 
 def baseline(t, v, launch):
-    """Level at the launch and slope of the straight line fitted to the QUIET UI before it."""
+    """Level at the launch and slope of the straight line fitted to the QUIET UI before it. The fitted line
+    passes through the stretch's mean level at its middle."""
     start = launch - QUIET * UI
     if t.size < 3 or start < t[0] or launch > t[-1]:
         raise PulseError(f"no waveform between {start:.4g} and {launch:.4g} s")
-    grid = np.linspace(start, launch, 8 * QUIET + 1)
-    slope, base = np.polyfit((grid - launch) / UI, np.interp(grid, t, v), 1)
-    return float(base), float(slope / UI)
+    grid = np.linspace(start, launch, 64)
+    slope = np.polyfit((grid - launch) / UI, np.interp(grid, t, v), 1)[0] / UI
+    return level(t, v, start, launch) + float(slope) * QUIET * UI / 2, float(slope)
 
 
 def envelope(wave, per, count):
