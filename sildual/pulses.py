@@ -19,9 +19,8 @@ SHORTEST = 8
 LONGEST = 64
 TAIL_FIT = 4
 TAIL_LIMIT = 0.5e-3
-# Under the simulator's resolution a tail's decay cannot be told from its noise, so such a tail is also bounded
-# as held for LONGEST more UI, and the smaller bound is kept.
-RESOLUTION = 2e-6
+# A tail that no longer decays over its last TAIL_FIT UI is the drift that the baseline line leaves, and it is
+# taken as held at its largest envelope there for LONGEST more UI, so only a residue of a few uV passes.
 # The line still drifts slowly after the transient operating point and after each step of the other bit, so each
 # pulse is taken less the straight line fitted to the QUIET UI before its launch. A drift that bends within the
 # window is left in and reads as a tail, which keeps the window open rather than cutting it early.
@@ -387,8 +386,7 @@ def envelope(wave, per, count):
 def remaining(wave, step, fit=TAIL_FIT):
     """Estimated sum, over one sample a UI at any phase, of what is left of a pulse past the end of its wave: the
     envelope e of its last UI carried on at r, the slowest of the UI-to-UI decays of its last fit UI, as
-    e r / (1 - r). A tail that does not decay has no bound, unless it lies within RESOLUTION, where it is
-    bounded as held at e for LONGEST more UI if that is less."""
+    e r / (1 - r). A tail that does not decay is held at the largest envelope of those UI for LONGEST more UI."""
     if not np.all(np.isfinite(np.asarray(wave, dtype=float))):
         raise PulseError("a pulse holds values that are not finite")
     e = envelope(wave, int(round(UI / step)), fit)
@@ -398,8 +396,9 @@ def remaining(wave, step, fit=TAIL_FIT):
     # A tail that bends towards a zero crossing decays ever faster before it turns, so its slowest decay is kept
     # and not a fit through all of them.
     ratio = math.inf if np.any(e[:-1] == 0) else float(np.max(e[1:] / e[:-1]))
-    decayed = math.inf if ratio >= 1 else float(e[-1] * ratio / (1 - ratio))
-    return min(decayed, float(e[-1] * LONGEST)) if e.max() <= RESOLUTION else decayed
+    if ratio >= 1:
+        return float(e.max() * LONGEST)
+    return float(e[-1] * ratio / (1 - ratio))
 
 
 class OpenWindow(PulseError):

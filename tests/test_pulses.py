@@ -148,18 +148,22 @@ def test_remaining_of_a_ringing_tail_follows_its_envelope():
     assert pulses.remaining(wave, 1e-12) == pytest.approx(1e-3 * 0.5 ** 20 / (1 - 0.5), rel=1e-3)
 
 
-def test_remaining_without_decay_has_no_bound():
-    assert pulses.remaining(np.full(3000, 1e-3), 1e-12) == math.inf
-    assert pulses.remaining(exponential(1.1), 1e-12) == math.inf
+def test_remaining_without_decay_is_held_for_the_longest_window():
+    assert pulses.remaining(np.full(3000, 1e-3), 1e-12) == pytest.approx(1e-3 * pulses.LONGEST, rel=1e-9)
+    # growing by 1.1 a UI: its largest envelope of the last 4 UI, at the end, held
+    assert pulses.remaining(exponential(1.1), 1e-12) == pytest.approx(1e-3 * 1.1 ** 20 * pulses.LONGEST, rel=1e-6)
     assert pulses.remaining(np.zeros(3000), 1e-12) == 0.0
 
 
-def test_remaining_within_the_resolution_is_held_for_the_longest_window():
-    flat = np.full(3000, 1e-6)
-    assert pulses.remaining(flat, 1e-12) == pytest.approx(1e-6 * pulses.LONGEST, rel=1e-9)
-    # a decay under the resolution keeps its own sum where that is less
+def test_remaining_of_a_small_residue_passes_and_a_larger_one_does_not():
+    residue = np.full(3000, 5e-6)
+    assert pulses.remaining(residue, 1e-12) == pytest.approx(5e-6 * pulses.LONGEST, rel=1e-9)
+    assert pulses.remaining(residue, 1e-12) < pulses.TAIL_LIMIT < pulses.remaining(2 * residue, 1e-12)
+    # a tail that still decays, however slowly, is carried on at its decay
     assert pulses.remaining(exponential(0.5, height=1.5e-6, length=4), 1e-12) == pytest.approx(
         1.5e-6 * 0.5 ** 4 / 0.5, rel=1e-6)
+    assert pulses.remaining(exponential(0.99, height=5e-6), 1e-12) == pytest.approx(
+        5e-6 * 0.99 ** 20 / 0.01, rel=1e-6)
 
 
 @pytest.mark.parametrize("wave", [np.full(400, 1e-3), np.where(np.arange(3000) == 2000, np.nan, 1e-3)])
@@ -510,7 +514,8 @@ def test_remaining_of_a_tail_bending_to_a_zero_crossing_keeps_its_slowest_decay(
     assert pulses.remaining(-wave, 1e-12) == pytest.approx(12.5e-6, rel=1e-9)
 
 
-def test_remaining_of_a_tail_that_crossed_zero_and_grows_has_no_bound():
-    # the tail crossed zero in the third UI and grows again by a factor of 3
+def test_remaining_of_a_tail_that_crossed_zero_and_grows_is_held_at_its_largest():
+    # the tail crossed zero in the third UI and grows again by a factor of 3, so its largest envelope of the last
+    # 4 UI, the first, is held
     wave = stepped(1e-3 * np.array([0.4, 0.05, -0.02, -0.06]))
-    assert pulses.remaining(wave, 1e-12) == math.inf
+    assert pulses.remaining(wave, 1e-12) == pytest.approx(0.4e-3 * pulses.LONGEST, rel=1e-9)

@@ -177,7 +177,7 @@ The transistor lane runs as two decks side by side, each from its own 24 ns tran
 
 From the model bench (`python3 -m sildual.modelbench`): pulse responses of the transistor transmitter (clocks, flip-flops, serialiser and driver, run as in the lane) through pads, channel and termination to the comparator inputs, with the aggressor's pulse, comparator noise from `.noise` and clock jitter from the clock receiver's `.noise`, the comparators of eight pairs (seeds 1 to 8) characterised at the corner, and the RTL of eight pairs trained on the model in Icarus. The margin at 1e-12 is an estimate that assumes the model bench's noise and jitter and proves no error rate. The bench also takes the decision eye, the eye as the latches see it: each decision's worst patterns from above and below, at the kept sampling instant of the pair with the smallest magnitude margin, are played from 50 Ω a side into pads, termination and a comparator of that decision without mismatch (ladder at the trained code, trim at zero), whose latch is clocked every two UI with its last edge at the instant plus its preamp's delay, and the preamp's output at that edge over its gain refers each pattern back to the pads (sildual/decision.py, one deck of about 11 CPU s). The margins at 1e-12 take on each side of each eye the worse of the line and the latch, the latch's loss at that instant standing for every pair's, and the bench prints both eyes (line_sign_eye_mv, decision_sign_eye_mv and those of D1 and D2) and what each latch decided on its pattern at its untrimmed threshold. The noise, jitter, worst-case eyes and sign margin that the bench prints stand in the generated tables above.
 
-The pulse deck plays an A pulse and a B pulse at −1, a step of A to +1, a B pulse at +1, a step of B to +3, an A pulse down to −3 and back, and last the aggressor's pulse, each launch a fixed spacing after the event before it. Each pulse is taken less the straight line fitted to the 6 UI before its launch, because the line still drifts slowly after the transient operating point and after each step, and its level at the launch is that line's value there. A deck with a spacing of S UI serves windows of up to S − 6 UI, so that each window and the quiet stretch after it hold one event alone. A step settles as what is left of its own bit's pulse, so the windows also bound the settling of the other bit before each launch. The bench first solves a deck 24 UI apart, whose windows reach 18 UI, and only where a window does not close within that reach a second deck 70 UI apart, whose windows reach 64 UI. Each window runs from 1 UI before its launch until the estimated sum of what is left of every pulse, at one sample a UI and any phase, is under 0.5 mV. Up to the deck's reach that sum is the measured envelope of each UI, and past it the envelope of the last UI carried on at the slowest of the UI-to-UI decays of the last 4 UI, so that a tail which bends towards a zero crossing is not cut early. A tail whose envelope grows has no bound, and one that lies within 2 µV, the simulator's resolution, is held for 64 more UI where that bounds it better. A pulse that is not there 64 UI after its launch fails the bench. The bench prints the spacing of the deck that served (pulse_spacing_ui), the window (pulse_window_ui), the largest estimated remainder (pulse_remaining_mv), what is left where the window ends (pulse_tail_mv), and the peak instants of the inner and outer A pulses from their launch (pulse_peak_inner_ui, pulse_peak_outer_ui and pulse_peak_difference_ui).
+The pulse deck plays an A pulse and a B pulse at −1, a step of A to +1, a B pulse at +1, a step of B to +3, an A pulse down to −3 and back, and last the aggressor's pulse, each launch a fixed spacing after the event before it. Each pulse is taken less the straight line fitted to the 6 UI before its launch, because the line still drifts slowly after the transient operating point and after each step, and its level at the launch is that line's value there. A deck with a spacing of S UI serves windows of up to S − 6 UI, so that each window and the quiet stretch after it hold one event alone. A step settles as what is left of its own bit's pulse, so the windows also bound the settling of the other bit before each launch. The bench first solves a deck 24 UI apart, whose windows reach 18 UI, and only where a window does not close within that reach a second deck 70 UI apart, whose windows reach 64 UI. Each window runs from 1 UI before its launch until the estimated sum of what is left of every pulse, at one sample a UI and any phase, is under 0.5 mV. Up to the deck's reach that sum is the measured envelope of each UI, and past it the envelope of the last UI carried on at the slowest of the UI-to-UI decays of the last 4 UI, so that a tail which bends towards a zero crossing is not cut early. A tail that no longer decays over its last 4 UI is the drift that the baseline line leaves, and it is taken as held at its largest envelope there for 64 more UI, so only a residue of a few µV passes. A pulse that is not there 64 UI after its launch fails the bench. The bench prints the spacing of the deck that served (pulse_spacing_ui), the window (pulse_window_ui), the largest estimated remainder (pulse_remaining_mv), what is left where the window ends (pulse_tail_mv), and the peak instants of the inner and outer A pulses from their launch (pulse_peak_inner_ui, pulse_peak_outer_ui and pulse_peak_difference_ui).
 
 For the comparator that sets mag_margin_1e12_mv the bench prints a loss table on the side of the eye that sets its half eye. A symbol's settled level is the dc level with every cursor of a run of that symbol, and the settled half-level (settled_half_mv) is half the distance between the settled levels of the two symbols nearest the threshold. The losses are the main cursor's shortfall from the settled level (loss_main_mv), the worst pre-cursors and post-cursors (loss_pre_mv, loss_post_mv), the aggressor's crosstalk (loss_crosstalk_mv), the threshold's distance from the middle of the settled levels, with the offset after trim and the trained centring in it (loss_offset_mv), what the latch loses against the line (loss_latch_mv), and 7.03 times the total sigma of noise and jitter (loss_noise_mv). The settled half-level less the losses is the margin.
 
