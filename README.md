@@ -300,7 +300,7 @@ The clean-clone CI run of commit 591be90 (8 cores, `signoff run -j 12`, started 
 
 The lane's two transistor decks cost 2,114, 1,999 and 2,194 CPU s of ngspice time at typical, slow and fast for 336 bits, against 2,556, 2,406 and 2,609 in the run of commit 4401a13, which shared the machine with a make wireloads call. The driver bench runs 3.3 ns longer for the clock pattern (about 20 CPU s a corner), and the logic bench runs 46 cases in place of 33. A 2-core machine would need about 220 minutes for the whole run (lane-cost in `signoff/pending`).
 
-The model and lane benches solve their decks side by side, at most three ngspice runs at once a bench (the pulse deck, the noise deck, the comparators' latch search and the states of the eight pairs, and the phase trim's deck). Only the clock deck waits, for the pulses, and the decision deck, for the training's sampling instants. A bench that finds a deck being solved by another bench of the run waits for it without holding one of its three places, so that it solves the decks nobody has taken meanwhile, and the mismatch bench solves its pairs' states side by side in the same way. The pulse deck (about 400 CPU s at typical) sets the length of the preparation. The decision deck follows the training and cost 10.8, 11.4 and 11.8 CPU s at typical, slow and fast in the model bench runs of commit 2341de1.
+The model and lane benches solve their decks side by side, at most three ngspice runs at once a bench (the pulse deck, the noise deck, the comparators' latch search and the states of the eight pairs, and the phase trim's deck). Only the clock deck waits, for the pulses, and the decision deck, for the training's sampling instants. A bench that finds a deck being solved by another bench of the run waits for it without holding one of its three places, so that it solves the decks nobody has taken meanwhile, and the mismatch bench solves its pairs' states side by side in the same way. The pulse decks set the length of the preparation. The short deck of commit ad0f4d9 took 865 CPU s at typical, and the long deck, where it is needed, plays 504 UI after the data start against the short deck's 182. The decision deck follows the training and cost 10.8, 11.4 and 11.8 CPU s at typical, slow and fast in the model bench runs of commit 2341de1.
 
 | Run alone with `signoff sim` on the shared machine, commits 5f5860c and b33b0ea | Wall time (s) | CPU time (s) |
 |---|---|---|
