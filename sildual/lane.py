@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from sildual import dies, measure, model, modelbench, offsets, spice, train
-from sildual.transmitter import CSHUNT, DATA_START, OPTRAN, RELEASE, UI, WORD, first_ck2_rise, sources
+from sildual.transmitter import CSHUNT, DATA_START, OPTRAN, RELEASE, UI, WORD, first_ck2_rise, pwl, sources
 
 ROOT = Path(__file__).resolve().parent.parent
 AGGRESSOR_SEED = 0x35
@@ -31,14 +31,6 @@ def corner_from_env():
     if missing:
         raise measure.MeasureError(f"lane: {', '.join(missing)} not set; run it through signoff")
     return {name: os.environ[name] for name in need} | {"corner": os.environ.get("SIGNOFF_CORNER", "?")}
-
-
-def pwl(times, values):
-    """A B-source expression through the points. A PWL source would make every corner a breakpoint, after which
-    ngspice cuts the time step tenfold. The B-source's pwl goes on along its last segment, so a point at 1 s holds
-    the last level."""
-    pairs = ", ".join(f"{t:.6e},{v}" for t, v in zip(times, values))
-    return f"pwl(time, {pairs}, 1,{values[-1]})"
 
 
 def bits_wave(bits, start, period, edge, high, low=0.0):

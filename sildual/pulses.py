@@ -126,7 +126,7 @@ def switching_points(start_high, toggles, edge, high, low=0.0):
 
 
 def switching(start_high, toggles, edge, high, low=0.0):
-    return pwl(*switching_points(start_high, toggles, edge, high, low))
+    return transmitter.pwl(*switching_points(start_high, toggles, edge, high, low))
 
 
 def aggressor_waves(middle, cm):
@@ -161,14 +161,15 @@ def transient_deck(env, files, save, spacing=SPACINGS[-1]):
         for k in range(4):
             word_bits = 1 - stream[k::4]
             toggles = [start + n * transmitter.WORD for n in range(1, word_bits.size) if word_bits[n] != word_bits[n - 1]]
-            lines.append(f"V{bit}{k} d{bit}{k}_i 0 {switching(bool(word_bits[0]), toggles, 15e-12, vdd)}")
+            lines.append(f"B{bit}{k} d{bit}{k}_i 0 V={switching(bool(word_bits[0]), toggles, 15e-12, vdd)}")
             lines.append(f"Xff{bit}{k} 0 vdd_io ck2tx d{bit}{k}_i d{bit}{k} DFFHQNx1_ASAP7_75t_R")
     lines.append("Xtx vdd_tx 0 ckI ckIb ckQ ckQb iref_tx rstb vdd_tx dA0 dA1 dA2 dA3 dB0 dB1 dB2 dB3 "
                  "txp txn txcp txcn ck2tx ck2txb tx")
 
     # package with the aggressor pair driven at the outer swing from the bench
+    # B-sources, as in the lane: at slow a PWL corner at a data edge stopped the run (time step too small)
     times, positive, negative = aggressor_waves(plan["x"], cm)
-    lines += [f"Vagp agp_s 0 {pwl(times, positive)}", f"Vagn agn_s 0 {pwl(times, negative)}",
+    lines += [f"Bagp agp_s 0 V={transmitter.pwl(times, positive)}", f"Bagn agn_s 0 V={transmitter.pwl(times, negative)}",
               "Ragp agp_s agp 50", "Ragn agn_s agn 50",
               "Xagp1 agp 0 pad", "Xagn1 agn 0 pad",
               "Xch txp txn agp agn rxp rxn agfp agfn 0 channel",
@@ -385,8 +386,11 @@ def envelope(wave, per, count):
 
 def remaining(wave, step, fit=TAIL_FIT):
     """Estimated sum, over one sample a UI at any phase, of what is left of a pulse past the end of its wave: the
-    envelope e of its last UI carried on at r, the slowest of the UI-to-UI decays of its last fit UI, as
-    e r / (1 - r). A tail that does not decay is held at the largest envelope of those UI for LONGEST more UI."""
+    envelope e of its last UI carried on at r, the slowest decay a UI of its last fit UI, as e r / (1 - r). Each
+    decay is taken between envelopes two UI apart, as the square root of their ratio, so that a tail whose largest
+    point falls early in one UI and late in the next, a ringing near two UI or a wobble of a few microvolts on a
+    decaying tail, is not read as a tail that stopped decaying. A tail that does not decay over two UI is held at
+    the largest envelope of those UI for LONGEST more UI."""
     if not np.all(np.isfinite(np.asarray(wave, dtype=float))):
         raise PulseError("a pulse holds values that are not finite")
     e = envelope(wave, int(round(UI / step)), fit)
@@ -395,9 +399,10 @@ def remaining(wave, step, fit=TAIL_FIT):
 
     # A tail that bends towards a zero crossing decays ever faster before it turns, so its slowest decay is kept
     # and not a fit through all of them.
-    ratio = math.inf if np.any(e[:-1] == 0) else float(np.max(e[1:] / e[:-1]))
+    ratio = math.inf if np.any(e[:-2] == 0) else float(np.max(e[2:] / e[:-2]))
     if ratio >= 1:
         return float(e.max() * LONGEST)
+    ratio = math.sqrt(ratio)
     return float(e[-1] * ratio / (1 - ratio))
 
 

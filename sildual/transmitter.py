@@ -22,6 +22,14 @@ OPTRAN = "optran 0 0 0 3p 24n 0"
 CSHUNT = "1e-18"
 
 
+def pwl(times, values):
+    """A B-source expression through the points. A PWL source would make every corner a breakpoint, after which
+    ngspice cuts the time step tenfold. The B-source's pwl goes on along its last segment, so a point at 1 s holds
+    the last level."""
+    pairs = ", ".join(f"{t:.6e},{v}" for t, v in zip(times, values))
+    return f"pwl(time, {pairs}, 1,{values[-1]})"
+
+
 def first_ck2_rise():
     """The first candidate ck2 rise of the transmitter at or after the data start."""
     delay = CLOCK_RISE + TX_CLOCK_DELAY

@@ -148,6 +148,27 @@ def test_remaining_of_a_ringing_tail_follows_its_envelope():
     assert pulses.remaining(wave, 1e-12) == pytest.approx(1e-3 * 0.5 ** 20 / (1 - 0.5), rel=1e-3)
 
 
+def per_ui(envelopes, step=1e-12):
+    """A wave whose largest magnitude in each UI is the given envelope, reached at alternate ends of the UI."""
+    per = int(round(UI / step))
+    wave = np.zeros(len(envelopes) * per + 1)
+    for k, value in enumerate(envelopes):
+        wave[k * per + (per // 4 if k % 2 else 3 * per // 4)] = value
+    return wave
+
+
+def test_remaining_of_a_wobbling_tail_takes_its_decay_over_two_ui():
+    # the fast corner's outer pulse from 15 UI: 15.4, 7.8, 10.0, 6.5 uV; over two UI it falls by 0.649 and 0.833,
+    # so r = sqrt(0.833) = 0.9129 and 6.5 uV r / (1 - r) = 68.1 uV, where a UI-to-UI rise would hold 15.4 uV 64 UI
+    wave = per_ui([20e-6, 18e-6, 15.4e-6, 7.8e-6, 10.0e-6, 6.5e-6])
+    r = math.sqrt(6.5 / 7.8)
+    assert pulses.remaining(wave, 1e-12) == pytest.approx(6.5e-6 * r / (1 - r), rel=1e-9)
+    assert pulses.remaining(wave, 1e-12) == pytest.approx(68.1e-6, abs=0.1e-6)
+    # no fall over two UI: held
+    assert pulses.remaining(per_ui([9e-6, 9e-6, 7e-6, 8e-6, 7e-6, 8e-6]), 1e-12) == pytest.approx(
+        8e-6 * pulses.LONGEST, rel=1e-9)
+
+
 def test_remaining_without_decay_is_held_for_the_longest_window():
     assert pulses.remaining(np.full(3000, 1e-3), 1e-12) == pytest.approx(1e-3 * pulses.LONGEST, rel=1e-9)
     # growing by 1.1 a UI: its largest envelope of the last 4 UI, at the end, held
@@ -310,8 +331,8 @@ def test_aggressor_swings_one_ui_at_the_outer_level():
 def test_deck_drives_the_aggressor_and_rests_the_clock_s():
     deck = pulses.transient_deck(ENV, [Path("cells.sp")], "pulses.txt").splitlines()
     times, positive, negative = pulses.aggressor_waves(pulses.schedule(pulses.data_start())["x"], 0.4 * 0.7)
-    assert f"Vagp agp_s 0 {pulses.pwl(times, positive)}" in deck
-    assert f"Vagn agn_s 0 {pulses.pwl(times, negative)}" in deck
+    assert f"Bagp agp_s 0 V={pulses.transmitter.pwl(times, positive)}" in deck
+    assert f"Bagn agn_s 0 V={pulses.transmitter.pwl(times, negative)}" in deck
     assert "Vacp acp 0 0.1" in deck and "Vacn acn 0 0.46" in deck
 
 
@@ -378,13 +399,13 @@ def test_latency_is_the_first_rise_after_the_slot_between_samples():
 def driver_bits(deck, start, spacing):
     """Bits A and B of each slot as the deck's flip-flop inputs hold them in the middle of each word. The
     flip-flops' outputs are inverted, so each input carries the bit's complement."""
-    sources = {line.split()[0]: line for line in deck if line.startswith(("VA", "VB"))}
+    sources = {line.split()[0]: line for line in deck if line.startswith(("BA", "BB"))}
     count = pulses.slots(spacing)["x"]
     found = {}
     for bit in "AB":
         slots = np.zeros(count, dtype=int)
         for k in range(4):
-            numbers = [float(x) for x in sources[f"V{bit}{k}"].split("PWL(")[1].rstrip(")").split()]
+            numbers = [float(x) for x in sources[f"B{bit}{k}"].split("pwl(time,")[1].rstrip(")").replace(",", " ").split()]
             times, values = numbers[0::2], numbers[1::2]
             for n in range(k, count, 4):
                 middle = start + (n // 4) * pulses.transmitter.WORD + pulses.transmitter.WORD / 2
@@ -422,8 +443,8 @@ def test_deck_launch_times_of_each_spacing(spacing, launches):
     assert float(tran[2]) == pytest.approx(start + (launches[-1] + spacing - 6) * UI + pulses.OVERRUN, abs=1e-15)
     # the aggressor's pulse rises at its launch
     times, positive, _ = pulses.aggressor_waves(plan["x"], 0.4 * 0.7)
-    source = [line for line in deck if line.startswith("Vagp")][0]
-    assert source == f"Vagp agp_s 0 {pulses.pwl(times, positive)}"
+    source = [line for line in deck if line.startswith("Bagp")][0]
+    assert source == f"Bagp agp_s 0 V={pulses.transmitter.pwl(times, positive)}"
     assert np.interp(plan["x"] + 15e-12, times, positive) > np.interp(plan["x"] - 15e-12, times, positive)
 
 
@@ -507,11 +528,13 @@ def stepped(values, per=125):
 
 
 def test_remaining_of_a_tail_bending_to_a_zero_crossing_keeps_its_slowest_decay():
-    # decays of 0.5, 0.25 and 0.125 a UI: the slowest, 0.5, carries the last 12.5 uV on to 12.5 uV more, where a
-    # fit through all four would have called it 2.6 uV
+    # decays of 0.125 and 0.03125 over two UI: the slowest, r = sqrt(0.125) = 0.3536 a UI, carries the last
+    # 12.5 uV on to 6.84 uV more, where a fit through all four would have called it 2.6 uV
     wave = stepped(1e-3 * np.array([0.8, 0.4, 0.1, 0.0125]))
-    assert pulses.remaining(wave, 1e-12) == pytest.approx(12.5e-6, rel=1e-9)
-    assert pulses.remaining(-wave, 1e-12) == pytest.approx(12.5e-6, rel=1e-9)
+    r = math.sqrt(0.125)
+    assert pulses.remaining(wave, 1e-12) == pytest.approx(12.5e-6 * r / (1 - r), rel=1e-9)
+    assert pulses.remaining(wave, 1e-12) == pytest.approx(6.84e-6, abs=0.01e-6)
+    assert pulses.remaining(-wave, 1e-12) == pytest.approx(12.5e-6 * r / (1 - r), rel=1e-9)
 
 
 def test_remaining_of_a_tail_that_crossed_zero_and_grows_is_held_at_its_largest():
@@ -519,3 +542,9 @@ def test_remaining_of_a_tail_that_crossed_zero_and_grows_is_held_at_its_largest(
     # 4 UI, the first, is held
     wave = stepped(1e-3 * np.array([0.4, 0.05, -0.02, -0.06]))
     assert pulses.remaining(wave, 1e-12) == pytest.approx(0.4e-3 * pulses.LONGEST, rel=1e-9)
+
+
+def test_deck_sets_no_breakpoints_but_the_reset_s():
+    deck = pulses.transient_deck(ENV, [Path("cells.sp")], "pulses.txt").splitlines()
+    assert [line.split()[0] for line in deck if "PWL(" in line] == ["Vrst"]
+    assert sum(line.startswith(("BA", "BB")) and " V=pwl(time, " in line for line in deck) == 8
