@@ -77,6 +77,10 @@ Xl1 vddrx 0 rxp rxn vcm vcm 0 vcm ol1p ol1n ib6 0 0 0 0 0 0 0 preamp
 * At the slow cold crossing gmin and source stepping failed as well until the
 * bridge and bias nodes were set too.
 .nodeset v(xdut.top)=0.33 v(xdut.bot)=0.22 v(xdut.vn)=0.32 v(xdut.cm)=0.27 v(ibdrv)=0.36 v(xdut.vpc)=0.22 v(xdut.vg1)=0.36
+* At fast, with a 14- or 20-fin pull-down in the top switches' predrivers,
+* they failed again until the source, cascode-bias and common-mode loop nodes
+* were set as well.
+.nodeset v(xdut.s0)=0.6 v(xdut.ibs)=0.6 v(xdut.tail)=0.55 v(xdut.vo)=0.42 v(xdut.dm)=0.33 v(xdut.vnb)=0.34
 .tran 1p 39n 0 2p
 
 .control

@@ -80,14 +80,15 @@ Rbn cm padn {50*rscale}
 Ccm cm vss {1p*cscale} $ centre node decoupling
 
 * switch predrivers
-* The top switches turn on faster than they turn off. At the inner level the
-* top node sits 0.1 V lower, so the switches pass their threshold later on the
-* way on and earlier on the way off, and the overlap keeps the top node from
-* pumping up and sending a wrong-way step ahead of the flip.
+* The top switches turn on a little faster than they turn off. With a 7-fin
+* pull-down the overlap held the top node down through a flip in which B turns
+* on, so the step came late against the sum of the A and B pulses and the lane
+* fell 22.8 % below the model at slow. With 20 fins the sign eye grew past
+* the reach of the sampling-phase trim and the phase search flagged.
 Xenb vdd vss en enb driver_inv fp=2 fn=2 $ static
-Xntp vdd vss ab en xtp driver_nand2 fp=14 fn=7 $ slow fall, make before break
+Xntp vdd vss ab en xtp driver_nand2 fp=14 fn=11 $ overlap between the two
 Xitp vdd vss xtp gtp driver_inv fp=80 fn=160 $ fast fall, 150 fF switch gate
-Xntn vdd vss a en xtn driver_nand2 fp=14 fn=7 $ slow fall, make before break
+Xntn vdd vss a en xtn driver_nand2 fp=14 fn=11 $ as xntp
 Xitn vdd vss xtn gtn driver_inv fp=80 fn=160 $ fast fall, 150 fF switch gate
 Xnbp vdd vss ab enb xbp driver_nor2 fp=14 fn=7 $ slow rise, make before break
 Xibp vdd vss xbp gbp driver_inv fp=80 fn=80 $ 74 fF switch gate
