@@ -44,7 +44,7 @@ signoff takes rscale and cscale in ``--at`` only for a deck that names them itse
 Results
 -------
 
-Each bench's figures at a crossing come from one run, ``signoff sim <crossing configuration> BENCH --corner CROSSING``, of the current design (schematic). The driver and refladder figures come from the reruns after the mends below, the preamp and comparator figures from their rerun after the trim DAC mend, and the others from the first sweep. Every row that the driver, clocks, clkdiv2, serialiser, refladder and comparator benches hold is met. The preamp's misses are listed under Not covered here. The driver's figures at slow_cold come from its bench after the step-cap mend below.
+Each bench's figures at a crossing come from one run, ``signoff sim <crossing configuration> BENCH --corner CROSSING``, of the current design (schematic). The driver figures come from ``make crossings BENCHES=driver`` on the back-terminated driver (attempt 3, the slow_cold run after its bench's dc starting values), the refladder figures from the rerun after the mend below, the preamp and comparator figures from their rerun after the trim DAC mend, and the others from the first sweep. Every row that the driver, clocks, clkdiv2, serialiser, refladder and comparator benches hold is met, except the driver's settling row (driver_settle_sum), which is missed at every crossing. The preamp's misses are listed under Not covered here.
 
 .. list-table::
    :header-rows: 1
@@ -57,34 +57,46 @@ Each bench's figures at a crossing come from one run, ``signoff sim <crossing co
      - fast_slow_passives
    * - driver
      - level ratio
-     - 0.339
-     - 0.347
-     - 0.357
-     - 0.331
+     - 0.344
+     - 0.325
+     - 0.350
+     - 0.307
    * - driver
      - outer level (mV)
-     - 148
-     - 204
-     - 193
-     - 155
+     - 141
+     - 222
+     - 202
+     - 162
    * - driver
      - inner level (mV)
-     - 50.2
-     - 70.6
-     - 69.1
-     - 51.6
+     - 48.6
+     - 72.2
+     - 70.7
+     - 49.7
    * - driver
-     - line common mode (V)
+     - centre node (V)
      - 0.268
      - 0.251
      - 0.265
      - 0.289
    * - driver
      - line with en low (mV)
-     - 0.007
-     - 0.008
-     - 0.009
-     - 0.005
+     - 0.002
+     - 0.002
+     - 0.003
+     - 0.002
+   * - driver
+     - outer level's error after a B step, summed from 2 to 64 UI (mV)
+     - 4.02
+     - 11.99
+     - 4.25
+     - 7.74
+   * - driver
+     - inner flip's pulse peak less the outer one's (UI)
+     - 0.040
+     - 0.288
+     - 0.272
+     - 0.040
    * - clocks
      - clkrep less clkbuf delay (ps)
      - +0.5
@@ -213,7 +225,7 @@ Two rows were missed in the first sweep. Both blocks were mended at the cause, a
      - 8.2e−5 mV
 
 Driver level ratio
-   Slow transistors with high resistance give the widest swing with the least headroom. The outer level put the top pad at 0.40 V, and the top switch took 49 mV of the 0.27 V left above it, so the I1 cascode left saturation and the sources lost about 8 % of their current at the outer level only. The top switches went from 640 to 1,280 fins and their predriver inverters from 24 to 48 fins, which keeps the gate edges. The ratio at the locked corners moved from 0.340, 0.354 and 0.340 to 0.338, 0.347 and 0.340 (typical, slow, fast).
+   Slow transistors with high resistance give the widest swing with the least headroom. The outer level put the top pad at 0.40 V, and the top switch took 49 mV of the 0.27 V left above it, so the I1 cascode left saturation and the sources lost about 8 % of their current at the outer level only. The top switches went from 640 to 1,280 fins and their predriver inverters from 24 to 48 fins, which keeps the gate edges. The ratio at the locked corners moved from 0.340, 0.354 and 0.340 to 0.338, 0.347 and 0.340 (typical, slow, fast). That mend was made on the current-source driver. The back-terminated driver that replaced it has no I1 cascode, and its ratio at slow_fast_passives is 0.350.
 
 Reference at code 0
    With every unit off, each idle source node rose to vdd and each idle sink node fell to ground, so the off switches held about 0.38 V and leaked some 0.2 µA into the ladder at 105 °C. Idle units now dump their current into vcm through an NMOS switch on the inverted code bit. The off switch then holds a few millivolts. Source and sink dumps cancel at vcm, and the ladder draws up to 19 µA more from vdd (9.7 µA at code 16).
@@ -230,7 +242,7 @@ The preamp, comparator and deserialiser benches were run later with the same scr
 
 No bench here can put the two dies on different supplies. The driver and clocks benches give each die its own source, but both take ``{vdd}``, and a deck's own default for a second supply parameter would override the value that signoff sets. The case of the transmitter at 0.735 V with the receiver at 0.665 V therefore stays with the preamp bench, which biases its inputs at the line common mode of a 0.735 V transmitter.
 
-The driver's line common mode sits at 0.377 vdd at fast_hot_low (0.251 V), against 0.393 to 0.398 vdd at the locked corners. At the outer level there, the feedback amplifier's output stands 77 mV from its balance point and the sense node 11 mV below the reference (operating point of the first sweep). No row holds the common mode, and the lower value leaves the receiver's input tails more headroom.
+The back-terminated driver's centre node sits at 0.378 vdd at fast_hot_low (0.251 V), against 0.394 to 0.403 vdd at the locked corners and the other crossings. No row holds the common mode, and the lower value leaves the receiver's input tails more headroom. Its outer level's error after a B step misses the project's 2 mV row (driver_settle_sum) at every crossing, and its inner flip's pulse peaks 0.29 and 0.27 UI after the outer one's at fast_hot_low and slow_fast_passives, against 0.04 UI at the other two (Design failures, "Back-terminated driver: model and lane apart", attempts 3 and 4).
 
 CPU time
 --------

@@ -340,7 +340,7 @@ Every local net carries an estimated wire load of 0.15 fF (scaled with the capac
      - 42.6
      - 43.1
 
-The driver's figure is its mean over the bench's 13 ns pattern, 5 ns at the outer levels and 8 ns at the inner ones. Its current on the clock pattern is in the Energy section. No bench measures the bias mirrors alone, and they are counted in the lane's energy.
+The driver's figure is its mean over four symbols of 2 ns of the driver bench's pattern, two at the inner levels and two at the outer ones. The clock pair's driver, a cell of its own, is in the Energy section. No bench measures the bias mirrors alone, and they are counted in the lane's energy.
 
 Register map
 ------------
@@ -668,7 +668,7 @@ The lane bench measures the energy of one data pair with its own clock pair on b
 
 In the product the eight data pairs share one clock pair, so the clock driver and its serialiser on the transmitter die and the clock preamp on the receiver die serve eight pairs. clkbuf, the phase trims, the dividers and clkrep stay with each pair, because each pair has its own sampling phase and its own latch load. The energy a bit of eight pairs is then E8 = E1 − (7/8) × Pclock / (16 Gb/s), where Pclock is the power of the three shared blocks at the corner's supply.
 
-The clock driver's current is measured. After its data pattern the driver bench runs the data driver's cell as the clock pair uses it, with en and B high and A a 4 GHz square wave, into the same pads, channel, termination and preamp loads. Its figure is the mean supply current over eight whole periods of A, from a rising edge after four periods of settling, so it takes in the predrivers' switching at 4 GHz that the data pattern leaves out. The bench drives A from kit inverters, with a 20 to 80 % rise of 5.4 ps at typical, where the lane drives it from the clock serialiser's output stage, sized for a 20 ps edge, so the current of the driver's input gates may differ a little. The figure includes the bench's bias block and its 20 µA reference, as the driver's current on the data pattern does.
+The clock driver's current is measured. The clock pair's driver is a cell of its own (circuits/clockdriver.sp), a current-source bridge at 1.8 mA without back-termination, and the driver bench runs it on a supply of its own with A a 4 GHz square wave from 16 ns, into pads and a far-end termination without a channel. Its figure is the mean supply current over eight whole periods of A, from a rising edge after four periods of settling, so it takes in the predrivers' switching at 4 GHz. The bench drives A from kit inverters, with a faster edge than the clock serialiser's output stage gives in the lane, so the current of the driver's input gates may differ a little. The figure includes the bench's bias block for that cell and its 20 µA reference.
 
 The clock serialiser and the clock preamp are still estimates. The clock serialiser is taken at the serialiser bench's current on PRBS7 data. On the clock pattern its capture latches and 4:2 stage hold still while its output stage switches every symbol, and no bench measures that. On PRBS7 it takes under 0.4 % of Pclock. The clock preamp is taken at the preamp bench's current with one latch load, which leaves out the larger load that eight pairs put on its output, a clkbuf a pair.
 
@@ -723,8 +723,8 @@ The design has the limitations below. Those still open stand in ``signoff/pendin
      - The analog tops and the lane bench carry one data pair with its own clock pair. The eight pairs sharing one clock pair exist in the logic and the model only, so the clock receiver's load of eight pairs and the energy of eight pairs are estimates. No bench shows that the eight clock dividers of a die leave reset in the same phase, or times the other pairs' deserialiser outputs against pair 0's ck2.
    * - Margin at 1e-12
      - The model's magnitude margin at 1e-12 (a stretch row, at least 15 mV) is 0.7, 13.4 and −11.1 mV at typical, slow and fast (model bench, signoff sim). Comparator noise and jitter take 13.3 to 14.9 mV of it at 7.03 sigma, and at fast the ISI and crosstalk of the driver without back-termination take 49.3 mV of the worst-case eye.
-   * - Driver without back-termination
-     - The driver is a current source behind its pads, so the far end's reflection against the line returns one round trip later as ISI. At fast the model's ISI and crosstalk take 49.3 mV of the magnitude eye. A back-terminated driver was built and measured but is not in the design. With the preamp of twenty times the first design's current its magnitude margin was 23.5, 21.5 and 8.1 mV at typical, slow and fast, but its lanes were 28.9 % and 22.6 % apart from the model at typical and slow against the 20 % of model_agreement (signoff sim runs, doc/failures.rst).
+   * - Driver settling after a B step
+     - The data driver is back-terminated, but its outer level's error after a B step, summed from 2 to 64 UI, is 4.04, 3.45 and 10.61 mV at typical, slow and fast (driver bench, signoff sim runs of commit 7d703eb) and 4.02 to 11.99 mV at the crossed corners, against the project's 2 mV (driver_settle_sum), most of it within two UI of the step. The model's pulses hold it, because each runs until its estimated remainder is under 0.5 mV. The inner level's A pulse peaks 0.20, 0.18 and 0.19 UI after the outer one's at typical, slow and fast (model bench, signoff sim runs of commit 7d703eb), against 0.05 UI wanted, so no one sampling instant serves both levels' peaks.
    * - Dies at opposite corners
      - With the transmitter's die and the receiver's at opposite corners (on the design before the phase search's larger steps) the transistor lanes made no error in 168 symbols, but training flagged every pair on the model, because the sign windows reach an end of the phase trim's sweep.
    * - Doubled wire loads

@@ -160,7 +160,7 @@ The third review, of the matched driver, the noise budget, the trim's span and t
      - Headroom was worked at the far-end swing. With the line's 47 Ω the low pad sits at about 0.145 V at fast at the outer level, where a sink that leaves saturation moves the untrimmed level ratio from 0.333 to 0.36.
      - Headroom worked at the near end; NMOS switch and sink sized for 4.44 mA in 0.145 V; the switches' drain capacitance in the pulse deck's transistor driver; the driver bench prints the outer level's droop.
      - driver bench at the three corners (level_ratio, droop_mv) and make crossings BENCHES=driver
-     - built and measured (commit 9de6f6d, mended in a second attempt whose commit was not kept), not in the design: level_ratio met at the three corners and three of the four crossings (0.3647 at slow_fast_passives against 0.36), droop 6.19, 4.04 and 1.19 mV at typical, slow and fast, and with the twentyfold preamp its lanes 28.9, 22.6 and 11.8 % apart from the model at typical, slow and fast (signoff sim; matched-driver in signoff/pending)
+     - built and in the design (attempt 3 of the back-terminated driver, with 1,580-fin bottom switches and no I1 cascode): level_ratio 0.3125 to 0.3423 at the three corners and 0.3072 to 0.3501 at the four crossings, and the lanes 19.25, 15.35 and 13.50 % apart from the model at typical, slow and fast (signoff sim runs of commit 7d703eb), with an 11-fin pull-down in the top switches' predrivers (attempt 6); the outer level's settling after a B step misses its own row (driver_settle_sum and matched-driver in signoff/pending)
    * - M2
      - high
      - A calibrated trim has only its range less its offset left on one side, so a stepped sign threshold runs out, and with the back-termination the levels follow the transmitter's resistors while Vref does not.
@@ -202,6 +202,49 @@ The third review, of the matched driver, the noise budget, the trim's span and t
      - Thresholds centred at the late instant stay there after the phase moves, and the margin falls from 15 to about 5.5 mV.
      - The reference search in two stages around the pass: the ladder move before it, the fine trims after it.
      - model's mag_margin row; lane sampling offset at every corner and with doubled wire loads
+     - not built yet
+
+The fourth review, of the driver's bias, the model's pulse windows and the logic around mission, gave five more cases. T4 is built with the back-terminated driver; the others belong to the logic and sampling-phase work that follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 20 12
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - T1
+     - high
+     - With the transmitter's logic in reset and en low the line sits at 0 V, where the sign comparator decides on offset, noise and crosstalk, so A looks active and a late transmitter is flagged; judging activity on B alone hangs a pair whose B never toggles.
+     - The transmitter drives a fixed symbol with en high while its logic is in reset; a line is quiet only while A and B are both constant.
+     - cocotb cases: transmitter logic released 2 µs and 30 µs after the forwarded clock starts; B stuck with A toggling
+     - not built yet
+   * - T2
+     - high
+     - A time-out of a quarter over the longest run gives word alignment about 38 ns from arming, shorter than a host's register write to the other die.
+     - Alignment's time-out counts from the first marker received; the quarter rule covers only the time-outs that the lane alone sets.
+     - cocotb case with the transmitter switched to mission 10 µs after arming
+     - not built yet
+   * - T3
+     - medium
+     - After a train write two polls in a row return the previous training's mission or fail, because the state crosses to clk_cfg about four cycles later.
+     - Each status bit crosses on its own, and a train or arm write sets a busy bit that masks the pair's status until the word-clock domain acknowledges it.
+     - cocotb case polling status on every clk_cfg cycle after a retrain write
+     - not built yet
+   * - T4
+     - high
+     - A point limit of 1 % at 2 UI passes a 1.5 mV error decaying over 1 ns, whose cursors sum to about 13 mV; an 8 UI pulse window drops such a tail, and a window grown until its tail is small runs to about 240 UI on a planted slow bias.
+     - The driver bench holds the outer level's error after a B step, summed from 2 to 64 UI, under 2 mV; each pulse runs until its estimated remainder is under 0.5 mV and fails the bench at 64 UI.
+     - driver bench at the three corners (row driver_settle_sum) and make crossings BENCHES=driver; model and lane benches' pulse window figures (pulse_window_ui, pulse_remaining_mv)
+     - built: the driver bench prints the outer level's error at 2, 4, 8, 24 and 64 UI after a B step and its sum, 4.04, 3.45 and 10.61 mV at typical, slow and fast and 4.02 to 11.99 mV at the crossings against 2 (driver_settle_sum in signoff/pending); the model and lane benches cut each pulse where its estimated remainder is under 0.5 mV and fail at 64 UI, and the short deck's windows closed within 8, 17 and 11 UI at typical, slow and fast with estimated remainders of 0.30, 0.50 and 0.42 mV (signoff sim runs of commit 7d703eb)
+   * - T5
+     - medium
+     - The clock monitor drops "present" after 16 clk_cfg cycles, so a 50 ns stop in mission is missed, and data_valid, a word-clock register, cannot fall while that clock is stopped.
+     - A stop longer than two clk_cfg cycles flags the pair and clears data_valid asynchronously, released on the word clock.
+     - cocotb cases: ck2 stopped 50 ns and 5 µs in mission
      - not built yet
 
 Building the logic added two cases of its own.

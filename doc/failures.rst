@@ -242,6 +242,67 @@ Back-terminated driver: model and lane apart (open)
 
    The last change lowered the sum at typical, fast, fast_hot_low and fast_slow_passives but raised it at slow and slow_fast_passives. At slow the larger source kick alone raised the sum from 2.89 to 3.99 mV. A larger source kick helps at typical and fast and hurts at slow and fast_hot_low, so a kick of one size does not follow the source gate's charge over supply and temperature. A reservoir on vn and a separate return for the sink gate both raised the sum at the three corners where they ran, and the cause was not traced. No change lowered the sum at every corner, so none was kept and the circuit is attempt 3's. The driver bench at fast (signoff sim) gave the same figures as attempt 3's run (settle_sum_mv 10.61). The common-mode loop's response to the centre node's dip, the centre node's share of 0.378 vdd at fast_hot_low and the flip peak skew at the two crossings at 0.665 V and 105 °C were not worked on.
 
+   Attempt 5 tried current steering on the same shorter deck: I1 always on, its source's gate on vg1 behind 100 fF and its sink's on vn, with B steering the source's current through a 2,000-fin pmos into the top node or a 1,000-fin nmos into the centre node, and the sink's through a 1,580-fin nmos from the bottom node or a 1,000-fin nmos from the centre node, without kick devices and with predrivers of 20 and 80 fins. The sum at typical was 18.03 mV (−7.44, +5.06 and −1.43 mV at 2, 3 and 4 UI) against 4.04 mV for attempt 3 on the same deck (−1.20, +0.52 and +0.86 mV). The steered drains swing about 0.15 V at each B edge, and without a kick their gate-drain capacitance would couple into vg1 and vn; the saved internal nodes could not be read back, so that cause is not confirmed. It was not run at the other corners and was not kept.
+
+   Attempt 6 took the model's agreement at slow. With the pulse decks' B-sources the lane at slow made no error in 168 symbols, but its magnitude eye was 64.3 mV against the model's 78.98 mV on the same symbols, 22.78 % apart against the 20 % of model_agreement (19.90 % at typical and 10.97 % at fast; signoff sim of the lane on commit a41d172). Symbol by symbol the lane sat 11 mV below the model on a +3 after a −1 and 12 mV above it on a −3 after a +1, where A flips as B turns on. Copies of the driver bench's deck at slow, run outside the repository, stepped the line from +1 to −3, from +1 to −1 and from −1 to −3, and the part of the first step that is not the sum of the other two is in the table. The top switches' predrivers, NAND gates whose 7-fin series pull-down turned a switch off slowly so that it was made before it broke, held the top node about 40 mV below the sum from 80 to 100 ps after the step. A 10-fin pull-down left 37.7 mV at 1 UI, and top switches of 4,200 fins 53.9 mV.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Top predriver pull-down
+        - 1 UI
+        - 1.125 UI
+        - 1.25 UI
+        - 1.375 UI
+        - 1.5 UI
+      * - 7 fins (the design before)
+        - 50.1
+        - 35.3
+        - 11.2
+        - 7.0
+        - 5.9
+      * - 14 fins
+        - 17.9
+        - 3.1
+        - −0.1
+        - 2.9
+        - 3.5
+      * - 20 fins
+        - 10.6
+        - 1.0
+        - −0.8
+        - 2.6
+        - 2.8
+      * - 20 fins, bottom predrivers' pull-up 28 fins
+        - 12.6
+        - 0.0
+        - −2.4
+        - 0.7
+        - 1.4
+
+   The shorter overlap lets the top node pump up ahead of a flip instead: the wrong-way step before an inner flip grew from 6.6 mV to 10.4 and 15.7 mV with 14 and 20 fins. With 14 fins the lane at slow came within 5.77 % of the model, and with 20 fins within 11.44, 3.50 and 14.44 % at typical, slow and fast, error-free, with the model's magnitude margin at 1e-12 at 25.34, 16.92 and 17.78 mV (signoff sim of the lane and model benches). But with 20 fins every pair's phase search flagged at every corner (cal_time 6,000 word clocks): the sign eye had grown past the trim's reach, its late edge 54 to 56 ps after the magnitude eye's centre against the trim's upper end at 49.0 to 52.7 ps. The driver bench at fast lost its operating point with 14 and 20 fins, and now sets the source, cascode-bias and common-mode loop nodes as well. The model's own measure of this, the least slack of the search's windows against the sweep's ends, came from the pulse deck of the model bench with each pull-down (ngspice on copies of its netlist outside the repository, read by the model's code), at the search's first and last step levels of 8 and 32 codes:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Pull-down
+        - Slack at 8 codes, typical, slow, fast (ps)
+        - Slack at 32 codes (ps)
+      * - 7 fins
+        - 4.68, 4.65, 2.55
+        - 8.34, 9.88, 5.94
+      * - 11 fins
+        - 0.08, −1.65, −1.19
+        - 3.69, 3.37, 2.22
+      * - 14 fins
+        - −2.06, −4.35, −2.99
+        - 1.23, 0.26, 0.01
+      * - 20 fins
+        - −3.88, −6.68, −5.13
+        - −1.01, −2.68, −2.66
+
+   The design takes 11 fins, which keeps at least 2 ps of slack at the last step level at every corner. With it the model trains every pair in 2,692, 2,946 and 3,892 word clocks at typical, slow and fast, the lanes make no error in 168 symbols and come within 19.25, 15.35 and 13.50 % of the model, and the model's magnitude margin at 1e-12 is 28.86, 22.42 and 10.92 mV (signoff sim of the lane and model benches on commit 7d703eb). The driver bench gives the level ratios and settling sums of the design before, and its flips' pulses peak 0.264, 0.048 and 0.280 UI apart. The lane at slow_fast_passives, the crossing where the driver's headroom is least, made no error in 168 symbols with a magnitude eye of 91.5 mV, but came 22.81 % from the model against the 20 % that model_agreement holds at the locked corners (signoff sim of the lane at that crossing). The driver crossings of make crossings were run with 20 fins and not again with 11.
+
 Clock buffer, replica and reference ladder
 ------------------------------------------
 
@@ -564,6 +625,15 @@ B error on a late decision with the wire loads doubled
 
 B error on the line's own ISI at fast with the wire loads doubled
    At fast with every wire load at 0.3 fF (sampling offset −0.042 UI, magnitude eye 33.9 mV, model agreement 23.1 %) the one B error fell on the same pattern, an isolated +3 after a −3, but there the line itself peaked at 137 mV against a threshold of 140 mV. The outer level after a full-swing step was 60 mV short of its settled 200 mV, the ISI of a current-source driver that returns the far end's reflection one round trip later, and the model, 23 % high on the eye, had placed the threshold in an eye that it overestimated. The planned mend is the back-terminated driver, which absorbs the reflected wave at the transmitter, and it is not in the design ("Back-terminated driver: model and lane apart"). With the preamp of twenty times the first design's current and the current-source driver the lane at fast with the loads doubled made no error in 168 symbols, with a 35.3 mV magnitude eye, a sampling offset of −0.039 UI and model agreement 5.3 % (make wireloads, doc/wire_loads.csv), so this pattern no longer errs there, but the line's ISI that caused it is still in the eye.
+
+Pulse windows that did not close
+   With each pulse's window cut where its estimated remainder is under 0.5 mV, and every event of the pulse deck 66 UI after the one before it, the model bench on the current-source driver failed at typical and at fast. At typical the B pulses at −1 and +1 still had estimated remainders of 1.56 and 1.36 mV 64 UI after their launch, decaying by about 3.3 % a UI with the driver's slow bias, and the envelopes of the A pulses and the aggressor's pulse grew at the ends of their windows, because the line's own level still drifted after the transient operating point (0.17 mV over the first 10 ns). That deck took 2,037 CPU s, against about 400 with 8 UI windows (signoff sim of the model bench on commit 0a77663). Each pulse is now taken less the straight line fitted to the 6 UI before its launch, a deck of events 24 UI apart is solved first and one 70 UI apart only where a window stays open, and a tail that no longer decays over its last 4 UI is held at its largest envelope for 64 more UI. On the back-terminated driver the short deck took 865 CPU s at typical, and the outer A pulse held a residue of about 3 µV from 13 UI on, which an earlier rule, that gave a flat tail above 2 µV no bound, sent to the long deck (signoff sim of the model bench at typical on commit ad0f4d9, stopped during the long deck). In the clean-clone CI run of commit 3f53544 the short deck closed at typical (largest remainder 0.20 mV) but not at fast, where the envelopes of the outer A pulse and the aggressor's pulse over their last 4 UI wobbled with a ringing of about two UI, so the decay from one UI to the next came out at one or more and the tails were held, at 0.99 and 0.55 mV; the long deck then ran at fast in both the model and the lane bench. The decay is now taken between envelopes two UI apart, and on that run's short deck at fast the largest remainder comes to 0.066 mV (pulses.py on the saved waveforms, outside the repository).
+
+Pulse deck at slow stopped by its time step
+   In the same run the model and lane benches failed at slow: the short pulse deck stopped at 18.335 ns with 'Timestep too small' at node ckqb, after 1,041 CPU s. 18.3346 ns is the corner of the PWL source where a data edge starts at a flip-flop's input (the outer A pulse's bit), and copies of the deck with method=trap or with a tenfold cshunt stopped the same way at 6.3346 ns, the corner where a B edge starts, while the deck as it was passed that instant. ngspice cuts the time step tenfold after every breakpoint, and where a cut fails moves with the options, so no option was a fix. The data and aggressor sources of the pulse decks are now B-source pwl expressions, as the lane's have been, which set no breakpoints. Copies of the model bench's short deck with these sources (ngspice, outside the repository) then ran to their end at typical, slow and fast in 806, 769 and 863 CPU s, against 865 CPU s for the deck with PWL sources at typical, and every window closed on the short deck, within 8, 8 and 11 UI.
+
+CI over its time
+   The clean-clone CI run of commit 3f53544 would have outrun its 120 minutes on eight cores. Besides the long deck at fast and the failures at slow above, the planted fault preamp_trim_sign reran the model bench at three corners (4,370 CPU s in the run of commit 591be90), and the model and lane benches now solve their own pulse decks, phase trim and comparator states (about 1,300, 500 and 450 CPU s a corner). The fault is now caught by a row of the preamp bench, preamp_trim_range (the trim range of one preamp without mismatch, at least 45 mV), which the patched copy misses at −90.05 mV at typical (signoff sim of the preamp bench on a patched copy, 188 CPU s).
 
 Logic
 -----

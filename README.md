@@ -228,7 +228,9 @@ Mapped to the ASAP7 RVT cells of the TT NLDM libraries (read_slang, synth with t
 
 ### Blocks and channel
 
-The block benches' rows and the figures they print beside them stand in the generated tables above. The channel model gives 1.98 dB of differential loss at 4 GHz and 39 ps of delay; its netlist agrees with the analytic model within 0.015 dB to 16 GHz (`tests/test_channel.py`).
+The block benches' rows and the figures they print beside them stand in the generated tables above.
+
+The data driver is back-terminated: 2 × 50 Ω from padp and padn to a centre node decoupled by 1 pF, which the common-mode feedback holds at 0.40 vdd, so the wave that the far end returns is absorbed at the transmitter instead of arriving one round trip later. The far end sees about 0.4 of the driver's current, so I0 is 1.48 mA and I1 about 3.0 mA. The I1 source and sink are switched by B through kick devices of their own kind (an 850-fin pmos_lvt and an 800-fin nmos_lvt with their channels on the gates they kick), and their gates return to bias legs of 80 to 160 µA, so each recovers in about a UI. The clock pair's driver is a cell of its own (circuits/clockdriver.sp) without back-termination, at 1.8 mA at the outer level, because the clock's reflections repeat every cycle. The driver bench steps B from 0 to 1 under a constant A and prints the outer level's error against its settled value at 2, 4, 8, 24 and 64 UI after the step and the sum of its magnitude from 2 to 64 UI (settle_sum_mv, the project's row driver_settle_sum, at most 2 mV). That sum is 4.04, 3.45 and 10.61 mV at typical, slow and fast (signoff sim runs of commit 7d703eb), most of it within two UI of the step, where the sink gate and the common-mode loop ring after the kick and the I0 cascode's gate takes the top node's step, so the row stands in signoff/pending with attempts 3 to 5 (doc/failures.rst, "Back-terminated driver: model and lane apart"). A run of the channel alone behind an ideal current step and the same back-termination (ngspice, a deck outside the repository) gives 0.61, 0.42 and 0.83 mV for that sum at nominal, low and high resistor spread, so the rest is the driver's. The channel model gives 1.98 dB of differential loss at 4 GHz and 39 ps of delay; its netlist agrees with the analytic model within 0.015 dB to 16 GHz (`tests/test_channel.py`).
 
 ![channel loss and crosstalk](doc/channel_loss.png)
 
@@ -300,20 +302,7 @@ The clean-clone CI run of commit 591be90 (8 cores, `signoff run -j 12`, started 
 
 The lane's two transistor decks cost 2,114, 1,999 and 2,194 CPU s of ngspice time at typical, slow and fast for 336 bits, against 2,556, 2,406 and 2,609 in the run of commit 4401a13, which shared the machine with a make wireloads call. The driver bench runs 3.3 ns longer for the clock pattern (about 20 CPU s a corner), and the logic bench runs 46 cases in place of 33. A 2-core machine would need about 220 minutes for the whole run (lane-cost in `signoff/pending`).
 
-The model and lane benches solve their decks side by side, at most three ngspice runs at once a bench (the pulse deck, the noise deck, the comparators' latch search and the states of the eight pairs, and the phase trim's deck). Only the clock deck waits, for the pulses, and the decision deck, for the training's sampling instants. A bench that finds a deck being solved by another bench of the run waits for it without holding one of its three places, so that it solves the decks nobody has taken meanwhile, and the mismatch bench solves its pairs' states side by side in the same way. The pulse decks set the length of the preparation. The short deck of commit ad0f4d9 took 865 CPU s at typical, and the long deck, where it is needed, plays 504 UI after the data start against the short deck's 182. The decision deck follows the training and cost 10.8, 11.4 and 11.8 CPU s at typical, slow and fast in the model bench runs of commit 2341de1.
-
-| Run alone with `signoff sim` on the shared machine, commits 5f5860c and b33b0ea | Wall time (s) | CPU time (s) |
-|---|---|---|
-| model, typical, one ngspice run at a time | 772 | 771 |
-| model, typical, up to two ngspice runs at once | 411 | 773 |
-| model and mismatch side by side, typical, one ngspice run at a time each | 508 | 890 |
-| model, then mismatch, typical, one ngspice run at a time | 1,199 | 1,197 |
-| lane, typical, one ngspice run at a time, one transistor deck | 1,920 | 1,868 |
-| lane, typical, up to two ngspice runs at once, two transistor decks | 1,267 | 2,413 |
-| lane, slow, up to three ngspice runs at once, two transistor decks | 1,220 | 2,436 |
-| lane, fast, up to three ngspice runs at once, two transistor decks | 1,374 | 2,689 |
-
-Every figure that the model and mismatch benches print came out the same in these runs but for the CPU times, and the model took the latch search and the pair states from the mismatch bench's runs. The pulse deck outlasts the rest of the preparation with two or three ngspice runs at once. The lane's two transistor decks took 793 s each at typical against 1,154 s for the single deck, and the lane costs more CPU time because the second deck adds a transient operating point and 32 symbols (103,836 Newton iterations against 69,760).
+Each bench solves its own decks, and no bench takes a result from another. The model and lane benches solve theirs side by side, at most three ngspice runs at once a bench (the pulse decks, the noise decks, the comparators' latch search and the states of the eight pairs, and the phase trim's deck), and the mismatch bench solves its pairs' states in the same way. Only the clock deck waits, for the pulses, and the decision deck, for the training's sampling instants. The pulse decks set the length of the preparation: the short deck plays 182 UI after the data start, and the long deck, where it is needed, 504 UI. The lane's two transistor decks run side by side, each from its own transient operating point, so the second deck adds a transient operating point and 32 symbols to the lane's CPU time.
 
 ## Set-up and use
 
@@ -356,7 +345,7 @@ The project needs the `signoff` command, which is installed on the machine and i
 | benches/ | block benches (ngspice decks) |
 | flow/ | the stock ORFS flow's configuration for each die and the receiver's pair block (tx.mk, rx.mk, rx_pair.mk and common.mk), their constraints (tx.sdc, rx.sdc, rx_pair.sdc), the placement of the pair blocks (rx_pairs.tcl), the scripts that the flow runs around the clock tree, the timing script of the placed and routed dies, and `flow/run`, which runs both dies and prints the flow bench's figures |
 | rtl/ | the logic of eight pairs, one SystemVerilog module a file (TX die top tx_top, RX die top rx_top, one receiver pair's logic rx_pair) |
-| sildual/ | the command benches (lane, model, mismatch, logic), the model's equations (model.py), its transistor decks (pulses.py), the transmitter's bench stimulus that the lane and the pulse decks share (transmitter.py), the ngspice runner that lets benches of one run share their common decks (spice.py), the comparator mismatch and characterisation (offsets.py, comparators.py), the training run of the RTL (train.py) and its sweep over noise seeds (seeds.py), the decision eye's deck (decision.py), the crossed-corner and wire-load sweeps (crossings.py, wireloads.py), the sampling-phase trim's table (phasetrim.py), the flow bench's figures from OpenROAD's reports (flow.py), the transmitter's die at another corner and its lane runs (dies.py, crossed.py) and the measurement code (measure.py) |
+| sildual/ | the command benches (lane, model, mismatch, logic), the model's equations (model.py), its transistor decks (pulses.py), the transmitter's bench stimulus that the lane and the pulse decks share (transmitter.py), the ngspice runner, which holds a bench to three ngspice runs at once (spice.py), the comparator mismatch and characterisation (offsets.py, comparators.py), the training run of the RTL (train.py) and its sweep over noise seeds (seeds.py), the decision eye's deck (decision.py), the crossed-corner and wire-load sweeps (crossings.py, wireloads.py), the sampling-phase trim's table (phasetrim.py), the flow bench's figures from OpenROAD's reports (flow.py), the transmitter's die at another corner and its lane runs (dies.py, crossed.py) and the measurement code (measure.py) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests; logic/ holds the cocotb bench and the Icarus reset test, cases/ inputs the project wrote, faults/ the planted faults |
 | doc/ | datasheet and the generator of its results tables, design review, design failures, crossed corners, crossed dies, the training over noise seeds, wire-load report and its generator, plots, the routed logic's picture and its generator |
