@@ -89,7 +89,7 @@ def mismatch_lines(seed):
     return lines + offsets.alter_lines(seed, offsets.CLOCK, "xrx.xpreck")
 
 
-def deck_text(env, files, sent_a, sent_b, ck2_rise, agg, t_stop, save, ports, alters, die=None):
+def deck_text(env, files, sent_a, sent_b, ck2_rise, agg, t_stop, save, ports, alters, die=None, extra=()):
     vdd = float(env["SIGNOFF_VDD"])
     title = f"* sildual lane at {env['corner']}" + (f", transmitter die at {die['name']}" if die else "")
     lines = [title, f".include {env['SIGNOFF_HEADER']}"]
@@ -129,6 +129,7 @@ def deck_text(env, files, sent_a, sent_b, ck2_rise, agg, t_stop, save, ports, al
         ]
     lines.append(f"Xrx vdd_rx 0 rxdp rxdn rxcp rxcn iref_rx rstb {' '.join(ports)} "
                  "qa0 qa1 qa2 qa3 qb0 qb1 qb2 qb3 ck2rx ck2rxb rx")
+    lines += extra
 
     # logic's first stage: kit flip-flops capturing on ck2 falling
     for bit in "ab":
@@ -348,7 +349,7 @@ def analyse(folder, name, vdd, sent_a, sent_b, first, t_stop, symbols):
     t1 = t0 + n_bits / 2 * UI
     energy = measure.energy_per_bit(t, {"tx": w["ptx"], "rx": w["prx"]}, t0, t1, n_bits)
     return {"errors_a": err_a, "errors_b": err_b, "compared": compared, "eye": eye, "energy": energy,
-            "bits": n_bits}
+            "bits": n_bits, "received": recv}
 
 
 def combine(runs, sent_a, sent_b):

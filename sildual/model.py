@@ -335,6 +335,14 @@ def search_parameters(path, names=("SIGN_STEP", "CLEAN_BAR")):
     return found
 
 
+def sign_step(base, level):
+    """The phase search's sign step in trim codes at a step level counted from 0, as rtl/phase_search.sv
+    takes it."""
+    if level < 0:
+        raise ModelError(f"step level {level} is negative")
+    return base * (level + 1)
+
+
 # noise and error rate
 
 def q_factor(ber):
