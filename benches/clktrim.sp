@@ -79,7 +79,7 @@ while k < 64
   let k = k + 1
 end
 
-* steps, half ranges about the mid code and monotonicity
+* steps, half ranges about the rest code and monotonicity
 let step = 0
 let rising = 1
 let k = 1
@@ -94,13 +94,13 @@ while k < 64
   end
   let k = k + 1
 end
-let low = delays[32] - delays[0]
-let high = delays[63] - delays[32]
+let low = delays[26] - delays[0]
+let high = delays[63] - delays[26]
 let both = low
 if high < low
   let both = high
 end
-let mid = delays[32]
+let rest = delays[26]
 
 if failed > 0
   echo "clktrim: a delay measure found no edge"
@@ -110,7 +110,7 @@ else
   echo "range_high_ps = $&high"
   echo "range_ps = $&both"
   echo "monotonic_ok = $&rising"
-  echo "mid_delay_ps = $&mid"
+  echo "rest_delay_ps = $&rest"
   setplot new
   let code = vector(64)
   let delay_ps = tran1.delays

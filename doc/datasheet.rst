@@ -46,7 +46,7 @@ A pair of the analog tops below is one data pair with its own clock pair, which 
     TX die                                             package                     RX die
     dA[3:0] -> serialiser A -+                                         +-> comparator S  (phase 0, 1)
     dB[3:0] -> serialiser B -+-> driver -> pad ==== channel ==== pad -+-> comparator D1 (phase 0, 1) -> deserialiser -> qA[3:0], qB[3:0]
-    ckI, ckIb -> clkrep -> clktrim (code 32) -> ck4   aggressor ||    termination -> comparator D2 (phase 0, 1)                 ^  ck2rx
+    ckI, ckIb -> clkrep -> clktrim (code 26) -> ck4   aggressor ||    termination -> comparator D2 (phase 0, 1)                 ^  ck2rx
     ck4 -> clkdiv2 -> ck2tx                                                                                                     |
     ckQ, ckQb -> serialiser (1010) -> driver -> pad ==== channel ==== pad - termination - preamp - clkbuf - clktrim -> ck, ckb -+- clkdiv2
     iref -> bias                                                   refladder -> vrefp, vrefn          iref -> bias
@@ -58,7 +58,7 @@ A pair of the analog tops below is one data pair with its own clock pair, which 
                       tx_top <- ck2tx <---- tx                                                 rx -> ck2rx -> rx_top
                                                                                                rx <- cal, mode, reference, trim, phase <- rx_top
 
-The transmitter's data leave on edges of ckI delayed by clkrep and a copy of the phase trim fixed at its mid code, and the clock leaves on ckQ, half a UI later, through identical cells. At the receiver the clock passes the clock preamp, clkbuf and the sampling-phase trim, whose delays clkrep and the trim's copy have already added to the data, so matched dies sample near the eye centre with the trim at mid code. Training moves each pair's phase trim to the centre of its sign eye.
+The transmitter's data leave on edges of ckI delayed by clkrep and a copy of the phase trim fixed at its rest code, 26, and the clock leaves on ckQ, half a UI later, through identical cells. At the receiver the clock passes the clock preamp, clkbuf and the sampling-phase trim, whose delays clkrep and the trim's copy have already added to the data, so matched dies sample near the eye centre with the trim at its rest code. The rest code lies below the binary middle, because the sign windows that the phase search measures lie late and end sharply, so the trim reaches further after the magnitude eye's centre than before it. Training moves each pair's phase trim to the centre of its sign eye.
 
 Pins and ports
 --------------
@@ -137,7 +137,7 @@ The analog tops are ``circuits/tx.sp`` (subcircuit ``tx``) and ``circuits/rx.sp`
      - reference ladder code; Vref is 0 at code 0, and about 119 mV at code 16 and 227 mV at code 31 at typical
    * - p0 to p5
      - in
-     - sampling-phase trim code, 32 at mid code
+     - sampling-phase trim code, 26 at rest
    * - ts0_0 to ts0_6, tu0_*, tl0_*, ts1_*, tu1_*, tl1_*
      - in
      - offset trim of s0, u0, l0, s1, u1 and l1, sign-magnitude: t6 high for a positive code, t5 to t0 its size
@@ -323,7 +323,7 @@ Every local net carries an estimated wire load of 0.15 fF (scaled with the capac
      - 103.3
      - 113.5
      - 111.3
-   * - clktrim, transmitter copy at mid code (µA)
+   * - clktrim, transmitter copy at code 32 (µA)
      - 98.1
      - 94.5
      - 106.5
@@ -385,7 +385,7 @@ The receiver die's registers are in rtl/regs.sv, on clk_cfg. A write to an addre
      - read
      - 31:0
      - 0
-     - see below; once the word clock has started, bits 30:25 hold phase code 32 until the phase search moves it
+     - see below; once the word clock has started, bits 30:25 hold phase code 26 until the phase search moves it
    * - 0x020 + pair
      - sign and D1 trims
      - read

@@ -247,7 +247,7 @@ The fourth review, of the driver's bias, the model's pulse windows and the logic
      - cocotb cases: ck2 stopped 50 ns and 5 µs in mission
      - not built yet
 
-Building the logic added two cases of its own.
+Building the logic and its training added three cases of its own.
 
 .. list-table::
    :header-rows: 1
@@ -271,3 +271,9 @@ Building the logic added two cases of its own.
      - A coarse sweep finds each window, then each edge is tracked to one errored word in seventeen and averaged over 512 words, and the middle is taken in volts with the step of each sign. Offset calibration takes 127 votes a decision.
      - logic bench on the typical case, all 27 cocotb cases
      - built; logic_bench and cal_time rows
+   * - L3
+     - high
+     - At fast silicon, 0.735 V and 105 °C the sign windows end past the trim's late end (45.5 ps), so every pair flagged.
+     - The trim rests at code 26, with clkrep's copy.
+     - phaseends rows; model bench training
+     - built

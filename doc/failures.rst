@@ -588,6 +588,10 @@ Carry steps with the wire loads doubled
    Attempt 2 took the restore devices to 4 times as well (128 fins on the clock-gated one) and drove the switches of the upper three bits from two- and four-fin inverters. The trim was not monotonic even at typical (a 31.6 ps jump near code 11, a mid-code delay of 77 ps against 156 ps), so the restore devices' gates loaded the clock that starts the ramp beyond what it can drive.
    Attempt 3 kept the stronger switch drivers and tried three sizes. With the unit at 4 times and the restore devices at 3 times, and with the unit at 3 times (0.48 fF a code, 4.67 kΩ) and the restore devices at twice, the trim at slow with the loads doubled was monotonic with largest steps of 2.89 and 2.94 ps, but the upper half range fell to 35.7 and 37.7 ps against 42.86 ps before, and to 42.1 ps at slow with the estimated loads for the second. With the unit and the restore devices both at twice (0.32 fF a code, 7 kΩ) the largest step with the loads doubled was 3.74 ps at typical and 3.52 ps at slow, and the upper half range at slow was 40.4 ps doubled and 44.99 ps at the estimated loads, against at least 45. Its fixed capacitor of 1.5 fF was about 1 fF more than the parasitics needed. With 0.5 fF there the slow corner gave a largest step of 1.99 ps and an upper half range of 46.1 ps at the estimated loads, and 3.62 ps and 41.96 ps with the loads doubled (mid-code delay 172.5 and 193.6 ps). This size was not run at typical and fast, nor in the clocks bench. The top steps at slow fall to 0.6 to 1.0 ps in every size, so the restore after a late edge limits the range, and its clock-gated device can't grow on the clock that starts the ramp. The circuit stays as it was, so the largest steps and the upper half range at slow with the loads doubled are still missed.
 
+Sign windows past the trim's late end at fast silicon
+   With the back-terminated driver's 11-fin predriver pull-down, the trim resting at code 32 and the phase search stepping its sign thresholds 8 to 32 trim codes, the transistor lane at fast silicon, 0.735 V and 105 °C made no wrong sign decision in 80 a phase with the sampling-phase code at 61, two codes from the top of its sweep, and both sign comparators stepped 32 codes, s0 up and s1 down, so those windows reached past code 61 at the search's largest step and the search would flag every pair. At the fast corner s1 stepped down did the same (0 of 80), and s0 stepped up made 7 wrong. These runs were a first form of the phase search end bench, one deck of 160 symbols for each end and pairing (signoff sim at fast on the design of commit 27e94e9, the deck with s0 down and s1 up at the late end not finished). The bench (phaseends, rows phase_search_ends and phase_search_ends_hot) now holds that case in two decks a corner. The model's worst-case windows (pulses of the model bench, no noise) show the cause: the sign window closes sharply after its centre, so its late edge hardly moves with the threshold, at 51.9, 50.2 and 47.9 ps after the magnitude eye's centre with the thresholds stepped 8, 16 and 24 codes at fast and 49.3, 47.3 and 44.6 ps at fast, 0.735 V and 105 °C, while the trim reached 51.1 ps above code 32 at fast and 45.5 ps hot. A larger step cannot mend it, because the window shuts before its late edge moves far enough (at 32 codes, about 63 mV at fast, every worst-case window of the eight pairs was shut). The early edge moves a lot with the step (−42.2, −22.7 and +3.9 ps at fast) and had 15 ps or more to spare below the end of the sweep.
+   The trim now rests at code 26 (PHASE_REST in rtl/sildual_pkg.sv), which the receiver's logic loads at reset and which clkrep's copy holds, so that matched dies still sample at the magnitude eye's centre while the sweep reaches 61.4 ps after it and 47.4 ps before it at fast, and 54.8 and 42.3 ps at fast, 0.735 V and 105 °C. The trim circuit is unchanged. Code 24 would have left 44.0 ps below the rest code at fast, under the 45 ps of phase_trim_range. The model bench on this design trained every pair unflagged in 2,648, 2,382 and 2,647 word clocks at typical, slow and fast, against 2,692, 2,946 and 3,892 before, because at fast the search now ends at its first step, and it kept sampling instants 5.0 to 10.3 ps after the magnitude eye's centre, so the magnitude margin at 1e-12 came to 29.01, 20.89 and 15.88 mV (signoff sim of the model bench at each corner).
+
 Lane
 ----
 

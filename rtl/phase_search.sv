@@ -28,7 +28,6 @@ module phase_search #(
   localparam int LAST_COARSE = LAST_CODE / COARSE_STEP * COARSE_STEP;
   localparam int RUN_BITS = $clog2(LAST_CODE / COARSE_STEP + 2);
   localparam int BAR_BITS = $clog2(CLEAN_BAR + 2);
-  localparam logic [5:0] MID_CODE = 6'd32;
   localparam logic [15:0] EVEN = 16'h5555;
   localparam logic [15:0] ODD = 16'haaaa;
   localparam logic [2:0] COARSE = 3'd0;
@@ -111,7 +110,7 @@ module phase_search #(
 
   always_ff @(posedge clk)
     if (rst)
-      phase <= MID_CODE;
+      phase <= sildual_pkg::PHASE_REST;
     else if ($signed(distance) > 7'sd0)
       phase <= $signed(distance) > 7'(MOVE_STEP) ? phase + 6'(MOVE_STEP) : target;
     else if ($signed(distance) < 7'sd0)
@@ -122,7 +121,7 @@ module phase_search #(
       running <= 1'b0;
       stage <= COARSE;
       sweep <= 1'b0;
-      target <= MID_CODE;
+      target <= sildual_pkg::PHASE_REST;
       word_count <= 5'd0;
       done <= 1'b0;
       valid <= 1'b0;
@@ -147,7 +146,7 @@ module phase_search #(
       if (centre) begin
         running <= 1'b0;
         stage <= COARSE;
-        target <= MID_CODE;
+        target <= sildual_pkg::PHASE_REST;
         valid <= 1'b0;
         flag <= 1'b0;
         touched <= 1'b0;
@@ -211,7 +210,7 @@ module phase_search #(
               running <= 1'b0;
               flag <= 1'b1;
               stage <= MOVE;
-              target <= MID_CODE;
+              target <= sildual_pkg::PHASE_REST;
             end else begin
               // each edge is then found to a code, between its coarse point and the errored one beyond
               stage <= CHOOSE;

@@ -225,7 +225,7 @@ module rx_pair
       mode <= 2'b00;
       reference <= 5'd0;
       trim <= 42'h0;
-      phase <= 6'd32;
+      phase <= PHASE_REST;
     end else begin
       cal <= pair_cal;
       mode <= pair_mode;

@@ -138,7 +138,7 @@ module sequencer #(
         entry_toggle <= !entry_toggle;
         hold <= 1'b0;
         reference_stage <= 1'b0;
-        // a time-out in the search stops the phase search and returns the phase to the mid code
+        // a time-out in the search stops the phase search and returns the phase to its rest code
         centre <= state == SEARCH;
         if (give_up) begin
           state <= FAIL;

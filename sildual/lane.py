@@ -220,8 +220,8 @@ def run(args):
     print(f"lane: pair {PAIR} (seed {SEED}) trims {codes['trims']}, reference code {codes['ref_code']}, "
           f"phase code {codes.get('phase_code')}, flags {codes.get('flags', {})}, "
           f"trained in {prepared['training'].get('word_clocks')} word clocks on the model")
-    # the mid code until the training returns a phase code
-    phase_code = codes.get("phase_code", 32)
+    # the rest code until the training returns a phase code
+    phase_code = codes.get("phase_code", modelbench.REST_CODE)
     ports = rx_ports(codes["trims"], codes["ref_code"], phase_code)
 
     # first candidate ck2 rise of the transmitter at or after the data start
@@ -269,7 +269,7 @@ def segments(total, count, lead=LEAD):
 
 def transmit_die(env, folder):
     """The transmitter's die at the corner that SILDUAL_TX_CORNER names, written into the run folder, and the
-    skew that SILDUAL_SKEW_PS gives the model (the sampling instant at mid code less the eye centre). Without
+    skew that SILDUAL_SKEW_PS gives the model (the sampling instant at the rest code less the eye centre). Without
     a corner both dies sit at signoff's, and the die is None."""
     name = os.environ.get("SILDUAL_TX_CORNER", "")
     text = os.environ.get("SILDUAL_SKEW_PS", "")

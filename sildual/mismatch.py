@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sildual import comparators, measure, offsets, spice
+from sildual import comparators, measure, offsets, phasetrim, spice
 
 SEEDS = tuple(range(1, 9))
 CLOCK_SEEDS = tuple(range(1, 9))
@@ -101,7 +101,7 @@ def forced_pair():
 
 def clock_deck(env, seeds):
     """Clock receivers of the seeds: termination, preamp with its reference on vcm and trim at zero, clkbuf and
-    the phase trim at its mid code."""
+    the phase trim at its rest code."""
     lines = ["* clock receiver duty", f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
              "Vdd vdd 0 {vdd}", "Vlatch vddlatch 0 {vdd}", "Vlatchin latchin 0 {0.4*vdd}"]
     half = CLOCK_AMPLITUDE / 2
@@ -115,7 +115,8 @@ def clock_deck(env, seeds):
                   f"Ib{s} ib{s} 0 20u",
                   f"Xpre{s} vdd 0 p{s} n{s} vcm{s} vcm{s} 0 vcm{s} ckp{s} ckn{s} ib{s} 0 0 0 0 0 0 0 preamp",
                   f"Xbuf{s} vdd 0 ckp{s} ckn{s} cki{s} ckib{s} clkbuf",
-                  f"Xtrim{s} vdd 0 cki{s} ckib{s} ck{s} ckb{s} 0 0 0 0 0 vdd clktrim"]
+                  f"Xtrim{s} vdd 0 cki{s} ckib{s} ck{s} ckb{s} {' '.join(phasetrim.code_ports(phasetrim.REST, 'vdd'))} "
+                  "clktrim"]
         for k in range(3):
             lines += [f"Xload{s}a{k} vddlatch 0 latchin latchin ck{s} qa{s}{k} qba{s}{k} latch",
                       f"Xload{s}b{k} vddlatch 0 latchin latchin ckb{s} qb{s}{k} qbb{s}{k} latch"]

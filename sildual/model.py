@@ -335,6 +335,22 @@ def search_parameters(path, names=("SIGN_STEP", "CLEAN_BAR")):
     return found
 
 
+def rest_code(path):
+    """The sampling-phase code at which the trim rests and clkrep's copy holds it, as the RTL's package
+    declares it once on a `localparam logic [5:0] PHASE_REST = 6'dN;` line."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"no {path} to read the trim's rest code from")
+    text = re.sub(r"//[^\n]*", "", path.read_text())
+    values = re.findall(r"\blocalparam\s+logic\s*\[5:0\]\s*PHASE_REST\s*=\s*6'd(\d+)\s*;", text)
+    if len(values) != 1 or len(re.findall(r"\bPHASE_REST\b", text)) != 1:
+        raise ModelError(f"{path.name} does not declare PHASE_REST once as a 6-bit decimal code")
+    code = int(values[0])
+    if not 0 < code < 63:
+        raise ModelError(f"{path.name} gives PHASE_REST as {code}, not a code inside the sweep")
+    return code
+
+
 def sign_step(base, level):
     """The phase search's sign step in trim codes at a step level counted from 0, as rtl/phase_search.sv
     takes it."""

@@ -14,9 +14,10 @@ SEEDS = list(range(1, 9))
 BER = 1e-12
 REFERENCE_CODE = 16
 SEARCH = Path(__file__).resolve().parent.parent / "rtl" / "phase_search.sv"
+PACKAGE = Path(__file__).resolve().parent.parent / "rtl" / "sildual_pkg.sv"
 # sampling instants of the training case's cursor grid, from the magnitude eye's centre
 OFFSETS_PS = list(range(-160, 161, 2))
-MID_CODE = 32
+REST_CODE = model.rest_code(PACKAGE)
 TRIM_CODES = 64
 LOSSES = ("main", "pre", "post", "crosstalk", "offset", "latch", "noise")
 
@@ -34,15 +35,15 @@ def cursor_set(c):
 
 
 def checked_trim(trim_ps):
-    """The trim's delays less its mid-code delay, one a code, rising with the code."""
+    """The trim's delays less its delay at the rest code, one a code, rising with the code."""
     try:
         trim = np.asarray(trim_ps, dtype=float)
     except (TypeError, ValueError):
         raise measure.MeasureError("the trim table holds values that are not numbers") from None
     if trim.shape != (TRIM_CODES,) or not np.all(np.isfinite(trim)):
         raise measure.MeasureError(f"the trim table does not hold one finite delay for each of {TRIM_CODES} codes")
-    if trim[MID_CODE] != 0 or not np.all(np.diff(trim) > 0):
-        raise measure.MeasureError("the trim table is not zero at the mid code or does not rise with the code")
+    if trim[REST_CODE] != 0 or not np.all(np.diff(trim) > 0):
+        raise measure.MeasureError("the trim table is not zero at the rest code or does not rise with the code")
     return trim
 
 
@@ -60,7 +61,7 @@ def training_case(corner, found, tables, noise_v, centre, trim_ps, skew_ps=0.0):
     pairs = [{"seed": seed, "phases": middle, "skew_ps": float(skew_ps), "comparators": tables[seed]}
              for seed in sorted(tables)]
     sampling = {"offsets_ps": OFFSETS_PS, "phases": grid, "trim_ps": [round(float(v), 4) for v in trim],
-                "mid_code": MID_CODE}
+                "rest_code": REST_CODE}
     return {"generated_by": "sildual/modelbench.py, run by the model bench with SILDUAL_TRAINING_CASE set", "corner": corner, "ui_ps": round(model.UI * 1e12),
             "noise_mv": round(1e3 * noise_v, 4), "sampling": sampling, "pairs": pairs}
 
@@ -169,7 +170,7 @@ def search_thresholds(tables, result, step):
 
 def trained_sampling(found, tables, training, centre, trim_ps, skew_ps, step):
     """Each pair's sampling instants at the phase code that the logic kept, and the model's search beside it.
-    skew_ps is the pairs' sampling instant at mid code less the magnitude eye's centre."""
+    skew_ps is the pairs' sampling instant at the rest code less the magnitude eye's centre."""
     trim = 1e-12 * checked_trim(trim_ps)
     sweep = centre + 1e-12 * skew_ps + trim
     seeds = sorted(tables)
@@ -200,7 +201,7 @@ def phase_figures(sampling):
         "model_phase_code": math.nan if predicted is None else predicted,
         "rtl_phase_code": codes[worst],
         "trim_step_ps": 1e12 * float(np.max(np.diff(trim))),
-        "trim_range_ps": 1e12 * min(trim[MID_CODE] - trim[0], trim[-1] - trim[MID_CODE]),
+        "trim_range_ps": 1e12 * min(trim[REST_CODE] - trim[0], trim[-1] - trim[REST_CODE]),
         "phase_range_slack_ps": 1e12 * sampling["slack"],
     }
 
@@ -302,7 +303,7 @@ def figures(found, noise, tables, training, sampling, decided=None):
 
 def prepare(env, folder, skew_ps=0.0):
     """Pulses, comparators, the trim table and the training at the corner of env. skew_ps is every pair's
-    sampling instant at mid code less the magnitude eye's centre: zero for matched dies, and minus the crossed
+    sampling instant at the rest code less the magnitude eye's centre: zero for matched dies, and minus the crossed
     skew (transmit data clock path less receive clock path) for dies at opposite corners."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -4,18 +4,18 @@ import re
 import sys
 from pathlib import Path
 
-from sildual import measure, spice
+from sildual import measure, model, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/clktrim.sp"
 TABLE = "clktrim_table.txt"
 CODES = 64
-MID = 32
-FIGURES = ("step_ps", "range_low_ps", "range_high_ps", "range_ps", "monotonic_ok", "mid_delay_ps")
+REST = model.rest_code(ROOT / "rtl/sildual_pkg.sv")
+FIGURES = ("step_ps", "range_low_ps", "range_high_ps", "range_ps", "monotonic_ok", "rest_delay_ps")
 
 
 def read_table(path):
-    """The 64 delays of a clktrim run, ps, less the delay at the mid code."""
+    """The 64 delays of a clktrim run, ps, less the delay at the rest code."""
     path = Path(path)
     if not path.is_file():
         raise measure.MeasureError(f"{path}: trim table missing")
@@ -39,7 +39,14 @@ def read_table(path):
         if delays[code] <= delays[code - 1]:
             raise measure.MeasureError(f"{path}: delay falls from code {code - 1} ({delays[code - 1]:.3f} ps) "
                                        f"to code {code} ({delays[code]:.3f} ps)")
-    return [delay - delays[MID] for delay in delays]
+    return [delay - delays[REST] for delay in delays]
+
+
+def code_ports(code, high, low="0"):
+    """Levels of clktrim's p0..p5 for a code, p0 the least significant."""
+    if not 0 <= code < CODES:
+        raise measure.MeasureError(f"phase trim: code {code} is not one of 0 to {CODES - 1}")
+    return [high if (code >> bit) & 1 else low for bit in range(6)]
 
 
 def deck_text(env):
@@ -53,7 +60,7 @@ def deck_text(env):
 
 def table(env, folder):
     """Runs the clktrim bench at the corner of env in folder and returns the receive clock path's delay at
-    each code less its delay at the mid code, ps, code 0 first."""
+    each code less its delay at the rest code, ps, code 0 first."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / TABLE).unlink(missing_ok=True)

@@ -439,6 +439,12 @@ def test_clock_from_pulses_alternates():
 from sildual import modelbench  # noqa: E402
 
 
+@pytest.fixture(autouse=True)
+def rest_code_32(monkeypatch):
+    # the known answers below are worked about a rest code of 32
+    monkeypatch.setattr(modelbench, "REST_CODE", 32)
+
+
 def linear_tables(offset_mv, reference_mv, step_mv=1.2):
     codes = np.arange(-63, 64)
     return {"trip_ref0_mv": list(offset_mv + step_mv * codes),
@@ -756,7 +762,7 @@ def test_training_case_grid():
     case = modelbench.training_case("typical", p, tables, 1e-3, PEAK, LINEAR_TRIM, -20.8)
     sampling = case["sampling"]
     assert sampling["offsets_ps"] == list(range(-160, 161, 2))
-    assert sampling["mid_code"] == 32
+    assert sampling["rest_code"] == 32
     assert sampling["trim_ps"][32] == 0 and sampling["trim_ps"][0] == -60 and sampling["trim_ps"][63] == 58.125
     assert [pair["skew_ps"] for pair in case["pairs"]] == [-20.8, -20.8]
     grid = sampling["phases"]
@@ -794,7 +800,7 @@ def test_garbled_trim_tables_fail(change):
         modelbench.checked_trim(LINEAR_TRIM[:63])
 
 
-# a trim of 2 ps a code below the mid code and 1.5 ps above it
+# a trim of 2 ps a code below the rest code and 1.5 ps above it
 BENT_TRIM = [2.0 * (code - 32) if code < 32 else 1.5 * (code - 32) for code in range(64)]
 
 
@@ -808,7 +814,7 @@ def trained(codes, skew_ps, step=25):
 
 @pytest.mark.parametrize("skew_ps, worst, residual_ps", [(10, 2, 22), (-10, 1, -34)])
 def test_phase_figures_with_a_known_trim(skew_ps, worst, residual_ps):
-    # codes 20 and 40 sit 24 ps early and 12 ps late of mid code, each pair's residual the worse once
+    # codes 20 and 40 sit 24 ps early and 12 ps late of the rest code, each pair's residual the worse once
     sampling = trained({1: 20, 2: 40}, skew_ps)
     figures = modelbench.phase_figures(sampling)
     assert figures["phase_code_min"] == 20 and figures["phase_code_max"] == 40
@@ -817,7 +823,7 @@ def test_phase_figures_with_a_known_trim(skew_ps, worst, residual_ps):
     assert figures["rtl_phase_code"] == {1: 20, 2: 40}[worst]
     assert figures["trim_step_ps"] == pytest.approx(2.0)
     assert figures["trim_range_ps"] == pytest.approx(46.5)
-    # the eye's centre lies 6 ps after the magnitude centre, so the model keeps the code 6 ps - skew from mid
+    # the eye's centre lies 6 ps after the magnitude centre, so the model keeps the code 6 ps - skew from the rest code
     assert figures["model_phase_code"] == {10: 30, -10: 43}[skew_ps]
     # a 30 mV step in both directions, 19.53 ps each side of the eye's centre
     half = 1e12 * stepped_half_window(0.95, 30)

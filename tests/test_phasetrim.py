@@ -1,6 +1,11 @@
 import pytest
 
-from sildual import measure, phasetrim
+import re
+from pathlib import Path
+
+from sildual import measure, model, modelbench, phasetrim
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def write(path, delays, codes=None):
@@ -9,13 +14,49 @@ def write(path, delays, codes=None):
     return path
 
 
-def test_table_is_taken_about_the_mid_code(tmp_path):
+def test_table_is_taken_about_the_rest_code(tmp_path, monkeypatch):
+    monkeypatch.setattr(phasetrim, "REST", 32)
     delays = [40.0 + 2.0 * code + 0.01 * code * code for code in range(64)]
     table = phasetrim.read_table(write(tmp_path / "table.txt", delays))
     assert len(table) == 64
     assert table[32] == 0
     assert table[0] == pytest.approx(-(64.0 + 10.24))
     assert table[63] == pytest.approx(62.0 + 0.01 * (63 * 63 - 32 * 32))
+    monkeypatch.setattr(phasetrim, "REST", 28)
+    table = phasetrim.read_table(write(tmp_path / "table.txt", delays))
+    assert table[28] == 0 and table[32] == pytest.approx(8.0 + 0.01 * (32 * 32 - 28 * 28))
+
+
+def test_rest_code_from_the_package(tmp_path):
+    path = tmp_path / "pkg.sv"
+    path.write_text("package p;\n  // PHASE_REST was 6'd32\n  localparam logic [5:0] PHASE_REST = 6'd28;\nendpackage\n")
+    assert model.rest_code(path) == 28
+    for text in ("localparam logic [5:0] PHASE_REST = 6'd28;\nlocalparam logic [5:0] PHASE_REST = 6'd30;",
+                 "localparam logic [5:0] PHASE_REST = 6'h1c;", "localparam logic [5:0] PHASE_REST = 6'd0;", ""):
+        path.write_text(f"package p;\n{text}\nendpackage\n")
+        with pytest.raises(model.ModelError):
+            model.rest_code(path)
+    with pytest.raises(model.ModelError):
+        model.rest_code(tmp_path / "missing.sv")
+
+
+def code_of(levels, high):
+    assert all(level in (high, "0", "vss") for level in levels)
+    return sum(1 << bit for bit, level in enumerate(levels) if level == high)
+
+
+def test_every_trim_copy_rests_at_the_package_code():
+    rest = model.rest_code(ROOT / "rtl/sildual_pkg.sv")
+    assert phasetrim.REST == modelbench.REST_CODE == rest
+    # clktrim's ports: vdd vss in inb out outb p0..p5
+    (line,) = [line for line in (ROOT / "circuits/tx.sp").read_text().splitlines() if line.endswith(" clktrim")]
+    assert code_of(line.split()[7:13], "vdd") == rest
+    clocks = [line.split() for line in (ROOT / "benches/clocks.sp").read_text().splitlines() if line.endswith(" clktrim")]
+    assert len(clocks) == 2 and all(code_of(words[7:13], words[1]) == rest for words in clocks)
+    assert code_of(phasetrim.code_ports(rest, "vdd"), "vdd") == rest
+    bench = (ROOT / "benches/clktrim.sp").read_text()
+    assert re.findall(r"delays\[(\d+)\]", bench).count(str(rest)) == 3
+    assert "delays[32]" not in bench
 
 
 def test_short_table_fails(tmp_path):
@@ -62,14 +103,14 @@ range_low_ps = 60.1
 range_high_ps = 52.7
 range_ps = 52.7
 monotonic_ok = 1
-mid_delay_ps = 155.27
+rest_delay_ps = 155.27
 """
 
 
 def test_figures_are_read_from_the_log():
     found = phasetrim.figures("Note: no compatibility mode\n" + LOG)
     assert found == {"step_ps": 2.24, "range_low_ps": 60.1, "range_high_ps": 52.7, "range_ps": 52.7,
-                     "monotonic_ok": 1.0, "mid_delay_ps": 155.27}
+                     "monotonic_ok": 1.0, "rest_delay_ps": 155.27}
 
 
 @pytest.mark.parametrize("log", [LOG.replace("step_ps = 2.24\n", ""), LOG + "step_ps = 2.5\n",

@@ -1,6 +1,11 @@
 import json
 import random
+import sys
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from sildual import model
 
 VREF_MV = 120.0
 UI_PS = 125
@@ -18,7 +23,6 @@ POSITIVE_SCALE_L = 1.375
 CROSSTALK_MV = ([0.4, 1.5, 0.8], [0.5, 1.4, 0.7])
 OFFSETS_PS = list(range(-160, 161, 2))
 TRIM_PS_PER_CODE = 2.4
-MID_CODE = 32
 
 
 def pulse(knots, t_ps):
@@ -45,8 +49,9 @@ def cursors(knots, crosstalk, offset_ps):
 def sampling():
     phases = [[cursors(knots, crosstalk, offset) for knots, crosstalk in zip(PULSE, CROSSTALK_MV)]
               for offset in OFFSETS_PS]
-    trim = [round(TRIM_PS_PER_CODE * (code - MID_CODE), 3) for code in range(64)]
-    return {"offsets_ps": OFFSETS_PS, "phases": phases, "trim_ps": trim, "mid_code": MID_CODE}
+    rest = model.rest_code(ROOT / "rtl/sildual_pkg.sv")
+    trim = [round(TRIM_PS_PER_CODE * (code - rest), 3) for code in range(64)]
+    return {"offsets_ps": OFFSETS_PS, "phases": phases, "trim_ps": trim, "rest_code": rest}
 
 
 def trip_table(rng, centre_mv, positive_scale=1.0):

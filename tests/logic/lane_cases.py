@@ -159,12 +159,12 @@ async def trained(dut, **options):
 
 
 def skewed(case, skews, trim_ps_per_code=None):
-    """The case with each pair's sampling instant at mid code moved, and a trim of another step."""
+    """The case with each pair's sampling instant at the rest code moved, and a trim of another step."""
     for p, skew in enumerate(skews):
         case["pairs"][p]["skew_ps"] = float(skew)
     if trim_ps_per_code is not None:
         sampling = case["sampling"]
-        sampling["trim_ps"] = [trim_ps_per_code * (code - sampling["mid_code"]) for code in range(64)]
+        sampling["trim_ps"] = [trim_ps_per_code * (code - sampling["rest_code"]) for code in range(64)]
     return case
 
 
@@ -486,7 +486,7 @@ async def offset_beyond_trim_range(dut):
 
 @bench_case
 async def phase_found_from_late_sample(dut):
-    """Every pair samples about 40 ps late at mid code: the phase search moves each to the sign eye's centre
+    """Every pair samples about 40 ps late at the rest code: the phase search moves each to the sign eye's centre
     and the magnitude thresholds are centred there."""
     case = skewed(synthetic(), [40.0 - p for p in range(PAIRS)], trim_ps_per_code=3.0)
     bench, _ = await trained(dut, case=case)
@@ -496,7 +496,7 @@ async def phase_found_from_late_sample(dut):
 
 @bench_case
 async def phase_found_from_early_sample(dut):
-    """Every pair samples about 40 ps early at mid code."""
+    """Every pair samples about 40 ps early at the rest code."""
     case = skewed(synthetic(), [-40.0 + p for p in range(PAIRS)], trim_ps_per_code=3.0)
     bench, _ = await trained(dut, case=case)
     await check_trained(bench, case)
@@ -506,12 +506,13 @@ async def phase_found_from_early_sample(dut):
 @bench_case
 async def skew_beyond_trim_range(dut):
     """Pair 3 samples beyond what a narrow trim takes back: it is flagged, by its phase flag or by the lock
-    time-out where the sample at mid code falls outside the eye, and the other seven train. The trim's range
-    is the open sign eye's widest edge and 10 ps, and the skew that range and 15 ps."""
+    time-out where the sample at the rest code falls outside the eye, and the other seven train. The trim's
+    half range below the rest code is the open sign eye's widest edge and 10 ps, and the skew is that range and
+    15 ps late, which only codes below the rest code could take back."""
     case = synthetic()
     sampling = Sampling(case["sampling"])
     reach = max(abs(edge) for phase in (0, 1) for edge in sign_window(sampling, phase, 0.0)) + 10.0
-    per_code = reach / (64 - case["sampling"]["mid_code"] - 1)
+    per_code = reach / case["sampling"]["rest_code"]
     skewed(case, [reach + 15.0 if p == 3 else 0.0 for p in range(PAIRS)], trim_ps_per_code=per_code)
     bench, _ = await trained(dut, case=case)
     fields = await bench.pair_status(3)

@@ -6,7 +6,7 @@ sildual is a die-to-die lane IP for chiplets on an organic package. One differen
  TX die                                          package                    RX die
  dA[3:0] -> serialiser A -+                                        +-> comparator S  (phase 0, 1)
  dB[3:0] -> serialiser B -+-> driver -> pad ==== channel ==== pad -+-> comparator D1 (phase 0, 1) -> deserialiser -> qA[3:0], qB[3:0]
- ckI, ckIb -> clkrep -> clktrim (code 32) -> ck4   aggressor ||    termination -> comparator D2 (phase 0, 1)                 ^  ck2rx
+ ckI, ckIb -> clkrep -> clktrim (code 26) -> ck4   aggressor ||    termination -> comparator D2 (phase 0, 1)                 ^  ck2rx
  ck4 -> clkdiv2 -> ck2tx                                                                                                     |
  ckQ, ckQb -> serialiser (1010) -> driver -> pad ==== channel ==== pad - termination - preamp - clkbuf - clktrim -> ck, ckb -+- clkdiv2
  iref -> bias                                                   refladder -> vrefp, vrefn          iref -> bias
@@ -173,6 +173,11 @@ The transistor lane runs as two decks side by side, each from its own 24 ns tran
 
 ![eye at the comparator inputs, typical corner, trained lane, clean-clone CI run of commit e071b2c](doc/lane_eye_typical.png)
 
+
+### Phase search ends
+
+The phase search end bench (`signoff sim signoff/sildual.toml phaseends --corner fast`, rows phase_search_ends and phase_search_ends_hot) runs the lane's transistor deck with the sampling-phase code held two codes inside each end of the sweep (codes 2 and 61), no mismatch, reference code 16 and the magnitude trims at zero, and with both sign comparators stepped about a calibrated code of zero by the phase search's largest step (SIGN_STEP times STEP_LEVELS, 32 trim codes). Each of its two decks, one an end, holds s0 stepped up and s1 stepped down for 128 symbols of PRBS7, flips both trims' sign bits in a gap of 16 symbols, and holds s0 down and s1 up for 128 more, so that the two decks carry both sweeps of both phases. The bench checks from the deck's own sampling instants that the flip fell inside the gap. It counts each comparator's wrong decisions at each end and step direction (64 a case) and prints the fewest as wrong_min, which must be at least one. None means a window that reaches that far, which the search would find touching an end at its largest step, and then it flags the pair. The two codes inside the end, about 3.3 ps at fast, cover the clock receiver's duty error (1.9 ps between its edges at fast, worst seed of the mismatch bench). The rows hold at fast and at fast silicon, 0.735 V and 105 °C, where the sign eye is taller and the trim's reach above its rest code shortest. RESULTS_PHASEENDS
+
 ### Model and training
 
 From the model bench (`python3 -m sildual.modelbench`): pulse responses of the transistor transmitter (clocks, flip-flops, serialiser and driver, run as in the lane) through pads, channel and termination to the comparator inputs, with the aggressor's pulse, comparator noise from `.noise` and clock jitter from the clock receiver's `.noise`, the comparators of eight pairs (seeds 1 to 8) characterised at the corner, and the RTL of eight pairs trained on the model in Icarus. The margin at 1e-12 is an estimate that assumes the model bench's noise and jitter and proves no error rate. The bench also takes the decision eye, the eye as the latches see it: each decision's worst patterns from above and below, at the kept sampling instant of the pair with the smallest magnitude margin, are played from 50 Ω a side into pads, termination and a comparator of that decision without mismatch (ladder at the trained code, trim at zero), whose latch is clocked every two UI with its last edge at the instant plus its preamp's delay, and the preamp's output at that edge over its gain refers each pattern back to the pads (sildual/decision.py, one deck of about 11 CPU s). The margins at 1e-12 take on each side of each eye the worse of the line and the latch, the latch's loss at that instant standing for every pair's, and the bench prints both eyes (line_sign_eye_mv, decision_sign_eye_mv and those of D1 and D2) and what each latch decided on its pattern at its untrimmed threshold. The noise, jitter, worst-case eyes and sign margin that the bench prints stand in the generated tables above.
@@ -203,9 +208,9 @@ From the mismatch bench (`python3 -m sildual.mismatch`): seeds 1 to 8, each a pa
 
 ### Logic
 
-The logic bench (`python3 -m sildual.logic`) runs 46 cocotb cases of eight pairs on a behavioural lane in Icarus, closed around the model's typical case (`tests/cases/training_typical.json`: comparators from the mismatch characterisation, 6.5 mV rms comparator noise and the cursors over the sampling instant), and a reset test in Icarus. The case window_wider_than_sweep checks that every pair either trains unflagged or is flagged after its retry. Bring-up cases start the receiver's ck2 0.3, 3 and 30 µs after reset and never, retrain with the transmitter back on PRBS and left in mission, set the lock time-out to 1 to 8 clk_cfg cycles, and hold the control, transmitter and data latencies of the datasheet to their bounds. The logic was resized for the flow (narrower counts, shared finishing arithmetic in the reference search, synchronous resets) with the same codes, flags and word clocks on the committed training cases.
+The logic bench (`python3 -m sildual.logic`) runs 46 cocotb cases of eight pairs on a behavioural lane in Icarus, closed around the model's typical case (`tests/cases/training_typical.json`, written by `make cases` from the model bench at typical: comparators from the mismatch characterisation, 1.89 mV rms comparator noise, the cursors over the sampling instant and the trim table about its rest code), and a reset test in Icarus. The case window_wider_than_sweep checks that every pair either trains unflagged or is flagged after its retry. Bring-up cases start the receiver's ck2 0.3, 3 and 30 µs after reset and never, retrain with the transmitter back on PRBS and left in mission, set the lock time-out to 1 to 8 clk_cfg cycles, and hold the control, transmitter and data latencies of the datasheet to their bounds. The logic was resized for the flow (narrower counts, shared finishing arithmetic in the reference search, synchronous resets) with the same codes, flags and word clocks on the committed training cases.
 
-Training runs offset calibration, the lock wait, the phase search, the reference search and the final check. The phase search sweeps each pair's sampling-phase code twice, with both sign thresholds 8 trim codes above and then below their calibrated codes, coarse in steps of four codes and then code by code at each window edge, and keeps the mean of the eight edges. A window that touches code 0 or 63 is measured again at two, three and then four times the step, where it is narrower. A window that still touches an end, or a phase without a window, sets the pair's phase flag, sends it back to the lock wait once and then flags it; a retry after a window that touched an end at every step starts at the largest step. The search time-out, both searches together, is 3,328 word clocks. The host reads each pair's phase code and phase flag in its status register.
+Training runs offset calibration, the lock wait, the phase search, the reference search and the final check. The sampling-phase trim rests at code 26 (PHASE_REST in rtl/sildual_pkg.sv), where the transmitter's copy in clkrep is held, so its sweep reaches about 61 ps after the magnitude eye's centre and 47 ps before it at fast, because the sign windows lie late and end sharply. The phase search sweeps each pair's sampling-phase code twice, with both sign thresholds 8 trim codes above and then below their calibrated codes, coarse in steps of four codes and then code by code at each window edge, and keeps the mean of the eight edges. A window that touches code 0 or 63 is measured again at two, three and then four times the step, where it is narrower. A window that still touches an end, or a phase without a window, sets the pair's phase flag, sends it back to the lock wait once and then flags it; a retry after a window that touched an end at every step starts at the largest step. The search time-out, both searches together, is 3,328 word clocks. The host reads each pair's phase code and phase flag in its status register.
 
 | Pair status (0x010 + pair), bits | Field |
 |---|---|
