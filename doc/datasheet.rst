@@ -542,7 +542,7 @@ The sequencer of each pair (rtl/sequencer.sv) runs these states:
      - The reference register's code is loaded, and the PRBS checkers of A and B seed from the line and lock.
      - search
    * - search
-     - The phase search sweeps the sampling-phase code with both sign trims stepped 8 codes above and then below their calibrated codes, and keeps the mean of the window edges. The reference search then centres each magnitude comparator's trim in its window at that phase. The checkers hold their sequence throughout, so each error is charged to the comparator being swept.
+     - The phase search sweeps the sampling-phase code from its rest code, 26, with both sign trims stepped 8 codes above and then below their calibrated codes, and keeps the mean of the window edges. The reference search then centres each magnitude comparator's trim in its window at that phase. The checkers hold their sequence throughout, so each error is charged to the comparator being swept.
      - check
    * - check
      - The checkers reseed at the kept codes and need 32 clean words.
@@ -722,11 +722,11 @@ The design has the limitations below. Those still open stand in ``signoff/pendin
    * - One pair simulated
      - The analog tops and the lane bench carry one data pair with its own clock pair. The eight pairs sharing one clock pair exist in the logic and the model only, so the clock receiver's load of eight pairs and the energy of eight pairs are estimates. No bench shows that the eight clock dividers of a die leave reset in the same phase, or times the other pairs' deserialiser outputs against pair 0's ck2.
    * - Margin at 1e-12
-     - The model's magnitude margin at 1e-12 (a stretch row, at least 15 mV) is 0.7, 13.4 and −11.1 mV at typical, slow and fast (model bench, signoff sim). Comparator noise and jitter take 13.3 to 14.9 mV of it at 7.03 sigma, and at fast the ISI and crosstalk of the driver without back-termination take 49.3 mV of the worst-case eye.
+     - The model's magnitude margin at 1e-12 (a stretch row, at least 15 mV) is 29.01, 20.89 and 15.88 mV at typical, slow and fast with the back-terminated driver and the trim resting at code 26 (model bench, signoff sim runs on the schematic), 0.88 mV above the row at fast. It is an estimate that assumes the model bench's noise and jitter, and comparator noise and jitter take 13.3 to 14.9 mV of it at 7.03 sigma.
    * - Driver settling after a B step
      - The data driver is back-terminated, but its outer level's error after a B step, summed from 2 to 64 UI, is 4.04, 3.45 and 10.61 mV at typical, slow and fast (driver bench, signoff sim runs of commit 7d703eb) and 4.02 to 11.99 mV at the crossed corners, against the project's 2 mV (driver_settle_sum), most of it within two UI of the step. The model's pulses hold it, because each runs until its estimated remainder is under 0.5 mV. The inner level's A pulse peaks 0.20, 0.18 and 0.19 UI after the outer one's at typical, slow and fast (model bench, signoff sim runs of commit 7d703eb), against 0.05 UI wanted, so no one sampling instant serves both levels' peaks.
    * - Dies at opposite corners
-     - With the transmitter's die and the receiver's at opposite corners (on the design before the phase search's larger steps) the transistor lanes made no error in 168 symbols, but training flagged every pair on the model, because the sign windows reach an end of the phase trim's sweep.
+     - With the transmitter's die and the receiver's at opposite corners (on the design before the phase search's larger steps) the transistor lanes made no error in 168 symbols, but training flagged every pair on the model, because the sign windows reach an end of the phase trim's sweep. The trim now rests at code 26, which leaves a receiver at slow about 47 ps below its rest code, and neither pairing was run on it.
    * - Doubled wire loads
      - With every wire load doubled the phase trim's largest step is 5.21, 5.14 and 4.85 ps at typical, slow and fast against at most 3.75 ps, and its upper half range at slow is 42.9 ps against at least 45 ps. With the preamp of twenty times the first design's current the lane made no error in 168 symbols at typical and fast, and 44 B errors at slow, where the phase search flagged every pair (make wireloads, doc/wire_loads.csv).
    * - Preamp at crossed corners

@@ -495,6 +495,12 @@ def mean_over_periods(t, v, clock, level, start, periods) -> tuple[float, float,
     return _integral(t, v, t0, t1) / (t1 - t0), t0, t1
 
 
+def print_figures(values):
+    """A command bench's figures, one "name = value" line each, as signoff reads them."""
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
 def echoed(log, names, source, error=MeasureError, positive=False):
     """Values that a deck echoed once each as 'name = value'; a missing, repeated, garbled or non-finite one
     fails, and with positive so does one at or below zero."""

@@ -223,8 +223,7 @@ def main():
     except (measure.MeasureError, offsets.CircuitError) as error:
         print(f"mismatch: {error.args[0]}", file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(results)
     return 0
 
 

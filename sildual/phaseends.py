@@ -1,4 +1,3 @@
-import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -152,15 +151,13 @@ def run():
     return results | {"cpu_s": sum(cpu for _, cpu in solved)}
 
 
-def main(argv=None):
-    argparse.ArgumentParser(prog="python3 -m sildual.phaseends").parse_args(argv)
+def main():
     try:
         results = run()
     except (measure.MeasureError, model.ModelError) as error:
         print(f"phaseends: {error}", file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(results)
     return 0
 
 

@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from sildual.measure import (  # noqa: E402
+    print_figures,
     MeasureError,
     _open_window,
     align,
@@ -825,3 +826,8 @@ def test_crossings_of_a_garbled_wave_fail():
         crossings(t, np.where(t == 4.0, np.nan, 0.0), 0.5, "fall")
     with pytest.raises(MeasureError, match="not finite"):
         energy_per_bit(t, {"vdd": np.where(t == 4.0, np.inf, 1.0)}, 1.0, 9.0, 8)
+
+
+def test_figures_print_one_line_each(capsys):
+    print_figures({"wrong_min": 3, "slack_ps": -1.234567891})
+    assert capsys.readouterr().out == "wrong_min = 3\nslack_ps = -1.23457\n"

@@ -136,4 +136,4 @@ def test_the_product_search_steps_inside_the_trim():
 def test_phaseends_refuses_to_run_outside_signoff(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
-    assert phaseends.main([]) == 1
+    assert phaseends.main() == 1
