@@ -61,7 +61,7 @@ def training_case(corner, found, tables, noise_v, centre, trim_ps, skew_ps=0.0):
     pairs = [{"seed": seed, "phases": middle, "skew_ps": float(skew_ps), "comparators": tables[seed]}
              for seed in sorted(tables)]
     sampling = {"offsets_ps": OFFSETS_PS, "phases": grid, "trim_ps": [round(float(v), 4) for v in trim],
-                "rest_code": REST_CODE}
+                "mid_code": REST_CODE}
     return {"generated_by": "sildual/modelbench.py, run by the model bench with SILDUAL_TRAINING_CASE set", "corner": corner, "ui_ps": round(model.UI * 1e12),
             "noise_mv": round(1e3 * noise_v, 4), "sampling": sampling, "pairs": pairs}
 

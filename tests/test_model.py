@@ -762,7 +762,7 @@ def test_training_case_grid():
     case = modelbench.training_case("typical", p, tables, 1e-3, PEAK, LINEAR_TRIM, -20.8)
     sampling = case["sampling"]
     assert sampling["offsets_ps"] == list(range(-160, 161, 2))
-    assert sampling["rest_code"] == 32
+    assert sampling["mid_code"] == 32
     assert sampling["trim_ps"][32] == 0 and sampling["trim_ps"][0] == -60 and sampling["trim_ps"][63] == 58.125
     assert [pair["skew_ps"] for pair in case["pairs"]] == [-20.8, -20.8]
     grid = sampling["phases"]

@@ -51,7 +51,7 @@ def sampling():
               for offset in OFFSETS_PS]
     rest = model.rest_code(ROOT / "rtl/sildual_pkg.sv")
     trim = [round(TRIM_PS_PER_CODE * (code - rest), 3) for code in range(64)]
-    return {"offsets_ps": OFFSETS_PS, "phases": phases, "trim_ps": trim, "rest_code": rest}
+    return {"offsets_ps": OFFSETS_PS, "phases": phases, "trim_ps": trim, "mid_code": rest}
 
 
 def trip_table(rng, centre_mv, positive_scale=1.0):

@@ -99,24 +99,26 @@ def sign_window(sampling, phase, threshold_mv, step_ps=0.5):
     return left, right
 
 
-def phase_band(case, pair):
+def phase_band(case, pair, level=0):
     """Sampling instants that centre the sign eye, and the tolerance.
 
-    The search centres each phase's window at the sign thresholds stepped by SIGN_STEP codes; with the
-    line's noise an edge shows a little outside the worst-case edge, so for an eye that is not symmetric
-    in time the centre lies between that of the open eye at zero and that at the step. The tolerance is
+    The search centres each phase's window at the sign thresholds stepped by the step of the level it
+    ended on, SIGN_STEP codes times the level counted from one; with the line's noise an edge shows a little
+    outside the worst-case edge, so for an eye that is not symmetric in time the centre lies between that
+    of the open eye at zero and that at the step. The tolerance is
     half a trim step for the rounding of the mean of eight edges and one step for an edge that noise
     moves by a code."""
     sampling = Sampling(case["sampling"])
     tables = case["pairs"][pair]["comparators"]
     centres = []
-    for level in ("zero", "step"):
+    step = sign_step() * (level + 1)
+    for kind in ("zero", "step"):
         middles = []
         for phase in (0, 1):
             table = tables[f"s{phase}"]["trip_ref0_mv"]
             code = comparators.sar(lambda c: 1 if table[c + 63] < 0 else 0, 1)[0]
             for sign in (1, -1):
-                shifted = max(-63, min(63, code + sign * sign_step())) if level == "step" else code
+                shifted = max(-63, min(63, code + sign * step)) if kind == "step" else code
                 left, right = sign_window(sampling, phase, table[shifted + 63])
                 middles.append(0.5 * (left + right))
         centres.append(sum(middles) / len(middles))
@@ -125,11 +127,11 @@ def phase_band(case, pair):
     return min(centres), max(centres), 1.5 * step
 
 
-def phase_error_ps(case, pair, code):
+def phase_error_ps(case, pair, code, level=0):
     """Sampling instant at the found code less the nearest end of the centring band, 0 inside it."""
     sampling = Sampling(case["sampling"])
     instant = float(case["pairs"][pair]["skew_ps"]) + sampling.trim_ps[code]
-    low, high, _ = phase_band(case, pair)
+    low, high, _ = phase_band(case, pair, level)
     return instant - low if instant < low else instant - high if instant > high else 0.0
 
 
@@ -139,10 +141,13 @@ async def check_trained(bench, case, pairs=range(PAIRS)):
         assert fields["state"] == "mission" and not fields["fail"], f"pair {p}: {fields}, states {bench.states[p]}"
         assert fields["reference"] == 16, f"pair {p}: reference code {fields['reference']}"
         assert not fields["phase_flag"], f"pair {p}: phase flag raised, {fields}"
-        low, high, limit = phase_band(case, p)
-        error = phase_error_ps(case, p, fields["phase_code"])
+        # the step level that the pair's search ended on
+        level = int(bench.dut.rx.pair[p].pair_logic.sampling.level.value)
+        low, high, limit = phase_band(case, p, level)
+        error = phase_error_ps(case, p, fields["phase_code"], level)
         assert abs(error) <= limit, (f"pair {p}: phase code {fields['phase_code']} samples {error:+.1f} ps outside "
-                                     f"the sign eye's centre {low:+.1f} to {high:+.1f} ps (limit {limit:.1f})")
+                                     f"the sign eye's centre {low:+.1f} to {high:+.1f} ps at step level {level} "
+                                     f"(limit {limit:.1f})")
         codes = await bench.trims(p)
         for name, error in threshold_errors(bench, p, codes).items():
             limit = tolerance_mv(case, p, name)
@@ -159,12 +164,12 @@ async def trained(dut, **options):
 
 
 def skewed(case, skews, trim_ps_per_code=None):
-    """The case with each pair's sampling instant at the rest code moved, and a trim of another step."""
+    """The case with each pair's sampling instant at mid code moved, and a trim of another step."""
     for p, skew in enumerate(skews):
         case["pairs"][p]["skew_ps"] = float(skew)
     if trim_ps_per_code is not None:
         sampling = case["sampling"]
-        sampling["trim_ps"] = [trim_ps_per_code * (code - sampling["rest_code"]) for code in range(64)]
+        sampling["trim_ps"] = [trim_ps_per_code * (code - sampling["mid_code"]) for code in range(64)]
     return case
 
 
@@ -486,7 +491,7 @@ async def offset_beyond_trim_range(dut):
 
 @bench_case
 async def phase_found_from_late_sample(dut):
-    """Every pair samples about 40 ps late at the rest code: the phase search moves each to the sign eye's centre
+    """Every pair samples about 40 ps late at mid code: the phase search moves each to the sign eye's centre
     and the magnitude thresholds are centred there."""
     case = skewed(synthetic(), [40.0 - p for p in range(PAIRS)], trim_ps_per_code=3.0)
     bench, _ = await trained(dut, case=case)
@@ -496,7 +501,7 @@ async def phase_found_from_late_sample(dut):
 
 @bench_case
 async def phase_found_from_early_sample(dut):
-    """Every pair samples about 40 ps early at the rest code."""
+    """Every pair samples about 40 ps early at mid code."""
     case = skewed(synthetic(), [-40.0 + p for p in range(PAIRS)], trim_ps_per_code=3.0)
     bench, _ = await trained(dut, case=case)
     await check_trained(bench, case)
@@ -506,13 +511,13 @@ async def phase_found_from_early_sample(dut):
 @bench_case
 async def skew_beyond_trim_range(dut):
     """Pair 3 samples beyond what a narrow trim takes back: it is flagged, by its phase flag or by the lock
-    time-out where the sample at the rest code falls outside the eye, and the other seven train. The trim's
-    half range below the rest code is the open sign eye's widest edge and 10 ps, and the skew is that range and
-    15 ps late, which only codes below the rest code could take back."""
+    time-out where the sample at mid code falls outside the eye, and the other seven train. The trim's half
+    range below the case's mid code is the open sign eye's widest edge and 10 ps, and the skew is that range and
+    15 ps late, which only codes below the mid code could take back."""
     case = synthetic()
     sampling = Sampling(case["sampling"])
     reach = max(abs(edge) for phase in (0, 1) for edge in sign_window(sampling, phase, 0.0)) + 10.0
-    per_code = reach / case["sampling"]["rest_code"]
+    per_code = reach / case["sampling"]["mid_code"]
     skewed(case, [reach + 15.0 if p == 3 else 0.0 for p in range(PAIRS)], trim_ps_per_code=per_code)
     bench, _ = await trained(dut, case=case)
     fields = await bench.pair_status(3)

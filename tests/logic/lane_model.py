@@ -32,15 +32,15 @@ class Sampling:
             offsets = [float(v) for v in sampling["offsets_ps"]]
             points = sampling["phases"]
             self.trim_ps = [float(v) for v in sampling["trim_ps"]]
-            self.rest_code = int(sampling["rest_code"])
+            self.mid_code = int(sampling["mid_code"])
         except (KeyError, TypeError, ValueError) as error:
             raise ValueError(f"sampling grid is missing or garbled: {error!r}") from None
         if len(offsets) < 2 or any(b <= a for a, b in zip(offsets, offsets[1:])):
             raise ValueError("sampling offsets must be at least two, rising")
         if len(points) != len(offsets) or any(len(point) != 2 for point in points):
             raise ValueError("sampling grid needs both phases at every offset")
-        if len(self.trim_ps) != 64 or self.trim_ps[self.rest_code] != 0.0:
-            raise ValueError("trim table needs 64 delays, zero at the rest code")
+        if len(self.trim_ps) != 64 or self.trim_ps[self.mid_code] != 0.0:
+            raise ValueError("trim table needs 64 delays, zero at the mid code")
         self.offsets = offsets
         self.first = max(int(phase["first"]) for point in points for phase in point)
         size = self.first + max(len(phase.get(name, [])) - int(phase["first"])
@@ -85,7 +85,7 @@ class Pair:
         self.by_code = {}
         self.code = None
         self.phases = None
-        self.at_code(sampling.rest_code)
+        self.at_code(sampling.mid_code)
         self.tables = {}
         for name in COMPARATORS:
             tables = entry["comparators"][name]

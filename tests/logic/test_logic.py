@@ -126,7 +126,7 @@ def test_word_times_refuse_garbled_or_short_records(groups):
 def grid(points, trim_ps=None):
     """A sampling grid of one cursor set a point, the same for both phases."""
     return {"offsets_ps": [offset for offset, _ in points], "phases": [[phase, phase] for _, phase in points],
-            "trim_ps": trim_ps or [2.0 * (code - 32) for code in range(64)], "rest_code": 32}
+            "trim_ps": trim_ps or [2.0 * (code - 32) for code in range(64)], "mid_code": 32}
 
 
 def test_line_voltage_follows_the_cursors():

@@ -208,7 +208,7 @@ From the mismatch bench (`python3 -m sildual.mismatch`): seeds 1 to 8, each a pa
 
 ### Logic
 
-The logic bench (`python3 -m sildual.logic`) runs 46 cocotb cases of eight pairs on a behavioural lane in Icarus, closed around the model's typical case (`tests/cases/training_typical.json`, written by `make cases` from the model bench at typical: comparators from the mismatch characterisation, 1.89 mV rms comparator noise, the cursors over the sampling instant and the trim table about its rest code), and a reset test in Icarus. The case window_wider_than_sweep checks that every pair either trains unflagged or is flagged after its retry. Bring-up cases start the receiver's ck2 0.3, 3 and 30 µs after reset and never, retrain with the transmitter back on PRBS and left in mission, set the lock time-out to 1 to 8 clk_cfg cycles, and hold the control, transmitter and data latencies of the datasheet to their bounds. The logic was resized for the flow (narrower counts, shared finishing arithmetic in the reference search, synchronous resets) with the same codes, flags and word clocks on the committed training cases.
+The logic bench (`python3 -m sildual.logic`) runs 46 cocotb cases of eight pairs on a behavioural lane in Icarus, closed around the model's typical case (`tests/cases/training_typical.json`: comparators from the mismatch characterisation, 6.5 mV rms comparator noise and the cursors over the sampling instant, from a model bench run on the design before the back-terminated driver, whose trim table is taken about code 32), and a reset test in Icarus. The case window_wider_than_sweep checks that every pair either trains unflagged or is flagged after its retry. Bring-up cases start the receiver's ck2 0.3, 3 and 30 µs after reset and never, retrain with the transmitter back on PRBS and left in mission, set the lock time-out to 1 to 8 clk_cfg cycles, and hold the control, transmitter and data latencies of the datasheet to their bounds. The logic was resized for the flow (narrower counts, shared finishing arithmetic in the reference search, synchronous resets) with the same codes, flags and word clocks on the committed training cases.
 
 Training runs offset calibration, the lock wait, the phase search, the reference search and the final check. The sampling-phase trim rests at code 26 (PHASE_REST in rtl/sildual_pkg.sv), where the transmitter's copy in clkrep is held, so its sweep reaches about 61 ps after the magnitude eye's centre and 47 ps before it at fast, because the sign windows lie late and end sharply. The phase search sweeps each pair's sampling-phase code twice, with both sign thresholds 8 trim codes above and then below their calibrated codes, coarse in steps of four codes and then code by code at each window edge, and keeps the mean of the eight edges. A window that touches code 0 or 63 is measured again at two, three and then four times the step, where it is narrower. A window that still touches an end, or a phase without a window, sets the pair's phase flag, sends it back to the lock wait once and then flags it; a retry after a window that touched an end at every step starts at the largest step. The search time-out, both searches together, is 3,328 word clocks. The host reads each pair's phase code and phase flag in its status register.
 
