@@ -9,10 +9,11 @@ from cocotb.utils import get_sim_time
 from bench import (CONTROL, MARKER_A, PAIRS, STATES, TIMEOUT, WORD_PS, Bench, load_case, word_end_ps,
                    word_start_ps)
 from lane_model import Sampling
-from sildual import comparators
+from sildual import comparators, model
 
 CASE = Path(os.environ.get("SILDUAL_CASE", Path(__file__).resolve().parents[1] / "cases" / "training_synthetic.json"))
 PHASE_SEARCH = Path(__file__).resolve().parents[2] / "rtl" / "phase_search.sv"
+REST_CODE = model.rest_code(Path(__file__).resolve().parents[2] / "rtl" / "sildual_pkg.sv")
 BUDGET_WORDS = 4096
 NAMES = ("s0", "s1", "u0", "u1", "l0", "l1")
 MAGNITUDE = ("u0", "u1", "l0", "l1")
@@ -163,12 +164,15 @@ async def trained(dut, **options):
     return bench, words
 
 
-def skewed(case, skews, trim_ps_per_code=None):
-    """The case with each pair's sampling instant at mid code moved, and a trim of another step."""
+def skewed(case, skews, trim_ps_per_code=None, about=None):
+    """The case with each pair's sampling instant at mid code moved, and a trim of another step, taken about
+    the code about (the case's mid code by default). About the logic's rest code the skew is the one at which
+    the search starts."""
     for p, skew in enumerate(skews):
         case["pairs"][p]["skew_ps"] = float(skew)
     if trim_ps_per_code is not None:
         sampling = case["sampling"]
+        sampling["mid_code"] = sampling["mid_code"] if about is None else about
         sampling["trim_ps"] = [trim_ps_per_code * (code - sampling["mid_code"]) for code in range(64)]
     return case
 
@@ -491,9 +495,9 @@ async def offset_beyond_trim_range(dut):
 
 @bench_case
 async def phase_found_from_late_sample(dut):
-    """Every pair samples about 40 ps late at mid code: the phase search moves each to the sign eye's centre
+    """Every pair samples about 40 ps late at the rest code: the phase search moves each to the sign eye's centre
     and the magnitude thresholds are centred there."""
-    case = skewed(synthetic(), [40.0 - p for p in range(PAIRS)], trim_ps_per_code=3.0)
+    case = skewed(synthetic(), [40.0 - p for p in range(PAIRS)], trim_ps_per_code=3.0, about=REST_CODE)
     bench, _ = await trained(dut, case=case)
     await check_trained(bench, case)
     dut._log.info("phase codes %s", [(await bench.pair_status(p))["phase_code"] for p in range(PAIRS)])
@@ -501,8 +505,8 @@ async def phase_found_from_late_sample(dut):
 
 @bench_case
 async def phase_found_from_early_sample(dut):
-    """Every pair samples about 40 ps early at mid code."""
-    case = skewed(synthetic(), [-40.0 + p for p in range(PAIRS)], trim_ps_per_code=3.0)
+    """Every pair samples about 40 ps early at the rest code."""
+    case = skewed(synthetic(), [-40.0 + p for p in range(PAIRS)], trim_ps_per_code=3.0, about=REST_CODE)
     bench, _ = await trained(dut, case=case)
     await check_trained(bench, case)
     dut._log.info("phase codes %s", [(await bench.pair_status(p))["phase_code"] for p in range(PAIRS)])
@@ -512,13 +516,13 @@ async def phase_found_from_early_sample(dut):
 async def skew_beyond_trim_range(dut):
     """Pair 3 samples beyond what a narrow trim takes back: it is flagged, by its phase flag or by the lock
     time-out where the sample at mid code falls outside the eye, and the other seven train. The trim's half
-    range below the case's mid code is the open sign eye's widest edge and 10 ps, and the skew is that range and
-    15 ps late, which only codes below the mid code could take back."""
+    range below the logic's rest code is the open sign eye's widest edge and 10 ps, and the skew is that range
+    and 15 ps late, which only codes below the rest code could take back."""
     case = synthetic()
     sampling = Sampling(case["sampling"])
     reach = max(abs(edge) for phase in (0, 1) for edge in sign_window(sampling, phase, 0.0)) + 10.0
-    per_code = reach / case["sampling"]["mid_code"]
-    skewed(case, [reach + 15.0 if p == 3 else 0.0 for p in range(PAIRS)], trim_ps_per_code=per_code)
+    per_code = reach / REST_CODE
+    skewed(case, [reach + 15.0 if p == 3 else 0.0 for p in range(PAIRS)], trim_ps_per_code=per_code, about=REST_CODE)
     bench, _ = await trained(dut, case=case)
     fields = await bench.pair_status(3)
     assert fields["fail"] and fields["state"] == "fail" and (fields["phase_flag"] or fields["timed_out"]), fields
