@@ -14,10 +14,9 @@ SEEDS = list(range(1, 9))
 BER = 1e-12
 REFERENCE_CODE = 16
 SEARCH = Path(__file__).resolve().parent.parent / "rtl" / "phase_search.sv"
-PACKAGE = Path(__file__).resolve().parent.parent / "rtl" / "sildual_pkg.sv"
 # sampling instants of the training case's cursor grid, from the magnitude eye's centre
 OFFSETS_PS = list(range(-160, 161, 2))
-REST_CODE = model.rest_code(PACKAGE)
+REST_CODE = phasetrim.REST
 TRIM_CODES = 64
 LOSSES = ("main", "pre", "post", "crosstalk", "offset", "latch", "noise")
 
