@@ -276,4 +276,4 @@ Building the logic and its training added three cases of its own.
      - At fast silicon, 0.735 V and 105 °C the sign windows end past the trim's late end (45.5 ps), so every pair flagged.
      - The trim rests at code 26, with clkrep's copy.
      - phaseends rows; model bench training
-     - built
+     - built; phase_search_ends_hot missed

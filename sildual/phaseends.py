@@ -19,7 +19,7 @@ ENDS = {"early": INSIDE, "late": LAST_CODE - INSIDE}
 # symbols, so that one deck holds both sweeps of both phases.
 PAIRINGS = ({"s0": +1, "s1": -1}, {"s0": -1, "s1": +1})
 LEAD = 32
-STRETCH = 64
+STRETCH = 32
 GAP = 16
 # first symbol of each stretch; the flip lies in the gap's middle
 STARTS = (LEAD, LEAD + STRETCH + GAP)

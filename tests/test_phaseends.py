@@ -59,7 +59,7 @@ def test_ports_flip_both_sign_bits_in_the_gap():
     assert ports[35:42] == ["0", "0", "0", "0", "0", "vdd_rx", "sign_s1"]
     assert ports[21:35] == ["0"] * 14
     moment = phaseends.flip_time(first)
-    assert moment == pytest.approx(first + 0.25e-9 + 0.7e-9 + 104 * 125e-12)
+    assert moment == pytest.approx(first + 0.25e-9 + 0.7e-9 + 72 * 125e-12)
     levels = {}
     for line in sources:
         name, node, ground, expression = line.split(" ", 3)
