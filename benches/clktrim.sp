@@ -94,13 +94,13 @@ while k < 64
   end
   let k = k + 1
 end
-let low = delays[26] - delays[0]
-let high = delays[63] - delays[26]
+let low = delays[32] - delays[0]
+let high = delays[63] - delays[32]
 let both = low
 if high < low
   let both = high
 end
-let rest = delays[26]
+let rest = delays[32]
 
 if failed > 0
   echo "clktrim: a delay measure found no edge"

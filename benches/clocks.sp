@@ -25,7 +25,7 @@ Xpre vpre 0 clkp clkn vcm vcm 0 vcm prep pren ibp 0 0 0 0 0 0 0 preamp
 
 * trims at their rest code in both paths
 Xbuf vbuf 0 prep pren ckr ckrb clkbuf
-Xtrb vtrb 0 ckr ckrb ck ckb 0 vtrb 0 vtrb vtrb 0 clktrim
+Xtrb vtrb 0 ckr ckrb ck ckb 0 0 0 0 0 vtrb clktrim
 
 * receive load: six latches, clkdiv2 and the deserialiser
 Vdp dp 0 0.24 $ preamp level, fixed decisions
@@ -50,7 +50,7 @@ Xckib1 0 vdrv cksb ckibn INVx2_ASAP7_75t_R
 Xckib2 0 vdrv ckibn ckib INVx4_ASAP7_75t_R
 
 Xrep vrep 0 cki ckib ck4r ck4rb clkrep
-Xtrr vtrr 0 ck4r ck4rb ck4 ck4b 0 vtrr 0 vtrr vtrr 0 clktrim
+Xtrr vtrr 0 ck4r ck4rb ck4 ck4b 0 0 0 0 0 vtrr clktrim
 
 * transmit load: two data serialisers and clkdiv2
 Xdivt vload 0 ck4 ck4b rstb ck2t ck2tb clkdiv2

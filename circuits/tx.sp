@@ -4,7 +4,7 @@ Xbias vdd vss iref ibdat ibclk ibx2 ibx3 ibx4 ibx5 ibx6 ibx7 bias
 
 * data clocks, delayed like the receiver's clkbuf and its trim at its rest code
 Xrep vdd vss ckI ckIb ck4r ck4rb clkrep
-Xtrim vdd vss ck4r ck4rb ck4 ck4b vss vdd vss vdd vdd vss clktrim
+Xtrim vdd vss ck4r ck4rb ck4 ck4b vss vss vss vss vss vdd clktrim
 Xdiv vdd vss ck4 ck4b rstb ck2 ck2b clkdiv2
 
 * data lane

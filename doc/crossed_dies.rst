@@ -28,7 +28,7 @@ ngspice's ``dtemp`` acts on the kit's OSDI devices. A 2-fin ``nmos_lvt`` at 0.35
 
 The transmitter's die holds ``tx`` and its leaves, the bench's clock inverters, the flip-flops that feed the serialisers, and a reset buffer of its own, all on its own supply. The data sources swing to its supply, and the aggressor pair takes its common mode from it. The receiver's die, its capture flip-flops and its reset buffer stay at signoff's corner.
 
-The model trains on the skew that ``SILDUAL_SKEW_PS`` gives, which is the sampling instant at the trim's rest code less the eye centre, so minus the crossed skew. The lane refuses a transmitter corner without it.
+The model trains on the skew that ``SILDUAL_SKEW_PS`` gives, which is the sampling instant at the trim's mid code less the eye centre, so minus the crossed skew. The lane refuses a transmitter corner without it.
 
 A crossed run also writes the transmit clock and ``ck4`` inside the transmitter, and the clock preamp's output and ``ck`` inside the receiver. It prints ``tx_ck4_delay_ps`` and ``rx_ck_delay_ps``, each the mean of the two clock senses as the clocks bench takes them, so that each die's delay can be set beside the clocks bench's at its corner. The receiver's figure includes the trim at the trained code.
 

@@ -46,7 +46,7 @@ A pair of the analog tops below is one data pair with its own clock pair, which 
     TX die                                             package                     RX die
     dA[3:0] -> serialiser A -+                                         +-> comparator S  (phase 0, 1)
     dB[3:0] -> serialiser B -+-> driver -> pad ==== channel ==== pad -+-> comparator D1 (phase 0, 1) -> deserialiser -> qA[3:0], qB[3:0]
-    ckI, ckIb -> clkrep -> clktrim (code 26) -> ck4   aggressor ||    termination -> comparator D2 (phase 0, 1)                 ^  ck2rx
+    ckI, ckIb -> clkrep -> clktrim (code 32) -> ck4   aggressor ||    termination -> comparator D2 (phase 0, 1)                 ^  ck2rx
     ck4 -> clkdiv2 -> ck2tx                                                                                                     |
     ckQ, ckQb -> serialiser (1010) -> driver -> pad ==== channel ==== pad - termination - preamp - clkbuf - clktrim -> ck, ckb -+- clkdiv2
     iref -> bias                                                   refladder -> vrefp, vrefn          iref -> bias
@@ -58,7 +58,7 @@ A pair of the analog tops below is one data pair with its own clock pair, which 
                       tx_top <- ck2tx <---- tx                                                 rx -> ck2rx -> rx_top
                                                                                                rx <- cal, mode, reference, trim, phase <- rx_top
 
-The transmitter's data leave on edges of ckI delayed by clkrep and a copy of the phase trim fixed at its rest code, 26, and the clock leaves on ckQ, half a UI later, through identical cells. At the receiver the clock passes the clock preamp, clkbuf and the sampling-phase trim, whose delays clkrep and the trim's copy have already added to the data, so matched dies sample near the eye centre with the trim at its rest code. The rest code lies below the binary middle, because the sign windows that the phase search measures lie late and end sharply, so the trim reaches further after the magnitude eye's centre than before it. Training moves each pair's phase trim to the centre of its sign eye.
+The transmitter's data leave on edges of ckI delayed by clkrep and a copy of the phase trim fixed at its mid code, and the clock leaves on ckQ, half a UI later, through identical cells. At the receiver the clock passes the clock preamp, clkbuf and the sampling-phase trim, whose delays clkrep and the trim's copy have already added to the data, so matched dies sample near the eye centre with the trim at mid code. Training moves each pair's phase trim to the centre of its sign eye.
 
 Pins and ports
 --------------
@@ -137,7 +137,7 @@ The analog tops are ``circuits/tx.sp`` (subcircuit ``tx``) and ``circuits/rx.sp`
      - reference ladder code; Vref is 0 at code 0, and about 119 mV at code 16 and 227 mV at code 31 at typical
    * - p0 to p5
      - in
-     - sampling-phase trim code, 26 at rest
+     - sampling-phase trim code, 32 at mid code
    * - ts0_0 to ts0_6, tu0_*, tl0_*, ts1_*, tu1_*, tl1_*
      - in
      - offset trim of s0, u0, l0, s1, u1 and l1, sign-magnitude: t6 high for a positive code, t5 to t0 its size
@@ -323,7 +323,7 @@ Every local net carries an estimated wire load of 0.15 fF (scaled with the capac
      - 103.3
      - 113.5
      - 111.3
-   * - clktrim, transmitter copy at code 32 (µA)
+   * - clktrim, transmitter copy at mid code (µA)
      - 98.1
      - 94.5
      - 106.5
@@ -385,7 +385,7 @@ The receiver die's registers are in rtl/regs.sv, on clk_cfg. A write to an addre
      - read
      - 31:0
      - 0
-     - see below; once the word clock has started, bits 30:25 hold phase code 26 until the phase search moves it
+     - see below; once the word clock has started, bits 30:25 hold phase code 32 until the phase search moves it
    * - 0x020 + pair
      - sign and D1 trims
      - read
@@ -542,7 +542,7 @@ The sequencer of each pair (rtl/sequencer.sv) runs these states:
      - The reference register's code is loaded, and the PRBS checkers of A and B seed from the line and lock.
      - search
    * - search
-     - The phase search sweeps the sampling-phase code from its rest code, 26, with both sign trims stepped 8 codes above and then below their calibrated codes, and keeps the mean of the window edges. The reference search then centres each magnitude comparator's trim in its window at that phase. The checkers hold their sequence throughout, so each error is charged to the comparator being swept.
+     - The phase search sweeps the sampling-phase code with both sign trims stepped 8 codes above and then below their calibrated codes, and keeps the mean of the window edges. The reference search then centres each magnitude comparator's trim in its window at that phase. The checkers hold their sequence throughout, so each error is charged to the comparator being swept.
      - check
    * - check
      - The checkers reseed at the kept codes and need 32 clean words.
@@ -722,11 +722,11 @@ The design has the limitations below. Those still open stand in ``signoff/pendin
    * - One pair simulated
      - The analog tops and the lane bench carry one data pair with its own clock pair. The eight pairs sharing one clock pair exist in the logic and the model only, so the clock receiver's load of eight pairs and the energy of eight pairs are estimates. No bench shows that the eight clock dividers of a die leave reset in the same phase, or times the other pairs' deserialiser outputs against pair 0's ck2.
    * - Margin at 1e-12
-     - The model's magnitude margin at 1e-12 (a stretch row, at least 15 mV) is 29.01, 20.89 and 15.88 mV at typical, slow and fast with the back-terminated driver and the trim resting at code 26 (model bench, signoff sim runs on the schematic), 0.88 mV above the row at fast. It is an estimate that assumes the model bench's noise and jitter, and comparator noise and jitter take 13.3 to 14.9 mV of it at 7.03 sigma.
+     - The model's magnitude margin at 1e-12 (a stretch row, at least 15 mV) is 0.7, 13.4 and −11.1 mV at typical, slow and fast (model bench, signoff sim). Comparator noise and jitter take 13.3 to 14.9 mV of it at 7.03 sigma, and at fast the ISI and crosstalk of the driver without back-termination take 49.3 mV of the worst-case eye.
    * - Driver settling after a B step
      - The data driver is back-terminated, but its outer level's error after a B step, summed from 2 to 64 UI, is 4.04, 3.45 and 10.61 mV at typical, slow and fast (driver bench, signoff sim runs of commit 7d703eb) and 4.02 to 11.99 mV at the crossed corners, against the project's 2 mV (driver_settle_sum), most of it within two UI of the step. The model's pulses hold it, because each runs until its estimated remainder is under 0.5 mV. The inner level's A pulse peaks 0.20, 0.18 and 0.19 UI after the outer one's at typical, slow and fast (model bench, signoff sim runs of commit 7d703eb), against 0.05 UI wanted, so no one sampling instant serves both levels' peaks.
    * - Dies at opposite corners
-     - With the transmitter's die and the receiver's at opposite corners (on the design before the phase search's larger steps) the transistor lanes made no error in 168 symbols, but training flagged every pair on the model, because the sign windows reach an end of the phase trim's sweep. The trim now rests at code 26, which leaves a receiver at slow about 47 ps below its rest code, and neither pairing was run on it.
+     - With the transmitter's die and the receiver's at opposite corners (on the design before the phase search's larger steps) the transistor lanes made no error in 168 symbols, but training flagged every pair on the model, because the sign windows reach an end of the phase trim's sweep.
    * - Doubled wire loads
      - With every wire load doubled the phase trim's largest step is 5.21, 5.14 and 4.85 ps at typical, slow and fast against at most 3.75 ps, and its upper half range at slow is 42.9 ps against at least 45 ps. With the preamp of twenty times the first design's current the lane made no error in 168 symbols at typical and fast, and 44 B errors at slow, where the phase search flagged every pair (make wireloads, doc/wire_loads.csv).
    * - Preamp at crossed corners

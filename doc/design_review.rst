@@ -274,6 +274,6 @@ Building the logic and its training added three cases of its own.
    * - L3
      - high
      - At fast silicon, 0.735 V and 105 °C the sign windows end past the trim's late end (45.5 ps), so every pair flagged.
-     - The trim rests at code 26, with clkrep's copy.
+     - Open: resting the trim at code 26 met the fast row but not hot, and cost model agreement at typical; the serialiser's 2:1 mux lengthens one phase's symbols by 3 ps.
      - phaseends rows; model bench training
-     - built; phase_search_ends_hot missed
+     - open

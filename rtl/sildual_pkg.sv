@@ -4,9 +4,8 @@ package sildual_pkg;
   localparam int SLOT_COUNT_BITS = 4;
 
   // The sampling-phase trim rests here, and the transmitter's copy of it in clkrep holds it, so that matched
-  // dies sample at the magnitude eye's centre. It lies below the binary middle because the sign windows that
-  // the phase search measures end late, close after their centre.
-  localparam logic [5:0] PHASE_REST = 6'd26;
+  // dies sample at the magnitude eye's centre.
+  localparam logic [5:0] PHASE_REST = 6'd32;
 
   // word alignment, A and B halves; every wrong shift of marker or start differs from the marker in 14 bits
   localparam logic [15:0] MARKER_A = 16'hbb44;

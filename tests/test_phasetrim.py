@@ -56,7 +56,7 @@ def test_every_trim_copy_rests_at_the_package_code():
     assert code_of(phasetrim.code_ports(rest, "vdd"), "vdd") == rest
     bench = (ROOT / "benches/clktrim.sp").read_text()
     assert re.findall(r"delays\[(\d+)\]", bench).count(str(rest)) == 3
-    assert "delays[32]" not in bench
+    assert set(re.findall(r"delays\[(\d+)\]", bench)) == {"0", "63", str(rest)}
 
 
 def test_short_table_fails(tmp_path):

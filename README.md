@@ -6,7 +6,7 @@ sildual is a die-to-die lane IP for chiplets on an organic package. One differen
  TX die                                          package                    RX die
  dA[3:0] -> serialiser A -+                                        +-> comparator S  (phase 0, 1)
  dB[3:0] -> serialiser B -+-> driver -> pad ==== channel ==== pad -+-> comparator D1 (phase 0, 1) -> deserialiser -> qA[3:0], qB[3:0]
- ckI, ckIb -> clkrep -> clktrim (code 26) -> ck4   aggressor ||    termination -> comparator D2 (phase 0, 1)                 ^  ck2rx
+ ckI, ckIb -> clkrep -> clktrim (code 32) -> ck4   aggressor ||    termination -> comparator D2 (phase 0, 1)                 ^  ck2rx
  ck4 -> clkdiv2 -> ck2tx                                                                                                     |
  ckQ, ckQb -> serialiser (1010) -> driver -> pad ==== channel ==== pad - termination - preamp - clkbuf - clktrim -> ck, ckb -+- clkdiv2
  iref -> bias                                                   refladder -> vrefp, vrefn          iref -> bias
@@ -176,7 +176,7 @@ The transistor lane runs as two decks side by side, each from its own 24 ns tran
 
 ### Phase search ends
 
-The phase search end bench (`signoff sim signoff/sildual.toml phaseends --corner fast`, rows phase_search_ends and phase_search_ends_hot) runs the lane's transistor deck with the sampling-phase code held two codes inside each end of the sweep (codes 2 and 61), no mismatch, reference code 16 and the magnitude trims at zero, and with both sign comparators stepped about a calibrated code of zero by the phase search's largest step (SIGN_STEP times STEP_LEVELS, 32 trim codes). Each of its two decks, one an end, holds s0 stepped up and s1 stepped down for 32 symbols of PRBS7, flips both trims' sign bits in a gap of 16 symbols, and holds s0 down and s1 up for 32 more, so that the two decks carry both sweeps of both phases. The bench checks from the deck's own sampling instants that the flip fell inside the gap. It counts each comparator's wrong decisions at each end and step direction (16 a case) and prints the fewest as wrong_min, which must be at least one. None means a window that reaches that far, which the search would find touching an end at its largest step, and then it flags the pair. The two codes inside the end, about 3.3 ps at fast, cover the clock receiver's duty error (1.9 ps between its edges at fast, worst seed of the mismatch bench). The rows are judged at fast and at fast silicon, 0.735 V and 105 °C, where the sign eye is taller and the trim's reach above its rest code shortest. The second is missed: there one phase's window at the largest step still reaches past code 61 (signoff/pending, doc/failures.rst).
+The phase search end bench (`signoff sim signoff/sildual.toml phaseends --corner fast`, rows phase_search_ends and phase_search_ends_hot) runs the lane's transistor deck with the sampling-phase code held two codes inside each end of the sweep (codes 2 and 61), no mismatch, reference code 16 and the magnitude trims at zero, and with both sign comparators stepped about a calibrated code of zero by the phase search's largest step (SIGN_STEP times STEP_LEVELS, 32 trim codes). Each of its two decks, one an end, holds s0 stepped up and s1 stepped down for 32 symbols of PRBS7, flips both trims' sign bits in a gap of 16 symbols, and holds s0 down and s1 up for 32 more, so that the two decks carry both sweeps of both phases. The bench checks from the deck's own sampling instants that the flip fell inside the gap. It counts each comparator's wrong decisions at each end and step direction (16 a case) and prints the fewest as wrong_min, which must be at least one. None means a window that reaches that far, which the search would find touching an end at its largest step, and then it flags the pair. The two codes inside the end, about 3.3 ps at fast, cover the clock receiver's duty error (1.9 ps between its edges at fast, worst seed of the mismatch bench). The rows are judged at fast and at fast silicon, 0.735 V and 105 °C, where the sign eye is taller and the trim's reach above its rest code shortest. Both are missed: the windows of phase 1 at the largest step reach past code 61 (signoff/pending, doc/failures.rst).
 
 ### Model and training
 
@@ -210,7 +210,7 @@ From the mismatch bench (`python3 -m sildual.mismatch`): seeds 1 to 8, each a pa
 
 The logic bench (`python3 -m sildual.logic`) runs 46 cocotb cases of eight pairs on a behavioural lane in Icarus, closed around the model's typical case (`tests/cases/training_typical.json`: comparators from the mismatch characterisation, 6.5 mV rms comparator noise and the cursors over the sampling instant, from a model bench run on the design before the back-terminated driver, whose trim table is taken about code 32), and a reset test in Icarus. The case window_wider_than_sweep checks that every pair either trains unflagged or is flagged after its retry. Bring-up cases start the receiver's ck2 0.3, 3 and 30 µs after reset and never, retrain with the transmitter back on PRBS and left in mission, set the lock time-out to 1 to 8 clk_cfg cycles, and hold the control, transmitter and data latencies of the datasheet to their bounds. The logic was resized for the flow (narrower counts, shared finishing arithmetic in the reference search, synchronous resets) with the same codes, flags and word clocks on the committed training cases.
 
-Training runs offset calibration, the lock wait, the phase search, the reference search and the final check. The sampling-phase trim rests at code 26 (PHASE_REST in rtl/sildual_pkg.sv), where the transmitter's copy in clkrep is held, so its sweep reaches about 61 ps after the magnitude eye's centre and 47 ps before it at fast, because the sign windows lie late and end sharply. The phase search sweeps each pair's sampling-phase code twice, with both sign thresholds 8 trim codes above and then below their calibrated codes, coarse in steps of four codes and then code by code at each window edge, and keeps the mean of the eight edges. A window that touches code 0 or 63 is measured again at two, three and then four times the step, where it is narrower. A window that still touches an end, or a phase without a window, sets the pair's phase flag, sends it back to the lock wait once and then flags it; a retry after a window that touched an end at every step starts at the largest step. The search time-out, both searches together, is 3,328 word clocks. The host reads each pair's phase code and phase flag in its status register.
+Training runs offset calibration, the lock wait, the phase search, the reference search and the final check. The phase search sweeps each pair's sampling-phase code twice, with both sign thresholds 8 trim codes above and then below their calibrated codes, coarse in steps of four codes and then code by code at each window edge, and keeps the mean of the eight edges. A window that touches code 0 or 63 is measured again at two, three and then four times the step, where it is narrower. A window that still touches an end, or a phase without a window, sets the pair's phase flag, sends it back to the lock wait once and then flags it; a retry after a window that touched an end at every step starts at the largest step. The search time-out, both searches together, is 3,328 word clocks. The host reads each pair's phase code and phase flag in its status register.
 
 | Pair status (0x010 + pair), bits | Field |
 |---|---|
