@@ -58,7 +58,6 @@ FIGURES = {
     "clktrim.step_ps": "sampling-phase trim, largest step",
     "clktrim.range_ps": "sampling-phase trim, smaller half range",
     "clktrim.monotonic_ok": "sampling-phase trim, delay rises with every code",
-    "phaseends.wrong_min": "phase search at its largest step, fewest wrong sign decisions two codes inside an end",
     "refladder.vref_c0_mv": "reference at code 0",
     "serialiser.ser_ok": "serialiser, order of the serial stream",
     "serialiser.eye_width_ui": "serialiser, narrowest symbol at its output",

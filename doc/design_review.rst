@@ -275,5 +275,5 @@ Building the logic and its training added three cases of its own.
      - high
      - At fast silicon, 0.735 V and 105 °C the sign windows end past the trim's late end (45.5 ps), so every pair flagged.
      - Open: resting the trim at code 26 met the fast row but not hot, and cost model agreement at typical; the serialiser's 2:1 mux lengthens one phase's symbols by 3 ps.
-     - phaseends rows; model bench training
+     - phaseends bench (make phaseends); model bench training
      - open

@@ -176,7 +176,7 @@ The transistor lane runs as two decks side by side, each from its own 24 ns tran
 
 ### Phase search ends
 
-The phase search end bench (`signoff sim signoff/sildual.toml phaseends --corner fast`, rows phase_search_ends and phase_search_ends_hot) runs the lane's transistor deck with the sampling-phase code held two codes inside each end of the sweep (codes 2 and 61), no mismatch, reference code 16 and the magnitude trims at zero, and with both sign comparators stepped about a calibrated code of zero by the phase search's largest step (SIGN_STEP times STEP_LEVELS, 32 trim codes). Each of its two decks, one an end, holds s0 stepped up and s1 stepped down for 32 symbols of PRBS7, flips both trims' sign bits in a gap of 16 symbols, and holds s0 down and s1 up for 32 more, so that the two decks carry both sweeps of both phases. The bench checks from the deck's own sampling instants that the flip fell inside the gap. It counts each comparator's wrong decisions at each end and step direction (16 a case) and prints the fewest as wrong_min, which must be at least one. None means a window that reaches that far, which the search would find touching an end at its largest step, and then it flags the pair. The two codes inside the end, about 3.3 ps at fast, cover the clock receiver's duty error (1.9 ps between its edges at fast, worst seed of the mismatch bench). The rows are judged at fast and at fast silicon, 0.735 V and 105 °C, where the sign eye is taller and the trim's reach above its rest code shortest. Both are missed: the windows of phase 1 at the largest step reach past code 61 (signoff/pending, doc/failures.rst).
+The phase search end bench (`make phaseends`, outside CI for its time: about 7,600 CPU s at 32 symbols a stretch) runs the lane's transistor deck with the sampling-phase code held two codes inside each end of the sweep (codes 2 and 61), no mismatch, reference code 16 and the magnitude trims at zero, and with both sign comparators stepped about a calibrated code of zero by the phase search's largest step (SIGN_STEP times STEP_LEVELS, 32 trim codes). Each of its two decks, one an end, holds s0 stepped up and s1 stepped down for 32 symbols of PRBS7, flips both trims' sign bits in a gap of 16 symbols, and holds s0 down and s1 up for 32 more, so that the two decks carry both sweeps of both phases. The bench checks from the deck's own sampling instants that the flip fell inside the gap. It counts each comparator's wrong decisions at each end and step direction (16 a case) and prints the fewest as wrong_min, which must be at least one at fast and at fast silicon, 0.735 V and 105 °C. None means a window that reaches that far, which the search would find touching an end at its largest step, and then it flags the pair. The two codes inside the end, about 3.3 ps at fast, cover the clock receiver's duty error (1.9 ps between its edges at fast, worst seed of the mismatch bench). Those are where the sign eye is tallest and the trim's reach above its rest code shortest. Both miss it: the windows of phase 1 at the largest step reach past code 61 (phase-search-ends in signoff/pending, doc/failures.rst).
 
 ### Model and training
 
