@@ -3,7 +3,7 @@ CONFIG := signoff/sildual.toml
 CORNER ?= typical
 STAMP := build/.deps
 
-.PHONY: lane test signoff channel bench phaseends crossings crossed wireloads wireloads-doc datasheet logic cases seeds plots flow routed-plot deps clean
+.PHONY: lane test signoff channel bench crossings crossed wireloads wireloads-doc datasheet logic cases seeds plots flow routed-plot deps clean
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -17,11 +17,6 @@ lane: $(STAMP)
 
 bench: $(STAMP)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/signoff/$(BENCH)-$(CORNER)
-
-# the phase search end bench at fast and at fast silicon, 0.735 V and 105 C, outside CI; wrong_min must be 1 or more
-phaseends: $(STAMP)
-	signoff sim $(CONFIG) phaseends --corner fast --out build/signoff/phaseends-fast
-	signoff sim $(CONFIG) phaseends --corner fast --at temp=105 --out build/signoff/phaseends-hot
 
 # block benches at the crossed corners, outside CI; BENCHES=driver,clocks or CROSSINGS=slow_cold for a part
 crossings: $(STAMP)

@@ -68,7 +68,7 @@ Both pairings ran on the design with the phase trim and the phase search (schema
    * - sign / magnitude eye (mV)
      - 78.5 / 62.7
      - 79.7 / 56.8
-   * - magnitude eye width (UI)
+   * - magnitude eye width at zero height (UI)
      - 0.682
      - 0.802
    * - transmitter's ckI to ck4 / receiver's clock preamp to ck (ps)

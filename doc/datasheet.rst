@@ -91,7 +91,7 @@ The analog tops are ``circuits/tx.sp`` (subcircuit ``tx``) and ``circuits/rx.sp`
      - reset of the clock divider, low active
    * - en
      - in
-     - driver enable; with en low the line carries no differential current and its common mode holds
+     - driver enable; with en low the line carries no differential current
    * - dA0 to dA3, dB0 to dB3
      - in
      - four symbols of A and B a ck2 cycle, d0 sent first, captured on ck2 falling
@@ -634,7 +634,7 @@ In mode 01 qb is D1 = (V > +Vref) and in mode 10 it is D2 = (V > −Vref), so ea
 Results
 -------
 
-The figures are simulations. Transistor figures are from the schematic with estimated wire loads, simulated in ngspice. No layout of the analog blocks is drawn or extracted. Model figures come from the peak-distortion model, whose pulse responses, noise, jitter and comparators come from schematic benches at the same corner. The logic's routed figures come from the kit's stock OpenROAD flow. A transistor lane compares 168 symbols (336 bits) of PRBS7, which proves no low error rate.
+The figures are simulations. Transistor figures are from the schematic with estimated wire loads, simulated in ngspice. No layout of the analog blocks is drawn or extracted. Model figures come from the peak-distortion model, whose pulse responses, noise, jitter and comparators come from schematic benches at the same corner. The logic's routed figures come from the kit's stock OpenROAD flow. A transistor lane compares 168 symbols (336 bits) of PRBS7, which proves no low error rate. The magnitude eye width in the tables is the span of sampling instants over which the magnitude eye is open at all, its width at zero height; the window at the reference level, where the magnitude comparators decide, is narrower.
 
 .. include:: datasheet_results.rst
 
@@ -725,6 +725,8 @@ The design has the limitations below. Those still open stand in ``signoff/pendin
      - The model's magnitude margin at 1e-12 (a stretch row, at least 15 mV) is 0.7, 13.4 and −11.1 mV at typical, slow and fast (model bench, signoff sim). Comparator noise and jitter take 13.3 to 14.9 mV of it at 7.03 sigma, and at fast the ISI and crosstalk of the driver without back-termination take 49.3 mV of the worst-case eye.
    * - Driver settling after a B step
      - The data driver is back-terminated, but its outer level's error after a B step, summed from 2 to 64 UI, is 4.04, 3.45 and 10.61 mV at typical, slow and fast (driver bench, signoff sim runs of commit 7d703eb) and 4.02 to 11.99 mV at the crossed corners, against the project's 2 mV (driver_settle_sum), most of it within two UI of the step. The model's pulses hold it, because each runs until its estimated remainder is under 0.5 mV. The inner level's A pulse peaks 0.20, 0.18 and 0.19 UI after the outer one's at typical, slow and fast (model bench, signoff sim runs of commit 7d703eb), against 0.05 UI wanted, so no one sampling instant serves both levels' peaks.
+   * - Phase search at fast silicon
+     - With the sign comparators stepped by the phase search's largest step, the transistor lane decides every sign of phase 1 right with the sampling-phase code two codes inside the late end of its sweep, at fast and at fast silicon, 0.735 V and 105 °C (phaseends bench, rows phase_search_ends and phase_search_ends_hot), so the search would find that window touching the end and flag the pair. Three attempts on the trim's rest code, its copy in clkrep and its bank did not mend it.
    * - Dies at opposite corners
      - With the transmitter's die and the receiver's at opposite corners (on the design before the phase search's larger steps) the transistor lanes made no error in 168 symbols, but training flagged every pair on the model, because the sign windows reach an end of the phase trim's sweep.
    * - Doubled wire loads

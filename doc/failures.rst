@@ -589,13 +589,14 @@ Carry steps with the wire loads doubled
    Attempt 3 kept the stronger switch drivers and tried three sizes. With the unit at 4 times and the restore devices at 3 times, and with the unit at 3 times (0.48 fF a code, 4.67 kΩ) and the restore devices at twice, the trim at slow with the loads doubled was monotonic with largest steps of 2.89 and 2.94 ps, but the upper half range fell to 35.7 and 37.7 ps against 42.86 ps before, and to 42.1 ps at slow with the estimated loads for the second. With the unit and the restore devices both at twice (0.32 fF a code, 7 kΩ) the largest step with the loads doubled was 3.74 ps at typical and 3.52 ps at slow, and the upper half range at slow was 40.4 ps doubled and 44.99 ps at the estimated loads, against at least 45. Its fixed capacitor of 1.5 fF was about 1 fF more than the parasitics needed. With 0.5 fF there the slow corner gave a largest step of 1.99 ps and an upper half range of 46.1 ps at the estimated loads, and 3.62 ps and 41.96 ps with the loads doubled (mid-code delay 172.5 and 193.6 ps). This size was not run at typical and fast, nor in the clocks bench. The top steps at slow fall to 0.6 to 1.0 ps in every size, so the restore after a late edge limits the range, and its clock-gated device can't grow on the clock that starts the ramp. The circuit stays as it was, so the largest steps and the upper half range at slow with the loads doubled are still missed.
 
 Sign windows past the trim's late end at fast silicon
-   With the back-terminated driver's 11-fin predriver pull-down, the trim resting at code 32 and the phase search stepping its sign thresholds 8 to 32 trim codes, the transistor lane at fast silicon, 0.735 V and 105 °C made no wrong sign decision in 80 a phase with the sampling-phase code at 61, two codes from the top of its sweep, and both sign comparators stepped 32 codes, s0 up and s1 down, so those windows reached past code 61 at the search's largest step and the search would flag every pair. At the fast corner s1 stepped down did the same (0 of 80), and s0 stepped up made 7 wrong. These runs were a first form of the phase search end bench, one deck of 160 symbols for each end and pairing (signoff sim at fast on the design of commit 27e94e9, the deck with s0 down and s1 up at the late end not finished). The bench (phaseends, make phaseends) now holds that case in two decks a corner. The model's worst-case windows (pulses of the model bench, no noise) show the cause: the sign window closes sharply after its centre, so its late edge hardly moves with the threshold, at 51.9, 50.2 and 47.9 ps after the magnitude eye's centre with the thresholds stepped 8, 16 and 24 codes at fast and 49.3, 47.3 and 44.6 ps at fast, 0.735 V and 105 °C, while the trim reached 51.1 ps above code 32 at fast and 45.5 ps hot. A larger step cannot mend it, because the window shuts before its late edge moves far enough (at 32 codes, about 63 mV at fast, every worst-case window of the eight pairs was shut). The early edge moves a lot with the step (−42.2, −22.7 and +3.9 ps at fast) and had 15 ps or more to spare below the end of the sweep.
+   With the back-terminated driver's 11-fin predriver pull-down, the trim resting at code 32 and the phase search stepping its sign thresholds 8 to 32 trim codes, the transistor lane at fast silicon, 0.735 V and 105 °C made no wrong sign decision in 80 a phase with the sampling-phase code at 61, two codes from the top of its sweep, and both sign comparators stepped 32 codes, s0 up and s1 down, so those windows reached past code 61 at the search's largest step and the search would flag every pair. At the fast corner s1 stepped down did the same (0 of 80), and s0 stepped up made 7 wrong. These runs were a first form of the phase search end bench, one deck of 160 symbols for each end and pairing (signoff sim at fast on the design of commit 27e94e9, the deck with s0 down and s1 up at the late end not finished). The bench (phaseends) holds that case in two decks a corner. The model's worst-case windows (pulses of the model bench, no noise) show the cause: the sign window closes sharply after its centre, so its late edge hardly moves with the threshold, at 51.9, 50.2 and 47.9 ps after the magnitude eye's centre with the thresholds stepped 8, 16 and 24 codes at fast and 49.3, 47.3 and 44.6 ps at fast, 0.735 V and 105 °C, while the trim reached 51.1 ps above code 32 at fast and 45.5 ps hot. A larger step cannot mend it, because the window shuts before its late edge moves far enough (at 32 codes, about 63 mV at fast, every worst-case window of the eight pairs was shut). The early edge moves a lot with the step (−42.2, −22.7 and +3.9 ps at fast) and had 15 ps or more to spare below the end of the sweep.
    Attempt 1 rested the trim at code 26 (PHASE_REST in rtl/sildual_pkg.sv, which the receiver's logic loads at reset and clkrep's copy holds), so that matched dies would still sample at the magnitude eye's centre while the sweep would reach 61.4 ps after it and 47.4 ps before it at fast, and 54.8 and 42.3 ps at fast, 0.735 V and 105 °C. The trim circuit was unchanged. Code 24 would have left 44.0 ps below the rest code at fast, under the 45 ps of phase_trim_range. The model bench on that design trained every pair unflagged in 2,648, 2,382 and 2,647 word clocks at typical, slow and fast, against 2,692, 2,946 and 3,892 before, because at fast the search ended at its first step, and it kept sampling instants 5.0 to 10.3 ps after the magnitude eye's centre, so the magnitude margin at 1e-12 came to 29.01, 20.89 and 15.88 mV (signoff sim of the model bench at each corner).
    With the rest code at 26, the logic bench's early-sample case, whose trim of 3 ps a code was taken about code 32, started its pairs 58 ps early in place of 40, and pair 0 never locked. The cases that set a skew now take their trim about the rest code. On the case that the model bench wrote at typical on that design, pair 1 of nominal_training ended its search at the second step level, because its window at the first met the early end, and kept a code 4.2 ps past the centring band taken at the first step, so each pair's band is now taken at the level that its search ended on, read from the pair's logic. That case still failed seven cases on pair 5's u0 threshold (4.2 to 8.2 mV from its centre against 4.07 mV), which was not traced, so the committed typical case stayed the one from before the back-terminated driver (logic-typical-case in signoff/pending). window_wider_than_sweep ran past its 4,096 word clocks with its 0.2 ps trim taken about the rest code and keeps it about the case's mid code; that was not traced either.
    With the trim resting at 26, the phase search end bench (32 symbols a stretch, signoff sim at fast) found at least one wrong decision in every case at fast, the fewest 1 of 16 (s1 stepped down at code 61), and none of 16 at fast silicon, 0.735 V and 105 °C for s1 stepped either way at code 61, so the hot criterion is missed. With stretches of 112 symbols, 56 decisions a case as in a point of the search (seven words of eight decisions a phase), the same design gave a fewest of 4 at fast and, hot, 0 of 56 for s1 stepped up and 2 for s1 stepped down at code 61 (signoff sim of a copy of the bench outside the repository, about 3,700 CPU s a deck), so the short stretch does not make the miss. On the waveforms of the 32-symbol decks (read by a script outside the repository) code 61 samples 54.8 ps after the centre of the magnitude window at zero height at fast and 48.0 ps after it hot, 3 and 4 ps short of the model's reach, and one phase's sign window at ±70 and ±75 mV (32 codes come to about 75 mV there, judged from the samples that s0 and s1 decided wrong) stays open until 9.5 and 8.0 ps after code 61's instant, while at fast it is shut above ±63 mV and at ±63 mV closes at or before code 61. The eye is taller hot, so a step fixed in trim codes narrows it less, where the model's worst-case windows at 24 codes closed at 44.6 ps and were shut at 32.
    Attempt 2 held clkrep's copy of the trim 5 to 8 codes below a rest code of 26, so that the sweep would sit 9 to 14 ps later against the eye. It was tried only on the model: the model bench's training, replayed on the saved decks of that design with each pair's skew set to the copy's delay difference (no new ngspice runs), flagged pair 7 at slow (6,000 word clocks) with the copy at 18, and at 19 and 20 it trained every pair but with the model's windows 5 to 13 ps past the sweep's early end at the first step, so the searches ended at larger steps and kept instants up to 25.7 ps (0.205 UI) after the magnitude eye's centre at fast, against 5.0 to 10.3 ps. It was not kept.
-   The transistor lane at typical on the design of attempt 1 came 20.10 % from the model against the 20 % of model_agreement, where the design resting at code 32 gave 19.25 % (signoff sim of the lane at typical, schematic; 0 errors in 168 symbols, sampling offset +0.032 UI), so attempt 1 was taken back and the trim rests at code 32 again. There the bench finds no wrong decision in 16 of s1 stepped either way at code 61 at fast (s0: 1 each way) and none in any case at code 61 hot (signoff sim of phaseends at fast; 3,847 and 3,726 CPU s at fast and hot, two decks each), so both criteria are missed. The clean-clone CI run of that design with the bench's two rows had not finished its lanes after 75 minutes, their pulse decks slowed by the bench's four decks beside them, and the CI run with 64-symbol stretches had outrun its 120, so no row of CI judges the bench and make phaseends runs it. The logic bench keeps its centring band taken at the level that each pair's search ended on, and its skew cases' trims taken about the rest code.
+   The transistor lane at typical on the design of attempt 1 came 20.10 % from the model against the 20 % of model_agreement, where the design resting at code 32 gave 19.25 % (signoff sim of the lane at typical, schematic; 0 errors in 168 symbols, sampling offset +0.032 UI), so attempt 1 was taken back and the trim rests at code 32 again. There the bench finds no wrong decision in 16 of s1 stepped either way at code 61 at fast (s0: 1 each way) and none in any case at code 61 hot (signoff sim of phaseends at fast; 3,847 and 3,726 CPU s at fast and hot, two decks each), so both criteria are missed. The clean-clone CI run of that design with the bench's two rows had not finished its lanes after 75 minutes, their pulse decks slowed by the bench's four decks beside them, and the CI run with 64-symbol stretches had outrun its 120, so for a time no row of CI judged the bench; its rows came back once every bench's ngspice runs took one of the machine's slots (README, CPU time). The logic bench keeps its centring band taken at the level that each pair's search ended on, and its skew cases' trims taken about the rest code.
    One phase's window ends later than the other's because the transmitter's symbols alternate in length. On the phase search end decks at the late end the line's zero crossings fall in two clusters whose spacing gives symbols of 127.5 and 122.5 ps at fast and 129.5 and 120.5 ps at fast, 0.735 V and 105 °C, the longer ones being those that s1 decides, which made the fewer wrong decisions. The serialiser bench, with its crossings split by the clock edge before them (a copy of its deck outside the repository), puts the output's crossing 15.1 ps after a rise of ck4 and 17.8 ps after a fall at fast, and 16.9 and 20.0 ps at fast, 0.735 V and 105 °C, while clkrep and the trim's copy delay ck4's rising and falling edges within 0.3 ps of each other (clocks bench, the same way). So the 2:1 mux lengthens the symbols it passes on a rise of ck4 by about 3 ps, and the line adds about 1.5 ps more hot; serialiser_eye (narrowest symbol at least 0.9 UI) holds at 0.972 UI there. Without any of the spread, s1's window at ±75 mV would still end about 3.5 ps past code 61 hot.
+   Attempt 3 made every capacitor of the trim's bank 1.3 times larger and rested the trim at code 28, so that the sweep would reach later against the eye at every corner. In the clktrim deck at fast silicon, 0.735 V and 105 °C code 61 then lay 62.7 ps after the rest code's delay, against 42.6 ps for the committed trim, and the half ranges about code 28 were 59.5 and 66.0 ps (66.0 and 59.1 ps at slow); a bank 1.45 times larger, or 1.38 times, went past the clock period at slow or stopped rising there, and larger restore devices on x cut the range. The phase search end bench on that design at fast silicon, 0.735 V and 105 °C (signoff sim, 1,173 CPU s a deck) still found no wrong decision in 16 of s1 stepped up at code 61, while the other late cases made 1 to 4 and the early ones 2 to 6. On its waveforms (read by a script outside the repository) both phases at code 61 sampled the line, less the preamp's delay, about 6 ps before its zero crossings, so the stepped-up window of phase 1 reaches to within a few picoseconds of the symbol's end, and no reach of the sweep short of the next symbol can place it inside. With every wire load doubled that trim at slow stopped rising at code 55 (243 ps) and wrapped past the clock period at code 60, where the committed one rises to 233.2 ps at code 63. The model bench at typical on it trained every pair unflagged in 2,108 word clocks at code 30, 4.6 ps after the magnitude eye's centre, against code 36 and 7.0 ps. Attempt 3 was not kept, and the lane at typical on it was not run to its end.
 
 Lane
 ----
@@ -643,6 +644,7 @@ Pulse deck at slow stopped by its time step
 
 CI over its time
    The clean-clone CI run of commit 3f53544 would have outrun its 120 minutes on eight cores. Besides the long deck at fast and the failures at slow above, the planted fault preamp_trim_sign reran the model bench at three corners (4,370 CPU s in the run of commit 591be90), and the model and lane benches now solve their own pulse decks, phase trim and comparator states (about 1,300, 500 and 450 CPU s a corner). The fault is now caught by a row of the preamp bench, preamp_trim_range (the trim range of one preamp without mismatch, at least 45 mV), which the patched copy misses at −90.05 mV at typical (signoff sim of the preamp bench on a patched copy, 188 CPU s).
+   The CI run of commit 9bbaf11 passed in 7,181 s, 19 s inside its limit, with the same benches as the run of commit 27e94e9, which passed in 4,916 s. CI runs twelve benches at once, and the model, lane and mismatch benches each run up to three ngspice decks, so the load on the eight cores reached 20 to 30, and the CPU time of a run rose with it: the model bench took about 3,000 CPU s a corner in the clean-clone CI run of commit 2856d6a against 1,983 s in a signoff sim at typical with about eight runs on the machine, and sixteen copies of the model's clktrim deck started together on the eight cores had each used 547 CPU s after 1,098 s of wall time without finishing, against 260 to 355 CPU s for that deck with eight or fewer runs beside it. Each ngspice run of a bench now also takes one of as many slots as the machine has cores, a lock on a file that every bench shares (sildual/spice.py), and waits while all are taken.
 
 Logic
 -----

@@ -1,13 +1,43 @@
+import fcntl
 import os
 import subprocess
 import tempfile
 import threading
+import time
+from contextlib import contextmanager
 from pathlib import Path
 
 from sildual import measure
 
 # ngspice runs of one bench at once; its threads wait here for a turn
 SOLVERS = threading.BoundedSemaphore(3)
+# Every bench's runs also take one of a core's slots on the machine, held by a lock on a file, so that the
+# benches of a CI run side by side don't time-slice their runs: at a load of 20 to 30 on 8 cores a run took
+# about half again the CPU time that it took alone.
+SLOTS = Path(tempfile.gettempdir()) / "sildual-ngspice-slots"
+POLL_S = 0.5
+
+
+@contextmanager
+def machine_slot(count=None, folder=SLOTS):
+    """Holds one of count slots of the machine (one a core by default), waiting while all are taken."""
+    count = count or os.cpu_count() or 1
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for k in range(count):
+            handle = open(folder / f"slot{k}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield k
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(POLL_S)
 
 
 def _ngspice(path):
@@ -27,7 +57,7 @@ def run(text, folder, name):
     measure.MeasureError(message, cpu) where ngspice fails."""
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
-    with SOLVERS:
+    with SOLVERS, machine_slot():
         return _checked(path, name)
 
 

@@ -286,7 +286,7 @@ def test_printed_figures_of_a_failed_bench_are_marked_in_the_datasheet(tmp_path,
     datasheet.write(run, "a test run", output=output, readme=None, energy=tmp_path / "energy.rst")
     rows = {cells[0]: cells[1:] for cells in rst_rows(output.read_text())}
     assert rows["model, clock jitter (ps rms)"] == ["schematic, .noise", "3.5", "no figure", "not run"]
-    assert rows["model, magnitude eye width (UI)"] == ["model on schematic pulses", "8.5", "no figure", "not run"]
+    assert rows["model, magnitude eye width at zero height (UI)"] == ["model on schematic pulses", "8.5", "no figure", "not run"]
 
 
 def test_a_failure_of_another_bench_leaves_a_missing_figure_an_error(tmp_path):

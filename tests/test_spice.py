@@ -84,3 +84,23 @@ def test_cpu_is_the_runs_own_with_other_children_beside_it(tmp_path, monkeypatch
     assert (code, log.strip()) == (0, "done")
     # the other child ends first, and a count of every child's time would hold its 0.5 s too
     assert 0.9 < cpu < 1.3
+
+
+def test_a_machine_slot_is_held_by_one_process_at_a_time(tmp_path):
+    # a second process asks for the one slot that this one holds, and gets it only once it is let go
+    code = ("import sys, time\nfrom pathlib import Path\nfrom sildual import spice\nspice.POLL_S = 0.05\n"
+            f"with spice.machine_slot(1, Path({str(tmp_path)!r})) as k:\n    print(k, time.time())\n")
+    with spice.machine_slot(1, tmp_path) as slot:
+        other = subprocess.Popen([sys.executable, "-c", code], stdout=subprocess.PIPE, text=True,
+                                 cwd=os.path.dirname(os.path.dirname(spice.__file__)))
+        time.sleep(0.5)
+        released = time.time()
+    out, _ = other.communicate(timeout=10)
+    taken, at = out.split()
+    assert (slot, int(taken)) == (0, 0) and float(at) >= released
+
+
+def test_slots_beyond_the_first_are_taken_while_it_is_held(tmp_path):
+    with spice.machine_slot(2, tmp_path) as first:
+        with spice.machine_slot(2, tmp_path) as second:
+            assert (first, second) == (0, 1)

@@ -41,7 +41,7 @@ Every figure below is a row of the specification from the spec/values.csv of the
 | PRBS7 compared (symbols) | ≥ 127 symbols | schematic | 168 | 168 | 168 |
 | sign eye height (mV) | ≥ 35 mV at slow | schematic | no row | 90.15 | no row |
 | magnitude eye height (mV) | ≥ 35 mV at slow | schematic | no row | 76.84 | no row |
-| magnitude eye width (UI) | ≥ 0.4 UI at slow | schematic | no row | 0.7416 | no row |
+| magnitude eye width at zero height (UI) | ≥ 0.4 UI at slow | schematic | no row | 0.7416 | no row |
 | sampling instant from the magnitude eye's centre (UI) | -0.15 to 0.15 UI | schematic | 0.04002 | 0.07533 | -0.05201 |
 | energy, one pair with its own clock pair, both dies (pJ/bit) | ≤ 1.1 pJ/bit at typical; ≤ 0.8 pJ/bit at typical, stretch | schematic | 0.6208 | no row | no row |
 | model's magnitude eye against the transistors' (%) | ≤ 20 % | model against schematic | 12.68 | 6.041 | 0.7158 |
@@ -116,7 +116,7 @@ From the same run's bench logs: figures without a row of their own. The logic's 
 | model, sign margin at 1e-12, estimate (mV) | model on schematic pulses | 7.184 | 19.99 | -6.295 |
 | model, sign eye, worst case (mV) | model on schematic pulses | 52.35 | 76.98 | 21.56 |
 | model, magnitude eye, worst case (mV) | model on schematic pulses | 54.38 | 74.4 | 14.78 |
-| model, magnitude eye width (UI) | model on schematic pulses | 0.6873 | 0.7583 | 0.4367 |
+| model, magnitude eye width at zero height (UI) | model on schematic pulses | 0.6873 | 0.7583 | 0.4367 |
 | model, sign eye on the line at the decision eye's instant (mV) | model on schematic pulses | 52.35 | 77.15 | 21.56 |
 | model, sign eye as the latch sees it (mV) | model's patterns into schematic comparators | 41.98 | 68.66 | 26.07 |
 | model, D1 eye on the line at the decision eye's instant (mV) | model on schematic pulses | 54.53 | 74.52 | 17.6 |
@@ -176,7 +176,7 @@ The transistor lane runs as two decks side by side, each from its own 24 ns tran
 
 ### Phase search ends
 
-The phase search end bench (`make phaseends`, outside CI for its time: about 7,600 CPU s at 32 symbols a stretch) runs the lane's transistor deck with the sampling-phase code held two codes inside each end of the sweep (codes 2 and 61), no mismatch, reference code 16 and the magnitude trims at zero, and with both sign comparators stepped about a calibrated code of zero by the phase search's largest step (SIGN_STEP times STEP_LEVELS, 32 trim codes). Each of its two decks, one an end, holds s0 stepped up and s1 stepped down for 32 symbols of PRBS7, flips both trims' sign bits in a gap of 16 symbols, and holds s0 down and s1 up for 32 more, so that the two decks carry both sweeps of both phases. The bench checks from the deck's own sampling instants that the flip fell inside the gap. It counts each comparator's wrong decisions at each end and step direction (16 a case) and prints the fewest as wrong_min, which must be at least one at fast and at fast silicon, 0.735 V and 105 °C. None means a window that reaches that far, which the search would find touching an end at its largest step, and then it flags the pair. The two codes inside the end, about 3.3 ps at fast, cover the clock receiver's duty error (1.9 ps between its edges at fast, worst seed of the mismatch bench). Those are where the sign eye is tallest and the trim's reach above its rest code shortest. Both miss it: the windows of phase 1 at the largest step reach past code 61 (phase-search-ends in signoff/pending, doc/failures.rst).
+The phase search end bench (phaseends, rows phase_search_ends and phase_search_ends_hot; `make bench BENCH=phaseends CORNER=fast` runs it alone) runs the lane's transistor deck with the sampling-phase code held two codes inside each end of the sweep (codes 2 and 61), no mismatch, reference code 16 and the magnitude trims at zero, and with both sign comparators stepped about a calibrated code of zero by the phase search's largest step (SIGN_STEP times STEP_LEVELS, 32 trim codes). Each of its two decks, one an end, holds s0 stepped up and s1 stepped down for 32 symbols of PRBS7, flips both trims' sign bits in a gap of 16 symbols, and holds s0 down and s1 up for 32 more, so that the two decks carry both sweeps of both phases. The bench checks from the deck's own sampling instants that the flip fell inside the gap. It counts each comparator's wrong decisions at each end and step direction (16 a case) and prints the fewest as wrong_min, which must be at least one at fast and at fast silicon, 0.735 V and 105 °C. None means a window that reaches that far, which the search would find touching an end at its largest step, and then it flags the pair. The two codes inside the end, about 3.3 ps at fast, cover the clock receiver's duty error (1.9 ps between its edges at fast, worst seed of the mismatch bench). Those are where the sign eye is tallest and the trim's reach above its rest code shortest. Both miss it: the windows of phase 1 at the largest step reach past code 61 (sildual:spec:phase_search_ends and sildual:spec:phase_search_ends_hot in signoff/pending, doc/failures.rst).
 
 ### Model and training
 
@@ -307,7 +307,7 @@ The clean-clone CI run of commit 591be90 (8 cores, `signoff run -j 12`, started 
 
 The lane's two transistor decks cost 2,114, 1,999 and 2,194 CPU s of ngspice time at typical, slow and fast for 336 bits, against 2,556, 2,406 and 2,609 in the run of commit 4401a13, which shared the machine with a make wireloads call. The driver bench runs 3.3 ns longer for the clock pattern (about 20 CPU s a corner), and the logic bench runs 46 cases in place of 33. A 2-core machine would need about 220 minutes for the whole run (lane-cost in `signoff/pending`).
 
-Each bench solves its own decks, and no bench takes a result from another. The model and lane benches solve theirs side by side, at most three ngspice runs at once a bench (the pulse decks, the noise decks, the comparators' latch search and the states of the eight pairs, and the phase trim's deck), and the mismatch bench solves its pairs' states in the same way. Only the clock deck waits, for the pulses, and the decision deck, for the training's sampling instants. The pulse decks set the length of the preparation: the short deck plays 182 UI after the data start, and the long deck, where it is needed, 504 UI. The lane's two transistor decks run side by side, each from its own transient operating point, so the second deck adds a transient operating point and 32 symbols to the lane's CPU time.
+Each bench solves its own decks, and no bench takes a result from another. Every ngspice run of a bench's own script also takes one of as many slots as the machine has cores, a lock on a file in the system's temporary folder (sildual/spice.py), and waits while all are taken, because at a load of 20 to 30 on eight cores a run's CPU time rose by half or more (doc/failures.rst, CI over its time). The model and lane benches solve theirs side by side, at most three ngspice runs at once a bench (the pulse decks, the noise decks, the comparators' latch search and the states of the eight pairs, and the phase trim's deck), and the mismatch bench solves its pairs' states in the same way. Only the clock deck waits, for the pulses, and the decision deck, for the training's sampling instants. The pulse decks set the length of the preparation: the short deck plays 182 UI after the data start, and the long deck, where it is needed, 504 UI. The lane's two transistor decks run side by side, each from its own transient operating point, so the second deck adds a transient operating point and 32 symbols to the lane's CPU time.
 
 ## Set-up and use
 
