@@ -644,7 +644,7 @@ Pulse deck at slow stopped by its time step
 
 CI over its time
    The clean-clone CI run of commit 3f53544 would have outrun its 120 minutes on eight cores. Besides the long deck at fast and the failures at slow above, the planted fault preamp_trim_sign reran the model bench at three corners (4,370 CPU s in the run of commit 591be90), and the model and lane benches now solve their own pulse decks, phase trim and comparator states (about 1,300, 500 and 450 CPU s a corner). The fault is now caught by a row of the preamp bench, preamp_trim_range (the trim range of one preamp without mismatch, at least 45 mV), which the patched copy misses at −90.05 mV at typical (signoff sim of the preamp bench on a patched copy, 188 CPU s).
-   The CI run of commit 9bbaf11 passed in 7,181 s, 19 s inside its limit, with the same benches as the run of commit 27e94e9, which passed in 4,916 s. CI runs twelve benches at once, and the model, lane and mismatch benches each run up to three ngspice decks, so the load on the eight cores reached 20 to 30, and the CPU time of a run rose with it: the model bench took about 3,000 CPU s a corner in the clean-clone CI run of commit 2856d6a against 1,983 s in a signoff sim at typical with about eight runs on the machine, and sixteen copies of the model's clktrim deck started together on the eight cores had each used 547 CPU s after 1,098 s of wall time without finishing, against 260 to 355 CPU s for that deck with eight or fewer runs beside it. Each ngspice run of a bench now also takes one of as many slots as the machine has cores, a lock on a file that every bench shares (sildual/spice.py), and waits while all are taken.
+   The CI run of commit 9bbaf11 passed in 7,181 s, 19 s inside its limit, with the same benches as the run of commit 27e94e9, which passed in 4,916 s. CI runs twelve benches at once, and the model, lane and mismatch benches each run up to three ngspice decks, so the load on the eight cores reached 20 to 30, and the CPU time of a run rose with it: the model bench took about 3,000 CPU s a corner in the clean-clone CI run of commit 2856d6a against 1,983 s in a signoff sim at typical with about eight runs on the machine, and sixteen copies of the model's clktrim deck started together on the eight cores had each used 547 CPU s after 1,098 s of wall time without finishing, against 260 to 355 CPU s for that deck with eight or fewer runs beside it. Each ngspice run of a bench now also takes one of as many slots as the machine has cores, a lock on a file that every bench shares (sildual/spice.py), and waits while all are taken. In the first clean-clone CI run with the slots (commit 106db8e, stopped at 37 minutes) a bench whose run had just ended took the freed slot at once for its next deck, ahead of the benches that polled for one every half second, and the mismatch bench at typical had not started a deck after 34 minutes against its time-out of 80; a waiter now queues on a door's lock first, and only the waiter that holds it polls for the next free slot.
 
 Logic
 -----

@@ -13,9 +13,10 @@ from sildual import measure
 SOLVERS = threading.BoundedSemaphore(3)
 # Every bench's runs also take one of a core's slots on the machine, held by a lock on a file, so that the
 # benches of a CI run side by side don't time-slice their runs: at a load of 20 to 30 on 8 cores a run took
-# about half again the CPU time that it took alone.
+# about half again the CPU time that it took alone. A waiter first queues on the door's lock, so that a bench
+# whose run has just ended takes no freed slot ahead of the benches already waiting.
 SLOTS = Path(tempfile.gettempdir()) / "sildual-ngspice-slots"
-POLL_S = 0.5
+POLL_S = 0.05
 
 
 @contextmanager
@@ -23,6 +24,20 @@ def machine_slot(count=None, folder=SLOTS):
     """Holds one of count slots of the machine (one a core by default), waiting while all are taken."""
     count = count or os.cpu_count() or 1
     folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "door", "a") as door:
+        fcntl.flock(door, fcntl.LOCK_EX)
+        try:
+            handle, slot = _free_slot(folder, count)
+        finally:
+            fcntl.flock(door, fcntl.LOCK_UN)
+    try:
+        yield slot
+    finally:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
+
+
+def _free_slot(folder, count):
     while True:
         for k in range(count):
             handle = open(folder / f"slot{k}", "a")
@@ -31,12 +46,7 @@ def machine_slot(count=None, folder=SLOTS):
             except BlockingIOError:
                 handle.close()
                 continue
-            try:
-                yield k
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
+            return handle, k
         time.sleep(POLL_S)
 
 

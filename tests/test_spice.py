@@ -88,7 +88,7 @@ def test_cpu_is_the_runs_own_with_other_children_beside_it(tmp_path, monkeypatch
 
 def test_a_machine_slot_is_held_by_one_process_at_a_time(tmp_path):
     # a second process asks for the one slot that this one holds, and gets it only once it is let go
-    code = ("import sys, time\nfrom pathlib import Path\nfrom sildual import spice\nspice.POLL_S = 0.05\n"
+    code = ("import sys, time\nfrom pathlib import Path\nfrom sildual import spice\n"
             f"with spice.machine_slot(1, Path({str(tmp_path)!r})) as k:\n    print(k, time.time())\n")
     with spice.machine_slot(1, tmp_path) as slot:
         other = subprocess.Popen([sys.executable, "-c", code], stdout=subprocess.PIPE, text=True,
@@ -104,3 +104,18 @@ def test_slots_beyond_the_first_are_taken_while_it_is_held(tmp_path):
     with spice.machine_slot(2, tmp_path) as first:
         with spice.machine_slot(2, tmp_path) as second:
             assert (first, second) == (0, 1)
+
+
+def test_a_waiter_takes_a_freed_slot_before_its_holder_asks_again(tmp_path):
+    # the other process queues while this one holds the only slot; asking again at once after letting it go,
+    # this process gets it only after the other has had its turn
+    code = ("import time\nfrom pathlib import Path\nfrom sildual import spice\n"
+            f"with spice.machine_slot(1, Path({str(tmp_path)!r})):\n    print(time.time())\n    time.sleep(0.5)\n")
+    with spice.machine_slot(1, tmp_path):
+        other = subprocess.Popen([sys.executable, "-c", code], stdout=subprocess.PIPE, text=True,
+                                 cwd=os.path.dirname(os.path.dirname(spice.__file__)))
+        time.sleep(0.5)
+    with spice.machine_slot(1, tmp_path):
+        mine = time.time()
+    out, _ = other.communicate(timeout=10)
+    assert float(out) < mine - 0.3
