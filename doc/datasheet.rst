@@ -679,7 +679,7 @@ The clock serialiser and the clock preamp are still estimates. The clock seriali
 Margin at 1e-12
 ~~~~~~~~~~~~~~~
 
-The model estimates a margin at 1e-12 for every comparator of the eight pairs at its trained threshold and sampling instant. The margin is the distance from the comparator's trained trip point, its offset after trim included, to the nearer edge of the worst-case eye (the ISI of every other symbol and the aggressor's crosstalk at their worst), less 7.03 times the total sigma, the root sum of squares of the comparator's input-referred noise and the clock jitter times the eye's slope. The edges of the eye are the worse, on each side, of the line's eye and the decision eye, the preamp's output at the latch's clock edge on the same worst patterns referred back through its gain. The magnitude margin is that of the worst magnitude comparator. It is an estimate that holds only for the noise and jitter below, and it proves no error rate. Noise comes from ``.noise`` of the preamp with the termination, line, bias and reference, with the latch's own noise added (a ``.noise`` of its input stage over the window in which it integrates, referred through the preamp's gain), and jitter from ``.noise`` of the termination, clock preamp and clkbuf's input stage, both on the schematic at the corner. The figures below are from the model bench in the clean-clone CI run of commit 591be90, with the magnitude decisions' noise.
+The model estimates a margin at 1e-12 for every comparator of the eight pairs at its trained threshold and sampling instant. The margin is the distance from the comparator's trained trip point, its offset after trim included, to the nearer edge of the worst-case eye (the ISI of every other symbol and the aggressor's crosstalk at their worst), less 7.03 times the total sigma, the root sum of squares of the comparator's input-referred noise and the clock jitter times the eye's slope. The edges of the eye are the worse, on each side, of the line's eye and the decision eye, the preamp's output at the latch's clock edge on the same worst patterns referred back through its gain. The magnitude margin is that of the worst magnitude comparator. It is an estimate that holds only for the noise and jitter below, and it proves no error rate. Noise comes from ``.noise`` of the preamp with the termination, line, bias and reference, with the latch's own noise added (a ``.noise`` of its input stage over the window in which it integrates, referred through the preamp's gain), and jitter from ``.noise`` of the termination, clock preamp and clkbuf's input stage, both on the schematic at the corner. The figures below are from the model bench in the clean-clone CI run of commit df70184, with the magnitude decisions' noise.
 
 .. list-table:: magnitude margin at 1e-12 and what it assumes, model
    :header-rows: 1
@@ -689,21 +689,21 @@ The model estimates a margin at 1e-12 for every comparator of the eight pairs at
      - Slow
      - Fast
    * - magnitude eye, worst case (mV)
-     - 54.4
-     - 74.4
-     - 14.8
+     - 101.7
+     - 79.8
+     - 83.9
    * - comparator noise, input-referred (mV rms)
      - 1.89
      - 1.97
      - 2.11
    * - clock jitter (ps rms)
-     - 0.55
-     - 1.12
-     - 0.40
+     - 0.48
+     - 1.17
+     - 0.31
    * - magnitude margin at 1e-12, estimate (mV)
-     - 0.7
-     - 13.4
-     - −11.1
+     - 28.86
+     - 22.42
+     - 10.92
 
 Known limitations
 -----------------
@@ -722,7 +722,7 @@ The design has the limitations below. Those still open stand in ``signoff/pendin
    * - One pair simulated
      - The analog tops and the lane bench carry one data pair with its own clock pair. The eight pairs sharing one clock pair exist in the logic and the model only, so the clock receiver's load of eight pairs and the energy of eight pairs are estimates. No bench shows that the eight clock dividers of a die leave reset in the same phase, or times the other pairs' deserialiser outputs against pair 0's ck2.
    * - Margin at 1e-12
-     - The model's magnitude margin at 1e-12 (a stretch row, at least 15 mV) is 0.7, 13.4 and −11.1 mV at typical, slow and fast (model bench, signoff sim). Comparator noise and jitter take 13.3 to 14.9 mV of it at 7.03 sigma, and at fast the ISI and crosstalk of the driver without back-termination take 49.3 mV of the worst-case eye.
+     - The model's magnitude margin at 1e-12 (a stretch row, at least 15 mV) is 28.86, 22.42 and 10.92 mV at typical, slow and fast (model bench, clean-clone CI run of commit df70184). Comparator noise and jitter take 13.49 to 14.88 mV of it at 7.03 sigma, and at fast the worst magnitude comparator loses 16.97 mV to post-cursors and 16.26 mV to crosstalk, where the training keeps instants 23.1 to 28.2 ps after the magnitude eye's centre.
    * - Driver settling after a B step
      - The data driver is back-terminated, but its outer level's error after a B step, summed from 2 to 64 UI, is 4.04, 3.45 and 10.61 mV at typical, slow and fast (driver bench, signoff sim runs of commit 7d703eb) and 4.02 to 11.99 mV at the crossed corners, against the project's 2 mV (driver_settle_sum), most of it within two UI of the step. The model's pulses hold it, because each runs until its estimated remainder is under 0.5 mV. The inner level's A pulse peaks 0.20, 0.18 and 0.19 UI after the outer one's at typical, slow and fast (model bench, signoff sim runs of commit 7d703eb), against 0.05 UI wanted, so no one sampling instant serves both levels' peaks.
    * - Phase search at fast silicon
@@ -738,4 +738,4 @@ The design has the limitations below. Those still open stand in ``signoff/pendin
    * - Mismatch
      - ASAP7 has no mismatch models. Comparator offsets come from a stated threshold sigma of 13.06 mV/√nfin on fixed seeds 1 to 8, sized for 11 mV of raw comparator offset sigma at typical with the preamp of twenty times the first design's current.
    * - Simulation cost
-     - The transistor lane costs about 5.9 to 6.5 CPU s a bit in two decks side by side (ngspice's CPU time in the clean-clone CI run of commit 591be90), so it judges 168 symbols a corner, and every error rate is a model estimate.
+     - The transistor lane costs about 6.1 to 6.5 CPU s a bit in two decks side by side (ngspice's CPU time in the clean-clone CI run of commit df70184), so it judges 168 symbols a corner, and every error rate is a model estimate.
