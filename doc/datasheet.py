@@ -69,6 +69,7 @@ FIGURES = {
     "flow.setup_slack_ps": "worst setup slack, slow and fast with 5 % derate",
     "flow.hold_slack_ps": "worst hold slack, slow and fast with 5 % derate",
     "flow.route_violations": "violations after detailed routing",
+    "phaseends.wrong_min": "phase search ends, fewest wrong sign decisions at the largest step",
 }
 ORDER = {figure: rank for rank, figure in enumerate(FIGURES)}
 

@@ -88,8 +88,8 @@ Every figure below is a row of the specification from the spec/values.csv of the
 | divider, divides and resets cleanly | ≥ 1 | schematic | 1 | 1 | 1 |
 | deserialiser, order and decode | ≥ 1 | schematic | 1 | 1 | 1 |
 | deserialiser, D1 and D2 modes | ≥ 1 | schematic | 1 | 1 | 1 |
-| Fewest wrong decisions of a sign comparator stepped either way by the phase search's largest step, the sampling-phase code held two codes inside either end of its sweep, over 32 symbols of PRBS7 a step direction: none where a window reaches that far, so the search would flag the pair | ≥ 1 at fast | schematic | no row | no row | 0 |
-| As phase_search_ends with fast transistors at 0.735 V and 105 C, a crossed corner where the sign eye is taller still, at temp=105 | ≥ 1 at fast | schematic | no row | no row | 0 |
+| phase search ends, fewest wrong sign decisions at the largest step | ≥ 1 at fast | schematic | no row | no row | 0 |
+| phase search ends, fewest wrong sign decisions at the largest step, at temp=105 | ≥ 1 at fast | schematic | no row | no row | 0 |
 | Trim range of one preamp without mismatch, the smaller of the trip points' spans from code zero to codes +63 and -63, input-referred; the specification's trim_range holds the same 45 mV with mismatch (mV) | ≥ 45 mV | schematic | 90.05 | 66.54 | 114.7 |
 
 #### Logic
