@@ -726,7 +726,7 @@ The design has the limitations below. Those still open stand in ``signoff/pendin
    * - Driver settling after a B step
      - The data driver is back-terminated, but its outer level's error after a B step, summed from 2 to 64 UI, is 4.04, 3.45 and 10.61 mV at typical, slow and fast (driver bench, signoff sim runs of commit 7d703eb) and 4.02 to 11.99 mV at the crossed corners, against the project's 2 mV (driver_settle_sum), most of it within two UI of the step. The model's pulses hold it, because each runs until its estimated remainder is under 0.5 mV. The inner level's A pulse peaks 0.20, 0.18 and 0.19 UI after the outer one's at typical, slow and fast (model bench, signoff sim runs of commit 7d703eb), against 0.05 UI wanted, so no one sampling instant serves both levels' peaks.
    * - Phase search at fast silicon
-     - With the sign comparators stepped by the phase search's largest step, the transistor lane decides every sign of phase 1 right with the sampling-phase code two codes inside the late end of its sweep, at fast and at fast silicon, 0.735 V and 105 °C (phaseends bench, rows phase_search_ends and phase_search_ends_hot), so the search would find that window touching the end and flag the pair. Four attempts on the trim's rest code, its copy in clkrep, its bank and the serialiser's 2:1 mux did not mend it; the one that met the fast corner cost the model's agreement with the lane at typical.
+     - With the sign comparators stepped by the phase search's largest step, the transistor lane decides every sign of phase 1 right with the sampling-phase code two codes inside the late end of its sweep, at fast and at fast silicon, 0.735 V and 105 °C (phaseends bench, rows phase_search_ends and phase_search_ends_hot), so the search would find that window touching the end and flag the pair. Four attempts on the trim's rest code, its copy in clkrep, its bank and the serialiser's 2:1 mux did not mend it; the one that met the fast corner cost the model's agreement with the lanes at typical and slow.
    * - Dies at opposite corners
      - With the transmitter's die and the receiver's at opposite corners (on the design before the phase search's larger steps) the transistor lanes made no error in 168 symbols, but training flagged every pair on the model, because the sign windows reach an end of the phase trim's sweep.
    * - Doubled wire loads

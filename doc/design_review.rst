@@ -274,6 +274,6 @@ Building the logic and its training added three cases of its own.
    * - L3
      - high
      - At fast silicon, 0.735 V and 105 °C the sign windows end past the trim's late end (45.5 ps), so every pair flagged.
-     - Open after four attempts: rest code 26, clkrep's copy below it, a 1.3-times bank, and rest 26 with a balanced serialiser mux, which met fast but cost typical's model agreement; hot, s1's window ends about 9 ps late.
+     - Open after four attempts: rest code 26, clkrep's copy below it, a 1.3-times bank, and rest 26 with a balanced serialiser mux, which met fast but cost model agreement; hot, s1's window ends about 9 ps late.
      - phaseends bench, rows phase_search_ends and phase_search_ends_hot; model bench training
      - open
