@@ -599,7 +599,7 @@ Sign windows past the trim's late end at fast silicon
    Attempt 3 made every capacitor of the trim's bank 1.3 times larger and rested the trim at code 28, so that the sweep would reach later against the eye at every corner. In the clktrim deck at fast silicon, 0.735 V and 105 °C code 61 then lay 62.7 ps after the rest code's delay, against 42.6 ps for the committed trim, and the half ranges about code 28 were 59.5 and 66.0 ps (66.0 and 59.1 ps at slow); a bank 1.45 times larger, or 1.38 times, went past the clock period at slow or stopped rising there, and larger restore devices on x cut the range. The phase search end bench on that design at fast silicon, 0.735 V and 105 °C (signoff sim, 1,173 CPU s a deck) still found no wrong decision in 16 of s1 stepped up at code 61, while the other late cases made 1 to 4 and the early ones 2 to 6. On its waveforms (read by a script outside the repository) both phases at code 61 sampled the line, less the preamp's delay, about 6 ps before its zero crossings, so the stepped-up window of phase 1 reaches to within a few picoseconds of the symbol's end, and no reach of the sweep short of the next symbol can place it inside. With every wire load doubled that trim at slow stopped rising at code 55 (243 ps) and wrapped past the clock period at code 60, where the committed one rises to 233.2 ps at code 63. The model bench at typical on it trained every pair unflagged in 2,108 word clocks at code 30, 4.6 ps after the magnitude eye's centre, against code 36 and 7.0 ps. Attempt 3 was not kept, and the lane at typical on it was not run to its end.
    On the committed design the phase search end bench's late decks were run again with s1's preamp output saved as well as s0's (signoff sim of a copy of the bench outside the repository, at fast and at fast silicon, 0.735 V and 105 °C). Each decision was read as the sign of its preamp's output at its latch clock's edge, which gave the bench's late counts hot (none wrong) and, at fast, none for s0 stepped either way where the bench counted one, and the edges were then shifted later a picosecond at a time. The first wrong decision came 9, 13, 6 and 10 ps after code 61's edges at fast and 12, 21, 13 and 19 ps after them hot, for s0 stepped up, s1 stepped down, s0 stepped down and s1 stepped up. That is how much further the sweep must reach against the eye, plus the two codes inside its end.
    The serialiser's 2:1 mux passed the symbols that follow a fall of ck4 late, because fb, the input it passes then, was driven by a one-fin inverter that also carries the gate of the inverter driving f, while h, passed after a rise, comes from the latch's two-fin inverter. With Xfb at two fins the output crosses 16.86 ps after a rise of ck4 and 16.73 ps after a fall at fast silicon, 0.735 V and 105 °C, against 16.89 and 20.05 ps, and serialiser_eye there rose from 0.972 to 0.996 UI (a copy of the serialiser bench that writes its nodes, outside the repository).
-   Attempt 4 took that serialiser and rested the trim at code 26 again, with clkrep's copy, on a branch (signoff sim runs of each bench, schematic). The clktrim bench gave half ranges of 49.33 and 63.43, 47.22 and 59.47, and 47.36 and 61.35 ps below and above code 26 at typical, slow and fast, and the serialiser's eye 0.992 to 0.998 UI; the clocks bench met its delay match. The phase search end bench met phase_search_ends at fast (wrong_min 2, the late cases 2 to 4 of 16), but hot s1 stepped down still made none of 16 at code 61, while the other late cases made 2 to 4. From the shifts above less the rest code's 9.3 ps and the mux's 3 ps, that window ends about 9 ps past code 61 hot, an estimate. The model trained every pair unflagged in 2,115, 2,115 and 2,089 word clocks at typical, slow and fast, at codes 29, 28 to 29 and 30, 3.4 to 6.7 ps after the magnitude eye's centre, with magnitude margins at 1e-12 of 27.05, 19.85 and 14.38 mV. The lane at fast made no error in 168 symbols, sampled 0.033 UI from the magnitude eye's centre, against 0.144 UI on the committed design, and came 13.87 % from the model. The lanes at typical and slow made no error, but came 22.25 and 24.63 % from the model against the 20 of model_agreement (model 107.53 and 85.33 mV, transistors 87.96 and 68.47 mV), where the committed design gives 19.25 and 15.35 % and attempt 1 gave 20.10 % at typical. The logic bench passed its 46 cases. With every wire load doubled the trim's half range below code 26 was 44.55 ps at slow and 43.66 ps at fast, against at least 45. Attempt 4 was not kept, because of the lanes at typical and slow; the model's optimism there, 17 to 20 mV of the magnitude eye, was not traced. On the typical lane's waveforms, sampled at the latch edges less the preamp's delay against the model's line at the same offset from its magnitude eye's centre (138 symbols, a script outside the repository), the outer levels came 7.3 mV inside the model's on average (172.8 against 180.1 mV) and the inner ones within 1.6 mV of it, so the model's outer level is the likely place to look.
+   Attempt 4 took that serialiser and rested the trim at code 26 again, with clkrep's copy, on a branch (signoff sim runs of each bench, schematic). The clktrim bench gave half ranges of 49.33 and 63.43, 47.22 and 59.47, and 47.36 and 61.35 ps below and above code 26 at typical, slow and fast, and the serialiser's eye 0.992 to 0.998 UI; the clocks bench met its delay match. The phase search end bench met phase_search_ends at fast (wrong_min 2, the late cases 2 to 4 of 16), but hot s1 stepped down still made none of 16 at code 61, while the other late cases made 2 to 4. From the shifts above less the rest code's 9.3 ps and the mux's 3 ps, that window ends about 9 ps past code 61 hot, an estimate. The model trained every pair unflagged in 2,115, 2,115 and 2,089 word clocks at typical, slow and fast, at codes 29, 28 to 29 and 30, 3.4 to 6.7 ps after the magnitude eye's centre, with magnitude margins at 1e-12 of 27.05, 19.85 and 14.38 mV. The lane at fast made no error in 168 symbols, sampled 0.033 UI from the magnitude eye's centre, against 0.144 UI on the committed design, and came 13.87 % from the model. The lanes at typical and slow made no error, but came 22.25 and 24.63 % from the model against the 20 of model_agreement (model 107.53 and 85.33 mV, transistors 87.96 and 68.47 mV), where the committed design gives 19.25 and 15.35 % and attempt 1 gave 20.10 % at typical. The logic bench passed its 46 cases. With every wire load doubled the trim's half range below code 26 was 44.55 ps at slow and 43.66 ps at fast, against at least 45. Attempt 4 was not kept, because of the lanes at typical and slow; the model's optimism there, 17 to 20 mV of the magnitude eye, was not traced. On the typical lane's waveforms, sampled at the latch edges less the preamp's delay against the model's line at the same offset from its magnitude eye's centre (138 symbols, a script outside the repository), the outer levels came 7.3 mV inside the model's on average (172.8 against 180.1 mV) and the inner ones within 1.6 mV of it. The committed design's typical lane, read the same way (the clean-clone CI run of commit 5b7fd43), gives 5.8 mV for the outer levels and 1.6 mV for the inner ones, so the model's outer level is the likely place to look.
 
 Lane
 ----
@@ -648,6 +648,7 @@ Pulse deck at slow stopped by its time step
 CI over its time
    The clean-clone CI run of commit 3f53544 would have outrun its 120 minutes on eight cores. Besides the long deck at fast and the failures at slow above, the planted fault preamp_trim_sign reran the model bench at three corners (4,370 CPU s in the run of commit 591be90), and the model and lane benches now solve their own pulse decks, phase trim and comparator states (about 1,300, 500 and 450 CPU s a corner). The fault is now caught by a row of the preamp bench, preamp_trim_range (the trim range of one preamp without mismatch, at least 45 mV), which the patched copy misses at −90.05 mV at typical (signoff sim of the preamp bench on a patched copy, 188 CPU s).
    The CI run of commit 9bbaf11 passed in 7,181 s, 19 s inside its limit, with the same benches as the run of commit 27e94e9, which passed in 4,916 s. CI runs twelve benches at once, and the model, lane and mismatch benches each run up to three ngspice decks, so the load on the eight cores reached 20 to 30, and the CPU time of a run rose with it: the model bench took about 3,000 CPU s a corner in the clean-clone CI run of commit 2856d6a against 1,983 s in a signoff sim at typical with about eight runs on the machine, and sixteen copies of the model's clktrim deck started together on the eight cores had each used 547 CPU s after 1,098 s of wall time without finishing, against 260 to 355 CPU s for that deck with eight or fewer runs beside it. Each ngspice run of a bench now also takes one of as many slots as the machine has cores, a lock on a file that every bench shares (sildual/spice.py), and waits while all are taken. In the first clean-clone CI run with the slots (commit 106db8e, stopped at 37 minutes) a bench whose run had just ended took the freed slot at once for its next deck, ahead of the benches that polled for one every half second, and the mismatch bench at typical had not started a deck after 34 minutes against its time-out of 80; a waiter now queues on a door's lock first, and only the waiter that holds it polls for the next free slot.
+   The clean-clone CI run of commit 5b7fd43 failed after 7,410 s: the mismatch bench had not finished at any corner after its 80 minutes. It started with the lanes, models and phase search end decks and waited for slots behind them, while every bench took about 40 % more CPU time than in the run of commit df70184 (51,400 CPU s in all against 36,100; the lane 5,460 to 5,790 CPU s a corner against 3,820 to 3,990, the serialiser bench 590 to 750 against 350 to 480) with the same design, so the machine ran slower that day. The model bench there ended 76 minutes after its start, against its 90. Every bench whose ngspice runs take slots (clktrim, model, mismatch, lane and phaseends) now has the 90 minutes that the lane and phaseends had; the run's 123.5 minutes of wall time, over the 120 of CI, were not cut.
 
 Logic
 -----
